@@ -1,0 +1,46 @@
+PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
+SPEC ?= specs/dldo.toml
+SIGNOFF ?= signoff/dldo.toml
+
+.PHONY: all setup test characterise size views devices layout build commit-views signoff
+
+all: setup size build signoff
+
+# SETUP
+setup: .venv/installed
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e '.[test]'
+	touch $@
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+# SIZING
+characterise:
+	$(PYTHON) -m athwart_sizer characterise
+
+size:
+	$(PYTHON) -m athwart_sizer size $(SPEC)
+
+# VIEWS AND LAYOUT
+views:
+	$(PYTHON) -m athwart_sizer views
+	$(PYTHON) -m athwart_sizer benches $(SPEC)
+
+devices:
+	$(PYTHON) -m athwart_sizer devices
+
+layout: devices
+	$(PYTHON) -m athwart_sizer layout
+
+build: views layout
+
+commit-views:
+	$(PYTHON) -m athwart_sizer views --commit
+	$(PYTHON) -m athwart_sizer benches $(SPEC) --commit
+
+# SIGN-OFF
+signoff: build
+	signoff run $(SIGNOFF)

@@ -1,0 +1,74 @@
+import argparse
+import shutil
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+BUILT = Path("build/benches")
+COMMITTED = Path("benches")
+
+# offset search
+SEARCH_CYCLES = 64
+WIDE_SPAN = 0.25
+FINE_SPAN = 0.006
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def environment():
+    env = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    env.filters["number"] = number
+    return env
+
+
+def offset_values(vcm, clock_hz, vdd):
+    period = 1.0 / clock_hz
+    return {
+        "vcm": vcm,
+        "wide_span": WIDE_SPAN,
+        "fine_span": FINE_SPAN,
+        "period": period,
+        "first_edge": period / 2,
+        "settle": period / 2,
+        "edge": period / 200,
+        "high_time": period / 2 - period / 200,
+        "stop_time": period / 2 + SEARCH_CYCLES * period,
+        "step": period / 100,
+        "half_vdd": vdd / 2,
+    }
+
+
+def render_offset(vcm, clock_hz, vdd):
+    template = environment().get_template("bench_offset.sp.j2")
+    return template.render(**offset_values(vcm, clock_hz, vdd))
+
+
+def write_benches(spec, folder=BUILT):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    decks = {"offset.sp": render_offset(spec.vref, spec.clock_ceiling_hz["tt"], spec.vin)}
+    for name, text in decks.items():
+        (folder / name).write_text(text)
+    return [folder / name for name in decks]
+
+
+def main(argv):
+    from athwart_sizer.spec import load_spec
+
+    parser = argparse.ArgumentParser(prog="athwart_sizer benches")
+    parser.add_argument("spec", nargs="?", default="specs/dldo.toml")
+    parser.add_argument("--commit", action="store_true", help="copy the built benches to benches/")
+    args = parser.parse_args(argv)
+    written = write_benches(load_spec(args.spec))
+    if args.commit:
+        COMMITTED.mkdir(exist_ok=True)
+        for path in written:
+            shutil.copyfile(path, COMMITTED / path.name)
+    return 0

@@ -1,0 +1,573 @@
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead, SimRunner
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_TABLES = ROOT / "kit"
+WORK = ROOT / "build" / "characterise"
+GENERATOR = "python -m athwart_sizer characterise"
+
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+
+# The start-up lines that signoff gives ngspice for this kit
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
+# THRESHOLD
+VT_CURRENT = 100e-9  # amperes per square (W/L)
+
+# PELGROM
+PELGROM_GEOMETRIES = {
+    "nfet": [(w, l) for l in (0.15, 0.5, 1.0, 2.0) for w in (1.0, 2.0, 4.0)],
+    "pfet": [(w, l) for l in (0.15, 0.5, 1.0) for w in (1.0, 2.0, 4.0)],
+}
+PELGROM_PAIRS = 500
+PELGROM_VDS = 0.05
+PELGROM_STEP = 0.005
+PELGROM_SWEEP = 1.8  # the pfet transconductance peaks above 1.2 V at small VDS
+PELGROM_COLUMNS = ("type", "w_um", "l_um", "samples", "sigma_dvt_mv", "sigma_dbeta_pct",
+                   "a_vt_mv_um", "a_beta_pct_um", "seed")
+
+# DRIVE
+DRIVE_LENGTHS = (0.15, 0.3, 0.5, 1.0)
+DRIVE_WIDTH = 1.0
+DRIVE_STEP = 0.001
+VT_VDS = 0.1
+SATURATION_VDS = 0.6
+FULL_ON = 1.2
+OVERDRIVE_VGS = (0.5, 0.6, 0.7, 0.8)
+INPUT_COMMON_MODE = 0.88
+GM_DELTA = 0.001
+CAP_FREQUENCY = 1e6
+DRIVE_COLUMNS = ("corner", "process", "temp_c", "type", "w_um", "l_um", "quantity",
+                 "vgs_v", "vds_v", "vsb_v", "value", "unit")
+UNITS = {"vt": "V", "id": "uA/um", "gm": "uS/um", "cgg": "fF/um2"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    passives: str = "typ"
+
+
+CORNERS = (
+    Corner("tt", "tt", 27.0),
+    Corner("ss_cold", "ss", -40.0, "high"),
+    Corner("ff_hot", "ff", 85.0, "low"),
+)
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# KIT HEADER
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    path = Path(root, os.environ.get("PDK", "sky130A"), "libs.tech", "combined", "sky130.lib.spice")
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: the kit's model library is missing")
+    return path
+
+
+def library_section(path, name):
+    text = path.read_text()
+    match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise CharacteriseError(f"{path}: no section {name}")
+    lines = []
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            lines += library_section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            lines.append(f".include {path.parent / words[1]}")
+        elif line.startswith("."):
+            lines.append(line)
+    return lines
+
+
+def model_header(corner, seed=None):
+    """The model cards as signoff loads them: a section of combined/sky130.lib.spice, _mm for a mismatch sample,
+    with the passive corner swapped in, then the seed and the temperature."""
+    section = corner.process + ("_mm" if seed is not None else "")
+    lines = library_section(kit_library(), section)
+    if corner.passives != "typ":
+        swapped = []
+        for line in lines:
+            line = line.replace("res_nom", f"res_{corner.passives}").replace("cap_nom", f"cap_{corner.passives}")
+            swapped.append(line.replace("res_typical__cap_typical", f"res_{corner.passives}__cap_{corner.passives}"))
+        lines = swapped
+    lines += [f".option seed={seed or 1}", f".temp {corner.temp:g}"]
+    return lines
+
+
+def instance(name, d, g, s, b, kind, w, l):
+    return f"X{name} {d} {g} {s} {b} {MODELS[kind]} w={w:g} l={l:g} nf=1"
+
+
+# RUNS
+
+class KitNgspice(NGspiceSimulator):
+    _compatibility_mode = "hsa"
+
+
+def runner(folder, jobs):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    return SimRunner(simulator=KitNgspice, parallel_sims=jobs, output_folder=folder, cwd=folder, timeout=1800)
+
+
+def check_log(log):
+    if log is None or not Path(log).is_file():
+        raise CharacteriseError(f"ngspice left no log for {log}")
+    text = Path(log).read_text(errors="replace")
+    bad = [line.strip() for line in text.split("\n")
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
+    if bad:
+        raise CharacteriseError(f"{log}: {bad[0]}")
+
+
+def simulate(decks, folder, jobs):
+    """Run each (name, lines) deck through spicelib; returns {name: RawRead}."""
+    sim = runner(folder, jobs)
+    source = folder / "decks"
+    source.mkdir(exist_ok=True)
+    tasks = {}
+    for name, lines in decks:
+        path = source / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n.end\n")
+        tasks[name] = sim.run(path, run_filename=f"{name}.sp", exe_log=True)
+    sim.wait_completion()
+    results = {}
+    for name, task in tasks.items():
+        if task is None or task.retcode != 0:
+            raise CharacteriseError(f"ngspice failed on {folder / name}.sp; see {folder / name}.exe.log")
+        raw, log = task.get_results()
+        check_log(log)
+        results[name] = RawRead(raw)
+    return results
+
+
+def wave(raw, name):
+    return np.asarray(raw.get_trace(name).get_wave(0))
+
+
+# PELGROM
+
+def pelgrom_seed(kind, w, l):
+    return 1 + list(MODELS).index(kind) * 100 + PELGROM_GEOMETRIES[kind].index((w, l))
+
+
+def pelgrom_deck(kind, w, l, pairs, seed):
+    sign = 1 if kind == "nfet" else -1
+    corner = CORNERS[0]
+    lines = [f"* pelgrom {kind} w={w:g} l={l:g} pairs={pairs} seed={seed}", *model_header(corner, seed), "Vg g 0 0"]
+    for index in range(2 * pairs):
+        lines.append(f"Vd{index} d{index} 0 {sign * PELGROM_VDS:g}")
+        lines.append(instance(index, f"d{index}", "g", "0", "0", kind, w, l))
+    lines.append(".save v(g) " + " ".join(f"i(vd{index})" for index in range(2 * pairs)))
+    lines.append(f".dc Vg 0 {sign * PELGROM_SWEEP:g} {sign * PELGROM_STEP:g}")
+    return lines
+
+
+def extrapolated_threshold(vgs, current, vds):
+    """Maximum-transconductance linear extrapolation on |ID|(|VGS|) at small |VDS|, one device per row.
+    Returns (threshold in V, current factor gm_max/VDS in A/V^2) per row."""
+    step = vgs[1] - vgs[0]
+    gm = np.gradient(current, vgs, axis=1)
+    peak = np.argmax(gm[:, 1:-1], axis=1) + 1
+    if np.any(peak >= len(vgs) - 2):
+        raise CharacteriseError("the transconductance peaks at the end of the sweep")
+    rows = np.arange(current.shape[0])
+    before, at, after = gm[rows, peak - 1], gm[rows, peak], gm[rows, peak + 1]
+    curvature = before - 2 * at + after
+    shift = np.clip(0.5 * (before - after) / curvature, -1, 1)
+    gm_max = at - 0.25 * (before - after) * shift
+    low, middle, high = current[rows, peak - 1], current[rows, peak], current[rows, peak + 1]
+    id_peak = middle + 0.5 * shift * (high - low) + 0.5 * shift**2 * (high - 2 * middle + low)
+    vgs_peak = vgs[peak] + shift * step
+    return vgs_peak - id_peak / gm_max - vds / 2, gm_max / vds
+
+
+def constant_current_threshold(vgs, current, level):
+    above = np.nonzero(current >= level)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise CharacteriseError(f"the drain current never crosses {level:.3g} A within the sweep")
+    k = above[0]
+    low, high = math.log(current[k - 1]), math.log(current[k])
+    return float(vgs[k - 1] + (math.log(level) - low) / (high - low) * (vgs[k] - vgs[k - 1]))
+
+
+def pair_statistics(raw, pairs, w, l):
+    """Threshold by constant current, current factor by maximum transconductance, per device pair."""
+    vgs = np.abs(wave(raw, "v(g)"))
+    current = np.abs(np.array([wave(raw, f"i(vd{index})") for index in range(2 * pairs)]))
+    level = VT_CURRENT * w / l
+    threshold = np.array([constant_current_threshold(vgs, row, level) for row in current])
+    extrapolated, beta = extrapolated_threshold(vgs, current, PELGROM_VDS)
+    dvt = (threshold[0::2] - threshold[1::2]) * 1e3
+    dvt_extrapolated = (extrapolated[0::2] - extrapolated[1::2]) * 1e3
+    dbeta = 200 * (beta[0::2] - beta[1::2]) / (beta[0::2] + beta[1::2])
+    return {"sigma_dvt_mv": float(np.std(dvt, ddof=1)), "sigma_dbeta_pct": float(np.std(dbeta, ddof=1)),
+            "sigma_dvt_extrapolated_mv": float(np.std(dvt_extrapolated, ddof=1)),
+            "correlation": float(np.corrcoef(dvt, dbeta)[0, 1]),
+            "mean_dvt_mv": float(np.mean(dvt)), "threshold_v": float(np.mean(threshold))}
+
+
+def pelgrom_rows(kind, geometries, pairs, folder, jobs, seeds=None):
+    seeds = seeds or {geometry: pelgrom_seed(kind, *geometry) for geometry in geometries}
+    decks = [(f"pelgrom_{kind}_w{w:g}_l{l:g}", pelgrom_deck(kind, w, l, pairs, seeds[(w, l)])) for w, l in geometries]
+    raws = simulate(decks, folder, jobs)
+    rows = []
+    for (w, l), (name, _) in zip(geometries, decks):
+        found = pair_statistics(raws[name], pairs, w, l)
+        root_area = math.sqrt(w * l)
+        rows.append({"type": kind, "w_um": w, "l_um": l, "samples": pairs,
+                     "sigma_dvt_mv": found["sigma_dvt_mv"], "sigma_dbeta_pct": found["sigma_dbeta_pct"],
+                     "a_vt_mv_um": found["sigma_dvt_mv"] * root_area,
+                     "a_beta_pct_um": found["sigma_dbeta_pct"] * root_area,
+                     "seed": seeds[(w, l)], **{key: found[key] for key in found if key not in ("sigma_dvt_mv", "sigma_dbeta_pct")}})
+    return rows
+
+
+def pelgrom_fit(rows):
+    """A for sigma = A / sqrt(WL), least squares on the relative error of each geometry."""
+    x = np.array([1 / math.sqrt(row["w_um"] * row["l_um"]) for row in rows])
+    fitted = {}
+    for sigma_key, coefficient in (("sigma_dvt_mv", "a_vt_mv_um"), ("sigma_dbeta_pct", "a_beta_pct_um")):
+        sigma = np.array([row[sigma_key] for row in rows])
+        fitted[coefficient] = float(np.sum(x / sigma) / np.sum(x**2 / sigma**2))
+    return {"type": rows[0]["type"], "w_um": "fit", "l_um": "fit", "samples": sum(row["samples"] for row in rows),
+            "sigma_dvt_mv": "", "sigma_dbeta_pct": "", **fitted, "seed": ""}
+
+
+def write_pelgrom(path, rows, command):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {command}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(PELGROM_COLUMNS)
+        for row in rows:
+            writer.writerow([number(row[column]) for column in PELGROM_COLUMNS])
+
+
+# DRIVE
+
+def gate_sweep_deck(corner, kinds, lengths):
+    """|VGS| swept with source and body grounded, at |VDS| 0.1, 0.6 and 1.2 V."""
+    lines = [f"* drive gate sweep {corner.name}", *model_header(corner), "Vg gn 0 0", "Egp gp 0 gn 0 -1"]
+    saved = ["v(gn)"]
+    for kind in kinds:
+        sign, gate = (1, "gn") if kind == "nfet" else (-1, "gp")
+        for l in lengths:
+            for vds in (VT_VDS, SATURATION_VDS, FULL_ON):
+                name = device_name(kind, l, vds)
+                lines.append(f"Vd{name} d{name} 0 {sign * vds:g}")
+                lines.append(instance(name, f"d{name}", gate, "0", "0", kind, DRIVE_WIDTH, l))
+                saved.append(f"i(vd{name})")
+    lines.append(".save " + " ".join(saved))
+    lines.append(f".dc Vg 0 {FULL_ON:g} {DRIVE_STEP:g}")
+    return lines
+
+
+def tail_sweep_deck(corner, lengths):
+    """The input pair's bias: gate at 0.88 V, body at ground, source at the tail node swept, |VDS| 0.6 V.
+    Two devices per length, their gates 1 mV apart, give gm by central difference."""
+    lines = [f"* drive tail sweep {corner.name}", *model_header(corner), "Vtail tail 0 0",
+             f"Vofs offset 0 {SATURATION_VDS:g}", "Edrain drain offset tail 0 1",
+             f"Vlow glow 0 {INPUT_COMMON_MODE - GM_DELTA / 2:g}", f"Vhigh ghigh 0 {INPUT_COMMON_MODE + GM_DELTA / 2:g}"]
+    saved = ["v(tail)"]
+    for l in lengths:
+        for side in ("low", "high"):
+            name = f"{device_name('nfet', l, SATURATION_VDS)}{side}"
+            lines.append(f"Vs{name} s{name} tail 0")
+            lines.append(instance(name, "drain", f"g{side}", f"s{name}", "0", "nfet", DRIVE_WIDTH, l))
+            saved.append(f"i(vs{name})")
+    lines.append(".save " + " ".join(saved))
+    low = INPUT_COMMON_MODE - max(OVERDRIVE_VGS)
+    high = INPUT_COMMON_MODE - min(OVERDRIVE_VGS)
+    lines.append(f".dc Vtail {low:.4f} {high:.4f} 0.01")
+    return lines
+
+
+def cap_points(kinds):
+    """(type, |VGS|, |VDS|, VSB) of each gate capacitance point."""
+    points = []
+    for kind in kinds:
+        for vgs in OVERDRIVE_VGS:
+            points.append((kind, vgs, SATURATION_VDS, 0.0))
+            if kind == "nfet":
+                points.append((kind, vgs, SATURATION_VDS, round(INPUT_COMMON_MODE - vgs, 6)))
+        points.append((kind, FULL_ON, 0.0, 0.0))
+    return points
+
+
+def cap_deck(corner, kinds, lengths):
+    """Small-signal gate current at 1 MHz, each device on its own DC bias."""
+    lines = [f"* drive gate capacitance {corner.name}", *model_header(corner)]
+    saved = []
+    for index, (kind, vgs, vds, vsb) in enumerate(cap_points(kinds)):
+        sign = 1 if kind == "nfet" else -1
+        for l in lengths:
+            name = f"c{index}l{length_tag(l)}"
+            lines.append(f"Vg{name} g{name} 0 DC {sign * (vgs + vsb):g} AC 1")
+            lines.append(f"Vs{name} s{name} 0 {sign * vsb:g}")
+            lines.append(f"Vd{name} d{name} 0 {sign * (vds + vsb):g}")
+            lines.append(instance(name, f"d{name}", f"g{name}", f"s{name}", "0", kind, DRIVE_WIDTH, l))
+            saved.append(f"i(vg{name})")
+    lines.append(".save " + " ".join(saved))
+    lines.append(f".ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}")
+    return lines
+
+
+def length_tag(l):
+    return f"{l:g}".replace(".", "p")
+
+
+def device_name(kind, l, vds):
+    return f"{kind[0]}l{length_tag(l)}v{length_tag(vds)}"
+
+
+def at(axis, values, point):
+    index = int(np.argmin(np.abs(axis - point)))
+    if abs(axis[index] - point) > 1e-6:
+        raise CharacteriseError(f"the sweep has no point at {point:g} V")
+    return float(values[index])
+
+
+def drive_rows(corners, kinds, lengths, folder, jobs):
+    decks = []
+    for corner in corners:
+        decks.append((f"drive_gate_{corner.name}", gate_sweep_deck(corner, kinds, lengths)))
+        if "nfet" in kinds:
+            decks.append((f"drive_tail_{corner.name}", tail_sweep_deck(corner, lengths)))
+        decks.append((f"drive_cap_{corner.name}", cap_deck(corner, kinds, lengths)))
+    raws = simulate(decks, folder, jobs)
+    rows = []
+    for corner in corners:
+
+        def row(kind, l, quantity, vgs, vds, vsb, value):
+            rows.append({"corner": corner.name, "process": corner.process, "temp_c": corner.temp, "type": kind,
+                         "w_um": DRIVE_WIDTH, "l_um": l, "quantity": quantity, "vgs_v": vgs, "vds_v": vds,
+                         "vsb_v": vsb, "value": value, "unit": UNITS[quantity]})
+
+        gate = raws[f"drive_gate_{corner.name}"]
+        vgs = np.abs(wave(gate, "v(gn)"))
+        caps = raws[f"drive_cap_{corner.name}"]
+        points = cap_points(kinds)
+        for kind in kinds:
+            for l in lengths:
+                current = {vds: np.abs(wave(gate, f"i(vd{device_name(kind, l, vds)})")) for vds in (VT_VDS, SATURATION_VDS, FULL_ON)}
+                level = VT_CURRENT * DRIVE_WIDTH / l
+                row(kind, l, "vt", "", VT_VDS, 0.0, constant_current_threshold(vgs, current[VT_VDS], level))
+                row(kind, l, "id", FULL_ON, FULL_ON, 0.0, at(vgs, current[FULL_ON], FULL_ON) / DRIVE_WIDTH * 1e6)
+                slope = np.gradient(current[SATURATION_VDS], vgs)
+                for point in OVERDRIVE_VGS:
+                    row(kind, l, "id", point, SATURATION_VDS, 0.0, at(vgs, current[SATURATION_VDS], point) / DRIVE_WIDTH * 1e6)
+                    row(kind, l, "gm", point, SATURATION_VDS, 0.0, at(vgs, slope, point) / DRIVE_WIDTH * 1e6)
+                if kind == "nfet":
+                    tail = raws[f"drive_tail_{corner.name}"]
+                    vtail = wave(tail, "v(tail)")
+                    name = device_name(kind, l, SATURATION_VDS)
+                    low = np.abs(wave(tail, f"i(vs{name}low)"))
+                    high = np.abs(wave(tail, f"i(vs{name}high)"))
+                    for point in OVERDRIVE_VGS:
+                        vsb = round(INPUT_COMMON_MODE - point, 6)
+                        middle = (at(vtail, low, vsb) + at(vtail, high, vsb)) / 2
+                        slope_point = (at(vtail, high, vsb) - at(vtail, low, vsb)) / GM_DELTA
+                        row(kind, l, "id", point, SATURATION_VDS, vsb, middle / DRIVE_WIDTH * 1e6)
+                        row(kind, l, "gm", point, SATURATION_VDS, vsb, slope_point / DRIVE_WIDTH * 1e6)
+                for index, (point_kind, point_vgs, point_vds, point_vsb) in enumerate(points):
+                    if point_kind != kind:
+                        continue
+                    current_ac = wave(caps, f"i(vgc{index}l{length_tag(l)})")[0]
+                    cgg = abs(current_ac.imag) / (2 * math.pi * CAP_FREQUENCY)
+                    row(kind, l, "cgg", point_vgs, point_vds, point_vsb, cgg / (DRIVE_WIDTH * l) * 1e15)
+    return rows
+
+
+def write_drive(path, rows, command):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {command}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(DRIVE_COLUMNS)
+        for row in rows:
+            writer.writerow([number(row[column]) for column in DRIVE_COLUMNS])
+
+
+def number(value):
+    if isinstance(value, float):
+        return f"{value:.5g}"
+    return str(value)
+
+
+# READERS
+
+def _table(path, columns):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read the table ({error.strerror or error})") from None
+    lines = [(number, line) for number, line in enumerate(text.split("\n"), 1) if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise ValueError(f"{path}: the table is empty")
+    header = next(csv.reader([lines[0][1]]))
+    if tuple(header) != columns:
+        raise ValueError(f"{path}: line {lines[0][0]}: header: expected {','.join(columns)}")
+    rows = []
+    for line_number, line in lines[1:]:
+        fields = next(csv.reader([line]))
+        if len(fields) != len(columns):
+            raise ValueError(f"{path}: line {line_number}: {len(fields)} fields where {len(columns)} are due")
+        rows.append((line_number, dict(zip(columns, (field.strip() for field in fields)))))
+    if not rows:
+        raise ValueError(f"{path}: the table has a header and no rows")
+    return rows
+
+
+def _real(path, line, field, text, low=None, positive=False, blank=False):
+    if text == "" and blank:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{path}: line {line}: field {field}: {text!r} is not a number") from None
+    if not math.isfinite(value) or (positive and value <= 0) or (low is not None and value < low):
+        raise ValueError(f"{path}: line {line}: field {field}: {text!r} is out of range")
+    return value
+
+
+def _choice(path, line, field, text, choices):
+    if text not in choices:
+        raise ValueError(f"{path}: line {line}: field {field}: {text!r} is not one of {', '.join(choices)}")
+    return text
+
+
+def read_pelgrom(path):
+    """Rows of kit/pelgrom.csv as dicts; a fit row has w_um and l_um "fit" and no sigma."""
+    rows, seen = [], set()
+    for line, raw in _table(path, PELGROM_COLUMNS):
+        kind = _choice(path, line, "type", raw["type"], tuple(MODELS))
+        fit = raw["w_um"] == "fit" or raw["l_um"] == "fit"
+        if fit and (raw["w_um"], raw["l_um"]) != ("fit", "fit"):
+            raise ValueError(f"{path}: line {line}: field l_um: a fit row has w_um and l_um both 'fit'")
+        row = {"type": kind}
+        if fit:
+            row.update(w_um="fit", l_um="fit", sigma_dvt_mv=None, sigma_dbeta_pct=None, seed=None)
+        else:
+            row["w_um"] = _real(path, line, "w_um", raw["w_um"], positive=True)
+            row["l_um"] = _real(path, line, "l_um", raw["l_um"], positive=True)
+            row["sigma_dvt_mv"] = _real(path, line, "sigma_dvt_mv", raw["sigma_dvt_mv"], positive=True)
+            row["sigma_dbeta_pct"] = _real(path, line, "sigma_dbeta_pct", raw["sigma_dbeta_pct"], low=0)
+            row["seed"] = int(_real(path, line, "seed", raw["seed"], positive=True))
+        samples = _real(path, line, "samples", raw["samples"], positive=True)
+        if samples != int(samples):
+            raise ValueError(f"{path}: line {line}: field samples: {raw['samples']!r} is not a count")
+        row["samples"] = int(samples)
+        row["a_vt_mv_um"] = _real(path, line, "a_vt_mv_um", raw["a_vt_mv_um"], positive=True)
+        row["a_beta_pct_um"] = _real(path, line, "a_beta_pct_um", raw["a_beta_pct_um"], low=0)
+        key = (kind, row["w_um"], row["l_um"])
+        if key in seen:
+            raise ValueError(f"{path}: line {line}: field w_um: {kind} {row['w_um']} x {row['l_um']} is listed twice")
+        seen.add(key)
+        rows.append(row)
+    for kind in {row["type"] for row in rows}:
+        if (kind, "fit", "fit") not in seen:
+            raise ValueError(f"{path}: field w_um: {kind} has no fit row")
+        if not any(row["type"] == kind and row["w_um"] != "fit" for row in rows):
+            raise ValueError(f"{path}: field w_um: {kind} has a fit row and no geometry")
+    return rows
+
+
+def read_drive(path):
+    """Rows of kit/drive.csv as dicts; bias voltages are magnitudes, vgs_v is None on a threshold row."""
+    rows, seen = [], set()
+    for line, raw in _table(path, DRIVE_COLUMNS):
+        if not re.fullmatch(r"\w[\w.+-]*", raw["corner"]):
+            raise ValueError(f"{path}: line {line}: field corner: {raw['corner']!r} is not a corner name")
+        quantity = _choice(path, line, "quantity", raw["quantity"], tuple(UNITS))
+        row = {
+            "corner": raw["corner"],
+            "process": _choice(path, line, "process", raw["process"], PROCESSES),
+            "temp_c": _real(path, line, "temp_c", raw["temp_c"], low=-273.15),
+            "type": _choice(path, line, "type", raw["type"], tuple(MODELS)),
+            "w_um": _real(path, line, "w_um", raw["w_um"], positive=True),
+            "l_um": _real(path, line, "l_um", raw["l_um"], positive=True),
+            "quantity": quantity,
+            "vgs_v": _real(path, line, "vgs_v", raw["vgs_v"], low=0, blank=quantity == "vt"),
+            "vds_v": _real(path, line, "vds_v", raw["vds_v"], low=0),
+            "vsb_v": _real(path, line, "vsb_v", raw["vsb_v"], low=0),
+            "value": _real(path, line, "value", raw["value"], positive=True),
+            "unit": _choice(path, line, "unit", raw["unit"], (UNITS[quantity],)),
+        }
+        key = tuple(row[column] for column in ("corner", "type", "w_um", "l_um", "quantity", "vgs_v", "vds_v", "vsb_v"))
+        if key in seen:
+            raise ValueError(f"{path}: line {line}: field quantity: {quantity} at this corner and bias is listed twice")
+        seen.add(key)
+        rows.append(row)
+    return rows
+
+
+# MAIN
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Characterise the kit's 1.8 V transistors for the sizer.")
+    parser.add_argument("--out", type=Path, default=KIT_TABLES, help="folder of pelgrom.csv and drive.csv")
+    parser.add_argument("--work", type=Path, default=WORK, help="folder of decks, logs and raw files")
+    parser.add_argument("--pairs", type=int, default=PELGROM_PAIRS, help="device pairs per mismatch geometry")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each")
+    parser.add_argument("--only", choices=("pelgrom", "drive"), help="one table only")
+    args = parser.parse_args(argv)
+    if args.pairs < 2 or args.jobs < 1:
+        parser.error("--pairs needs 2 or more and --jobs 1 or more")
+    command = " ".join([GENERATOR, *argv])
+    try:
+        args.out.mkdir(parents=True, exist_ok=True)
+        if args.only != "drive":
+            started = time.monotonic()
+            rows = []
+            for kind, geometries in PELGROM_GEOMETRIES.items():
+                found = pelgrom_rows(kind, geometries, args.pairs, args.work / "pelgrom", args.jobs)
+                for row in found:
+                    print(f"{kind} W {row['w_um']:g} L {row['l_um']:g}: sigma dVT {row['sigma_dvt_mv']:.3f} mV "
+                          f"(extrapolated {row['sigma_dvt_extrapolated_mv']:.3f}, mean {row['mean_dvt_mv']:+.3f}), "
+                          f"sigma dbeta {row['sigma_dbeta_pct']:.4f} % (correlation {row['correlation']:+.2f}), "
+                          f"VT {row['threshold_v']:.4f} V")
+                rows += found + [pelgrom_fit(found)]
+                print(f"{kind} fit: A_VT {rows[-1]['a_vt_mv_um']:.3f} mV*um, A_beta {rows[-1]['a_beta_pct_um']:.4f} %*um")
+            write_pelgrom(args.out / "pelgrom.csv", rows, command)
+            read_pelgrom(args.out / "pelgrom.csv")
+            print(f"pelgrom: {time.monotonic() - started:.0f} s")
+        if args.only != "pelgrom":
+            started = time.monotonic()
+            rows = drive_rows(CORNERS, tuple(MODELS), DRIVE_LENGTHS, args.work / "drive", args.jobs)
+            write_drive(args.out / "drive.csv", rows, command)
+            read_drive(args.out / "drive.csv")
+            for row in rows:
+                if row["quantity"] == "id" and row["vgs_v"] == FULL_ON:
+                    print(f"{row['corner']} {row['type']} L {row['l_um']:g}: id {row['value']:.1f} uA/um at |VGS| = |VDS| = 1.2 V")
+            print(f"drive: {time.monotonic() - started:.0f} s")
+    except (CharacteriseError, ValueError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,152 @@
+import argparse
+import math
+
+import sympy
+
+# SYMBOLS
+
+V_th, C_out, I_tail2, g_m_inv, V_DD, C_x, g_m12, g_m56, dV_in = sympy.symbols(
+    "V_th C_out I_tail2 g_m_inv V_DD C_x g_m12 g_m56 dV_in", positive=True
+)
+V_os_preamp, V_os_latch, dV_th, dS_over_S, dR_over_R = sympy.symbols(
+    "V_os_preamp V_os_latch dV_th dS_over_S dR_over_R", real=True
+)
+A_preamp, V_ov, A_VT, A_beta, WL = sympy.symbols("A_preamp V_ov A_VT A_beta WL", positive=True)
+sigma_load, sigma_latch, sigma_target = sympy.symbols("sigma_load sigma_latch sigma_target", nonnegative=True)
+
+# EQUATIONS (3), (4) AND (5)
+
+INTEGRATION_DELAY = 2 * V_th * C_out / I_tail2
+LATCH_GAIN = V_DD * I_tail2**2 * C_x / (8 * g_m12 * g_m56 * C_out * V_th**2 * dV_in)
+COMPARATOR_DELAY = INTEGRATION_DELAY + C_out / g_m_inv * sympy.log(LATCH_GAIN)
+
+OFFSET = V_os_preamp + V_os_latch / A_preamp
+
+PREAMP_OFFSET = dV_th + V_ov / 2 * (dS_over_S + dR_over_R)
+
+# STATISTICAL FORMS
+
+PREAMP_OFFSET_SIGMA = sympy.sqrt(A_VT**2 / WL + (V_ov / 2) ** 2 * (A_beta**2 / WL + sigma_load**2))
+OFFSET_SIGMA = sympy.sqrt(PREAMP_OFFSET_SIGMA**2 + (sigma_latch / A_preamp) ** 2)
+PAIR_AREA = (A_VT**2 + (V_ov / 2) ** 2 * A_beta**2) / (
+    sigma_target**2 - (V_ov / 2) ** 2 * sigma_load**2 - (sigma_latch / A_preamp) ** 2
+)
+
+EQUATIONS = {
+    "comparator_delay (3)": COMPARATOR_DELAY,
+    "offset (4)": OFFSET,
+    "preamp_offset (5)": PREAMP_OFFSET,
+    "preamp_offset_sigma": PREAMP_OFFSET_SIGMA,
+    "offset_sigma": OFFSET_SIGMA,
+    "pair_area": PAIR_AREA,
+}
+
+
+# CHECKS
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name}: must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{name}: must be finite, not {value}")
+    return float(value)
+
+
+def _positive(name, value):
+    if _finite(name, value) <= 0:
+        raise ValueError(f"{name}: must be positive, not {value}")
+    return float(value)
+
+
+def _non_negative(name, value):
+    if _finite(name, value) < 0:
+        raise ValueError(f"{name}: must not be negative, not {value}")
+    return float(value)
+
+
+# NUMERIC FORMS
+
+
+def comparator_delay(threshold, output_capacitance, tail_current, inverter_gm, supply, node_capacitance,
+                     input_gm, reset_gm, input_difference):
+    """Equation (3) in SI units: t0 + t_latch for a decision on input_difference."""
+    threshold = _positive("threshold", threshold)
+    output_capacitance = _positive("output_capacitance", output_capacitance)
+    tail_current = _positive("tail_current", tail_current)
+    inverter_gm = _positive("inverter_gm", inverter_gm)
+    supply = _positive("supply", supply)
+    node_capacitance = _positive("node_capacitance", node_capacitance)
+    input_gm = _positive("input_gm", input_gm)
+    reset_gm = _positive("reset_gm", reset_gm)
+    input_difference = _positive("input_difference", input_difference)
+
+    latch_gain = supply * tail_current**2 * node_capacitance / (
+        8 * input_gm * reset_gm * output_capacitance * threshold**2 * input_difference
+    )
+    # Refuse a gain below one, where the integration phase already leaves more
+    # than VDD/2 of imbalance and equation (3) would give a negative latch time.
+    if latch_gain < 1:
+        raise ValueError(f"input_difference: imbalance after integration exceeds VDD/2 (gain {latch_gain:.3g})")
+    return 2 * threshold * output_capacitance / tail_current + output_capacitance / inverter_gm * math.log(latch_gain)
+
+
+def offset(preamp_offset, latch_offset, preamp_gain):
+    """Equation (4)."""
+    return _finite("preamp_offset", preamp_offset) + _finite("latch_offset", latch_offset) / _positive(
+        "preamp_gain", preamp_gain
+    )
+
+
+def preamp_offset(threshold_mismatch, overdrive, beta_mismatch, load_mismatch):
+    """Equation (5), with the mismatches of S and R as fractions."""
+    return _finite("threshold_mismatch", threshold_mismatch) + _positive("overdrive", overdrive) / 2 * (
+        _finite("beta_mismatch", beta_mismatch) + _finite("load_mismatch", load_mismatch)
+    )
+
+
+def preamp_offset_sigma(area, a_vt, a_beta, overdrive, load_sigma):
+    """Sigma of equation (5) with Pelgrom terms for a pair of devices of gate area W*L each.
+
+    Units are consistent with a_vt in mV*um, a_beta in um (fraction*um), area in um^2,
+    overdrive in mV and load_sigma a fraction, giving mV.
+    """
+    area = _positive("area", area)
+    a_vt = _positive("a_vt", a_vt)
+    a_beta = _non_negative("a_beta", a_beta)
+    overdrive = _positive("overdrive", overdrive)
+    load_sigma = _non_negative("load_sigma", load_sigma)
+    return math.sqrt(a_vt**2 / area + (overdrive / 2) ** 2 * (a_beta**2 / area + load_sigma**2))
+
+
+def offset_sigma(area, a_vt, a_beta, overdrive, load_sigma, latch_sigma, preamp_gain):
+    """Equation (4) in quadrature, the latch sigma divided by the preamplifier gain."""
+    preamp = preamp_offset_sigma(area, a_vt, a_beta, overdrive, load_sigma)
+    latch = _non_negative("latch_sigma", latch_sigma) / _positive("preamp_gain", preamp_gain)
+    return math.hypot(preamp, latch)
+
+
+def pair_area(target_sigma, a_vt, a_beta, overdrive, load_sigma, latch_sigma, preamp_gain):
+    """W*L of each input device that gives target_sigma, the inverse of offset_sigma."""
+    target_sigma = _positive("target_sigma", target_sigma)
+    a_vt = _positive("a_vt", a_vt)
+    a_beta = _non_negative("a_beta", a_beta)
+    overdrive = _positive("overdrive", overdrive)
+    load_sigma = _non_negative("load_sigma", load_sigma)
+    latch = _non_negative("latch_sigma", latch_sigma) / _positive("preamp_gain", preamp_gain)
+
+    left = target_sigma**2 - (overdrive / 2 * load_sigma) ** 2 - latch**2
+    if left <= 0:
+        raise ValueError("target_sigma: the load and latch terms alone reach the target")
+    return (a_vt**2 + (overdrive / 2 * a_beta) ** 2) / left
+
+
+# COMMAND
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="athwart_sizer equations", description="Print the comparator equations.")
+    parser.parse_args(argv)
+    for name, expression in EQUATIONS.items():
+        print(f"{name} = {expression}")
+    return 0

@@ -1,0 +1,403 @@
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import jinja2
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "design" / "sizing.json"
+BUILD = ROOT / "build"
+DESIGN = ROOT / "design"
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
+MINIMUM_WIDTH = 0.42
+MINIMUM_LENGTH = 0.15
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+TERMINALS = ("d", "g", "s", "b")
+
+# SCHEMATIC GRID
+PORT_X = -160
+PORT_PITCH = 40
+DEVICE_X = 120
+DEVICE_PITCH = 280
+ROW_PITCH = 200
+PIN_PITCH = 20
+STUB = 20
+BULK_STUB = 100
+
+
+class ViewError(Exception):
+    pass
+
+
+# SIZING FILE
+
+def load_sizing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ViewError(f"{path}: sizing file not found")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ViewError(f"{path}: not valid JSON ({error})") from None
+    cells = data.get("cells") if isinstance(data, dict) else None
+    if not isinstance(cells, dict) or not cells:
+        raise ViewError(f"{path}: no \"cells\" table")
+    for name, cell in cells.items():
+        check_cell(f"{path}: cell {name}", cell, cells)
+    order(cells, path)
+    return cells
+
+
+def check_cell(where, cell, cells):
+    if not isinstance(cell, dict):
+        raise ViewError(f"{where}: not a table")
+    ports = cell.get("ports")
+    if not isinstance(ports, list) or not ports:
+        raise ViewError(f"{where}: no \"ports\" list")
+    for port in ports:
+        check_net(where, "port", port)
+    if len(set(ports)) != len(ports):
+        raise ViewError(f"{where}: a port is listed twice")
+
+    devices = cell.get("devices", [])
+    instances = cell.get("instances", [])
+    if not isinstance(devices, list) or not isinstance(instances, list):
+        raise ViewError(f"{where}: \"devices\" and \"instances\" must be lists")
+    if not devices and not instances:
+        raise ViewError(f"{where}: no devices and no instances")
+
+    names = set()
+    for device in devices:
+        if not isinstance(device, dict) or not isinstance(device.get("name"), str) or not NET.fullmatch(device["name"]):
+            raise ViewError(f"{where}: a device has no valid \"name\"")
+        label = f"{where}: device {device['name']}"
+        if device.get("type") not in MODELS:
+            raise ViewError(f"{label}: type {device.get('type')!r} is neither nfet nor pfet")
+        for terminal in TERMINALS:
+            check_net(label, terminal, device.get(terminal))
+        for key, minimum in (("w", MINIMUM_WIDTH), ("l", MINIMUM_LENGTH)):
+            value = device.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ViewError(f"{label}: {key} is missing or not a number")
+            if value < minimum - 1e-9:
+                raise ViewError(f"{label}: {key} = {value} um is below the kit's {minimum} um")
+        units = device.get("units")
+        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+            raise ViewError(f"{label}: units must be a positive whole number")
+        names.add(device["name"])
+
+    for instance in instances:
+        if not isinstance(instance, dict) or not isinstance(instance.get("name"), str) or not NET.fullmatch(instance["name"]):
+            raise ViewError(f"{where}: an instance has no valid \"name\"")
+        label = f"{where}: instance {instance['name']}"
+        if not instance["name"].upper().startswith("X"):
+            raise ViewError(f"{label}: a subcircuit instance name must start with X")
+        subcell = instance.get("cell")
+        if subcell not in cells:
+            raise ViewError(f"{label}: cell {subcell!r} is not in the sizing file")
+        pins = instance.get("pins")
+        wanted = cells[subcell].get("ports") if isinstance(cells[subcell], dict) else None
+        if not isinstance(pins, dict) or not isinstance(wanted, list) or sorted(pins) != sorted(wanted):
+            raise ViewError(f"{label}: pins must map exactly the ports of {subcell}")
+        for pin, net in pins.items():
+            check_net(label, pin, net)
+        names.add(instance["name"])
+
+    if len(names) != len(devices) + len(instances):
+        raise ViewError(f"{where}: a device or instance name is used twice")
+
+
+def check_net(where, what, net):
+    if not isinstance(net, str) or not NET.fullmatch(net):
+        raise ViewError(f"{where}: {what} net {net!r} is not a valid net name")
+
+
+def order(cells, path=SIZING):
+    """Cell names with every subcell ahead of its users."""
+    done = []
+
+    def visit(name, above):
+        if name in above:
+            raise ViewError(f"{path}: cell {name} contains itself")
+        if name in done:
+            return
+        for instance in cells[name].get("instances", []):
+            visit(instance["cell"], above + (name,))
+        done.append(name)
+
+    for name in cells:
+        visit(name, ())
+    return done
+
+
+def subcells(cells):
+    return {instance["cell"] for cell in cells.values() for instance in cell.get("instances", [])}
+
+
+def port_kinds(cells, name):
+    """ipin, opin or iopin for each port, from the terminals each port's net reaches."""
+    cell = cells[name]
+    reached = {port: set() for port in cell["ports"]}
+    for device in cell.get("devices", []):
+        if device.get("dummy"):
+            continue
+        for terminal in TERMINALS:
+            if device[terminal] in reached:
+                reached[device[terminal]].add("b" if terminal == "b" else "g" if terminal == "g" else "ds")
+    for instance in cell.get("instances", []):
+        inner = port_kinds(cells, instance["cell"])
+        for pin, net in instance["pins"].items():
+            if net in reached:
+                reached[net].add({"iopin": "b", "ipin": "g", "opin": "ds"}[inner[pin]])
+    return {port: "iopin" if "b" in kinds else "ipin" if kinds <= {"g"} else "opin" for port, kinds in reached.items()}
+
+
+# DRAWING
+
+def number(value):
+    return f"{value:g}"
+
+
+def symbol_pins(cells, name):
+    kinds = port_kinds(cells, name)
+    left = [port for port in cells[name]["ports"] if kinds[port] != "opin"]
+    right = [port for port in cells[name]["ports"] if kinds[port] == "opin"]
+    rows = max(len(left), len(right))
+    top = -PIN_PITCH * (rows + 1) // 2 // 10 * 10
+    pins = []
+    for port in cells[name]["ports"]:
+        on_left = kinds[port] != "opin"
+        row = (left if on_left else right).index(port)
+        pins.append({
+            "name": port,
+            "direction": {"ipin": "in", "opin": "out", "iopin": "inout"}[kinds[port]],
+            "x": -150 if on_left else 150,
+            "y": top + PIN_PITCH * (row + 1),
+            "stub": -130 if on_left else 130,
+            "text_x": -125 if on_left else 125,
+            "text_flip": 0 if on_left else 1,
+        })
+    return {"pins": pins, "top": top, "bottom": top + PIN_PITCH * (rows + 1)}
+
+
+def kit_terminals():
+    """Pin points of the kit's transistor symbols, by device type and terminal."""
+    terminals = {}
+    for kind, model in MODELS.items():
+        path = kit_symbols() / f"{model}.sym"
+        if not path.is_file():
+            raise ViewError(f"{path}: the kit's symbol is missing")
+        boxes = re.findall(r"(?m)^B 5 (\S+) (\S+) (\S+) (\S+) \{name=([DGSB])\b", path.read_text())
+        terminals[kind] = {name.lower(): (round((float(x1) + float(x2)) / 2), round((float(y1) + float(y2)) / 2))
+                           for x1, y1, x2, y2, name in boxes}
+        if sorted(terminals[kind]) != sorted(TERMINALS):
+            raise ViewError(f"{path}: expected pins D, G, S and B")
+    return terminals
+
+
+def stub(dx, dy):
+    """Wire from a terminal to its label, clear of the symbol's own text."""
+    if dy:
+        return 0, STUB if dy > 0 else -STUB
+    return (BULK_STUB, 0) if dx > 0 else (0, 0)
+
+
+def drawing(cells, name):
+    cell = cells[name]
+    terminals = kit_terminals()
+    kinds = port_kinds(cells, name)
+    ports = [{"name": port, "kind": kinds[port], "x": PORT_X, "y": PORT_PITCH * index} for index, port in enumerate(cell["ports"])]
+    instances, devices, labels, wires = [], [], [], []
+    y = 0
+
+    # subcells
+    for instance in cell.get("instances", []):
+        shape = symbol_pins(cells, instance["cell"])
+        y -= shape["top"]
+        instances.append({"name": instance["name"], "symbol": f"{instance['cell']}.sym", "x": DEVICE_X + 150, "y": y})
+        for pin in shape["pins"]:
+            labels.append({"net": instance["pins"][pin["name"]], "x": DEVICE_X + 150 + pin["x"], "y": y + pin["y"],
+                           "rotation": 0, "flip": 1 if pin["x"] > 0 else 0})
+        y += shape["bottom"] + ROW_PITCH // 2
+
+    # one row per group, one instance per unit
+    groups = {}
+    for device in cell.get("devices", []):
+        groups.setdefault(device.get("group", ""), []).append(device)
+    for members in groups.values():
+        y += ROW_PITCH // 2
+        column = 0
+        for device in members:
+            for unit in range(device["units"]):
+                x = DEVICE_X + DEVICE_PITCH * column
+                column += 1
+                devices.append({
+                    "name": device["name"] if device["units"] == 1 else f"{device['name']}_{unit + 1}",
+                    "symbol": f"sky130_fd_pr/{MODELS[device['type']]}.sym",
+                    "model": MODELS[device["type"]],
+                    "w": number(device["w"]),
+                    "l": number(device["l"]),
+                    "x": x,
+                    "y": y,
+                })
+                for terminal, (dx, dy) in terminals[device["type"]].items():
+                    ex, ey = stub(dx, dy)
+                    start, end = (x + dx, y + dy), (x + dx + ex, y + dy + ey)
+                    if start != end:
+                        wires.append({"start": start, "end": end})
+                    labels.append({"net": device[terminal], "x": end[0], "y": end[1], "rotation": 0, "flip": int(dx > 0)})
+        y += ROW_PITCH // 2
+    return {"ports": ports, "instances": instances, "devices": devices, "labels": labels, "wires": wires}
+
+
+def environment():
+    templates = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                   keep_trailing_newline=True)
+    templates.filters["braced"] = lambda text: "{" + str(text) + "}"
+    return templates
+
+
+def write_views(cells, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    templates = environment()
+    written = []
+    for name in order(cells):
+        schematic = folder / f"{name}.sch"
+        schematic.write_text(templates.get_template("schematic_cell.sch.j2").render(drawing(cells, name)))
+        written.append(schematic)
+        if name in subcells(cells):
+            symbol = folder / f"{name}.sym"
+            symbol.write_text(templates.get_template("symbol_cell.sym.j2").render(symbol_pins(cells, name)))
+            written.append(symbol)
+    return written
+
+
+# NETLISTING
+
+def kit_xschem():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise ViewError("PDK_ROOT is not set")
+    return Path(pdk_root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "xschem"
+
+
+def kit_symbols():
+    return kit_xschem() / "sky130_fd_pr"
+
+
+def rc_file():
+    path = kit_xschem() / "xschemrc"
+    if not path.is_file():
+        raise ViewError(f"{path}: the kit's xschemrc is missing")
+    return path
+
+
+def netlist(name, schematics, netlists):
+    """Run xschem in batch on one schematic and return the netlist path."""
+    if not shutil.which("xschem"):
+        raise ViewError("xschem is not on PATH")
+    netlists.mkdir(parents=True, exist_ok=True)
+    target = netlists / f"{name}.spice"
+    target.unlink(missing_ok=True)
+    # Run with a private HOME holding an empty .xschem, because xschem can exit 1 with no netlist without one
+    # and a user's own library would leak into the build otherwise.
+    with tempfile.TemporaryDirectory(prefix="xschem_home_") as home:
+        (Path(home) / ".xschem").mkdir()
+        environment = {**os.environ, "HOME": home, "XSCHEM_USER_LIBRARY_PATH": str(schematics.resolve())}
+        command = xschem_command(name, schematics, netlists)
+        result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=120)
+    if result.returncode != 0 or not target.is_file():
+        raise ViewError(f"xschem failed on {name}.sch (exit {result.returncode}):\n{result.stdout}{result.stderr}")
+    text = relative_paths(target.read_text(), netlists)
+    check_netlist(name, text)
+    target.write_text(text)
+    return target
+
+
+def xschem_command(name, schematics, netlists):
+    # Keep the undo buffer in memory, because runs started together clash on the one on disk.
+    # top_is_subckt writes the top cell as a real .subckt instead of a commented one.
+    return ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc_file()),
+            "--tcl", "set top_is_subckt 1; set undo_type memory",
+            "-o", str(netlists.resolve()), "-N", f"{name}.spice", str((schematics / f"{name}.sch").resolve())]
+
+
+def relative_paths(text, netlists):
+    """Replace the absolute paths of xschem's sch_path and sym_path comments, which differ between machines."""
+    def relative(match):
+        return match[1] + os.path.relpath(match[2], netlists.resolve())
+    return re.sub(r"(?m)^(\*\* s[cy][hm]_path: )(/\S*)$", relative, text)
+
+
+def check_netlist(name, text):
+    """Allow only the kit's transistors and subcircuits of our own, with no multiplier on the latter."""
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
+    if name not in defined:
+        raise ViewError(f"netlist of {name} has no .subckt {name}")
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        if not line.strip() or line[0] in "*.":
+            continue
+        words = [word for word in re.findall(r"(?:'[^']*'|\S)+", line) if "=" not in word]
+        if line[0].upper() != "X":
+            raise ViewError(f"netlist of {name} holds a non-kit element: {line}")
+        if words[-1] in defined:
+            if re.search(r"(?i)\bm\s*=", line):
+                raise ViewError(f"netlist of {name} gives a multiplier to {words[0]}")
+        elif words[-1] not in {f"sky130_fd_pr__{model}" for model in MODELS.values()}:
+            raise ViewError(f"netlist of {name} holds an unknown device: {line}")
+
+
+# COMMANDS
+
+def build(sizing=SIZING, out=BUILD):
+    cells = load_sizing(sizing)
+    schematics, netlists = Path(out) / "xschem", Path(out) / "netlist"
+    files = write_views(cells, schematics)
+    for name in order(cells):
+        files.append(netlist(name, schematics, netlists))
+    return files
+
+
+def commit(files, out=BUILD, design=DESIGN):
+    copied = []
+    for path in files:
+        target = Path(design) / path.relative_to(out)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, target)
+        copied.append(target)
+    return copied
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m athwart_sizer views",
+                                     description="Write xschem schematics and symbols from the sizing file and netlist them with xschem.")
+    parser.add_argument("--sizing", type=Path, default=SIZING, help="sizing file (default design/sizing.json)")
+    parser.add_argument("--out", type=Path, default=BUILD, help="build folder (default build)")
+    parser.add_argument("--commit", action="store_true", help="copy the views to design/xschem and design/netlist")
+    options = parser.parse_args(argv)
+
+    start = time.monotonic()
+    try:
+        files = build(options.sizing, options.out)
+        if options.commit:
+            files = commit(files, options.out)
+    except ViewError as error:
+        print(f"views: {error}", file=sys.stderr)
+        return 1
+    for path in files:
+        print(path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path)
+    print(f"views: {len(files)} files in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

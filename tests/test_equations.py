@@ -1,0 +1,256 @@
+import math
+
+import numpy
+import pytest
+import sympy
+
+from athwart_sizer import equations
+from athwart_sizer.equations import (
+    comparator_delay,
+    offset,
+    offset_sigma,
+    pair_area,
+    preamp_offset,
+    preamp_offset_sigma,
+)
+
+
+# Vth 0.5 V, Cout 10 fF, Itail2 10 uA, gm_inv 100 uS, VDD 1.2 V, Cx 10 fF, gm12 = gm56 = 50 uS, dVin 1 mV
+ROUND = dict(
+    threshold=0.5,
+    output_capacitance=10e-15,
+    tail_current=10e-6,
+    inverter_gm=100e-6,
+    supply=1.2,
+    node_capacitance=10e-15,
+    input_gm=50e-6,
+    reset_gm=50e-6,
+    input_difference=1e-3,
+)
+DELAY_SYMBOLS = dict(
+    threshold=equations.V_th,
+    output_capacitance=equations.C_out,
+    tail_current=equations.I_tail2,
+    inverter_gm=equations.g_m_inv,
+    supply=equations.V_DD,
+    node_capacitance=equations.C_x,
+    input_gm=equations.g_m12,
+    reset_gm=equations.g_m56,
+    input_difference=equations.dV_in,
+)
+SIGMA_SYMBOLS = dict(
+    area=equations.WL,
+    a_vt=equations.A_VT,
+    a_beta=equations.A_beta,
+    overdrive=equations.V_ov,
+    load_sigma=equations.sigma_load,
+    latch_sigma=equations.sigma_latch,
+    preamp_gain=equations.A_preamp,
+)
+
+
+def evaluate(expression, symbols, values):
+    return float(expression.subs({symbols[name]: value for name, value in values.items()}).evalf())
+
+
+# HAND CALCULATIONS
+
+
+def test_comparator_delay_by_hand():
+    # t0 = 2 * 0.5 * 10f / 10u = 1.0 ns
+    # Cout / gm_inv = 10f / 100u = 0.1 ns
+    # gain = 1.2 * (10u)^2 * 10f / (8 * 50u * 50u * 10f * 0.25 * 1m) = 1.2e-24 / 5e-26 = 24
+    # t_cmp = 1.0 ns + 0.1 ns * ln 24 = 1.0 + 0.1 * 3.178054 = 1.3178054 ns
+    assert comparator_delay(**ROUND) == pytest.approx(1.3178054e-9, rel=1e-7)
+
+
+def test_comparator_delay_falls_with_input():
+    # a tenfold input cuts the latch term by 0.1 ns * ln 10 = 0.2302585 ns
+    larger = dict(ROUND, input_difference=10e-3)
+    assert comparator_delay(**ROUND) - comparator_delay(**larger) == pytest.approx(0.2302585e-9, rel=1e-6)
+
+
+def test_preamp_offset_by_hand():
+    # 2 mV + 200 mV / 2 * (1% - 0.5%) = 2 + 0.5 = 2.5 mV
+    assert preamp_offset(2.0, 200.0, 0.01, -0.005) == pytest.approx(2.5)
+
+
+def test_offset_by_hand():
+    # 2.5 mV + 20 mV / 8 = 5.0 mV
+    assert offset(2.5, 20.0, 8.0) == pytest.approx(5.0)
+
+
+def test_threshold_sigma_by_hand():
+    # A_VT 5 mV*um, W*L 4 um^2 gives 5 / sqrt(4) = 2.5 mV
+    assert preamp_offset_sigma(4.0, 5.0, 0.0, 200.0, 0.0) == pytest.approx(2.5)
+
+
+def test_offset_sigma_by_hand():
+    # threshold 5 / 2 = 2.5 mV, beta 200 / 2 * 0.01 / 2 = 0.5 mV, latch 10 / 10 = 1 mV
+    # preamp sqrt(6.25 + 0.25) = 2.549510 mV, total sqrt(6.25 + 0.25 + 1) = 2.738613 mV
+    assert preamp_offset_sigma(4.0, 5.0, 0.01, 200.0, 0.0) == pytest.approx(2.549510, rel=1e-6)
+    assert offset_sigma(4.0, 5.0, 0.01, 200.0, 0.0, 10.0, 10.0) == pytest.approx(2.738613, rel=1e-6)
+
+
+def test_pair_area_by_hand():
+    # numerator 5^2 + (100 * 0.01)^2 = 26 mV^2 um^2
+    # denominator 2.5^2 - (100 * 0.005)^2 - (10 / 10)^2 = 6.25 - 0.25 - 1 = 5 mV^2
+    # W*L = 26 / 5 = 5.2 um^2
+    area = pair_area(2.5, 5.0, 0.01, 200.0, 0.005, 10.0, 10.0)
+    assert area == pytest.approx(5.2)
+    assert offset_sigma(area, 5.0, 0.01, 200.0, 0.005, 10.0, 10.0) == pytest.approx(2.5)
+
+
+# SYMBOLIC AGAINST NUMERIC
+
+
+@pytest.mark.parametrize(
+    "values",
+    [
+        ROUND,
+        dict(ROUND, threshold=0.62, tail_current=37e-6, inverter_gm=210e-6, input_difference=0.4e-3),
+        dict(ROUND, output_capacitance=3.3e-15, node_capacitance=22e-15, supply=1.08, input_gm=140e-6),
+    ],
+)
+def test_comparator_delay_symbolic_equals_numeric(values):
+    assert comparator_delay(**values) == pytest.approx(evaluate(equations.COMPARATOR_DELAY, DELAY_SYMBOLS, values), rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "values",
+    [
+        dict(area=4.0, a_vt=5.0, a_beta=0.01, overdrive=200.0, load_sigma=0.0, latch_sigma=10.0, preamp_gain=10.0),
+        dict(area=0.7, a_vt=4.2, a_beta=0.013, overdrive=150.0, load_sigma=0.008, latch_sigma=25.0, preamp_gain=4.5),
+    ],
+)
+def test_sigma_symbolic_equals_numeric(values):
+    preamp_values = {k: values[k] for k in ("area", "a_vt", "a_beta", "overdrive", "load_sigma")}
+    assert preamp_offset_sigma(**preamp_values) == pytest.approx(
+        evaluate(equations.PREAMP_OFFSET_SIGMA, SIGMA_SYMBOLS, preamp_values), rel=1e-12
+    )
+    assert offset_sigma(**values) == pytest.approx(evaluate(equations.OFFSET_SIGMA, SIGMA_SYMBOLS, values), rel=1e-12)
+
+    target = offset_sigma(**values)
+    inverse = dict((k, v) for k, v in values.items() if k != "area")
+    symbols = dict(SIGMA_SYMBOLS, target_sigma=equations.sigma_target)
+    assert pair_area(target, **inverse) == pytest.approx(values["area"], rel=1e-12)
+    assert pair_area(target, **inverse) == pytest.approx(
+        evaluate(equations.PAIR_AREA, symbols, dict(inverse, target_sigma=target)), rel=1e-12
+    )
+
+
+def test_offset_and_preamp_symbolic_equal_numeric():
+    values = {equations.V_os_preamp: 1.7, equations.V_os_latch: -12.0, equations.A_preamp: 6.0}
+    assert offset(1.7, -12.0, 6.0) == pytest.approx(float(equations.OFFSET.subs(values)))
+    values = {equations.dV_th: -1.1, equations.V_ov: 180.0, equations.dS_over_S: 0.004, equations.dR_over_R: 0.007}
+    assert preamp_offset(-1.1, 180.0, 0.004, 0.007) == pytest.approx(float(equations.PREAMP_OFFSET.subs(values)))
+
+
+def test_delay_splits_as_paper_writes_it():
+    # ln((VDD/2) / dV0) with dV0 = 4 gm12 gm56 Cout Vth^2 dVin / (Itail2^2 Cx)
+    initial_imbalance = 4 * equations.g_m12 * equations.g_m56 * equations.C_out * equations.V_th**2 * equations.dV_in / (equations.I_tail2**2 * equations.C_x)
+    first_line = equations.INTEGRATION_DELAY + equations.C_out / equations.g_m_inv * sympy.log(equations.V_DD / 2 / initial_imbalance)
+    assert sympy.simplify(sympy.expand_log(first_line - equations.COMPARATOR_DELAY, force=True)) == 0
+
+
+def test_sigma_follows_from_equations_4_and_5():
+    # independent terms add in variance, each weighted by its coefficient squared
+    spreads = {
+        equations.dV_th: equations.A_VT / sympy.sqrt(equations.WL),
+        equations.dS_over_S: equations.A_beta / sympy.sqrt(equations.WL),
+        equations.dR_over_R: equations.sigma_load,
+    }
+    variance = sum(sympy.diff(equations.PREAMP_OFFSET, term) ** 2 * spread**2 for term, spread in spreads.items())
+    assert sympy.simplify(variance - equations.PREAMP_OFFSET_SIGMA**2) == 0
+
+    spreads = {equations.V_os_preamp: equations.PREAMP_OFFSET_SIGMA, equations.V_os_latch: equations.sigma_latch}
+    variance = sum(sympy.diff(equations.OFFSET, term) ** 2 * spread**2 for term, spread in spreads.items())
+    assert sympy.simplify(variance - equations.OFFSET_SIGMA**2) == 0
+
+
+def test_pair_area_solves_sigma():
+    solutions = sympy.solve(sympy.Eq(equations.OFFSET_SIGMA**2, equations.sigma_target**2), equations.WL)
+    assert len(solutions) == 1
+    assert sympy.simplify(solutions[0] - equations.PAIR_AREA) == 0
+
+
+def test_sigma_against_sampled_equation_5():
+    # W*L 2 um^2, A_VT 5 mV*um, A_beta 0.01 um, overdrive 200 mV, load 0.4%
+    generator = numpy.random.default_rng(20240)
+    area, a_vt, a_beta, overdrive, load = 2.0, 5.0, 0.01, 200.0, 0.004
+    count = 20000
+    threshold = generator.normal(0, a_vt / math.sqrt(area), count)
+    beta = generator.normal(0, a_beta / math.sqrt(area), count)
+    resistance = generator.normal(0, load, count)
+    samples = [preamp_offset(t, overdrive, b, r) for t, b, r in zip(threshold, beta, resistance)]
+    # 1 / sqrt(2 * 20000) = 0.5% standard error of a sample sigma
+    assert numpy.std(samples) == pytest.approx(preamp_offset_sigma(area, a_vt, a_beta, overdrive, load), rel=0.02)
+
+
+# GARBLED INPUT
+
+
+@pytest.mark.parametrize("name", list(ROUND))
+@pytest.mark.parametrize("value", [0.0, -1e-6, float("nan"), float("inf"), "1", None, True])
+def test_delay_rejects_garbled(name, value):
+    with pytest.raises(ValueError, match=name):
+        comparator_delay(**dict(ROUND, **{name: value}))
+
+
+def test_delay_rejects_negative_current():
+    with pytest.raises(ValueError, match="tail_current: must be positive"):
+        comparator_delay(**dict(ROUND, tail_current=-10e-6))
+
+
+def test_delay_rejects_imbalance_past_half_supply():
+    # gain 24 at 1 mV, so 30 mV gives 0.8
+    with pytest.raises(ValueError, match="input_difference"):
+        comparator_delay(**dict(ROUND, input_difference=30e-3))
+
+
+def test_sigma_rejects_zero_area():
+    with pytest.raises(ValueError, match="area: must be positive"):
+        preamp_offset_sigma(0.0, 5.0, 0.01, 200.0, 0.0)
+    with pytest.raises(ValueError, match="area"):
+        offset_sigma(-4.0, 5.0, 0.01, 200.0, 0.0, 10.0, 10.0)
+
+
+@pytest.mark.parametrize(
+    ("arguments", "name"),
+    [
+        ((4.0, 0.0, 0.01, 200.0, 0.0), "a_vt"),
+        ((4.0, 5.0, -0.01, 200.0, 0.0), "a_beta"),
+        ((4.0, 5.0, 0.01, 0.0, 0.0), "overdrive"),
+        ((4.0, 5.0, 0.01, 200.0, -0.1), "load_sigma"),
+        ((4.0, 5.0, 0.01, 200.0, float("nan")), "load_sigma"),
+    ],
+)
+def test_sigma_rejects_garbled(arguments, name):
+    with pytest.raises(ValueError, match=name):
+        preamp_offset_sigma(*arguments)
+
+
+def test_offset_rejects_garbled():
+    with pytest.raises(ValueError, match="preamp_gain"):
+        offset(2.5, 20.0, 0.0)
+    with pytest.raises(ValueError, match="latch_offset"):
+        offset(2.5, "20", 8.0)
+    with pytest.raises(ValueError, match="overdrive"):
+        preamp_offset(2.0, -200.0, 0.01, 0.0)
+    with pytest.raises(ValueError, match="latch_sigma"):
+        offset_sigma(4.0, 5.0, 0.01, 200.0, 0.0, -1.0, 10.0)
+
+
+def test_pair_area_rejects_unreachable_target():
+    # latch term 10 / 5 = 2 mV already equals the 2 mV target
+    with pytest.raises(ValueError, match="target_sigma"):
+        pair_area(2.0, 5.0, 0.01, 200.0, 0.0, 10.0, 5.0)
+    with pytest.raises(ValueError, match="target_sigma"):
+        pair_area(0.0, 5.0, 0.01, 200.0, 0.0, 10.0, 10.0)
+
+
+def test_main_prints_every_equation(capsys):
+    assert equations.main([]) == 0
+    printed = capsys.readouterr().out
+    for name in equations.EQUATIONS:
+        assert name in printed

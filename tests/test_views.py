@@ -1,0 +1,90 @@
+import json
+import re
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from athwart_sizer import views
+
+CASES = Path(__file__).parent / "cases"
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+
+
+def read_subcircuits(path):
+    """Ports and element lines of every .subckt in a netlist."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found, current = {}, None
+    for line in text.splitlines():
+        words = re.findall(r"(?:'[^']*'|\S)+", line)
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = found.setdefault(words[1], {"ports": words[2:], "elements": []})
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["elements"].append(words)
+    return found
+
+
+def expected_devices(cell):
+    return Counter((MODELS[device["type"]], device["d"], device["g"], device["s"], device["b"], device["w"], device["l"])
+                   for device in cell["devices"] for _ in range(device["units"]))
+
+
+def netlisted_devices(elements):
+    devices = Counter()
+    for words in elements:
+        if words[-1] in MODELS.values() or any(word in MODELS.values() for word in words):
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            assert values["nf"] == "1" and values["mult"] == "1"
+            devices[(nodes[4], *nodes[:4], float(values["W"]), float(values["L"]))] += 1
+    return devices
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("first")
+    assert views.main(["--out", str(out)]) == 0
+    return out
+
+
+def test_netlist_holds_the_sizing_devices(built):
+    cells = json.loads(views.SIZING.read_text())["cells"]
+    subcircuits = read_subcircuits(built / "netlist" / "main_comparator.spice")
+    assert sorted(subcircuits) == sorted(cells)
+
+    for name, cell in cells.items():
+        netlisted = subcircuits[name]
+        assert netlisted["ports"] == cell["ports"]
+        assert netlisted_devices(netlisted["elements"]) == expected_devices(cell)
+        calls = [words for words in netlisted["elements"] if words[-1] in cells]
+        assert len(calls) + sum(netlisted_devices(netlisted["elements"]).values()) == len(netlisted["elements"])
+        for instance, words in zip(cell.get("instances", []), calls, strict=True):
+            inner = cells[instance["cell"]]["ports"]
+            assert words == [instance["name"], *(instance["pins"][port] for port in inner), instance["cell"]]
+
+
+def test_two_builds_are_byte_equal(built, tmp_path):
+    assert views.main(["--out", str(tmp_path)]) == 0
+    first = sorted(path.relative_to(built) for path in built.rglob("*") if path.is_file())
+    second = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
+    assert first == second and len(first) == 5
+    for path in first:
+        text = (tmp_path / path).read_bytes()
+        assert text == (built / path).read_bytes(), path
+        assert str(tmp_path).encode() not in text, path
+
+
+@pytest.mark.parametrize("case, problem", [
+    ("absent.json", "sizing file not found"),
+    ("views_truncated_sizing.json", "not valid JSON"),
+    ("views_missing_length.json", "device M1: l is missing"),
+    ("views_unknown_subcell.json", "cell 'core' is not in the sizing file"),
+])
+def test_bad_sizing_file_fails(case, problem, tmp_path, capsys):
+    assert views.main(["--sizing", str(CASES / case), "--out", str(tmp_path)]) == 1
+    assert problem in capsys.readouterr().err
+    assert not (tmp_path / "netlist").exists()

@@ -1,0 +1,41 @@
+# athwart-sizer
+
+athwart-sizer turns a specification into a sized double-edge-triggered coarse/fine digital LDO on SKY130, writes its schematics, netlists, benches and layouts, and signs the block off. The design follows the reference paper (A Double-Edge-Triggered Digital LDO with Built-In Adaptive VCO Clock, Sections 2 and 3). This release holds the main comparator (cells double_tail and main_comparator). The other cells are listed in signoff/pending.
+
+## Commands
+
+Set up, size, build and sign off what exists, from specs/dldo.toml:
+
+    make all
+
+Set up and pass the tests (the command CI runs):
+
+    make test
+
+Both commands create a virtual environment in .venv and install the package with its Python dependencies (numpy, scipy, sympy, spicelib, jinja2, klayout and pytest) from PyPI. Every one of them is served there, so no substitute is used.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | characterisation, benches and the project's own checks |
+| xschem | netlisting the schematics that the views step writes |
+| Magic 8.3 | the kit's device generators, and extraction inside signoff |
+| netgen | LVS inside signoff |
+| KLayout 0.30 | placement and routing (klayout.db), and DRC inside signoff |
+| signoff | the project's sign-off command |
+| the sky130A kit | under $PDK_ROOT |
+
+`signoff run signoff/dldo.toml` judges the built block. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which shrinks as the remaining cells are drawn.
+
+## Steps
+
+| Make target | Writes |
+|---|---|
+| characterise | kit/*.csv, tables from ngspice runs on the kit (not run by CI, the tables are committed) |
+| size | design/sizing.json and design/sizing_report.md |
+| views | build/xschem, build/netlist and build/benches |
+| devices | build/devices, one GDS per distinct device from Magic's generators |
+| layout | build/gds, one GDS per cell |
+| commit-views | the committed copies in design/ and benches/ that signoff holds equal to the built ones |
+| signoff | build/signoff/dldo/report.json |
