@@ -27,8 +27,8 @@ VT_CURRENT = 100e-9  # amperes per square (W/L)
 
 # PELGROM
 PELGROM_GEOMETRIES = {
-    "nfet": [(w, l) for l in (0.15, 0.5, 1.0, 2.0) for w in (1.0, 2.0, 4.0)],
-    "pfet": [(w, l) for l in (0.15, 0.5, 1.0) for w in (1.0, 2.0, 4.0)],
+    "nfet": [(width, length) for length in (0.15, 0.5, 1.0, 2.0) for width in (1.0, 2.0, 4.0)],
+    "pfet": [(width, length) for length in (0.15, 0.5, 1.0) for width in (1.0, 2.0, 4.0)],
 }
 PELGROM_PAIRS = 500
 PELGROM_VDS = 0.05
@@ -117,8 +117,8 @@ def model_header(corner, seed=None):
     return lines
 
 
-def instance(name, d, g, s, b, kind, w, l):
-    return f"X{name} {d} {g} {s} {b} {MODELS[kind]} w={w:g} l={l:g} nf=1"
+def instance(name, drain, gate, source, body, kind, width, length):
+    return f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} w={width:g} l={length:g} nf=1"
 
 
 # RUNS
@@ -144,43 +144,51 @@ def check_log(log):
 
 
 def simulate(decks, folder, jobs):
-    """Run each (name, lines) deck through spicelib; returns {name: RawRead}."""
-    sim = runner(folder, jobs)
+    """Run each (name, lines) deck through spicelib; returns {name: {trace: array}}."""
+    batch = runner(folder, jobs)
     source = folder / "decks"
     source.mkdir(exist_ok=True)
     tasks = {}
     for name, lines in decks:
         path = source / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n.end\n")
-        tasks[name] = sim.run(path, run_filename=f"{name}.sp", exe_log=True)
-    sim.wait_completion()
+        tasks[name] = batch.run(path, run_filename=f"{name}.sp", exe_log=True)
+    batch.wait_completion()
     results = {}
     for name, task in tasks.items():
         if task is None or task.retcode != 0:
-            raise CharacteriseError(f"ngspice failed on {folder / name}.sp; see {folder / name}.exe.log")
+            raise CharacteriseError(f"ngspice failed on {folder / name}.sp; see {folder / name}.exe.log and .fail")
         raw, log = task.get_results()
         check_log(log)
-        results[name] = RawRead(raw)
+        results[name] = read_raw(raw)
     return results
 
 
-def wave(raw, name):
-    return np.asarray(raw.get_trace(name).get_wave(0))
+def read_raw(path):
+    """Every trace of a raw file as its own array."""
+    # Read all traces in one pass: spicelib rereads the whole data section for each trace fetched alone
+    raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+    return {name.lower(): np.array(raw.get_wave(name)) for name in raw.get_trace_names()}
+
+
+def wave(traces, name):
+    if name not in traces:
+        raise CharacteriseError(f"the raw file has no trace {name}")
+    return traces[name]
 
 
 # PELGROM
 
-def pelgrom_seed(kind, w, l):
-    return 1 + list(MODELS).index(kind) * 100 + PELGROM_GEOMETRIES[kind].index((w, l))
+def pelgrom_seed(kind, width, length):
+    return 1 + list(MODELS).index(kind) * 100 + PELGROM_GEOMETRIES[kind].index((width, length))
 
 
-def pelgrom_deck(kind, w, l, pairs, seed):
+def pelgrom_deck(kind, width, length, pairs, seed):
     sign = 1 if kind == "nfet" else -1
-    corner = CORNERS[0]
-    lines = [f"* pelgrom {kind} w={w:g} l={l:g} pairs={pairs} seed={seed}", *model_header(corner, seed), "Vg g 0 0"]
+    lines = [f"* pelgrom {kind} w={width:g} l={length:g} pairs={pairs} seed={seed}", *model_header(CORNERS[0], seed), "Vg g 0 0"]
     for index in range(2 * pairs):
         lines.append(f"Vd{index} d{index} 0 {sign * PELGROM_VDS:g}")
-        lines.append(instance(index, f"d{index}", "g", "0", "0", kind, w, l))
+        lines.append(instance(index, f"d{index}", "g", "0", "0", kind, width, length))
     lines.append(".save v(g) " + " ".join(f"i(vd{index})" for index in range(2 * pairs)))
     lines.append(f".dc Vg 0 {sign * PELGROM_SWEEP:g} {sign * PELGROM_STEP:g}")
     return lines
@@ -209,16 +217,16 @@ def constant_current_threshold(vgs, current, level):
     above = np.nonzero(current >= level)[0]
     if len(above) == 0 or above[0] == 0:
         raise CharacteriseError(f"the drain current never crosses {level:.3g} A within the sweep")
-    k = above[0]
-    low, high = math.log(current[k - 1]), math.log(current[k])
-    return float(vgs[k - 1] + (math.log(level) - low) / (high - low) * (vgs[k] - vgs[k - 1]))
+    index = above[0]
+    low, high = math.log(current[index - 1]), math.log(current[index])
+    return float(vgs[index - 1] + (math.log(level) - low) / (high - low) * (vgs[index] - vgs[index - 1]))
 
 
-def pair_statistics(raw, pairs, w, l):
+def pair_statistics(traces, pairs, width, length):
     """Threshold by constant current, current factor by maximum transconductance, per device pair."""
-    vgs = np.abs(wave(raw, "v(g)"))
-    current = np.abs(np.array([wave(raw, f"i(vd{index})") for index in range(2 * pairs)]))
-    level = VT_CURRENT * w / l
+    vgs = np.abs(wave(traces, "v(g)"))
+    current = np.abs(np.array([wave(traces, f"i(vd{index})") for index in range(2 * pairs)]))
+    level = VT_CURRENT * width / length
     threshold = np.array([constant_current_threshold(vgs, row, level) for row in current])
     extrapolated, beta = extrapolated_threshold(vgs, current, PELGROM_VDS)
     dvt = (threshold[0::2] - threshold[1::2]) * 1e3
@@ -232,27 +240,29 @@ def pair_statistics(raw, pairs, w, l):
 
 def pelgrom_rows(kind, geometries, pairs, folder, jobs, seeds=None):
     seeds = seeds or {geometry: pelgrom_seed(kind, *geometry) for geometry in geometries}
-    decks = [(f"pelgrom_{kind}_w{w:g}_l{l:g}", pelgrom_deck(kind, w, l, pairs, seeds[(w, l)])) for w, l in geometries]
-    raws = simulate(decks, folder, jobs)
+    decks = [(f"pelgrom_{kind}_w{width:g}_l{length:g}", pelgrom_deck(kind, width, length, pairs, seeds[(width, length)]))
+             for width, length in geometries]
+    runs = simulate(decks, folder, jobs)
     rows = []
-    for (w, l), (name, _) in zip(geometries, decks):
-        found = pair_statistics(raws[name], pairs, w, l)
-        root_area = math.sqrt(w * l)
-        rows.append({"type": kind, "w_um": w, "l_um": l, "samples": pairs,
+    for (width, length), (name, _) in zip(geometries, decks):
+        found = pair_statistics(runs[name], pairs, width, length)
+        root_area = math.sqrt(width * length)
+        rows.append({"type": kind, "w_um": width, "l_um": length, "samples": pairs,
                      "sigma_dvt_mv": found["sigma_dvt_mv"], "sigma_dbeta_pct": found["sigma_dbeta_pct"],
                      "a_vt_mv_um": found["sigma_dvt_mv"] * root_area,
                      "a_beta_pct_um": found["sigma_dbeta_pct"] * root_area,
-                     "seed": seeds[(w, l)], **{key: found[key] for key in found if key not in ("sigma_dvt_mv", "sigma_dbeta_pct")}})
+                     "seed": seeds[(width, length)],
+                     **{key: found[key] for key in found if key not in ("sigma_dvt_mv", "sigma_dbeta_pct")}})
     return rows
 
 
 def pelgrom_fit(rows):
     """A for sigma = A / sqrt(WL), least squares on the relative error of each geometry."""
-    x = np.array([1 / math.sqrt(row["w_um"] * row["l_um"]) for row in rows])
+    inverse_root = np.array([1 / math.sqrt(row["w_um"] * row["l_um"]) for row in rows])
     fitted = {}
-    for sigma_key, coefficient in (("sigma_dvt_mv", "a_vt_mv_um"), ("sigma_dbeta_pct", "a_beta_pct_um")):
-        sigma = np.array([row[sigma_key] for row in rows])
-        fitted[coefficient] = float(np.sum(x / sigma) / np.sum(x**2 / sigma**2))
+    for spread, coefficient in (("sigma_dvt_mv", "a_vt_mv_um"), ("sigma_dbeta_pct", "a_beta_pct_um")):
+        sigma = np.array([row[spread] for row in rows])
+        fitted[coefficient] = float(np.sum(inverse_root / sigma) / np.sum(inverse_root**2 / sigma**2))
     return {"type": rows[0]["type"], "w_um": "fit", "l_um": "fit", "samples": sum(row["samples"] for row in rows),
             "sigma_dvt_mv": "", "sigma_dbeta_pct": "", **fitted, "seed": ""}
 
@@ -274,11 +284,11 @@ def gate_sweep_deck(corner, kinds, lengths):
     saved = ["v(gn)"]
     for kind in kinds:
         sign, gate = (1, "gn") if kind == "nfet" else (-1, "gp")
-        for l in lengths:
+        for length in lengths:
             for vds in (VT_VDS, SATURATION_VDS, FULL_ON):
-                name = device_name(kind, l, vds)
+                name = device_name(kind, length, vds)
                 lines.append(f"Vd{name} d{name} 0 {sign * vds:g}")
-                lines.append(instance(name, f"d{name}", gate, "0", "0", kind, DRIVE_WIDTH, l))
+                lines.append(instance(name, f"d{name}", gate, "0", "0", kind, DRIVE_WIDTH, length))
                 saved.append(f"i(vd{name})")
     lines.append(".save " + " ".join(saved))
     lines.append(f".dc Vg 0 {FULL_ON:g} {DRIVE_STEP:g}")
@@ -292,11 +302,11 @@ def tail_sweep_deck(corner, lengths):
              f"Vofs offset 0 {SATURATION_VDS:g}", "Edrain drain offset tail 0 1",
              f"Vlow glow 0 {INPUT_COMMON_MODE - GM_DELTA / 2:g}", f"Vhigh ghigh 0 {INPUT_COMMON_MODE + GM_DELTA / 2:g}"]
     saved = ["v(tail)"]
-    for l in lengths:
+    for length in lengths:
         for side in ("low", "high"):
-            name = f"{device_name('nfet', l, SATURATION_VDS)}{side}"
+            name = f"{device_name('nfet', length, SATURATION_VDS)}{side}"
             lines.append(f"Vs{name} s{name} tail 0")
-            lines.append(instance(name, "drain", f"g{side}", f"s{name}", "0", "nfet", DRIVE_WIDTH, l))
+            lines.append(instance(name, "drain", f"g{side}", f"s{name}", "0", "nfet", DRIVE_WIDTH, length))
             saved.append(f"i(vs{name})")
     lines.append(".save " + " ".join(saved))
     low = INPUT_COMMON_MODE - max(OVERDRIVE_VGS)
@@ -323,27 +333,27 @@ def cap_deck(corner, kinds, lengths):
     saved = []
     for index, (kind, vgs, vds, vsb) in enumerate(cap_points(kinds)):
         sign = 1 if kind == "nfet" else -1
-        for l in lengths:
-            name = f"c{index}l{length_tag(l)}"
+        for length in lengths:
+            name = f"c{index}l{length_tag(length)}"
             lines.append(f"Vg{name} g{name} 0 DC {sign * (vgs + vsb):g} AC 1")
             lines.append(f"Vs{name} s{name} 0 {sign * vsb:g}")
             lines.append(f"Vd{name} d{name} 0 {sign * (vds + vsb):g}")
-            lines.append(instance(name, f"d{name}", f"g{name}", f"s{name}", "0", kind, DRIVE_WIDTH, l))
+            lines.append(instance(name, f"d{name}", f"g{name}", f"s{name}", "0", kind, DRIVE_WIDTH, length))
             saved.append(f"i(vg{name})")
     lines.append(".save " + " ".join(saved))
     lines.append(f".ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}")
     return lines
 
 
-def length_tag(l):
-    return f"{l:g}".replace(".", "p")
+def length_tag(value):
+    return f"{value:g}".replace(".", "p")
 
 
-def device_name(kind, l, vds):
-    return f"{kind[0]}l{length_tag(l)}v{length_tag(vds)}"
+def device_name(kind, length, vds):
+    return f"{kind[0]}l{length_tag(length)}v{length_tag(vds)}"
 
 
-def at(axis, values, point):
+def value_at(axis, values, point):
     index = int(np.argmin(np.abs(axis - point)))
     if abs(axis[index] - point) > 1e-6:
         raise CharacteriseError(f"the sweep has no point at {point:g} V")
@@ -357,47 +367,46 @@ def drive_rows(corners, kinds, lengths, folder, jobs):
         if "nfet" in kinds:
             decks.append((f"drive_tail_{corner.name}", tail_sweep_deck(corner, lengths)))
         decks.append((f"drive_cap_{corner.name}", cap_deck(corner, kinds, lengths)))
-    raws = simulate(decks, folder, jobs)
+    runs = simulate(decks, folder, jobs)
     rows = []
     for corner in corners:
-
-        def row(kind, l, quantity, vgs, vds, vsb, value):
-            rows.append({"corner": corner.name, "process": corner.process, "temp_c": corner.temp, "type": kind,
-                         "w_um": DRIVE_WIDTH, "l_um": l, "quantity": quantity, "vgs_v": vgs, "vds_v": vds,
-                         "vsb_v": vsb, "value": value, "unit": UNITS[quantity]})
-
-        gate = raws[f"drive_gate_{corner.name}"]
+        gate = runs[f"drive_gate_{corner.name}"]
         vgs = np.abs(wave(gate, "v(gn)"))
-        caps = raws[f"drive_cap_{corner.name}"]
-        points = cap_points(kinds)
+        caps = runs[f"drive_cap_{corner.name}"]
         for kind in kinds:
-            for l in lengths:
-                current = {vds: np.abs(wave(gate, f"i(vd{device_name(kind, l, vds)})")) for vds in (VT_VDS, SATURATION_VDS, FULL_ON)}
-                level = VT_CURRENT * DRIVE_WIDTH / l
-                row(kind, l, "vt", "", VT_VDS, 0.0, constant_current_threshold(vgs, current[VT_VDS], level))
-                row(kind, l, "id", FULL_ON, FULL_ON, 0.0, at(vgs, current[FULL_ON], FULL_ON) / DRIVE_WIDTH * 1e6)
+            for length in lengths:
+
+                def add(quantity, bias_vgs, bias_vds, bias_vsb, value):
+                    rows.append({"corner": corner.name, "process": corner.process, "temp_c": corner.temp,
+                                 "type": kind, "w_um": DRIVE_WIDTH, "l_um": length, "quantity": quantity,
+                                 "vgs_v": bias_vgs, "vds_v": bias_vds, "vsb_v": bias_vsb, "value": value,
+                                 "unit": UNITS[quantity]})
+
+                current = {vds: np.abs(wave(gate, f"i(vd{device_name(kind, length, vds)})"))
+                           for vds in (VT_VDS, SATURATION_VDS, FULL_ON)}
+                level = VT_CURRENT * DRIVE_WIDTH / length
+                add("vt", "", VT_VDS, 0.0, constant_current_threshold(vgs, current[VT_VDS], level))
+                add("id", FULL_ON, FULL_ON, 0.0, value_at(vgs, current[FULL_ON], FULL_ON) / DRIVE_WIDTH * 1e6)
                 slope = np.gradient(current[SATURATION_VDS], vgs)
                 for point in OVERDRIVE_VGS:
-                    row(kind, l, "id", point, SATURATION_VDS, 0.0, at(vgs, current[SATURATION_VDS], point) / DRIVE_WIDTH * 1e6)
-                    row(kind, l, "gm", point, SATURATION_VDS, 0.0, at(vgs, slope, point) / DRIVE_WIDTH * 1e6)
+                    add("id", point, SATURATION_VDS, 0.0, value_at(vgs, current[SATURATION_VDS], point) / DRIVE_WIDTH * 1e6)
+                    add("gm", point, SATURATION_VDS, 0.0, value_at(vgs, slope, point) / DRIVE_WIDTH * 1e6)
                 if kind == "nfet":
-                    tail = raws[f"drive_tail_{corner.name}"]
+                    tail = runs[f"drive_tail_{corner.name}"]
                     vtail = wave(tail, "v(tail)")
-                    name = device_name(kind, l, SATURATION_VDS)
+                    name = device_name(kind, length, SATURATION_VDS)
                     low = np.abs(wave(tail, f"i(vs{name}low)"))
                     high = np.abs(wave(tail, f"i(vs{name}high)"))
                     for point in OVERDRIVE_VGS:
                         vsb = round(INPUT_COMMON_MODE - point, 6)
-                        middle = (at(vtail, low, vsb) + at(vtail, high, vsb)) / 2
-                        slope_point = (at(vtail, high, vsb) - at(vtail, low, vsb)) / GM_DELTA
-                        row(kind, l, "id", point, SATURATION_VDS, vsb, middle / DRIVE_WIDTH * 1e6)
-                        row(kind, l, "gm", point, SATURATION_VDS, vsb, slope_point / DRIVE_WIDTH * 1e6)
-                for index, (point_kind, point_vgs, point_vds, point_vsb) in enumerate(points):
-                    if point_kind != kind:
-                        continue
-                    current_ac = wave(caps, f"i(vgc{index}l{length_tag(l)})")[0]
-                    cgg = abs(current_ac.imag) / (2 * math.pi * CAP_FREQUENCY)
-                    row(kind, l, "cgg", point_vgs, point_vds, point_vsb, cgg / (DRIVE_WIDTH * l) * 1e15)
+                        below, above = value_at(vtail, low, vsb), value_at(vtail, high, vsb)
+                        add("id", point, SATURATION_VDS, vsb, (below + above) / 2 / DRIVE_WIDTH * 1e6)
+                        add("gm", point, SATURATION_VDS, vsb, (above - below) / GM_DELTA / DRIVE_WIDTH * 1e6)
+                for index, (point_kind, point_vgs, point_vds, point_vsb) in enumerate(cap_points(kinds)):
+                    if point_kind == kind:
+                        gate_current = wave(caps, f"i(vgc{index}l{length_tag(length)})")[0]
+                        cgg = abs(gate_current.imag) / (2 * math.pi * CAP_FREQUENCY)
+                        add("cgg", point_vgs, point_vds, point_vsb, cgg / (DRIVE_WIDTH * length) * 1e15)
     return rows
 
 

@@ -2,12 +2,12 @@ import argparse
 import json
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from athwart_sizer.devices import BUILD, MANIFEST, SIZING, SizingError, load_sizing, units_of
+from athwart_sizer.devices import BUILD, MANIFEST, SIZING, TERMINALS, SizingError, load_sizing, units_of
 
 # LAYERS
 NWELL = (64, 20)
@@ -15,6 +15,7 @@ DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
+LI = (67, 20)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
@@ -39,13 +40,18 @@ TRACK_WIDTH = 400
 TRACK_PITCH = 800
 TRACK_OVERHANG = 300
 TRACK_MINIMUM = 1000
+SPLIT_GAP = 400
 STRAP_WIDTH = 400
 STRAP_PITCH = 800
+STRAP_SEARCH = 100
 ROW_MARGIN = 700
 ROW_GAP = 2000
-COLUMN_MARGIN = 1000
+RING_GAP = 500
 CELL_GAP = 2000
 STRAP_OVERLAP = 500
+TIE_OVERLAP = 100
+
+CHANNELS = (("n_sd", "nfet", "sd"), ("n_gate", "nfet", "gate"), ("p_gate", "pfet", "gate"), ("p_sd", "pfet", "sd"))
 
 
 class LayoutError(RuntimeError):
@@ -69,11 +75,12 @@ class Device:
     index: int
     sd: list
     gate: db.Box
+    gate_li: db.Box
     bulk: db.Box
     ring: db.Box
     place: db.Box
     nwell: db.Box | None
-    bar_x: int
+    bars: tuple
     bar_width: int
 
     def sd_via(self, strip):
@@ -83,8 +90,15 @@ class Device:
     def gate_via(self):
         return db.Point(snap(self.gate.center().x), snap(self.gate.center().y))
 
-    def bulk_via(self):
-        return db.Point(self.bar_x, snap(self.bulk.center().y))
+    def bulk_vias(self):
+        return [db.Point(x, snap(self.bulk.center().y)) for x in self.bars]
+
+    def strip_tie(self, strip):
+        box = self.sd[strip]
+        return db.Box(box.left, self.bulk.center().y, box.right, box.bottom + TIE_OVERLAP)
+
+    def gate_tie(self):
+        return db.Box(self.gate_li.left, self.gate_li.bottom, self.gate_li.right, self.ring.top - self.bar_width // 2)
 
 
 def region(layout, cell, layer):
@@ -102,17 +116,19 @@ def classify(layout, cell):
     tap = region(layout, cell, TAP).merged()
     poly = region(layout, cell, POLY)
     licon = region(layout, cell, LICON)
+    li = region(layout, cell, LI).merged()
     if diff.is_empty() or tap.is_empty() or met1.is_empty():
         raise LayoutError(f"{name}: no diffusion, tap or met1, not a generated device with a guard ring")
     diff_contacts = licon & diff
     poly_contacts = (licon & poly) - diff
     sd = sorted((polygon.bbox() for polygon in met1.interacting(diff_contacts).each()), key=lambda box: box.left)
     gates = [polygon.bbox() for polygon in met1.interacting(poly_contacts).not_interacting(diff_contacts).each()]
+    gate_li = [polygon.bbox() for polygon in li.interacting(poly_contacts).not_interacting(diff_contacts).each()]
     bulks = [polygon.bbox() for polygon in met1.interacting(tap).each()]
     if len(sd) != 2:
         raise LayoutError(f"{name}: {len(sd)} met1 strips over diffusion contacts, expected 2 (nf=1)")
-    if not gates:
-        raise LayoutError(f"{name}: no met1 over a poly contact")
+    if not gates or len(gate_li) != 1:
+        raise LayoutError(f"{name}: no single met1 and li pad over the poly contact")
     if len(bulks) != 1:
         raise LayoutError(f"{name}: {len(bulks)} met1 shapes over the tap ring, expected 1")
     ring = tap.bbox()
@@ -121,16 +137,109 @@ def classify(layout, cell):
                   key=lambda polygon: polygon.bbox().left)
     if len(bars) < 2:
         raise LayoutError(f"{name}: the tap is not a closed ring")
+    gate = max(gates, key=lambda box: box.top)
+    if gate.bottom <= max(box.top for box in sd) or bulks[0].top >= min(box.bottom for box in sd):
+        raise LayoutError(f"{name}: gate pad not above or bulk bar not below the source/drain strips")
     everything = db.Region()
     nwell_index = layout.find_layer(*NWELL)
     for index in layout.layer_indexes():
         if index != nwell_index:
             everything += db.Region(cell.begin_shapes_rec(index))
     nwell = region(layout, cell, NWELL)
-    return Device(cell=name, index=cell.cell_index(), sd=sd, gate=max(gates, key=lambda box: box.top),
+    return Device(cell=name, index=cell.cell_index(), sd=sd, gate=gate, gate_li=gate_li[0],
                   bulk=bulks[0], ring=ring, place=everything.bbox(),
                   nwell=None if nwell.is_empty() else nwell.bbox(),
-                  bar_x=snap(bars[0].bbox().center().x), bar_width=bars[0].bbox().width())
+                  bars=(snap(bars[0].bbox().center().x), snap(bars[-1].bbox().center().x)),
+                  bar_width=bars[0].bbox().width())
+
+
+# MIRROR PAIRS
+
+def port_pairs(ports):
+    """Ports named as complements: a final P and N, or a name and the name with B."""
+    names = set(ports)
+    pairs = {}
+    for port in ports:
+        other = None
+        if port.endswith("P") and port[:-1] + "N" in names:
+            other = port[:-1] + "N"
+        elif port + "B" in names:
+            other = port + "B"
+        if other and port not in pairs and other not in pairs:
+            pairs[port] = other
+            pairs[other] = port
+    return pairs
+
+
+def mirror_map(devices, seeds):
+    """Pairs devices that map onto each other under a swap of nets grown from the seeds.
+
+    Returns the partner of each paired device (itself for a self-symmetric one) and the
+    net swap (a net that maps to itself is listed too)."""
+    mirror = dict(seeds)
+    partner = {}
+
+    def signature(device):
+        return (device["type"], device["w"], device["l"], device.get("units", 1), device.get("dummy", False))
+
+    def trial(first, second):
+        found = {}
+        for terminal in TERMINALS:
+            a, b = first[terminal], second[terminal]
+            known = mirror.get(a, found.get(a))
+            if known is not None:
+                if known != b:
+                    return None
+            elif b in mirror or found.get(b, a) != a:
+                return None
+            else:
+                found[a] = b
+                found[b] = a
+        return found
+
+    def step(strict):
+        for first in devices:
+            if first["name"] in partner:
+                continue
+            candidates = []
+            for second in devices:
+                if second["name"] in partner or signature(second) != signature(first):
+                    continue
+                found = trial(first, second)
+                if found is not None:
+                    candidates.append((second, found))
+            if len(candidates) != 1:
+                continue
+            second, found = candidates[0]
+            # a device that only matches itself fixes new nets only once nothing else moves
+            if strict and second is first and found:
+                continue
+            partner[first["name"]] = second["name"]
+            partner[second["name"]] = first["name"]
+            mirror.update(found)
+            return True
+        return False
+
+    while step(True) or step(False):
+        pass
+    return partner, mirror
+
+
+def seeds_of(spec, plans):
+    seeds = {}
+    for instance in spec.get("instances", []):
+        plan = plans[instance["cell"]]
+        for port, net in instance["pins"].items():
+            seeds[net] = instance["pins"][plan.mirror.get(port, port)]
+    for port, other in port_pairs(spec["ports"]).items():
+        seeds.setdefault(port, other)
+        seeds.setdefault(other, port)
+    for port in spec["ports"]:
+        seeds.setdefault(port, port)
+    for net, other in list(seeds.items()):
+        if seeds.get(other) != net:
+            raise LayoutError(f"{spec.get('name', 'cell')}: nets {net} and {other} do not mirror each other")
+    return seeds
 
 
 # PLACEMENT
@@ -146,25 +255,6 @@ class Placed:
     def net_of_strip(self, strip):
         first, second = ("s", "d") if self.flip else ("d", "s")
         return self.unit.net(first if strip == 0 else second)
-
-
-@dataclass
-class Stub:
-    net: str
-    x: int
-    y: int
-    channel: str
-    kind: str
-
-
-@dataclass
-class CellPlan:
-    name: str
-    cell: db.Cell
-    columns: dict
-    ceiling: int
-    area_um2: float = 0.0
-    devices: int = 0
 
 
 def centroid_order(members):
@@ -207,25 +297,100 @@ def row_order(units):
     return ordered
 
 
-def place_row(units, devices, x0):
-    """Lays each unit's left ring bar over its neighbour's right bar; returns placements and the row's right edge."""
-    placed = []
-    ring_right = None
-    right = x0
-    for unit, flip in units:
-        device = devices[unit.cell]
-        if ring_right is None:
-            x = x0 - device.place.left
+def row_plan(units, partner):
+    """Splits a row into self-symmetric blocks and left/right mirror pairs (inner first)."""
+    by_device = {}
+    groups = {}
+    for unit in units:
+        by_device.setdefault(unit.device, []).append(unit)
+        groups.setdefault(unit.group, []).append(unit)
+    blocks = []
+    taken = set()
+    for members in groups.values():
+        sequence = centroid_order(members)
+        if sequence is not None:
+            blocks.append([(unit, position >= len(sequence) / 2) for position, unit in enumerate(sequence)])
+            taken.update(unit.device for unit in members)
+    centroids = len(blocks)
+    left, right = [], []
+    for name, members in by_device.items():
+        if name in taken:
+            continue
+        other = partner.get(name, name)
+        taken.add(name)
+        if other != name and other in by_device and other not in taken:
+            taken.add(other)
+            left += [(unit, False) for unit in members]
+            right += [(unit, True) for unit in by_device[other]]
         else:
-            x = ring_right - device.bar_width - device.ring.left
-        placed.append(Placed(unit=unit, device=device, x=x, flip=flip))
-        ring_right = x + device.ring.right
-        right = max(right, x + device.place.right)
-    return placed, right
+            blocks.append([(unit, False) for unit in members])
+    return blocks, centroids, left, right
+
+
+def chain_width(items, devices):
+    widths = [devices[unit.cell].ring.width() for unit, _ in items]
+    return sum(widths) - sum(devices[unit.cell].bar_width for unit, _ in items[1:])
+
+
+def place_row(units, partner, devices):
+    """Places one row mirror-symmetric about x = axis2 / 2; returns placements and axis2."""
+    if not units:
+        return [], 0
+    blocks, centroids, left, right = row_plan(units, partner)
+    placed = []
+
+    def put(unit, flip, ring_left):
+        device = devices[unit.cell]
+        placed.append(Placed(unit=unit, device=device, x=ring_left - device.ring.left, flip=flip))
+
+    if blocks:
+        middle = 0 if centroids else max(range(len(blocks)), key=lambda index: chain_width(blocks[index], devices))
+        rest = [block for index, block in enumerate(blocks) if index != middle]
+        centre = [blocks[middle]]
+        for index, block in enumerate(rest):
+            if index % 2 == 0:
+                centre.append(block)
+            else:
+                centre.insert(0, block)
+        items = [item for block in centre for item in block]
+        edge = 0
+        bounds = []
+        for unit, flip in items:
+            device = devices[unit.cell]
+            put(unit, flip, edge)
+            bounds.append((edge, edge + device.ring.width()))
+            edge += device.ring.width() - device.bar_width
+        first = sum(len(block) for block in centre[: centre.index(blocks[middle])])
+        last = first + len(blocks[middle]) - 1
+        axis2 = bounds[first][0] + bounds[last][1]
+        outer_left, outer_right = bounds[0][0], bounds[-1][1]
+        half_left, half_right = axis2 - 2 * outer_left, 2 * outer_right - axis2
+        half = max(half_left, half_right)
+        if half_left != half_right and abs(half_left - half_right) < 2 * RING_GAP:
+            half += 2 * RING_GAP
+        if left:
+            bar = devices[left[0][0].cell].bar_width
+            edge = (axis2 - half) // 2 + (bar if half == half_left else 0)
+    else:
+        bar = devices[left[0][0].cell].bar_width
+        axis2 = bar
+        edge = bar
+    for (unit, flip), (other, other_flip) in zip(left, right):
+        device = devices[unit.cell]
+        ring_left = edge - device.ring.width()
+        put(unit, flip, ring_left)
+        put(other, other_flip, axis2 - edge)
+        edge = ring_left + device.bar_width
+    return placed, axis2
+
+
+def shift_row(placed, dx):
+    for item in placed:
+        item.x += dx
 
 
 def rail(placed):
-    """Met1 along the bottom ring bars of a row, which stop short of each other."""
+    """Met1 along the bottom ring bars of a row."""
     boxes = [item.trans * item.device.bulk for item in placed]
     heights = {(box.bottom, box.top) for box in boxes}
     if len(heights) != 1:
@@ -244,22 +409,90 @@ def set_row_y(placed, mirrored, sd_edge):
             item.trans = db.Trans(db.Trans.R0, item.x, sd_edge - place.bottom)
 
 
-def stubs_of(placed, sd_channel, gate_channel):
-    result = []
+# ROUTING
+
+@dataclass
+class Stub:
+    net: str
+    x: int
+    y: int
+    channel: str
+    kind: str
+    reach: int = 0
+
+
+@dataclass
+class Track:
+    net: str
+    channel: str
+    xs: list
+    side: str = "X"
+    links: list = field(default_factory=list)
+    left: int = 0
+    right: int = 0
+    level: int = 0
+    y: int = 0
+    reach_level: int = 0
+    shield: bool = False
+
+
+def row_terminals(placed, sd_channel, gate_channel):
+    """Stubs to route and ties drawn in place; a terminal on the row's bulk net is tied to the ring."""
+    stubs, ties, bars = [], [], {}
     for item in placed:
         device = item.device
         for strip in (0, 1):
-            point = item.trans * device.sd_via(strip)
-            result.append(Stub(item.net_of_strip(strip), point.x, point.y, sd_channel, "sd"))
-        point = item.trans * device.gate_via()
-        result.append(Stub(item.unit.g, point.x, point.y, gate_channel, "gate"))
-        point = item.trans * device.bulk_via()
-        result.append(Stub(item.unit.b, point.x, point.y, sd_channel, "bulk"))
-    return result
+            net = item.net_of_strip(strip)
+            if net == item.unit.b:
+                ties.append((MET1, item.trans * device.strip_tie(strip)))
+            else:
+                point = item.trans * device.sd_via(strip)
+                stubs.append(Stub(net, point.x, point.y, sd_channel, "sd"))
+        if item.unit.g == item.unit.b:
+            ties.append((LI, item.trans * device.gate_tie()))
+        else:
+            point = item.trans * device.gate_via()
+            stubs.append(Stub(item.unit.g, point.x, point.y, gate_channel, "gate"))
+        for via in device.bulk_vias():
+            point = item.trans * via
+            bars.setdefault(point.x, Stub(item.unit.b, point.x, point.y, sd_channel, "bulk"))
+    return stubs + [bars[x] for x in sorted(bars)], ties
 
 
-def channel_nets(stubs, channel):
-    return list(dict.fromkeys(stub.net for stub in sorted(stubs, key=lambda stub: stub.x) if stub.channel == channel))
+def side_of(xs, axis2):
+    if 2 * max(xs) < axis2:
+        return "L"
+    if 2 * min(xs) > axis2:
+        return "R"
+    return "X"
+
+
+def pair_order(spec, mirror):
+    """Each swapped pair once, first member first, in the order the devices name them."""
+    pairs = []
+    seen = set()
+    nets = [device[terminal] for device in spec.get("devices", []) for terminal in ("d", "g", "s")]
+    nets += list(spec["ports"])
+    for net in nets:
+        other = mirror.get(net, net)
+        if other != net and net not in seen:
+            seen.update((net, other))
+            pairs.append((net, other))
+    return pairs
+
+
+def hull(xs):
+    return min(xs), max(xs)
+
+
+def find_column(target, allowed, used):
+    """Nearest free strap position to target on the search grid."""
+    target = snap(target)
+    for step in range(0, 4000):
+        for x in ((target,) if step == 0 else (target - step * STRAP_SEARCH, target + step * STRAP_SEARCH)):
+            if allowed(x) and all(abs(x - other) >= STRAP_PITCH for other in used):
+                return x
+    raise LayoutError("no free strap position")
 
 
 # DRAWING
@@ -290,8 +523,6 @@ class Painter:
         self.box(MET2, db.Box(x - STUB_WIDTH // 2, low, x + STUB_WIDTH // 2, high))
 
     def track(self, y, left, right):
-        if right - left < TRACK_MINIMUM:
-            right = left + TRACK_MINIMUM
         self.box(MET3, db.Box(left, y - TRACK_WIDTH // 2, right, y + TRACK_WIDTH // 2))
 
     def strap(self, x, bottom, top):
@@ -306,6 +537,37 @@ class Painter:
 
 
 # CELLS
+
+@dataclass
+class Wire:
+    net: str
+    layer: str
+    length: int
+
+
+@dataclass
+class CellPlan:
+    name: str
+    cell: db.Cell
+    columns: dict
+    ceiling: int
+    axis2: int
+    mirror: dict
+    pairs: list = field(default_factory=list)
+    tracks: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
+    area_um2: float = 0.0
+    devices: int = 0
+
+
+def wire_lengths(plan):
+    """Drawn length in nm of each net's stubs (met2), tracks (met3) and straps (met4)."""
+    result = {}
+    for wire in plan.wires:
+        lengths = result.setdefault(wire.net, {"met2": 0, "met3": 0, "met4": 0})
+        lengths[wire.layer] += wire.length
+    return result
+
 
 def load_devices(layout, folder, cells):
     manifest = folder / MANIFEST
@@ -336,73 +598,267 @@ def load_devices(layout, folder, cells):
 def build_cell(layout, name, cells, devices, plans):
     if name in plans:
         return plans[name]
-    spec = cells[name]
+    spec = dict(cells[name], name=name)
     instances = spec.get("instances", [])
     if len(instances) > 1:
         raise LayoutError(f"{name}: one subcell instance per cell is supported, found {len(instances)}")
-    children = [(instance, build_cell(layout, instance["cell"], cells, devices, plans)) for instance in instances]
-
-    cell = layout.create_cell(name)
-    paint = Painter(layout, cell)
-    floor = 0
-    child_columns = {}
-    child_right = 0
-    for instance, plan in children:
-        cell.insert(db.CellInstArray(plan.cell.cell_index(), db.Trans(db.Trans.R0, 0, 0)))
-        floor = plan.ceiling + CELL_GAP
-        for child_port, net in instance["pins"].items():
-            if net in child_columns and child_columns[net][0] != plan.columns[child_port]:
-                raise LayoutError(f"{name}: net {net} joins two ports of {instance['name']}, which this router does not do")
-            child_columns.setdefault(net, (plan.columns[child_port], plan.ceiling))
-        child_right = plan.cell.bbox().right
+    for instance in instances:
+        build_cell(layout, instance["cell"], cells, devices, plans)
 
     units = units_of(spec)
     for kind in ("nfet", "pfet"):
         bulks = sorted({unit.b for unit in units if unit.type == kind})
         if len(bulks) > 1:
             raise LayoutError(f"{name}: {kind} bulks on {', '.join(bulks)}, but a row shares one guard ring")
-    nfets = row_order([unit for unit in units if unit.type == "nfet"])
-    pfets = row_order([unit for unit in units if unit.type == "pfet"])
-    n_row, n_right = place_row(nfets, devices, 0)
-    p_row, p_right = place_row(pfets, devices, 0)
+    seeds = seeds_of(spec, plans)
+    partner, mirror = mirror_map(spec.get("devices", []), seeds)
 
-    count = {}
-    for row, prefix in ((n_row, "n"), (p_row, "p")):
-        count[f"{prefix}_sd"] = len({item.unit.net(terminal) for item in row for terminal in ("d", "s", "b")})
-        count[f"{prefix}_gate"] = len({item.unit.g for item in row})
+    def flip(x):
+        return axis2 - x
+
+    # ROWS ABOUT ONE AXIS
+    rows = {}
+    for kind in ("nfet", "pfet"):
+        rows[kind] = place_row([unit for unit in units if unit.type == kind], partner, devices)
+    placed_rows = {kind: placed for kind, (placed, _) in rows.items()}
+    filled = [kind for kind in ("nfet", "pfet") if placed_rows[kind]]
+    axis2 = rows[filled[0]][1] if filled else 0
+    for kind in filled:
+        shift_row(placed_rows[kind], snap((axis2 - rows[kind][1]) / 2))
+    child = None
+    child_dx = 0
+    if instances:
+        instance = instances[0]
+        child = (instance, plans[instance["cell"]])
+        target = child[1].axis2
+        for kind in filled:
+            shift_row(placed_rows[kind], (target - axis2) // 2 if (target - axis2) % 2 == 0 else snap((target - axis2) / 2))
+        axis2 = target
+    lowest = min((item.x + item.device.place.left for kind in filled for item in placed_rows[kind]), default=0)
+    if lowest < 0:
+        dx = snap(-lowest)
+        for kind in filled:
+            shift_row(placed_rows[kind], dx)
+        axis2 += 2 * dx
+        child_dx = dx
+
+    cell = layout.create_cell(name)
+    paint = Painter(layout, cell)
+    floor = 0
+    child_columns = {}
+    if child:
+        instance, plan = child
+        cell.insert(db.CellInstArray(plan.cell.cell_index(), db.Trans(db.Trans.R0, child_dx, 0)))
+        floor = plan.ceiling + CELL_GAP
+        for child_port, net in instance["pins"].items():
+            xs = [x + child_dx for x in plan.columns[child_port]]
+            if net in child_columns and child_columns[net] != xs:
+                raise LayoutError(f"{name}: net {net} joins two ports of {instance['name']}, which this router does not do")
+            child_columns[net] = xs
+        child_ceiling = plan.ceiling
+
+    n_row, p_row = placed_rows["nfet"], placed_rows["pfet"]
+    set_row_y(n_row, False, 0)
+    set_row_y(p_row, True, 0)
+    provisional, _ = row_terminals(n_row, "n_sd", "n_gate")
+    more, _ = row_terminals(p_row, "p_sd", "p_gate")
+    provisional += more
+
+    # TRACKS
+    tracks = {}
+    for stub in sorted(provisional, key=lambda stub: stub.x):
+        track = tracks.setdefault((stub.channel, stub.net), Track(stub.net, stub.channel, []))
+        track.xs.append(stub.x)
+    for track in tracks.values():
+        track.side = "X" if mirror.get(track.net, track.net) == track.net else side_of(track.xs, axis2)
+    channels_of = {}
+    for (channel, net) in tracks:
+        channels_of.setdefault(net, []).append(channel)
+    ports = spec["ports"]
+    for port in ports:
+        if port not in channels_of and port not in child_columns:
+            raise LayoutError(f"{name}: port {port} reaches no device and no subcell")
+    pairs = pair_order(spec, mirror)
+    second = {b for _, b in pairs}
+    bulk_nets = {kind: placed_rows[kind][0].unit.b for kind in filled}
+    strapped = set(ports) | set(child_columns) | set(bulk_nets.values())
+    strapped |= {net for net, found in channels_of.items() if len(found) > 1}
+    strapped |= {mirror.get(net, net) for net in strapped}
+
+    # CONNECT BOTH SIDES OF A CROSS-COUPLED NET
+    def crossing_channels():
+        return {track.channel for track in tracks.values() if track.side == "X" and mirror.get(track.net, track.net) != track.net}
+
+    for a, b in pairs:
+        if a not in strapped or a in child_columns:
+            continue
+        own = [track for track in tracks.values() if track.net == a]
+        sides = {track.side for track in own}
+        if {"L", "R"} <= sides and "X" not in sides:
+            busy = crossing_channels()
+            chosen = min(own, key=lambda track: (track.channel not in busy, [c[0] for c in CHANNELS].index(track.channel)))
+            chosen.side = "X"
+            tracks[(chosen.channel, b)].side = "X"
+
+    # STRAP POSITIONS
+    columns = {net: list(xs) for net, xs in child_columns.items()}
+    used = [x for xs in columns.values() for x in xs]
+    for a, b in pairs:
+        if a not in strapped or a in columns:
+            continue
+        own = [track for track in tracks.values() if track.net == a]
+        wanted = []
+        for side in ("L", "R"):
+            xs = [x for track in own if track.side == side for x in track.xs]
+            if xs:
+                wanted.append((side, sum(xs) / len(xs)))
+        if not wanted:
+            xs = [x for track in own for x in track.xs] or [axis2 / 2 - STRAP_PITCH]
+            mean = sum(xs) / len(xs)
+            wanted.append(("L" if 2 * mean < axis2 else "R", mean))
+        columns[a], columns[b] = [], []
+        for side, target in wanted:
+            if side == "L":
+                allowed = lambda x: 2 * x <= axis2 - STRAP_PITCH and all(abs(flip(x) - other) >= STRAP_PITCH for other in used)
+            else:
+                allowed = lambda x: 2 * x >= axis2 + STRAP_PITCH and all(abs(flip(x) - other) >= STRAP_PITCH for other in used)
+            x = find_column(target, allowed, used)
+            columns[a].append(x)
+            columns[b].append(flip(x))
+            used += [x, flip(x)]
+    selfs = [net for net in list(ports) + sorted(strapped - set(ports)) if net in strapped and mirror.get(net, net) == net]
+    for net in dict.fromkeys(selfs):
+        if net in columns:
+            continue
+        centre = axis2 // 2
+        if axis2 % (2 * GRID) == 0 and all(abs(centre - other) >= STRAP_PITCH for other in used):
+            columns[net] = [centre]
+            used.append(centre)
+            continue
+        allowed = lambda x: 2 * x <= axis2 - STRAP_PITCH and all(abs(flip(x) - other) >= STRAP_PITCH for other in used + [x])
+        x = find_column(axis2 / 2 - STRAP_PITCH, allowed, used)
+        columns[net] = [x, flip(x)]
+        used += [x, flip(x)]
+
+    # SPANS
+    for track in tracks.values():
+        reach = columns.get(track.net, [])
+        if track.side == "L":
+            track.links = [x for x in reach if 2 * x <= axis2]
+        elif track.side == "R":
+            track.links = [x for x in reach if 2 * x >= axis2]
+        if not track.links:
+            track.links = list(reach)
+            if mirror.get(track.net, track.net) != track.net and track.links and track.side != side_of(track.xs + track.links, axis2):
+                track.side = "X"
+
+    def span(track, other):
+        xs = track.xs + track.links
+        if other is not None:
+            xs += [flip(x) for x in other.xs + other.links]
+        left, right = hull(xs)
+        left, right = left - TRACK_OVERHANG, right + TRACK_OVERHANG
+        short = TRACK_MINIMUM - (right - left)
+        if short > 0:
+            if track.side == "L":
+                left -= short
+            elif track.side == "R":
+                right += short
+            else:
+                left -= snap(short / 2 + GRID / 2)
+                right += snap(short / 2 + GRID / 2)
+        return left, right
+
+    for (channel, net), track in tracks.items():
+        other = mirror.get(net, net)
+        if net in second and (channel, other) in tracks:
+            continue
+        partner_track = tracks.get((channel, other))
+        track.left, track.right = span(track, partner_track)
+        if other != net and partner_track is not None:
+            partner_track.left, partner_track.right = flip(track.right), flip(track.left)
+
+    # LEVELS
+    levels = {}
+    for channel, kind, _ in CHANNELS:
+        bulk = bulk_nets.get(kind)
+        here = {net: track for (where, net), track in tracks.items() if where == channel}
+        if not here:
+            levels[channel] = []
+            continue
+        crossing, split = [], []
+        for a, b in pairs:
+            if a in here and b in here:
+                first, last = sorted((here[a], here[b]), key=lambda track: track.left)
+                (crossing if last.left - first.right < SPLIT_GAP else split).append((here[a], here[b]))
+        paired = {track.net for pair in crossing + split for track in pair}
+        singles = [track for net, track in here.items() if net not in paired and net != bulk]
+        order = []
+        if crossing:
+            shields = []
+            for index in range(2):
+                if index == 0 and bulk in here:
+                    shields.append(here[bulk])
+                else:
+                    shield = Track(bulk, channel, [], shield=True, links=list(columns[bulk]))
+                    tracks[(channel, f"{bulk}#{index}")] = shield
+                    shields.append(shield)
+            xs = [x for a, b in crossing for x in (a.left, a.right, b.left, b.right)]
+            xs += [x for track in shields for x in (track.left, track.right) if not track.shield]
+            xs += [x + sign * TRACK_OVERHANG for x in columns[bulk] for sign in (-1, 1)]
+            for track in shields:
+                track.left, track.right = hull(xs)
+            inner = [a for a, _ in crossing] + [b for _, b in reversed(crossing)]
+            order = [[shields[0]]] + [[track] for track in inner] + [[shields[1]]]
+            for a, b in crossing:
+                a.reach_level = b.reach_level = len(order) - 2 - crossing.index((a, b))
+        elif bulk in here:
+            order = [[here[bulk]]]
+        order += [list(pair) for pair in split]
+        order += [[track] for track in singles]
+        for level, members in enumerate(order):
+            for track in members:
+                track.level = level
+                if not track.reach_level:
+                    track.reach_level = level
+        levels[channel] = order
 
     # VERTICAL STACK
-    tracks_base = {}
+    count = {channel: len(order) for channel, order in levels.items()}
+    bases = {}
     y = floor
     n_height = max((item.device.place.height() for item in n_row), default=0)
     p_height = max((item.device.place.height() for item in p_row), default=0)
     if n_row:
-        n_bottom = y + TRACK_WIDTH // 2 + (count["n_sd"] - 1) * TRACK_PITCH + ROW_MARGIN
+        n_bottom = y + TRACK_WIDTH // 2 + max(count["n_sd"] - 1, 0) * TRACK_PITCH + ROW_MARGIN
         set_row_y(n_row, False, n_bottom)
         n_top = n_bottom + n_height
-        tracks_base["n_sd"] = (n_bottom - ROW_MARGIN, -1)
-        tracks_base["n_gate"] = (n_top + ROW_MARGIN, +1)
-        y = n_top + ROW_MARGIN + (count["n_gate"] - 1) * TRACK_PITCH + TRACK_WIDTH // 2
+        bases["n_sd"] = (n_bottom - ROW_MARGIN, -1)
+        bases["n_gate"] = (n_top + ROW_MARGIN, +1)
+        y = n_top + ROW_MARGIN + max(count["n_gate"] - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2
     if p_row:
-        p_bottom = y + TRACK_WIDTH // 2 + (count["p_gate"] - 1) * TRACK_PITCH + ROW_MARGIN
+        p_bottom = y + TRACK_WIDTH // 2 + max(count["p_gate"] - 1, 0) * TRACK_PITCH + ROW_MARGIN
         if n_row:
             p_bottom = max(p_bottom + TRACK_PITCH - TRACK_WIDTH, n_top + ROW_GAP)
         p_top = p_bottom + p_height
         set_row_y(p_row, True, p_top)
-        tracks_base["p_gate"] = (p_bottom - ROW_MARGIN, -1)
-        tracks_base["p_sd"] = (p_top + ROW_MARGIN, +1)
-        y = p_top + ROW_MARGIN + (count["p_sd"] - 1) * TRACK_PITCH + TRACK_WIDTH // 2
+        bases["p_gate"] = (p_bottom - ROW_MARGIN, -1)
+        bases["p_sd"] = (p_top + ROW_MARGIN, +1)
+        y = p_top + ROW_MARGIN + max(count["p_sd"] - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2
     ceiling = y + TRACK_WIDTH
-
-    stubs = stubs_of(n_row, "n_sd", "n_gate") + stubs_of(p_row, "p_sd", "p_gate")
-    track_y = {}
-    for channel, (base, direction) in tracks_base.items():
-        for rank, net in enumerate(channel_nets(stubs, channel)):
-            track_y[(channel, net)] = base + direction * rank * TRACK_PITCH
+    for track in tracks.values():
+        base, direction = bases[track.channel]
+        track.y = base + direction * track.level * TRACK_PITCH
+    stubs, ties = row_terminals(n_row, "n_sd", "n_gate")
+    more, more_ties = row_terminals(p_row, "p_sd", "p_gate")
+    stubs += more
+    ties += more_ties
 
     # DEVICES AND WELLS
     for item in n_row + p_row:
         cell.insert(db.CellInstArray(item.device.index, item.trans))
+    for layer, box in ties:
+        paint.box(layer, box)
     for row in (n_row, p_row):
         if row:
             paint.box(MET1, rail(row))
@@ -414,54 +870,67 @@ def build_cell(layout, name, cells, devices, plans):
                 cover += box
             paint.box(NWELL, cover)
 
-    # COLUMNS
-    ports = spec["ports"]
-    channels_of = {}
-    for (channel, net) in track_y:
-        channels_of.setdefault(net, []).append(channel)
-    strapped = [net for net in ports if net in channels_of or net in child_columns]
-    strapped += [net for net in channels_of if net not in strapped and (len(channels_of[net]) > 1 or net in child_columns)]
-    for port in ports:
-        if port not in channels_of and port not in child_columns:
-            raise LayoutError(f"{name}: port {port} reaches no device and no subcell")
-    next_column = max(n_right, p_right, child_right) + COLUMN_MARGIN
-    columns = {}
-    for net in strapped:
-        if net in child_columns:
-            columns[net] = child_columns[net][0]
-        else:
-            columns[net] = next_column
-            next_column += STRAP_PITCH
-
     # STUBS AND TRACKS
+    wires = []
     for stub in stubs:
+        track = tracks[(stub.channel, stub.net)]
+        base, direction = bases[stub.channel]
+        reach = base + direction * track.reach_level * TRACK_PITCH
         point = db.Point(stub.x, stub.y)
-        target = track_y[(stub.channel, stub.net)]
         paint.via1(point, stub.kind == "gate")
-        paint.stub(stub.x, stub.y, target)
-        paint.via2(db.Point(stub.x, target))
-    for (channel, net), ty in track_y.items():
-        xs = [stub.x for stub in stubs if stub.channel == channel and stub.net == net]
-        if net in columns:
-            xs.append(columns[net])
-            paint.via3(db.Point(columns[net], ty))
-        paint.track(ty, min(xs) - TRACK_OVERHANG, max(xs) + TRACK_OVERHANG)
+        paint.stub(stub.x, stub.y, reach)
+        paint.via2(db.Point(stub.x, track.y))
+        wires.append(Wire(stub.net, "met2", abs(reach - stub.y)))
+    for track in tracks.values():
+        for x in track.links:
+            paint.via3(db.Point(x, track.y))
+        paint.track(track.y, track.left, track.right)
+        wires.append(Wire(track.net, "met3", track.right - track.left))
 
     # STRAPS AND PORTS
-    for net in strapped:
-        ys = [ty for (channel, other), ty in track_y.items() if other == net]
-        bottom = min(ys, default=ceiling) - TRACK_WIDTH // 2
-        top = max(ys, default=floor) + TRACK_WIDTH // 2
-        if net in child_columns:
-            bottom = min(bottom, child_columns[net][1] - STRAP_OVERLAP)
-        if net in ports:
-            top = ceiling
-        box = paint.strap(columns[net], bottom, top)
-        if net in ports:
-            paint.port(net, box)
+    reaches = {}
+    for track in tracks.values():
+        for x in track.links:
+            low, high = reaches.get((track.net, x), (track.y, track.y))
+            reaches[(track.net, x)] = (min(low, track.y), max(high, track.y))
+    straps = {}
+    for net, xs in columns.items():
+        for x in xs:
+            if (net, x) not in reaches and net not in ports:
+                continue
+            low, high = reaches.get((net, x), (ceiling, ceiling))
+            bottom, top = low - TRACK_WIDTH // 2, high + TRACK_WIDTH // 2
+            if net in child_columns:
+                bottom = min(bottom, child_ceiling - STRAP_OVERLAP)
+            if net in ports:
+                top = ceiling
+            straps[(net, x)] = (bottom, top)
+    for (net, x), (bottom, top) in list(straps.items()):
+        twin = (mirror.get(net, net), flip(x))
+        if twin in straps and twin != (net, x):
+            other = straps[twin]
+            straps[(net, x)] = (min(bottom, other[0]), max(top, other[1]))
+    for net in ports:
+        labelled = False
+        for x in columns[net]:
+            if (net, x) not in straps:
+                continue
+            box = paint.strap(x, *straps[(net, x)])
+            if not labelled:
+                paint.port(net, box)
+                labelled = True
+    for (net, x), (bottom, top) in straps.items():
+        if net not in ports:
+            paint.strap(x, bottom, top)
+    for (net, x), (bottom, top) in straps.items():
+        wires.append(Wire(net, "met4", top - bottom))
+    for wire in wires:
+        wire.net = wire.net.split("#")[0]
 
     bbox = cell.bbox()
     plan = CellPlan(name=name, cell=cell, columns={port: columns[port] for port in ports}, ceiling=ceiling,
+                    axis2=axis2, mirror={port: mirror.get(port, port) for port in ports},
+                    pairs=pairs, tracks=list(tracks.values()), wires=wires,
                     area_um2=bbox.width() * bbox.height() * layout.dbu ** 2, devices=len(units))
     plans[name] = plan
     return plan

@@ -14,19 +14,23 @@ GENERATOR = "python -m athwart_sizer size"
 # FIXED CHOICES
 PAIR_LENGTH = 1.0
 PAIR_UNITS = 2
+PAIR_START_WIDTH = 8.0
 SHORT = 0.15
-TAIL_DROP = 0.1  # volts across the clocked tail at the start of integration
-LATCH_SHARE = 1 / 3  # of the comparator sigma, left to the latch
+TAIL1_LENGTH = 2.0
+TAIL1_WIDTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 DELAY_MARGIN = 0.5  # of the clock's high phase
-TAIL_WIDTHS = (1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0)
-RESET_GEOMETRIES = ((1.0, 0.15), (1.0, 0.3), (1.0, 0.5), (2.0, 0.5), (2.0, 1.0), (4.0, 1.0))
 JUNCTION_SHARE = 0.5  # drain capacitance per um of width as a share of the gate's at L 0.15
 
+# The latch pfets stay at the smallest drive. Their pull-up fights MN5 and
+# MN6, so a wider or longer pfet raises its share of the offset although its
+# own mismatch falls.
+LATCH_P = (1.0, SHORT)
+LATCH_N = (1.0, SHORT)
+RESET_N = (4.0, 0.5)
+PRECHARGE = (2.0, 0.5)
+TAIL2 = (4.0, SHORT)
 LOGIC_P = (1.0, SHORT)
 LOGIC_N = (0.5, SHORT)
-PRECHARGE = (1.0, SHORT)
-LATCH_P = (2.0, SHORT)
-LATCH_N = (1.0, SHORT)
 
 
 class SizingError(ValueError):
@@ -46,39 +50,56 @@ def drain_cap(tables, corner, kind, size):
     return JUNCTION_SHARE * tables.cgg_per_um2(corner, kind) * size[0] * SHORT
 
 
+def tail1_current(tables, corner, size):
+    return tables.id_per_um(corner, "nfet", size[1]) * size[0]
+
+
+def pair_overdrive(spec, tables, corner, sizes):
+    """Overdrive of one input device carrying half the first-stage tail current."""
+    width = sizes["input_pair"][0] * sizes["input_units"]
+    per_um = tail1_current(tables, corner, sizes["tail1"]) / 2 / width
+    vgs = tables.gate_voltage(corner, "nfet", sizes["input_pair"][1], per_um)
+    return vgs - tables.vt(corner, "nfet", sizes["input_pair"][1])
+
+
 # OFFSET
 
 
-def size_offset(spec, tables):
+def latch_sigma(tables, sizes):
+    """Offset of the latch stage before division by the preamplifier gain, equation (4)."""
+    reset = tables.sigma_vt("nfet", *sizes["reset_n"])
+    pull_up = tables.sigma_vt("pfet", *sizes["latch_p"])
+    return math.hypot(reset, pull_up)
+
+
+def offset_terms(spec, tables, sizes):
+    overdrive = max(pair_overdrive(spec, tables, "tt", sizes), 0.02)
+    gain = 2 * tables.vt("tt", "nfet", sizes["reset_n"][1]) / overdrive
+    return overdrive, gain, latch_sigma(tables, sizes)
+
+
+def size_pair(spec, tables, sizes):
     share = spec.accuracy.comparator_sigma_mv * 1e-3
-    a_vt = tables.a_vt("nfet")
-    a_beta = tables.a_beta("nfet")
-    overdrive = spec.vref - tables.vth("tt", "nfet", PAIR_LENGTH) - TAIL_DROP
-    if overdrive <= 0:
-        raise SizingError(f"ladder.tap_ratio: VREF {spec.vref:.3f} V leaves no overdrive on the input pair")
+    length = sizes["input_pair"][1]
+    a_vt = tables.a_vt("nfet", length)
+    a_beta = tables.a_beta("nfet", length)
+    overdrive, gain, latch = offset_terms(spec, tables, sizes)
+    try:
+        area = equations.pair_area(share, a_vt, a_beta, overdrive, 0.0, latch, gain)
+    except ValueError as error:
+        raise SizingError(f"accuracy.comparator_sigma_mv: {error}") from error
+    width = max(0.42, ceil_to(area / length / sizes["input_units"], 0.05))
+    return (width, length)
 
-    reset_vth = tables.vth("tt", "nfet", SHORT)
-    gain = 2 * reset_vth / overdrive
-    for reset in RESET_GEOMETRIES:
-        latch_sigma = tables.a_vt("nfet") / math.sqrt(reset[0] * reset[1])
-        if latch_sigma / gain <= LATCH_SHARE * share:
-            break
-    else:
-        raise SizingError("accuracy.comparator_sigma_mv: no reset device keeps the latch within its share")
 
-    area = equations.pair_area(share, a_vt, a_beta, overdrive, 0.0, latch_sigma, gain)
-    width = max(0.42, ceil_to(area / PAIR_LENGTH / PAIR_UNITS))
-    drawn_area = width * PAIR_LENGTH * PAIR_UNITS
-    sigma = equations.offset_sigma(drawn_area, a_vt, a_beta, overdrive, 0.0, latch_sigma, gain)
-    return {
-        "input_pair": (width, PAIR_LENGTH),
-        "reset_n": reset,
-        "overdrive_v": overdrive,
-        "preamp_gain": gain,
-        "latch_sigma_v": latch_sigma,
-        "pair_area_um2": drawn_area,
-        "sigma_v": sigma,
-    }
+def predicted_sigma(spec, tables, sizes):
+    length = sizes["input_pair"][1]
+    area = sizes["input_pair"][0] * length * sizes["input_units"]
+    overdrive, gain, latch = offset_terms(spec, tables, sizes)
+    sigma = equations.offset_sigma(
+        area, tables.a_vt("nfet", length), tables.a_beta("nfet", length), overdrive, 0.0, latch, gain
+    )
+    return sigma, overdrive, gain, latch
 
 
 # DELAY
@@ -103,20 +124,24 @@ def node_capacitances(tables, corner, sizes):
     return output, node
 
 
-def delay(spec, tables, corner, sizes, overdrive):
+def delay(spec, tables, corner, sizes):
+    """Integration down to MN5's threshold, then equation (3)."""
     output, node = node_capacitances(tables, corner, sizes)
-    tail1 = tables.id_per_um(corner, "nfet", SHORT) * sizes["tail1"][0]
-    tail2 = tables.id_per_um(corner, "pfet", SHORT) * sizes["tail2"][0]
-    threshold = tables.vth(corner, "nfet", sizes["reset_n"][1])
+    tail1 = tail1_current(tables, corner, sizes["tail1"])
+    tail2 = tables.id_per_um(corner, "pfet", sizes["tail2"][1]) * sizes["tail2"][0]
+    threshold = tables.vt(corner, "nfet", sizes["reset_n"][1])
+    integration = node * (spec.vin - threshold) / (tail1 / 2)
+    overdrive = max(pair_overdrive(spec, tables, corner, sizes), 0.02)
     input_gm = tail1 / overdrive
     reset_gm = tables.gm_per_um(corner, "nfet", sizes["reset_n"][1]) * sizes["reset_n"][0]
     inverter_gm = (
-        tables.gm_per_um(corner, "nfet", SHORT) * sizes["latch_n"][0]
-        + tables.gm_per_um(corner, "pfet", SHORT) * sizes["latch_p"][0]
+        tables.gm_per_um(corner, "nfet", sizes["latch_n"][1]) * sizes["latch_n"][0]
+        + tables.gm_per_um(corner, "pfet", sizes["latch_p"][1]) * sizes["latch_p"][0]
     )
-    return equations.comparator_delay(
+    latch = equations.comparator_delay(
         threshold, output, tail2, inverter_gm, spec.vin, node, input_gm, reset_gm, spec.decision_input
     )
+    return integration + latch
 
 
 def supply_current(spec, tables, sizes, clock_hz):
@@ -133,46 +158,56 @@ def supply_current(spec, tables, sizes, clock_hz):
     return charge * clock_hz
 
 
-def size_speed(spec, tables, sizes, overdrive):
-    for width in TAIL_WIDTHS:
-        trial = dict(sizes, tail1=(width, SHORT), tail2=(2 * width, SHORT))
-        delays = {c.name: delay(spec, tables, c.name, trial, overdrive) for c in spec.corners}
-        high_phase = {c.name: 0.5 / spec.clock_ceiling_hz[c.name] for c in spec.corners}
-        if all(delays[name] <= DELAY_MARGIN * high_phase[name] for name in delays):
-            return trial, delays, high_phase
-    raise SizingError(
-        "corner.clock_ceiling_mhz: no tail width up to "
-        f"{TAIL_WIDTHS[-1]} um decides {spec.comparator.decision_input_mv} mV within the margin"
-    )
+def high_phases(spec):
+    return {corner.name: 0.5 / spec.clock_ceiling_hz[corner.name] for corner in spec.corners}
 
 
 # SIZING
 
 
 def size(spec, tables):
-    offset = size_offset(spec, tables)
-    sizes = {
-        "input_pair": offset["input_pair"],
+    """The weakest first-stage tail that meets the delay margin, then the pair for the sigma share.
+
+    A weak tail keeps the integration slow against the latch, which is what
+    gives the preamplifier its gain in equation (4).
+    """
+    base = {
+        "input_pair": (PAIR_START_WIDTH, PAIR_LENGTH),
         "input_units": PAIR_UNITS,
-        "reset_n": offset["reset_n"],
+        "reset_n": RESET_N,
         "precharge": PRECHARGE,
+        "tail2": TAIL2,
         "latch_p": LATCH_P,
         "latch_n": LATCH_N,
         "logic_p": LOGIC_P,
         "logic_n": LOGIC_N,
     }
-    sizes, delays, high_phase = size_speed(spec, tables, sizes, offset["overdrive_v"])
-    current = supply_current(spec, tables, sizes, spec.steady_clock_hz)
-    ceiling_current = supply_current(spec, tables, sizes, spec.clock_ceiling_hz["tt"])
+    high_phase = high_phases(spec)
+    for width in TAIL1_WIDTHS:
+        sizes = dict(base, tail1=(width, TAIL1_LENGTH))
+        try:
+            for _ in range(4):
+                sizes["input_pair"] = size_pair(spec, tables, sizes)
+        except SizingError:
+            continue
+        delays = {name: delay(spec, tables, name, sizes) for name in high_phase}
+        if all(delays[name] <= DELAY_MARGIN * high_phase[name] for name in delays):
+            break
+    else:
+        raise SizingError(
+            "corner.clock_ceiling_mhz: no first-stage tail up to "
+            f"{TAIL1_WIDTHS[-1]} um decides {spec.comparator.decision_input_mv:g} mV within the margin"
+        )
+    sigma, overdrive, gain, latch = predicted_sigma(spec, tables, sizes)
     prediction = {
-        "offset_sigma_mv": round(offset["sigma_v"] * 1e3, 3),
-        "overdrive_v": round(offset["overdrive_v"], 3),
-        "preamp_gain": round(offset["preamp_gain"], 2),
-        "latch_sigma_mv": round(offset["latch_sigma_v"] * 1e3, 2),
+        "offset_sigma_mv": round(sigma * 1e3, 3),
+        "overdrive_v": round(overdrive, 3),
+        "preamp_gain": round(gain, 2),
+        "latch_sigma_mv": round(latch * 1e3, 2),
         "delay_ns": {name: round(value * 1e9, 3) for name, value in delays.items()},
         "high_phase_ns": {name: round(value * 1e9, 3) for name, value in high_phase.items()},
-        "supply_ua_steady": round(current * 1e6, 2),
-        "supply_ua_ceiling_tt": round(ceiling_current * 1e6, 2),
+        "supply_ua_steady": round(supply_current(spec, tables, sizes, spec.steady_clock_hz) * 1e6, 2),
+        "supply_ua_ceiling_tt": round(supply_current(spec, tables, sizes, spec.clock_ceiling_hz["tt"]) * 1e6, 2),
     }
     return sizes, prediction
 
