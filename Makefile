@@ -2,9 +2,9 @@ PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
 SPEC ?= specs/dldo.toml
 SIGNOFF ?= signoff/dldo.toml
 
-.PHONY: all setup test characterise size views devices layout build commit-views signoff
+.PHONY: all setup test characterise size views devices layout build commit-views signoff check
 
-all: setup size build signoff
+all: setup size build signoff check
 
 # SETUP
 setup: .venv/installed
@@ -44,3 +44,8 @@ commit-views:
 # SIGN-OFF
 signoff: build
 	signoff run $(SIGNOFF)
+
+# OWN CHECKS
+check:
+	$(PYTHON) -m athwart_sizer.checks delay
+	$(PYTHON) -m athwart_sizer.checks offset build/signoff/dldo/report.json

@@ -366,11 +366,14 @@ def place_row(units, partner, devices):
         outer_left, outer_right = bounds[0][0], bounds[-1][1]
         half_left, half_right = axis2 - 2 * outer_left, 2 * outer_right - axis2
         half = max(half_left, half_right)
-        if half_left != half_right and abs(half_left - half_right) < 2 * RING_GAP:
-            half += 2 * RING_GAP
         if left:
             bar = devices[left[0][0].cell].bar_width
-            edge = (axis2 - half) // 2 + (bar if half == half_left else 0)
+            # abut where the ring bars can be shared, else keep both gaps clear of the tap rules
+            if abs(half_left - half_right) in range(1, 2 * (RING_GAP + bar)):
+                half += 2 * RING_GAP
+                edge = (axis2 - half) // 2
+            else:
+                edge = (axis2 - half) // 2 + bar
     else:
         bar = devices[left[0][0].cell].bar_width
         axis2 = bar

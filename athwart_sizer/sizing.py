@@ -3,6 +3,8 @@ import json
 import math
 from pathlib import Path
 
+import scipy.optimize
+
 from athwart_sizer import equations, topology
 from athwart_sizer.spec import SpecError, load_spec, write_atomically
 from athwart_sizer.tables import Tables
@@ -15,6 +17,7 @@ GENERATOR = "python -m athwart_sizer size"
 PAIR_LENGTH = 1.0
 PAIR_UNITS = 2
 PAIR_START_WIDTH = 8.0
+MAX_PAIR_WIDTH = 40.0
 SHORT = 0.15
 TAIL1_LENGTH = 2.0
 TAIL1_WIDTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
@@ -78,18 +81,42 @@ def offset_terms(spec, tables, sizes):
     return overdrive, gain, latch_sigma(tables, sizes)
 
 
+def required_width(spec, tables, sizes, width):
+    """Unit width that equations (4) and (5) ask for when the pair is drawn at width."""
+    trial = dict(sizes, input_pair=(width, sizes["input_pair"][1]))
+    length = trial["input_pair"][1]
+    overdrive, gain, latch = offset_terms(spec, tables, trial)
+    area = equations.pair_area(
+        spec.accuracy.comparator_sigma_mv * 1e-3,
+        tables.a_vt("nfet", length),
+        tables.a_beta("nfet", length),
+        overdrive,
+        0.0,
+        latch,
+        gain,
+    )
+    return area / length / trial["input_units"]
+
+
 def size_pair(spec, tables, sizes):
-    share = spec.accuracy.comparator_sigma_mv * 1e-3
-    length = sizes["input_pair"][1]
-    a_vt = tables.a_vt("nfet", length)
-    a_beta = tables.a_beta("nfet", length)
-    overdrive, gain, latch = offset_terms(spec, tables, sizes)
-    try:
-        area = equations.pair_area(share, a_vt, a_beta, overdrive, 0.0, latch, gain)
-    except ValueError as error:
-        raise SizingError(f"accuracy.comparator_sigma_mv: {error}") from error
-    width = max(0.42, ceil_to(area / length / sizes["input_units"], 0.05))
-    return (width, length)
+    """The pair's overdrive, and so the gain, depends on its own width: solve for the fixed point."""
+
+    def excess(width):
+        try:
+            return required_width(spec, tables, sizes, width) - width
+        except ValueError:
+            return math.inf
+
+    low, high = 0.42, MAX_PAIR_WIDTH
+    if excess(low) <= 0:
+        return (low, sizes["input_pair"][1])
+    if not excess(high) < 0:
+        raise SizingError(
+            "accuracy.comparator_sigma_mv: no input pair up to "
+            f"{MAX_PAIR_WIDTH} um per unit meets the share with this tail"
+        )
+    width = scipy.optimize.brentq(excess, low, high, xtol=1e-4)
+    return (ceil_to(width, 0.05), sizes["input_pair"][1])
 
 
 def predicted_sigma(spec, tables, sizes):
@@ -186,8 +213,7 @@ def size(spec, tables):
     for width in TAIL1_WIDTHS:
         sizes = dict(base, tail1=(width, TAIL1_LENGTH))
         try:
-            for _ in range(4):
-                sizes["input_pair"] = size_pair(spec, tables, sizes)
+            sizes["input_pair"] = size_pair(spec, tables, sizes)
         except SizingError:
             continue
         delays = {name: delay(spec, tables, name, sizes) for name in high_phase}

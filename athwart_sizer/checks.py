@@ -1,0 +1,400 @@
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from athwart_sizer.spec import SpecError, load_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+SPEC = ROOT / "specs" / "dldo.toml"
+SIZING = ROOT / "design" / "sizing.json"
+NETLIST = ROOT / "build" / "netlist" / "main_comparator.spice"
+REPORT = ROOT / "build" / "signoff" / "dldo" / "report.json"
+LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# BANDS
+DELAY_RATIO = (0.5, 2.0)
+HIGH_PHASE_SHARE = 0.5
+SIGMA_RATIO = (0.5, 1.5)
+
+# DELAY BENCH
+CYCLES = 8
+FIRST_MEASURED = 2
+STEPS_PER_PERIOD = 2000
+RUN_TIMEOUT_S = 300
+JOBS = 3
+
+# SIGNOFF REPORT
+SIGMA_ROW = "comparator_offset_sigma"
+SIGMA_SAMPLES = 40
+
+
+class CheckError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def environment():
+    env = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+    )
+    env.filters["number"] = number
+    return env
+
+
+def read_json(path, what):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CheckError(f"{what} {path} is missing") from None
+    except OSError as error:
+        raise CheckError(f"{what} {path} cannot be read ({error.strerror})") from None
+    try:
+        return json.loads(text)
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CheckError(f"{what} {path} is not valid JSON ({error})") from None
+
+
+def finite(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CheckError(f"{where} is not a finite number: {value!r}")
+    return float(value)
+
+
+def member(data, key, where):
+    if not isinstance(data, dict):
+        raise CheckError(f"{where} is not a table")
+    if key not in data:
+        raise CheckError(f"{where}.{key} is missing")
+    return data[key]
+
+
+def prediction(path=SIZING):
+    return member(read_json(path, "sizing file"), "prediction", str(path))
+
+
+def within(ratio, band):
+    """Open band, so a ratio on a limit fails."""
+    return band[0] < ratio < band[1]
+
+
+# DELAY
+
+
+@dataclass(frozen=True)
+class DelayRow:
+    corner: str
+    simulated_ns: float
+    predicted_ns: float
+    high_phase_ns: float
+
+    @property
+    def ratio(self):
+        return self.simulated_ns / self.predicted_ns
+
+    @property
+    def in_band(self):
+        return within(self.ratio, DELAY_RATIO)
+
+    @property
+    def in_high_phase(self):
+        return self.simulated_ns < HIGH_PHASE_SHARE * self.high_phase_ns
+
+    @property
+    def passed(self):
+        return self.in_band and self.in_high_phase
+
+
+def delay_values(spec, corner, netlist, pdk_root):
+    period = 1.0 / spec.clock_ceiling_hz[corner.name]
+    first_edge = period / 2
+    edge = period / 200
+    vref, step = spec.vref, spec.decision_input
+    levels = [vref + (step if cycle % 2 else -step) for cycle in range(1, CYCLES + 1)]
+    points = [(0.0, levels[0])]
+    for cycle in range(2, CYCLES + 1):
+        change = first_edge + (cycle - 1) * period - period / 4
+        points += [(change, levels[cycle - 2]), (change + edge, levels[cycle - 1])]
+    return {
+        "corner": corner.name,
+        "library": Path(pdk_root) / LIBRARY,
+        "process": corner.process,
+        "temperature": corner.temperature_c,
+        "vdd": spec.vin,
+        "netlist": Path(netlist).resolve(),
+        "period": period,
+        "first_edge": first_edge,
+        "edge": edge,
+        "high_time": period / 2 - edge,
+        "vref": vref,
+        "input_points": points,
+        "measured": [(cycle, first_edge + (cycle - 1) * period) for cycle in range(FIRST_MEASURED, CYCLES + 1)],
+        "step": period / STEPS_PER_PERIOD,
+        "stop_time": first_edge + CYCLES * period,
+        "half_vdd": spec.vin / 2,
+    }
+
+
+def delay_deck(spec, corner, netlist, pdk_root):
+    return environment().get_template("check_delay.sp.j2").render(**delay_values(spec, corner, netlist, pdk_root))
+
+
+def measures(output, name):
+    """Values ngspice printed for measures NAME_<cycle>, as text, by cycle."""
+    pattern = rf"^\s*{name}_(\d+)\s*=\s*(\S+)"
+    return {int(match.group(1)): match.group(2) for match in re.finditer(pattern, output, re.MULTILINE)}
+
+
+def measured_value(found, name, cycle):
+    if cycle not in found:
+        raise CheckError(f"measure {name}_{cycle} failed or is missing")
+    try:
+        value = float(found[cycle])
+    except ValueError:
+        raise CheckError(f"measure {name}_{cycle} is not a number: {found[cycle]!r}") from None
+    if not math.isfinite(value):
+        raise CheckError(f"measure {name}_{cycle} is not finite: {found[cycle]!r}")
+    return value
+
+
+def parse_delays(output, half_vdd, cycles=range(FIRST_MEASURED, CYCLES + 1)):
+    """Delay in seconds of each measured cycle, from ngspice's printed measures."""
+    levels, delays = measures(output, "level"), measures(output, "delay")
+    found = []
+    for cycle in cycles:
+        level = measured_value(levels, "level", cycle)
+        if level >= half_vdd:
+            raise CheckError(f"OUTP and OUTN were not reset at clock edge {cycle} "
+                             f"(the higher is at {level:.3f} V), so no decision is made")
+        delay = measured_value(delays, "delay", cycle)
+        if delay <= 0:
+            raise CheckError(f"measure delay_{cycle} is not a positive delay: {delay!r}")
+        found.append(delay)
+    return found
+
+
+def greatest_delay(delays):
+    if not delays:
+        raise CheckError("no cycle was measured")
+    return max(delays)
+
+
+def run_ngspice(deck, timeout=RUN_TIMEOUT_S):
+    with tempfile.TemporaryDirectory(prefix="check_delay_") as folder:
+        path = Path(folder) / "run.sp"
+        path.write_text(deck)
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", path.name],
+                cwd=folder,
+                capture_output=True,
+                text=True,
+                timeout=timeout,
+                env={**os.environ, "OMP_NUM_THREADS": "1"},
+            )
+        except subprocess.TimeoutExpired:
+            raise CheckError(f"ngspice did not finish within {timeout} s") from None
+        except FileNotFoundError:
+            raise CheckError("ngspice is not on PATH") from None
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        tail = "\n".join(output.splitlines()[-10:])
+        raise CheckError(f"ngspice exited with {result.returncode}\n{tail}")
+    return output
+
+
+def simulate_corner(spec, corner, netlist, pdk_root, timeout=RUN_TIMEOUT_S):
+    output = run_ngspice(delay_deck(spec, corner, netlist, pdk_root), timeout)
+    return greatest_delay(parse_delays(output, spec.vin / 2))
+
+
+def simulate_delays(spec, netlist=NETLIST, jobs=JOBS, timeout=RUN_TIMEOUT_S):
+    """Greatest decision delay in seconds per corner, or the CheckError that stopped the corner."""
+    if not Path(netlist).is_file():
+        raise CheckError(f"netlist {netlist} is missing (make views)")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CheckError("PDK_ROOT is not set")
+    if not (Path(pdk_root) / LIBRARY).is_file():
+        raise CheckError(f"model library {Path(pdk_root) / LIBRARY} is missing")
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:
+        futures = {corner.name: pool.submit(simulate_corner, spec, corner, netlist, pdk_root, timeout)
+                   for corner in spec.corners}
+        results = {}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except CheckError as error:
+                results[name] = error
+    return results
+
+
+def predicted_delays(predicted, corners):
+    """prediction.delay_ns of the sizing file for each corner, in ns."""
+    table = member(predicted, "delay_ns", "prediction")
+    delays = {}
+    for corner in corners:
+        where = f"prediction.delay_ns.{corner}"
+        delays[corner] = finite(member(table, corner, "prediction.delay_ns"), where)
+        if delays[corner] <= 0:
+            raise CheckError(f"{where} is not positive: {delays[corner]!r}")
+    return delays
+
+
+def judge_delays(simulated_ns, predicted_ns, high_phase_ns):
+    """One row per simulated corner, delays in ns."""
+    return [DelayRow(corner, finite(simulated, f"simulated delay at {corner}"), predicted_ns[corner],
+                     high_phase_ns[corner])
+            for corner, simulated in simulated_ns.items()]
+
+
+def delay_verdict(row):
+    problems = []
+    if not row.in_band:
+        problems.append(f"ratio outside {DELAY_RATIO[0]:g} to {DELAY_RATIO[1]:g}")
+    if not row.in_high_phase:
+        problems.append(f"not below {HIGH_PHASE_SHARE:g} of the high phase")
+    return ", ".join(problems) or "pass"
+
+
+def delay_table(rows, errors=None):
+    """Rows in their order, then the corners that failed to simulate."""
+    lines = [f"{'corner':10} {'simulated ns':>12} {'predicted ns':>12} {'ratio':>6} {'high phase ns':>13}  verdict"]
+    for row in rows:
+        lines.append(f"{row.corner:10} {row.simulated_ns:12.3f} {row.predicted_ns:12.3f} {row.ratio:6.2f} "
+                     f"{row.high_phase_ns:13.3f}  {delay_verdict(row)}")
+    for corner, error in (errors or {}).items():
+        lines.append(f"{corner:10} {'-':>12} {'-':>12} {'-':>6} {'-':>13}  FAIL, {error}")
+    return "\n".join(lines)
+
+
+def check_delay(spec_path=SPEC, sizing=SIZING, netlist=NETLIST, jobs=JOBS):
+    """Rows of the corners that simulated, and the errors of those that did not."""
+    try:
+        spec = load_spec(spec_path)
+    except SpecError as error:
+        raise CheckError(str(error)) from None
+    predicted = predicted_delays(prediction(sizing), [corner.name for corner in spec.corners])
+    high_phase_ns = {name: 0.5e9 / hertz for name, hertz in spec.clock_ceiling_hz.items()}
+    results = simulate_delays(spec, netlist, jobs)
+    errors = {name: result for name, result in results.items() if isinstance(result, CheckError)}
+    simulated = {name: result * 1e9 for name, result in results.items() if name not in errors}
+    return judge_delays(simulated, predicted, high_phase_ns), errors
+
+
+# OFFSET SIGMA
+
+
+@dataclass(frozen=True)
+class SigmaResult:
+    measured_mv: float
+    predicted_mv: float
+    samples: int
+
+    @property
+    def ratio(self):
+        return self.measured_mv / self.predicted_mv
+
+    @property
+    def passed(self):
+        return within(self.ratio, SIGMA_RATIO)
+
+
+def report_sigma(report):
+    """Sigma in mV and sample count of the offset row in signoff's report.json."""
+    spec = member(member(report, "checks", "report"), "spec", "report.checks")
+    items = member(spec, "items", "report.checks.spec")
+    if not isinstance(items, list):
+        raise CheckError("report.checks.spec.items is not a list")
+    rows = [item for item in items if isinstance(item, dict) and item.get("name") == SIGMA_ROW]
+    if not rows:
+        raise CheckError(f"report.checks.spec.items has no row {SIGMA_ROW}")
+    where = f"report.checks.spec.items[{SIGMA_ROW}]"
+    text = member(rows[0], "text", where)
+    if not isinstance(text, str):
+        raise CheckError(f"{where}.text is not text: {text!r}")
+    match = re.search(r"\bsigma of (\d+) samples\b", text)
+    if not match:
+        raise CheckError(f"{where}.text names no sigma over samples: {text!r}")
+    samples = int(match.group(1))
+    if samples != SIGMA_SAMPLES:
+        raise CheckError(f"{where} covers {samples} samples, not {SIGMA_SAMPLES}")
+    figures = member(spec, "figures", "report.checks.spec")
+    figure = member(figures, f"spec.{SIGMA_ROW}", "report.checks.spec.figures")
+    where = f"report.checks.spec.figures.spec.{SIGMA_ROW}"
+    sigma = finite(member(figure, "value", where), f"{where}.value")
+    if sigma <= 0:
+        raise CheckError(f"{where}.value is not a positive sigma: {sigma!r}")
+    return sigma, samples
+
+
+def check_offset(report=REPORT, sizing=SIZING):
+    measured, samples = report_sigma(read_json(report, "signoff report"))
+    predicted = finite(member(prediction(sizing), "offset_sigma_mv", "prediction"), "prediction.offset_sigma_mv")
+    if predicted <= 0:
+        raise CheckError(f"prediction.offset_sigma_mv is not positive: {predicted!r}")
+    return SigmaResult(measured, predicted, samples)
+
+
+def offset_table(result):
+    verdict = "pass" if result.passed else f"ratio outside {SIGMA_RATIO[0]:g} to {SIGMA_RATIO[1]:g}"
+    figure = f"offset sigma, {result.samples} samples"
+    return "\n".join([
+        f"{'figure':26} {'measured mV':>11} {'predicted mV':>12} {'ratio':>6}  verdict",
+        f"{figure:26} {result.measured_mv:11.3f} {result.predicted_mv:12.3f} {result.ratio:6.2f}  {verdict}",
+    ])
+
+
+# COMMAND
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m athwart_sizer.checks",
+                                     description="Compare simulated comparator figures with the sizer's prediction.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    delay = commands.add_parser("delay", help="decision delay per corner against prediction.delay_ns")
+    delay.add_argument("--spec", type=Path, default=SPEC)
+    delay.add_argument("--sizing", type=Path, default=SIZING)
+    delay.add_argument("--netlist", type=Path, default=NETLIST)
+    delay.add_argument("--jobs", type=int, default=JOBS, help="parallel ngspice runs, at most 3")
+    offset = commands.add_parser("offset", help="signoff's offset sigma against prediction.offset_sigma_mv")
+    offset.add_argument("report", nargs="?", type=Path, default=REPORT)
+    offset.add_argument("--sizing", type=Path, default=SIZING)
+    options = parser.parse_args(argv)
+
+    try:
+        if options.command == "delay":
+            rows, errors = check_delay(options.spec, options.sizing, options.netlist, options.jobs)
+            print(delay_table(rows, errors))
+            passed = not errors and all(row.passed for row in rows)
+        else:
+            result = check_offset(options.report, options.sizing)
+            print(offset_table(result))
+            passed = result.passed
+    except CheckError as error:
+        print(f"checks {options.command}: {error}", file=sys.stderr)
+        return 1
+    print(f"checks {options.command}: {'pass' if passed else 'FAIL'}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

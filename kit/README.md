@@ -6,7 +6,7 @@ The sizer reads two tables of the kit's 1.8 V transistors, sky130_fd_pr__nfet_01
 python -m athwart_sizer characterise
 ```
 
-It runs ngspice through spicelib, two runs at a time with one thread each, and keeps decks, logs and raw files in build/characterise/. On this machine the whole step took under two minutes (`time python -m athwart_sizer characterise`). The step is not run in CI. tests/test_characterise.py reruns one point of each table and checks that the readers refuse a missing or damaged table.
+It runs ngspice through spicelib, two runs at a time with one thread each, and keeps decks, logs and raw files in build/characterise/. On this machine the whole step took about two minutes of wall time (`time python -m athwart_sizer characterise`). The step is not run in CI. tests/test_characterise.py reruns one point of each table and checks that the readers refuse a missing or damaged table.
 
 | option | default | meaning |
 | --- | --- | --- |
