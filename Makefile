@@ -23,6 +23,7 @@ characterise:
 
 size:
 	$(PYTHON) -m athwart_sizer size $(SPEC)
+	$(PYTHON) tests/faults/comparator_half_width.py
 
 # VIEWS AND LAYOUT
 views:
@@ -47,5 +48,5 @@ signoff: build
 
 # OWN CHECKS
 check:
-	$(PYTHON) -m athwart_sizer.checks delay
-	$(PYTHON) -m athwart_sizer.checks offset build/signoff/dldo/report.json
+	$(PYTHON) -m athwart_sizer checks delay
+	$(PYTHON) -m athwart_sizer checks offset build/signoff/dldo/report.json

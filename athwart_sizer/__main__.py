@@ -8,6 +8,7 @@ STEPS = {
     "benches": "athwart_sizer.benches",
     "devices": "athwart_sizer.devices",
     "layout": "athwart_sizer.layout",
+    "checks": "athwart_sizer.checks",
 }
 
 

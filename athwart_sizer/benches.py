@@ -8,10 +8,9 @@ TEMPLATES = Path(__file__).parent / "templates"
 BUILT = Path("build/benches")
 COMMITTED = Path("benches")
 
-# offset search
-SEARCH_CYCLES = 64
-WIDE_SPAN = 0.25
-FINE_SPAN = 0.006
+# OFFSET SEARCH
+# (span in volts, decisions): the fine span covers the wide pass's step with margin
+OFFSET_PASSES = ((0.25, 32), (0.01, 40))
 
 
 def number(value):
@@ -30,16 +29,18 @@ def environment():
 
 def offset_values(vcm, clock_hz, vdd):
     period = 1.0 / clock_hz
+    passes = [
+        {"span": span, "cycles": cycles, "stop_time": period / 2 + cycles * period}
+        for span, cycles in OFFSET_PASSES
+    ]
     return {
         "vcm": vcm,
-        "wide_span": WIDE_SPAN,
-        "fine_span": FINE_SPAN,
+        "passes": passes,
         "period": period,
         "first_edge": period / 2,
         "settle": period / 2,
         "edge": period / 200,
         "high_time": period / 2 - period / 200,
-        "stop_time": period / 2 + SEARCH_CYCLES * period,
         "step": period / 100,
         "half_vdd": vdd / 2,
     }

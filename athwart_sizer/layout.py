@@ -258,7 +258,10 @@ class Placed:
 
 
 def centroid_order(members):
-    """Common centroid of two matched devices, dummies split to both ends."""
+    """Common centroid of two matched devices, dummies split to both ends; each unit with its flip.
+
+    Units alternate their drain side so that every drain faces a drain of the other device
+    across a shared ring bar, which gives both drain nets the same neighbours."""
     real = [name for name in dict.fromkeys(unit.device for unit in members if not unit.dummy)]
     dummies = [unit for unit in members if unit.dummy]
     if len(real) != 2:
@@ -276,29 +279,13 @@ def centroid_order(members):
             middle += [a.pop(0), b.pop(0)]
     left = dummies[: len(dummies) // 2]
     right = dummies[len(dummies) // 2:]
-    return left + middle + right
-
-
-def row_order(units):
-    """Units of one row, group by group, with matched pairs in common centroid."""
-    groups = {}
-    for unit in units:
-        groups.setdefault(unit.group, []).append(unit)
-    ordered = []
-    for members in groups.values():
-        sequence = centroid_order(members)
-        if sequence is None:
-            dummies = [unit for unit in members if unit.dummy]
-            real = [unit for unit in members if not unit.dummy]
-            half = len(dummies) // 2
-            ordered += [(unit, False) for unit in dummies[:half] + real + dummies[half:]]
-        else:
-            ordered += [(unit, position >= len(sequence) / 2) for position, unit in enumerate(sequence)]
-    return ordered
+    return ([(unit, False) for unit in left] + [(unit, index % 2 == 0) for index, unit in enumerate(middle)]
+            + [(unit, True) for unit in right])
 
 
 def row_plan(units, partner):
-    """Splits a row into self-symmetric blocks and left/right mirror pairs (inner first)."""
+    """Splits a row into self-symmetric blocks (common-centroid groups first, then single
+    devices) and left/right mirror pairs, inner first."""
     by_device = {}
     groups = {}
     for unit in units:
@@ -309,7 +296,7 @@ def row_plan(units, partner):
     for members in groups.values():
         sequence = centroid_order(members)
         if sequence is not None:
-            blocks.append([(unit, position >= len(sequence) / 2) for position, unit in enumerate(sequence)])
+            blocks.append(sequence)
             taken.update(unit.device for unit in members)
     centroids = len(blocks)
     left, right = [], []
@@ -333,25 +320,30 @@ def chain_width(items, devices):
 
 
 def place_row(units, partner, devices):
-    """Places one row mirror-symmetric about x = axis2 / 2; returns placements and axis2."""
+    """Places one row mirror-symmetric about x = axis2 / 2; returns placements, axis2 and the
+    ring extents of the common-centroid blocks.
+
+    The centre holds the common-centroid groups (or the widest single device), the mirror
+    pairs follow outwards, and the remaining single devices, which cannot be mirrored, sit at
+    both ends away from the matched devices."""
     if not units:
-        return [], 0
+        return [], 0, []
     blocks, centroids, left, right = row_plan(units, partner)
     placed = []
 
     def put(unit, flip, ring_left):
         device = devices[unit.cell]
         placed.append(Placed(unit=unit, device=device, x=ring_left - device.ring.left, flip=flip))
+        return ring_left, ring_left + device.ring.width()
 
+    ends = []
     if blocks:
         middle = 0 if centroids else max(range(len(blocks)), key=lambda index: chain_width(blocks[index], devices))
-        rest = [block for index, block in enumerate(blocks) if index != middle]
-        centre = [blocks[middle]]
-        for index, block in enumerate(rest):
-            if index % 2 == 0:
-                centre.append(block)
-            else:
-                centre.insert(0, block)
+        centre = [block for index, block in enumerate(blocks) if index < max(centroids, 1) or index == middle]
+        ends = [block for block in blocks if all(block is not other for other in centre)]
+        if not centroids:
+            centre = [blocks[middle]]
+            ends = [block for index, block in enumerate(blocks) if index != middle]
         items = [item for block in centre for item in block]
         edge = 0
         bounds = []
@@ -360,9 +352,7 @@ def place_row(units, partner, devices):
             put(unit, flip, edge)
             bounds.append((edge, edge + device.ring.width()))
             edge += device.ring.width() - device.bar_width
-        first = sum(len(block) for block in centre[: centre.index(blocks[middle])])
-        last = first + len(blocks[middle]) - 1
-        axis2 = bounds[first][0] + bounds[last][1]
+        axis2 = bounds[0][0] + bounds[-1][1]
         outer_left, outer_right = bounds[0][0], bounds[-1][1]
         half_left, half_right = axis2 - 2 * outer_left, 2 * outer_right - axis2
         half = max(half_left, half_right)
@@ -384,7 +374,28 @@ def place_row(units, partner, devices):
         put(unit, flip, ring_left)
         put(other, other_flip, axis2 - edge)
         edge = ring_left + device.bar_width
-    return placed, axis2
+    outer_right = axis2 - edge + (devices[left[-1][0].cell].bar_width if left else 0)
+    if blocks and not left:
+        outer_right = bounds[-1][1]
+        edge = bounds[0][0] + devices[items[0][0].cell].bar_width
+    for index, block in enumerate(ends):
+        if index % 2 == 0:
+            for unit, flip in block:
+                device = devices[unit.cell]
+                outer_right = put(unit, flip, outer_right - device.bar_width)[1]
+        else:
+            for unit, flip in reversed(block):
+                device = devices[unit.cell]
+                edge = put(unit, flip, edge - device.ring.width())[0] + device.bar_width
+    keepout = []
+    if centroids:
+        spans = []
+        for block in centre[:centroids]:
+            found = [item for item in placed if any(item.unit is unit for unit, _ in block)]
+            spans.append((min(item.x + item.device.ring.left for item in found),
+                          max(item.x + item.device.ring.right for item in found)))
+        keepout = spans
+    return placed, axis2, keepout
 
 
 def shift_row(placed, dx):

@@ -6,6 +6,7 @@ from pathlib import Path
 import scipy.optimize
 
 from athwart_sizer import equations, topology
+from athwart_sizer.checks import DELAY_RATIO
 from athwart_sizer.spec import SpecError, load_spec, write_atomically
 from athwart_sizer.tables import Tables
 
@@ -20,8 +21,12 @@ PAIR_START_WIDTH = 8.0
 MAX_PAIR_WIDTH = 40.0
 SHORT = 0.15
 TAIL1_LENGTH = 2.0
-TAIL1_WIDTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
+TAIL1_WIDTHS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 DELAY_MARGIN = 0.5  # of the clock's high phase
+
+# The prediction must leave room for its own error, which the delay check
+# bounds by the upper end of its band against simulation.
+DELAY_MODEL_ERROR = DELAY_RATIO[1]
 JUNCTION_SHARE = 0.5  # drain capacitance per um of width as a share of the gate's at L 0.15
 
 # The latch pfets stay at the smallest drive. Their pull-up fights MN5 and
@@ -30,7 +35,7 @@ JUNCTION_SHARE = 0.5  # drain capacitance per um of width as a share of the gate
 LATCH_P = (1.0, SHORT)
 LATCH_N = (1.0, SHORT)
 RESET_N = (4.0, 0.5)
-PRECHARGE = (2.0, 0.5)
+PRECHARGE = (2.0, SHORT)
 TAIL2 = (4.0, SHORT)
 LOGIC_P = (1.0, SHORT)
 LOGIC_N = (0.5, SHORT)
@@ -41,7 +46,7 @@ class SizingError(ValueError):
 
 
 def ceil_to(value, grid=0.01):
-    return math.ceil(round(value / grid, 6)) * grid
+    return round(math.ceil(round(value / grid, 6)) * grid, 3)
 
 
 def gate_cap(tables, corner, kind, size):
@@ -217,7 +222,7 @@ def size(spec, tables):
         except SizingError:
             continue
         delays = {name: delay(spec, tables, name, sizes) for name in high_phase}
-        if all(delays[name] <= DELAY_MARGIN * high_phase[name] for name in delays):
+        if all(DELAY_MODEL_ERROR * delays[name] <= DELAY_MARGIN * high_phase[name] for name in delays):
             break
     else:
         raise SizingError(
