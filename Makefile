@@ -49,4 +49,5 @@ signoff: build
 # OWN CHECKS
 check:
 	$(PYTHON) -m athwart_sizer checks delay
+	$(PYTHON) -m athwart_sizer checks supply
 	$(PYTHON) -m athwart_sizer checks offset build/signoff/dldo/report.json

@@ -26,6 +26,7 @@ LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 DELAY_RATIO = (0.5, 2.0)
 HIGH_PHASE_SHARE = 0.5
 SIGMA_RATIO = (0.5, 1.5)
+SUPPLY_RATIO = (0.5, 2.0)
 
 # DELAY BENCH
 CYCLES = 8
@@ -33,6 +34,14 @@ FIRST_MEASURED = 2
 STEPS_PER_PERIOD = 2000
 RUN_TIMEOUT_S = 300
 JOBS = 3
+
+# SUPPLY BENCH
+SKIPPED_CYCLES = 2
+SUPPLY_CORNER = "tt"
+SUPPLY_JOBS = 2
+WINDOW_TOLERANCE = 1e-3
+# keep one edge time at both clocks, since a slower edge adds crowbar charge
+SUPPLY_EDGE_S = 100e-12
 
 # SIGNOFF REPORT
 SIGMA_ROW = "comparator_offset_sigma"
@@ -123,16 +132,23 @@ class DelayRow:
         return self.in_band and self.in_high_phase
 
 
-def delay_values(spec, corner, netlist, pdk_root):
-    period = 1.0 / spec.clock_ceiling_hz[corner.name]
-    first_edge = period / 2
-    edge = period / 200
+def alternating_input(spec, period, first_edge, edge):
+    """PWL points of INP, a decision input above VREF in odd cycles and below in even ones."""
     vref, step = spec.vref, spec.decision_input
     levels = [vref + (step if cycle % 2 else -step) for cycle in range(1, CYCLES + 1)]
     points = [(0.0, levels[0])]
     for cycle in range(2, CYCLES + 1):
         change = first_edge + (cycle - 1) * period - period / 4
         points += [(change, levels[cycle - 2]), (change + edge, levels[cycle - 1])]
+    return points
+
+
+def delay_values(spec, corner, netlist, pdk_root):
+    period = 1.0 / spec.clock_ceiling_hz[corner.name]
+    first_edge = period / 2
+    edge = period / 200
+    vref = spec.vref
+    points = alternating_input(spec, period, first_edge, edge)
     return {
         "corner": corner.name,
         "library": Path(pdk_root) / LIBRARY,
@@ -197,8 +213,8 @@ def greatest_delay(delays):
     return max(delays)
 
 
-def run_ngspice(deck, timeout=RUN_TIMEOUT_S):
-    with tempfile.TemporaryDirectory(prefix="check_delay_") as folder:
+def run_ngspice(deck, timeout=RUN_TIMEOUT_S, prefix="check_delay_"):
+    with tempfile.TemporaryDirectory(prefix=prefix) as folder:
         path = Path(folder) / "run.sp"
         path.write_text(deck)
         try:
@@ -226,8 +242,8 @@ def simulate_corner(spec, corner, netlist, pdk_root, timeout=RUN_TIMEOUT_S):
     return greatest_delay(parse_delays(output, spec.vin / 2))
 
 
-def simulate_delays(spec, netlist=NETLIST, jobs=JOBS, timeout=RUN_TIMEOUT_S):
-    """Greatest decision delay in seconds per corner, or the CheckError that stopped the corner."""
+def bench_inputs(netlist):
+    """The kit's root, once the netlist and model library are found."""
     if not Path(netlist).is_file():
         raise CheckError(f"netlist {netlist} is missing (make views)")
     pdk_root = os.environ.get("PDK_ROOT")
@@ -235,6 +251,12 @@ def simulate_delays(spec, netlist=NETLIST, jobs=JOBS, timeout=RUN_TIMEOUT_S):
         raise CheckError("PDK_ROOT is not set")
     if not (Path(pdk_root) / LIBRARY).is_file():
         raise CheckError(f"model library {Path(pdk_root) / LIBRARY} is missing")
+    return pdk_root
+
+
+def simulate_delays(spec, netlist=NETLIST, jobs=JOBS, timeout=RUN_TIMEOUT_S):
+    """Greatest decision delay in seconds per corner, or the CheckError that stopped the corner."""
+    pdk_root = bench_inputs(netlist)
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:
         futures = {corner.name: pool.submit(simulate_corner, spec, corner, netlist, pdk_root, timeout)
                    for corner in spec.corners}
@@ -298,6 +320,171 @@ def check_delay(spec_path=SPEC, sizing=SIZING, netlist=NETLIST, jobs=JOBS):
     errors = {name: result for name, result in results.items() if isinstance(result, CheckError)}
     simulated = {name: result * 1e9 for name, result in results.items() if name not in errors}
     return judge_delays(simulated, predicted, high_phase_ns), errors
+
+
+# SUPPLY CURRENT
+
+
+@dataclass(frozen=True)
+class SupplyRow:
+    figure: str
+    clock_hz: float
+    simulated_ua: float
+    predicted_ua: float
+
+    @property
+    def ratio(self):
+        return self.simulated_ua / self.predicted_ua
+
+    @property
+    def passed(self):
+        return within(self.ratio, SUPPLY_RATIO)
+
+
+def supply_clocks(spec):
+    """Clock in Hz of each supply figure, by its key in prediction."""
+    return {
+        "supply_ua_steady": spec.steady_clock_hz,
+        f"supply_ua_ceiling_{SUPPLY_CORNER}": spec.clock_ceiling_hz[SUPPLY_CORNER],
+    }
+
+
+def supply_values(spec, clock_hz, netlist, pdk_root):
+    corner = spec.corner(SUPPLY_CORNER)
+    period = 1.0 / clock_hz
+    first_edge = period / 2
+    edge = SUPPLY_EDGE_S
+    stop_time = first_edge + CYCLES * period
+    return {
+        "clock_hz": clock_hz,
+        "library": Path(pdk_root) / LIBRARY,
+        "process": corner.process,
+        "temperature": corner.temperature_c,
+        "vdd": spec.vin,
+        "netlist": Path(netlist).resolve(),
+        "period": period,
+        "first_edge": first_edge,
+        "edge": edge,
+        "high_time": period / 2 - edge,
+        "vref": spec.vref,
+        "input_points": alternating_input(spec, period, first_edge, edge),
+        "window": (first_edge + SKIPPED_CYCLES * period, stop_time),
+        "step": period / STEPS_PER_PERIOD,
+        "stop_time": stop_time,
+    }
+
+
+def supply_deck(spec, clock_hz, netlist, pdk_root):
+    return environment().get_template("check_supply.sp.j2").render(**supply_values(spec, clock_hz, netlist, pdk_root))
+
+
+def single_measure(output, name):
+    match = re.search(rf"^\s*{name}\s*=\s*(\S+)", output, re.MULTILINE)
+    if not match:
+        raise CheckError(f"measure {name} failed or is missing")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise CheckError(f"measure {name} is not a number: {match.group(1)!r}") from None
+    if not math.isfinite(value):
+        raise CheckError(f"measure {name} is not finite: {match.group(1)!r}")
+    return value
+
+
+def measured_window(output, name):
+    """FROM and TO in s that ngspice printed for measure NAME."""
+    match = re.search(rf"^\s*{name}\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", output, re.MULTILINE)
+    if not match:
+        raise CheckError(f"measure {name} names no window")
+    try:
+        return float(match.group(1)), float(match.group(2))
+    except ValueError:
+        raise CheckError(f"measure {name} window is not a number: {match.group(1)!r} to {match.group(2)!r}") from None
+
+
+def parse_supply(output, window):
+    """Average VDD current in A over WINDOW in s, from ngspice's printed measure."""
+    supply = single_measure(output, "supply")
+    # check the window, since ngspice silently clips one past the end of the run
+    start, end = measured_window(output, "supply")
+    tolerance = WINDOW_TOLERANCE * (window[1] - window[0])
+    if abs(start - window[0]) > tolerance or abs(end - window[1]) > tolerance:
+        raise CheckError(f"measure supply averaged from {start:.6g} to {end:.6g} s, "
+                         f"not over the whole periods from {window[0]:.6g} to {window[1]:.6g} s")
+    if supply <= 0:
+        raise CheckError(f"measure supply is not a current drawn from VDD: {supply!r}")
+    return supply
+
+
+def simulate_supply_run(spec, clock_hz, netlist, pdk_root, timeout=RUN_TIMEOUT_S):
+    window = supply_values(spec, clock_hz, netlist, pdk_root)["window"]
+    output = run_ngspice(supply_deck(spec, clock_hz, netlist, pdk_root), timeout, prefix="check_supply_")
+    return parse_supply(output, window)
+
+
+def simulate_supplies(spec, netlist=NETLIST, jobs=SUPPLY_JOBS, timeout=RUN_TIMEOUT_S):
+    """Average VDD current in A per figure, or the CheckError that stopped its run."""
+    pdk_root = bench_inputs(netlist)
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, SUPPLY_JOBS))) as pool:
+        futures = {figure: pool.submit(simulate_supply_run, spec, clock_hz, netlist, pdk_root, timeout)
+                   for figure, clock_hz in supply_clocks(spec).items()}
+        results = {}
+        for figure, future in futures.items():
+            try:
+                results[figure] = future.result()
+            except CheckError as error:
+                results[figure] = error
+    return results
+
+
+def predicted_supplies(predicted, figures):
+    """The sizing file's supply currents in uA, by key in prediction."""
+    currents = {}
+    for figure in figures:
+        where = f"prediction.{figure}"
+        currents[figure] = finite(member(predicted, figure, "prediction"), where)
+        if currents[figure] <= 0:
+            raise CheckError(f"{where} is not positive: {currents[figure]!r}")
+    return currents
+
+
+def judge_supplies(simulated_ua, predicted_ua, clocks_hz):
+    """One row per simulated figure, currents in uA."""
+    return [SupplyRow(figure, clocks_hz[figure], finite(simulated, f"simulated {figure}"), predicted_ua[figure])
+            for figure, simulated in simulated_ua.items()]
+
+
+def supply_verdict(row):
+    return "pass" if row.passed else f"ratio outside {SUPPLY_RATIO[0]:g} to {SUPPLY_RATIO[1]:g}"
+
+
+def supply_table(rows, errors=None, clocks_hz=None):
+    """Rows in their order, then the figures that failed to simulate."""
+    lines = [f"{'figure':20} {'clock MHz':>9} {'simulated uA':>12} {'predicted uA':>12} {'ratio':>6}  verdict"]
+    for row in rows:
+        lines.append(f"{row.figure:20} {row.clock_hz * 1e-6:9.3f} {row.simulated_ua:12.3f} {row.predicted_ua:12.3f} "
+                     f"{row.ratio:6.2f}  {supply_verdict(row)}")
+    for figure, error in (errors or {}).items():
+        clock = f"{clocks_hz[figure] * 1e-6:9.3f}" if clocks_hz and figure in clocks_hz else f"{'-':>9}"
+        lines.append(f"{figure:20} {clock} {'-':>12} {'-':>12} {'-':>6}  FAIL, {error}")
+    return "\n".join(lines)
+
+
+def check_supply(spec_path=SPEC, sizing=SIZING, netlist=NETLIST, jobs=SUPPLY_JOBS, timeout=RUN_TIMEOUT_S):
+    """Rows of the figures that simulated, the errors of those that did not, and the clocks."""
+    try:
+        spec = load_spec(spec_path)
+    except SpecError as error:
+        raise CheckError(str(error)) from None
+    try:
+        clocks = supply_clocks(spec)
+    except KeyError:
+        raise CheckError(f"the specification has no corner {SUPPLY_CORNER}") from None
+    predicted = predicted_supplies(prediction(sizing), list(clocks))
+    results = simulate_supplies(spec, netlist, jobs, timeout)
+    errors = {figure: result for figure, result in results.items() if isinstance(result, CheckError)}
+    simulated = {figure: result * 1e6 for figure, result in results.items() if figure not in errors}
+    return judge_supplies(simulated, predicted, clocks), errors, clocks
 
 
 # OFFSET SIGMA
@@ -378,12 +565,22 @@ def main(argv):
     offset = commands.add_parser("offset", help="signoff's offset sigma against prediction.offset_sigma_mv")
     offset.add_argument("report", nargs="?", type=Path, default=REPORT)
     offset.add_argument("--sizing", type=Path, default=SIZING)
+    supply = commands.add_parser("supply", help="tt supply current at the steady clock and the tt ceiling "
+                                                "against prediction.supply_ua_*")
+    supply.add_argument("--spec", type=Path, default=SPEC)
+    supply.add_argument("--sizing", type=Path, default=SIZING)
+    supply.add_argument("--netlist", type=Path, default=NETLIST)
+    supply.add_argument("--jobs", type=int, default=SUPPLY_JOBS, help="parallel ngspice runs, at most 2")
     options = parser.parse_args(argv)
 
     try:
         if options.command == "delay":
             rows, errors = check_delay(options.spec, options.sizing, options.netlist, options.jobs)
             print(delay_table(rows, errors))
+            passed = not errors and all(row.passed for row in rows)
+        elif options.command == "supply":
+            rows, errors, clocks = check_supply(options.spec, options.sizing, options.netlist, options.jobs)
+            print(supply_table(rows, errors, clocks))
             passed = not errors and all(row.passed for row in rows)
         else:
             result = check_offset(options.report, options.sizing)

@@ -162,7 +162,7 @@ def delay(spec, tables, corner, sizes):
     tail1 = tail1_current(tables, corner, sizes["tail1"])
     tail2 = tables.id_per_um(corner, "pfet", sizes["tail2"][1]) * sizes["tail2"][0]
     threshold = tables.vt(corner, "nfet", sizes["reset_n"][1])
-    integration = node * (spec.vin - threshold) / (tail1 / 2)
+    integration = integration_time(spec, tables, corner, sizes)
     overdrive = max(pair_overdrive(spec, tables, corner, sizes), 0.02)
     input_gm = tail1 / overdrive
     reset_gm = tables.gm_per_um(corner, "nfet", sizes["reset_n"][1]) * sizes["reset_n"][0]
@@ -176,18 +176,32 @@ def delay(spec, tables, corner, sizes):
     return integration + latch
 
 
-def supply_current(spec, tables, sizes, clock_hz):
+def integration_time(spec, tables, corner, sizes):
+    _, node = node_capacitances(tables, corner, sizes)
+    threshold = tables.vt(corner, "nfet", sizes["reset_n"][1])
+    return node * (spec.vin - threshold) / (tail1_current(tables, corner, sizes["tail1"]) / 2)
+
+
+def supply_charge(spec, tables, sizes):
+    """Charge drawn from VDD per decision at tt. The clock's own gate load is the ring's."""
     output, node = node_capacitances(tables, "tt", sizes)
-    clock = (
-        gate_cap(tables, "tt", "nfet", sizes["tail1"])
-        + gate_cap(tables, "tt", "pfet", sizes["precharge"]) * 2
-        + gate_cap(tables, "tt", "pfet", sizes["logic_p"])
-        + gate_cap(tables, "tt", "nfet", sizes["logic_n"])
-        + gate_cap(tables, "tt", "pfet", sizes["tail2"])
-    )
-    # both preamplifier nodes and one output swing fully every cycle
-    charge = (2 * node + output + clock) * spec.vin
-    return charge * clock_hz
+    length = sizes["input_pair"][1]
+    pair_gate = sizes["input_pair"][0] * sizes["input_units"] * length
+    # the precharge also refills the pair's channel, fully on at the end of each decision
+    channel = 2 * tables.cgg_per_um2("tt", "nfet", length) * pair_gate * (spec.vref - tables.vt("tt", "nfet", length))
+    # MT2 conducts into MN5 and MN6 while FN and FP fall, a ramp over the integration
+    tail2 = tables.id_per_um("tt", "pfet", sizes["tail2"][1]) * sizes["tail2"][0]
+    crowbar = tail2 * integration_time(spec, tables, "tt", sizes) / 2
+    inverter = gate_cap(tables, "tt", "pfet", sizes["tail2"]) * spec.vin
+    return {
+        "preamplifier": 2 * node * spec.vin + channel,
+        "latch": output * spec.vin + crowbar,
+        "clock inverter": inverter,
+    }
+
+
+def supply_current(spec, tables, sizes, clock_hz):
+    return sum(supply_charge(spec, tables, sizes).values()) * clock_hz
 
 
 def high_phases(spec):
