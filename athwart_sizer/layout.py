@@ -44,14 +44,16 @@ SPLIT_GAP = 400
 STRAP_WIDTH = 400
 STRAP_PITCH = 800
 STRAP_SEARCH = 100
-ROW_MARGIN = 700
+KEEPOUT_MARGIN = 500
+ROW_MARGIN = 500
 ROW_GAP = 2000
-RING_GAP = 500
-CELL_GAP = 2000
+CELL_GAP = 1000
 STRAP_OVERLAP = 500
 TIE_OVERLAP = 100
 
 CHANNELS = (("n_sd", "nfet", "sd"), ("n_gate", "nfet", "gate"), ("p_gate", "pfet", "gate"), ("p_sd", "pfet", "sd"))
+CHANNEL_ORDER = {"n_sd": 0, "n_gate": 1, "p_gate": 2, "p_sd": 3}
+ROW_ORDER = {"nfet": 0.5, "pfet": 2.5}
 
 
 class LayoutError(RuntimeError):
@@ -284,8 +286,8 @@ def centroid_order(members):
 
 
 def row_plan(units, partner):
-    """Splits a row into self-symmetric blocks (common-centroid groups first, then single
-    devices) and left/right mirror pairs, inner first."""
+    """Splits a row into self-symmetric blocks (common-centroid groups with their dummies first,
+    then single devices) and left/right mirror pairs, inner first."""
     by_device = {}
     groups = {}
     for unit in units:
@@ -295,7 +297,10 @@ def row_plan(units, partner):
     taken = set()
     for members in groups.values():
         sequence = centroid_order(members)
-        if sequence is not None:
+        real = {unit.device for unit in members if not unit.dummy}
+        has_dummies = any(unit.dummy for unit in members)
+        # only a pair with dummies is interleaved, other matched devices are mirrored
+        if sequence is not None and has_dummies and all(partner.get(name) in real | {None} for name in real):
             blocks.append(sequence)
             taken.update(unit.device for unit in members)
     centroids = len(blocks)
@@ -314,18 +319,13 @@ def row_plan(units, partner):
     return blocks, centroids, left, right
 
 
-def chain_width(items, devices):
-    widths = [devices[unit.cell].ring.width() for unit, _ in items]
-    return sum(widths) - sum(devices[unit.cell].bar_width for unit, _ in items[1:])
-
-
 def place_row(units, partner, devices):
     """Places one row mirror-symmetric about x = axis2 / 2; returns placements, axis2 and the
     ring extents of the common-centroid blocks.
 
-    The centre holds the common-centroid groups (or the widest single device), the mirror
-    pairs follow outwards, and the remaining single devices, which cannot be mirrored, sit at
-    both ends away from the matched devices."""
+    The centre holds the common-centroid groups, the mirror pairs follow outwards, and the
+    single devices, which cannot be mirrored, sit at both ends away from the matched devices.
+    Neighbouring units share a ring bar."""
     if not units:
         return [], 0, []
     blocks, centroids, left, right = row_plan(units, partner)
@@ -334,67 +334,39 @@ def place_row(units, partner, devices):
     def put(unit, flip, ring_left):
         device = devices[unit.cell]
         placed.append(Placed(unit=unit, device=device, x=ring_left - device.ring.left, flip=flip))
-        return ring_left, ring_left + device.ring.width()
+        return ring_left + device.ring.width()
 
-    ends = []
-    if blocks:
-        middle = 0 if centroids else max(range(len(blocks)), key=lambda index: chain_width(blocks[index], devices))
-        centre = [block for index, block in enumerate(blocks) if index < max(centroids, 1) or index == middle]
-        ends = [block for block in blocks if all(block is not other for other in centre)]
-        if not centroids:
-            centre = [blocks[middle]]
-            ends = [block for index, block in enumerate(blocks) if index != middle]
-        items = [item for block in centre for item in block]
+    centre, ends = blocks[:centroids], blocks[centroids:]
+    if not centre and not left:
+        centre, ends = ends[:1], ends[1:]
+    keepout = []
+    if centre:
         edge = 0
-        bounds = []
-        for unit, flip in items:
-            device = devices[unit.cell]
-            put(unit, flip, edge)
-            bounds.append((edge, edge + device.ring.width()))
-            edge += device.ring.width() - device.bar_width
-        axis2 = bounds[0][0] + bounds[-1][1]
-        outer_left, outer_right = bounds[0][0], bounds[-1][1]
-        half_left, half_right = axis2 - 2 * outer_left, 2 * outer_right - axis2
-        half = max(half_left, half_right)
-        if left:
-            bar = devices[left[0][0].cell].bar_width
-            # abut where the ring bars can be shared, else keep both gaps clear of the tap rules
-            if abs(half_left - half_right) in range(1, 2 * (RING_GAP + bar)):
-                half += 2 * RING_GAP
-                edge = (axis2 - half) // 2
-            else:
-                edge = (axis2 - half) // 2 + bar
+        for index, block in enumerate(centre):
+            start = edge
+            for unit, flip in block:
+                right_edge = put(unit, flip, edge)
+                edge = right_edge - devices[unit.cell].bar_width
+            if index < centroids:
+                keepout.append((start, right_edge))
+        low, axis2 = 0, right_edge
     else:
-        bar = devices[left[0][0].cell].bar_width
-        axis2 = bar
-        edge = bar
+        low, axis2 = 0, devices[left[0][0].cell].bar_width
     for (unit, flip), (other, other_flip) in zip(left, right):
         device = devices[unit.cell]
-        ring_left = edge - device.ring.width()
-        put(unit, flip, ring_left)
+        edge = low + device.bar_width
+        low = edge - device.ring.width()
+        put(unit, flip, low)
         put(other, other_flip, axis2 - edge)
-        edge = ring_left + device.bar_width
-    outer_right = axis2 - edge + (devices[left[-1][0].cell].bar_width if left else 0)
-    if blocks and not left:
-        outer_right = bounds[-1][1]
-        edge = bounds[0][0] + devices[items[0][0].cell].bar_width
+    high = axis2 - low
     for index, block in enumerate(ends):
-        if index % 2 == 0:
-            for unit, flip in block:
-                device = devices[unit.cell]
-                outer_right = put(unit, flip, outer_right - device.bar_width)[1]
-        else:
-            for unit, flip in reversed(block):
-                device = devices[unit.cell]
-                edge = put(unit, flip, edge - device.ring.width())[0] + device.bar_width
-    keepout = []
-    if centroids:
-        spans = []
-        for block in centre[:centroids]:
-            found = [item for item in placed if any(item.unit is unit for unit, _ in block)]
-            spans.append((min(item.x + item.device.ring.left for item in found),
-                          max(item.x + item.device.ring.right for item in found)))
-        keepout = spans
+        for unit, flip in (block if index % 2 == 0 else reversed(block)):
+            device = devices[unit.cell]
+            if index % 2 == 0:
+                high = put(unit, flip, high - device.bar_width)
+            else:
+                low = low + device.bar_width - device.ring.width()
+                put(unit, flip, low)
     return placed, axis2, keepout
 
 
@@ -432,7 +404,6 @@ class Stub:
     y: int
     channel: str
     kind: str
-    reach: int = 0
 
 
 @dataclass
@@ -463,7 +434,10 @@ def row_terminals(placed, sd_channel, gate_channel):
                 point = item.trans * device.sd_via(strip)
                 stubs.append(Stub(net, point.x, point.y, sd_channel, "sd"))
         if item.unit.g == item.unit.b:
+            # the bare gate pad of a small device is under the met1 minimum area
+            point = item.trans * device.gate_via()
             ties.append((LI, item.trans * device.gate_tie()))
+            ties.append((MET1, centred(point.x, point.y, VIA1_PAD_LONG, VIA1_PAD_SHORT)))
         else:
             point = item.trans * device.gate_via()
             stubs.append(Stub(item.unit.g, point.x, point.y, gate_channel, "gate"))
@@ -568,6 +542,8 @@ class CellPlan:
     axis2: int
     mirror: dict
     pairs: list = field(default_factory=list)
+    partner: dict = field(default_factory=dict)
+    centres: dict = field(default_factory=dict)
     tracks: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     area_um2: float = 0.0
@@ -609,118 +585,98 @@ def load_devices(layout, folder, cells):
     return devices
 
 
-def build_cell(layout, name, cells, devices, plans):
-    if name in plans:
-        return plans[name]
-    spec = dict(cells[name], name=name)
-    instances = spec.get("instances", [])
-    if len(instances) > 1:
-        raise LayoutError(f"{name}: one subcell instance per cell is supported, found {len(instances)}")
-    for instance in instances:
-        build_cell(layout, instance["cell"], cells, devices, plans)
+@dataclass
+class Routing:
+    """Tracks, straps and the mirror of one cell, shared by the routing steps."""
+    axis2: int
+    mirror: dict
+    pairs: list
+    ports: list
+    tracks: dict
+    child_columns: dict
+    bulk_nets: dict
+    keepouts: dict
+    strapped: set = field(default_factory=set)
+    columns: dict = field(default_factory=dict)
 
-    units = units_of(spec)
+    def flip(self, x):
+        return self.axis2 - x
+
+    def matched(self, net):
+        return self.mirror.get(net, net) != net
+
+    def own(self, net):
+        return [track for track in self.tracks.values() if track.net == net]
+
+    def channel(self, channel):
+        return {net: track for (where, net), track in self.tracks.items() if where == channel}
+
+
+def arrange_rows(units, partner, devices, child_axis2):
+    """Both rows about one axis (the subcell's, if any), shifted clear of negative x."""
+    placed_rows, axes, keepouts = {}, {}, {}
     for kind in ("nfet", "pfet"):
-        bulks = sorted({unit.b for unit in units if unit.type == kind})
-        if len(bulks) > 1:
-            raise LayoutError(f"{name}: {kind} bulks on {', '.join(bulks)}, but a row shares one guard ring")
-    seeds = seeds_of(spec, plans)
-    partner, mirror = mirror_map(spec.get("devices", []), seeds)
-
-    def flip(x):
-        return axis2 - x
-
-    # ROWS ABOUT ONE AXIS
-    rows = {}
-    for kind in ("nfet", "pfet"):
-        rows[kind] = place_row([unit for unit in units if unit.type == kind], partner, devices)
-    placed_rows = {kind: placed for kind, (placed, _) in rows.items()}
+        placed_rows[kind], axes[kind], keepouts[kind] = place_row(
+            [unit for unit in units if unit.type == kind], partner, devices)
     filled = [kind for kind in ("nfet", "pfet") if placed_rows[kind]]
-    axis2 = rows[filled[0]][1] if filled else 0
+    axis2 = child_axis2 if child_axis2 is not None else (axes[filled[0]] if filled else 0)
+    # a row whose axis is off by an odd grid step stays 2.5 nm off the common axis
+    offsets = {kind: snap((axis2 - axes[kind]) / 2) for kind in filled}
+    lowest = min((offsets[kind] + item.x + item.device.place.left for kind in filled for item in placed_rows[kind]),
+                 default=0)
+    shift = snap(-lowest) if lowest < 0 else 0
     for kind in filled:
-        shift_row(placed_rows[kind], snap((axis2 - rows[kind][1]) / 2))
-    child = None
-    child_dx = 0
-    if instances:
-        instance = instances[0]
-        child = (instance, plans[instance["cell"]])
-        target = child[1].axis2
-        for kind in filled:
-            shift_row(placed_rows[kind], (target - axis2) // 2 if (target - axis2) % 2 == 0 else snap((target - axis2) / 2))
-        axis2 = target
-    lowest = min((item.x + item.device.place.left for kind in filled for item in placed_rows[kind]), default=0)
-    if lowest < 0:
-        dx = snap(-lowest)
-        for kind in filled:
-            shift_row(placed_rows[kind], dx)
-        axis2 += 2 * dx
-        child_dx = dx
+        shift_row(placed_rows[kind], offsets[kind] + shift)
+        keepouts[kind] = [(left + offsets[kind] + shift, right + offsets[kind] + shift)
+                          for left, right in keepouts[kind]]
+    return placed_rows, axis2 + 2 * shift, keepouts, shift
 
-    cell = layout.create_cell(name)
-    paint = Painter(layout, cell)
-    floor = 0
-    child_columns = {}
-    if child:
-        instance, plan = child
-        cell.insert(db.CellInstArray(plan.cell.cell_index(), db.Trans(db.Trans.R0, child_dx, 0)))
-        floor = plan.ceiling + CELL_GAP
-        for child_port, net in instance["pins"].items():
-            xs = [x + child_dx for x in plan.columns[child_port]]
-            if net in child_columns and child_columns[net] != xs:
-                raise LayoutError(f"{name}: net {net} joins two ports of {instance['name']}, which this router does not do")
-            child_columns[net] = xs
-        child_ceiling = plan.ceiling
 
-    n_row, p_row = placed_rows["nfet"], placed_rows["pfet"]
-    set_row_y(n_row, False, 0)
-    set_row_y(p_row, True, 0)
-    provisional, _ = row_terminals(n_row, "n_sd", "n_gate")
-    more, _ = row_terminals(p_row, "p_sd", "p_gate")
-    provisional += more
-
-    # TRACKS
-    tracks = {}
-    for stub in sorted(provisional, key=lambda stub: stub.x):
-        track = tracks.setdefault((stub.channel, stub.net), Track(stub.net, stub.channel, []))
-        track.xs.append(stub.x)
-    for track in tracks.values():
-        track.side = "X" if mirror.get(track.net, track.net) == track.net else side_of(track.xs, axis2)
-    channels_of = {}
-    for (channel, net) in tracks:
-        channels_of.setdefault(net, []).append(channel)
-    ports = spec["ports"]
-    for port in ports:
-        if port not in channels_of and port not in child_columns:
-            raise LayoutError(f"{name}: port {port} reaches no device and no subcell")
-    pairs = pair_order(spec, mirror)
-    second = {b for _, b in pairs}
-    bulk_nets = {kind: placed_rows[kind][0].unit.b for kind in filled}
-    strapped = set(ports) | set(child_columns) | set(bulk_nets.values())
-    strapped |= {net for net, found in channels_of.items() if len(found) > 1}
-    strapped |= {mirror.get(net, net) for net in strapped}
-
-    # CONNECT BOTH SIDES OF A CROSS-COUPLED NET
-    def crossing_channels():
-        return {track.channel for track in tracks.values() if track.side == "X" and mirror.get(track.net, track.net) != track.net}
-
-    for a, b in pairs:
-        if a not in strapped or a in child_columns:
+def connect_sides(routing):
+    """Turns one track of a cross-coupled net into a crossing one, which joins its two straps."""
+    for a, b in routing.pairs:
+        if a not in routing.strapped or a in routing.child_columns:
             continue
-        own = [track for track in tracks.values() if track.net == a]
+        own = routing.own(a)
         sides = {track.side for track in own}
         if {"L", "R"} <= sides and "X" not in sides:
-            busy = crossing_channels()
-            chosen = min(own, key=lambda track: (track.channel not in busy, [c[0] for c in CHANNELS].index(track.channel)))
+            busy = {track.channel for track in routing.tracks.values()
+                    if track.side == "X" and routing.matched(track.net)}
+            chosen = min(own, key=lambda track: (track.channel not in busy, CHANNEL_ORDER[track.channel]))
             chosen.side = "X"
-            tracks[(chosen.channel, b)].side = "X"
+            routing.tracks[(chosen.channel, b)].side = "X"
 
-    # STRAP POSITIONS
-    columns = {net: list(xs) for net, xs in child_columns.items()}
+
+def keepout(routing, net, sides):
+    """Common-centroid blocks under a strap of net that links tracks of the given sides."""
+    spots = [CHANNEL_ORDER[track.channel] for track in routing.own(net) if track.side in sides]
+    spots += [4] if net in routing.ports else []
+    spots += [-1] if net in routing.child_columns else []
+    spots += [CHANNEL_ORDER[channel] for channel, kind, _ in CHANNELS if routing.bulk_nets.get(kind) == net]
+    if not spots:
+        return []
+    low, high = min(spots), max(spots)
+    return [zone for kind, zones in routing.keepouts.items() if low < ROW_ORDER[kind] < high for zone in zones]
+
+
+def clear_of(x, zones):
+    reach = STRAP_WIDTH // 2 + KEEPOUT_MARGIN
+    return all(x + reach <= left or x - reach >= right for left, right in zones)
+
+
+def place_columns(routing):
+    """Strap positions: mirrored for a matched pair, on the axis or mirrored for a self net."""
+    columns = {net: list(xs) for net, xs in routing.child_columns.items()}
     used = [x for xs in columns.values() for x in xs]
-    for a, b in pairs:
-        if a not in strapped or a in columns:
+    axis2, flip = routing.axis2, routing.flip
+
+    def free(x, extra=()):
+        return all(abs(x - other) >= STRAP_PITCH for other in list(used) + list(extra))
+
+    for a, b in routing.pairs:
+        if a not in routing.strapped or a in columns:
             continue
-        own = [track for track in tracks.values() if track.net == a]
+        own = routing.own(a)
         wanted = []
         for side in ("L", "R"):
             xs = [x for track in own if track.side == side for x in track.xs]
@@ -732,79 +688,107 @@ def build_cell(layout, name, cells, devices, plans):
             wanted.append(("L" if 2 * mean < axis2 else "R", mean))
         columns[a], columns[b] = [], []
         for side, target in wanted:
-            if side == "L":
-                allowed = lambda x: 2 * x <= axis2 - STRAP_PITCH and all(abs(flip(x) - other) >= STRAP_PITCH for other in used)
-            else:
-                allowed = lambda x: 2 * x >= axis2 + STRAP_PITCH and all(abs(flip(x) - other) >= STRAP_PITCH for other in used)
-            x = find_column(target, allowed, used)
+            zones = keepout(routing, a, {side, "X"} if len(wanted) > 1 else {"L", "R", "X"})
+            sign = -1 if side == "L" else 1
+            x = find_column(target, lambda x: (sign * (2 * x - axis2) >= STRAP_PITCH and clear_of(x, zones)
+                                               and free(flip(x))), used)
             columns[a].append(x)
             columns[b].append(flip(x))
             used += [x, flip(x)]
-    selfs = [net for net in list(ports) + sorted(strapped - set(ports)) if net in strapped and mirror.get(net, net) == net]
+    selfs = [net for net in list(routing.ports) + sorted(routing.strapped - set(routing.ports))
+             if net in routing.strapped and not routing.matched(net)]
     for net in dict.fromkeys(selfs):
         if net in columns:
             continue
         centre = axis2 // 2
-        if axis2 % (2 * GRID) == 0 and all(abs(centre - other) >= STRAP_PITCH for other in used):
+        zones = keepout(routing, net, {"L", "R", "X"})
+        if axis2 % (2 * GRID) == 0 and clear_of(centre, zones) and free(centre):
             columns[net] = [centre]
             used.append(centre)
             continue
-        allowed = lambda x: 2 * x <= axis2 - STRAP_PITCH and all(abs(flip(x) - other) >= STRAP_PITCH for other in used + [x])
-        x = find_column(axis2 / 2 - STRAP_PITCH, allowed, used)
+        x = find_column(axis2 / 2 - STRAP_PITCH, lambda x: (2 * x <= axis2 - STRAP_PITCH and clear_of(x, zones)
+                                                             and free(flip(x), [x])), used)
         columns[net] = [x, flip(x)]
         used += [x, flip(x)]
+    routing.columns = columns
 
-    # SPANS
+
+def track_span(routing, track, other):
+    """Extent of a track over its stubs and straps, and over the mirror of its partner's."""
+    xs = track.xs + track.links
+    if other is not None:
+        xs += [routing.flip(x) for x in other.xs + other.links]
+    left, right = hull(xs)
+    left, right = left - TRACK_OVERHANG, right + TRACK_OVERHANG
+    short = TRACK_MINIMUM - (right - left)
+    if short > 0:
+        if track.side == "L":
+            left -= short
+        elif track.side == "R":
+            right += short
+        else:
+            left -= snap(short / 2 + GRID / 2)
+            right += snap(short / 2 + GRID / 2)
+    return left, right
+
+
+def set_spans(routing):
+    axis2, tracks = routing.axis2, routing.tracks
     for track in tracks.values():
-        reach = columns.get(track.net, [])
+        reach = routing.columns.get(track.net, [])
         if track.side == "L":
             track.links = [x for x in reach if 2 * x <= axis2]
         elif track.side == "R":
             track.links = [x for x in reach if 2 * x >= axis2]
         if not track.links:
             track.links = list(reach)
-            if mirror.get(track.net, track.net) != track.net and track.links and track.side != side_of(track.xs + track.links, axis2):
+            if routing.matched(track.net) and track.links and track.side != side_of(track.xs + track.links, axis2):
                 track.side = "X"
-
-    def span(track, other):
-        xs = track.xs + track.links
-        if other is not None:
-            xs += [flip(x) for x in other.xs + other.links]
-        left, right = hull(xs)
-        left, right = left - TRACK_OVERHANG, right + TRACK_OVERHANG
-        short = TRACK_MINIMUM - (right - left)
-        if short > 0:
-            if track.side == "L":
-                left -= short
-            elif track.side == "R":
-                right += short
-            else:
-                left -= snap(short / 2 + GRID / 2)
-                right += snap(short / 2 + GRID / 2)
-        return left, right
-
+    second = {b for _, b in routing.pairs}
     for (channel, net), track in tracks.items():
-        other = mirror.get(net, net)
+        other = routing.mirror.get(net, net)
         if net in second and (channel, other) in tracks:
             continue
         partner_track = tracks.get((channel, other))
-        track.left, track.right = span(track, partner_track)
+        track.left, track.right = track_span(routing, track, partner_track)
         if other != net and partner_track is not None:
-            partner_track.left, partner_track.right = flip(track.right), flip(track.left)
+            partner_track.left, partner_track.right = routing.flip(track.right), routing.flip(track.left)
+    # a self net needs its mirror half only beside matched tracks
+    for channel in CHANNEL_ORDER:
+        here = routing.channel(channel).values()
+        matched = [track for track in here if routing.matched(track.net)]
+        low = min((track.left for track in matched), default=None)
+        high = max((track.right for track in matched), default=None)
+        for track in here:
+            if routing.matched(track.net):
+                continue
+            left, right = track_span(routing, track, None)
+            if matched:
+                left, right = min(left, max(track.left, low)), max(right, min(track.right, high))
+            track.left, track.right = left, right
 
-    # LEVELS
-    levels = {}
+
+def set_levels(routing):
+    """Orders the tracks of each channel outwards from its row; returns the level count per channel.
+
+    A pair whose tracks overlap runs nested (a1 a2 .. b2 b1) between two tracks of the row's bulk
+    net, so that both members see the same neighbours; a pair on opposite sides shares a level."""
+    counts = {}
     for channel, kind, _ in CHANNELS:
-        bulk = bulk_nets.get(kind)
-        here = {net: track for (where, net), track in tracks.items() if where == channel}
-        if not here:
-            levels[channel] = []
-            continue
+        bulk = routing.bulk_nets.get(kind)
+        here = routing.channel(channel)
         crossing, split = [], []
-        for a, b in pairs:
+        for a, b in routing.pairs:
             if a in here and b in here:
                 first, last = sorted((here[a], here[b]), key=lambda track: track.left)
-                (crossing if last.left - first.right < SPLIT_GAP else split).append((here[a], here[b]))
+                if last.left - first.right < SPLIT_GAP:
+                    # one span for both, so that every crossing stub or strap meets both
+                    left, right = min(first.left, last.left), max(first.right, last.right)
+                    for track in (here[a], here[b]):
+                        track.left, track.right = left, right
+                    crossing.append((here[a], here[b]))
+                else:
+                    split.append((here[a], here[b]))
         paired = {track.net for pair in crossing + split for track in pair}
         singles = [track for net, track in here.items() if net not in paired and net != bulk]
         order = []
@@ -814,14 +798,14 @@ def build_cell(layout, name, cells, devices, plans):
                 if index == 0 and bulk in here:
                     shields.append(here[bulk])
                 else:
-                    shield = Track(bulk, channel, [], shield=True, links=list(columns[bulk]))
-                    tracks[(channel, f"{bulk}#{index}")] = shield
+                    shield = Track(bulk, channel, [], shield=True, links=list(routing.columns[bulk]))
+                    routing.tracks[(channel, f"{bulk}#{index}")] = shield
                     shields.append(shield)
             xs = [x for a, b in crossing for x in (a.left, a.right, b.left, b.right)]
-            xs += [x for track in shields for x in (track.left, track.right) if not track.shield]
-            xs += [x + sign * TRACK_OVERHANG for x in columns[bulk] for sign in (-1, 1)]
+            xs += [x + sign * TRACK_OVERHANG for x in routing.columns[bulk] for sign in (-1, 1)]
+            left, right = hull(xs)
             for track in shields:
-                track.left, track.right = hull(xs)
+                track.left, track.right = (left, right) if track.shield else (min(left, track.left), max(right, track.right))
             inner = [a for a, _ in crossing] + [b for _, b in reversed(crossing)]
             order = [[shields[0]]] + [[track] for track in inner] + [[shields[1]]]
             for a, b in crossing:
@@ -835,116 +819,193 @@ def build_cell(layout, name, cells, devices, plans):
                 track.level = level
                 if not track.reach_level:
                     track.reach_level = level
-        levels[channel] = order
+        counts[channel] = len(order)
+    return counts
 
-    # VERTICAL STACK
-    count = {channel: len(order) for channel, order in levels.items()}
+
+def stack(n_row, p_row, counts, floor):
+    """Row heights and channel bases (y of level 0, direction outwards); returns bases and ceiling."""
     bases = {}
     y = floor
     n_height = max((item.device.place.height() for item in n_row), default=0)
     p_height = max((item.device.place.height() for item in p_row), default=0)
     if n_row:
-        n_bottom = y + TRACK_WIDTH // 2 + max(count["n_sd"] - 1, 0) * TRACK_PITCH + ROW_MARGIN
+        n_bottom = y + TRACK_WIDTH // 2 + max(counts["n_sd"] - 1, 0) * TRACK_PITCH + ROW_MARGIN
         set_row_y(n_row, False, n_bottom)
         n_top = n_bottom + n_height
         bases["n_sd"] = (n_bottom - ROW_MARGIN, -1)
         bases["n_gate"] = (n_top + ROW_MARGIN, +1)
-        y = n_top + ROW_MARGIN + max(count["n_gate"] - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2
+        y = n_top + ROW_MARGIN + max(counts["n_gate"] - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2
     if p_row:
-        p_bottom = y + TRACK_WIDTH // 2 + max(count["p_gate"] - 1, 0) * TRACK_PITCH + ROW_MARGIN
+        p_bottom = y + TRACK_WIDTH // 2 + max(counts["p_gate"] - 1, 0) * TRACK_PITCH + ROW_MARGIN
         if n_row:
             p_bottom = max(p_bottom + TRACK_PITCH - TRACK_WIDTH, n_top + ROW_GAP)
         p_top = p_bottom + p_height
         set_row_y(p_row, True, p_top)
         bases["p_gate"] = (p_bottom - ROW_MARGIN, -1)
         bases["p_sd"] = (p_top + ROW_MARGIN, +1)
-        y = p_top + ROW_MARGIN + max(count["p_sd"] - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2
-    ceiling = y + TRACK_WIDTH
-    for track in tracks.values():
-        base, direction = bases[track.channel]
-        track.y = base + direction * track.level * TRACK_PITCH
-    stubs, ties = row_terminals(n_row, "n_sd", "n_gate")
-    more, more_ties = row_terminals(p_row, "p_sd", "p_gate")
-    stubs += more
-    ties += more_ties
+        y = p_top + ROW_MARGIN + max(counts["p_sd"] - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2
+    return bases, y + TRACK_WIDTH
 
-    # DEVICES AND WELLS
-    for item in n_row + p_row:
-        cell.insert(db.CellInstArray(item.device.index, item.trans))
-    for layer, box in ties:
-        paint.box(layer, box)
-    for row in (n_row, p_row):
+
+def draw_rows(paint, rows, ties):
+    for row in rows:
+        for item in row:
+            paint.cell.insert(db.CellInstArray(item.device.index, item.trans))
         if row:
             paint.box(MET1, rail(row))
-    if p_row:
-        wells = [item.trans * item.device.nwell for item in p_row if item.device.nwell is not None]
-        if wells:
-            cover = wells[0]
-            for box in wells[1:]:
-                cover += box
-            paint.box(NWELL, cover)
+    for layer, box in ties:
+        paint.box(layer, box)
+    wells = [item.trans * item.device.nwell for row in rows for item in row
+             if item.unit.type == "pfet" and item.device.nwell is not None]
+    if wells:
+        cover = wells[0]
+        for box in wells[1:]:
+            cover += box
+        paint.box(NWELL, cover)
 
-    # STUBS AND TRACKS
+
+def draw_routing(paint, routing, stubs, bases):
     wires = []
     for stub in stubs:
-        track = tracks[(stub.channel, stub.net)]
+        track = routing.tracks[(stub.channel, stub.net)]
         base, direction = bases[stub.channel]
         reach = base + direction * track.reach_level * TRACK_PITCH
-        point = db.Point(stub.x, stub.y)
-        paint.via1(point, stub.kind == "gate")
+        paint.via1(db.Point(stub.x, stub.y), stub.kind == "gate")
         paint.stub(stub.x, stub.y, reach)
         paint.via2(db.Point(stub.x, track.y))
         wires.append(Wire(stub.net, "met2", abs(reach - stub.y)))
-    for track in tracks.values():
+    for track in routing.tracks.values():
         for x in track.links:
             paint.via3(db.Point(x, track.y))
         paint.track(track.y, track.left, track.right)
         wires.append(Wire(track.net, "met3", track.right - track.left))
+    return wires
 
-    # STRAPS AND PORTS
+
+def draw_straps(paint, routing, ceiling, child_ceiling):
+    """Straps from their lowest to their highest track, ports up to the ceiling; a mirrored
+    pair of straps gets the extent of both."""
     reaches = {}
-    for track in tracks.values():
+    for track in routing.tracks.values():
         for x in track.links:
             low, high = reaches.get((track.net, x), (track.y, track.y))
             reaches[(track.net, x)] = (min(low, track.y), max(high, track.y))
+    ports = routing.ports
     straps = {}
-    for net, xs in columns.items():
+    for net, xs in routing.columns.items():
         for x in xs:
             if (net, x) not in reaches and net not in ports:
                 continue
             low, high = reaches.get((net, x), (ceiling, ceiling))
             bottom, top = low - TRACK_WIDTH // 2, high + TRACK_WIDTH // 2
-            if net in child_columns:
+            if net in routing.child_columns:
                 bottom = min(bottom, child_ceiling - STRAP_OVERLAP)
             if net in ports:
                 top = ceiling
             straps[(net, x)] = (bottom, top)
     for (net, x), (bottom, top) in list(straps.items()):
-        twin = (mirror.get(net, net), flip(x))
+        twin = (routing.mirror.get(net, net), routing.flip(x))
         if twin in straps and twin != (net, x):
             other = straps[twin]
             straps[(net, x)] = (min(bottom, other[0]), max(top, other[1]))
     for net in ports:
         labelled = False
-        for x in columns[net]:
-            if (net, x) not in straps:
-                continue
-            box = paint.strap(x, *straps[(net, x)])
-            if not labelled:
-                paint.port(net, box)
-                labelled = True
+        for x in routing.columns[net]:
+            if (net, x) in straps:
+                box = paint.strap(x, *straps[(net, x)])
+                if not labelled:
+                    paint.port(net, box)
+                    labelled = True
     for (net, x), (bottom, top) in straps.items():
         if net not in ports:
             paint.strap(x, bottom, top)
-    for (net, x), (bottom, top) in straps.items():
-        wires.append(Wire(net, "met4", top - bottom))
-    for wire in wires:
-        wire.net = wire.net.split("#")[0]
+    return [Wire(net, "met4", top - bottom) for (net, x), (bottom, top) in straps.items()]
+
+
+def build_cell(layout, name, cells, devices, plans):
+    if name in plans:
+        return plans[name]
+    spec = dict(cells[name], name=name)
+    instances = spec.get("instances", [])
+    if len(instances) > 1:
+        raise LayoutError(f"{name}: one subcell instance per cell is supported, found {len(instances)}")
+    for instance in instances:
+        build_cell(layout, instance["cell"], cells, devices, plans)
+    child = (instances[0], plans[instances[0]["cell"]]) if instances else None
+
+    units = units_of(spec)
+    for kind in ("nfet", "pfet"):
+        bulks = sorted({unit.b for unit in units if unit.type == kind})
+        if len(bulks) > 1:
+            raise LayoutError(f"{name}: {kind} bulks on {', '.join(bulks)}, but a row shares one guard ring")
+    partner, mirror = mirror_map(spec.get("devices", []), seeds_of(spec, plans))
+    placed_rows, axis2, keepouts, child_dx = arrange_rows(units, partner, devices, child[1].axis2 if child else None)
+    n_row, p_row = placed_rows["nfet"], placed_rows["pfet"]
+
+    cell = layout.create_cell(name)
+    paint = Painter(layout, cell)
+    floor = 0
+    child_columns = {}
+    child_ceiling = None
+    if child:
+        instance, plan = child
+        cell.insert(db.CellInstArray(plan.cell.cell_index(), db.Trans(db.Trans.R0, child_dx, 0)))
+        floor = plan.ceiling + CELL_GAP
+        child_ceiling = plan.ceiling
+        for child_port, net in instance["pins"].items():
+            xs = [x + child_dx for x in plan.columns[child_port]]
+            if net in child_columns and child_columns[net] != xs:
+                raise LayoutError(f"{name}: net {net} joins two ports of {instance['name']}, which this router does not do")
+            child_columns[net] = xs
+
+    # TRACKS
+    set_row_y(n_row, False, 0)
+    set_row_y(p_row, True, 0)
+    tracks = {}
+    for stub in sorted(row_terminals(n_row, "n_sd", "n_gate")[0] + row_terminals(p_row, "p_sd", "p_gate")[0],
+                       key=lambda stub: stub.x):
+        track = tracks.setdefault((stub.channel, stub.net), Track(stub.net, stub.channel, []))
+        track.xs.append(stub.x)
+    for track in tracks.values():
+        track.side = side_of(track.xs, axis2) if mirror.get(track.net, track.net) != track.net else "X"
+    channels_of = {}
+    for (channel, net) in tracks:
+        channels_of.setdefault(net, []).append(channel)
+    ports = spec["ports"]
+    for port in ports:
+        if port not in channels_of and port not in child_columns:
+            raise LayoutError(f"{name}: port {port} reaches no device and no subcell")
+    routing = Routing(axis2=axis2, mirror=mirror, pairs=pair_order(spec, mirror), ports=ports, tracks=tracks,
+                      child_columns=child_columns, keepouts=keepouts,
+                      bulk_nets={kind: row[0].unit.b for kind, row in placed_rows.items() if row})
+    strapped = set(ports) | set(child_columns) | set(routing.bulk_nets.values())
+    strapped |= {net for net, found in channels_of.items() if len(found) > 1}
+    routing.strapped = strapped | {mirror.get(net, net) for net in strapped}
+
+    # ROUTING
+    connect_sides(routing)
+    place_columns(routing)
+    set_spans(routing)
+    counts = set_levels(routing)
+    bases, ceiling = stack(n_row, p_row, counts, floor)
+    for track in tracks.values():
+        base, direction = bases[track.channel]
+        track.y = base + direction * track.level * TRACK_PITCH
+    stubs, ties = row_terminals(n_row, "n_sd", "n_gate")
+    more, more_ties = row_terminals(p_row, "p_sd", "p_gate")
+
+    # DRAWING
+    draw_rows(paint, (n_row, p_row), ties + more_ties)
+    wires = draw_routing(paint, routing, stubs + more, bases)
+    wires += draw_straps(paint, routing, ceiling, child_ceiling)
 
     bbox = cell.bbox()
-    plan = CellPlan(name=name, cell=cell, columns={port: columns[port] for port in ports}, ceiling=ceiling,
+    plan = CellPlan(name=name, cell=cell, columns={port: routing.columns[port] for port in ports}, ceiling=ceiling,
                     axis2=axis2, mirror={port: mirror.get(port, port) for port in ports},
-                    pairs=pairs, tracks=list(tracks.values()), wires=wires,
+                    pairs=routing.pairs, partner=partner, tracks=list(tracks.values()), wires=wires,
+                    centres={item.unit.name: 2 * item.x + item.device.ring.left + item.device.ring.right
+                             for item in n_row + p_row},
                     area_um2=bbox.width() * bbox.height() * layout.dbu ** 2, devices=len(units))
     plans[name] = plan
     return plan

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import klayout.db as db
@@ -9,6 +10,8 @@ from athwart_sizer.layout import LayoutError
 
 CASES = Path(__file__).resolve().parent / "cases"
 INVERTER = CASES / "layout_inverter.json"
+COMPARATOR = CASES / "layout_comparator.json"
+MATCHED = (("FN", "FP"), ("OUTP", "OUTN"), ("INP", "INN"))
 
 
 @pytest.fixture(scope="module")
@@ -16,6 +19,21 @@ def inverter(tmp_path_factory):
     folder = tmp_path_factory.mktemp("inverter")
     devices.build(INVERTER, folder / "devices")
     return folder
+
+
+@pytest.fixture(scope="module")
+def comparator(tmp_path_factory):
+    """Both comparator cells, and the core with M2 at half width, from one device folder."""
+    folder = tmp_path_factory.mktemp("comparator")
+    data = json.loads(COMPARATOR.read_text())
+    for device in data["cells"]["double_tail"]["devices"]:
+        if device["name"] == "M2":
+            device["w"] = device["w"] / 2
+    half = folder / "half_width.json"
+    half.write_text(json.dumps(data))
+    devices.build(half, folder / "devices")
+    plans = {path.stem: plan for path, plan in layout.build(COMPARATOR, folder / "devices", folder / "gds")}
+    return folder, half, plans
 
 
 # SIZING FILE
@@ -67,15 +85,42 @@ def pair(units):
 
 
 def test_input_pair_in_common_centroid():
-    order = [unit.device for unit, _ in layout.row_order(pair(2))]
-    assert order == ["MD", "M1", "M2", "M2", "M1", "MD"]
+    order = [(unit.device, flip) for unit, flip in layout.centroid_order(pair(2))]
+    assert [name for name, _ in order] == ["MD", "M1", "M2", "M2", "M1", "MD"]
+    # each drain faces a drain of the other device across a shared ring bar
+    assert [flip for _, flip in order[1:5]] == [True, False, True, False]
 
 
 @pytest.mark.parametrize("units", [2, 4])
 def test_matched_units_share_one_centroid(units):
-    order = [unit.device for unit, _ in layout.row_order(pair(units))]
+    order = [unit.device for unit, _ in layout.centroid_order(pair(units))]
     centre = {name: sum(i for i, other in enumerate(order) if other == name) / units for name in ("M1", "M2")}
     assert centre["M1"] == centre["M2"] == (len(order) - 1) / 2
+
+
+def test_complementary_ports_seed_the_mirror():
+    assert layout.port_pairs(["VDD", "VSS", "CLK", "INP", "INN", "Q", "QB"]) == {
+        "INP": "INN", "INN": "INP", "Q": "QB", "QB": "Q"}
+
+
+def test_mirror_pairs_of_the_core():
+    cell = load_sizing(COMPARATOR)["double_tail"]
+    seeds = layout.seeds_of(dict(cell, name="double_tail"), {})
+    partner, mirror = layout.mirror_map(cell["devices"], seeds)
+    for first, second in (("M1", "M2"), ("MP1", "MP2"), ("MN3", "MN4"), ("MN5", "MN6"), ("MP3", "MP4")):
+        assert partner[first] == second and partner[second] == first
+    for name in ("MT1", "MT2", "MCP", "MCN", "MD"):
+        assert partner[name] == name
+    assert [mirror[net] for net in ("FN", "OUTP", "INP", "TAIL", "PTAIL", "CLKB")] == [
+        "FP", "OUTN", "INN", "TAIL", "PTAIL", "CLKB"]
+
+
+def test_half_width_partner_is_left_unpaired():
+    cell = load_sizing(COMPARATOR)["double_tail"]
+    devices_ = [dict(device, w=device["w"] / 2) if device["name"] == "M2" else device for device in cell["devices"]]
+    partner, mirror = layout.mirror_map(devices_, layout.seeds_of(dict(cell, name="double_tail"), {}))
+    assert "M1" not in partner and "M2" not in partner
+    assert partner["MN5"] == "MN6" and mirror["FN"] == "FP"
 
 
 # GENERATED DEVICES
@@ -88,7 +133,8 @@ def test_terminals_of_generated_device(inverter):
     assert left.right < right.left
     assert device.gate.bottom > max(left.top, right.top)
     assert device.bulk.top < min(left.bottom, right.bottom)
-    assert device.bar_x < left.left
+    assert device.bars[0] < left.left and device.bars[1] > right.right
+    assert device.gate_li.contains(device.gate.center())
     assert device.ring.contains(device.gate.center())
 
 
@@ -110,3 +156,74 @@ def test_inverter_layout_labels_every_port(inverter):
 def test_port_without_device_fails(inverter, tmp_path):
     with pytest.raises(LayoutError, match="port EN reaches no device"):
         layout.build(CASES / "layout_floating_port.json", inverter / "devices", tmp_path)
+
+
+# SYMMETRY
+
+def test_matched_nets_have_equal_routed_lengths(comparator):
+    _, _, plans = comparator
+    lengths = layout.wire_lengths(plans["double_tail"])
+    for first, second in MATCHED:
+        assert lengths[first] == lengths[second], (first, second)
+        assert lengths[first]["met3"] > 0
+    lengths = layout.wire_lengths(plans["main_comparator"])
+    for first, second in (("Q", "QB"), ("QM", "QBM"), ("OUTP", "OUTN")):
+        assert lengths[first] == lengths[second], (first, second)
+
+
+def test_matched_tracks_are_mirror_images(comparator):
+    _, _, plans = comparator
+    for plan in plans.values():
+        tracks = {(track.channel, track.net): track for track in plan.tracks}
+        for first, second in plan.pairs:
+            for (channel, net), track in tracks.items():
+                if net != first:
+                    continue
+                other = tracks[(channel, second)]
+                assert (other.left, other.right) in ((track.left, track.right),
+                                                     (plan.axis2 - track.right, plan.axis2 - track.left))
+                if other.level != track.level:
+                    assert (other.left, other.right) == (track.left, track.right)
+                    assert other.reach_level == track.reach_level
+
+
+def drawn(folder, name):
+    result = db.Layout()
+    result.read(str(folder / "gds" / f"{name}.gds"))
+    return result, result.cell(name)
+
+
+def test_matched_units_sit_mirrored(comparator):
+    _, _, plans = comparator
+    for plan in plans.values():
+        units = units_of(load_sizing(COMPARATOR)[plan.name])
+        paired = [unit for unit in units if plan.partner.get(unit.device, unit.device) != unit.device]
+        assert paired
+        for name in {unit.device for unit in paired}:
+            own = sorted(plan.centres[unit.name] for unit in units if unit.device == name)
+            twin = sorted(plan.centres[unit.name] for unit in units if unit.device == plan.partner[name])
+            mirrored = sorted(2 * plan.axis2 - centre for centre in own)
+            # common-centroid units mirror onto their own device, the others onto the partner
+            assert mirrored in (own, twin), name
+
+
+def test_no_strap_crosses_the_input_pair(comparator):
+    folder, _, _ = comparator
+    layout_, cell = drawn(folder, "double_tail")
+    pair_cell = devices.device_cell("nfet", *next((device["w"], device["l"]) for device in
+                                                  load_sizing(COMPARATOR)["double_tail"]["devices"]
+                                                  if device["name"] == "M1"))
+    rings = db.Region([instance.bbox() for instance in cell.each_inst()
+                       if layout_.cell(instance.cell_index).name == pair_cell])
+    assert rings.count() == 6
+    straps = db.Region(cell.shapes(layout_.layer(71, 20)))
+    assert straps.interacting(rings).is_empty()
+
+
+def test_half_width_core_still_builds(comparator):
+    folder, half, _ = comparator
+    written = layout.build(half, folder / "devices", folder / "half_gds", ["double_tail"])
+    path, plan = written[0]
+    assert path.is_file() and plan.devices == 18
+    lengths = layout.wire_lengths(plan)
+    assert lengths["OUTP"] == lengths["OUTN"]
