@@ -2,29 +2,13 @@ import argparse
 import shutil
 from pathlib import Path
 
-import jinja2
-
-TEMPLATES = Path(__file__).parent / "templates"
+from athwart_sizer.templating import environment
 BUILT = Path("build/benches")
 COMMITTED = Path("benches")
 
 # OFFSET SEARCH
 # (span in volts, decisions): the fine span covers the wide pass's step with margin
 OFFSET_PASSES = ((0.25, 32), (0.01, 40))
-
-
-def number(value):
-    return f"{value:.6g}"
-
-
-def environment():
-    env = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    env.filters["number"] = number
-    return env
 
 
 def offset_values(vcm, clock_hz, vdd):

@@ -10,12 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
+from athwart_sizer import templating
 from athwart_sizer.spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = Path(__file__).resolve().parent / "templates"
 SPEC = ROOT / "specs" / "dldo.toml"
 SIZING = ROOT / "design" / "sizing.json"
 NETLIST = ROOT / "build" / "netlist" / "main_comparator.spice"
@@ -52,20 +50,8 @@ class CheckError(Exception):
     pass
 
 
-def number(value):
-    return f"{value:.6g}"
-
-
 def environment():
-    env = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-        trim_blocks=True,
-        lstrip_blocks=True,
-    )
-    env.filters["number"] = number
-    return env
+    return templating.environment(trim_blocks=True, lstrip_blocks=True)
 
 
 def read_json(path, what):
@@ -254,12 +240,10 @@ def bench_inputs(netlist):
     return pdk_root
 
 
-def simulate_delays(spec, netlist=NETLIST, jobs=JOBS, timeout=RUN_TIMEOUT_S):
-    """Greatest decision delay in seconds per corner, or the CheckError that stopped the corner."""
-    pdk_root = bench_inputs(netlist)
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:
-        futures = {corner.name: pool.submit(simulate_corner, spec, corner, netlist, pdk_root, timeout)
-                   for corner in spec.corners}
+def run_all(tasks, jobs):
+    """Result of each named task, or the CheckError that stopped it."""
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
         results = {}
         for name, future in futures.items():
             try:
@@ -267,6 +251,16 @@ def simulate_delays(spec, netlist=NETLIST, jobs=JOBS, timeout=RUN_TIMEOUT_S):
             except CheckError as error:
                 results[name] = error
     return results
+
+
+def simulate_delays(spec, netlist=NETLIST, jobs=JOBS, timeout=RUN_TIMEOUT_S):
+    """Greatest decision delay in seconds per corner, or the CheckError that stopped the corner."""
+    pdk_root = bench_inputs(netlist)
+    tasks = {
+        corner.name: (lambda corner=corner: simulate_corner(spec, corner, netlist, pdk_root, timeout))
+        for corner in spec.corners
+    }
+    return run_all(tasks, min(jobs, JOBS))
 
 
 def predicted_delays(predicted, corners):
@@ -425,16 +419,11 @@ def simulate_supply_run(spec, clock_hz, netlist, pdk_root, timeout=RUN_TIMEOUT_S
 def simulate_supplies(spec, netlist=NETLIST, jobs=SUPPLY_JOBS, timeout=RUN_TIMEOUT_S):
     """Average VDD current in A per figure, or the CheckError that stopped its run."""
     pdk_root = bench_inputs(netlist)
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, SUPPLY_JOBS))) as pool:
-        futures = {figure: pool.submit(simulate_supply_run, spec, clock_hz, netlist, pdk_root, timeout)
-                   for figure, clock_hz in supply_clocks(spec).items()}
-        results = {}
-        for figure, future in futures.items():
-            try:
-                results[figure] = future.result()
-            except CheckError as error:
-                results[figure] = error
-    return results
+    tasks = {
+        figure: (lambda clock_hz=clock_hz: simulate_supply_run(spec, clock_hz, netlist, pdk_root, timeout))
+        for figure, clock_hz in supply_clocks(spec).items()
+    }
+    return run_all(tasks, min(jobs, SUPPLY_JOBS))
 
 
 def predicted_supplies(predicted, figures):

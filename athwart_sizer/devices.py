@@ -11,12 +11,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
+from athwart_sizer import templating
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.json"
 BUILD = ROOT / "build"
-TEMPLATES = Path(__file__).resolve().parent / "templates"
 TEMPLATE = "devices_generate.tcl.j2"
 MANIFEST = "devices.json"
 
@@ -202,8 +201,7 @@ def magicrc():
 
 
 def script_text(devices, folder):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    environment = templating.environment()
     entries = [dict(device, path=str((folder / f"{device['cell']}.gds").resolve())) for device in devices]
     return environment.get_template(TEMPLATE).render(devices=entries)
 

@@ -9,13 +9,12 @@ import tempfile
 import time
 from pathlib import Path
 
-import jinja2
+from athwart_sizer import templating
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.json"
 BUILD = ROOT / "build"
 DESIGN = ROOT / "design"
-TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
 MINIMUM_WIDTH = 0.42
@@ -163,10 +162,6 @@ def port_kinds(cells, name):
 
 # DRAWING
 
-def number(value):
-    return f"{value:g}"
-
-
 def symbol_pins(cells, name):
     kinds = port_kinds(cells, name)
     left = [port for port in cells[name]["ports"] if kinds[port] != "opin"]
@@ -244,8 +239,8 @@ def drawing(cells, name):
                     "name": device["name"] if device["units"] == 1 else f"{device['name']}_{unit + 1}",
                     "symbol": f"sky130_fd_pr/{MODELS[device['type']]}.sym",
                     "model": MODELS[device["type"]],
-                    "w": number(device["w"]),
-                    "l": number(device["l"]),
+                    "w": templating.number(device["w"]),
+                    "l": templating.number(device["l"]),
                     "x": x,
                     "y": y,
                 })
@@ -260,8 +255,7 @@ def drawing(cells, name):
 
 
 def environment():
-    templates = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                   keep_trailing_newline=True)
+    templates = templating.environment()
     templates.filters["braced"] = lambda text: "{" + str(text) + "}"
     return templates
 
