@@ -40,4 +40,18 @@ The delay is the integration time down to MN5's threshold plus equation (3). It 
 
 ## Results
 
-The sign-off figures are in build/signoff/dldo/report.json and spec/table.md after `signoff run signoff/dldo.toml`, and the closing note of each change records the run that produced them. The predicted sigma is held against the 40-sample Monte Carlo on the extracted netlist by `python -m athwart_sizer.checks offset`, and the predicted delay against nominal transient runs at the three corners by `python -m athwart_sizer.checks delay`.
+Figures from `signoff run signoff/dldo.toml` on this release's tree (2026-12-23, 40 mismatch samples at tt on the extracted netlists), from `signoff sim signoff/dldo.toml offset --schematic --samples 40` on the same tree, and from `make check`.
+
+| Figure | Schematic | Extracted | Predicted by the sizer |
+|---|---|---|---|
+| Offset sigma | 1.44 mV | 2.35 mV | 2.00 mV |
+| Offset mean | -0.15 mV | 1.12 mV | 0 |
+| Offset mean +-3 sigma | -4.48 to 4.17 mV | -5.93 to 8.17 mV | |
+| Offset with M2 at half width (planted fault), mean +-3 sigma | | -29.1 to -14.3 mV | |
+| Decision delay for 1 mV, tt / ss_cold / ff_hot | 3.06 / 3.41 / 2.95 ns | | 1.65 / 2.12 / 1.65 ns |
+| VDD current at 8 MHz / 50 MHz, tt | 3.46 / 18.6 uA | | 2.93 / 18.3 uA |
+| Area, double_tail / main_comparator | | 1052 / 1463 um2 | |
+
+The extracted mean of about 1 mV is three standard errors from zero, so the layout adds a small systematic offset that the schematic does not have. The extracted preamplifier nodes FN and FP differ by 0.7% in capacitance and the input nets INP and INN by 1.9%, which is the likeliest cause. It stays well inside the spread row.
+
+The predicted sigma is held against the 40-sample Monte Carlo on the extracted netlist by `python -m athwart_sizer checks offset` (ratio band 0.5 to 1.5). The predicted delay and supply current are held against nominal transient runs by `checks delay` and `checks supply` (ratio band 0.5 to 2). Equation (3) with the integration term underestimates the delay by a factor of 1.6 to 1.9, so the sizer keeps twice its predicted delay under half the high phase.
