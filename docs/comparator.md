@@ -52,6 +52,10 @@ Figures from `signoff run signoff/dldo.toml` on this release's tree (2026-12-23,
 | VDD current at 8 MHz / 50 MHz, tt | 3.46 / 18.6 uA | | 2.93 / 18.3 uA |
 | Area, double_tail / main_comparator | | 1052 / 1463 um2 | |
 
-The extracted mean of about 1 mV is three standard errors from zero, so the layout adds a small systematic offset that the schematic does not have. The extracted preamplifier nodes FN and FP differ by 0.7% in capacitance and the input nets INP and INN by 1.9%, which is the likeliest cause. It stays well inside the spread row.
+With 200 samples (`signoff sim signoff/dldo.toml offset --samples 200`, with and without `--schematic`, on the same tree) the schematic gives a sigma of 1.41 mV about a mean of -0.03 mV and the extracted netlist 2.14 mV about 1.02 mV. Both rows still pass with a wide margin, but the extracted sigma is 7% over the comparator's 2 mV share of the accuracy budget, although the sizer's prediction of 2.0 mV holds it within the check's band.
+
+We traced the difference with the same gate-shift runs as before, this time on a copy of the extracted netlist (exploratory, not committed). The pair's sensitivity stays near 1, but the latch pfets MP3 and MP4 reach about 0.1 mV per mV, twice their schematic figure, because the wiring on OUTP and OUTN (about 29 fF each) slows the latch. With their 16 to 18 mV of threshold spread at W 1 um, L 0.15 um, they then account for most of the extracted sigma. A wider and longer pull-up (W 4 um, L 0.3 um) lowers its spread but makes the ss_cold decision 2.4 times slower than predicted, so the delay check fails it. Shorter output wiring is the better way to win this back and is left for the next layout pass.
+
+The extracted mean of about 1 mV is seven standard errors from zero, so the layout adds a small systematic offset that the schematic does not have. The extracted preamplifier nodes FN and FP differ by 0.7% in capacitance and the input nets INP and INN by 1.9%, which is the likeliest cause. It stays well inside the spread row.
 
 The predicted sigma is held against the 40-sample Monte Carlo on the extracted netlist by `python -m athwart_sizer checks offset` (ratio band 0.5 to 1.5). The predicted delay and supply current are held against nominal transient runs by `checks delay` and `checks supply` (ratio band 0.5 to 2). Equation (3) with the integration term underestimates the delay by a factor of 1.6 to 1.9, so the sizer keeps twice its predicted delay under half the high phase.
