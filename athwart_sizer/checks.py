@@ -263,16 +263,19 @@ def simulate_delays(spec, netlist=NETLIST, jobs=JOBS, timeout=RUN_TIMEOUT_S):
     return run_all(tasks, min(jobs, JOBS))
 
 
+def positive_figures(table, keys, where):
+    values = {}
+    for key in keys:
+        path = f"{where}.{key}"
+        values[key] = finite(member(table, key, where), path)
+        if values[key] <= 0:
+            raise CheckError(f"{path} is not positive: {values[key]!r}")
+    return values
+
+
 def predicted_delays(predicted, corners):
     """prediction.delay_ns of the sizing file for each corner, in ns."""
-    table = member(predicted, "delay_ns", "prediction")
-    delays = {}
-    for corner in corners:
-        where = f"prediction.delay_ns.{corner}"
-        delays[corner] = finite(member(table, corner, "prediction.delay_ns"), where)
-        if delays[corner] <= 0:
-            raise CheckError(f"{where} is not positive: {delays[corner]!r}")
-    return delays
+    return positive_figures(member(predicted, "delay_ns", "prediction"), corners, "prediction.delay_ns")
 
 
 def judge_delays(simulated_ns, predicted_ns, high_phase_ns):
@@ -428,13 +431,7 @@ def simulate_supplies(spec, netlist=NETLIST, jobs=SUPPLY_JOBS, timeout=RUN_TIMEO
 
 def predicted_supplies(predicted, figures):
     """The sizing file's supply currents in uA, by key in prediction."""
-    currents = {}
-    for figure in figures:
-        where = f"prediction.{figure}"
-        currents[figure] = finite(member(predicted, figure, "prediction"), where)
-        if currents[figure] <= 0:
-            raise CheckError(f"{where} is not positive: {currents[figure]!r}")
-    return currents
+    return positive_figures(predicted, figures, "prediction")
 
 
 def judge_supplies(simulated_ua, predicted_ua, clocks_hz):

@@ -123,21 +123,18 @@ def test_missing_tables_fail(tmp_path):
             reader(tmp_path / name)
 
 
-@pytest.mark.parametrize("field", PELGROM_DAMAGE)
-def test_garbled_pelgrom_fails(tmp_path, field):
-    path = tmp_path / "pelgrom.csv"
-    path.write_text(PELGROM_DAMAGE[field](PELGROM.read_text()))
-    with pytest.raises(ValueError) as caught:
-        characterise.read_pelgrom(path)
-    assert str(path) in str(caught.value)
-    assert field in str(caught.value)
+GARBLED = [("pelgrom", field) for field in PELGROM_DAMAGE] + [("drive", field) for field in DRIVE_DAMAGE]
 
 
-@pytest.mark.parametrize("field", DRIVE_DAMAGE)
-def test_garbled_drive_fails(tmp_path, field):
-    path = tmp_path / "drive.csv"
-    path.write_text(DRIVE_DAMAGE[field](DRIVE.read_text()))
+@pytest.mark.parametrize("table, field", GARBLED)
+def test_garbled_table_fails(tmp_path, table, field):
+    reader, committed, damage = {
+        "pelgrom": (characterise.read_pelgrom, PELGROM, PELGROM_DAMAGE),
+        "drive": (characterise.read_drive, DRIVE, DRIVE_DAMAGE),
+    }[table]
+    path = tmp_path / f"{table}.csv"
+    path.write_text(damage[field](committed.read_text()))
     with pytest.raises(ValueError) as caught:
-        characterise.read_drive(path)
+        reader(path)
     assert str(path) in str(caught.value)
     assert field in str(caught.value)
