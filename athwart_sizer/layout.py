@@ -44,16 +44,39 @@ SPLIT_GAP = 400
 STRAP_WIDTH = 400
 STRAP_PITCH = 800
 STRAP_SEARCH = 100
+SINGLE_STRAP_SPREAD = 4000
 KEEPOUT_MARGIN = 500
 ROW_MARGIN = 500
 ROW_GAP = 2000
 CELL_GAP = 1000
 STRAP_OVERLAP = 500
+PORT_PATCH = 1000
 TIE_OVERLAP = 100
 
-CHANNELS = (("n_sd", "nfet", "sd"), ("n_gate", "nfet", "gate"), ("p_gate", "pfet", "gate"), ("p_sd", "pfet", "sd"))
-CHANNEL_ORDER = {"n_sd": 0, "n_gate": 1, "p_gate": 2, "p_sd": 3}
-ROW_ORDER = {"nfet": 0.5, "pfet": 2.5}
+
+@dataclass(frozen=True)
+class Row:
+    """One row of units; an nfet row has its source/drain channel below and a pfet row above,
+    a turned row the other way round."""
+    name: str
+    kind: str
+    turned: bool = False
+
+    @property
+    def mirrored(self):
+        return (self.kind == "pfet") != self.turned
+
+    @property
+    def sd(self):
+        return f"{self.name}_sd"
+
+    @property
+    def gate(self):
+        return f"{self.name}_gate"
+
+    @property
+    def channels(self):
+        return (self.gate, self.sd) if self.mirrored else (self.sd, self.gate)
 
 
 class LayoutError(RuntimeError):
@@ -285,26 +308,39 @@ def centroid_order(members):
             + [(unit, True) for unit in right])
 
 
-def row_plan(units, partner):
-    """Splits a row into self-symmetric blocks (common-centroid groups with their dummies first,
-    then single devices) and left/right mirror pairs, inner first."""
-    by_device = {}
+def centroid_groups(units, partner):
+    """Groups drawn in common centroid: two matched devices with dummies."""
     groups = {}
     for unit in units:
-        by_device.setdefault(unit.device, []).append(unit)
         groups.setdefault(unit.group, []).append(unit)
-    blocks = []
-    taken = set()
+    found = []
     for members in groups.values():
         sequence = centroid_order(members)
         real = {unit.device for unit in members if not unit.dummy}
         has_dummies = any(unit.dummy for unit in members)
         # only a pair with dummies is interleaved, other matched devices are mirrored
         if sequence is not None and has_dummies and all(partner.get(name) in real | {None} for name in real):
-            blocks.append(sequence)
-            taken.update(unit.device for unit in members)
+            found.append(sequence)
+    return found
+
+
+def cross_coupled(first, second):
+    return first.g in (second.d, second.s) and second.g in (first.d, first.s)
+
+
+def row_plan(units, partner, pull=None):
+    """Splits a row into self-symmetric blocks (common-centroid groups with their dummies first,
+    then single devices) and left/right mirror pairs, inner first.
+
+    Pairs on the subcell's straps go innermost, then cross-coupled pairs, which keeps their
+    crossing wires short; the member that the subcell's straps pull left goes left."""
+    by_device = {}
+    for unit in units:
+        by_device.setdefault(unit.device, []).append(unit)
+    blocks = centroid_groups(units, partner)
+    taken = {unit.device for block in blocks for unit, _ in block}
     centroids = len(blocks)
-    left, right = [], []
+    pairs = []
     for name, members in by_device.items():
         if name in taken:
             continue
@@ -312,14 +348,42 @@ def row_plan(units, partner):
         taken.add(name)
         if other != name and other in by_device and other not in taken:
             taken.add(other)
-            left += [(unit, False) for unit in members]
-            right += [(unit, True) for unit in by_device[other]]
+            if pull and pull.get(name, 0) > pull.get(other, 0):
+                members, other_members = by_device[other], members
+            else:
+                other_members = by_device[other]
+            pairs.append((members, other_members))
         else:
             blocks.append([(unit, False) for unit in members])
+    pulled = {name for name, value in (pull or {}).items() if value}
+    pairs.sort(key=lambda pair: (pair[0][0].device not in pulled, not cross_coupled(pair[0][0], pair[1][0])))
+    left = [(unit, False) for members, _ in pairs for unit in members]
+    right = [(unit, True) for _, members in pairs for unit in members]
     return blocks, centroids, left, right
 
 
-def place_row(units, partner, devices):
+def split_rows(units, partner):
+    """Rows from bottom to top, nfets below pfets.
+
+    A kind whose devices hold a common-centroid group keeps the group alone in an outer row,
+    turned so that its source/drain channel faces the inner row; its other devices form that
+    inner row next to the other kind, which keeps the latch nets clear of the wide pair."""
+    rows = []
+    for kind, outer, inner in (("nfet", "n", "n_inner"), ("pfet", "p", "p_inner")):
+        members = [unit for unit in units if unit.type == kind]
+        if not members:
+            continue
+        group = [unit for block in centroid_groups(members, partner) for unit, _ in block]
+        rest = [unit for unit in members if unit not in group]
+        if group and rest:
+            split = [(Row(outer, kind, turned=True), group), (Row(inner, kind), rest)]
+        else:
+            split = [(Row(outer, kind), members)]
+        rows += split if kind == "nfet" else split[::-1]
+    return rows
+
+
+def place_row(units, partner, devices, pull=None):
     """Places one row mirror-symmetric about x = axis2 / 2; returns placements, axis2 and the
     ring extents of the common-centroid blocks.
 
@@ -328,7 +392,7 @@ def place_row(units, partner, devices):
     Neighbouring units share a ring bar."""
     if not units:
         return [], 0, []
-    blocks, centroids, left, right = row_plan(units, partner)
+    blocks, centroids, left, right = row_plan(units, partner, pull)
     placed = []
 
     def put(unit, flip, ring_left):
@@ -548,6 +612,9 @@ class CellPlan:
     wires: list = field(default_factory=list)
     area_um2: float = 0.0
     devices: int = 0
+    floor_exits: set = field(default_factory=set)
+    spans: dict = field(default_factory=dict)
+    straps: dict = field(default_factory=dict)
 
 
 def wire_lengths(plan):
@@ -596,8 +663,12 @@ class Routing:
     child_columns: dict
     bulk_nets: dict
     keepouts: dict
+    rows: dict
+    order: dict
+    down: set = field(default_factory=set)
     strapped: set = field(default_factory=set)
     columns: dict = field(default_factory=dict)
+    exits: dict = field(default_factory=dict)
 
     def flip(self, x):
         return self.axis2 - x
@@ -612,23 +683,22 @@ class Routing:
         return {net: track for (where, net), track in self.tracks.items() if where == channel}
 
 
-def arrange_rows(units, partner, devices, child_axis2):
-    """Both rows about one axis (the subcell's, if any), shifted clear of negative x."""
+def arrange_rows(rows, partner, devices, child_axis2, pull=None):
+    """Every row about one axis (the subcell's, if any), shifted clear of negative x."""
     placed_rows, axes, keepouts = {}, {}, {}
-    for kind in ("nfet", "pfet"):
-        placed_rows[kind], axes[kind], keepouts[kind] = place_row(
-            [unit for unit in units if unit.type == kind], partner, devices)
-    filled = [kind for kind in ("nfet", "pfet") if placed_rows[kind]]
+    for row, units in rows:
+        placed_rows[row.name], axes[row.name], keepouts[row.name] = place_row(units, partner, devices, pull)
+    filled = [row.name for row, _ in rows if placed_rows[row.name]]
     axis2 = child_axis2 if child_axis2 is not None else (axes[filled[0]] if filled else 0)
     # a row whose axis is off by an odd grid step stays 2.5 nm off the common axis
-    offsets = {kind: snap((axis2 - axes[kind]) / 2) for kind in filled}
-    lowest = min((offsets[kind] + item.x + item.device.place.left for kind in filled for item in placed_rows[kind]),
+    offsets = {name: snap((axis2 - axes[name]) / 2) for name in filled}
+    lowest = min((offsets[name] + item.x + item.device.place.left for name in filled for item in placed_rows[name]),
                  default=0)
     shift = snap(-lowest) if lowest < 0 else 0
-    for kind in filled:
-        shift_row(placed_rows[kind], offsets[kind] + shift)
-        keepouts[kind] = [(left + offsets[kind] + shift, right + offsets[kind] + shift)
-                          for left, right in keepouts[kind]]
+    for name in filled:
+        shift_row(placed_rows[name], offsets[name] + shift)
+        keepouts[name] = [(left + offsets[name] + shift, right + offsets[name] + shift)
+                          for left, right in keepouts[name]]
     return placed_rows, axis2 + 2 * shift, keepouts, shift
 
 
@@ -642,21 +712,23 @@ def connect_sides(routing):
         if {"L", "R"} <= sides and "X" not in sides:
             busy = {track.channel for track in routing.tracks.values()
                     if track.side == "X" and routing.matched(track.net)}
-            chosen = min(own, key=lambda track: (track.channel not in busy, CHANNEL_ORDER[track.channel]))
+            chosen = min(own, key=lambda track: (track.channel not in busy, routing.order[track.channel]))
             chosen.side = "X"
             routing.tracks[(chosen.channel, b)].side = "X"
 
 
 def keepout(routing, net, sides):
     """Common-centroid blocks under a strap of net that links tracks of the given sides."""
-    spots = [CHANNEL_ORDER[track.channel] for track in routing.own(net) if track.side in sides]
-    spots += [4] if net in routing.ports else []
+    spots = [routing.order[track.channel] for track in routing.own(net) if track.side in sides]
+    if net in routing.ports:
+        spots.append(-1 if net in routing.down else len(routing.order))
     spots += [-1] if net in routing.child_columns else []
-    spots += [CHANNEL_ORDER[channel] for channel, kind, _ in CHANNELS if routing.bulk_nets.get(kind) == net]
+    spots += [routing.order[channel] for channel, bulk in routing.bulk_nets.items() if bulk == net]
     if not spots:
         return []
     low, high = min(spots), max(spots)
-    return [zone for kind, zones in routing.keepouts.items() if low < ROW_ORDER[kind] < high for zone in zones]
+    return [zone for name, row in routing.rows.items() if low < routing.order[row.channels[0]] + 0.5 < high
+            for zone in routing.keepouts[name]]
 
 
 def clear_of(x, zones):
@@ -665,7 +737,10 @@ def clear_of(x, zones):
 
 
 def place_columns(routing):
-    """Strap positions: mirrored for a matched pair, on the axis or mirrored for a self net."""
+    """Strap positions: mirrored for a matched pair, on the axis or mirrored for a self net.
+
+    A port of a matched pair leaves the cell through its first strap, and its mirror through
+    the mirror strap."""
     columns = {net: list(xs) for net, xs in routing.child_columns.items()}
     used = [x for xs in columns.values() for x in xs]
     axis2, flip = routing.axis2, routing.flip
@@ -686,6 +761,17 @@ def place_columns(routing):
             xs = [x for track in own for x in track.xs] or [axis2 / 2 - STRAP_PITCH]
             mean = sum(xs) / len(xs)
             wanted.append(("L" if 2 * mean < axis2 else "R", mean))
+        elif len(wanted) == 2 and wanted[1][1] - wanted[0][1] < SINGLE_STRAP_SPREAD:
+            # one strap, where a second would run beside the first, on the side whose crossing
+            # tracks need the fewest new shields (a channel's bulk track is one already)
+            def shields(side):
+                crossing = {track.channel for track in own
+                            if any((2 * x < axis2) != (side == "L") for x in track.xs)}
+                return sum(1 for channel in crossing
+                           if (channel, routing.bulk_nets.get(channel)) not in routing.tracks)
+
+            xs = [x for track in own for x in track.xs]
+            wanted = [(min(("L", "R"), key=shields), sum(xs) / len(xs))]
         columns[a], columns[b] = [], []
         for side, target in wanted:
             zones = keepout(routing, a, {side, "X"} if len(wanted) > 1 else {"L", "R", "X"})
@@ -695,6 +781,7 @@ def place_columns(routing):
             columns[a].append(x)
             columns[b].append(flip(x))
             used += [x, flip(x)]
+        routing.exits[a], routing.exits[b] = columns[a][:1], columns[b][:1]
     selfs = [net for net in list(routing.ports) + sorted(routing.strapped - set(routing.ports))
              if net in routing.strapped and not routing.matched(net)]
     for net in dict.fromkeys(selfs):
@@ -710,6 +797,8 @@ def place_columns(routing):
                                                              and free(flip(x), [x])), used)
         columns[net] = [x, flip(x)]
         used += [x, flip(x)]
+    for net, xs in columns.items():
+        routing.exits.setdefault(net, xs)
     routing.columns = columns
 
 
@@ -754,7 +843,7 @@ def set_spans(routing):
         if other != net and partner_track is not None:
             partner_track.left, partner_track.right = routing.flip(track.right), routing.flip(track.left)
     # a self net needs its mirror half only beside matched tracks
-    for channel in CHANNEL_ORDER:
+    for channel in routing.order:
         here = routing.channel(channel).values()
         matched = [track for track in here if routing.matched(track.net)]
         low = min((track.left for track in matched), default=None)
@@ -774,8 +863,8 @@ def set_levels(routing):
     A pair whose tracks overlap runs nested (a1 a2 .. b2 b1) between two tracks of the row's bulk
     net, so that both members see the same neighbours; a pair on opposite sides shares a level."""
     counts = {}
-    for channel, kind, _ in CHANNELS:
-        bulk = routing.bulk_nets.get(kind)
+    for channel in routing.order:
+        bulk = routing.bulk_nets.get(channel)
         here = routing.channel(channel)
         crossing, split = [], []
         for a, b in routing.pairs:
@@ -823,28 +912,27 @@ def set_levels(routing):
     return counts
 
 
-def stack(n_row, p_row, counts, floor):
+def stack(rows, placed_rows, counts, floor):
     """Row heights and channel bases (y of level 0, direction outwards); returns bases and ceiling."""
     bases = {}
     y = floor
-    n_height = max((item.device.place.height() for item in n_row), default=0)
-    p_height = max((item.device.place.height() for item in p_row), default=0)
-    if n_row:
-        n_bottom = y + TRACK_WIDTH // 2 + max(counts["n_sd"] - 1, 0) * TRACK_PITCH + ROW_MARGIN
-        set_row_y(n_row, False, n_bottom)
-        n_top = n_bottom + n_height
-        bases["n_sd"] = (n_bottom - ROW_MARGIN, -1)
-        bases["n_gate"] = (n_top + ROW_MARGIN, +1)
-        y = n_top + ROW_MARGIN + max(counts["n_gate"] - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2
-    if p_row:
-        p_bottom = y + TRACK_WIDTH // 2 + max(counts["p_gate"] - 1, 0) * TRACK_PITCH + ROW_MARGIN
-        if n_row:
-            p_bottom = max(p_bottom + TRACK_PITCH - TRACK_WIDTH, n_top + ROW_GAP)
-        p_top = p_bottom + p_height
-        set_row_y(p_row, True, p_top)
-        bases["p_gate"] = (p_bottom - ROW_MARGIN, -1)
-        bases["p_sd"] = (p_top + ROW_MARGIN, +1)
-        y = p_top + ROW_MARGIN + max(counts["p_sd"] - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2
+    below = None
+    for row in rows:
+        placed = placed_rows[row.name]
+        if not placed:
+            continue
+        lower, upper = row.channels
+        bottom = y + TRACK_WIDTH // 2 + max(counts[lower] - 1, 0) * TRACK_PITCH + ROW_MARGIN
+        if below is not None:
+            bottom += TRACK_PITCH - TRACK_WIDTH
+            if below[0] != row.kind:
+                bottom = max(bottom, below[1] + ROW_GAP)
+        top = bottom + max(item.device.place.height() for item in placed)
+        set_row_y(placed, row.mirrored, top if row.mirrored else bottom)
+        bases[lower] = (bottom - ROW_MARGIN, -1)
+        bases[upper] = (top + ROW_MARGIN, +1)
+        y = top + ROW_MARGIN + max(counts[upper] - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2
+        below = (row.kind, top)
     return bases, y + TRACK_WIDTH
 
 
@@ -884,8 +972,9 @@ def draw_routing(paint, routing, stubs, bases):
 
 
 def draw_straps(paint, routing, ceiling, child_ceiling):
-    """Straps from their lowest to their highest track, ports up to the ceiling; a mirrored
-    pair of straps gets the extent of both."""
+    """Straps from their lowest to their highest track, a port's exit strap up to the ceiling or
+    down to the floor; a mirrored pair of straps gets the extent of both. Returns the extent of
+    each strap by net and x."""
     reaches = {}
     for track in routing.tracks.values():
         for x in track.links:
@@ -897,11 +986,17 @@ def draw_straps(paint, routing, ceiling, child_ceiling):
         for x in xs:
             if (net, x) not in reaches and net not in ports:
                 continue
+            if net in routing.down:
+                # a port that leaves through the floor, or a subcell's such port labelled at its foot,
+                # at least PORT_PATCH long for the met4 minimum area
+                low, high = reaches.get((net, x), (0, 0))
+                straps[(net, x)] = (0, max(high + TRACK_WIDTH // 2, PORT_PATCH))
+                continue
             low, high = reaches.get((net, x), (ceiling, ceiling))
             bottom, top = low - TRACK_WIDTH // 2, high + TRACK_WIDTH // 2
             if net in routing.child_columns:
                 bottom = min(bottom, child_ceiling - STRAP_OVERLAP)
-            if net in ports:
+            if net in ports and x in routing.exits[net]:
                 top = ceiling
             straps[(net, x)] = (bottom, top)
     for (net, x), (bottom, top) in list(straps.items()):
@@ -911,16 +1006,16 @@ def draw_straps(paint, routing, ceiling, child_ceiling):
             straps[(net, x)] = (min(bottom, other[0]), max(top, other[1]))
     for net in ports:
         labelled = False
-        for x in routing.columns[net]:
+        for x in routing.exits[net]:
             if (net, x) in straps:
                 box = paint.strap(x, *straps[(net, x)])
                 if not labelled:
                     paint.port(net, box)
                     labelled = True
     for (net, x), (bottom, top) in straps.items():
-        if net not in ports:
+        if net not in ports or x not in routing.exits[net]:
             paint.strap(x, bottom, top)
-    return [Wire(net, "met4", top - bottom) for (net, x), (bottom, top) in straps.items()]
+    return straps
 
 
 def build_cell(layout, name, cells, devices, plans):
@@ -940,8 +1035,19 @@ def build_cell(layout, name, cells, devices, plans):
         if len(bulks) > 1:
             raise LayoutError(f"{name}: {kind} bulks on {', '.join(bulks)}, but a row shares one guard ring")
     partner, mirror = mirror_map(spec.get("devices", []), seeds_of(spec, plans))
-    placed_rows, axis2, keepouts, child_dx = arrange_rows(units, partner, devices, child[1].axis2 if child else None)
-    n_row, p_row = placed_rows["nfet"], placed_rows["pfet"]
+    rows = split_rows(units, partner)
+    pull = {}
+    if child:
+        # a subcell port that leaves through one strap pulls the devices on it to that side
+        instance, plan = child
+        single = {net: plan.columns[port][0] for port, net in instance["pins"].items() if len(plan.columns[port]) == 1}
+        pull = {device["name"]: sum(2 * single[device[terminal]] - plan.axis2 for terminal in TERMINALS
+                                    if device[terminal] in single)
+                for device in spec.get("devices", [])}
+    placed_rows, axis2, keepouts, child_dx = arrange_rows(rows, partner, devices, child[1].axis2 if child else None,
+                                                          pull)
+    rows = [row for row, _ in rows if placed_rows[row.name]]
+    order = {channel: index for index, channel in enumerate(channel for row in rows for channel in row.channels)}
 
     cell = layout.create_cell(name)
     paint = Painter(layout, cell)
@@ -960,10 +1066,10 @@ def build_cell(layout, name, cells, devices, plans):
             child_columns[net] = xs
 
     # TRACKS
-    set_row_y(n_row, False, 0)
-    set_row_y(p_row, True, 0)
+    for row in rows:
+        set_row_y(placed_rows[row.name], row.mirrored, 0)
     tracks = {}
-    for stub in sorted(row_terminals(n_row, "n_sd", "n_gate")[0] + row_terminals(p_row, "p_sd", "p_gate")[0],
+    for stub in sorted((stub for row in rows for stub in row_terminals(placed_rows[row.name], row.sd, row.gate)[0]),
                        key=lambda stub: stub.x):
         track = tracks.setdefault((stub.channel, stub.net), Track(stub.net, stub.channel, []))
         track.xs.append(stub.x)
@@ -978,7 +1084,18 @@ def build_cell(layout, name, cells, devices, plans):
             raise LayoutError(f"{name}: port {port} reaches no device and no subcell")
     routing = Routing(axis2=axis2, mirror=mirror, pairs=pair_order(spec, mirror), ports=ports, tracks=tracks,
                       child_columns=child_columns, keepouts=keepouts,
-                      bulk_nets={kind: row[0].unit.b for kind, row in placed_rows.items() if row})
+                      bulk_nets={channel: placed_rows[row.name][0].unit.b for row in rows for channel in row.channels},
+                      rows={row.name: row for row in rows}, order=order)
+    if child:
+        routing.down = {net for port, net in child[0]["pins"].items() if port in child[1].floor_exits}
+        for net in sorted(routing.down):
+            if net in channels_of or net not in ports:
+                raise LayoutError(f"{name}: net {net} leaves {child[0]['name']} through its floor, "
+                                  "where only a port of the same name can meet it")
+    else:
+        # a port of the lowest channel alone leaves through the floor
+        routing.down = {port for port in ports if port in channels_of and port not in routing.bulk_nets.values()
+                        and all(order[channel] == 0 for channel in channels_of[port])}
     strapped = set(ports) | set(child_columns) | set(routing.bulk_nets.values())
     strapped |= {net for net, found in channels_of.items() if len(found) > 1}
     routing.strapped = strapped | {mirror.get(net, net) for net in strapped}
@@ -988,25 +1105,33 @@ def build_cell(layout, name, cells, devices, plans):
     place_columns(routing)
     set_spans(routing)
     counts = set_levels(routing)
-    bases, ceiling = stack(n_row, p_row, counts, floor)
+    bases, ceiling = stack(rows, placed_rows, counts, floor)
     for track in tracks.values():
         base, direction = bases[track.channel]
         track.y = base + direction * track.level * TRACK_PITCH
-    stubs, ties = row_terminals(n_row, "n_sd", "n_gate")
-    more, more_ties = row_terminals(p_row, "p_sd", "p_gate")
+    stubs, ties = [], []
+    for row in rows:
+        more, more_ties = row_terminals(placed_rows[row.name], row.sd, row.gate)
+        stubs += more
+        ties += more_ties
 
     # DRAWING
-    draw_rows(paint, (n_row, p_row), ties + more_ties)
-    wires = draw_routing(paint, routing, stubs + more, bases)
-    wires += draw_straps(paint, routing, ceiling, child_ceiling)
+    placed = [placed_rows[row.name] for row in rows]
+    draw_rows(paint, placed, ties)
+    wires = draw_routing(paint, routing, stubs, bases)
+    straps = draw_straps(paint, routing, ceiling, child_ceiling)
+    wires += [Wire(net, "met4", top - bottom) for (net, x), (bottom, top) in straps.items()]
 
     bbox = cell.bbox()
-    plan = CellPlan(name=name, cell=cell, columns={port: routing.columns[port] for port in ports}, ceiling=ceiling,
+    spans = {row.name: hull([item.x + item.device.ring.left for item in placed_rows[row.name]]
+                            + [item.x + item.device.ring.right for item in placed_rows[row.name]]) for row in rows}
+    plan = CellPlan(name=name, cell=cell, columns={port: routing.exits[port] for port in ports}, ceiling=ceiling,
                     axis2=axis2, mirror={port: mirror.get(port, port) for port in ports},
                     pairs=routing.pairs, partner=partner, tracks=list(tracks.values()), wires=wires,
                     centres={item.unit.name: 2 * item.x + item.device.ring.left + item.device.ring.right
-                             for item in n_row + p_row},
-                    area_um2=bbox.width() * bbox.height() * layout.dbu ** 2, devices=len(units))
+                             for row in placed for item in row},
+                    area_um2=bbox.width() * bbox.height() * layout.dbu ** 2, devices=len(units),
+                    floor_exits=routing.down & set(ports), spans=spans, straps=straps)
     plans[name] = plan
     return plan
 

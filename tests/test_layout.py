@@ -115,6 +115,25 @@ def test_mirror_pairs_of_the_core():
         "FP", "OUTN", "INN", "TAIL", "PTAIL", "CLKB"]
 
 
+def test_latch_devices_get_a_row_of_their_own():
+    cell = load_sizing(COMPARATOR)["double_tail"]
+    partner, _ = layout.mirror_map(cell["devices"], layout.seeds_of(dict(cell, name="double_tail"), {}))
+    rows = layout.split_rows(units_of(cell), partner)
+    assert [(row.name, row.mirrored) for row, _ in rows] == [("n", True), ("n_inner", False), ("p", True)]
+    names = [{unit.device for unit in units} for _, units in rows]
+    assert names[0] == {"M1", "M2", "MD"}
+    assert {"MN3", "MN4", "MN5", "MN6"} <= names[1]
+    assert {"MP3", "MP4"} <= names[2]
+
+
+def test_cross_coupled_pairs_sit_innermost():
+    cell = load_sizing(COMPARATOR)["double_tail"]
+    partner, _ = layout.mirror_map(cell["devices"], layout.seeds_of(dict(cell, name="double_tail"), {}))
+    pfets = [unit for unit in units_of(cell) if unit.type == "pfet"]
+    _, _, left, right = layout.row_plan(pfets, partner)
+    assert (left[0][0].device, right[0][0].device) == ("MP3", "MP4")
+
+
 def test_half_width_partner_is_left_unpaired():
     cell = load_sizing(COMPARATOR)["double_tail"]
     devices_ = [dict(device, w=device["w"] / 2) if device["name"] == "M2" else device for device in cell["devices"]]
@@ -156,6 +175,11 @@ def test_inverter_layout_labels_every_port(inverter):
 def test_port_without_device_fails(inverter, tmp_path):
     with pytest.raises(LayoutError, match="port EN reaches no device"):
         layout.build(CASES / "layout_floating_port.json", inverter / "devices", tmp_path)
+
+
+def test_floor_port_used_above_its_subcell_fails(inverter, tmp_path):
+    with pytest.raises(LayoutError, match="net Y leaves X1 through its floor"):
+        layout.build(CASES / "layout_floor_port_used.json", inverter / "devices", tmp_path)
 
 
 # SYMMETRY
@@ -218,6 +242,56 @@ def test_no_strap_crosses_the_input_pair(comparator):
     assert rings.count() == 6
     straps = db.Region(cell.shapes(layout_.layer(71, 20)))
     assert straps.interacting(rings).is_empty()
+
+
+def row_of(track):
+    return track.channel.rsplit("_", 1)[0]
+
+
+def test_latch_nets_stay_over_the_latch(comparator):
+    _, _, plans = comparator
+    plan = plans["double_tail"]
+    rows = {row_of(track) for track in plan.tracks if track.net in ("OUTP", "OUTN")}
+    assert rows == {"n_inner", "p"}
+    left = min(plan.spans[row][0] for row in rows)
+    right = max(plan.spans[row][1] for row in rows)
+    for track in plan.tracks:
+        if track.net in ("OUTP", "OUTN"):
+            assert left <= track.left and track.right <= right, track
+    for net in ("OUTP", "OUTN", "FN", "FP"):
+        assert len([x for strap_net, x in plan.straps if strap_net == net]) == 1, net
+
+
+def test_straps_pass_only_rows_they_serve(comparator):
+    """A strap over a row without a terminal of its net couples to that row's nets."""
+    _, _, plans = comparator
+    for plan in plans.values():
+        served = {}
+        for track in plan.tracks:
+            served.setdefault(track.net, set()).add(row_of(track))
+        heights = {}
+        for track in plan.tracks:
+            low, high = heights.get(row_of(track), (track.y, track.y))
+            heights[row_of(track)] = (min(low, track.y), max(high, track.y))
+        for (net, x), (bottom, top) in plan.straps.items():
+            for row, (left, right) in plan.spans.items():
+                low, high = heights[row]
+                if left < x < right and bottom < low and top > high:
+                    assert row in served.get(net, set()), (plan.name, net, row)
+
+
+def test_input_ports_leave_through_the_floor(comparator):
+    folder, _, plans = comparator
+    for plan in plans.values():
+        assert plan.floor_exits == {"INP", "INN"}
+        for net in ("INP", "INN"):
+            assert [bottom for (strap_net, _), (bottom, _) in plan.straps.items() if strap_net == net] == [0]
+    assert layout.wire_lengths(plans["main_comparator"])["INP"]["met4"] == layout.PORT_PATCH
+    layout_, cell = drawn(folder, "main_comparator")
+    labels = {shape.text_string: shape.text_pos.y for shape in cell.shapes(layout_.layer(71, 5)).each()
+              if shape.is_text()}
+    assert set(labels) == {"VDD", "VSS", "CLK", "INP", "INN", "Q", "QB"}
+    assert labels["INP"] < layout.PORT_PATCH and labels["INN"] < layout.PORT_PATCH
 
 
 def test_half_width_core_still_builds(comparator):
