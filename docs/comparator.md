@@ -38,24 +38,37 @@ The latch pfets MP3 and MP4 stay at the smallest drive. Exploratory runs on hand
 
 The delay is the integration time down to MN5's threshold plus equation (3). It must stay under half the high phase of the clock ceiling at every corner (50 MHz at tt, 29 MHz at ss_cold and 70 MHz at ff_hot, from the specification).
 
+## Layout
+
+The devices come from Magic's sky130 generators, one unit transistor each, and are placed and wired with klayout.db. Each cell has three rows. The input pair sits alone in the lowest row as D A B B A D, with its drains facing up. The other nfets share the middle row and the pfets the top row, each row on one shared guard ring. Every matched pair (MP1/MP2, MN5/MN6, MN3/MN4, MP3/MP4 and the latch halves in main_comparator) is mirrored about one axis, and the cross-coupled pairs sit next to that axis so OUTP and OUTN stay short. Ports are labelled on met4 in the top cell.
+
+Capacitance per net, from `signoff extract signoff/dldo.toml double_tail` and `main_comparator` with the capacitors summed over each net's pieces:
+
+| Cell | Net pair | Capacitance |
+|---|---|---|
+| double_tail | OUTP / OUTN | 11.12 / 11.17 fF |
+| double_tail | FN / FP | 14.98 / 15.02 fF |
+| double_tail | INP / INN | 6.80 / 6.62 fF |
+| main_comparator | OUTP / OUTN | 13.56 / 13.62 fF |
+| main_comparator | Q / QB | 10.33 / 10.34 fF |
+
+INP and INN differ by 0.18 fF because the dummies sit next to M1's outer units. The offset bench drives both inputs from ideal sources, so this does not reach the offset figures.
+
 ## Results
 
-Figures from `signoff run signoff/dldo.toml` on this release's tree (2026-12-23, 40 mismatch samples at tt on the extracted netlists), from `signoff sim signoff/dldo.toml offset --schematic --samples 40` on the same tree, and from `make check`.
+Figures from `signoff run signoff/dldo.toml` on this release's tree (2026-12-23, 40 mismatch samples at tt on the extracted netlists), from `signoff sim signoff/dldo.toml offset --samples 200` with and without `--schematic` on the same tree, and from `make check`.
 
 | Figure | Schematic | Extracted | Predicted by the sizer |
 |---|---|---|---|
-| Offset sigma | 1.44 mV | 2.35 mV | 2.00 mV |
-| Offset mean | -0.15 mV | 1.12 mV | 0 |
-| Offset mean +-3 sigma | -4.48 to 4.17 mV | -5.93 to 8.17 mV | |
-| Offset with M2 at half width (planted fault), mean +-3 sigma | | -29.1 to -14.3 mV | |
+| Offset sigma, 40 samples (sign-off) | | 1.88 mV | 2.00 mV |
+| Offset mean +-3 sigma, 40 samples (sign-off) | | -6.05 to 5.22 mV | |
+| Offset sigma, 200 samples | 1.41 mV | 1.69 mV | 2.00 mV |
+| Offset mean, 200 samples | -0.03 mV | -0.29 mV | 0 |
+| Offset with M2 at half width (planted fault), mean +-3 sigma, 40 samples | | -26.9 to -14.6 mV | |
 | Decision delay for 1 mV, tt / ss_cold / ff_hot | 3.06 / 3.41 / 2.95 ns | | 1.65 / 2.12 / 1.65 ns |
 | VDD current at 8 MHz / 50 MHz, tt | 3.46 / 18.6 uA | | 2.93 / 18.3 uA |
-| Area, double_tail / main_comparator | | 1052 / 1463 um2 | |
+| Area, double_tail / main_comparator | | 816 / 1069 um2 | |
 
-With 200 samples (`signoff sim signoff/dldo.toml offset --samples 200`, with and without `--schematic`, on the same tree) the schematic gives a sigma of 1.41 mV about a mean of -0.03 mV and the extracted netlist 2.14 mV about 1.02 mV. Both rows still pass with a wide margin, but the extracted sigma is 7% over the comparator's 2 mV share of the accuracy budget, although the sizer's prediction of 2.0 mV holds it within the check's band.
+The extracted sigma is higher than the schematic's because wiring on OUTP and OUTN slows the latch, so the latch pfets MP3 and MP4 count for more. We found this with gate-shift runs on copies of the netlists (exploratory, not committed), which read the change of the offset for 10 mV on one device's gate. On an earlier layout with about 29 fF on each output the latch pfets reached 0.1 mV per mV, twice their schematic figure, and the extracted sigma was 2.14 mV over 200 samples. Moving the latch devices beside the outputs cut that wiring to 11 fF and brought the extracted sigma under the 2 mV share. A wider and longer pull-up (W 4 um, L 0.3 um) was also tried on the sizer, and it made the ss_cold decision 2.4 times slower than predicted, so the delay check refused it.
 
-We traced the difference with the same gate-shift runs as before, this time on a copy of the extracted netlist (exploratory, not committed). The pair's sensitivity stays near 1, but the latch pfets MP3 and MP4 reach about 0.1 mV per mV, twice their schematic figure, because the wiring on OUTP and OUTN (about 29 fF each) slows the latch. With their 16 to 18 mV of threshold spread at W 1 um, L 0.15 um, they then account for most of the extracted sigma. A wider and longer pull-up (W 4 um, L 0.3 um) lowers its spread but makes the ss_cold decision 2.4 times slower than predicted, so the delay check fails it. Shorter output wiring is the better way to win this back and is left for the next layout pass.
-
-The extracted mean of about 1 mV is seven standard errors from zero, so the layout adds a small systematic offset that the schematic does not have. The extracted preamplifier nodes FN and FP differ by 0.7% in capacitance and the input nets INP and INN by 1.9%, which is the likeliest cause. It stays well inside the spread row.
-
-The predicted sigma is held against the 40-sample Monte Carlo on the extracted netlist by `python -m athwart_sizer checks offset` (ratio band 0.5 to 1.5). The predicted delay and supply current are held against nominal transient runs by `checks delay` and `checks supply` (ratio band 0.5 to 2). Equation (3) with the integration term underestimates the delay by a factor of 1.6 to 1.9, so the sizer keeps twice its predicted delay under half the high phase.
+The predicted sigma is held against the 40-sample Monte Carlo on the extracted netlist by `python -m athwart_sizer checks offset` (ratio band 0.5 to 1.5). The predicted delay and supply current are held against nominal transient runs of the schematic netlist by `checks delay` and `checks supply` (ratio band 0.5 to 2). Equation (3) with the integration term underestimates the delay by a factor of 1.6 to 1.9, so the sizer keeps twice its predicted delay under half the high phase. The delay is not yet re-simulated on the extracted netlist.
