@@ -2,7 +2,7 @@ PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
 SPEC ?= specs/dldo.toml
 SIGNOFF ?= signoff/dldo.toml
 
-.PHONY: all setup test characterise size views devices layout build commit-views signoff check
+.PHONY: all setup test characterise size views devices layout build commit-views signoff check check-extracted-delay
 
 all: setup size build signoff check
 
@@ -50,4 +50,11 @@ signoff: build
 check:
 	$(PYTHON) -m athwart_sizer checks delay
 	$(PYTHON) -m athwart_sizer checks supply
+	signoff extract $(SIGNOFF) main_comparator
+	$(PYTHON) -m athwart_sizer checks supply --netlist build/extracted/main_comparator.spice
 	$(PYTHON) -m athwart_sizer checks offset build/signoff/dldo/report.json
+
+# listed in signoff/pending as misses:comparator_delay_extracted
+check-extracted-delay:
+	signoff extract $(SIGNOFF) main_comparator
+	$(PYTHON) -m athwart_sizer checks delay --netlist build/extracted/main_comparator.spice

@@ -40,3 +40,4 @@ Both commands create a virtual environment in .venv and install the package with
 | commit-views | the committed copies in design/ and benches/ that signoff holds equal to the built ones |
 | signoff | build/signoff/dldo/report.json |
 | check | the project's own checks: decision delay and supply current against the sizer's prediction in nominal runs, and the Monte Carlo offset sigma of the sign-off run against the predicted one |
+| check-extracted-delay | the delay check on the extracted netlist, a listed miss in signoff/pending |
