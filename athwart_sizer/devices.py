@@ -190,7 +190,9 @@ def distinct_devices(cells):
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not os.environ.get("PDK_ROOT"):
+        raise DeviceError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"])
 
 
 def magicrc():
