@@ -8,7 +8,7 @@ COMMITTED = Path("benches")
 
 # OFFSET SEARCH
 # (span in volts, decisions): the fine span covers the wide pass's step with margin
-OFFSET_PASSES = ((0.25, 32), (0.01, 40))
+OFFSET_PASSES = ((0.25, 32), (0.01, 32))
 
 
 def offset_values(vcm, clock_hz, vdd):

@@ -40,19 +40,19 @@ let at_edge = $centre_v - 0.25 + 2 * 0.25 * (1e-08 + edge_index * 2e-08) / 6.5e-
 let estimate = at_edge - 0.25 * 2e-08 / 6.5e-07
 set centre_v = $&estimate
 
-* pass 2, 40 decisions over +-10 mV
+* pass 2, 32 decisions over +-10 mV
 alterparam centre = $centre_v
 alterparam span = 0.01
-alterparam ramp_time = 8.1e-07
+alterparam ramp_time = 6.5e-07
 reset
-tran 2e-10 8.1e-07
+tran 2e-10 6.5e-07
 linearize v(Q)
 let decided = time ge 2e-08
 let low = (v(Q) lt 0.6) * decided
-let crossing = 2e-08 + mean(low) * 8.1e-07
+let crossing = 2e-08 + mean(low) * 6.5e-07
 let edge_index = floor((crossing - 1e-08) / 2e-08)
-let at_edge = $centre_v - 0.01 + 2 * 0.01 * (1e-08 + edge_index * 2e-08) / 8.1e-07
-let estimate = at_edge - 0.01 * 2e-08 / 8.1e-07
+let at_edge = $centre_v - 0.01 + 2 * 0.01 * (1e-08 + edge_index * 2e-08) / 6.5e-07
+let estimate = at_edge - 0.01 * 2e-08 / 6.5e-07
 set centre_v = $&estimate
 
 
