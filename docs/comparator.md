@@ -60,16 +60,16 @@ Figures from `signoff run signoff/dldo.toml` on this release's tree (2026-12-23,
 
 | Figure | Schematic | Extracted | Predicted by the sizer |
 |---|---|---|---|
-| Offset sigma, 40 samples (sign-off) | | 1.88 mV | 2.00 mV |
-| Offset mean +-3 sigma, 40 samples (sign-off) | | -6.05 to 5.22 mV | |
-| Offset sigma, 200 samples | 1.41 mV | 1.69 mV | 2.00 mV |
-| Offset mean, 200 samples | -0.03 mV | -0.29 mV | 0 |
-| Offset with M2 at half width (planted fault), mean +-3 sigma, 40 samples | | -26.9 to -14.6 mV | |
+| Offset sigma, 40 samples (sign-off) | | 1.77 mV | 2.00 mV |
+| Offset mean +-3 sigma, 40 samples (sign-off) | | -5.74 to 4.85 mV | |
+| Offset sigma, 200 samples | 1.45 mV | 1.67 mV | 2.00 mV |
+| Offset mean, 200 samples | -0.06 mV | -0.27 mV | 0 |
+| Offset with M2 at half width (planted fault), mean +-3 sigma, 40 samples | | -26.9 to -14.7 mV | |
 | Decision delay for 1 mV, tt / ss_cold / ff_hot | 3.06 / 3.41 / 2.95 ns | 4.73 / 7.29 / 4.07 ns | 1.65 / 2.12 / 1.65 ns |
 | VDD current at 8 MHz / 50 MHz, tt | 3.46 / 18.6 uA | 4.28 / 22.8 uA | 2.93 / 18.3 uA |
 | Area, double_tail / main_comparator | | 816 / 1069 um2 | |
 
-The extracted sigma is higher than the schematic's because wiring on OUTP and OUTN slows the latch, so the latch pfets MP3 and MP4 count for more. We found this with gate-shift runs on copies of the netlists (exploratory, not committed), which read the change of the offset for 10 mV on one device's gate. On an earlier layout with about 29 fF on each output the latch pfets reached 0.1 mV per mV, twice their schematic figure, and the extracted sigma was 2.14 mV over 200 samples. Moving the latch devices beside the outputs cut that wiring to 11 fF and brought the extracted sigma under the 2 mV share. A wider and longer pull-up (W 4 um, L 0.3 um) was also tried on the sizer, and it made the ss_cold decision 2.4 times slower than predicted, so the delay check refused it.
+The extracted sigma is higher than the schematic's because wiring on OUTP and OUTN slows the latch, so the latch pfets MP3 and MP4 count for more. We found this with gate-shift runs on copies of the netlists (exploratory, not committed), which read the change of the offset for 10 mV on one device's gate. On an earlier layout with about 29 fF on each output the latch pfets reached 0.1 mV per mV, twice their schematic figure, and the extracted sigma was 2.14 mV over 200 samples (with the earlier search of 32 and 40 decisions). Moving the latch devices beside the outputs cut that wiring to 11 fF and brought the extracted sigma under the 2 mV share. A wider and longer pull-up (W 4 um, L 0.3 um) was also tried on the sizer, and it made the ss_cold decision 2.4 times slower than predicted, so the delay check refused it.
 
 The predicted sigma is held against the 40-sample Monte Carlo on the extracted netlist by `python -m athwart_sizer checks offset` (ratio band 0.5 to 1.5). The predicted delay and supply current are held against nominal transient runs of the schematic netlist by `checks delay` and `checks supply` (ratio band 0.5 to 2). Equation (3) with the integration term underestimates the delay by a factor of 1.6 to 1.9, so the sizer keeps twice its predicted delay under half the high phase. The supply check also passes on the extracted netlist (`make check`).
 
