@@ -37,6 +37,6 @@ Every row is simulated on the extracted netlist, and each row also has an item o
 
 Rule for the whole-block step: budget both views, lower each run's ceiling to fit, and time a whole-block schematic run before the arrays are drawn. This release records its own CI time in the closing note of its issue.
 
-In this release's sign-off run (`signoff run signoff/dldo.toml`), a row whose cell has a layout was simulated on the extracted netlist only, 40 runs for each offset row. The schematic view therefore costs CI time only where the project adds runs of its own, such as the nominal schematic runs of `make check`.
+In this release's sign-off run (`signoff run signoff/dldo.toml`), a row whose cell has a layout was simulated on the extracted netlist only (40 runs, which both offset rows share). The schematic view therefore costs CI time only where the project adds runs of its own, such as the nominal schematic runs of `make check`.
 
 Pending row: misses:ci_budget_two_views.
