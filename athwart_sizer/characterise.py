@@ -12,12 +12,13 @@ import numpy as np
 from spicelib import RawRead, SimRunner
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
+from athwart_sizer.sizing_file import MODELS
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_TABLES = ROOT / "kit"
 WORK = ROOT / "build" / "characterise"
 GENERATOR = "python -m athwart_sizer characterise"
 
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
 # The start-up lines that signoff gives ngspice for this kit
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")

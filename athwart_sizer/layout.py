@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from athwart_sizer.devices import BUILD, MANIFEST, SIZING, TERMINALS, SizingError, load_sizing, units_of
+from athwart_sizer.devices import BUILD, MANIFEST, SIZING, units_of
+from athwart_sizer.sizing_file import TERMINALS, SizingError, load_sizing
 
 # LAYERS
 NWELL = (64, 20)

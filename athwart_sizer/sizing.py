@@ -7,6 +7,7 @@ import scipy.optimize
 
 from athwart_sizer import equations, topology
 from athwart_sizer.checks import DELAY_RATIO
+from athwart_sizer.sizing_file import MINIMUM_WIDTH
 from athwart_sizer.spec import SpecError, load_spec, write_atomically
 from athwart_sizer.tables import Tables
 
@@ -112,7 +113,7 @@ def size_pair(spec, tables, sizes):
         except ValueError:
             return math.inf
 
-    low, high = 0.42, MAX_PAIR_WIDTH
+    low, high = MINIMUM_WIDTH, MAX_PAIR_WIDTH
     if excess(low) <= 0:
         return (low, sizes["input_pair"][1])
     if not excess(high) < 0:

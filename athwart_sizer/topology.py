@@ -1,5 +1,3 @@
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-
 DOUBLE_TAIL_PORTS = ["VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN"]
 MAIN_COMPARATOR_PORTS = ["VDD", "VSS", "CLK", "INP", "INN", "Q", "QB"]
 

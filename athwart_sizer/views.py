@@ -9,18 +9,15 @@ import tempfile
 import time
 from pathlib import Path
 
-from athwart_sizer import templating
+from athwart_sizer import sizing_file, templating
+from athwart_sizer.sizing_file import TERMINALS, SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.json"
 BUILD = ROOT / "build"
 DESIGN = ROOT / "design"
 
-MODELS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
-MINIMUM_WIDTH = 0.42
-MINIMUM_LENGTH = 0.15
-NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
-TERMINALS = ("d", "g", "s", "b")
+SYMBOLS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
 
 # SCHEMATIC GRID
 PORT_X = -160
@@ -40,84 +37,17 @@ class ViewError(Exception):
 # SIZING FILE
 
 def load_sizing(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ViewError(f"{path}: sizing file not found")
     try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ViewError(f"{path}: not valid JSON ({error})") from None
-    cells = data.get("cells") if isinstance(data, dict) else None
-    if not isinstance(cells, dict) or not cells:
-        raise ViewError(f"{path}: no \"cells\" table")
+        cells = sizing_file.load_sizing(path)
+    except SizingError as error:
+        raise ViewError(str(error)) from None
     for name, cell in cells.items():
-        check_cell(f"{path}: cell {name}", cell, cells)
+        for instance in cell.get("instances", []):
+            if not instance["name"].upper().startswith("X"):
+                raise ViewError(f"{path}: cells.{name}: instance {instance['name']}: "
+                                "a subcircuit instance name must start with X")
     order(cells, path)
     return cells
-
-
-def check_cell(where, cell, cells):
-    if not isinstance(cell, dict):
-        raise ViewError(f"{where}: not a table")
-    ports = cell.get("ports")
-    if not isinstance(ports, list) or not ports:
-        raise ViewError(f"{where}: no \"ports\" list")
-    for port in ports:
-        check_net(where, "port", port)
-    if len(set(ports)) != len(ports):
-        raise ViewError(f"{where}: a port is listed twice")
-
-    devices = cell.get("devices", [])
-    instances = cell.get("instances", [])
-    if not isinstance(devices, list) or not isinstance(instances, list):
-        raise ViewError(f"{where}: \"devices\" and \"instances\" must be lists")
-    if not devices and not instances:
-        raise ViewError(f"{where}: no devices and no instances")
-
-    names = set()
-    for device in devices:
-        if not isinstance(device, dict) or not isinstance(device.get("name"), str) or not NET.fullmatch(device["name"]):
-            raise ViewError(f"{where}: a device has no valid \"name\"")
-        label = f"{where}: device {device['name']}"
-        if device.get("type") not in MODELS:
-            raise ViewError(f"{label}: type {device.get('type')!r} is neither nfet nor pfet")
-        for terminal in TERMINALS:
-            check_net(label, terminal, device.get(terminal))
-        for key, minimum in (("w", MINIMUM_WIDTH), ("l", MINIMUM_LENGTH)):
-            value = device.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise ViewError(f"{label}: {key} is missing or not a number")
-            if value < minimum - 1e-9:
-                raise ViewError(f"{label}: {key} = {value} um is below the kit's {minimum} um")
-        units = device.get("units")
-        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
-            raise ViewError(f"{label}: units must be a positive whole number")
-        names.add(device["name"])
-
-    for instance in instances:
-        if not isinstance(instance, dict) or not isinstance(instance.get("name"), str) or not NET.fullmatch(instance["name"]):
-            raise ViewError(f"{where}: an instance has no valid \"name\"")
-        label = f"{where}: instance {instance['name']}"
-        if not instance["name"].upper().startswith("X"):
-            raise ViewError(f"{label}: a subcircuit instance name must start with X")
-        subcell = instance.get("cell")
-        if subcell not in cells:
-            raise ViewError(f"{label}: cell {subcell!r} is not in the sizing file")
-        pins = instance.get("pins")
-        wanted = cells[subcell].get("ports") if isinstance(cells[subcell], dict) else None
-        if not isinstance(pins, dict) or not isinstance(wanted, list) or sorted(pins) != sorted(wanted):
-            raise ViewError(f"{label}: pins must map exactly the ports of {subcell}")
-        for pin, net in pins.items():
-            check_net(label, pin, net)
-        names.add(instance["name"])
-
-    if len(names) != len(devices) + len(instances):
-        raise ViewError(f"{where}: a device or instance name is used twice")
-
-
-def check_net(where, what, net):
-    if not isinstance(net, str) or not NET.fullmatch(net):
-        raise ViewError(f"{where}: {what} net {net!r} is not a valid net name")
 
 
 def order(cells, path=SIZING):
@@ -187,7 +117,7 @@ def symbol_pins(cells, name):
 def kit_terminals():
     """Pin points of the kit's transistor symbols, by device type and terminal."""
     terminals = {}
-    for kind, model in MODELS.items():
+    for kind, model in SYMBOLS.items():
         path = kit_symbols() / f"{model}.sym"
         if not path.is_file():
             raise ViewError(f"{path}: the kit's symbol is missing")
@@ -237,8 +167,8 @@ def drawing(cells, name):
                 column += 1
                 devices.append({
                     "name": device["name"] if device["units"] == 1 else f"{device['name']}_{unit + 1}",
-                    "symbol": f"sky130_fd_pr/{MODELS[device['type']]}.sym",
-                    "model": MODELS[device["type"]],
+                    "symbol": f"sky130_fd_pr/{SYMBOLS[device['type']]}.sym",
+                    "model": SYMBOLS[device["type"]],
                     "w": templating.number(device["w"]),
                     "l": templating.number(device["l"]),
                     "x": x,
@@ -346,7 +276,7 @@ def check_netlist(name, text):
         if words[-1] in defined:
             if re.search(r"(?i)\bm\s*=", line):
                 raise ViewError(f"netlist of {name} gives a multiplier to {words[0]}")
-        elif words[-1] not in {f"sky130_fd_pr__{model}" for model in MODELS.values()}:
+        elif words[-1] not in set(sizing_file.MODELS.values()):
             raise ViewError(f"netlist of {name} holds an unknown device: {line}")
 
 

@@ -5,7 +5,8 @@ import klayout.db as db
 import pytest
 
 from athwart_sizer import devices, layout
-from athwart_sizer.devices import SizingError, load_sizing, units_of
+from athwart_sizer.devices import units_of
+from athwart_sizer.sizing_file import SizingError, load_sizing
 from athwart_sizer.layout import LayoutError
 
 CASES = Path(__file__).resolve().parent / "cases"

@@ -81,8 +81,8 @@ def test_two_builds_are_byte_equal(built, tmp_path):
 @pytest.mark.parametrize("case, problem", [
     ("absent.json", "sizing file not found"),
     ("views_truncated_sizing.json", "not valid JSON"),
-    ("views_missing_length.json", "device M1: l is missing"),
-    ("views_unknown_subcell.json", "cell 'core' is not in the sizing file"),
+    ("views_missing_length.json", ".l: None is not a number"),
+    ("views_unknown_subcell.json", "'core' is not a cell of the sizing file"),
 ])
 def test_bad_sizing_file_fails(case, problem, tmp_path, capsys):
     assert views.main(["--sizing", str(CASES / case), "--out", str(tmp_path)]) == 1
