@@ -32,11 +32,11 @@ The sizes are written by `python -m athwart_sizer size` into design/sizing.json,
 
 The input pair is sized from the 2 mV sigma share of the accuracy budget with equations (4) and (5) of the reference paper and the Pelgrom coefficients in kit/pelgrom.csv. The latch stage's offset enters equation (4) divided by the preamplifier gain, taken as 2 * Vth(MN5) / Vov(M1), so the gain sets how much of the share the pair gets.
 
-The first-stage tail is the weakest one that still meets the delay margin. A strong tail discharges FN and FP in a few tens of picoseconds, long before the latch has regenerated, and the latch's own mismatch then decides. Our first hand-made sizing (tail W 4 um, L 0.15 um) showed a sigma of 27 mV over 8 schematic samples (`signoff sim signoff/dldo.toml offset --schematic --samples 8` on that sizing). With the tail at W 1 um and L 2 um the preamplifier holds its gain for about a nanosecond and the pair dominates the offset.
+The first-stage tail is the weakest one that still meets the delay margin. A strong tail discharges FN and FP in a few tens of picoseconds, long before the latch has regenerated, and the latch's own mismatch then decides. Our first hand-made sizing (tail W 4 um, L 0.15 um) showed a sigma of 27 mV over 8 schematic samples (`signoff sim signoff/dldo.toml offset --schematic --samples 8` on that sizing). With the sizer's tail of W 2 um and L 2 um the integration lasts long enough for the latch to follow FN and FP, and the pair dominates the offset.
 
 The latch pfets MP3 and MP4 stay at the smallest drive. Exploratory runs on hand-edited copies of the schematic netlist, outside the repository and not committed, shifted one device's gate by 10 mV at a time and read the change of the offset. They showed that a wider or longer pull-up raises the share of MP3 and MP4 although their own mismatch falls, because the pull-up then fights MN5 and MN6 harder. Those figures are indicative only, so the sizer takes MP3, MP4, MN5 and MN6 as fixed choices rather than from a fitted model.
 
-The delay is the integration time down to MN5's threshold plus equation (3). It must stay under half the high phase of the clock ceiling at every corner (50 MHz at tt, 29 MHz at ss_cold and 70 MHz at ff_hot, from the specification).
+The predicted delay is the integration time down to MN5's threshold plus equation (3). Twice that figure, the largest error that the delay check allows, must stay under half the high phase of the clock ceiling at every corner (50 MHz at tt, 29 MHz at ss_cold and 70 MHz at ff_hot, from the specification).
 
 ## Layout
 
