@@ -2,9 +2,8 @@ import argparse
 import shutil
 from pathlib import Path
 
+from athwart_sizer import paths
 from athwart_sizer.templating import environment
-BUILT = Path("build/benches")
-COMMITTED = Path("benches")
 
 # OFFSET SEARCH
 # (span in volts, decisions): the fine span covers the wide pass's step with margin
@@ -35,7 +34,7 @@ def render_offset(vcm, clock_hz, vdd):
     return template.render(**offset_values(vcm, clock_hz, vdd))
 
 
-def write_benches(spec, folder=BUILT):
+def write_benches(spec, folder=paths.BUILT_BENCHES):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     decks = {"offset.sp": render_offset(spec.vref, spec.clock_ceiling_hz["tt"], spec.vin)}
@@ -48,12 +47,12 @@ def main(argv):
     from athwart_sizer.spec import load_spec
 
     parser = argparse.ArgumentParser(prog="athwart_sizer benches")
-    parser.add_argument("spec", nargs="?", default="specs/dldo.toml")
+    parser.add_argument("spec", nargs="?", default=paths.SPEC)
     parser.add_argument("--commit", action="store_true", help="copy the built benches to benches/")
     args = parser.parse_args(argv)
     written = write_benches(load_spec(args.spec))
     if args.commit:
-        COMMITTED.mkdir(exist_ok=True)
+        paths.BENCHES.mkdir(exist_ok=True)
         for path in written:
-            shutil.copyfile(path, COMMITTED / path.name)
+            shutil.copyfile(path, paths.BENCHES / path.name)
     return 0

@@ -1,7 +1,6 @@
 import argparse
 import csv
 import math
-import os
 import re
 import sys
 import time
@@ -12,11 +11,9 @@ import numpy as np
 from spicelib import RawRead, SimRunner
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from athwart_sizer.sizing_file import MODELS
+from athwart_sizer import paths, technology
+from athwart_sizer.technology import MODELS
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_TABLES = ROOT / "kit"
-WORK = ROOT / "build" / "characterise"
 GENERATOR = "python -m athwart_sizer characterise"
 
 
@@ -77,13 +74,10 @@ class CharacteriseError(RuntimeError):
 # KIT HEADER
 
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set")
-    path = Path(root, os.environ.get("PDK", "sky130A"), "libs.tech", "combined", "sky130.lib.spice")
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: the kit's model library is missing")
-    return path
+    try:
+        return technology.model_library()
+    except technology.KitError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def library_section(path, name):
@@ -538,8 +532,8 @@ def read_drive(path):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Characterise the kit's 1.8 V transistors for the sizer.")
-    parser.add_argument("--out", type=Path, default=KIT_TABLES, help="folder of pelgrom.csv and drive.csv")
-    parser.add_argument("--work", type=Path, default=WORK, help="folder of decks, logs and raw files")
+    parser.add_argument("--out", type=Path, default=paths.KIT_TABLES, help="folder of pelgrom.csv and drive.csv")
+    parser.add_argument("--work", type=Path, default=paths.CHARACTERISE_WORK, help="folder of decks, logs and raw files")
     parser.add_argument("--pairs", type=int, default=PELGROM_PAIRS, help="device pairs per mismatch geometry")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each")
     parser.add_argument("--only", choices=("pelgrom", "drive"), help="one table only")

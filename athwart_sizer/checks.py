@@ -10,15 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwart_sizer import templating
+from athwart_sizer import paths, technology, templating
 from athwart_sizer.spec import SpecError, load_spec
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "specs" / "dldo.toml"
-SIZING = ROOT / "design" / "sizing.json"
-NETLIST = ROOT / "build" / "netlist" / "main_comparator.spice"
-REPORT = ROOT / "build" / "signoff" / "dldo" / "report.json"
-LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+NETLIST = paths.netlist("main_comparator")
 
 # BANDS
 DELAY_RATIO = (0.5, 2.0)
@@ -82,7 +77,7 @@ def member(data, key, where):
     return data[key]
 
 
-def prediction(path=SIZING):
+def prediction(path=paths.SIZING):
     return member(read_json(path, "sizing file"), "prediction", str(path))
 
 
@@ -129,7 +124,7 @@ def alternating_input(spec, period, first_edge, edge):
     return points
 
 
-def delay_values(spec, corner, netlist, pdk_root):
+def delay_values(spec, corner, netlist, library):
     period = 1.0 / spec.clock_ceiling_hz[corner.name]
     first_edge = period / 2
     edge = period / 200
@@ -137,7 +132,7 @@ def delay_values(spec, corner, netlist, pdk_root):
     points = alternating_input(spec, period, first_edge, edge)
     return {
         "corner": corner.name,
-        "library": Path(pdk_root) / LIBRARY,
+        "library": Path(library),
         "process": corner.process,
         "temperature": corner.temperature_c,
         "vdd": spec.vin,
@@ -155,8 +150,8 @@ def delay_values(spec, corner, netlist, pdk_root):
     }
 
 
-def delay_deck(spec, corner, netlist, pdk_root):
-    return environment().get_template("check_delay.sp.j2").render(**delay_values(spec, corner, netlist, pdk_root))
+def delay_deck(spec, corner, netlist, library):
+    return environment().get_template("check_delay.sp.j2").render(**delay_values(spec, corner, netlist, library))
 
 
 def measures(output, name):
@@ -223,21 +218,19 @@ def run_ngspice(deck, timeout=RUN_TIMEOUT_S, prefix="check_delay_"):
     return output
 
 
-def simulate_corner(spec, corner, netlist, pdk_root, timeout=RUN_TIMEOUT_S):
-    output = run_ngspice(delay_deck(spec, corner, netlist, pdk_root), timeout)
+def simulate_corner(spec, corner, netlist, library, timeout=RUN_TIMEOUT_S):
+    output = run_ngspice(delay_deck(spec, corner, netlist, library), timeout)
     return greatest_delay(parse_delays(output, spec.vin / 2))
 
 
 def bench_inputs(netlist):
-    """The kit's root, once the netlist and model library are found."""
+    """The kit's model library, once the netlist and the library are found."""
     if not Path(netlist).is_file():
         raise CheckError(f"netlist {netlist} is missing (make views)")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CheckError("PDK_ROOT is not set")
-    if not (Path(pdk_root) / LIBRARY).is_file():
-        raise CheckError(f"model library {Path(pdk_root) / LIBRARY} is missing")
-    return pdk_root
+    try:
+        return technology.model_library()
+    except technology.KitError as error:
+        raise CheckError(str(error)) from None
 
 
 def run_all(tasks, jobs):
@@ -255,9 +248,9 @@ def run_all(tasks, jobs):
 
 def simulate_delays(spec, netlist=NETLIST, jobs=JOBS, timeout=RUN_TIMEOUT_S):
     """Greatest decision delay in seconds per corner, or the CheckError that stopped the corner."""
-    pdk_root = bench_inputs(netlist)
+    library = bench_inputs(netlist)
     tasks = {
-        corner.name: (lambda corner=corner: simulate_corner(spec, corner, netlist, pdk_root, timeout))
+        corner.name: (lambda corner=corner: simulate_corner(spec, corner, netlist, library, timeout))
         for corner in spec.corners
     }
     return run_all(tasks, min(jobs, JOBS))
@@ -305,7 +298,7 @@ def delay_table(rows, errors=None):
     return "\n".join(lines)
 
 
-def check_delay(spec_path=SPEC, sizing=SIZING, netlist=NETLIST, jobs=JOBS):
+def check_delay(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=NETLIST, jobs=JOBS):
     """Rows of the corners that simulated, and the errors of those that did not."""
     try:
         spec = load_spec(spec_path)
@@ -346,7 +339,7 @@ def supply_clocks(spec):
     }
 
 
-def supply_values(spec, clock_hz, netlist, pdk_root):
+def supply_values(spec, clock_hz, netlist, library):
     corner = spec.corner(SUPPLY_CORNER)
     period = 1.0 / clock_hz
     first_edge = period / 2
@@ -354,7 +347,7 @@ def supply_values(spec, clock_hz, netlist, pdk_root):
     stop_time = first_edge + CYCLES * period
     return {
         "clock_hz": clock_hz,
-        "library": Path(pdk_root) / LIBRARY,
+        "library": Path(library),
         "process": corner.process,
         "temperature": corner.temperature_c,
         "vdd": spec.vin,
@@ -371,8 +364,8 @@ def supply_values(spec, clock_hz, netlist, pdk_root):
     }
 
 
-def supply_deck(spec, clock_hz, netlist, pdk_root):
-    return environment().get_template("check_supply.sp.j2").render(**supply_values(spec, clock_hz, netlist, pdk_root))
+def supply_deck(spec, clock_hz, netlist, library):
+    return environment().get_template("check_supply.sp.j2").render(**supply_values(spec, clock_hz, netlist, library))
 
 
 def single_measure(output, name):
@@ -413,17 +406,17 @@ def parse_supply(output, window):
     return supply
 
 
-def simulate_supply_run(spec, clock_hz, netlist, pdk_root, timeout=RUN_TIMEOUT_S):
-    window = supply_values(spec, clock_hz, netlist, pdk_root)["window"]
-    output = run_ngspice(supply_deck(spec, clock_hz, netlist, pdk_root), timeout, prefix="check_supply_")
+def simulate_supply_run(spec, clock_hz, netlist, library, timeout=RUN_TIMEOUT_S):
+    window = supply_values(spec, clock_hz, netlist, library)["window"]
+    output = run_ngspice(supply_deck(spec, clock_hz, netlist, library), timeout, prefix="check_supply_")
     return parse_supply(output, window)
 
 
 def simulate_supplies(spec, netlist=NETLIST, jobs=SUPPLY_JOBS, timeout=RUN_TIMEOUT_S):
     """Average VDD current in A per figure, or the CheckError that stopped its run."""
-    pdk_root = bench_inputs(netlist)
+    library = bench_inputs(netlist)
     tasks = {
-        figure: (lambda clock_hz=clock_hz: simulate_supply_run(spec, clock_hz, netlist, pdk_root, timeout))
+        figure: (lambda clock_hz=clock_hz: simulate_supply_run(spec, clock_hz, netlist, library, timeout))
         for figure, clock_hz in supply_clocks(spec).items()
     }
     return run_all(tasks, min(jobs, SUPPLY_JOBS))
@@ -456,7 +449,7 @@ def supply_table(rows, errors=None, clocks_hz=None):
     return "\n".join(lines)
 
 
-def check_supply(spec_path=SPEC, sizing=SIZING, netlist=NETLIST, jobs=SUPPLY_JOBS, timeout=RUN_TIMEOUT_S):
+def check_supply(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=NETLIST, jobs=SUPPLY_JOBS, timeout=RUN_TIMEOUT_S):
     """Rows of the figures that simulated, the errors of those that did not, and the clocks."""
     try:
         spec = load_spec(spec_path)
@@ -519,7 +512,7 @@ def report_sigma(report):
     return sigma, samples
 
 
-def check_offset(report=REPORT, sizing=SIZING):
+def check_offset(report=paths.SIGNOFF_REPORT, sizing=paths.SIZING):
     measured, samples = report_sigma(read_json(report, "signoff report"))
     predicted = finite(member(prediction(sizing), "offset_sigma_mv", "prediction"), "prediction.offset_sigma_mv")
     if predicted <= 0:
@@ -544,17 +537,17 @@ def main(argv):
                                      description="Compare simulated comparator figures with the sizer's prediction.")
     commands = parser.add_subparsers(dest="command", required=True)
     delay = commands.add_parser("delay", help="decision delay per corner against prediction.delay_ns")
-    delay.add_argument("--spec", type=Path, default=SPEC)
-    delay.add_argument("--sizing", type=Path, default=SIZING)
+    delay.add_argument("--spec", type=Path, default=paths.SPEC)
+    delay.add_argument("--sizing", type=Path, default=paths.SIZING)
     delay.add_argument("--netlist", type=Path, default=NETLIST)
     delay.add_argument("--jobs", type=int, default=JOBS, help="parallel ngspice runs, at most 3")
     offset = commands.add_parser("offset", help="signoff's offset sigma against prediction.offset_sigma_mv")
-    offset.add_argument("report", nargs="?", type=Path, default=REPORT)
-    offset.add_argument("--sizing", type=Path, default=SIZING)
+    offset.add_argument("report", nargs="?", type=Path, default=paths.SIGNOFF_REPORT)
+    offset.add_argument("--sizing", type=Path, default=paths.SIZING)
     supply = commands.add_parser("supply", help="tt supply current at the steady clock and the tt ceiling "
                                                 "against prediction.supply_ua_*")
-    supply.add_argument("--spec", type=Path, default=SPEC)
-    supply.add_argument("--sizing", type=Path, default=SIZING)
+    supply.add_argument("--spec", type=Path, default=paths.SPEC)
+    supply.add_argument("--sizing", type=Path, default=paths.SIZING)
     supply.add_argument("--netlist", type=Path, default=NETLIST)
     supply.add_argument("--jobs", type=int, default=SUPPLY_JOBS, help="parallel ngspice runs, at most 2")
     options = parser.parse_args(argv)

@@ -1,6 +1,5 @@
 import argparse
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -9,12 +8,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwart_sizer import templating
-from athwart_sizer.sizing_file import MODELS, SizingError, load_sizing
+from athwart_sizer import paths, technology, templating
+from athwart_sizer.sizing_file import SizingError, load_sizing
+from athwart_sizer.technology import MODELS
 
-ROOT = Path(__file__).resolve().parent.parent
-SIZING = ROOT / "design" / "sizing.json"
-BUILD = ROOT / "build"
 TEMPLATE = "devices_generate.tcl.j2"
 MANIFEST = "devices.json"
 
@@ -87,17 +84,11 @@ def distinct_devices(cells):
     return [found[name] for name in sorted(found)]
 
 
-def pdk_root():
-    if not os.environ.get("PDK_ROOT"):
-        raise DeviceError("PDK_ROOT is not set")
-    return Path(os.environ["PDK_ROOT"])
-
-
 def magicrc():
-    path = pdk_root() / os.environ.get("PDK", "sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise DeviceError(f"{path}: Magic start-up file of the kit not found (check PDK_ROOT)")
-    return path
+    try:
+        return technology.magic_rc()
+    except technology.KitError as error:
+        raise DeviceError(str(error)) from None
 
 
 def script_text(devices, folder):
@@ -144,8 +135,8 @@ def build(sizing, folder):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m athwart_sizer devices",
                                      description="Draw one GDS per distinct device of the sizing file with Magic's kit generators.")
-    parser.add_argument("--sizing", type=Path, default=SIZING, help="sizing file (default design/sizing.json)")
-    parser.add_argument("--out", type=Path, default=BUILD / "devices", help="device folder (default build/devices)")
+    parser.add_argument("--sizing", type=Path, default=paths.SIZING, help="sizing file (default design/sizing.json)")
+    parser.add_argument("--out", type=Path, default=paths.DEVICES, help="device folder (default build/devices)")
     options = parser.parse_args(argv)
     start = time.monotonic()
     try:

@@ -7,28 +7,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from athwart_sizer.devices import BUILD, MANIFEST, SIZING, units_of
+from athwart_sizer import paths
+from athwart_sizer.devices import MANIFEST, units_of
 from athwart_sizer.sizing_file import TERMINALS, SizingError, load_sizing
-
-# LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-MET4_LABEL = (71, 5)
-MET4_PIN = (71, 16)
+from athwart_sizer.technology import (DBU_UM, DIFF, GRID, LI, LICON, MET1, MET2, MET3, MET4, MET4_LABEL, MET4_PIN,
+                                      NWELL, POLY, TAP, VIA1, VIA2, VIA3)
 
 # RULES AND PITCHES, nm
-GRID = 5
 VIA1_SIZE = 150
 VIA2_SIZE = 200
 VIA3_SIZE = 200
@@ -1144,7 +1129,7 @@ def build(sizing, devices_folder, out_folder, names=None):
         if name not in cells:
             raise LayoutError(f"{sizing}: no cell {name}")
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = DBU_UM
     devices = load_devices(layout, devices_folder, cells)
     plans = {}
     out_folder.mkdir(parents=True, exist_ok=True)
@@ -1165,9 +1150,9 @@ def build(sizing, devices_folder, out_folder, names=None):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m athwart_sizer layout",
                                      description="Place and route the cells of the sizing file with klayout.db.")
-    parser.add_argument("--sizing", type=Path, default=SIZING, help="sizing file (default design/sizing.json)")
-    parser.add_argument("--devices", type=Path, default=BUILD / "devices", help="device folder (default build/devices)")
-    parser.add_argument("--out", type=Path, default=BUILD / "gds", help="GDS folder (default build/gds)")
+    parser.add_argument("--sizing", type=Path, default=paths.SIZING, help="sizing file (default design/sizing.json)")
+    parser.add_argument("--devices", type=Path, default=paths.DEVICES, help="device folder (default build/devices)")
+    parser.add_argument("--out", type=Path, default=paths.GDS, help="GDS folder (default build/gds)")
     parser.add_argument("cells", nargs="*", help="cells to write (default every cell of the sizing file)")
     options = parser.parse_args(argv)
     start = time.monotonic()

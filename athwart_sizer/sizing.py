@@ -1,18 +1,15 @@
 import argparse
 import json
 import math
-from pathlib import Path
 
 import scipy.optimize
 
-from athwart_sizer import equations, topology
+from athwart_sizer import equations, paths, topology
 from athwart_sizer.checks import DELAY_RATIO
-from athwart_sizer.sizing_file import MINIMUM_WIDTH
 from athwart_sizer.spec import SpecError, load_spec, write_atomically
 from athwart_sizer.tables import Tables
+from athwart_sizer.technology import MINIMUM_WIDTH
 
-SIZING_FILE = Path("design/sizing.json")
-REPORT_FILE = Path("design/sizing_report.md")
 GENERATOR = "python -m athwart_sizer size"
 
 # FIXED CHOICES
@@ -295,8 +292,8 @@ def report(spec, sizes, prediction):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="athwart_sizer size")
-    parser.add_argument("spec", nargs="?", default="specs/dldo.toml")
-    parser.add_argument("--kit-tables", default="kit")
+    parser.add_argument("spec", nargs="?", default=paths.SPEC)
+    parser.add_argument("--kit-tables", default=paths.KIT_TABLES)
     args = parser.parse_args(argv)
     try:
         spec = load_spec(args.spec)
@@ -310,6 +307,6 @@ def main(argv):
         "prediction": prediction,
         "cells": topology.cells(sizes),
     }
-    write_atomically(SIZING_FILE, json.dumps(document, indent=1) + "\n")
-    write_atomically(REPORT_FILE, report(spec, sizes, prediction))
+    write_atomically(paths.SIZING, json.dumps(document, indent=1) + "\n")
+    write_atomically(paths.SIZING_REPORT, report(spec, sizes, prediction))
     return 0

@@ -3,10 +3,8 @@ import math
 import re
 from pathlib import Path
 
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-MINIMUM_WIDTH = 0.42
-MINIMUM_LENGTH = 0.15
-GRID = 0.005
+from athwart_sizer.technology import GRID_UM, MINIMUM_LENGTH, MINIMUM_WIDTH, MODELS
+
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 TERMINALS = ("d", "g", "s", "b")
 
@@ -93,8 +91,8 @@ def check_device(where, device):
             raise SizingError(f"{where}.{key}: {value!r} is not a number")
         if value < minimum - 1e-9:
             raise SizingError(f"{where}.{key}: {value} um is under the kit minimum of {minimum} um")
-        if abs(value / GRID - round(value / GRID)) > 1e-6:
-            raise SizingError(f"{where}.{key}: {value} um is off the {GRID} um manufacturing grid")
+        if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+            raise SizingError(f"{where}.{key}: {value} um is off the {GRID_UM} um manufacturing grid")
     units = device.get("units", 1)
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise SizingError(f"{where}.units: {units!r} is not a positive whole number")

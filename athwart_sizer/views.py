@@ -1,5 +1,4 @@
 import argparse
-import json
 import os
 import re
 import shutil
@@ -9,15 +8,9 @@ import tempfile
 import time
 from pathlib import Path
 
-from athwart_sizer import sizing_file, templating
+from athwart_sizer import paths, sizing_file, technology, templating
 from athwart_sizer.sizing_file import TERMINALS, SizingError
-
-ROOT = Path(__file__).resolve().parent.parent
-SIZING = ROOT / "design" / "sizing.json"
-BUILD = ROOT / "build"
-DESIGN = ROOT / "design"
-
-SYMBOLS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
+from athwart_sizer.technology import MODELS, SYMBOLS
 
 # SCHEMATIC GRID
 PORT_X = -160
@@ -50,7 +43,7 @@ def load_sizing(path):
     return cells
 
 
-def order(cells, path=SIZING):
+def order(cells, path=paths.SIZING):
     """Cell names with every subcell ahead of its users."""
     done = []
 
@@ -207,22 +200,18 @@ def write_views(cells, folder):
 
 # NETLISTING
 
-def kit_xschem():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise ViewError("PDK_ROOT is not set")
-    return Path(pdk_root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "xschem"
-
-
 def kit_symbols():
-    return kit_xschem() / "sky130_fd_pr"
+    try:
+        return technology.xschem_folder() / "sky130_fd_pr"
+    except technology.KitError as error:
+        raise ViewError(str(error)) from None
 
 
 def rc_file():
-    path = kit_xschem() / "xschemrc"
-    if not path.is_file():
-        raise ViewError(f"{path}: the kit's xschemrc is missing")
-    return path
+    try:
+        return technology.xschem_rc()
+    except technology.KitError as error:
+        raise ViewError(str(error)) from None
 
 
 def netlist(name, schematics, netlists):
@@ -276,13 +265,13 @@ def check_netlist(name, text):
         if words[-1] in defined:
             if re.search(r"(?i)\bm\s*=", line):
                 raise ViewError(f"netlist of {name} gives a multiplier to {words[0]}")
-        elif words[-1] not in set(sizing_file.MODELS.values()):
+        elif words[-1] not in set(MODELS.values()):
             raise ViewError(f"netlist of {name} holds an unknown device: {line}")
 
 
 # COMMANDS
 
-def build(sizing=SIZING, out=BUILD):
+def build(sizing=paths.SIZING, out=paths.BUILD):
     cells = load_sizing(sizing)
     schematics, netlists = Path(out) / "xschem", Path(out) / "netlist"
     files = write_views(cells, schematics)
@@ -291,7 +280,7 @@ def build(sizing=SIZING, out=BUILD):
     return files
 
 
-def commit(files, out=BUILD, design=DESIGN):
+def commit(files, out=paths.BUILD, design=paths.DESIGN):
     copied = []
     for path in files:
         target = Path(design) / path.relative_to(out)
@@ -304,8 +293,8 @@ def commit(files, out=BUILD, design=DESIGN):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m athwart_sizer views",
                                      description="Write xschem schematics and symbols from the sizing file and netlist them with xschem.")
-    parser.add_argument("--sizing", type=Path, default=SIZING, help="sizing file (default design/sizing.json)")
-    parser.add_argument("--out", type=Path, default=BUILD, help="build folder (default build)")
+    parser.add_argument("--sizing", type=Path, default=paths.SIZING, help="sizing file (default design/sizing.json)")
+    parser.add_argument("--out", type=Path, default=paths.BUILD, help="build folder (default build)")
     parser.add_argument("--commit", action="store_true", help="copy the views to design/xschem and design/netlist")
     options = parser.parse_args(argv)
 
@@ -318,7 +307,7 @@ def main(argv):
         print(f"views: {error}", file=sys.stderr)
         return 1
     for path in files:
-        print(path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path)
+        print(path)
     print(f"views: {len(files)} files in {time.monotonic() - start:.1f} s")
     return 0
 

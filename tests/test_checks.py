@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from athwart_sizer import checks
+from athwart_sizer import checks, paths
 from athwart_sizer.spec import load_spec
 
 CASES = Path(__file__).parent / "cases"
@@ -166,9 +166,9 @@ def test_delay_prediction_must_cover_each_corner():
 
 
 def test_delay_deck_alternates_the_input():
-    spec = load_spec(checks.SPEC)
+    spec = load_spec(paths.SPEC)
     corner = spec.corner("ss_cold")
-    deck = checks.delay_deck(spec, corner, CASES / "absent.spice", "/kit")
+    deck = checks.delay_deck(spec, corner, CASES / "absent.spice", "/kit/sky130A/libs.tech/combined/sky130.lib.spice")
     assert "\n.lib /kit/sky130A/libs.tech/combined/sky130.lib.spice ss\n" in deck
     assert "\n.temp -40\n" in deck
     points = re.search(r"^VINP INP 0 PWL\((.*)\)$", deck, re.MULTILINE).group(1).split()
@@ -239,9 +239,9 @@ def test_supply_clipped_window_fails(start, end):
 
 
 def test_supply_deck_averages_whole_periods_after_two_cycles():
-    spec = load_spec(checks.SPEC)
+    spec = load_spec(paths.SPEC)
     for figure, hertz in checks.supply_clocks(spec).items():
-        deck = checks.supply_deck(spec, hertz, CASES / "absent.spice", "/kit")
+        deck = checks.supply_deck(spec, hertz, CASES / "absent.spice", "/kit/sky130A/libs.tech/combined/sky130.lib.spice")
         assert "\n.lib /kit/sky130A/libs.tech/combined/sky130.lib.spice tt\n" in deck
         assert "\n.temp 27\n" in deck
         pulse = re.search(r"^VCLK CLK 0 PULSE\((.*)\)$", deck, re.MULTILINE).group(1).split()

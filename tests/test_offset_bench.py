@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
+from athwart_sizer import technology
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "offset.sp"
 NETLIST = ROOT / "build" / "netlist" / "main_comparator.spice"
-LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 SHIFT_MV = 20
 BEYOND_MV = 300
@@ -31,10 +32,9 @@ def netlist():
 
 def deck(shift_mv):
     """The committed bench with a nominal tt header and shift_mv in series with INP."""
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     title, *body = BENCH.read_text().splitlines()
     header = [
-        f".lib {Path(os.environ['PDK_ROOT']) / LIBRARY} tt",
+        f".lib {technology.model_library()} tt",
         ".temp 27",
         ".param vdd=1.2",
         f".include {netlist()}",

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from athwart_sizer import views
+from athwart_sizer import paths, views
+from athwart_sizer.technology import MODELS
 
 CASES = Path(__file__).parent / "cases"
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
 
 def read_subcircuits(path):
@@ -52,7 +52,7 @@ def built(tmp_path_factory):
 
 
 def test_netlist_holds_the_sizing_devices(built):
-    cells = json.loads(views.SIZING.read_text())["cells"]
+    cells = json.loads(paths.SIZING.read_text())["cells"]
     subcircuits = read_subcircuits(built / "netlist" / "main_comparator.spice")
     assert sorted(subcircuits) == sorted(cells)
 

@@ -2,6 +2,8 @@ import difflib
 import json
 from pathlib import Path
 
+from athwart_sizer.technology import on_grid
+
 ROOT = Path(__file__).resolve().parents[2]
 SIZING = "design/sizing.json"
 HEADER = """Deliberate test bug: the INN input device M2 of the main comparator is drawn
@@ -16,7 +18,7 @@ def patch_text(root=ROOT):
     document = json.loads(text)
     devices = document["cells"]["double_tail"]["devices"]
     device = next(entry for entry in devices if entry["name"] == "M2")
-    device["w"] = round(round(device["w"] / 2 / 0.005) * 0.005, 3)
+    device["w"] = on_grid(device["w"] / 2)
     patched = json.dumps(document, indent=1) + "\n"
     diff = difflib.unified_diff(
         text.splitlines(keepends=True),
