@@ -1,42 +1,177 @@
-Second review of the plan
-=========================
+Design review table
+===================
 
-These cases were found by reading the architecture and the specification. None of them could be simulated yet, because the cells they concern (arrays, controller, regulation and step benches) are not drawn. Each held when checked against the plan's own figures by hand, so each is carried as a rule for the part that will meet it and as a row in signoff/pending until that part and its case exist.
+We follow every finding about the regulator here to its fix and to the test or run that covers it. The findings come from the architecture's design review (R1 to R17 and what its second round found besides) and from the second review of the plan, whose four cases and rules are given at the end of the table.
+
+Severity is blocking when a row of the specification would fail or a check or run would give a wrong verdict, major when a figure or budget would be wrong with no verdict changed, and minor when only wording or cost is at stake.
+
+A finding marked open names the step of the architecture's order of work that will cover it. A pending key names the finding's row in signoff/pending.
+
+Design review of the architecture, first round
+----------------------------------------------
+
+R1 to R10 are the architecture's design review, first round. R11 and R12 were found while its fixes were applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. At 0.2 mA one coarse unit carries more than the load, and a fine register cleared at EN can only add current, so VOUT parks above the band or the coarse register chatters.
+     - blocking
+     - The fine register resets to mid-scale with a span of at least one coarse unit each way, a decision that the selected register cannot take shifts the other one, and the sizer refuses a sizing that the loop model shows locking up or chattering.
+     - open, step 4 (loop model at three loads and three corners) and step 6 (regulation rows at 0.2 mA)
+   * - R2. The ripple formula leaves out the pass array's on-resistance, so the fault fine_unit_x4 cannot fail ripple.
+     - blocking
+     - Ripple is ``I_fine * r_on * tanh(T_clk / (2 * r_on * C))`` in the sizer and the loop model, and the sizing report prints the ripple of the four-times case. A fault that a sound design cannot catch becomes the listed miss dldo:faults:fine_unit_x4 with its figure.
+     - open, step 4 (loop model ripple against a hand calculation) and step 6 (regulation at three loads, fault fine_unit_x4)
+   * - R3. Ring currents from a pfet biased by VREF are subthreshold, and the steady clock falls to kHz at ss_cold.
+     - blocking
+     - Every ring current comes from an nfet_01v8 gated by VREF and is mirrored into the pull-ups. The sizer stops with an error when a rate is out of bounds at some corner.
+     - open, step 3 (ring_clock bench at three corners against equation (6)) and step 8 (crossings)
+   * - R4. The boost has no ceiling, so at start-up the ring runs unstarved and the latch and registers lose decisions.
+     - blocking
+     - The boost pair's tail current caps the clock at a ceiling that the latch and registers meet at ff_hot, and the comparator is sized for that ceiling at ss_cold.
+     - open, step 3 (ceiling in the ring) and step 6 (clock_peak_mhz in every regulation run, held by the project's own check)
+   * - R5. The paper's narrow offset ramp never crosses with one input device at half width, so the run is void and the planted fault is not caught.
+     - blocking
+     - A wide ramp of about +-250 mV finds the crossing, a slow +-5 mV ramp centred on it measures the offset, and offset_mv is always printed.
+     - The two-pass search in benches/offset.sp, the fault comparator_half_width in signoff/dldo.toml, and tests/test_offset_bench.py with known offsets of +20 mV and -20 mV (test_raised_input_moves_offset_down, test_lowered_input_moves_offset_up) and one beyond the search range (test_offset_beyond_the_search_prints_its_end). The trip bench's search is open, step 2.
+   * - R6. The CI time left out the fault runs and came to about twice the 60-minute limit on 2 cores.
+     - major
+     - The CI budget counts every run with a ceiling each, faults point at their cheapest rows, the register count stays near 40 bits, and the window comparators' free-running rate is capped.
+     - open, step 6 (a whole-block run and a whole ``signoff run`` timed on 2 cores)
+   * - R7. The accuracy budget cannot close with the comparator at its 4 mV limit, a narrow-body ladder and half the ripple on top.
+     - blocking
+     - The sizer enforces a share for the comparator sigma, the ladder sigma at VOUT, half the light-load ripple and the systematic error, and stops with an error when one cannot be met.
+     - Comparator share: the sizer's 2 mV sigma share in design/sizing_report.md, the rows comparator_offset_sigma and comparator_offset_spread with 40 samples, and ``python -m athwart_sizer checks offset`` (make check). Ladder share and vout_accuracy_mc are open, step 2.
+   * - R8. A fault entry whose row is still pending cannot pass the faults check, and neither can a pending row under which nothing fails.
+     - blocking
+     - Each fault entry lands in the change in which its row first passes on the clean copy, and signoff/pending lists a row only while something fails under it.
+     - comparator_half_width landed with comparator_offset_spread (signoff/dldo.toml). The other faults are open in signoff/pending, both ladder faults at step 2, and fine_unit_x4 and ring_stage_open at step 6.
+   * - R9. A short across one ladder unit moves VOUT by a few millivolts and LVS merges series resistors, so neither row fails.
+     - blocking
+     - The fault shorts the whole top segment (VOUT to VH) between two tap nets.
+     - open, step 2 (ladder_short_lvs and ladder_short_accuracy)
+   * - R10. With a ring stage open the clock stops and VOUT never enters the band, so the start-up run is void and the fault is not caught.
+     - blocking
+     - Windows are placed by time, startup_us prints the simulated time when VOUT never settles, and the fault cuts a stage's starved supply branch so no gate floats.
+     - open, step 6 (fault ring_stage_open)
+   * - R11. The mid-scale reset of R1 would leave half the fine units on in power-down.
+     - blocking
+     - EN forces every pass gate off whatever the registers hold, and the fine register loads mid-scale as EN rises.
+     - open, step 5 (controller) and step 6 (powerdown bench at every corner)
+   * - R12. An ideal constant-current load pulls VOUT below ground before start-up, so the start-up figures would describe the bench.
+     - major
+     - The regulation bench's load is iload times min(1, VOUT/1.1 V). The step bench applies its step after start-up with a plain current source.
+     - open, step 6 (regulation bench at 2 mA)
+
+Design review of the architecture, second round
+-----------------------------------------------
+
+R13 to R17 and the two further items are the second round of the architecture's design review, the comparator against its neighbours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13. Kickback from the input pair through a high-resistance ladder tap moves INP by hundreds of millivolts and Q sticks. The offset bench's ideal sources cannot see it.
+     - blocking
+     - Inside sense VREF reaches the comparator through a resistor equal to the VFB tap's Thevenin resistance, and both inputs carry the same MOS decoupling, so the kick is common-mode to first order.
+     - open, step 2 (sense, the trip bench on the real ladder, vout_accuracy_mc on the extracted sense cell, and the own check of kick_mv)
+   * - R14. Decoupling large enough to hold an uncompensated kick adds a slow pole at the taps, and the light-load loop swings far beyond its ripple and never settles.
+     - blocking
+     - The sizer bounds each input's time constant to a quarter of the fastest steady period, cuts the kick at its source where matched RC cannot meet both bounds, and the loop model carries the taps' time constant.
+     - open, step 2 (own check of follow_ns on the extracted sense cell) and step 4 (the loop model's light-load cases and the reduced transistor-level loop at 0.2 mA and ff_hot)
+   * - R15. Q is slow, over half the placeholder high phases, and slower still into about 40 register select pins.
+     - blocking
+     - Every delay is taken to Q and QB within 10% of the rails through the buffer and load named in the sizing file, and the ring's high phase is set from that figure plus the register's setup simulated at 1.2 V.
+     - open, step 2 (the delay check at five corners, among the repairs that open the step) and step 3 (the ring bench's high phase against the decision time). The extracted delay of this release is the listed miss misses:comparator_delay_extracted (doc/comparator.rst, Results).
+   * - R16. The trip point moves towards the last decision, and a one-sided ramp hides this dead band.
+     - major
+     - The trip bench approaches the trip from both sides and prints the farther point.
+     - open, step 2 (the trip bench's two-sided search)
+   * - R17. A check of equation (6) on a ring of identical stages cannot see swapped pull-up and pull-down currents.
+     - blocking
+     - The check measures the rising and falling stage delays at an inner node in cases with unequal currents in both orders.
+     - open, step 3 (the ring's own check)
+   * - Also found. A sub-1 V specification was sized without error although the comparator made no decision at any corner, because the sizer's tables were taken at 1.2 V only.
+     - blocking
+     - Characterise wherever the reader accepts a value, and refuse a comparator that cannot decide.
+     - open, step 2 (among the repairs that open the step)
+   * - Also found. The delay and supply checks passed a factor of 1.6 to 1.85 inside a 0.5 to 2 band, and the offset check passed a report marked ERROR.
+     - blocking
+     - Bands that exclude a factor of 2 across the 40-sample spread, and an offset check that reads the verdict.
+     - open, step 2 (among the repairs that open the step)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - A borrow turns every pass device off.
+     - blocking
+     - The controller's preset rule, below.
+     - open, step 5 (controller), with the slow downward load ramp in the loop model of step 4 and the regulation benches of step 6. Pending key misses:borrow_all_off.
+   * - The light-load excursion is larger than the accuracy budget allows.
+     - blocking
+     - The sizer's excursion budget, below.
+     - open, step 4 (loop model and fine unit sizing). Pending key misses:light_load_excursion.
+   * - A recovery time is printed for a regulator that never recovers.
+     - blocking
+     - The benches' rule, below.
+     - open, step 6 (regulation and step benches). Pending key misses:void_recovery_passes. The offset bench's end-of-search figure is held by test_offset_beyond_the_search_prints_its_end in tests/test_offset_bench.py.
+   * - The CI time leaves out the runs before extraction.
+     - major
+     - The whole-block step's budget rule, below.
+     - open, step 6 (CI timed on 2 cores). Pending key misses:ci_budget_two_views.
+
+These cases were found by reading the architecture and the specification. None of them could be simulated yet, because the cells they concern (arrays, controller, regulation and step benches) are not drawn. Each held when checked by hand against the plan's own figures, so each is carried as a rule for the part that will meet it and as a row in signoff/pending until that part and its case exist.
 
 Borrow that turns every pass device off
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ff_hot with a 290 uA coarse unit and a 24 uA fine unit, a load that falls slowly from 0.5 mA to 0.27 mA drives the fine register to zero with VOUT still above the trip point. The next down decision goes to the coarse register, which drops its last unit, so no pass device conducts. VOUT leaves the window in about 14 ns, MOD rises, the coarse unit comes back, and the cycle repeats with the fine register still near zero.
 
-Rule for the controller: when six or fewer coarse units are on, a carry or borrow presets the fine register to mid-scale on the same edge. The loop model and the regulation benches get a slow downward load ramp.
-
-Pending row: misses:borrow_all_off.
+The controller's preset rule is that when six or fewer coarse units are on, a carry or borrow presets the fine register to mid-scale on the same edge. The loop model and the regulation benches get a slow downward load ramp.
 
 Light-load excursion larger than the budget allows
---------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At 0.2 mA and ff_hot one fine step moves VOUT by about 12 mV with a 50 ns time constant against a 125 ns clock. The comparator samples half a period after each shift, before VOUT has settled, so a trip point 4 mV above the midpoint of two fine levels gives the code sequence k, k+1, k+2, k+1 and an excursion from -9 to +13 mV. The accuracy budget counts 5 mV for half the ripple, so the true sum is about 24 mV against the 20 mV limit. Neither row sees it, because the regulation row has no mismatch and the trip row has no ripple.
 
-Rule for the sizer: budget the worst excursion over all trip positions, taken from the loop model, and reduce the fine unit or the offset shares until the sum is below 20 mV.
-
-Pending row: misses:light_load_excursion.
+The sizer's excursion budget takes the worst excursion over all trip positions from the loop model, and the sizer reduces the fine unit or the offset shares until the sum is below the limit.
 
 Recovery time printed for a regulator that never recovers
----------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A step run of about 14 us with start-up taking up to 5 us leaves 9 us after the step. If VOUT never returns to the window, the bench prints the end of its search, 9 us, which passes the 10 us limit. The regulation bench has the same flaw against the 5 us start-up limit.
 
-Rule for the benches: run at least 11 us past the step and 6 us past EN, and print a figure above the limit when VOUT is outside its band at the end of the run. The offset bench of this release already prints the end of its search range (about 250 mV), which fails both offset rows.
-
-Pending row: misses:void_recovery_passes.
+The benches' rule is to run at least 11 us past the step and 6 us past EN, and to print a figure above the limit when VOUT is outside its band at the end of the run. The offset bench of this release already prints the end of its search range, which fails both offset rows.
 
 CI time without the runs before extraction
-------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every row is simulated on the extracted netlist, and each row also has an item on the schematic while it is pending. The plan's CI table counts one view only, and its entries add up to 116 core-minutes rather than 110, which is already 58 minutes on 2 cores before installs and builds.
 
-Rule for the whole-block step: budget both views, lower each run's ceiling to fit, and time a whole-block schematic run before the arrays are drawn. This release records its own CI time in the closing note of its issue.
+The whole-block step's budget rule is to budget both views, lower each run's ceiling to fit, and time a whole-block schematic run before the arrays are drawn. This release records its own CI time in the closing note of its issue.
 
-In this release's sign-off run (`signoff run signoff/dldo.toml`), a row whose cell has a layout was simulated on the extracted netlist only (40 runs, which both offset rows share). The schematic view therefore costs CI time only where the project adds runs of its own, such as the nominal schematic runs of `make check`.
+In this release's sign-off run (``signoff run signoff/dldo.toml``), a row whose cell has a layout was simulated on the extracted netlist only, in one set of runs that both offset rows share. The schematic view therefore costs CI time only where the project adds runs of its own, such as the nominal schematic runs of ``make check``.
 
-Pending row: misses:ci_budget_two_views.
+Review repairs of the main comparator release
+---------------------------------------------
+
+The rows of this section come with the repairs.
