@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import tempfile
 import tomllib
@@ -10,6 +11,47 @@ from pathlib import Path
 KITS = ("sky130",)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 DEFAULT_SPEC = Path(__file__).resolve().parents[1] / "specs" / "dldo.toml"
+BYTE_ORDER_MARK = b"\xef\xbb\xbf"
+CORNER_NAME = re.compile(r"[a-z][a-z0-9_]*")
+NOMINAL_CORNER = "tt"
+
+# PLAUSIBLE RANGES
+# (lowest, highest) that the reader accepts for each number, both included.
+# A corner's numbers are listed under corner.
+RANGES = {
+    "supply.vin_v": (0.5, 1.95),  # where the 1.8 V devices' models hold
+    "supply.vout_v": (0.2, 1.9),
+    "load.min_ma": (0.001, 100),
+    "load.max_ma": (0.001, 100),
+    "output.capacitance_pf": (1, 10000),
+    "targets.vout_accuracy_mv": (0.1, 500),
+    "targets.vout_accuracy_mc_mv": (0.1, 500),
+    "targets.quiescent_current_ua": (0.01, 10000),
+    "targets.ripple_mv": (0.1, 500),
+    "targets.startup_time_us": (0.001, 10000),
+    "targets.step_recovery_us": (0.001, 10000),
+    "targets.comparator_offset_sigma_mv": (0.01, 100),
+    "targets.comparator_offset_spread_mv": (0.01, 300),
+    "targets.undershoot_mv": (0.1, 1000),
+    "targets.powerdown_current_na": (0.001, 1e6),
+    "targets.area_um2": (1, 1e7),
+    "accuracy.comparator_sigma_mv": (0.01, 100),
+    "accuracy.ladder_sigma_mv": (0.01, 100),
+    "accuracy.half_ripple_mv": (0.01, 250),
+    "accuracy.systematic_mv": (0.01, 250),
+    "quiescent.ladder_ua": (0.001, 10000),
+    "quiescent.comparators_ua": (0.001, 10000),
+    "quiescent.ring_and_mirror_ua": (0.001, 10000),
+    "quiescent.registers_and_logic_ua": (0.001, 10000),
+    "quiescent.margin_ua": (0.001, 10000),
+    "ladder.tap_ratio": (0.1, 1),
+    "clock.steady_mhz": (0.1, 1000),
+    "comparator.decision_input_mv": (0.01, 100),
+    "corner.temperature_c": (-55, 150),
+    "corner.clock_ceiling_mhz": (0.1, 1000),
+}
+UNITS = {"v": "V", "mv": "mV", "ma": "mA", "pf": "pF", "ua": "uA", "na": "nA", "us": "us", "um2": "um2",
+         "mhz": "MHz", "c": "C"}
 
 
 class SpecError(ValueError):
@@ -170,14 +212,28 @@ SECTIONS = {
 # READER
 
 
-def _number(value, path, signed=False):
+def _number(value, path, signed=False, limits=None):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SpecError(path, f"must be a number, not {type(value).__name__} {value!r}")
-    if not math.isfinite(value):
+    try:
+        number = float(value)
+    except OverflowError:
+        number = math.inf if value > 0 else -math.inf
+    if isinstance(value, float) and not math.isfinite(value):
         raise SpecError(path, f"must be finite, not {value}")
-    if not signed and value <= 0:
-        raise SpecError(path, f"must be positive, not {value}")
-    return float(value)
+    if not signed and number <= 0:
+        raise SpecError(path, f"must be positive, not {number:g}")
+    if limits is not None:
+        low, high = limits
+        if not low <= number <= high:
+            unit = _unit(path)
+            raise SpecError(path, f"{number:g}{unit} lies outside the plausible range {low:g} to {high:g}{unit}")
+    return number
+
+
+def _unit(path):
+    suffix = path.rsplit(".", 1)[-1].rsplit("_", 1)[-1]
+    return f" {UNITS[suffix]}" if suffix in UNITS else ""
 
 
 def _text(value, path):
@@ -188,7 +244,7 @@ def _text(value, path):
     return value
 
 
-def _table(data, path, kind):
+def _table(data, path, kind, ranges_under=None):
     if not isinstance(data, dict):
         raise SpecError(path, f"must be a table, not {type(data).__name__}")
     names = [item.name for item in fields(kind)]
@@ -203,7 +259,8 @@ def _table(data, path, kind):
         if item.type is str:
             values[item.name] = _text(data[item.name], member)
         else:
-            values[item.name] = _number(data[item.name], member, item.metadata.get("signed", False))
+            limits = RANGES[f"{ranges_under or path}.{item.name}"]
+            values[item.name] = _number(data[item.name], member, item.metadata.get("signed", False), limits)
     return kind(**values)
 
 
@@ -215,13 +272,18 @@ def _corners(data):
     corners = []
     for index, entry in enumerate(data):
         path = f"corner[{index}]"
-        corner = _table(entry, path, Corner)
+        corner = _table(entry, path, Corner, ranges_under="corner")
+        if not CORNER_NAME.fullmatch(corner.name):
+            raise SpecError(f"{path}.name", f"{corner.name!r} is not a corner name "
+                            "(a lower-case letter, then lower-case letters, digits or underscores)")
         if corner.process not in PROCESSES:
             raise SpecError(f"{path}.process", f"unknown process {corner.process!r}, expected one of {', '.join(PROCESSES)}")
         for earlier_index, earlier in enumerate(corners):
             if earlier.name == corner.name:
                 raise SpecError(f"{path}.name", f"{corner.name!r} repeats corner[{earlier_index}].name")
         corners.append(corner)
+    if not any(corner.name == NOMINAL_CORNER for corner in corners):
+        raise SpecError("corner", f"needs a corner named {NOMINAL_CORNER}, where the offset and supply are predicted")
     return tuple(corners)
 
 
@@ -272,12 +334,16 @@ def spec_from_dict(data):
 def load_spec(path):
     path = Path(path)
     try:
-        with path.open("rb") as stream:
-            data = tomllib.load(stream)
+        text = path.read_bytes()
     except FileNotFoundError:
         raise SpecError(str(path), "no such file") from None
     except OSError as error:
         raise SpecError(str(path), f"cannot read ({error.strerror})") from None
+    if text.startswith(BYTE_ORDER_MARK):
+        raise SpecError(str(path), "starts with a UTF-8 byte-order mark, which the TOML reader refuses "
+                        "(save the file as UTF-8 without one)")
+    try:
+        data = tomllib.loads(text.decode("utf-8"))
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(str(path), f"not valid TOML ({error})") from None
     try:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from athwart_sizer.spec import SECTIONS, Corner, SpecError, load_spec, spec_from_dict, write_atomically
+from athwart_sizer.spec import RANGES, SECTIONS, Corner, SpecError, load_spec, spec_from_dict, write_atomically
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "dldo.toml"
@@ -109,6 +109,12 @@ def test_reader_writes_nothing(tmp_path):
         ("negative_capacitance", "output.capacitance_pf", "must be positive"),
         ("unknown_process", "corner[1].process", "unknown process 'noprocess'"),
         ("nokit", "kit", "unknown kit 'nokit'"),
+        ("vin_120", "supply.vin_v", "120 V lies outside the plausible range 0.5 to 1.95 V"),
+        ("capacitance_absurd", "output.capacitance_pf", "1e+30 pF lies outside the plausible range"),
+        ("temperature_absurd", "corner[1].temperature_c", "-1e+06 C lies outside the plausible range -55 to 150 C"),
+        ("clock_absurd", "clock.steady_mhz", "1e-30 MHz lies outside the plausible range"),
+        ("corner_name_space", "corner[0].name", "'tt ' is not a corner name"),
+        ("no_tt_corner", "corner", "needs a corner named tt"),
     ],
 )
 def test_bad_file_names_field(case, field_path, words):
@@ -127,6 +133,15 @@ def test_garbled_toml():
     assert caught.value.field == str(path)
     assert "not valid TOML" in str(caught.value)
     assert "line 6" in str(caught.value)
+
+
+def test_byte_order_mark_is_refused_by_name():
+    path = CASES / "spec_byte_order_mark.toml"
+    assert path.read_bytes()[:3] == b"\xef\xbb\xbf"
+    with pytest.raises(SpecError) as caught:
+        load_spec(path)
+    assert caught.value.field == str(path)
+    assert "byte-order mark" in caught.value.problem
 
 
 def test_missing_file(tmp_path):
@@ -214,6 +229,93 @@ def test_corners_shape(data):
     rejected(bad, "corner")
     data["corner"][2]["name"] = "tt"
     assert "repeats corner[0].name" in rejected(data, "corner[2].name")
+
+
+# (lowest, highest) accepted, then a value just below and one just above
+EXPECTED_RANGES = {
+    "supply.vin_v": (0.5, 1.95, 0.499, 1.951),
+    "supply.vout_v": (0.2, 1.9, 0.199, 1.901),
+    "load.min_ma": (0.001, 100, 0.000999, 100.1),
+    "load.max_ma": (0.001, 100, 0.000999, 100.1),
+    "output.capacitance_pf": (1, 10000, 0.999, 10001),
+    "targets.vout_accuracy_mv": (0.1, 500, 0.0999, 500.1),
+    "targets.vout_accuracy_mc_mv": (0.1, 500, 0.0999, 500.1),
+    "targets.quiescent_current_ua": (0.01, 10000, 0.00999, 10001),
+    "targets.ripple_mv": (0.1, 500, 0.0999, 500.1),
+    "targets.startup_time_us": (0.001, 10000, 0.000999, 10001),
+    "targets.step_recovery_us": (0.001, 10000, 0.000999, 10001),
+    "targets.comparator_offset_sigma_mv": (0.01, 100, 0.00999, 100.1),
+    "targets.comparator_offset_spread_mv": (0.01, 300, 0.00999, 300.1),
+    "targets.undershoot_mv": (0.1, 1000, 0.0999, 1000.1),
+    "targets.powerdown_current_na": (0.001, 1e6, 0.000999, 1.001e6),
+    "targets.area_um2": (1, 1e7, 0.999, 1.001e7),
+    "accuracy.comparator_sigma_mv": (0.01, 100, 0.00999, 100.1),
+    "accuracy.ladder_sigma_mv": (0.01, 100, 0.00999, 100.1),
+    "accuracy.half_ripple_mv": (0.01, 250, 0.00999, 250.1),
+    "accuracy.systematic_mv": (0.01, 250, 0.00999, 250.1),
+    "quiescent.ladder_ua": (0.001, 10000, 0.000999, 10001),
+    "quiescent.comparators_ua": (0.001, 10000, 0.000999, 10001),
+    "quiescent.ring_and_mirror_ua": (0.001, 10000, 0.000999, 10001),
+    "quiescent.registers_and_logic_ua": (0.001, 10000, 0.000999, 10001),
+    "quiescent.margin_ua": (0.001, 10000, 0.000999, 10001),
+    "ladder.tap_ratio": (0.1, 0.999, 0.0999, 1.001),
+    "clock.steady_mhz": (0.1, 1000, 0.0999, 1000.1),
+    "comparator.decision_input_mv": (0.01, 100, 0.00999, 100.1),
+    "corner.temperature_c": (-55, 150, -55.1, 150.1),
+    "corner.clock_ceiling_mhz": (0.1, 1000, 0.0999, 1000.1),
+}
+
+
+def set_field(data, key, value):
+    section, name = key.split(".")
+    if section == "corner":
+        data["corner"][1][name] = value
+        return f"corner[1].{name}"
+    data[section][name] = value
+    return key
+
+
+def test_every_number_has_a_range():
+    numbers = {f"{section}.{item.name}" for section, kind in SECTIONS.items() for item in fields(kind)}
+    numbers |= {f"corner.{item.name}" for item in fields(Corner) if item.type is float}
+    assert set(EXPECTED_RANGES) == numbers == set(RANGES)
+
+
+@pytest.mark.parametrize("key", list(EXPECTED_RANGES))
+@pytest.mark.parametrize("end", ["lowest", "highest"])
+def test_range_just_inside_is_accepted(data, key, end):
+    value = EXPECTED_RANGES[key][0 if end == "lowest" else 1]
+    path = set_field(data, key, value)
+    try:
+        spec_from_dict(data)
+    except SpecError as error:
+        # a relation with another field may still refuse the value
+        assert "plausible range" not in error.problem, (path, error)
+
+
+@pytest.mark.parametrize("key", list(EXPECTED_RANGES))
+@pytest.mark.parametrize("end", ["below", "above"])
+def test_range_just_outside_is_refused(data, key, end):
+    value = EXPECTED_RANGES[key][2 if end == "below" else 3]
+    path = set_field(data, key, value)
+    assert "plausible range" in rejected(data, path)
+
+
+def test_integer_too_large_for_a_float(data):
+    data["output"]["capacitance_pf"] = 10**400
+    assert "plausible range" in rejected(data, "output.capacitance_pf")
+
+
+@pytest.mark.parametrize("name", ["f", "ff_cold", "corner2", "a1_b2"])
+def test_corner_name_pattern_accepts(data, name):
+    data["corner"][2]["name"] = name
+    assert spec_from_dict(data).corners[2].name == name
+
+
+@pytest.mark.parametrize("name", ["tt ", " tt", "TT", "2tt", "_tt", "ss-cold", "ss.cold", "ff\u00e9"])
+def test_corner_name_pattern_refuses(data, name):
+    data["corner"][2]["name"] = name
+    assert "is not a corner name" in rejected(data, "corner[2].name")
 
 
 def test_tap_ratio_just_inside(data):
