@@ -1,5 +1,6 @@
 import argparse
 import shutil
+import sys
 from pathlib import Path
 
 from athwart_sizer import paths
@@ -44,13 +45,18 @@ def write_benches(spec, folder=paths.BUILT_BENCHES):
 
 
 def main(argv):
-    from athwart_sizer.spec import load_spec
+    from athwart_sizer.spec import SpecError, load_spec
 
     parser = argparse.ArgumentParser(prog="athwart_sizer benches")
     parser.add_argument("spec", nargs="?", default=paths.SPEC)
     parser.add_argument("--commit", action="store_true", help="copy the built benches to benches/")
     args = parser.parse_args(argv)
-    written = write_benches(load_spec(args.spec))
+    try:
+        spec = load_spec(args.spec)
+    except SpecError as error:
+        print(f"athwart_sizer benches: {error}", file=sys.stderr)
+        return 1
+    written = write_benches(spec)
     if args.commit:
         paths.BENCHES.mkdir(exist_ok=True)
         for path in written:

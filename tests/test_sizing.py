@@ -1,11 +1,13 @@
 import json
 import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from athwart_sizer import sizing
+from athwart_sizer import benches, sizing
 from athwart_sizer.benches import render_offset
 from athwart_sizer.spec import load_spec
 from athwart_sizer.tables import Tables
@@ -97,3 +99,27 @@ def test_offset_bench_is_deterministic_and_spans_the_search():
     assert ".param span = 0.25" in first
     assert "print offset_mv" in first
     assert "XDUT VDD VSS CLK INP INN Q QB main_comparator" in first
+
+
+# BENCHES
+
+
+def test_benches_refuse_a_bad_specification(project, capsys):
+    shutil.copy(CASES / "spec_vin_120.toml", "specs/bad.toml")
+    assert benches.main(["specs/bad.toml"]) == 1
+    (line,) = capsys.readouterr().err.splitlines()
+    assert line.startswith("athwart_sizer benches: specs/bad.toml: supply.vin_v: ")
+    assert not Path("build").exists()
+
+
+@pytest.mark.parametrize("case", ["spec_vin_120.toml", "spec_garbled.toml", "spec_byte_order_mark.toml"])
+def test_benches_command_gives_one_line(project, case):
+    shutil.copy(CASES / case, "specs/bad.toml")
+    result = subprocess.run([sys.executable, "-m", "athwart_sizer", "benches", "specs/bad.toml", "--commit"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert "Traceback" not in result.stderr
+    assert not Path("build").exists()
+    assert not Path("benches").exists()
