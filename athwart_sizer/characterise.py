@@ -51,6 +51,15 @@ DRIVE_COLUMNS = ("corner", "process", "temp_c", "type", "w_um", "l_um", "quantit
 UNITS = {"vt": "V", "id": "uA/um", "gm": "uS/um", "cgg": "fF/um2"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
+# BIAS RANGE
+# |VGS| = |VDS| of the full-on current, the specification's VIN
+SUPPLIES = (1.1, 1.2, 1.3)
+# gate of the input pair, the specification's VREF
+PAIR_COMMON_MODES = (0.7, 0.76, 0.82, 0.88, 0.94, 1.0)
+PAIR_VGS = tuple(round(0.5 + 0.05 * step, 6) for step in range(9))
+PAIR_STEP = 0.01
+BODY_VSB = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -274,39 +283,58 @@ def write_pelgrom(path, rows, command):
 # DRIVE
 
 def gate_sweep_deck(corner, kinds, lengths):
-    """|VGS| swept with source and body grounded, at |VDS| 0.1, 0.6 and 1.2 V."""
+    """|VGS| swept with source and body grounded, at |VDS| 0.1 and 0.6 V and at each full-on supply.
+    The nfet also has a threshold device at each VSB of BODY_VSB, its body below ground."""
     lines = [f"* drive gate sweep {corner.name}", *model_header(corner), "Vg gn 0 0", "Egp gp 0 gn 0 -1"]
     saved = ["v(gn)"]
     for kind in kinds:
         sign, gate = (1, "gn") if kind == "nfet" else (-1, "gp")
         for length in lengths:
-            for vds in (VT_VDS, SATURATION_VDS, FULL_ON):
+            for vds in gate_sweep_vds():
                 name = device_name(kind, length, vds)
                 lines.append(f"Vd{name} d{name} 0 {sign * vds:g}")
                 lines.append(instance(name, f"d{name}", gate, "0", "0", kind, DRIVE_WIDTH, length))
                 saved.append(f"i(vd{name})")
+            if kind == "nfet":
+                for vsb in BODY_VSB:
+                    name = body_name(length, vsb)
+                    lines.append(f"Vd{name} d{name} 0 {VT_VDS:g}")
+                    lines.append(f"Vb{name} b{name} 0 {-vsb:g}")
+                    lines.append(instance(name, f"d{name}", gate, "0", f"b{name}", kind, DRIVE_WIDTH, length))
+                    saved.append(f"i(vd{name})")
     lines.append(".save " + " ".join(saved))
-    lines.append(f".dc Vg 0 {FULL_ON:g} {DRIVE_STEP:g}")
+    lines.append(f".dc Vg 0 {max(SUPPLIES):g} {DRIVE_STEP:g}")
     return lines
 
 
+def gate_sweep_vds():
+    return tuple(sorted({VT_VDS, SATURATION_VDS, *SUPPLIES}))
+
+
+def pair_points():
+    """(common mode, |VGS|, VSB) of each input-pair bias row, the tail node above ground."""
+    return [(mode, vgs, round(mode - vgs, 6)) for mode in PAIR_COMMON_MODES for vgs in PAIR_VGS if mode - vgs > 1e-6]
+
+
 def tail_sweep_deck(corner, lengths):
-    """The input pair's bias: gate at 0.88 V, body at ground, source at the tail node swept, |VDS| 0.6 V.
-    Two devices per length, their gates 1 mV apart, give gm by central difference."""
-    lines = [f"* drive tail sweep {corner.name}", *model_header(corner), "Vtail tail 0 0",
-             f"Vofs offset 0 {SATURATION_VDS:g}", "Edrain drain offset tail 0 1",
-             f"Vlow glow 0 {INPUT_COMMON_MODE - GM_DELTA / 2:g}", f"Vhigh ghigh 0 {INPUT_COMMON_MODE + GM_DELTA / 2:g}"]
-    saved = ["v(tail)"]
-    for length in lengths:
-        for side in ("low", "high"):
-            name = f"{device_name('nfet', length, SATURATION_VDS)}{side}"
-            lines.append(f"Vs{name} s{name} tail 0")
-            lines.append(instance(name, "drain", f"g{side}", f"s{name}", "0", "nfet", DRIVE_WIDTH, length))
-            saved.append(f"i(vs{name})")
+    """The input pair's bias at each common mode: gate at the common mode, body at ground, source at the tail node
+    that the swept |VGS| sets, |VDS| 0.6 V. Two devices per length and common mode, their gates 1 mV apart,
+    give gm by central difference."""
+    lines = [f"* drive tail sweep {corner.name}", *model_header(corner), "Vvgs vgs 0 0", f"Vofs offset 0 {SATURATION_VDS:g}"]
+    saved = ["v(vgs)"]
+    for mode in PAIR_COMMON_MODES:
+        tag = mode_tag(mode)
+        lines += [f"Vcm{tag} cm{tag} 0 {mode:g}", f"Etail{tag} tail{tag} 0 cm{tag} vgs 1",
+                  f"Edrain{tag} drain{tag} tail{tag} offset 0 1",
+                  f"Vlow{tag} glow{tag} 0 {mode - GM_DELTA / 2:g}", f"Vhigh{tag} ghigh{tag} 0 {mode + GM_DELTA / 2:g}"]
+        for length in lengths:
+            for side in ("low", "high"):
+                name = pair_name(length, mode, side)
+                lines.append(f"Vs{name} s{name} tail{tag} 0")
+                lines.append(instance(name, f"drain{tag}", f"g{side}{tag}", f"s{name}", "0", "nfet", DRIVE_WIDTH, length))
+                saved.append(f"i(vs{name})")
     lines.append(".save " + " ".join(saved))
-    low = INPUT_COMMON_MODE - max(OVERDRIVE_VGS)
-    high = INPUT_COMMON_MODE - min(OVERDRIVE_VGS)
-    lines.append(f".dc Vtail {low:.4f} {high:.4f} 0.01")
+    lines.append(f".dc Vvgs {min(PAIR_VGS):g} {max(PAIR_VGS):g} {PAIR_STEP:g}")
     return lines
 
 
@@ -348,6 +376,18 @@ def device_name(kind, length, vds):
     return f"{kind[0]}l{length_tag(length)}v{length_tag(vds)}"
 
 
+def body_name(length, vsb):
+    return f"nl{length_tag(length)}b{length_tag(vsb)}"
+
+
+def mode_tag(mode):
+    return f"m{length_tag(mode)}"
+
+
+def pair_name(length, mode, side):
+    return f"nl{length_tag(length)}{mode_tag(mode)}{side}"
+
+
 def value_at(axis, values, point):
     index = int(np.argmin(np.abs(axis - point)))
     if abs(axis[index] - point) > 1e-6:
@@ -378,23 +418,25 @@ def drive_rows(corners, kinds, lengths, folder, jobs):
                                  "unit": UNITS[quantity]})
 
                 current = {vds: np.abs(wave(gate, f"i(vd{device_name(kind, length, vds)})"))
-                           for vds in (VT_VDS, SATURATION_VDS, FULL_ON)}
+                           for vds in gate_sweep_vds()}
                 level = VT_CURRENT * DRIVE_WIDTH / length
                 add("vt", "", VT_VDS, 0.0, constant_current_threshold(vgs, current[VT_VDS], level))
-                add("id", FULL_ON, FULL_ON, 0.0, value_at(vgs, current[FULL_ON], FULL_ON) / DRIVE_WIDTH * 1e6)
+                for supply in SUPPLIES:
+                    add("id", supply, supply, 0.0, value_at(vgs, current[supply], supply) / DRIVE_WIDTH * 1e6)
                 slope = np.gradient(current[SATURATION_VDS], vgs)
                 for point in OVERDRIVE_VGS:
                     add("id", point, SATURATION_VDS, 0.0, value_at(vgs, current[SATURATION_VDS], point) / DRIVE_WIDTH * 1e6)
                     add("gm", point, SATURATION_VDS, 0.0, value_at(vgs, slope, point) / DRIVE_WIDTH * 1e6)
                 if kind == "nfet":
+                    for vsb in BODY_VSB:
+                        body = np.abs(wave(gate, f"i(vd{body_name(length, vsb)})"))
+                        add("vt", "", VT_VDS, vsb, constant_current_threshold(vgs, body, level))
                     tail = runs[f"drive_tail_{corner.name}"]
-                    vtail = wave(tail, "v(tail)")
-                    name = device_name(kind, length, SATURATION_VDS)
-                    low = np.abs(wave(tail, f"i(vs{name}low)"))
-                    high = np.abs(wave(tail, f"i(vs{name}high)"))
-                    for point in OVERDRIVE_VGS:
-                        vsb = round(INPUT_COMMON_MODE - point, 6)
-                        below, above = value_at(vtail, low, vsb), value_at(vtail, high, vsb)
+                    swept = wave(tail, "v(vgs)")
+                    for mode, point, vsb in pair_points():
+                        low = np.abs(wave(tail, f"i(vs{pair_name(length, mode, 'low')})"))
+                        high = np.abs(wave(tail, f"i(vs{pair_name(length, mode, 'high')})"))
+                        below, above = value_at(swept, low, point), value_at(swept, high, point)
                         add("id", point, SATURATION_VDS, vsb, (below + above) / 2 / DRIVE_WIDTH * 1e6)
                         add("gm", point, SATURATION_VDS, vsb, (above - below) / GM_DELTA / DRIVE_WIDTH * 1e6)
                 for index, (point_kind, point_vgs, point_vds, point_vsb) in enumerate(cap_points(kinds)):
@@ -564,8 +606,9 @@ def main(argv):
             write_drive(args.out / "drive.csv", rows, command)
             read_drive(args.out / "drive.csv")
             for row in rows:
-                if row["quantity"] == "id" and row["vgs_v"] == FULL_ON:
-                    print(f"{row['corner']} {row['type']} L {row['l_um']:g}: id {row['value']:.1f} uA/um at |VGS| = |VDS| = 1.2 V")
+                if row["quantity"] == "id" and row["vgs_v"] == row["vds_v"] in SUPPLIES:
+                    print(f"{row['corner']} {row['type']} L {row['l_um']:g}: id {row['value']:.1f} uA/um "
+                          f"at |VGS| = |VDS| = {row['vds_v']:g} V")
             print(f"drive: {time.monotonic() - started:.0f} s")
     except (CharacteriseError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)

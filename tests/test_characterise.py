@@ -19,6 +19,9 @@ RERUN_GEOMETRY = ("nfet", 2.0, 1.0)
 DRIVE_RELATIVE = 0.001
 DRIVE_THRESHOLD_V = 0.001
 
+# The threshold is interpolated on a 1 mV sweep, and 0.3 mV moves a subthreshold current by about 1 % at -40 C
+THRESHOLD_CURRENT_RELATIVE = 0.01
+
 
 def standard_error(pairs):
     return 1 / math.sqrt(2 * (pairs - 1))
@@ -42,13 +45,34 @@ def test_pelgrom_table_covers_the_geometries():
 
 def test_drive_table_covers_the_corners():
     rows = characterise.read_drive(DRIVE)
-    assert DRIVE.read_text().split("\n")[0] == f"# {characterise.GENERATOR}"
+    assert DRIVE.read_text().split("\n")[0].startswith(f"# {characterise.GENERATOR}")
     for corner in characterise.CORNERS:
         for kind in characterise.MODELS:
             for length in characterise.DRIVE_LENGTHS:
                 quantities = {row["quantity"] for row in rows
                               if (row["corner"], row["type"], row["l_um"]) == (corner.name, kind, length)}
                 assert quantities == set(characterise.UNITS), (corner.name, kind, length)
+
+
+def test_drive_table_covers_the_bias_range():
+    rows = characterise.read_drive(DRIVE)
+
+    def found(corner, kind, length, quantity):
+        return [row for row in rows if (row["corner"], row["type"], row["l_um"], row["quantity"])
+                == (corner, kind, length, quantity)]
+
+    for corner in characterise.CORNERS:
+        for length in characterise.DRIVE_LENGTHS:
+            for kind in characterise.MODELS:
+                supplies = {row["vds_v"] for row in found(corner.name, kind, length, "id")
+                            if row["vgs_v"] == row["vds_v"] > 0.6}
+                assert supplies == {1.1, 1.2, 1.3}, (corner.name, kind, length)
+            body = {row["vsb_v"] for row in found(corner.name, "nfet", length, "vt")}
+            assert body == {0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6}, (corner.name, length)
+            for quantity in ("id", "gm"):
+                modes = {round(row["vgs_v"] + row["vsb_v"], 6) for row in found(corner.name, "nfet", length, quantity)
+                         if row["vsb_v"] > 0}
+                assert modes == {0.7, 0.76, 0.82, 0.88, 0.94, 1.0}, (corner.name, length, quantity)
 
 
 # RERUNS
@@ -78,6 +102,38 @@ def test_drive_rerun_agrees(tmp_path):
             assert abs(row["value"] - expected) < DRIVE_THRESHOLD_V, key
         else:
             assert abs(row["value"] / expected - 1) < DRIVE_RELATIVE, (key, row["value"], expected)
+
+
+def test_new_drive_rows_agree_with_a_plain_deck(tmp_path):
+    """ss_cold nfet L 1 um without the sweep decks: the input pair at common mode 0.94 V and |VGS| 0.75 V,
+    the full-on current at 1.1 V, and the current at the threshold listed for VSB 0.3 V."""
+    corner = characterise.CORNERS[1]
+    assert corner.name == "ss_cold"
+    committed = {drive_key(row): row["value"] for row in characterise.read_drive(DRIVE)}
+    pair = committed[("ss_cold", "nfet", 1.0, 1.0, "id", 0.75, 0.6, 0.19)]
+    pair_gm = committed[("ss_cold", "nfet", 1.0, 1.0, "gm", 0.75, 0.6, 0.19)]
+    full_on = committed[("ss_cold", "nfet", 1.0, 1.0, "id", 1.1, 1.1, 0.0)]
+    threshold = committed[("ss_cold", "nfet", 1.0, 1.0, "vt", None, 0.1, 0.3)]
+    lines = [
+        "* plain deck", *characterise.model_header(corner),
+        "Vsweep x 0 0", "Vsourcelow slow 0 0.19", "Vsourcehigh shigh 0 0.19", "Vdrain d 0 0.79",
+        "Vlow glow 0 0.9395", "Vhigh ghigh 0 0.9405",
+        characterise.instance("low", "d", "glow", "slow", "0", "nfet", 1.0, 1.0),
+        characterise.instance("high", "d", "ghigh", "shigh", "0", "nfet", 1.0, 1.0),
+        "Vfull dfull 0 1.1", "Vfullgate gfull 0 1.1",
+        characterise.instance("full", "dfull", "gfull", "0", "0", "nfet", 1.0, 1.0),
+        "Vbody dbody 0 0.1", f"Vbodygate gbody 0 {threshold:.5f}", "Vbodybulk bbody 0 -0.3",
+        characterise.instance("body", "dbody", "gbody", "0", "bbody", "nfet", 1.0, 1.0),
+        ".save i(vsourcelow) i(vsourcehigh) i(vfull) i(vbody)",
+        ".dc Vsweep 0 0 1",
+    ]
+    (traces,) = characterise.simulate([("plain", lines)], tmp_path, 1).values()
+    low, high = (abs(traces[f"i(vsource{side})"][0]) * 1e6 for side in ("low", "high"))
+    assert abs((low + high) / 2 / pair - 1) < DRIVE_RELATIVE
+    assert abs((high - low) / 0.001 / pair_gm - 1) < DRIVE_RELATIVE
+    assert abs(abs(traces["i(vfull)"][0]) * 1e6 / full_on - 1) < DRIVE_RELATIVE
+    # 100 nA times W/L of 1
+    assert abs(abs(traces["i(vbody)"][0]) / 100e-9 - 1) < THRESHOLD_CURRENT_RELATIVE
 
 
 # READERS
