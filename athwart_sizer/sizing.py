@@ -6,7 +6,7 @@ import scipy.optimize
 
 from athwart_sizer import equations, paths, topology
 from athwart_sizer.checks import DELAY_RATIO
-from athwart_sizer.spec import SpecError, load_spec, write_atomically
+from athwart_sizer.spec import RANGES, SpecError, load_spec, write_atomically
 from athwart_sizer.tables import Tables
 from athwart_sizer.technology import MINIMUM_WIDTH
 
@@ -38,9 +38,17 @@ TAIL2 = (4.0, SHORT)
 LOGIC_P = (1.0, SHORT)
 LOGIC_N = (0.5, SHORT)
 
+# INPUT PAIR BIAS
+# We take the pair as in strong inversion at a corner when VGS - VT, both at
+# its own VSB, is at least 50 mV (2.5 kT/q at -40 C) and the tail node stays at
+# least 0.1 V above ground, which leaves MT1 a VDS to carry the tail current.
+MIN_OVERDRIVE = 0.05
+TAIL_HEADROOM = 0.1
+TOLERANCE = 1e-6  # volts or degrees
+
 
 class SizingError(ValueError):
-    pass
+    """A refusal of the specification, its message beginning with the field to change."""
 
 
 def ceil_to(value, grid=0.01):
@@ -60,12 +68,118 @@ def tail1_current(tables, corner, size):
     return tables.id_per_um(corner, "nfet", size[1]) * size[0]
 
 
-def pair_overdrive(spec, tables, corner, sizes):
-    """Overdrive of one input device carrying half the first-stage tail current."""
+def pair_bias(spec, tables, corner, sizes):
+    """(|VGS|, threshold, tail node) of one input device at VREF carrying half the first-stage tail current."""
     width = sizes["input_pair"][0] * sizes["input_units"]
     per_um = tail1_current(tables, corner, sizes["tail1"]) / 2 / width
-    vgs = tables.gate_voltage(corner, "nfet", sizes["input_pair"][1], per_um)
-    return vgs - tables.vt(corner, "nfet", sizes["input_pair"][1])
+    length = sizes["input_pair"][1]
+    vgs = tables.pair_gate_voltage(corner, length, per_um, spec.vref)
+    tail = spec.vref - vgs
+    return vgs, tables.vt(corner, "nfet", length, vsb=max(tail, 0.0)), tail
+
+
+def pair_overdrive(spec, tables, corner, sizes):
+    """VGS - VT of one input device, both at its own source-body voltage."""
+    vgs, threshold, _ = pair_bias(spec, tables, corner, sizes)
+    return vgs - threshold
+
+
+# REFUSALS
+
+
+def refuse_corners(spec, tables):
+    """Each corner of the specification must have kit-table rows of its name at its process and temperature."""
+    characterised = tables.corners()
+    for index, corner in enumerate(spec.corners):
+        if corner.name not in characterised:
+            raise SizingError(f"corner[{index}].name: the kit tables hold no rows of corner {corner.name!r}, "
+                              f"only of {', '.join(characterised)}")
+        process, temperature = characterised[corner.name]
+        if corner.process != process:
+            raise SizingError(f"corner[{index}].process: {corner.process} differs from {process}, "
+                              f"the process of the kit tables' rows of {corner.name}")
+        if not math.isclose(corner.temperature_c, temperature, abs_tol=TOLERANCE):
+            raise SizingError(f"corner[{index}].temperature_c: {corner.temperature_c:g} C differs from "
+                              f"{temperature:g} C, the temperature of the kit tables' rows of {corner.name}")
+
+
+def vref_field(spec, low, high):
+    """ladder.tap_ratio when a tap ratio that the reader accepts brings VREF within low to high V,
+    otherwise supply.vout_v."""
+    least, greatest = RANGES["ladder.tap_ratio"]
+    if spec.vout * least <= high and spec.vout * greatest > low:
+        return "ladder.tap_ratio"
+    return "supply.vout_v"
+
+
+def strong_inversion_floor(tables, corner):
+    """Least VREF at which the pair meets the strong-inversion rule at corner: the tail node at the headroom
+    and VGS - VT(VSB) at the least overdrive. A lower VGS only lowers the overdrive."""
+    return TAIL_HEADROOM + tables.vt(corner, "nfet", PAIR_LENGTH, vsb=TAIL_HEADROOM) + MIN_OVERDRIVE
+
+
+def refuse_bias(spec, tables):
+    """VIN within the characterised supplies, VREF within the characterised common modes and high enough
+    for strong inversion at every corner."""
+    names = [corner.name for corner in spec.corners]
+    low, high = tables.supply_range(names)
+    if not low - TOLERANCE <= spec.vin <= high + TOLERANCE:
+        raise SizingError(f"supply.vin_v: {spec.vin:g} V lies outside {low:g} to {high:g} V, "
+                          f"the supplies of the kit tables")
+    low, high = tables.common_mode_range(names)
+    vref = f"VREF {spec.vref:.4g} V ({spec.ladder.tap_ratio:g} of VOUT {spec.vout:g} V)"
+    if spec.vref > high + TOLERANCE:
+        raise SizingError(f"{vref_field(spec, low, high)}: {vref} lies above {high:g} V, "
+                          f"the highest input-pair common mode of the kit tables")
+    floors = {name: strong_inversion_floor(tables, name) for name in names}
+    worst = max(floors, key=floors.get)
+    if floors[worst] > low and spec.vref < floors[worst] - TOLERANCE:
+        raise SizingError(
+            f"{vref_field(spec, floors[worst], high)}: {vref} cannot hold the input pair in strong inversion "
+            f"at {worst}, which needs at least {floors[worst]:.3f} V ({MIN_OVERDRIVE * 1e3:g} mV above the "
+            f"threshold at VSB {TAIL_HEADROOM:g} V, with the tail node {TAIL_HEADROOM:g} V above ground)"
+        )
+    if spec.vref < low - TOLERANCE:
+        raise SizingError(f"{vref_field(spec, low, high)}: {vref} lies below {low:g} V, "
+                          f"the lowest input-pair common mode of the kit tables")
+
+
+def bound_tables(spec, tables):
+    """The tables at the specification's VIN, once its corners and bias are within them."""
+    refuse_corners(spec, tables)
+    refuse_bias(spec, tables)
+    return tables.at(spec.vin)
+
+
+def weak_pair(spec, tables, sizes):
+    """The first corner where the sized pair misses the strong-inversion rule, as a refusal, or None."""
+    for corner in spec.corners:
+        vgs, threshold, tail = pair_bias(spec, tables, corner.name, sizes)
+        overdrive = vgs - threshold
+        found = (f"with tail W {sizes['tail1'][0]:g} um the sized input pair at {corner.name} has "
+                 f"{overdrive * 1e3:.0f} mV of overdrive and its tail node at {tail:.3f} V")
+        if overdrive < MIN_OVERDRIVE:
+            return SizingError(f"accuracy.comparator_sigma_mv: {found}, below {MIN_OVERDRIVE * 1e3:g} mV, "
+                               f"as the share asks for a pair too wide for its tail")
+        if tail < TAIL_HEADROOM:
+            needed = spec.vref + TAIL_HEADROOM - tail
+            _, high = tables.common_mode_range([corner.name])
+            return SizingError(f"{vref_field(spec, needed, high)}: {found}, less than {TAIL_HEADROOM:g} V "
+                               f"above ground at VREF {spec.vref:.4g} V")
+    return None
+
+
+def slow_corner(spec, sizes, delays, high_phase):
+    """A refusal naming the ceiling of the corner whose delay comes nearest its high phase."""
+    ratios = {name: DELAY_MODEL_ERROR * delays[name] / (DELAY_MARGIN * high_phase[name]) for name in delays}
+    name = max(ratios, key=ratios.get)
+    index = next(index for index, corner in enumerate(spec.corners) if corner.name == name)
+    return SizingError(
+        f"corner[{index}].clock_ceiling_mhz: no first-stage tail up to {TAIL1_WIDTHS[-1]:g} um decides "
+        f"{spec.comparator.decision_input_mv:g} mV at {name} within {DELAY_MARGIN:g} of the "
+        f"{high_phase[name] * 1e9:.3g} ns high phase with the delay model's error of {DELAY_MODEL_ERROR:g} "
+        f"(tail W {sizes['tail1'][0]:g} um predicts {delays[name] * 1e9:.3g} ns)"
+    )
 
 
 # OFFSET
@@ -226,21 +340,28 @@ def size(spec, tables):
         "logic_p": LOGIC_P,
         "logic_n": LOGIC_N,
     }
+    tables = bound_tables(spec, tables)
     high_phase = high_phases(spec)
+    # Report a pair-bias refusal before a delay refusal, since a higher VREF
+    # frees the stronger tails, and either before a sigma-share refusal.
+    refusal, rank = None, -1
     for width in TAIL1_WIDTHS:
         sizes = dict(base, tail1=(width, TAIL1_LENGTH))
         try:
             sizes["input_pair"] = size_pair(spec, tables, sizes)
-        except SizingError:
-            continue
-        delays = {name: delay(spec, tables, name, sizes) for name in high_phase}
-        if all(DELAY_MODEL_ERROR * delays[name] <= DELAY_MARGIN * high_phase[name] for name in delays):
-            break
+        except SizingError as error:
+            found, stage = error, 0
+        else:
+            found, stage = weak_pair(spec, tables, sizes), 2
+            if found is None:
+                delays = {name: delay(spec, tables, name, sizes) for name in high_phase}
+                if all(DELAY_MODEL_ERROR * delays[name] <= DELAY_MARGIN * high_phase[name] for name in delays):
+                    break
+                found, stage = slow_corner(spec, sizes, delays, high_phase), 1
+        if stage >= rank:
+            refusal, rank = found, stage
     else:
-        raise SizingError(
-            "corner.clock_ceiling_mhz: no first-stage tail up to "
-            f"{TAIL1_WIDTHS[-1]} um decides {spec.comparator.decision_input_mv:g} mV within the margin"
-        )
+        raise refusal
     sigma, overdrive, gain, latch = predicted_sigma(spec, tables, sizes)
     prediction = {
         "offset_sigma_mv": round(sigma * 1e3, 3),
@@ -299,7 +420,10 @@ def main(argv):
         spec = load_spec(args.spec)
         tables = Tables.load(args.kit_tables)
         sizes, prediction = size(spec, tables)
-    except (SpecError, SizingError, ValueError) as error:
+    except SizingError as error:
+        print(f"athwart_sizer size: {args.spec}: {error}")
+        return 1
+    except (SpecError, ValueError) as error:
         print(f"athwart_sizer size: {error}")
         return 1
     document = {

@@ -1,20 +1,46 @@
 import math
 from pathlib import Path
 
-from athwart_sizer.characterise import read_drive, read_pelgrom
+from athwart_sizer.characterise import SATURATION_VDS, read_drive, read_pelgrom
+
+# Two bias voltages closer than this are the same point
+SAME_VOLTAGE = 1e-6
 
 
 class Tables:
-    """Characterised kit data in SI units (V, A, S, F, metres given in um where named)."""
+    """Characterised kit data in SI units (V, A, S, F, metres given in um where named).
 
-    def __init__(self, pelgrom_rows, drive_rows):
+    The full-on current is read at the supply that at() binds, which the sizer
+    sets to the specification's VIN.
+    """
+
+    def __init__(self, pelgrom_rows, drive_rows, supply=None):
         self.pelgrom = [row for row in pelgrom_rows if row["w_um"] != "fit"]
         self.drive = drive_rows
+        self.supply = supply
 
     @classmethod
     def load(cls, folder):
         folder = Path(folder)
         return cls(read_pelgrom(folder / "pelgrom.csv"), read_drive(folder / "drive.csv"))
+
+    def at(self, supply):
+        """The same tables with the full-on current read at supply (V)."""
+        low, high = self.supply_range()
+        if not low - SAME_VOLTAGE <= supply <= high + SAME_VOLTAGE:
+            raise ValueError(f"kit tables: supply {supply:g} V outside the characterised {low:g} to {high:g} V")
+        return Tables(self.pelgrom, self.drive, supply)
+
+    # CORNERS
+
+    def corners(self):
+        """{corner name: (process, temperature in C)} of the drive rows."""
+        found = {}
+        for row in self.drive:
+            entry = (row["process"], row["temp_c"])
+            if found.setdefault(row["corner"], entry) != entry:
+                raise ValueError(f"kit tables: corner {row['corner']} has rows at two processes or temperatures")
+        return found
 
     # MISMATCH
 
@@ -61,12 +87,29 @@ class Tables:
         nearest = self._nearest_length(rows, length)
         return next(row["value"] for row in rows if row["l_um"] == nearest), nearest
 
-    def vt(self, corner, kind, length):
-        return self._drive(corner, kind, length, "vt")[0]
+    def _rows(self, corner, kind, length, quantity, keep):
+        """Rows of one quantity at the nearest characterised length that keep(row) admits."""
+        rows = [row for row in self.drive
+                if row["corner"] == corner and row["type"] == kind and row["quantity"] == quantity and keep(row)]
+        if not rows:
+            raise ValueError(f"kit tables: no {quantity} of {kind} at corner {corner}")
+        nearest = self._nearest_length(rows, length)
+        return [row for row in rows if row["l_um"] == nearest], nearest
+
+    def vt(self, corner, kind, length, vsb=0.0):
+        """Threshold at source-body voltage vsb, linear between the characterised VSB."""
+        rows, _ = self._rows(corner, kind, length, "vt", lambda row: True)
+        points = sorted((row["vsb_v"], row["value"]) for row in rows)
+        return interpolate(points, vsb, f"VSB of the {kind} threshold at corner {corner}")
 
     def id_per_um(self, corner, kind, length):
-        """Saturation current at |VGS| = |VDS| = 1.2 V, scaled as 1/L from the nearest length, A/um."""
-        value, nearest = self._drive(corner, kind, length, "id", vgs=1.2, vds=1.2)
+        """Saturation current at |VGS| = |VDS| = the bound supply, linear between the characterised supplies,
+        scaled as 1/L from the nearest length, A/um."""
+        if self.supply is None:
+            raise ValueError("kit tables: no supply bound for the full-on current (Tables.at)")
+        rows, nearest = self._rows(corner, kind, length, "id", full_on)
+        points = sorted((row["vds_v"], row["value"]) for row in rows)
+        value = interpolate(points, self.supply, f"supply of the {kind} full-on current at corner {corner}")
         return value * 1e-6 * nearest / length
 
     def gm_per_um(self, corner, kind, length, vgs=0.8):
@@ -75,19 +118,86 @@ class Tables:
     def cgg_per_um2(self, corner, kind, length=0.15):
         return self._drive(corner, kind, length, "cgg", vgs=1.2, vds=0.0)[0] * 1e-15
 
-    def gate_voltage(self, corner, kind, length, current_per_um):
-        """|VGS| that carries current_per_um (A/um) at |VDS| 0.6 V, by log interpolation."""
-        points = sorted(
-            (row["vgs_v"], row["value"] * 1e-6)
-            for row in self.drive
-            if row["corner"] == corner and row["type"] == kind and row["quantity"] == "id"
-            and math.isclose(row["vds_v"], 0.6) and math.isclose(row["vsb_v"], 0.0)
-            and row["l_um"] == self._nearest_length([r for r in self.drive if r["type"] == kind], length)
-        )
-        if len(points) < 2:
-            raise ValueError(f"kit tables: too few current points of {kind} at corner {corner}")
-        for (v0, i0), (v1, i1) in zip(points, points[1:]):
-            if current_per_um <= i1 or (v1, i1) == points[-1]:
-                slope = (math.log(i1) - math.log(i0)) / (v1 - v0)
-                return v0 + (math.log(current_per_um) - math.log(i0)) / slope
-        raise ValueError("kit tables: current outside the table")
+    # BIAS RANGE
+
+    def _groups(self, quantity, keep, axis):
+        """Sorted axis values of the rows that keep(row) admits, per corner, type and length."""
+        groups = {}
+        for row in self.drive:
+            if row["quantity"] == quantity and keep(row):
+                groups.setdefault((row["corner"], row["type"], row["l_um"]), set()).add(axis(row))
+        return {key: sorted(values) for key, values in groups.items()}
+
+    def supply_range(self, corners=None):
+        """(lowest, highest) full-on supply that every type and length holds at the corners, in V."""
+        return common_range(self._groups("id", full_on, lambda row: row["vds_v"]), corners, "full-on supply")
+
+    def common_mode_range(self, corners=None):
+        """(lowest, highest) input-pair common mode that every length holds at the corners, in V."""
+        groups = self._groups("id", pair_bias, common_mode_of)
+        return common_range({key: values for key, values in groups.items() if key[1] == "nfet"}, corners,
+                            "input-pair common mode")
+
+    def pair_gate_voltage(self, corner, length, current_per_um, common_mode):
+        """|VGS| of an nfet whose gate sits at common_mode and whose source is at common_mode - |VGS|,
+        body at ground and |VDS| 0.6 V, carrying current_per_um (A/um).
+
+        On each characterised common mode the gate voltage comes by log interpolation of the current,
+        the end segments extended. Between common modes it is linear.
+        """
+        rows, _ = self._rows(corner, "nfet", length, "id", lambda row: math.isclose(row["vds_v"], SATURATION_VDS))
+        lines = {}
+        for row in rows:
+            lines.setdefault(common_mode_of(row), []).append((row["vgs_v"], row["value"] * 1e-6))
+        modes = sorted({common_mode_of(row) for row in rows if pair_bias(row)})
+        points = [(mode, gate_on_line(sorted(lines[mode]), current_per_um)) for mode in modes]
+        return interpolate(points, common_mode, f"input-pair common mode at corner {corner}")
+
+
+def full_on(row):
+    return row["vgs_v"] is not None and math.isclose(row["vgs_v"], row["vds_v"]) and row["vds_v"] > SATURATION_VDS
+
+
+def pair_bias(row):
+    """An nfet row at the input pair's bias, its source above ground."""
+    return (row["vgs_v"] is not None and math.isclose(row["vds_v"], SATURATION_VDS) and row["vsb_v"] > SAME_VOLTAGE)
+
+
+def common_mode_of(row):
+    return round(row["vgs_v"] + row["vsb_v"], 6)
+
+
+def common_range(groups, corners, what):
+    chosen = [values for key, values in groups.items() if corners is None or key[0] in corners]
+    if not chosen:
+        raise ValueError(f"kit tables: no {what} rows")
+    low, high = max(values[0] for values in chosen), min(values[-1] for values in chosen)
+    if low > high:
+        raise ValueError(f"kit tables: no {what} common to every corner, type and length")
+    return low, high
+
+
+def interpolate(points, x, what):
+    """Linear interpolation on sorted (x, y) points; x must lie within them."""
+    if not points:
+        raise ValueError(f"kit tables: no points of the {what}")
+    low, high = points[0][0], points[-1][0]
+    if not low - SAME_VOLTAGE <= x <= high + SAME_VOLTAGE:
+        raise ValueError(f"kit tables: {what}, {x:g} V lies outside the characterised {low:g} to {high:g} V")
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x <= x1 + SAME_VOLTAGE:
+            if x1 - x0 < SAME_VOLTAGE:
+                return y1
+            return y0 + (y1 - y0) * (min(max(x, x0), x1) - x0) / (x1 - x0)
+    return points[-1][1]
+
+
+def gate_on_line(points, current):
+    """|VGS| that carries current on sorted (|VGS|, A/um) points, by log interpolation, end segments extended."""
+    if len(points) < 2:
+        raise ValueError("kit tables: too few current points on an input-pair common mode")
+    for (v0, i0), (v1, i1) in zip(points, points[1:]):
+        if current <= i1 or (v1, i1) == points[-1]:
+            slope = (math.log(i1) - math.log(i0)) / (v1 - v0)
+            return v0 + (math.log(current) - math.log(i0)) / slope
+    raise ValueError("kit tables: current outside the table")

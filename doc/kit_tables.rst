@@ -7,7 +7,7 @@ The sizer reads two tables of the kit's 1.8 V transistors, sky130_fd_pr__nfet_01
 
     python -m athwart_sizer characterise
 
-It runs ngspice through spicelib, two runs at a time with one thread each, and keeps decks, logs and raw files in build/characterise/. On this machine the whole step took about two minutes of wall time (``time python -m athwart_sizer characterise``). The step is not run in CI. tests/test_characterise.py reruns one point of each table and checks that the readers refuse a missing or damaged table.
+It runs ngspice through spicelib, two runs at a time with one thread each, and keeps decks, logs and raw files in build/characterise/. On this machine the whole step took about two minutes of wall time (``time python -m athwart_sizer characterise``) before the bias-range rows of kit/drive.csv were added. With those rows the drive table alone takes 3.4 s (``time python -m athwart_sizer characterise --only drive --jobs 2``). The step is not run in CI. tests/test_characterise.py reruns one point of each table, checks three of the bias-range rows against a plain deck that uses no sweep, and checks that the readers refuse a missing or damaged table.
 
 .. list-table::
    :header-rows: 1
@@ -94,15 +94,36 @@ One row holds one figure of one device, W 1 um and nf 1, at L 0.15, 0.3, 0.5 and
    * - quantity
      - bias and method
    * - vt
-     - constant current 100 nA times W/L at VDS 0.1 V, source and body grounded, VGS swept in 1 mV steps
+     - constant current 100 nA times W/L at VDS 0.1 V, source grounded, VGS swept in 1 mV steps, body grounded, and for the nfet also with VSB 0.1 to 0.6 V in 0.1 V steps
    * - id
-     - at VGS = VDS = 1.2 V, and at VGS 0.5, 0.6, 0.7 and 0.8 V with VDS 0.6 V
+     - full-on at VGS = VDS = 1.1, 1.2 and 1.3 V, and at VGS 0.5, 0.6, 0.7 and 0.8 V with VDS 0.6 V
    * - gm
      - dID/dVGS at VGS 0.5, 0.6, 0.7 and 0.8 V with VDS 0.6 V
    * - cgg
      - imaginary gate current at 1 MHz over 2 pi f, divided by the drawn W L, overlap included, at the gm points and at VGS 1.2 V with VDS 0
 
-The id, gm and cgg points at VDS 0.6 V come with VSB 0 for both types. The nfet has a second set with the input pair's bias, where the gate sits at 0.88 V, the body at ground and the source at the tail node, so that VSB is 0.88 V less VGS. There gm is the central difference of two devices whose gates are 1 mV apart. At VSB 0, gm is the numerical slope of the 1 mV sweep.
+The id, gm and cgg points at VDS 0.6 V come with VSB 0 for both types. There gm is the numerical slope of the 1 mV sweep. The full-on current stands for the first-stage tail and the latch tail with their gates at VIN, one row per supply.
+
+The nfet also has id and gm rows at the input pair's bias, where the gate sits at a common mode, the body at ground and the source at the tail node, so that VSB is the common mode less VGS. The common modes are 0.7, 0.76, 0.82, 0.88, 0.94 and 1.0 V. On each of them VGS runs from 0.5 to 0.9 V in 50 mV steps for as long as the tail node stays above ground. gm is the central difference of two devices whose gates are 1 mV apart. The cgg rows at this bias are kept at the 0.88 V common mode only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rows
+     - deck
+   * - vt at VSB 0, id and gm at VSB 0, full-on id
+     - drive_gate, VGS swept from 0 to 1.3 V
+   * - vt of the nfet at VSB 0.1 to 0.6 V
+     - drive_gate, each device's body held below ground by its VSB
+   * - id and gm at the input pair's bias
+     - drive_tail, VGS swept from 0.5 to 0.9 V in 10 mV steps, the tail node of each common mode following it
+   * - cgg
+     - drive_cap, each device on its own DC bias
+
+Bias range
+----------
+
+The sizer reads the tables at the specification's own VIN and VREF, and refuses a specification outside what they hold, naming the field. VIN must lie within 1.1 to 1.3 V, where the full-on current is interpolated linearly between the supplies. VREF must lie within 0.7 to 1.0 V. There the input pair's VGS for a given current comes by log interpolation of the current on each common mode and linearly between common modes, and its threshold at the resulting VSB linearly between the vt rows. The pair's overdrive is VGS less that threshold. Within that range the sizer also refuses a VREF that cannot hold the input pair in strong inversion at some corner, by the rule that athwart_sizer/sizing.py states under INPUT PAIR BIAS. A corner of the specification must match the process and temperature of the rows of its name.
 
 Readers
 -------

@@ -1,16 +1,18 @@
+import copy
 import json
 import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from athwart_sizer import benches, sizing
 from athwart_sizer.benches import render_offset
-from athwart_sizer.spec import load_spec
-from athwart_sizer.tables import Tables
+from athwart_sizer.spec import load_spec, spec_from_dict
+from athwart_sizer.tables import Tables, interpolate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -49,7 +51,7 @@ def test_tighter_share_is_met(project):
 
 def test_pair_is_the_fixed_point_of_its_own_overdrive():
     spec = load_spec(ROOT / "specs/dldo.toml")
-    tables = Tables.load(ROOT / "kit")
+    tables = sizing.bound_tables(spec, Tables.load(ROOT / "kit"))
     sizes, _ = sizing.size(spec, tables)
     width = sizes["input_pair"][0]
     assert sizing.required_width(spec, tables, sizes, width) <= width
@@ -59,7 +61,7 @@ def test_pair_is_the_fixed_point_of_its_own_overdrive():
 def test_unreachable_share_names_the_field(project):
     text = Path("specs/dldo.toml").read_text().replace("comparator_sigma_mv = 2.0", "comparator_sigma_mv = 0.2")
     Path("specs/bad.toml").write_text(text)
-    with pytest.raises(sizing.SizingError, match="comparator_sigma_mv|clock_ceiling_mhz"):
+    with pytest.raises(sizing.SizingError, match="^accuracy.comparator_sigma_mv: "):
         sizing.size(load_spec("specs/bad.toml"), Tables.load("kit"))
 
 
@@ -99,6 +101,246 @@ def test_offset_bench_is_deterministic_and_spans_the_search():
     assert ".param span = 0.25" in first
     assert "print offset_mv" in first
     assert "XDUT VDD VSS CLK INP INN Q QB main_comparator" in first
+
+
+# REFUSALS
+
+TABLES = Tables.load(ROOT / "kit")
+
+
+@pytest.fixture
+def data():
+    with (ROOT / "specs/dldo.toml").open("rb") as stream:
+        return tomllib.load(stream)
+
+
+def refusal(data):
+    with pytest.raises(sizing.SizingError) as caught:
+        sizing.size(spec_from_dict(data), TABLES)
+    return str(caught.value)
+
+
+def sized(data):
+    sizes, prediction = sizing.size(spec_from_dict(data), TABLES)
+    return sizes, prediction
+
+
+@pytest.mark.parametrize(
+    ("case", "field_path", "words"),
+    [
+        ("corner_process_sf", "corner[2].process", "sf differs from ff"),
+        ("corner_150c", "corner[2].temperature_c", "150 C differs from 85 C"),
+        ("corner_no_rows", "corner[3].name", "no rows of corner 'tt_warm'"),
+        ("vin_below_tables", "supply.vin_v", "0.9 V lies outside 1.1 to 1.3 V"),
+        ("vin_above_tables", "supply.vin_v", "1.4 V lies outside 1.1 to 1.3 V"),
+        ("vout_0p3", "supply.vout_v", "VREF 0.24 V (0.8 of VOUT 0.3 V) cannot hold the input pair in strong inversion"),
+        ("tap_ratio_low", "ladder.tap_ratio", "cannot hold the input pair in strong inversion at ss_cold"),
+        ("vref_above_tables", "ladder.tap_ratio", "lies above 1 V"),
+        ("vref_tail_headroom", "ladder.tap_ratio", "less than 0.1 V above ground"),
+        ("clock_ceiling_high", "corner[1].clock_ceiling_mhz", "decides 1 mV at ss_cold"),
+    ],
+)
+def test_sizer_refusal_names_the_field(project, case, field_path, words, capsys):
+    shutil.copy(CASES / f"spec_{case}.toml", "specs/bad.toml")
+    with pytest.raises(sizing.SizingError) as caught:
+        sizing.size(load_spec("specs/bad.toml"), Tables.load("kit"))
+    assert str(caught.value).startswith(f"{field_path}: ")
+    assert words in str(caught.value)
+    assert sizing.main(["specs/bad.toml"]) == 1
+    assert not Path("design/sizing.json").exists()
+    assert not Path("design/sizing_report.md").exists()
+    (line,) = capsys.readouterr().out.splitlines()
+    assert line.startswith(f"athwart_sizer size: specs/bad.toml: {field_path}: ")
+
+
+def test_corner_temperature_just_off_the_table(data):
+    data["corner"][2]["temperature_c"] = 85.001
+    assert refusal(data).startswith("corner[2].temperature_c: ")
+    data["corner"][2]["temperature_c"] = 85
+    sized(data)
+
+
+def with_supply(data, vin, vref):
+    data["supply"]["vin_v"] = vin
+    data["supply"]["vout_v"] = min(1.1, vin - 0.05)
+    data["ladder"]["tap_ratio"] = vref / data["supply"]["vout_v"]
+    return data
+
+
+@pytest.mark.parametrize(("vin", "inside"), [(1.1, True), (1.099, False), (1.3, True), (1.301, False)])
+def test_supply_range(data, vin, inside):
+    with_supply(data, vin, 0.88)
+    if inside:
+        sized(data)
+    else:
+        assert refusal(data).startswith("supply.vin_v: ")
+
+
+@pytest.mark.parametrize(("vref", "inside"), [(1.0, True), (1.001, False)])
+def test_common_mode_ceiling(data, vref, inside):
+    with_supply(data, 1.2, vref)
+    if inside:
+        sized(data)
+    else:
+        assert refusal(data).startswith("ladder.tap_ratio: ")
+
+
+def test_strong_inversion_floor_at_ss_cold():
+    # threshold 0.657 V at VSB 0.1 V in kit/drive.csv, plus 50 mV and 0.1 V
+    assert sizing.strong_inversion_floor(TABLES, "ss_cold") == pytest.approx(0.807, abs=1e-6)
+    assert sizing.strong_inversion_floor(TABLES, "tt") < sizing.strong_inversion_floor(TABLES, "ss_cold")
+
+
+@pytest.mark.parametrize(("vref", "inside"), [(0.808, True), (0.806, False)])
+def test_strong_inversion_floor_edges(data, vref, inside):
+    spec = spec_from_dict(with_supply(data, 1.2, vref))
+    if inside:
+        sizing.refuse_bias(spec, TABLES)
+    else:
+        with pytest.raises(sizing.SizingError, match="^ladder.tap_ratio: .* strong inversion at ss_cold"):
+            sizing.refuse_bias(spec, TABLES)
+
+
+@pytest.mark.parametrize(
+    ("overdrive", "tail", "field_path"),
+    [
+        (0.0505, 0.2, None),
+        (0.0495, 0.2, "accuracy.comparator_sigma_mv"),
+        (0.1, 0.1005, None),
+        (0.1, 0.0995, "ladder.tap_ratio"),
+    ],
+)
+def test_pair_bias_rule_edges(data, monkeypatch, overdrive, tail, field_path):
+    spec = spec_from_dict(data)
+    monkeypatch.setattr(sizing, "pair_bias", lambda spec, tables, corner, sizes: (0.7, 0.7 - overdrive, tail))
+    found = sizing.weak_pair(spec, TABLES, {"tail1": (2.0, 2.0)})
+    if field_path is None:
+        assert found is None
+    else:
+        assert str(found).startswith(f"{field_path}: ")
+
+
+def test_weak_pair_names_the_first_corner_that_misses(data, monkeypatch):
+    spec = spec_from_dict(data)
+    tails = {"tt": 0.3, "ss_cold": 0.05, "ff_hot": 0.02}
+    monkeypatch.setattr(sizing, "pair_bias", lambda spec, tables, corner, sizes: (0.7, 0.6, tails[corner]))
+    assert "at ss_cold" in str(sizing.weak_pair(spec, TABLES, {"tail1": (2.0, 2.0)}))
+
+
+@pytest.mark.parametrize(("vout", "field_path"), [(0.81, "ladder.tap_ratio"), (0.8, "supply.vout_v")])
+def test_vref_field(data, vout, field_path):
+    data["supply"]["vout_v"] = vout
+    assert sizing.vref_field(spec_from_dict(data), 0.807, 1.0) == field_path
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_slow_corner_picks_the_worst_in_either_order(data, order):
+    spec = spec_from_dict(data)
+    high_phase = {"tt": 10e-9, "ss_cold": 17e-9}
+    values = {"tt": 3e-9, "ss_cold": 4e-9}
+    delays = {name: values[name] for name in order}
+    found = str(sizing.slow_corner(spec, {"tail1": (8.0, 2.0)}, delays, high_phase))
+    assert found.startswith("corner[0].clock_ceiling_mhz: ")
+    values = {"tt": 1e-9, "ss_cold": 4e-9}
+    delays = {name: values[name] for name in order}
+    found = str(sizing.slow_corner(spec, {"tail1": (8.0, 2.0)}, delays, high_phase))
+    assert found.startswith("corner[1].clock_ceiling_mhz: ")
+
+
+def test_low_vref_is_not_blamed_on_the_clock(data):
+    # VREF 0.847 V: the tails weak enough for the headroom are too slow at ff_hot
+    with_supply(data, 1.2, 0.847)
+    assert refusal(data).startswith("ladder.tap_ratio: ")
+
+
+def test_overdrive_follows_vref(data):
+    spec = spec_from_dict(data)
+    tables = sizing.bound_tables(spec, TABLES)
+    sizes, _ = sizing.size(spec, TABLES)
+    at_088 = sizing.pair_bias(spec, tables, "ss_cold", sizes)
+    high = spec_from_dict(with_supply(copy.deepcopy(data), 1.2, 0.97))
+    at_097 = sizing.pair_bias(high, tables, "ss_cold", sizes)
+    assert at_097[0] > at_088[0] + 0.005
+    assert at_097[1] > at_088[1] + 0.005
+    assert at_097[2] > at_088[2] + 0.05
+
+
+def test_tail_current_follows_vin():
+    low = sizing.tail1_current(TABLES.at(1.1), "ss_cold", (2.0, 2.0))
+    high = sizing.tail1_current(TABLES.at(1.3), "ss_cold", (2.0, 2.0))
+    assert high > 1.5 * low
+
+
+# TABLES
+
+
+def test_tables_bias_range():
+    assert TABLES.supply_range() == (1.1, 1.3)
+    assert TABLES.common_mode_range() == (0.7, 1.0)
+    assert TABLES.supply_range(["ss_cold"]) == (1.1, 1.3)
+
+
+def test_unbound_tables_refuse_the_full_on_current():
+    with pytest.raises(ValueError, match="no supply bound"):
+        TABLES.id_per_um("tt", "nfet", 1.0)
+
+
+def test_full_on_current_is_the_row_on_a_supply_point():
+    # kit/drive.csv: ss_cold nfet L 1 at 1.1, 1.2 and 1.3 V
+    assert TABLES.at(1.1).id_per_um("ss_cold", "nfet", 1.0) == pytest.approx(27.197e-6, rel=1e-4)
+    assert TABLES.at(1.2).id_per_um("ss_cold", "nfet", 1.0) == pytest.approx(39.971e-6, rel=1e-4)
+    between = TABLES.at(1.15).id_per_um("ss_cold", "nfet", 1.0)
+    assert between == pytest.approx((27.197e-6 + 39.971e-6) / 2, rel=1e-4)
+
+
+@pytest.mark.parametrize(("supply", "inside"), [(1.1, True), (1.0999, False), (1.3, True), (1.3001, False)])
+def test_tables_supply_edges(supply, inside):
+    if inside:
+        TABLES.at(supply)
+    else:
+        with pytest.raises(ValueError, match="supply"):
+            TABLES.at(supply)
+
+
+def test_pair_gate_voltage_on_a_table_point():
+    # kit/drive.csv: ss_cold nfet L 1, VGS 0.75 V and VSB 0.13 V at common mode 0.88 V carries 0.78669 uA/um
+    assert TABLES.pair_gate_voltage("ss_cold", 1.0, 0.78669e-6, 0.88) == pytest.approx(0.75, abs=1e-4)
+    with pytest.raises(ValueError, match="common mode"):
+        TABLES.pair_gate_voltage("ss_cold", 1.0, 0.78669e-6, 1.001)
+    with pytest.raises(ValueError, match="common mode"):
+        TABLES.pair_gate_voltage("ss_cold", 1.0, 0.78669e-6, 0.699)
+
+
+def test_threshold_with_body_effect():
+    # kit/drive.csv: ss_cold nfet L 1 at VSB 0 and 0.1 V
+    assert TABLES.vt("ss_cold", "nfet", 1.0) == pytest.approx(0.6344, abs=1e-4)
+    assert TABLES.vt("ss_cold", "nfet", 1.0, vsb=0.05) == pytest.approx((0.6344 + 0.657) / 2, abs=1e-4)
+    with pytest.raises(ValueError, match="VSB"):
+        TABLES.vt("ss_cold", "nfet", 1.0, vsb=0.61)
+    with pytest.raises(ValueError, match="VSB"):
+        TABLES.vt("ss_cold", "pfet", 1.0, vsb=0.1)
+
+
+@pytest.mark.parametrize(("x", "inside"), [(1.0, True), (0.999, False), (2.0, True), (2.001, False)])
+def test_interpolate_edges(x, inside):
+    points = [(1.0, 10.0), (1.5, 20.0), (2.0, 40.0)]
+    if inside:
+        assert interpolate(points, x, "test") in (10.0, 40.0)
+    else:
+        with pytest.raises(ValueError, match="outside"):
+            interpolate(points, x, "test")
+    assert interpolate(points, 1.25, "test") == pytest.approx(15.0)
+    assert interpolate(points, 1.75, "test") == pytest.approx(30.0)
+
+
+def test_corner_with_two_processes_is_refused(tmp_path):
+    shutil.copy(ROOT / "kit/pelgrom.csv", tmp_path)
+    committed = (ROOT / "kit/drive.csv").read_text()
+    text = committed.replace("ff_hot,ff,85,nfet,1,0.15,vt,,0.1,0,", "ff_hot,sf,85,nfet,1,0.15,vt,,0.1,0,")
+    assert text != committed
+    (tmp_path / "drive.csv").write_text(text)
+    with pytest.raises(ValueError, match="ff_hot has rows at two processes"):
+        Tables.load(tmp_path).corners()
 
 
 # BENCHES

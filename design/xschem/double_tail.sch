@@ -36,7 +36,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 120 300 0 0 {name=M1_1
-W=12.45
+W=11.85
 L=1
 nf=1
 mult=1
@@ -44,7 +44,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M1_2
-W=12.45
+W=11.85
 L=1
 nf=1
 mult=1
@@ -52,7 +52,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 680 300 0 0 {name=M2_1
-W=12.45
+W=11.85
 L=1
 nf=1
 mult=1
@@ -60,7 +60,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=M2_2
-W=12.45
+W=11.85
 L=1
 nf=1
 mult=1
@@ -68,7 +68,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1240 300 0 0 {name=MD_1
-W=12.45
+W=11.85
 L=1
 nf=1
 mult=1
@@ -76,7 +76,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1520 300 0 0 {name=MD_2
-W=12.45
+W=11.85
 L=1
 nf=1
 mult=1
