@@ -2,6 +2,7 @@ import importlib
 import sys
 
 STEPS = {
+    "spec": "athwart_sizer.spec",
     "characterise": "athwart_sizer.characterise",
     "size": "athwart_sizer.sizing",
     "views": "athwart_sizer.views",

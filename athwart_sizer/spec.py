@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import sys
@@ -6,6 +7,8 @@ import tempfile
 import tomllib
 from dataclasses import dataclass, field, fields
 from pathlib import Path
+
+from athwart_sizer import paths
 
 KITS = ("sky130",)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -308,34 +311,29 @@ def write_atomically(path, text):
 
 # COMMAND
 
+FILE_NAMES = {"corners": "corner"}
 
-def summary(spec):
-    lines = [
-        f"kit          {spec.kit}",
-        f"VIN          {spec.supply.vin_v:g} V",
-        f"VOUT         {spec.supply.vout_v:g} V",
-        f"VREF         {spec.vref:.4g} V (tap ratio {spec.ladder.tap_ratio:g})",
-        f"load         {spec.load.min_ma:g} to {spec.load.max_ma:g} mA",
-        f"output       {spec.output.capacitance_pf:g} pF",
-        f"accuracy     {spec.accuracy_budget_mv:.2f} mV of {spec.targets.vout_accuracy_mv:g} mV",
-        f"quiescent    {spec.quiescent.total_ua:g} uA of {spec.targets.quiescent_current_ua:g} uA",
-        f"steady clock {spec.clock.steady_mhz:g} MHz",
-        "",
-        f"{'corner':10} {'process':8} {'temp C':>7} {'ceiling MHz':>12}",
-    ]
-    for corner in spec.corners:
-        lines.append(f"{corner.name:10} {corner.process:8} {corner.temperature_c:7g} {corner.clock_ceiling_mhz:12g}")
-    return "\n".join(lines)
+
+def field_lines(value, name=""):
+    """name = value for every field read, with its dotted name as in the file."""
+    if isinstance(value, tuple):
+        return [line for index, entry in enumerate(value) for line in field_lines(entry, f"{name}[{index}]")]
+    if isinstance(value, (Spec, *SECTIONS.values(), Corner)):
+        prefix = f"{name}." if name else ""
+        return [line for item in fields(value)
+                for line in field_lines(getattr(value, item.name), prefix + FILE_NAMES.get(item.name, item.name))]
+    return [f"{name} = {json.dumps(value)}"]
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="athwart_sizer spec", description="Read and check a specification file.")
-    parser.add_argument("path", nargs="?", default=str(DEFAULT_SPEC))
+    parser = argparse.ArgumentParser(prog="python -m athwart_sizer spec",
+                                     description="Read and check a specification file and print its fields.")
+    parser.add_argument("path", nargs="?", default=paths.SPEC)
     arguments = parser.parse_args(argv)
     try:
         spec = load_spec(arguments.path)
     except SpecError as error:
         print(f"spec: {error}", file=sys.stderr)
         return 1
-    print(summary(spec))
+    print("\n".join(field_lines(spec)))
     return 0
