@@ -48,13 +48,13 @@ signoff: build
 
 # OWN CHECKS
 check:
-	$(PYTHON) -m athwart_sizer checks delay
-	$(PYTHON) -m athwart_sizer checks supply
+	$(PYTHON) -m athwart_sizer checks delay --spec $(SPEC)
+	$(PYTHON) -m athwart_sizer checks supply --spec $(SPEC)
 	signoff extract $(SIGNOFF) main_comparator
-	$(PYTHON) -m athwart_sizer checks supply --netlist build/extracted/main_comparator.spice
+	$(PYTHON) -m athwart_sizer checks supply --spec $(SPEC) --netlist build/extracted/main_comparator.spice
 	$(PYTHON) -m athwart_sizer checks offset build/signoff/dldo/report.json
 
 # listed in signoff/pending as misses:comparator_delay_extracted
 check-extracted-delay:
 	signoff extract $(SIGNOFF) main_comparator
-	$(PYTHON) -m athwart_sizer checks delay --netlist build/extracted/main_comparator.spice
+	$(PYTHON) -m athwart_sizer checks delay --spec $(SPEC) --netlist build/extracted/main_comparator.spice

@@ -1,8 +1,9 @@
 import argparse
 import shutil
+import sys
 from pathlib import Path
 
-from athwart_sizer import paths
+from athwart_sizer import paths, sizing_file
 from athwart_sizer.templating import environment
 
 # OFFSET SEARCH
@@ -48,8 +49,14 @@ def main(argv):
 
     parser = argparse.ArgumentParser(prog="athwart_sizer benches")
     parser.add_argument("spec", nargs="?", default=paths.SPEC)
+    parser.add_argument("--sizing", type=Path, default=paths.SIZING, help="sizing file (default design/sizing.json)")
     parser.add_argument("--commit", action="store_true", help="copy the built benches to benches/")
     args = parser.parse_args(argv)
+    try:
+        sizing_file.check_specification(args.sizing, args.spec)
+    except sizing_file.SizingError as error:
+        print(f"benches: {error}", file=sys.stderr)
+        return 1
     written = write_benches(load_spec(args.spec))
     if args.commit:
         paths.BENCHES.mkdir(exist_ok=True)

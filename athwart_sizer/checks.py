@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwart_sizer import paths, technology, templating
+from athwart_sizer import paths, sizing_file, technology, templating
 from athwart_sizer.spec import SpecError, load_spec
 
 NETLIST = paths.netlist("main_comparator")
@@ -78,7 +78,7 @@ def member(data, key, where):
 
 
 def prediction(path=paths.SIZING):
-    return member(read_json(path, "sizing file"), "prediction", str(path))
+    return member(sizing_file.read_document(path), "prediction", str(path))
 
 
 def within(ratio, band):
@@ -304,6 +304,7 @@ def check_delay(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=NETLIST, jobs
         spec = load_spec(spec_path)
     except SpecError as error:
         raise CheckError(str(error)) from None
+    sizing_file.check_specification(sizing, spec_path)
     predicted = predicted_delays(prediction(sizing), [corner.name for corner in spec.corners])
     high_phase_ns = {name: 0.5e9 / hertz for name, hertz in spec.clock_ceiling_hz.items()}
     results = simulate_delays(spec, netlist, jobs)
@@ -455,6 +456,7 @@ def check_supply(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=NETLIST, job
         spec = load_spec(spec_path)
     except SpecError as error:
         raise CheckError(str(error)) from None
+    sizing_file.check_specification(sizing, spec_path)
     try:
         clocks = supply_clocks(spec)
     except KeyError:
@@ -565,7 +567,7 @@ def main(argv):
             result = check_offset(options.report, options.sizing)
             print(offset_table(result))
             passed = result.passed
-    except CheckError as error:
+    except (CheckError, sizing_file.SizingError) as error:
         print(f"checks {options.command}: {error}", file=sys.stderr)
         return 1
     print(f"checks {options.command}: {'pass' if passed else 'FAIL'}")

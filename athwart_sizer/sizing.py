@@ -1,10 +1,12 @@
 import argparse
 import json
 import math
+import os
+from pathlib import Path
 
 import scipy.optimize
 
-from athwart_sizer import equations, paths, topology
+from athwart_sizer import equations, paths, sizing_file, topology
 from athwart_sizer.checks import DELAY_RATIO
 from athwart_sizer.spec import SpecError, load_spec, write_atomically
 from athwart_sizer.tables import Tables
@@ -295,18 +297,34 @@ def main(argv):
     parser.add_argument("spec", nargs="?", default=paths.SPEC)
     parser.add_argument("--kit-tables", default=paths.KIT_TABLES)
     args = parser.parse_args(argv)
-    try:
-        spec = load_spec(args.spec)
-        tables = Tables.load(args.kit_tables)
-        sizes, prediction = size(spec, tables)
-    except (SpecError, SizingError, ValueError) as error:
-        print(f"athwart_sizer size: {error}")
-        return 1
+    # one sizer at a time, so that the last one writes both files
+    with sizing_file.locked(paths.SIZING.parent):
+        try:
+            spec = load_spec(args.spec)
+            tables = Tables.load(args.kit_tables)
+            sizes, prediction = size(spec, tables)
+            specification = sizing_file.specification_record(args.spec)
+        except (SpecError, SizingError, ValueError, OSError) as error:
+            print(f"athwart_sizer size: {error}")
+            return 1
+        write_pair(spec, specification, sizes, prediction)
+    return 0
+
+
+def write_pair(spec, specification, sizes, prediction, sizing=paths.SIZING, report_path=paths.SIZING_REPORT):
+    """The sizing file, then its report, which names the sizing file's sha256 for every reader to check."""
     document = {
         "generated_by": GENERATOR,
+        "specification": specification,
+        "report": Path(os.path.relpath(report_path, Path(sizing).parent)).as_posix(),
         "prediction": prediction,
         "cells": topology.cells(sizes),
     }
-    write_atomically(paths.SIZING, json.dumps(document, indent=1) + "\n")
-    write_atomically(paths.SIZING_REPORT, report(spec, sizes, prediction))
-    return 0
+    text = json.dumps(document, indent=1) + "\n"
+    # clear what a killed sizer left, which the lock keeps from being another's
+    for path in (Path(sizing), Path(report_path)):
+        for stale in path.parent.glob(f".{path.name}.*.partial"):
+            stale.unlink(missing_ok=True)
+    write_atomically(sizing, text)
+    files = sizing_file.report_files(specification, sizing, text)
+    write_atomically(report_path, report(spec, sizes, prediction) + "\n" + files)

@@ -1,3 +1,6 @@
+import contextlib
+import fcntl
+import hashlib
 import json
 import math
 import re
@@ -13,14 +16,111 @@ class SizingError(ValueError):
     pass
 
 
-def load_sizing(path):
+# SIZING AND REPORT PAIR
+
+DIGEST = re.compile(r"[0-9a-f]{64}")
+SIZING_ROW = re.compile(r"(?m)^\| Sizing file \| [^|]+ \| ([0-9a-f]{64}) \|$")
+LOCK = ".sizing.lock"
+
+
+def digest(data):
+    return hashlib.sha256(data).hexdigest()
+
+
+def specification_record(path):
+    """Path relative to the project's root where it lies inside, and sha256 of the bytes."""
+    path = Path(path)
+    data = path.read_bytes()
+    if path.is_absolute():
+        with contextlib.suppress(ValueError):
+            path = path.relative_to(Path.cwd())
+    return {"path": path.as_posix(), "sha256": digest(data)}
+
+
+def report_files(specification, sizing_path, sizing_text):
+    return "\n".join([
+        "## Files",
+        "",
+        "| File | Path | sha256 |",
+        "|---|---|---|",
+        f"| Specification | {specification['path']} | {specification['sha256']} |",
+        f"| Sizing file | {Path(sizing_path).as_posix()} | {digest(sizing_text.encode())} |",
+    ]) + "\n"
+
+
+@contextlib.contextmanager
+def locked(folder):
+    """The sizer's lock on folder, held for a whole size step."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / LOCK, "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+
+
+def read_document(path):
+    """The sizing file's table, refused when it is the sizer's and its report describes another."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"{path}: sizing file not found")
     try:
-        data = json.loads(path.read_text())
+        data = path.read_bytes()
+        document = json.loads(data)
+    except OSError as error:
+        raise SizingError(f"{path}: cannot be read ({error.strerror})") from None
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: not valid JSON ({error})") from None
+    # generated_by marks a sizer's file, which names its report and specification; hand-written test cases have none
+    if isinstance(document, dict) and "generated_by" in document:
+        check_record(path, document)
+        check_report(path, document, digest(data))
+    return document
+
+
+def check_record(path, document):
+    record = document.get("specification")
+    if not (isinstance(record, dict) and isinstance(record.get("path"), str)
+            and isinstance(record.get("sha256"), str) and DIGEST.fullmatch(record["sha256"])):
+        raise SizingError(f"{path}: specification: missing or without path and sha256, run make size")
+    if not isinstance(document.get("report"), str) or not document["report"]:
+        raise SizingError(f"{path}: report: missing, run make size")
+
+
+def check_report(path, document, sizing_digest):
+    report = path.parent / document["report"]
+    try:
+        text = report.read_text()
+    except FileNotFoundError:
+        raise SizingError(f"{path}: its report {report} is missing, run make size") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: its report {report} cannot be read ({error}), run make size") from None
+    found = SIZING_ROW.findall(text)
+    if len(found) != 1:
+        raise SizingError(f"{report}: no single sizing file row with a sha256, run make size")
+    if found[0] != sizing_digest:
+        raise SizingError(f"{report} describes another sizing file than {path} "
+                          f"(sha256 {found[0][:12]}, not {sizing_digest[:12]}), run make size")
+
+
+def check_specification(sizing, spec):
+    """Refuses a sizer's file written from another specification than spec."""
+    document = read_document(sizing)
+    if not isinstance(document, dict) or "generated_by" not in document:
+        return
+    record = document["specification"]
+    try:
+        found = digest(Path(spec).read_bytes())
+    except OSError as error:
+        raise SizingError(f"{spec}: cannot be read ({error.strerror})") from None
+    if found != record["sha256"]:
+        raise SizingError(f"{sizing} was written from {record['path']} (sha256 {record['sha256'][:12]}), "
+                          f"not from {spec} (sha256 {found[:12]}), run make size SPEC={spec}")
+
+
+# CELLS
+
+def load_sizing(path):
+    data = read_document(path)
     cells = data.get("cells") if isinstance(data, dict) else None
     if not isinstance(cells, dict) or not cells:
         raise SizingError(f"{path}: no \"cells\" table")

@@ -1,13 +1,27 @@
 import json
+import shutil
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from athwart_sizer import __main__ as command
+from athwart_sizer import benches, checks, sizing_file
+from athwart_sizer.sizing_file import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """The specifications and the committed sizing file with its report."""
+    shutil.copytree(ROOT / "specs", tmp_path / "specs")
+    (tmp_path / "design").mkdir()
+    for name in ("sizing.json", "sizing_report.md"):
+        shutil.copy(ROOT / "design" / name, tmp_path / "design" / name)
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
 
 
 def flattened(data, name=""):
@@ -42,3 +56,39 @@ def test_spec_step_refuses_a_bad_file(case, words, capsys):
     output = capsys.readouterr()
     assert output.out == ""
     assert output.err.startswith("spec: ") and case in output.err and words in output.err
+
+
+# SIZING FILE AGAINST ITS SPECIFICATION
+
+def other_spec(text):
+    Path("specs/other.toml").write_text(text)
+    return "specs/other.toml"
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text + "\n",
+    lambda text: text.replace("comparator_sigma_mv = 2.0", "comparator_sigma_mv = 1.8"),
+])
+def test_steps_refuse_a_sizing_of_another_specification(project, change, capsys):
+    spec = other_spec(change(Path("specs/dldo.toml").read_text()))
+    assert benches.main([spec]) == 1
+    assert checks.main(["delay", "--spec", spec, "--netlist", "absent.spice"]) == 1
+    assert checks.main(["supply", "--spec", spec, "--netlist", "absent.spice"]) == 1
+    errors = capsys.readouterr().err.splitlines()
+    assert len(errors) == 3
+    for error in errors:
+        assert "design/sizing.json was written from specs/dldo.toml" in error and f"not from {spec}" in error
+    assert not Path("build").exists()
+
+
+def test_same_specification_under_another_name_is_taken(project):
+    spec = other_spec(Path("specs/dldo.toml").read_text())
+    sizing_file.check_specification("design/sizing.json", spec)
+    assert benches.main([spec]) == 0
+
+
+def test_missing_specification_is_refused(project, capsys):
+    assert benches.main(["specs/absent.toml"]) == 1
+    assert "specs/absent.toml: cannot be read" in capsys.readouterr().err
+    with pytest.raises(SizingError, match="absent.toml: cannot be read"):
+        sizing_file.check_specification("design/sizing.json", "specs/absent.toml")

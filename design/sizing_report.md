@@ -27,3 +27,10 @@ Delay for a 1 mV decision, equation (3), against 0.5 of the high phase of the cl
 | tt | 1.65 | 10.0 |
 | ss_cold | 2.115 | 17.241 |
 | ff_hot | 1.649 | 7.143 |
+
+## Files
+
+| File | Path | sha256 |
+|---|---|---|
+| Specification | specs/dldo.toml | 95e57467daf544451473802e34ee0e3447ceea69447fce40fb20bdde5cbdb948 |
+| Sizing file | design/sizing.json | 3ffe43d974db37a0f9e4a4d7b1988ecc999c4717889c3a48ebd899018a74d033 |
