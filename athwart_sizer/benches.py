@@ -1,5 +1,4 @@
 import argparse
-import shutil
 import sys
 from pathlib import Path
 
@@ -45,7 +44,7 @@ def write_benches(spec, folder=paths.BUILT_BENCHES):
 
 
 def main(argv):
-    from athwart_sizer.spec import load_spec
+    from athwart_sizer.spec import load_spec, write_atomically
 
     parser = argparse.ArgumentParser(prog="athwart_sizer benches")
     parser.add_argument("spec", nargs="?", default=paths.SPEC)
@@ -61,5 +60,5 @@ def main(argv):
     if args.commit:
         paths.BENCHES.mkdir(exist_ok=True)
         for path in written:
-            shutil.copyfile(path, paths.BENCHES / path.name)
+            write_atomically(paths.BENCHES / path.name, path.read_bytes().decode())
     return 0

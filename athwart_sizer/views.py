@@ -10,6 +10,7 @@ from pathlib import Path
 
 from athwart_sizer import paths, sizing_file, technology, templating
 from athwart_sizer.sizing_file import TERMINALS, SizingError
+from athwart_sizer.spec import write_atomically
 from athwart_sizer.technology import MODELS, SYMBOLS
 
 # SCHEMATIC GRID
@@ -285,7 +286,7 @@ def commit(files, out=paths.BUILD, design=paths.DESIGN):
     for path in files:
         target = Path(design) / path.relative_to(out)
         target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(path, target)
+        write_atomically(target, path.read_bytes().decode())
         copied.append(target)
     return copied
 

@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 import tomllib
 from pathlib import Path
@@ -92,3 +93,25 @@ def test_missing_specification_is_refused(project, capsys):
     assert "specs/absent.toml: cannot be read" in capsys.readouterr().err
     with pytest.raises(SizingError, match="absent.toml: cannot be read"):
         sizing_file.check_specification("design/sizing.json", "specs/absent.toml")
+
+
+# COMMITTED BENCHES
+
+def test_benches_commit_writes_the_built_deck(project):
+    assert benches.main(["specs/dldo.toml", "--commit"]) == 0
+    assert Path("benches/offset.sp").read_bytes() == Path("build/benches/offset.sp").read_bytes()
+    assert sorted(path.name for path in Path("benches").iterdir()) == ["offset.sp"]
+
+
+def test_failed_benches_commit_keeps_the_old_deck(project, monkeypatch):
+    Path("benches").mkdir()
+    Path("benches/offset.sp").write_text("old\n")
+
+    def failed(handle):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(os, "fsync", failed)
+    with pytest.raises(OSError):
+        benches.main(["specs/dldo.toml", "--commit"])
+    assert Path("benches/offset.sp").read_text() == "old\n"
+    assert [path.name for path in Path("benches").iterdir()] == ["offset.sp"]

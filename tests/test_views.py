@@ -1,4 +1,5 @@
 import json
+import os
 import re
 from collections import Counter
 from pathlib import Path
@@ -88,3 +89,40 @@ def test_bad_sizing_file_fails(case, problem, tmp_path, capsys):
     assert views.main(["--sizing", str(CASES / case), "--out", str(tmp_path)]) == 1
     assert problem in capsys.readouterr().err
     assert not (tmp_path / "netlist").exists()
+
+
+# COMMITTED VIEWS
+
+def built_views(tmp_path):
+    out = tmp_path / "build"
+    files = []
+    for name, text in (("xschem/cell.sch", "schematic\n"), ("netlist/cell.spice", "* netlist\n")):
+        path = out / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        files.append(path)
+    return out, files
+
+
+def test_commit_copies_the_built_views(tmp_path):
+    out, files = built_views(tmp_path)
+    copied = views.commit(files, out, tmp_path / "design")
+    assert copied == [tmp_path / "design/xschem/cell.sch", tmp_path / "design/netlist/cell.spice"]
+    for source, target in zip(files, copied):
+        assert target.read_bytes() == source.read_bytes()
+
+
+def test_failed_commit_keeps_the_committed_view(tmp_path, monkeypatch):
+    out, files = built_views(tmp_path)
+    committed = tmp_path / "design/xschem/cell.sch"
+    committed.parent.mkdir(parents=True)
+    committed.write_text("committed\n")
+
+    def failed(handle):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(os, "fsync", failed)
+    with pytest.raises(OSError):
+        views.commit(files, out, tmp_path / "design")
+    assert committed.read_text() == "committed\n"
+    assert [path.name for path in committed.parent.iterdir()] == ["cell.sch"]
