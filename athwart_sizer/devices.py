@@ -101,10 +101,10 @@ def generate(devices, folder):
     """Draws each device with Magic's generator and writes folder/CELL.gds."""
     if shutil.which("magic") is None:
         raise DeviceError("magic is not on PATH")
+    rcfile = magicrc()
     folder.mkdir(parents=True, exist_ok=True)
     for device in devices:
         (folder / f"{device['cell']}.gds").unlink(missing_ok=True)
-    rcfile = magicrc()
     with tempfile.TemporaryDirectory(prefix="devices_") as scratch:
         script = Path(scratch) / "generate.tcl"
         script.write_text(script_text(devices, folder))

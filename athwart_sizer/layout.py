@@ -630,7 +630,11 @@ def load_devices(layout, folder, cells):
         if not path.is_file():
             raise LayoutError(f"{path}: device GDS not found, run python -m athwart_sizer devices first")
         before = {cell.name for cell in layout.each_cell()}
-        layout.read(str(path))
+        try:
+            layout.read(str(path))
+        except RuntimeError as error:
+            reason = str(error).splitlines()[0].split(", in file:")[0]
+            raise LayoutError(f"{path}: not a readable GDS ({reason}), run python -m athwart_sizer devices again") from None
         cell = layout.cell(name)
         if cell is None or name in before:
             raise LayoutError(f"{path}: holds no cell named {name}")

@@ -1,4 +1,5 @@
 import json
+import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -302,3 +303,29 @@ def test_half_width_core_still_builds(comparator):
     assert path.is_file() and plan.devices == 18
     lengths = layout.wire_lengths(plan)
     assert lengths["OUTP"] == lengths["OUTN"]
+
+
+# BROKEN INPUTS
+
+@pytest.mark.parametrize("name", ["nfet_w0p42_l0p15.gds", "pfet_w0p84_l0p15.gds"])
+def test_truncated_device_gds_fails_in_one_line(inverter, tmp_path, name, capsys):
+    folder = tmp_path / "devices"
+    shutil.copytree(inverter / "devices", folder)
+    data = (folder / name).read_bytes()
+    (folder / name).write_bytes(data[: len(data) // 2])
+    assert layout.main(["--sizing", str(INVERTER), "--devices", str(folder), "--out", str(tmp_path / "gds")]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert error.startswith(f"layout: {folder / name}: not a readable GDS")
+
+
+def test_devices_with_a_bad_kit_keep_the_old_gds(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "devices"
+    folder.mkdir()
+    old = {name: f"old {name}\n" for name in ("nfet_w0p42_l0p15.gds", "pfet_w0p84_l0p15.gds")}
+    for name, text in old.items():
+        (folder / name).write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert devices.main(["--sizing", str(INVERTER), "--out", str(folder)]) == 1
+    assert "PDK_ROOT" in capsys.readouterr().err
+    assert {path.name: path.read_text() for path in folder.iterdir()} == old
