@@ -42,19 +42,19 @@ TIE_OVERLAP = 100
 
 @dataclass(frozen=True)
 class Row:
-    """One row of units; an nfet row has its source/drain channel below and a pfet row above,
-    a turned row the other way round."""
+    """One row of units."""
     name: str
     kind: str
     turned: bool = False
 
     @property
     def mirrored(self):
+        """Source/drain channel above the row, as for an unturned pfet row."""
         return (self.kind == "pfet") != self.turned
 
     @property
-    def sd(self):
-        return f"{self.name}_sd"
+    def source_drain(self):
+        return f"{self.name}_source_drain"
 
     @property
     def gate(self):
@@ -62,7 +62,7 @@ class Row:
 
     @property
     def channels(self):
-        return (self.gate, self.sd) if self.mirrored else (self.sd, self.gate)
+        return (self.gate, self.source_drain) if self.mirrored else (self.source_drain, self.gate)
 
 
 class LayoutError(RuntimeError):
@@ -84,7 +84,7 @@ class Device:
     """Terminals of one generated device in its own frame, in nm."""
     cell: str
     index: int
-    sd: list
+    source_drain: list
     gate: db.Box
     gate_li: db.Box
     bulk: db.Box
@@ -94,8 +94,8 @@ class Device:
     bars: tuple
     bar_width: int
 
-    def sd_via(self, strip):
-        box = self.sd[strip]
+    def source_drain_via(self, strip):
+        box = self.source_drain[strip]
         return db.Point(snap(box.center().x), box.bottom + VIA1_PAD_LONG // 2)
 
     def gate_via(self):
@@ -105,7 +105,7 @@ class Device:
         return [db.Point(x, snap(self.bulk.center().y)) for x in self.bars]
 
     def strip_tie(self, strip):
-        box = self.sd[strip]
+        box = self.source_drain[strip]
         return db.Box(box.left, self.bulk.center().y, box.right, box.bottom + TIE_OVERLAP)
 
     def gate_tie(self):
@@ -123,21 +123,22 @@ def classify(layout, cell):
     """Finds the source/drain strips, gate pad and bulk bar on met1 of a generated device."""
     name = cell.name
     met1 = region(layout, cell, MET1).merged()
-    diff = region(layout, cell, DIFF)
+    diffusion = region(layout, cell, DIFF)
     tap = region(layout, cell, TAP).merged()
     poly = region(layout, cell, POLY)
     licon = region(layout, cell, LICON)
     li = region(layout, cell, LI).merged()
-    if diff.is_empty() or tap.is_empty() or met1.is_empty():
+    if diffusion.is_empty() or tap.is_empty() or met1.is_empty():
         raise LayoutError(f"{name}: no diffusion, tap or met1, not a generated device with a guard ring")
-    diff_contacts = licon & diff
-    poly_contacts = (licon & poly) - diff
-    sd = sorted((polygon.bbox() for polygon in met1.interacting(diff_contacts).each()), key=lambda box: box.left)
-    gates = [polygon.bbox() for polygon in met1.interacting(poly_contacts).not_interacting(diff_contacts).each()]
-    gate_li = [polygon.bbox() for polygon in li.interacting(poly_contacts).not_interacting(diff_contacts).each()]
+    diffusion_contacts = licon & diffusion
+    poly_contacts = (licon & poly) - diffusion
+    source_drain = sorted((polygon.bbox() for polygon in met1.interacting(diffusion_contacts).each()),
+                          key=lambda box: box.left)
+    gates = [polygon.bbox() for polygon in met1.interacting(poly_contacts).not_interacting(diffusion_contacts).each()]
+    gate_li = [polygon.bbox() for polygon in li.interacting(poly_contacts).not_interacting(diffusion_contacts).each()]
     bulks = [polygon.bbox() for polygon in met1.interacting(tap).each()]
-    if len(sd) != 2:
-        raise LayoutError(f"{name}: {len(sd)} met1 strips over diffusion contacts, expected 2 (nf=1)")
+    if len(source_drain) != 2:
+        raise LayoutError(f"{name}: {len(source_drain)} met1 strips over diffusion contacts, expected 2 (nf=1)")
     if not gates or len(gate_li) != 1:
         raise LayoutError(f"{name}: no single met1 and li pad over the poly contact")
     if len(bulks) != 1:
@@ -149,7 +150,7 @@ def classify(layout, cell):
     if len(bars) < 2:
         raise LayoutError(f"{name}: the tap is not a closed ring")
     gate = max(gates, key=lambda box: box.top)
-    if gate.bottom <= max(box.top for box in sd) or bulks[0].top >= min(box.bottom for box in sd):
+    if gate.bottom <= max(box.top for box in source_drain) or bulks[0].top >= min(box.bottom for box in source_drain):
         raise LayoutError(f"{name}: gate pad not above or bulk bar not below the source/drain strips")
     everything = db.Region()
     nwell_index = layout.find_layer(*NWELL)
@@ -157,7 +158,7 @@ def classify(layout, cell):
         if index != nwell_index:
             everything += db.Region(cell.begin_shapes_rec(index))
     nwell = region(layout, cell, NWELL)
-    return Device(cell=name, index=cell.cell_index(), sd=sd, gate=gate, gate_li=gate_li[0],
+    return Device(cell=name, index=cell.cell_index(), source_drain=source_drain, gate=gate, gate_li=gate_li[0],
                   bulk=bulks[0], ring=ring, place=everything.bbox(),
                   nwell=None if nwell.is_empty() else nwell.bbox(),
                   bars=(snap(bars[0].bbox().center().x), snap(bars[-1].bbox().center().x)),
@@ -183,10 +184,7 @@ def port_pairs(ports):
 
 
 def mirror_map(devices, seeds):
-    """Pairs devices that map onto each other under a swap of nets grown from the seeds.
-
-    Returns the partner of each paired device (itself for a self-symmetric one) and the
-    net swap (a net that maps to itself is listed too)."""
+    """Partner of each device and the net swap, grown from the seeds."""
     mirror = dict(seeds)
     partner = {}
 
@@ -196,16 +194,16 @@ def mirror_map(devices, seeds):
     def trial(first, second):
         found = {}
         for terminal in TERMINALS:
-            a, b = first[terminal], second[terminal]
-            known = mirror.get(a, found.get(a))
+            net, image = first[terminal], second[terminal]
+            known = mirror.get(net, found.get(net))
             if known is not None:
-                if known != b:
+                if known != image:
                     return None
-            elif b in mirror or found.get(b, a) != a:
+            elif image in mirror or found.get(image, net) != net:
                 return None
             else:
-                found[a] = b
-                found[b] = a
+                found[net] = image
+                found[image] = net
         return found
 
     def step(strict):
@@ -236,20 +234,20 @@ def mirror_map(devices, seeds):
     return partner, mirror
 
 
-def seeds_of(spec, plans):
+def seeds_of(cell_entry, plans):
     seeds = {}
-    for instance in spec.get("instances", []):
+    for instance in cell_entry.get("instances", []):
         plan = plans[instance["cell"]]
         for port, net in instance["pins"].items():
             seeds[net] = instance["pins"][plan.mirror.get(port, port)]
-    for port, other in port_pairs(spec["ports"]).items():
+    for port, other in port_pairs(cell_entry["ports"]).items():
         seeds.setdefault(port, other)
         seeds.setdefault(other, port)
-    for port in spec["ports"]:
+    for port in cell_entry["ports"]:
         seeds.setdefault(port, port)
     for net, other in list(seeds.items()):
         if seeds.get(other) != net:
-            raise LayoutError(f"{spec.get('name', 'cell')}: nets {net} and {other} do not mirror each other")
+            raise LayoutError(f"{cell_entry.get('name', 'cell')}: nets {net} and {other} do not mirror each other")
     return seeds
 
 
@@ -261,7 +259,7 @@ class Placed:
     device: Device
     x: int
     flip: bool
-    trans: db.Trans | None = None
+    transform: db.Trans | None = None
 
     def net_of_strip(self, strip):
         first, second = ("s", "d") if self.flip else ("d", "s")
@@ -269,10 +267,7 @@ class Placed:
 
 
 def centroid_order(members):
-    """Common centroid of two matched devices, dummies split to both ends; each unit with its flip.
-
-    Units alternate their drain side so that every drain faces a drain of the other device
-    across a shared ring bar, which gives both drain nets the same neighbours."""
+    """Common-centroid sequence of two matched devices, each unit with its flip."""
     real = [name for name in dict.fromkeys(unit.device for unit in members if not unit.dummy)]
     dummies = [unit for unit in members if unit.dummy]
     if len(real) != 2:
@@ -282,14 +277,15 @@ def centroid_order(members):
     if len(first) != len(second) or first[0].type != second[0].type:
         return None
     middle = []
-    a, b = list(first), list(second)
-    while a:
-        if len(a) >= 2:
-            middle += [a.pop(0), b.pop(0), b.pop(0), a.pop(0)]
+    first_units, second_units = list(first), list(second)
+    while first_units:
+        if len(first_units) >= 2:
+            middle += [first_units.pop(0), second_units.pop(0), second_units.pop(0), first_units.pop(0)]
         else:
-            middle += [a.pop(0), b.pop(0)]
+            middle += [first_units.pop(0), second_units.pop(0)]
     left = dummies[: len(dummies) // 2]
     right = dummies[len(dummies) // 2:]
+    # alternate the drain side, so that each drain faces a drain of the other device
     return ([(unit, False) for unit in left] + [(unit, index % 2 == 0) for index, unit in enumerate(middle)]
             + [(unit, True) for unit in right])
 
@@ -315,11 +311,7 @@ def cross_coupled(first, second):
 
 
 def row_plan(units, partner, pull=None):
-    """Splits a row into self-symmetric blocks (common-centroid groups with their dummies first,
-    then single devices) and left/right mirror pairs, inner first.
-
-    Pairs on the subcell's straps go innermost, then cross-coupled pairs, which keeps their
-    crossing wires short; the member that the subcell's straps pull left goes left."""
+    """Self-symmetric blocks, then the left and right members of the mirror pairs, inner first."""
     by_device = {}
     for unit in units:
         by_device.setdefault(unit.device, []).append(unit)
@@ -349,11 +341,7 @@ def row_plan(units, partner, pull=None):
 
 
 def split_rows(units, partner):
-    """Rows from bottom to top, nfets below pfets.
-
-    A kind whose devices hold a common-centroid group keeps the group alone in an outer row,
-    turned so that its source/drain channel faces the inner row; its other devices form that
-    inner row next to the other kind, which keeps the latch nets clear of the wide pair."""
+    """Rows from bottom to top, nfets below pfets."""
     rows = []
     for kind, outer, inner in (("nfet", "n", "n_inner"), ("pfet", "p", "p_inner")):
         members = [unit for unit in units if unit.type == kind]
@@ -370,12 +358,7 @@ def split_rows(units, partner):
 
 
 def place_row(units, partner, devices, pull=None):
-    """Places one row mirror-symmetric about x = axis2 / 2; returns placements, axis2 and the
-    ring extents of the common-centroid blocks.
-
-    The centre holds the common-centroid groups, the mirror pairs follow outwards, and the
-    single devices, which cannot be mirrored, sit at both ends away from the matched devices.
-    Neighbouring units share a ring bar."""
+    """Placements, doubled axis and common-centroid extents of one mirror-symmetric row."""
     if not units:
         return [], 0, []
     blocks, centroids, left, right = row_plan(units, partner, pull)
@@ -399,16 +382,16 @@ def place_row(units, partner, devices, pull=None):
                 edge = right_edge - devices[unit.cell].bar_width
             if index < centroids:
                 keepout.append((start, right_edge))
-        low, axis2 = 0, right_edge
+        low, doubled_axis = 0, right_edge
     else:
-        low, axis2 = 0, devices[left[0][0].cell].bar_width
+        low, doubled_axis = 0, devices[left[0][0].cell].bar_width
     for (unit, flip), (other, other_flip) in zip(left, right):
         device = devices[unit.cell]
         edge = low + device.bar_width
         low = edge - device.ring.width()
         put(unit, flip, low)
-        put(other, other_flip, axis2 - edge)
-    high = axis2 - low
+        put(other, other_flip, doubled_axis - edge)
+    high = doubled_axis - low
     for index, block in enumerate(ends):
         for unit, flip in (block if index % 2 == 0 else reversed(block)):
             device = devices[unit.cell]
@@ -417,17 +400,17 @@ def place_row(units, partner, devices, pull=None):
             else:
                 low = low + device.bar_width - device.ring.width()
                 put(unit, flip, low)
-    return placed, axis2, keepout
+    return placed, doubled_axis, keepout
 
 
-def shift_row(placed, dx):
+def shift_row(placed, shift):
     for item in placed:
-        item.x += dx
+        item.x += shift
 
 
 def rail(placed):
     """Met1 along the bottom ring bars of a row."""
-    boxes = [item.trans * item.device.bulk for item in placed]
+    boxes = [item.transform * item.device.bulk for item in placed]
     heights = {(box.bottom, box.top) for box in boxes}
     if len(heights) != 1:
         raise LayoutError("the bulk bars of a row are not aligned")
@@ -435,14 +418,14 @@ def rail(placed):
     return db.Box(min(box.left for box in boxes), bottom, max(box.right for box in boxes), top)
 
 
-def set_row_y(placed, mirrored, sd_edge):
-    """Aligns the source/drain side of every unit on sd_edge."""
+def set_row_y(placed, mirrored, source_drain_edge):
+    """Aligns the source/drain side of every unit on source_drain_edge."""
     for item in placed:
         place = item.device.place
         if mirrored:
-            item.trans = db.Trans(db.Trans.M0, item.x, sd_edge + place.bottom)
+            item.transform = db.Trans(db.Trans.M0, item.x, source_drain_edge + place.bottom)
         else:
-            item.trans = db.Trans(db.Trans.R0, item.x, sd_edge - place.bottom)
+            item.transform = db.Trans(db.Trans.R0, item.x, source_drain_edge - place.bottom)
 
 
 # ROUTING
@@ -460,7 +443,7 @@ class Stub:
 class Track:
     net: str
     channel: str
-    xs: list
+    positions: list
     side: str = "X"
     links: list = field(default_factory=list)
     left: int = 0
@@ -471,46 +454,46 @@ class Track:
     shield: bool = False
 
 
-def row_terminals(placed, sd_channel, gate_channel):
-    """Stubs to route and ties drawn in place; a terminal on the row's bulk net is tied to the ring."""
+def row_terminals(placed, source_drain_channel, gate_channel):
+    """Stubs to route and ties drawn in place."""
     stubs, ties, bars = [], [], {}
     for item in placed:
         device = item.device
         for strip in (0, 1):
             net = item.net_of_strip(strip)
             if net == item.unit.b:
-                ties.append((MET1, item.trans * device.strip_tie(strip)))
+                ties.append((MET1, item.transform * device.strip_tie(strip)))
             else:
-                point = item.trans * device.sd_via(strip)
-                stubs.append(Stub(net, point.x, point.y, sd_channel, "sd"))
+                point = item.transform * device.source_drain_via(strip)
+                stubs.append(Stub(net, point.x, point.y, source_drain_channel, "source_drain"))
         if item.unit.g == item.unit.b:
             # the bare gate pad of a small device is under the met1 minimum area
-            point = item.trans * device.gate_via()
-            ties.append((LI, item.trans * device.gate_tie()))
+            point = item.transform * device.gate_via()
+            ties.append((LI, item.transform * device.gate_tie()))
             ties.append((MET1, centred(point.x, point.y, VIA1_PAD_LONG, VIA1_PAD_SHORT)))
         else:
-            point = item.trans * device.gate_via()
+            point = item.transform * device.gate_via()
             stubs.append(Stub(item.unit.g, point.x, point.y, gate_channel, "gate"))
         for via in device.bulk_vias():
-            point = item.trans * via
-            bars.setdefault(point.x, Stub(item.unit.b, point.x, point.y, sd_channel, "bulk"))
+            point = item.transform * via
+            bars.setdefault(point.x, Stub(item.unit.b, point.x, point.y, source_drain_channel, "bulk"))
     return stubs + [bars[x] for x in sorted(bars)], ties
 
 
-def side_of(xs, axis2):
-    if 2 * max(xs) < axis2:
+def side_of(positions, doubled_axis):
+    if 2 * max(positions) < doubled_axis:
         return "L"
-    if 2 * min(xs) > axis2:
+    if 2 * min(positions) > doubled_axis:
         return "R"
     return "X"
 
 
-def pair_order(spec, mirror):
+def pair_order(cell_entry, mirror):
     """Each swapped pair once, first member first, in the order the devices name them."""
     pairs = []
     seen = set()
-    nets = [device[terminal] for device in spec.get("devices", []) for terminal in ("d", "g", "s")]
-    nets += list(spec["ports"])
+    nets = [device[terminal] for device in cell_entry.get("devices", []) for terminal in ("d", "g", "s")]
+    nets += list(cell_entry["ports"])
     for net in nets:
         other = mirror.get(net, net)
         if other != net and net not in seen:
@@ -519,8 +502,8 @@ def pair_order(spec, mirror):
     return pairs
 
 
-def hull(xs):
-    return min(xs), max(xs)
+def hull(positions):
+    return min(positions), max(positions)
 
 
 def find_column(target, allowed, used):
@@ -589,7 +572,7 @@ class CellPlan:
     cell: db.Cell
     columns: dict
     ceiling: int
-    axis2: int
+    doubled_axis: int
     mirror: dict
     pairs: list = field(default_factory=list)
     partner: dict = field(default_factory=dict)
@@ -634,7 +617,8 @@ def load_devices(layout, folder, cells):
             layout.read(str(path))
         except RuntimeError as error:
             reason = str(error).splitlines()[0].split(", in file:")[0]
-            raise LayoutError(f"{path}: not a readable GDS ({reason}), run python -m athwart_sizer devices again") from None
+            raise LayoutError(f"{path}: not a readable GDS ({reason}), "
+                              "run python -m athwart_sizer devices again") from None
         cell = layout.cell(name)
         if cell is None or name in before:
             raise LayoutError(f"{path}: holds no cell named {name}")
@@ -645,7 +629,7 @@ def load_devices(layout, folder, cells):
 @dataclass
 class Routing:
     """Tracks, straps and the mirror of one cell, shared by the routing steps."""
-    axis2: int
+    doubled_axis: int
     mirror: dict
     pairs: list
     ports: list
@@ -661,7 +645,7 @@ class Routing:
     exits: dict = field(default_factory=dict)
 
     def flip(self, x):
-        return self.axis2 - x
+        return self.doubled_axis - x
 
     def matched(self, net):
         return self.mirror.get(net, net) != net
@@ -673,15 +657,15 @@ class Routing:
         return {net: track for (where, net), track in self.tracks.items() if where == channel}
 
 
-def arrange_rows(rows, partner, devices, child_axis2, pull=None):
+def arrange_rows(rows, partner, devices, child_doubled_axis, pull=None):
     """Every row about one axis (the subcell's, if any), shifted clear of negative x."""
     placed_rows, axes, keepouts = {}, {}, {}
     for row, units in rows:
         placed_rows[row.name], axes[row.name], keepouts[row.name] = place_row(units, partner, devices, pull)
     filled = [row.name for row, _ in rows if placed_rows[row.name]]
-    axis2 = child_axis2 if child_axis2 is not None else (axes[filled[0]] if filled else 0)
+    doubled_axis = child_doubled_axis if child_doubled_axis is not None else (axes[filled[0]] if filled else 0)
     # a row whose axis is off by an odd grid step stays 2.5 nm off the common axis
-    offsets = {name: snap((axis2 - axes[name]) / 2) for name in filled}
+    offsets = {name: snap((doubled_axis - axes[name]) / 2) for name in filled}
     lowest = min((offsets[name] + item.x + item.device.place.left for name in filled for item in placed_rows[name]),
                  default=0)
     shift = snap(-lowest) if lowest < 0 else 0
@@ -689,22 +673,22 @@ def arrange_rows(rows, partner, devices, child_axis2, pull=None):
         shift_row(placed_rows[name], offsets[name] + shift)
         keepouts[name] = [(left + offsets[name] + shift, right + offsets[name] + shift)
                           for left, right in keepouts[name]]
-    return placed_rows, axis2 + 2 * shift, keepouts, shift
+    return placed_rows, doubled_axis + 2 * shift, keepouts, shift
 
 
 def connect_sides(routing):
     """Turns one track of a cross-coupled net into a crossing one, which joins its two straps."""
-    for a, b in routing.pairs:
-        if a not in routing.strapped or a in routing.child_columns:
+    for first, second in routing.pairs:
+        if first not in routing.strapped or first in routing.child_columns:
             continue
-        own = routing.own(a)
+        own = routing.own(first)
         sides = {track.side for track in own}
         if {"L", "R"} <= sides and "X" not in sides:
             busy = {track.channel for track in routing.tracks.values()
                     if track.side == "X" and routing.matched(track.net)}
             chosen = min(own, key=lambda track: (track.channel not in busy, routing.order[track.channel]))
             chosen.side = "X"
-            routing.tracks[(chosen.channel, b)].side = "X"
+            routing.tracks[(chosen.channel, second)].side = "X"
 
 
 def keepout(routing, net, sides):
@@ -727,77 +711,75 @@ def clear_of(x, zones):
 
 
 def place_columns(routing):
-    """Strap positions: mirrored for a matched pair, on the axis or mirrored for a self net.
-
-    A port of a matched pair leaves the cell through its first strap, and its mirror through
-    the mirror strap."""
-    columns = {net: list(xs) for net, xs in routing.child_columns.items()}
-    used = [x for xs in columns.values() for x in xs]
-    axis2, flip = routing.axis2, routing.flip
+    """Strap positions of every strapped net."""
+    columns = {net: list(positions) for net, positions in routing.child_columns.items()}
+    used = [x for positions in columns.values() for x in positions]
+    doubled_axis, flip = routing.doubled_axis, routing.flip
 
     def free(x, extra=()):
         return all(abs(x - other) >= STRAP_PITCH for other in list(used) + list(extra))
 
-    for a, b in routing.pairs:
-        if a not in routing.strapped or a in columns:
+    for first, second in routing.pairs:
+        if first not in routing.strapped or first in columns:
             continue
-        own = routing.own(a)
+        own = routing.own(first)
         wanted = []
         for side in ("L", "R"):
-            xs = [x for track in own if track.side == side for x in track.xs]
-            if xs:
-                wanted.append((side, sum(xs) / len(xs)))
+            positions = [x for track in own if track.side == side for x in track.positions]
+            if positions:
+                wanted.append((side, sum(positions) / len(positions)))
         if not wanted:
-            xs = [x for track in own for x in track.xs] or [axis2 / 2 - STRAP_PITCH]
-            mean = sum(xs) / len(xs)
-            wanted.append(("L" if 2 * mean < axis2 else "R", mean))
+            positions = [x for track in own for x in track.positions] or [doubled_axis / 2 - STRAP_PITCH]
+            mean = sum(positions) / len(positions)
+            wanted.append(("L" if 2 * mean < doubled_axis else "R", mean))
         elif len(wanted) == 2 and wanted[1][1] - wanted[0][1] < SINGLE_STRAP_SPREAD:
             # one strap, where a second would run beside the first, on the side whose crossing
             # tracks need the fewest new shields (a channel's bulk track is one already)
             def shields(side):
                 crossing = {track.channel for track in own
-                            if any((2 * x < axis2) != (side == "L") for x in track.xs)}
+                            if any((2 * x < doubled_axis) != (side == "L") for x in track.positions)}
                 return sum(1 for channel in crossing
                            if (channel, routing.bulk_nets.get(channel)) not in routing.tracks)
 
-            xs = [x for track in own for x in track.xs]
-            wanted = [(min(("L", "R"), key=shields), sum(xs) / len(xs))]
-        columns[a], columns[b] = [], []
+            positions = [x for track in own for x in track.positions]
+            wanted = [(min(("L", "R"), key=shields), sum(positions) / len(positions))]
+        columns[first], columns[second] = [], []
         for side, target in wanted:
-            zones = keepout(routing, a, {side, "X"} if len(wanted) > 1 else {"L", "R", "X"})
+            zones = keepout(routing, first, {side, "X"} if len(wanted) > 1 else {"L", "R", "X"})
             sign = -1 if side == "L" else 1
-            x = find_column(target, lambda x: (sign * (2 * x - axis2) >= STRAP_PITCH and clear_of(x, zones)
+            x = find_column(target, lambda x: (sign * (2 * x - doubled_axis) >= STRAP_PITCH and clear_of(x, zones)
                                                and free(flip(x))), used)
-            columns[a].append(x)
-            columns[b].append(flip(x))
+            columns[first].append(x)
+            columns[second].append(flip(x))
             used += [x, flip(x)]
-        routing.exits[a], routing.exits[b] = columns[a][:1], columns[b][:1]
-    selfs = [net for net in list(routing.ports) + sorted(routing.strapped - set(routing.ports))
+        routing.exits[first], routing.exits[second] = columns[first][:1], columns[second][:1]
+    self_nets = [net for net in list(routing.ports) + sorted(routing.strapped - set(routing.ports))
              if net in routing.strapped and not routing.matched(net)]
-    for net in dict.fromkeys(selfs):
+    for net in dict.fromkeys(self_nets):
         if net in columns:
             continue
-        centre = axis2 // 2
+        centre = doubled_axis // 2
         zones = keepout(routing, net, {"L", "R", "X"})
-        if axis2 % (2 * GRID) == 0 and clear_of(centre, zones) and free(centre):
+        if doubled_axis % (2 * GRID) == 0 and clear_of(centre, zones) and free(centre):
             columns[net] = [centre]
             used.append(centre)
             continue
-        x = find_column(axis2 / 2 - STRAP_PITCH, lambda x: (2 * x <= axis2 - STRAP_PITCH and clear_of(x, zones)
-                                                             and free(flip(x), [x])), used)
+        x = find_column(doubled_axis / 2 - STRAP_PITCH,
+                        lambda x: (2 * x <= doubled_axis - STRAP_PITCH and clear_of(x, zones)
+                                   and free(flip(x), [x])), used)
         columns[net] = [x, flip(x)]
         used += [x, flip(x)]
-    for net, xs in columns.items():
-        routing.exits.setdefault(net, xs)
+    for net, positions in columns.items():
+        routing.exits.setdefault(net, positions)
     routing.columns = columns
 
 
 def track_span(routing, track, other):
     """Extent of a track over its stubs and straps, and over the mirror of its partner's."""
-    xs = track.xs + track.links
+    positions = track.positions + track.links
     if other is not None:
-        xs += [routing.flip(x) for x in other.xs + other.links]
-    left, right = hull(xs)
+        positions += [routing.flip(x) for x in other.positions + other.links]
+    left, right = hull(positions)
     left, right = left - TRACK_OVERHANG, right + TRACK_OVERHANG
     short = TRACK_MINIMUM - (right - left)
     if short > 0:
@@ -812,21 +794,22 @@ def track_span(routing, track, other):
 
 
 def set_spans(routing):
-    axis2, tracks = routing.axis2, routing.tracks
+    doubled_axis, tracks = routing.doubled_axis, routing.tracks
     for track in tracks.values():
         reach = routing.columns.get(track.net, [])
         if track.side == "L":
-            track.links = [x for x in reach if 2 * x <= axis2]
+            track.links = [x for x in reach if 2 * x <= doubled_axis]
         elif track.side == "R":
-            track.links = [x for x in reach if 2 * x >= axis2]
+            track.links = [x for x in reach if 2 * x >= doubled_axis]
         if not track.links:
             track.links = list(reach)
-            if routing.matched(track.net) and track.links and track.side != side_of(track.xs + track.links, axis2):
+            if (routing.matched(track.net) and track.links
+                    and track.side != side_of(track.positions + track.links, doubled_axis)):
                 track.side = "X"
-    second = {b for _, b in routing.pairs}
+    second_members = {second for _, second in routing.pairs}
     for (channel, net), track in tracks.items():
         other = routing.mirror.get(net, net)
-        if net in second and (channel, other) in tracks:
+        if net in second_members and (channel, other) in tracks:
             continue
         partner_track = tracks.get((channel, other))
         track.left, track.right = track_span(routing, track, partner_track)
@@ -848,29 +831,27 @@ def set_spans(routing):
 
 
 def set_levels(routing):
-    """Orders the tracks of each channel outwards from its row; returns the level count per channel.
-
-    A pair whose tracks overlap runs nested (a1 a2 .. b2 b1) between two tracks of the row's bulk
-    net, so that both members see the same neighbours; a pair on opposite sides shares a level."""
+    """Level of each track outwards from its row, and the level count per channel."""
     counts = {}
     for channel in routing.order:
         bulk = routing.bulk_nets.get(channel)
         here = routing.channel(channel)
         crossing, split = [], []
-        for a, b in routing.pairs:
-            if a in here and b in here:
-                first, last = sorted((here[a], here[b]), key=lambda track: track.left)
+        for net, other in routing.pairs:
+            if net in here and other in here:
+                first, last = sorted((here[net], here[other]), key=lambda track: track.left)
                 if last.left - first.right < SPLIT_GAP:
                     # one span for both, so that every crossing stub or strap meets both
                     left, right = min(first.left, last.left), max(first.right, last.right)
-                    for track in (here[a], here[b]):
+                    for track in (here[net], here[other]):
                         track.left, track.right = left, right
-                    crossing.append((here[a], here[b]))
+                    crossing.append((here[net], here[other]))
                 else:
-                    split.append((here[a], here[b]))
+                    split.append((here[net], here[other]))
         paired = {track.net for pair in crossing + split for track in pair}
         singles = [track for net, track in here.items() if net not in paired and net != bulk]
         order = []
+        # nest crossing pairs between two bulk tracks, so that both members see the same neighbours
         if crossing:
             shields = []
             for index in range(2):
@@ -880,15 +861,16 @@ def set_levels(routing):
                     shield = Track(bulk, channel, [], shield=True, links=list(routing.columns[bulk]))
                     routing.tracks[(channel, f"{bulk}#{index}")] = shield
                     shields.append(shield)
-            xs = [x for a, b in crossing for x in (a.left, a.right, b.left, b.right)]
-            xs += [x + sign * TRACK_OVERHANG for x in routing.columns[bulk] for sign in (-1, 1)]
-            left, right = hull(xs)
+            positions = [x for pair in crossing for track in pair for x in (track.left, track.right)]
+            positions += [x + sign * TRACK_OVERHANG for x in routing.columns[bulk] for sign in (-1, 1)]
+            left, right = hull(positions)
             for track in shields:
                 track.left, track.right = (left, right) if track.shield else (min(left, track.left), max(right, track.right))
-            inner = [a for a, _ in crossing] + [b for _, b in reversed(crossing)]
+            inner = ([first_track for first_track, _ in crossing]
+                     + [second_track for _, second_track in reversed(crossing)])
             order = [[shields[0]]] + [[track] for track in inner] + [[shields[1]]]
-            for a, b in crossing:
-                a.reach_level = b.reach_level = len(order) - 2 - crossing.index((a, b))
+            for index, (first_track, second_track) in enumerate(crossing):
+                first_track.reach_level = second_track.reach_level = len(order) - 2 - index
         elif bulk in here:
             order = [[here[bulk]]]
         order += [list(pair) for pair in split]
@@ -903,7 +885,7 @@ def set_levels(routing):
 
 
 def stack(rows, placed_rows, counts, floor):
-    """Row heights and channel bases (y of level 0, direction outwards); returns bases and ceiling."""
+    """Row heights, channel bases and directions, and the ceiling."""
     bases = {}
     y = floor
     below = None
@@ -929,12 +911,12 @@ def stack(rows, placed_rows, counts, floor):
 def draw_rows(paint, rows, ties):
     for row in rows:
         for item in row:
-            paint.cell.insert(db.CellInstArray(item.device.index, item.trans))
+            paint.cell.insert(db.CellInstArray(item.device.index, item.transform))
         if row:
             paint.box(MET1, rail(row))
     for layer, box in ties:
         paint.box(layer, box)
-    wells = [item.trans * item.device.nwell for row in rows for item in row
+    wells = [item.transform * item.device.nwell for row in rows for item in row
              if item.unit.type == "pfet" and item.device.nwell is not None]
     if wells:
         cover = wells[0]
@@ -962,9 +944,7 @@ def draw_routing(paint, routing, stubs, bases):
 
 
 def draw_straps(paint, routing, ceiling, child_ceiling):
-    """Straps from their lowest to their highest track, a port's exit strap up to the ceiling or
-    down to the floor; a mirrored pair of straps gets the extent of both. Returns the extent of
-    each strap by net and x."""
+    """Met4 straps, and the extent of each by net and x."""
     reaches = {}
     for track in routing.tracks.values():
         for x in track.links:
@@ -972,8 +952,8 @@ def draw_straps(paint, routing, ceiling, child_ceiling):
             reaches[(track.net, x)] = (min(low, track.y), max(high, track.y))
     ports = routing.ports
     straps = {}
-    for net, xs in routing.columns.items():
-        for x in xs:
+    for net, positions in routing.columns.items():
+        for x in positions:
             if (net, x) not in reaches and net not in ports:
                 continue
             if net in routing.down:
@@ -1011,31 +991,31 @@ def draw_straps(paint, routing, ceiling, child_ceiling):
 def build_cell(layout, name, cells, devices, plans):
     if name in plans:
         return plans[name]
-    spec = dict(cells[name], name=name)
-    instances = spec.get("instances", [])
+    cell_entry = dict(cells[name], name=name)
+    instances = cell_entry.get("instances", [])
     if len(instances) > 1:
         raise LayoutError(f"{name}: one subcell instance per cell is supported, found {len(instances)}")
     for instance in instances:
         build_cell(layout, instance["cell"], cells, devices, plans)
     child = (instances[0], plans[instances[0]["cell"]]) if instances else None
 
-    units = units_of(spec)
+    units = units_of(cell_entry)
     for kind in ("nfet", "pfet"):
         bulks = sorted({unit.b for unit in units if unit.type == kind})
         if len(bulks) > 1:
             raise LayoutError(f"{name}: {kind} bulks on {', '.join(bulks)}, but a row shares one guard ring")
-    partner, mirror = mirror_map(spec.get("devices", []), seeds_of(spec, plans))
+    partner, mirror = mirror_map(cell_entry.get("devices", []), seeds_of(cell_entry, plans))
     rows = split_rows(units, partner)
     pull = {}
     if child:
         # a subcell port that leaves through one strap pulls the devices on it to that side
         instance, plan = child
         single = {net: plan.columns[port][0] for port, net in instance["pins"].items() if len(plan.columns[port]) == 1}
-        pull = {device["name"]: sum(2 * single[device[terminal]] - plan.axis2 for terminal in TERMINALS
+        pull = {device["name"]: sum(2 * single[device[terminal]] - plan.doubled_axis for terminal in TERMINALS
                                     if device[terminal] in single)
-                for device in spec.get("devices", [])}
-    placed_rows, axis2, keepouts, child_dx = arrange_rows(rows, partner, devices, child[1].axis2 if child else None,
-                                                          pull)
+                for device in cell_entry.get("devices", [])}
+    child_axis = child[1].doubled_axis if child else None
+    placed_rows, doubled_axis, keepouts, child_shift = arrange_rows(rows, partner, devices, child_axis, pull)
     rows = [row for row, _ in rows if placed_rows[row.name]]
     order = {channel: index for index, channel in enumerate(channel for row in rows for channel in row.channels)}
 
@@ -1046,34 +1026,34 @@ def build_cell(layout, name, cells, devices, plans):
     child_ceiling = None
     if child:
         instance, plan = child
-        cell.insert(db.CellInstArray(plan.cell.cell_index(), db.Trans(db.Trans.R0, child_dx, 0)))
+        cell.insert(db.CellInstArray(plan.cell.cell_index(), db.Trans(db.Trans.R0, child_shift, 0)))
         floor = plan.ceiling + CELL_GAP
         child_ceiling = plan.ceiling
         for child_port, net in instance["pins"].items():
-            xs = [x + child_dx for x in plan.columns[child_port]]
-            if net in child_columns and child_columns[net] != xs:
+            positions = [x + child_shift for x in plan.columns[child_port]]
+            if net in child_columns and child_columns[net] != positions:
                 raise LayoutError(f"{name}: net {net} joins two ports of {instance['name']}, which this router does not do")
-            child_columns[net] = xs
+            child_columns[net] = positions
 
     # TRACKS
     for row in rows:
         set_row_y(placed_rows[row.name], row.mirrored, 0)
     tracks = {}
-    for stub in sorted((stub for row in rows for stub in row_terminals(placed_rows[row.name], row.sd, row.gate)[0]),
-                       key=lambda stub: stub.x):
+    stubs = [stub for row in rows for stub in row_terminals(placed_rows[row.name], row.source_drain, row.gate)[0]]
+    for stub in sorted(stubs, key=lambda stub: stub.x):
         track = tracks.setdefault((stub.channel, stub.net), Track(stub.net, stub.channel, []))
-        track.xs.append(stub.x)
+        track.positions.append(stub.x)
     for track in tracks.values():
-        track.side = side_of(track.xs, axis2) if mirror.get(track.net, track.net) != track.net else "X"
+        track.side = side_of(track.positions, doubled_axis) if mirror.get(track.net, track.net) != track.net else "X"
     channels_of = {}
     for (channel, net) in tracks:
         channels_of.setdefault(net, []).append(channel)
-    ports = spec["ports"]
+    ports = cell_entry["ports"]
     for port in ports:
         if port not in channels_of and port not in child_columns:
             raise LayoutError(f"{name}: port {port} reaches no device and no subcell")
-    routing = Routing(axis2=axis2, mirror=mirror, pairs=pair_order(spec, mirror), ports=ports, tracks=tracks,
-                      child_columns=child_columns, keepouts=keepouts,
+    routing = Routing(doubled_axis=doubled_axis, mirror=mirror, pairs=pair_order(cell_entry, mirror), ports=ports,
+                      tracks=tracks, child_columns=child_columns, keepouts=keepouts,
                       bulk_nets={channel: placed_rows[row.name][0].unit.b for row in rows for channel in row.channels},
                       rows={row.name: row for row in rows}, order=order)
     if child:
@@ -1101,7 +1081,7 @@ def build_cell(layout, name, cells, devices, plans):
         track.y = base + direction * track.level * TRACK_PITCH
     stubs, ties = [], []
     for row in rows:
-        more, more_ties = row_terminals(placed_rows[row.name], row.sd, row.gate)
+        more, more_ties = row_terminals(placed_rows[row.name], row.source_drain, row.gate)
         stubs += more
         ties += more_ties
 
@@ -1112,15 +1092,15 @@ def build_cell(layout, name, cells, devices, plans):
     straps = draw_straps(paint, routing, ceiling, child_ceiling)
     wires += [Wire(net, "met4", top - bottom) for (net, x), (bottom, top) in straps.items()]
 
-    bbox = cell.bbox()
+    bounds = cell.bbox()
     spans = {row.name: hull([item.x + item.device.ring.left for item in placed_rows[row.name]]
                             + [item.x + item.device.ring.right for item in placed_rows[row.name]]) for row in rows}
     plan = CellPlan(name=name, cell=cell, columns={port: routing.exits[port] for port in ports}, ceiling=ceiling,
-                    axis2=axis2, mirror={port: mirror.get(port, port) for port in ports},
+                    doubled_axis=doubled_axis, mirror={port: mirror.get(port, port) for port in ports},
                     pairs=routing.pairs, partner=partner, tracks=list(tracks.values()), wires=wires,
                     centres={item.unit.name: 2 * item.x + item.device.ring.left + item.device.ring.right
                              for row in placed for item in row},
-                    area_um2=bbox.width() * bbox.height() * layout.dbu ** 2, devices=len(units),
+                    area_um2=bounds.width() * bounds.height() * layout.dbu ** 2, devices=len(units),
                     floor_exits=routing.down & set(ports), spans=spans, straps=straps)
     plans[name] = plan
     return plan

@@ -150,7 +150,7 @@ def test_terminals_of_generated_device(inverter):
     target = db.Layout()
     target.read(str(inverter / "devices" / "nfet_w0p42_l0p15.gds"))
     device = layout.classify(target, target.cell("nfet_w0p42_l0p15"))
-    left, right = device.sd
+    left, right = device.source_drain
     assert left.right < right.left
     assert device.gate.bottom > max(left.top, right.top)
     assert device.bulk.top < min(left.bottom, right.bottom)
@@ -207,7 +207,7 @@ def test_matched_tracks_are_mirror_images(comparator):
                     continue
                 other = tracks[(channel, second)]
                 assert (other.left, other.right) in ((track.left, track.right),
-                                                     (plan.axis2 - track.right, plan.axis2 - track.left))
+                                                     (plan.doubled_axis - track.right, plan.doubled_axis - track.left))
                 if other.level != track.level:
                     assert (other.left, other.right) == (track.left, track.right)
                     assert other.reach_level == track.reach_level
@@ -228,7 +228,7 @@ def test_matched_units_sit_mirrored(comparator):
         for name in {unit.device for unit in paired}:
             own = sorted(plan.centres[unit.name] for unit in units if unit.device == name)
             twin = sorted(plan.centres[unit.name] for unit in units if unit.device == plan.partner[name])
-            mirrored = sorted(2 * plan.axis2 - centre for centre in own)
+            mirrored = sorted(2 * plan.doubled_axis - centre for centre in own)
             # common-centroid units mirror onto their own device, the others onto the partner
             assert mirrored in (own, twin), name
 
@@ -247,7 +247,7 @@ def test_no_strap_crosses_the_input_pair(comparator):
 
 
 def row_of(track):
-    return track.channel.rsplit("_", 1)[0]
+    return track.channel.removesuffix("_gate").removesuffix("_source_drain")
 
 
 def test_latch_nets_stay_over_the_latch(comparator):
