@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -80,6 +81,14 @@ def test_steps_refuse_a_sizing_of_another_specification(project, change, capsys)
     for error in errors:
         assert "design/sizing.json was written from specs/dldo.toml" in error and f"not from {spec}" in error
     assert not Path("build").exists()
+
+
+def test_make_passes_the_specification_to_every_step_that_takes_one():
+    lines = [line for line in (ROOT / "Makefile").read_text().splitlines()
+             if re.search(r"athwart_sizer (size|benches|checks (delay|supply))\b", line)]
+    assert len(lines) == 7
+    for line in lines:
+        assert re.search(r"athwart_sizer (size|benches) \$\(SPEC\)|--spec \$\(SPEC\)", line), line
 
 
 def test_same_specification_under_another_name_is_taken(project):
