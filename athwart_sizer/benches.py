@@ -1,9 +1,8 @@
 import argparse
-import shutil
 import sys
 from pathlib import Path
 
-from athwart_sizer import paths
+from athwart_sizer import paths, sizing_file
 from athwart_sizer.templating import environment
 
 # OFFSET SEARCH
@@ -45,20 +44,22 @@ def write_benches(spec, folder=paths.BUILT_BENCHES):
 
 
 def main(argv):
-    from athwart_sizer.spec import SpecError, load_spec
+    from athwart_sizer.spec import SpecError, load_spec, write_atomically
 
     parser = argparse.ArgumentParser(prog="athwart_sizer benches")
     parser.add_argument("spec", nargs="?", default=paths.SPEC)
+    parser.add_argument("--sizing", type=Path, default=paths.SIZING, help="sizing file (default design/sizing.json)")
     parser.add_argument("--commit", action="store_true", help="copy the built benches to benches/")
     args = parser.parse_args(argv)
     try:
         spec = load_spec(args.spec)
-    except SpecError as error:
+        sizing_file.check_specification(args.sizing, args.spec)
+    except (SpecError, sizing_file.SizingError) as error:
         print(f"athwart_sizer benches: {error}", file=sys.stderr)
         return 1
     written = write_benches(spec)
     if args.commit:
         paths.BENCHES.mkdir(exist_ok=True)
         for path in written:
-            shutil.copyfile(path, paths.BENCHES / path.name)
+            write_atomically(paths.BENCHES / path.name, path.read_bytes().decode())
     return 0

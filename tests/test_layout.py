@@ -1,4 +1,5 @@
 import json
+import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -149,7 +150,7 @@ def test_terminals_of_generated_device(inverter):
     target = db.Layout()
     target.read(str(inverter / "devices" / "nfet_w0p42_l0p15.gds"))
     device = layout.classify(target, target.cell("nfet_w0p42_l0p15"))
-    left, right = device.sd
+    left, right = device.source_drain
     assert left.right < right.left
     assert device.gate.bottom > max(left.top, right.top)
     assert device.bulk.top < min(left.bottom, right.bottom)
@@ -206,7 +207,7 @@ def test_matched_tracks_are_mirror_images(comparator):
                     continue
                 other = tracks[(channel, second)]
                 assert (other.left, other.right) in ((track.left, track.right),
-                                                     (plan.axis2 - track.right, plan.axis2 - track.left))
+                                                     (plan.doubled_axis - track.right, plan.doubled_axis - track.left))
                 if other.level != track.level:
                     assert (other.left, other.right) == (track.left, track.right)
                     assert other.reach_level == track.reach_level
@@ -227,7 +228,7 @@ def test_matched_units_sit_mirrored(comparator):
         for name in {unit.device for unit in paired}:
             own = sorted(plan.centres[unit.name] for unit in units if unit.device == name)
             twin = sorted(plan.centres[unit.name] for unit in units if unit.device == plan.partner[name])
-            mirrored = sorted(2 * plan.axis2 - centre for centre in own)
+            mirrored = sorted(2 * plan.doubled_axis - centre for centre in own)
             # common-centroid units mirror onto their own device, the others onto the partner
             assert mirrored in (own, twin), name
 
@@ -246,7 +247,7 @@ def test_no_strap_crosses_the_input_pair(comparator):
 
 
 def row_of(track):
-    return track.channel.rsplit("_", 1)[0]
+    return track.channel.removesuffix("_gate").removesuffix("_source_drain")
 
 
 def test_latch_nets_stay_over_the_latch(comparator):
@@ -302,3 +303,29 @@ def test_half_width_core_still_builds(comparator):
     assert path.is_file() and plan.devices == 18
     lengths = layout.wire_lengths(plan)
     assert lengths["OUTP"] == lengths["OUTN"]
+
+
+# BROKEN INPUTS
+
+@pytest.mark.parametrize("name", ["nfet_w0p42_l0p15.gds", "pfet_w0p84_l0p15.gds"])
+def test_truncated_device_gds_fails_in_one_line(inverter, tmp_path, name, capsys):
+    folder = tmp_path / "devices"
+    shutil.copytree(inverter / "devices", folder)
+    data = (folder / name).read_bytes()
+    (folder / name).write_bytes(data[: len(data) // 2])
+    assert layout.main(["--sizing", str(INVERTER), "--devices", str(folder), "--out", str(tmp_path / "gds")]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert error.startswith(f"layout: {folder / name}: not a readable GDS")
+
+
+def test_devices_with_a_bad_kit_keep_the_old_gds(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "devices"
+    folder.mkdir()
+    old = {name: f"old {name}\n" for name in ("nfet_w0p42_l0p15.gds", "pfet_w0p84_l0p15.gds")}
+    for name, text in old.items():
+        (folder / name).write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert devices.main(["--sizing", str(INVERTER), "--out", str(folder)]) == 1
+    assert "PDK_ROOT" in capsys.readouterr().err
+    assert {path.name: path.read_text() for path in folder.iterdir()} == old

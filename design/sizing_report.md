@@ -27,3 +27,10 @@ Delay for a 1 mV decision, equation (3), against 0.5 of the high phase of the cl
 | tt | 1.621 | 10.0 |
 | ss_cold | 2.085 | 17.241 |
 | ff_hot | 1.618 | 7.143 |
+
+## Files
+
+| File | Path | sha256 |
+|---|---|---|
+| Specification | specs/dldo.toml | 95e57467daf544451473802e34ee0e3447ceea69447fce40fb20bdde5cbdb948 |
+| Sizing file | design/sizing.json | 14218ae51c3e57d7b49d3a72c0b7bfcd8510cab7e0fd9bbab7365d3918e182cb |
