@@ -81,6 +81,14 @@ Layout
 
 The devices come from Magic's sky130 generators, one unit transistor each, and are placed and wired with klayout.db. Each cell has three rows. The input pair sits alone in the lowest row as D A B B A D, with its drains facing up. The other nfets share the middle row and the pfets the top row, each row on one shared guard ring. Every matched pair (MP1/MP2, MN5/MN6, MN3/MN4, MP3/MP4 and the latch halves in main_comparator) is mirrored about one axis, and the cross-coupled pairs sit next to that axis so OUTP and OUTN stay short. Ports are labelled on met4 in the top cell.
 
+The placer and router in athwart_sizer/layout.py follow these rules.
+
+- A common-centroid group and its dummies sit in an outer row of their own, turned so that the source and drain channel faces the inner row. The other devices of that type form the inner row next to the other type, which keeps the latch nets clear of the wide pair.
+- Units of a matched pair alternate their drain side, so every drain faces a drain of the other device across a shared ring bar and both drain nets see the same neighbours.
+- In each row the common-centroid groups hold the centre and the mirror pairs follow outwards. Pairs on the subcell's straps go innermost, then the cross-coupled pairs, and the member that the subcell's straps pull left is placed on the left. Single devices, which cannot be mirrored, sit at both ends away from the matched devices. Neighbouring units share a ring bar.
+- Straps of a matched pair are mirrored, and a net that maps to itself is strapped on the axis or mirrored. A port of a matched pair leaves the cell through its first strap and its mirror through the mirror strap.
+- A pair whose tracks overlap runs nested (first, second, then second, first) between two tracks of the row's bulk net, so both members see the same neighbours. A pair whose members lie on opposite sides of the axis shares one level.
+
 Capacitance per net, from ``signoff extract signoff/dldo.toml double_tail`` and ``main_comparator`` with the capacitors summed over each net's pieces:
 
 .. list-table::

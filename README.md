@@ -12,7 +12,11 @@ Set up and pass the tests (the command CI runs):
 
     make test
 
-Both commands create a virtual environment in .venv and install the package with its Python dependencies (numpy, scipy, sympy, spicelib, jinja2, klayout and pytest) from PyPI. Every one of them is served there, so no substitute is used.
+Check a specification file and print every field it holds:
+
+    .venv/bin/python -m athwart_sizer spec specs/dldo.toml
+
+Both make commands create a virtual environment in .venv and install the package with its Python dependencies (numpy, scipy, sympy, spicelib, jinja2, klayout and pytest) from PyPI. Every one of them is served there, so no substitute is used.
 
 ## Tools the project needs
 
@@ -30,10 +34,12 @@ Both commands create a virtual environment in .venv and install the package with
 
 ## Steps
 
+Every step runs from the project's root, and its default paths are relative to it. The size step writes the sizing file and its report as a pair under one lock. The sizing file records the path and sha256 of its specification, and the report names the sha256 of the sizing file it describes. Every reader refuses a sizing file whose report names another one, and every step that takes a specification refuses a sizing written from another specification, so a mixed or stale pair stops the build until `make size` runs again.
+
 | Make target | Writes |
 |---|---|
 | characterise | kit/*.csv, tables from ngspice runs on the kit (not run by CI, the tables are committed) |
-| size | design/sizing.json and design/sizing_report.md |
+| size | design/sizing.json and design/sizing_report.md, refusing with the field's name a specification that the kit tables do not cover |
 | views | build/xschem, build/netlist and build/benches |
 | devices | build/devices, one GDS per distinct device from Magic's generators |
 | layout | build/gds, one GDS per cell |
