@@ -64,6 +64,8 @@ CORNERS = (
     Corner("tt", "tt", 27.0),
     Corner("ss_cold", "ss", -40.0, "high"),
     Corner("ff_hot", "ff", 85.0, "low"),
+    Corner("sf", "sf", 27.0),
+    Corner("fs", "fs", 27.0),
 )
 
 

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -42,7 +43,9 @@ def test_pelgrom_table_covers_the_geometries():
 
 def test_drive_table_covers_the_corners():
     rows = characterise.read_drive(DRIVE)
-    assert DRIVE.read_text().split("\n")[0] == f"# {characterise.GENERATOR}"
+    # the drive table may come from a run of the drive sweeps alone
+    header = DRIVE.read_text().split("\n")[0]
+    assert re.fullmatch(rf"# {re.escape(characterise.GENERATOR)}( --only drive)?( --jobs \d+)?", header)
     for corner in characterise.CORNERS:
         for kind in characterise.MODELS:
             for length in characterise.DRIVE_LENGTHS:
