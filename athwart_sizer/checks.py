@@ -11,15 +11,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwart_sizer import paths, technology, templating
-from athwart_sizer.spec import SpecError, load_spec
+from athwart_sizer.spec import Corner, SpecError, load_spec
 
 NETLIST = paths.netlist("main_comparator")
 
 # BANDS
-DELAY_RATIO = (0.5, 2.0)
+DELAY_RATIO = (0.75, 1.3)  # simulated delay over predicted
+SUPPLY_RATIO = (0.7, 1.5)  # simulated current over predicted
+SIGMA_RATIO = (0.6, 1.35)  # measured sigma over predicted
 HIGH_PHASE_SHARE = 0.5
-SIGMA_RATIO = (0.5, 1.5)
-SUPPLY_RATIO = (0.5, 2.0)
 
 # DELAY BENCH
 CYCLES = 8
@@ -27,6 +27,13 @@ FIRST_MEASURED = 2
 STEPS_PER_PERIOD = 2000
 RUN_TIMEOUT_S = 300
 JOBS = 3
+RAIL_MARGIN = 0.1  # of VDD, Q and QB settled
+
+# SKEWS
+# not corners of the specification, so they run at the tt ceiling clock
+SKEWS = ("sf", "fs")
+SKEW_TEMPERATURE_C = 27.0
+SKEW_CLOCK_CORNER = "tt"
 
 # SUPPLY BENCH
 SKIPPED_CYCLES = 2
@@ -82,11 +89,26 @@ def prediction(path=paths.SIZING):
 
 
 def within(ratio, band):
-    """Open band, so a ratio on a limit fails."""
+    # open, so a ratio on a limit fails
     return band[0] < ratio < band[1]
 
 
 # DELAY
+
+
+def delay_corners(spec):
+    """Specification's corners, then the skews"""
+    try:
+        ceiling = spec.corner(SKEW_CLOCK_CORNER).clock_ceiling_mhz
+    except KeyError:
+        raise CheckError(f"the specification has no corner {SKEW_CLOCK_CORNER}") from None
+    names = {corner.name for corner in spec.corners}
+    skews = tuple(Corner(name, name, SKEW_TEMPERATURE_C, ceiling) for name in SKEWS if name not in names)
+    return tuple(spec.corners) + skews
+
+
+def high_phase_s(corner):
+    return 0.5e-6 / corner.clock_ceiling_mhz
 
 
 @dataclass(frozen=True)
@@ -113,10 +135,15 @@ class DelayRow:
         return self.in_band and self.in_high_phase
 
 
+def input_above(cycle):
+    """INP above INN, so Q rises"""
+    return cycle % 2 == 1
+
+
 def alternating_input(spec, period, first_edge, edge):
-    """PWL points of INP, a decision input above VREF in odd cycles and below in even ones."""
+    """INP points"""
     vref, step = spec.vref, spec.decision_input
-    levels = [vref + (step if cycle % 2 else -step) for cycle in range(1, CYCLES + 1)]
+    levels = [vref + (step if input_above(cycle) else -step) for cycle in range(1, CYCLES + 1)]
     points = [(0.0, levels[0])]
     for cycle in range(2, CYCLES + 1):
         change = first_edge + (cycle - 1) * period - period / 4
@@ -124,8 +151,13 @@ def alternating_input(spec, period, first_edge, edge):
     return points
 
 
+def settling_outputs(cycle):
+    """Output that rises, then the one that falls"""
+    return ("Q", "QB") if input_above(cycle) else ("QB", "Q")
+
+
 def delay_values(spec, corner, netlist, library):
-    period = 1.0 / spec.clock_ceiling_hz[corner.name]
+    period = 2 * high_phase_s(corner)
     first_edge = period / 2
     edge = period / 200
     vref = spec.vref
@@ -143,10 +175,13 @@ def delay_values(spec, corner, netlist, library):
         "high_time": period / 2 - edge,
         "vref": vref,
         "input_points": points,
-        "measured": [(cycle, first_edge + (cycle - 1) * period) for cycle in range(FIRST_MEASURED, CYCLES + 1)],
+        "measured": [(cycle, first_edge + (cycle - 1) * period, *settling_outputs(cycle))
+                     for cycle in range(FIRST_MEASURED, CYCLES + 1)],
         "step": period / STEPS_PER_PERIOD,
         "stop_time": first_edge + CYCLES * period,
         "half_vdd": spec.vin / 2,
+        "high_level": (1 - RAIL_MARGIN) * spec.vin,
+        "low_level": RAIL_MARGIN * spec.vin,
     }
 
 
@@ -155,7 +190,7 @@ def delay_deck(spec, corner, netlist, library):
 
 
 def measures(output, name):
-    """Values ngspice printed for measures NAME_<cycle>, as text, by cycle."""
+    """Printed text of NAME_<cycle>, by cycle"""
     pattern = rf"^\s*{name}_(\d+)\s*=\s*(\S+)"
     return {int(match.group(1)): match.group(2) for match in re.finditer(pattern, output, re.MULTILINE)}
 
@@ -172,19 +207,28 @@ def measured_value(found, name, cycle):
     return value
 
 
-def parse_delays(output, half_vdd, cycles=range(FIRST_MEASURED, CYCLES + 1)):
-    """Delay in seconds of each measured cycle, from ngspice's printed measures."""
-    levels, delays = measures(output, "level"), measures(output, "delay")
+def settling_time(found, name, cycle, period):
+    value = measured_value(found, name, cycle)
+    if value <= 0:
+        raise CheckError(f"measure {name}_{cycle} is not a positive delay: {value!r}")
+    # refuse a crossing found in a later cycle
+    if value >= period:
+        raise CheckError(f"measure {name}_{cycle} is {value:.4g} s, past the next clock edge, "
+                         f"so the output did not settle in cycle {cycle}")
+    return value
+
+
+def parse_delays(output, half_vdd, period, cycles=range(FIRST_MEASURED, CYCLES + 1)):
+    """Seconds to the later of Q and QB settling, by cycle"""
+    levels, rising, falling = measures(output, "level"), measures(output, "rise"), measures(output, "fall")
     found = []
     for cycle in cycles:
         level = measured_value(levels, "level", cycle)
         if level >= half_vdd:
             raise CheckError(f"OUTP and OUTN were not reset at clock edge {cycle} "
                              f"(the higher is at {level:.3f} V), so no decision is made")
-        delay = measured_value(delays, "delay", cycle)
-        if delay <= 0:
-            raise CheckError(f"measure delay_{cycle} is not a positive delay: {delay!r}")
-        found.append(delay)
+        found.append(max(settling_time(rising, "rise", cycle, period),
+                         settling_time(falling, "fall", cycle, period)))
     return found
 
 
@@ -220,11 +264,11 @@ def run_ngspice(deck, timeout=RUN_TIMEOUT_S, prefix="check_delay_"):
 
 def simulate_corner(spec, corner, netlist, library, timeout=RUN_TIMEOUT_S):
     output = run_ngspice(delay_deck(spec, corner, netlist, library), timeout)
-    return greatest_delay(parse_delays(output, spec.vin / 2))
+    return greatest_delay(parse_delays(output, spec.vin / 2, 2 * high_phase_s(corner)))
 
 
 def bench_inputs(netlist):
-    """The kit's model library, once the netlist and the library are found."""
+    """Model library, once the netlist is found"""
     if not Path(netlist).is_file():
         raise CheckError(f"netlist {netlist} is missing (make views)")
     try:
@@ -234,7 +278,7 @@ def bench_inputs(netlist):
 
 
 def run_all(tasks, jobs):
-    """Result of each named task, or the CheckError that stopped it."""
+    """Result or CheckError of each named task"""
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()}
         results = {}
@@ -247,11 +291,11 @@ def run_all(tasks, jobs):
 
 
 def simulate_delays(spec, netlist=NETLIST, jobs=JOBS, timeout=RUN_TIMEOUT_S):
-    """Greatest decision delay in seconds per corner, or the CheckError that stopped the corner."""
+    """Greatest delay in s or CheckError, by corner"""
     library = bench_inputs(netlist)
     tasks = {
         corner.name: (lambda corner=corner: simulate_corner(spec, corner, netlist, library, timeout))
-        for corner in spec.corners
+        for corner in delay_corners(spec)
     }
     return run_all(tasks, min(jobs, JOBS))
 
@@ -267,12 +311,11 @@ def positive_figures(table, keys, where):
 
 
 def predicted_delays(predicted, corners):
-    """prediction.delay_ns of the sizing file for each corner, in ns."""
+    """prediction.delay_ns, by corner"""
     return positive_figures(member(predicted, "delay_ns", "prediction"), corners, "prediction.delay_ns")
 
 
 def judge_delays(simulated_ns, predicted_ns, high_phase_ns):
-    """One row per simulated corner, delays in ns."""
     return [DelayRow(corner, finite(simulated, f"simulated delay at {corner}"), predicted_ns[corner],
                      high_phase_ns[corner])
             for corner, simulated in simulated_ns.items()]
@@ -288,24 +331,29 @@ def delay_verdict(row):
 
 
 def delay_table(rows, errors=None):
-    """Rows in their order, then the corners that failed to simulate."""
-    lines = [f"{'corner':10} {'simulated ns':>12} {'predicted ns':>12} {'ratio':>6} {'high phase ns':>13}  verdict"]
+    """Rows, then the corners that failed to simulate"""
+    lines = [f"{'corner':10} {'clock MHz':>9} {'simulated ns':>12} {'predicted ns':>12} {'sim/pred':>8} "
+             f"{'high phase ns':>13}  verdict"]
     for row in rows:
-        lines.append(f"{row.corner:10} {row.simulated_ns:12.3f} {row.predicted_ns:12.3f} {row.ratio:6.2f} "
-                     f"{row.high_phase_ns:13.3f}  {delay_verdict(row)}")
+        lines.append(f"{row.corner:10} {500 / row.high_phase_ns:9.3f} {row.simulated_ns:12.3f} "
+                     f"{row.predicted_ns:12.3f} {row.ratio:8.2f} {row.high_phase_ns:13.3f}  {delay_verdict(row)}")
     for corner, error in (errors or {}).items():
-        lines.append(f"{corner:10} {'-':>12} {'-':>12} {'-':>6} {'-':>13}  FAIL, {error}")
+        lines.append(f"{corner:10} {'-':>9} {'-':>12} {'-':>12} {'-':>8} {'-':>13}  FAIL, {error}")
+    lines.append(f"Delay from CLK at 50 % to the later of Q and QB within {RAIL_MARGIN * 100:g} % of its rail.")
+    lines.append(f"{' and '.join(SKEWS)} are not corners of the specification and run at the "
+                 f"{SKEW_CLOCK_CORNER} ceiling clock.")
     return "\n".join(lines)
 
 
 def check_delay(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=NETLIST, jobs=JOBS):
-    """Rows of the corners that simulated, and the errors of those that did not."""
+    """Rows of the simulated corners, and the errors of the others"""
     try:
         spec = load_spec(spec_path)
     except SpecError as error:
         raise CheckError(str(error)) from None
-    predicted = predicted_delays(prediction(sizing), [corner.name for corner in spec.corners])
-    high_phase_ns = {name: 0.5e9 / hertz for name, hertz in spec.clock_ceiling_hz.items()}
+    corners = delay_corners(spec)
+    predicted = predicted_delays(prediction(sizing), [corner.name for corner in corners])
+    high_phase_ns = {corner.name: high_phase_s(corner) * 1e9 for corner in corners}
     results = simulate_delays(spec, netlist, jobs)
     errors = {name: result for name, result in results.items() if isinstance(result, CheckError)}
     simulated = {name: result * 1e9 for name, result in results.items() if name not in errors}
@@ -332,7 +380,7 @@ class SupplyRow:
 
 
 def supply_clocks(spec):
-    """Clock in Hz of each supply figure, by its key in prediction."""
+    """Clock in Hz, by figure"""
     return {
         "supply_ua_steady": spec.steady_clock_hz,
         f"supply_ua_ceiling_{SUPPLY_CORNER}": spec.clock_ceiling_hz[SUPPLY_CORNER],
@@ -382,7 +430,7 @@ def single_measure(output, name):
 
 
 def measured_window(output, name):
-    """FROM and TO in s that ngspice printed for measure NAME."""
+    """Printed FROM and TO of NAME, in s"""
     match = re.search(rf"^\s*{name}\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", output, re.MULTILINE)
     if not match:
         raise CheckError(f"measure {name} names no window")
@@ -393,7 +441,7 @@ def measured_window(output, name):
 
 
 def parse_supply(output, window):
-    """Average VDD current in A over WINDOW in s, from ngspice's printed measure."""
+    """Average VDD current over the window, in A"""
     supply = single_measure(output, "supply")
     # check the window, since ngspice silently clips one past the end of the run
     start, end = measured_window(output, "supply")
@@ -413,7 +461,7 @@ def simulate_supply_run(spec, clock_hz, netlist, library, timeout=RUN_TIMEOUT_S)
 
 
 def simulate_supplies(spec, netlist=NETLIST, jobs=SUPPLY_JOBS, timeout=RUN_TIMEOUT_S):
-    """Average VDD current in A per figure, or the CheckError that stopped its run."""
+    """Average VDD current in A or CheckError, by figure"""
     library = bench_inputs(netlist)
     tasks = {
         figure: (lambda clock_hz=clock_hz: simulate_supply_run(spec, clock_hz, netlist, library, timeout))
@@ -423,12 +471,10 @@ def simulate_supplies(spec, netlist=NETLIST, jobs=SUPPLY_JOBS, timeout=RUN_TIMEO
 
 
 def predicted_supplies(predicted, figures):
-    """The sizing file's supply currents in uA, by key in prediction."""
     return positive_figures(predicted, figures, "prediction")
 
 
 def judge_supplies(simulated_ua, predicted_ua, clocks_hz):
-    """One row per simulated figure, currents in uA."""
     return [SupplyRow(figure, clocks_hz[figure], finite(simulated, f"simulated {figure}"), predicted_ua[figure])
             for figure, simulated in simulated_ua.items()]
 
@@ -438,19 +484,19 @@ def supply_verdict(row):
 
 
 def supply_table(rows, errors=None, clocks_hz=None):
-    """Rows in their order, then the figures that failed to simulate."""
-    lines = [f"{'figure':20} {'clock MHz':>9} {'simulated uA':>12} {'predicted uA':>12} {'ratio':>6}  verdict"]
+    """Rows, then the figures that failed to simulate"""
+    lines = [f"{'figure':20} {'clock MHz':>9} {'simulated uA':>12} {'predicted uA':>12} {'sim/pred':>8}  verdict"]
     for row in rows:
         lines.append(f"{row.figure:20} {row.clock_hz * 1e-6:9.3f} {row.simulated_ua:12.3f} {row.predicted_ua:12.3f} "
-                     f"{row.ratio:6.2f}  {supply_verdict(row)}")
+                     f"{row.ratio:8.2f}  {supply_verdict(row)}")
     for figure, error in (errors or {}).items():
         clock = f"{clocks_hz[figure] * 1e-6:9.3f}" if clocks_hz and figure in clocks_hz else f"{'-':>9}"
-        lines.append(f"{figure:20} {clock} {'-':>12} {'-':>12} {'-':>6}  FAIL, {error}")
+        lines.append(f"{figure:20} {clock} {'-':>12} {'-':>12} {'-':>8}  FAIL, {error}")
     return "\n".join(lines)
 
 
 def check_supply(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=NETLIST, jobs=SUPPLY_JOBS, timeout=RUN_TIMEOUT_S):
-    """Rows of the figures that simulated, the errors of those that did not, and the clocks."""
+    """Rows of the simulated figures, the errors of the others, and the clocks"""
     try:
         spec = load_spec(spec_path)
     except SpecError as error:
@@ -485,7 +531,7 @@ class SigmaResult:
 
 
 def report_sigma(report):
-    """Sigma in mV and sample count of the offset row in signoff's report.json."""
+    """Sigma in mV and sample count of the offset row"""
     spec = member(member(report, "checks", "report"), "spec", "report.checks")
     items = member(spec, "items", "report.checks.spec")
     if not isinstance(items, list):
@@ -524,8 +570,8 @@ def offset_table(result):
     verdict = "pass" if result.passed else f"ratio outside {SIGMA_RATIO[0]:g} to {SIGMA_RATIO[1]:g}"
     figure = f"offset sigma, {result.samples} samples"
     return "\n".join([
-        f"{'figure':26} {'measured mV':>11} {'predicted mV':>12} {'ratio':>6}  verdict",
-        f"{figure:26} {result.measured_mv:11.3f} {result.predicted_mv:12.3f} {result.ratio:6.2f}  {verdict}",
+        f"{'figure':26} {'measured mV':>11} {'predicted mV':>12} {'meas/pred':>9}  verdict",
+        f"{figure:26} {result.measured_mv:11.3f} {result.predicted_mv:12.3f} {result.ratio:9.2f}  {verdict}",
     ])
 
 

@@ -5,7 +5,7 @@ import math
 import scipy.optimize
 
 from athwart_sizer import equations, paths, topology
-from athwart_sizer.checks import DELAY_RATIO
+from athwart_sizer.checks import DELAY_RATIO, RAIL_MARGIN, CheckError, delay_corners
 from athwart_sizer.spec import SpecError, load_spec, write_atomically
 from athwart_sizer.tables import Tables
 from athwart_sizer.technology import MINIMUM_WIDTH
@@ -154,14 +154,69 @@ def node_capacitances(tables, corner, sizes):
     return output, node
 
 
+def tail_capacitance(tables, corner, sizes):
+    length = sizes["input_pair"][1]
+    width = sizes["input_pair"][0] * sizes["input_units"]
+    # the pair's source share of its channel in saturation, both sides
+    channel = 2 * 2 / 3 * tables.cgg_per_um2(corner, "nfet", length) * width * length
+    junctions = drain_cap(tables, corner, "nfet", (2 * width, SHORT)) + drain_cap(tables, corner, "nfet", sizes["tail1"])
+    return channel + junctions
+
+
+def latch_node_capacitance(tables, corner, sizes):
+    """Q or QB"""
+    pfet, nfet = sizes["logic_p"], sizes["logic_n"]
+    return (gate_cap(tables, corner, "pfet", pfet) + gate_cap(tables, corner, "nfet", nfet)
+            + drain_cap(tables, corner, "pfet", pfet) + 2 * drain_cap(tables, corner, "nfet", nfet))
+
+
+def triode_current(spec, tables, corner, kind, size, drain_voltage):
+    """Square law below saturation, from the full-on current"""
+    overdrive = spec.vin - tables.vt(corner, kind, size[1])
+    share = min(drain_voltage / overdrive, 1.0)
+    return tables.id_per_um(corner, kind, size[1]) * size[0] * share * (2 - share)
+
+
+def tail_point(spec, tables, corner, sizes):
+    """TAIL voltage and MT1 current while the pair integrates"""
+    length = sizes["input_pair"][1]
+    width = sizes["input_pair"][0] * sizes["input_units"]
+
+    # MT1 is in triode, so its current and the tail voltage set each other
+    def excess(voltage):
+        current = triode_current(spec, tables, corner, "nfet", sizes["tail1"], voltage)
+        return spec.vref - tables.gate_voltage(corner, "nfet", length, current / 2 / width) - voltage
+
+    top = spec.vref - tables.vt(corner, "nfet", length)
+    if top <= 0 or excess(top) >= 0:
+        raise SizingError(f"ladder.tap_ratio: VREF {spec.vref:.3f} V leaves the input pair no tail voltage at {corner}")
+    voltage = scipy.optimize.brentq(excess, 1e-4 * top, top, xtol=1e-6)
+    return voltage, triode_current(spec, tables, corner, "nfet", sizes["tail1"], voltage)
+
+
+def integrating_overdrive(spec, tables, corner, sizes, tail_voltage):
+    return max(spec.vref - tail_voltage - tables.vt(corner, "nfet", sizes["input_pair"][1]), 0.02)
+
+
+def set_reset_time(spec, tables, corner, sizes):
+    """One NOR output to its low margin, then the other to its high one"""
+    load = latch_node_capacitance(tables, corner, sizes)
+    swing = (1 - RAIL_MARGIN) * spec.vin
+    pfet, nfet = sizes["logic_p"], sizes["logic_n"]
+    pull_down = tables.id_per_um(corner, "nfet", nfet[1]) * nfet[0]
+    # two pfets in series, half the current of one
+    pull_up = tables.id_per_um(corner, "pfet", pfet[1]) * pfet[0] / 2
+    return load * swing * (1 / pull_down + 1 / pull_up)
+
+
 def delay(spec, tables, corner, sizes):
-    """Integration down to MN5's threshold, then equation (3)."""
+    """Integration, equation (3), then the set-reset latch"""
     output, node = node_capacitances(tables, corner, sizes)
-    tail1 = tail1_current(tables, corner, sizes["tail1"])
+    voltage, tail1 = tail_point(spec, tables, corner, sizes)
     tail2 = tables.id_per_um(corner, "pfet", sizes["tail2"][1]) * sizes["tail2"][0]
     threshold = tables.vt(corner, "nfet", sizes["reset_n"][1])
     integration = integration_time(spec, tables, corner, sizes)
-    overdrive = max(pair_overdrive(spec, tables, corner, sizes), 0.02)
+    overdrive = integrating_overdrive(spec, tables, corner, sizes, voltage)
     input_gm = tail1 / overdrive
     reset_gm = tables.gm_per_um(corner, "nfet", sizes["reset_n"][1]) * sizes["reset_n"][0]
     inverter_gm = (
@@ -171,13 +226,17 @@ def delay(spec, tables, corner, sizes):
     latch = equations.comparator_delay(
         threshold, output, tail2, inverter_gm, spec.vin, node, input_gm, reset_gm, spec.decision_input
     )
-    return integration + latch
+    return integration + latch + set_reset_time(spec, tables, corner, sizes)
 
 
 def integration_time(spec, tables, corner, sizes):
+    """FN and FP from VDD to MN5's threshold"""
     _, node = node_capacitances(tables, corner, sizes)
     threshold = tables.vt(corner, "nfet", sizes["reset_n"][1])
-    return node * (spec.vin - threshold) / (tail1_current(tables, corner, sizes["tail1"]) / 2)
+    voltage, current = tail_point(spec, tables, corner, sizes)
+    # TAIL falls by the pair's overdrive before the pair conducts
+    settling = tail_capacitance(tables, corner, sizes) * integrating_overdrive(spec, tables, corner, sizes, voltage)
+    return (2 * node * (spec.vin - threshold) + settling) / current
 
 
 def supply_charge(spec, tables, sizes):
@@ -187,14 +246,17 @@ def supply_charge(spec, tables, sizes):
     pair_gate = sizes["input_pair"][0] * sizes["input_units"] * length
     # the precharge also refills the pair's channel, fully on at the end of each decision
     channel = 2 * tables.cgg_per_um2("tt", "nfet", length) * pair_gate * (spec.vref - tables.vt("tt", "nfet", length))
-    # MT2 conducts into MN5 and MN6 while FN and FP fall, a ramp over the integration
+    # MP3 and MP4 conduct into MN5 and MN6 until FN and FP fall past their threshold, MT2 in series
+    pull_up = 2 * tables.id_per_um("tt", "pfet", sizes["latch_p"][1]) * sizes["latch_p"][0]
     tail2 = tables.id_per_um("tt", "pfet", sizes["tail2"][1]) * sizes["tail2"][0]
-    crowbar = tail2 * integration_time(spec, tables, "tt", sizes) / 2
+    crowbar = integration_time(spec, tables, "tt", sizes) / (1 / pull_up + 1 / tail2)
     inverter = gate_cap(tables, "tt", "pfet", sizes["tail2"]) * spec.vin
     return {
         "preamplifier": 2 * node * spec.vin + channel,
         "latch": output * spec.vin + crowbar,
         "clock inverter": inverter,
+        # one of Q and QB rises each decision
+        "set-reset latch": latch_node_capacitance(tables, "tt", sizes) * spec.vin,
     }
 
 
@@ -203,7 +265,12 @@ def supply_current(spec, tables, sizes, clock_hz):
 
 
 def high_phases(spec):
-    return {corner.name: 0.5 / spec.clock_ceiling_hz[corner.name] for corner in spec.corners}
+    """High phase of the ceiling clock in s, by checked corner"""
+    try:
+        corners = delay_corners(spec)
+    except CheckError as error:
+        raise SizingError(str(error)) from None
+    return {corner.name: 0.5e-6 / corner.clock_ceiling_mhz for corner in corners}
 
 
 # SIZING
@@ -279,8 +346,9 @@ def report(spec, sizes, prediction):
         f"| Supply current at the tt ceiling | {prediction['supply_ua_ceiling_tt']} uA |",
         f"| Comparator share of the quiescent budget | {spec.quiescent.comparators_ua} uA |",
         "",
-        f"Delay for a {spec.comparator.decision_input_mv:g} mV decision, equation (3), "
-        f"against {DELAY_MARGIN:g} of the high phase of the clock ceiling:",
+        f"Delay from the clock to Q and QB for a {spec.comparator.decision_input_mv:g} mV decision "
+        f"(integration, equation (3) and the set-reset latch), against {DELAY_MARGIN:g} of the high phase "
+        f"of the clock ceiling. sf and fs are not corners of the specification and are held to the tt ceiling.",
         "",
         "| Corner | Delay (ns) | High phase (ns) |",
         "|---|---|---|",

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import subprocess
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from athwart_sizer import checks, paths
-from athwart_sizer.spec import load_spec
+from athwart_sizer.spec import Corner, load_spec
 
 CASES = Path(__file__).parent / "cases"
 SIZING = CASES / "checks_sizing.json"
@@ -23,8 +24,8 @@ def offset(name):
 def test_offset_good_report_passes():
     result = offset("checks_report_good.json")
     assert result.samples == 40
-    assert result.measured_mv == pytest.approx(1.1712849634)
-    assert result.ratio == pytest.approx(0.5856, abs=1e-3)
+    assert result.measured_mv == pytest.approx(1.7654282637)
+    assert result.ratio == pytest.approx(0.8827, abs=1e-3)
     assert result.passed
 
 
@@ -34,15 +35,24 @@ def test_offset_just_past_a_limit_fails(name):
 
 
 @pytest.mark.parametrize("sigma, passed", [
-    (2.0 * checks.SIGMA_RATIO[0] * 0.999, False),
-    (2.0 * checks.SIGMA_RATIO[0], False),
-    (2.0 * checks.SIGMA_RATIO[0] * 1.001, True),
-    (2.0 * checks.SIGMA_RATIO[1] * 0.999, True),
-    (2.0 * checks.SIGMA_RATIO[1], False),
-    (2.0 * checks.SIGMA_RATIO[1] * 1.001, False),
+    (1.19, False),
+    (1.2, False),
+    (1.21, True),
+    (2.69, True),
+    (2.7, False),
+    (2.71, False),
 ])
 def test_offset_band_limits(sigma, passed):
     assert checks.SigmaResult(sigma, 2.0, 40).passed is passed
+
+
+# a 40-sample sigma lies within 0.78 to 1.22 of the true one for 95 % of seeds
+@pytest.mark.parametrize("spread", [0.78, 1.0, 1.22])
+def test_offset_band_catches_a_factor_of_two_over_the_sample_spread(spread):
+    measured = 1.77 * spread
+    assert checks.SigmaResult(measured, 2.00, 40).passed
+    assert not checks.SigmaResult(measured, 2.00 * 2, 40).passed
+    assert not checks.SigmaResult(measured, 2.00 / 2, 40).passed
 
 
 @pytest.mark.parametrize("path, words", [
@@ -68,18 +78,23 @@ def test_offset_missing_sizing_fails(capsys):
 def test_offset_command_prints_a_table(capsys):
     assert checks.main(["offset", str(CASES / "checks_report_good.json"), "--sizing", str(SIZING)]) == 0
     output = capsys.readouterr().out
-    assert re.search(r"offset sigma, 40 samples\s+1\.171\s+2\.000\s+0\.59\s+pass", output)
+    assert "meas/pred" in output.splitlines()[0]
+    assert re.search(r"offset sigma, 40 samples\s+1\.765\s+2\.000\s+0\.88\s+pass", output)
 
 
 # DELAY PARSING
 
+PERIOD = 2e-8
 
-def ngspice_output(delays, levels=None):
-    levels = levels or [0.0] * len(delays)
+
+def ngspice_output(rises, falls=None, levels=None):
+    falls = falls or ["1e-09"] * len(rises)
+    levels = levels or [0.0] * len(rises)
     lines = ["No. of Data Rows : 17146"]
-    for cycle, (delay, level) in enumerate(zip(delays, levels), start=2):
+    for cycle, (rise, fall, level) in enumerate(zip(rises, falls, levels), start=2):
         lines.append(f"level_{cycle}             =  {level}")
-        lines.append(f"delay_{cycle}             =  {delay} targ=  1.5e-08 trig=  1.0e-08")
+        lines.append(f"rise_{cycle}              =  {rise} targ=  1.5e-08 trig=  1.0e-08")
+        lines.append(f"fall_{cycle}              =  {fall} targ=  1.5e-08 trig=  1.0e-08")
     return "\n".join(lines) + "\n"
 
 
@@ -90,28 +105,44 @@ CYCLES = range(2, 5)
     ["4.3e-09", "4.2e-09", "4.1e-09"],
     ["4.1e-09", "4.2e-09", "4.3e-09"],
 ])
-def test_delay_picks_the_greatest_in_either_order(delays):
-    parsed = checks.parse_delays(ngspice_output(delays), 0.6, CYCLES)
+def test_delay_picks_the_greatest_cycle_in_either_order(delays):
+    parsed = checks.parse_delays(ngspice_output(delays), 0.6, PERIOD, CYCLES)
     assert parsed == [float(value) for value in delays]
     assert checks.greatest_delay(parsed) == pytest.approx(4.3e-9)
 
 
-def test_delay_failed_measure_fails():
-    output = ngspice_output(["4.1e-09", "4.2e-09", "4.3e-09"]).replace("delay_3 ", "other_3 ")
-    with pytest.raises(checks.CheckError, match="delay_3 failed or is missing"):
-        checks.parse_delays(output, 0.6, CYCLES)
+def test_delay_takes_the_later_of_q_and_qb_in_either_order():
+    output = ngspice_output(["3.1e-09", "4.5e-09", "3.3e-09"], ["4.0e-09", "3.5e-09", "3.3e-09"])
+    assert checks.parse_delays(output, 0.6, PERIOD, CYCLES) == [4.0e-9, 4.5e-9, 3.3e-9]
+
+
+@pytest.mark.parametrize("measure", ["rise_3", "fall_3"])
+def test_delay_output_short_of_its_level_fails(measure):
+    output = ngspice_output(["4.1e-09", "4.2e-09", "4.3e-09"]).replace(f"{measure} ", "other ")
+    with pytest.raises(checks.CheckError, match=f"{measure} failed or is missing"):
+        checks.parse_delays(output, 0.6, PERIOD, CYCLES)
+
+
+@pytest.mark.parametrize("value, settled", [("1.99e-08", True), ("2.0e-08", False), ("3.1e-08", False)])
+def test_delay_crossing_in_a_later_cycle_fails(value, settled):
+    output = ngspice_output(["4.1e-09", "4.2e-09", "4.3e-09"], ["4.1e-09", value, "4.3e-09"])
+    if settled:
+        assert checks.parse_delays(output, 0.6, PERIOD, CYCLES)[1] == float(value)
+    else:
+        with pytest.raises(checks.CheckError, match="did not settle in cycle 3"):
+            checks.parse_delays(output, 0.6, PERIOD, CYCLES)
 
 
 def test_delay_unreset_outputs_fail():
     output = ngspice_output(["4.1e-09", "4.2e-09", "4.3e-09"], levels=[0.0, 1.27, 0.0])
     with pytest.raises(checks.CheckError, match="not reset at clock edge 3"):
-        checks.parse_delays(output, 0.6, CYCLES)
+        checks.parse_delays(output, 0.6, PERIOD, CYCLES)
 
 
-@pytest.mark.parametrize("value", ["nan", "failed", "-4.1e-09"])
+@pytest.mark.parametrize("value", ["nan", "failed", "-4.1e-09", "0"])
 def test_delay_bad_number_fails(value):
-    with pytest.raises(checks.CheckError, match="delay_2"):
-        checks.parse_delays(ngspice_output([value, "4.2e-09", "4.3e-09"]), 0.6, CYCLES)
+    with pytest.raises(checks.CheckError, match="rise_2"):
+        checks.parse_delays(ngspice_output([value, "4.2e-09", "4.3e-09"]), 0.6, PERIOD, CYCLES)
 
 
 def test_delay_no_cycle_fails():
@@ -119,19 +150,55 @@ def test_delay_no_cycle_fails():
         checks.greatest_delay([])
 
 
+# DELAY CORNERS
+
+
+def test_delay_corners_add_the_skews_at_the_tt_clock():
+    spec = load_spec(paths.SPEC)
+    corners = checks.delay_corners(spec)
+    assert [corner.name for corner in corners] == ["tt", "ss_cold", "ff_hot", "sf", "fs"]
+    for corner in corners[3:]:
+        assert (corner.process, corner.temperature_c, corner.clock_ceiling_mhz) == (corner.name, 27.0, 50.0)
+
+
+def test_delay_corners_keep_a_skew_the_specification_names():
+    spec = load_spec(paths.SPEC)
+    own = Corner("sf", "sf", 85.0, 60.0)
+    spec = dataclasses.replace(spec, corners=spec.corners + (own,))
+    corners = checks.delay_corners(spec)
+    assert [corner.name for corner in corners] == ["tt", "ss_cold", "ff_hot", "sf", "fs"]
+    assert corners[3] == own
+
+
+def test_delay_corners_need_the_tt_clock():
+    spec = load_spec(paths.SPEC)
+    spec = dataclasses.replace(spec, corners=(spec.corner("ss_cold"),))
+    with pytest.raises(checks.CheckError, match="no corner tt"):
+        checks.delay_corners(spec)
+
+
 # DELAY DECISION
 
 PREDICTED = {"tt": 2.0}
 WIDE = {"tt": 100.0}
 
+# make check on the schematic netlist: simulated and predicted ns
+DELAYS = {
+    "tt": (3.023, 2.828),
+    "ss_cold": (4.019, 3.474),
+    "ff_hot": (2.749, 2.706),
+    "sf": (3.038, 2.574),
+    "fs": (3.141, 3.134),
+}
+
 
 @pytest.mark.parametrize("simulated, passed", [
-    (2.0 * checks.DELAY_RATIO[0] * 0.999, False),
-    (2.0 * checks.DELAY_RATIO[0], False),
-    (2.0 * checks.DELAY_RATIO[0] * 1.001, True),
-    (2.0 * checks.DELAY_RATIO[1] * 0.999, True),
-    (2.0 * checks.DELAY_RATIO[1], False),
-    (2.0 * checks.DELAY_RATIO[1] * 1.001, False),
+    (1.49, False),
+    (1.5, False),
+    (1.51, True),
+    (2.59, True),
+    (2.6, False),
+    (2.61, False),
 ])
 def test_delay_ratio_band(simulated, passed):
     (row,) = checks.judge_delays({"tt": simulated}, PREDICTED, WIDE)
@@ -139,10 +206,18 @@ def test_delay_ratio_band(simulated, passed):
     assert row.passed is passed
 
 
+@pytest.mark.parametrize("corner", DELAYS)
+def test_delay_band_catches_a_factor_of_two(corner):
+    simulated, predicted = DELAYS[corner]
+    for factor, passed in ((1.0, True), (2.0, False), (0.5, False)):
+        (row,) = checks.judge_delays({corner: simulated}, {corner: predicted * factor}, {corner: 100.0})
+        assert row.in_band is passed
+
+
 @pytest.mark.parametrize("high_phase, passed", [
-    (2.0 / checks.HIGH_PHASE_SHARE * 1.001, True),
-    (2.0 / checks.HIGH_PHASE_SHARE, False),
-    (2.0 / checks.HIGH_PHASE_SHARE * 0.999, False),
+    (4.01, True),
+    (4.0, False),
+    (3.99, False),
 ])
 def test_delay_half_high_phase(high_phase, passed):
     (row,) = checks.judge_delays({"tt": 2.0}, PREDICTED, {"tt": high_phase})
@@ -151,11 +226,16 @@ def test_delay_half_high_phase(high_phase, passed):
 
 
 def test_delay_table_names_each_failure():
-    rows = checks.judge_delays({"tt": 4.2, "ff_hot": 4.1}, {"tt": 2.5, "ff_hot": 2.0}, {"tt": 10.0, "ff_hot": 7.143})
+    rows = checks.judge_delays({"tt": 2.6, "ff_hot": 4.1, "sf": 3.0}, {"tt": 2.5, "ff_hot": 2.0, "sf": 2.8},
+                               {"tt": 10.0, "ff_hot": 7.143, "sf": 10.0})
     table = checks.delay_table(rows, {"ss_cold": checks.CheckError("no decision")}).splitlines()
-    assert table[1].split()[:4] == ["tt", "4.200", "2.500", "1.68"] and table[1].endswith("pass")
+    assert table[0].split()[:8] == ["corner", "clock", "MHz", "simulated", "ns", "predicted", "ns", "sim/pred"]
+    assert table[1].split()[:5] == ["tt", "50.000", "2.600", "2.500", "1.04"] and table[1].endswith("pass")
     assert "ratio outside" in table[2] and "high phase" in table[2]
-    assert table[3].startswith("ss_cold") and table[3].endswith("FAIL, no decision")
+    assert table[3].split()[:2] == ["sf", "50.000"] and table[3].endswith("pass")
+    assert table[4].startswith("ss_cold") and table[4].endswith("FAIL, no decision")
+    assert "later of Q and QB within 10 % of its rail" in table[5]
+    assert table[6] == "sf and fs are not corners of the specification and run at the tt ceiling clock."
 
 
 def test_delay_prediction_must_cover_each_corner():
@@ -175,8 +255,21 @@ def test_delay_deck_alternates_the_input():
     levels = [float(value) for value in points[1::2]]
     signs = [round((level - spec.vref) / spec.decision_input) for level in levels[0::2]]
     assert signs == [1 if cycle % 2 else -1 for cycle in range(1, checks.CYCLES + 1)]
-    cycles = [int(cycle) for cycle in re.findall(r"^meas tran delay_(\d+) ", deck, re.MULTILINE)]
-    assert cycles == list(range(checks.FIRST_MEASURED, checks.CYCLES + 1))
+    rises = re.findall(r"^meas tran rise_(\d+) .* RISE=\1 TARG v\((\w+)\) VAL=(\S+) TD=\S+ RISE=1$", deck, re.MULTILINE)
+    falls = re.findall(r"^meas tran fall_(\d+) .* RISE=\1 TARG v\((\w+)\) VAL=(\S+) TD=\S+ FALL=1$", deck, re.MULTILINE)
+    cycles = range(checks.FIRST_MEASURED, checks.CYCLES + 1)
+    assert rises == [(str(cycle), "Q" if cycle % 2 else "QB", "1.08") for cycle in cycles]
+    assert falls == [(str(cycle), "QB" if cycle % 2 else "Q", "0.12") for cycle in cycles]
+
+
+def test_delay_deck_runs_a_skew_at_the_tt_clock():
+    spec = load_spec(paths.SPEC)
+    corner = checks.delay_corners(spec)[-1]
+    deck = checks.delay_deck(spec, corner, CASES / "absent.spice", "/kit/sky130A/libs.tech/combined/sky130.lib.spice")
+    assert "\n.lib /kit/sky130A/libs.tech/combined/sky130.lib.spice fs\n" in deck
+    assert "\n.temp 27\n" in deck
+    pulse = re.search(r"^VCLK CLK 0 PULSE\((.*)\)$", deck, re.MULTILINE).group(1).split()
+    assert float(pulse[6]) == pytest.approx(20e-9)
 
 
 def test_delay_missing_netlist_fails_without_simulating(capsys):
@@ -263,18 +356,29 @@ def test_supply_deck_averages_whole_periods_after_two_cycles():
 
 CLOCKS = {"supply_ua_steady": 8e6}
 
+# make check: simulated and predicted uA, schematic then extracted netlist
+SUPPLIES = [(4.457, 4.14), (24.780, 25.88), (5.269, 4.14), (29.083, 25.88)]
+
 
 @pytest.mark.parametrize("simulated, passed", [
-    (1.35 * checks.SUPPLY_RATIO[0] * 0.999, False),
-    (1.35 * checks.SUPPLY_RATIO[0], False),
-    (1.35 * checks.SUPPLY_RATIO[0] * 1.001, True),
-    (1.35 * checks.SUPPLY_RATIO[1] * 0.999, True),
-    (1.35 * checks.SUPPLY_RATIO[1], False),
-    (1.35 * checks.SUPPLY_RATIO[1] * 1.001, False),
+    (1.39, False),
+    (1.4, False),
+    (1.41, True),
+    (2.99, True),
+    (3.0, False),
+    (3.01, False),
 ])
 def test_supply_ratio_band(simulated, passed):
-    (row,) = checks.judge_supplies({"supply_ua_steady": simulated}, {"supply_ua_steady": 1.35}, CLOCKS)
+    (row,) = checks.judge_supplies({"supply_ua_steady": simulated}, {"supply_ua_steady": 2.0}, CLOCKS)
     assert row.passed is passed
+
+
+@pytest.mark.parametrize("simulated, predicted", SUPPLIES)
+def test_supply_band_catches_a_factor_of_two(simulated, predicted):
+    for factor, passed in ((1.0, True), (2.0, False), (0.5, False)):
+        (row,) = checks.judge_supplies({"supply_ua_steady": simulated}, {"supply_ua_steady": predicted * factor},
+                                       CLOCKS)
+        assert row.passed is passed
 
 
 def test_supply_table_names_each_failure():
@@ -282,6 +386,7 @@ def test_supply_table_names_each_failure():
     rows = checks.judge_supplies({"supply_ua_steady": 2.0}, {"supply_ua_steady": 1.35}, clocks)
     table = checks.supply_table(rows, {"supply_ua_ceiling_tt": checks.CheckError("measure supply failed")},
                                 clocks).splitlines()
+    assert "sim/pred" in table[0]
     assert table[1].split()[:5] == ["supply_ua_steady", "8.000", "2.000", "1.350", "1.48"]
     assert table[1].endswith("pass")
     assert table[2].startswith("supply_ua_ceiling_tt") and "50.000" in table[2]

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import shutil
@@ -34,8 +35,71 @@ def test_pair_meets_the_sigma_share():
     sizes, prediction = sizing.size(spec, Tables.load(ROOT / "kit"))
     assert prediction["offset_sigma_mv"] <= spec.accuracy.comparator_sigma_mv
     assert sizes["input_pair"][0] >= 0.42
+
+
+def test_delay_with_the_model_error_fits_half_the_high_phase_at_each_checked_corner():
+    spec = load_spec(ROOT / "specs/dldo.toml")
+    _, prediction = sizing.size(spec, Tables.load(ROOT / "kit"))
+    assert list(prediction["delay_ns"]) == ["tt", "ss_cold", "ff_hot", "sf", "fs"]
+    assert prediction["high_phase_ns"]["sf"] == prediction["high_phase_ns"]["fs"] == 10.0
     for corner, value in prediction["delay_ns"].items():
-        assert value <= sizing.DELAY_MARGIN * prediction["high_phase_ns"][corner]
+        assert 1.3 * value <= 0.5 * prediction["high_phase_ns"][corner]
+
+
+# DELAY AND SUPPLY ESTIMATES
+
+
+@pytest.fixture(scope="module")
+def design():
+    spec = load_spec(ROOT / "specs/dldo.toml")
+    tables = Tables.load(ROOT / "kit")
+    sizes, _ = sizing.size(spec, tables)
+    return spec, tables, sizes
+
+
+@pytest.mark.parametrize("drain_voltage, share", [(0.0, 0.0), (0.3, 0.75), (0.6, 1.0), (0.9, 1.0)])
+def test_triode_current_follows_the_square_law_up_to_saturation(design, drain_voltage, share):
+    spec, tables, sizes = design
+    tables = Tables(tables.pelgrom, [dict(row) for row in tables.drive])
+    for row in tables.drive:
+        if (row["corner"], row["type"], row["quantity"]) == ("tt", "nfet", "vt") and row["l_um"] == 1.0:
+            row["value"] = spec.vin - 0.6
+    full_on = tables.id_per_um("tt", "nfet", 2.0) * 4.0
+    current = sizing.triode_current(spec, tables, "tt", "nfet", (4.0, 2.0), drain_voltage)
+    assert current == pytest.approx(share * full_on)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "sf", "fs"])
+def test_tail_point_carries_the_pair_current_at_vref(design, corner):
+    spec, tables, sizes = design
+    voltage, current = sizing.tail_point(spec, tables, corner, sizes)
+    width = sizes["input_pair"][0] * sizes["input_units"]
+    gate = tables.gate_voltage(corner, "nfet", sizes["input_pair"][1], current / 2 / width)
+    assert spec.vref - voltage == pytest.approx(gate, abs=1e-4)
+    assert 0 < voltage < spec.vin - tables.vt(corner, "nfet", sizes["tail1"][1])
+    assert current < sizing.tail1_current(tables, corner, sizes["tail1"])
+
+
+def test_tail_point_without_room_under_vref_names_the_field(design):
+    spec, tables, sizes = design
+    low = dataclasses.replace(spec, ladder=dataclasses.replace(spec.ladder, tap_ratio=0.4))
+    with pytest.raises(sizing.SizingError, match="ladder.tap_ratio"):
+        sizing.tail_point(low, tables, "tt", sizes)
+
+
+def test_delay_adds_the_set_reset_latch(design):
+    spec, tables, sizes = design
+    latch = sizing.set_reset_time(spec, tables, "tt", sizes)
+    assert 0 < latch < sizing.delay(spec, tables, "tt", sizes) - sizing.integration_time(spec, tables, "tt", sizes)
+    # the series pfets are weakest at ss_cold
+    assert sizing.set_reset_time(spec, tables, "ss_cold", sizes) > latch
+
+
+def test_supply_charge_counts_the_set_reset_latch(design):
+    spec, tables, sizes = design
+    charge = sizing.supply_charge(spec, tables, sizes)
+    assert charge["set-reset latch"] == pytest.approx(sizing.latch_node_capacitance(tables, "tt", sizes) * spec.vin)
+    assert sizing.supply_current(spec, tables, sizes, 50e6) == pytest.approx(sum(charge.values()) * 50e6)
 
 
 def test_tighter_share_is_met(project):

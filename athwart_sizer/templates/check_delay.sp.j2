@@ -1,4 +1,4 @@
-decision delay of main_comparator at {{ corner }}
+delay of main_comparator to Q and QB at {{ corner }}
 * Written by python -m athwart_sizer.checks delay from athwart_sizer/templates/check_delay.sp.j2.
 
 .lib {{ library }} {{ process }}
@@ -17,17 +17,18 @@ VINP INP 0 PWL({% for time, value in input_points %}{{ time | number }} {{ value
 
 XDUT VDD VSS CLK INP INN Q QB main_comparator
 
-* decision, whichever output rises first
+* reset check, the higher of OUTP and OUTN
 BDECISION DECISION 0 V=max(v(xdut.OUTP), v(xdut.OUTN))
 
 .control
 set num_threads=1
 tran {{ step | number }} {{ stop_time | number }}
 
-* both outputs low at each measured edge, then the first to rise
-{% for cycle, edge_time in measured %}
+* OUTP and OUTN low at each measured edge, then Q and QB within the margin of their rails
+{% for cycle, edge_time, rising, falling in measured %}
 meas tran level_{{ cycle }} FIND v(DECISION) AT={{ edge_time | number }}
-meas tran delay_{{ cycle }} TRIG v(CLK) VAL={{ half_vdd | number }} RISE={{ cycle }} TARG v(DECISION) VAL={{ half_vdd | number }} TD={{ edge_time | number }} RISE=1
+meas tran rise_{{ cycle }} TRIG v(CLK) VAL={{ half_vdd | number }} RISE={{ cycle }} TARG v({{ rising }}) VAL={{ high_level | number }} TD={{ edge_time | number }} RISE=1
+meas tran fall_{{ cycle }} TRIG v(CLK) VAL={{ half_vdd | number }} RISE={{ cycle }} TARG v({{ falling }}) VAL={{ low_level | number }} TD={{ edge_time | number }} FALL=1
 {% endfor %}
 .endc
 .end

@@ -12,7 +12,7 @@ C {ipin.sym} -160 160 0 0 {name=p5 lab=INN}
 C {opin.sym} -160 200 0 0 {name=p6 lab=OUTP}
 C {opin.sym} -160 240 0 0 {name=p7 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 120 100 0 0 {name=MT1
-W=2
+W=4
 L=2
 nf=1
 mult=1
@@ -36,7 +36,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 120 300 0 0 {name=M1_1
-W=12.45
+W=21.1
 L=1
 nf=1
 mult=1
@@ -44,7 +44,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M1_2
-W=12.45
+W=21.1
 L=1
 nf=1
 mult=1
@@ -52,7 +52,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 680 300 0 0 {name=M2_1
-W=12.45
+W=21.1
 L=1
 nf=1
 mult=1
@@ -60,7 +60,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=M2_2
-W=12.45
+W=21.1
 L=1
 nf=1
 mult=1
@@ -68,7 +68,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1240 300 0 0 {name=MD_1
-W=12.45
+W=21.1
 L=1
 nf=1
 mult=1
@@ -76,7 +76,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1520 300 0 0 {name=MD_2
-W=12.45
+W=21.1
 L=1
 nf=1
 mult=1
