@@ -46,6 +46,7 @@ SUPPLY_EDGE_S = 100e-12
 # SIGNOFF REPORT
 SIGMA_ROW = "comparator_offset_sigma"
 SIGMA_SAMPLES = 40
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
 
 
 class CheckError(Exception):
@@ -59,14 +60,18 @@ def environment():
 def read_json(path, what):
     path = Path(path)
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except FileNotFoundError:
         raise CheckError(f"{what} {path} is missing") from None
     except OSError as error:
         raise CheckError(f"{what} {path} cannot be read ({error.strerror})") from None
     try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise CheckError(f"{what} {path} is not UTF-8 text (byte {error.start})") from None
+    try:
         return json.loads(text)
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+    except json.JSONDecodeError as error:
         raise CheckError(f"{what} {path} is not valid JSON ({error})") from None
 
 
@@ -530,8 +535,25 @@ class SigmaResult:
         return within(self.ratio, SIGMA_RATIO)
 
 
+def report_verdict(report):
+    verdict = member(report, "verdict", "report")
+    if verdict not in VERDICTS:
+        raise CheckError(f"report.verdict is {verdict!r}, not one of {', '.join(VERDICTS)}, "
+                         "so signoff did not judge the block")
+    return verdict
+
+
+def text_sigma(text, where):
+    """Leading mV figure of the row's text, and half its last printed digit"""
+    match = re.match(r"\s*(-?\d+(?:\.(\d+))?) mV\b", text)
+    if not match:
+        raise CheckError(f"{where}.text begins with no figure in mV: {text!r}")
+    return float(match.group(1)), 0.5 * 10.0 ** -len(match.group(2) or "")
+
+
 def report_sigma(report):
     """Sigma in mV and sample count of the offset row"""
+    report_verdict(report)
     spec = member(member(report, "checks", "report"), "spec", "report.checks")
     items = member(spec, "items", "report.checks.spec")
     if not isinstance(items, list):
@@ -539,7 +561,12 @@ def report_sigma(report):
     rows = [item for item in items if isinstance(item, dict) and item.get("name") == SIGMA_ROW]
     if not rows:
         raise CheckError(f"report.checks.spec.items has no row {SIGMA_ROW}")
+    if len(rows) > 1:
+        raise CheckError(f"report.checks.spec.items has {len(rows)} rows {SIGMA_ROW}")
     where = f"report.checks.spec.items[{SIGMA_ROW}]"
+    status = member(rows[0], "status", where)
+    if status != "pass":
+        raise CheckError(f"{where}.status is {status!r}, not 'pass'")
     text = member(rows[0], "text", where)
     if not isinstance(text, str):
         raise CheckError(f"{where}.text is not text: {text!r}")
@@ -549,12 +576,16 @@ def report_sigma(report):
     samples = int(match.group(1))
     if samples != SIGMA_SAMPLES:
         raise CheckError(f"{where} covers {samples} samples, not {SIGMA_SAMPLES}")
+    written, tolerance = text_sigma(text, where)
     figures = member(spec, "figures", "report.checks.spec")
     figure = member(figures, f"spec.{SIGMA_ROW}", "report.checks.spec.figures")
-    where = f"report.checks.spec.figures.spec.{SIGMA_ROW}"
-    sigma = finite(member(figure, "value", where), f"{where}.value")
+    figure_where = f"report.checks.spec.figures.spec.{SIGMA_ROW}"
+    sigma = finite(member(figure, "value", figure_where), f"{figure_where}.value")
     if sigma <= 0:
-        raise CheckError(f"{where}.value is not a positive sigma: {sigma!r}")
+        raise CheckError(f"{figure_where}.value is not a positive sigma: {sigma!r}")
+    # allow the rounding of the printed figure, and a little for binary fractions
+    if abs(sigma - written) > tolerance * (1 + 1e-6):
+        raise CheckError(f"{where}.text gives {written:g} mV but {figure_where}.value is {sigma!r}")
     return sigma, samples
 
 

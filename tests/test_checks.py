@@ -1,4 +1,6 @@
+import copy
 import dataclasses
+import json
 import re
 import subprocess
 import sys
@@ -63,10 +65,65 @@ def test_offset_band_catches_a_factor_of_two_over_the_sample_spread(spread):
     ("checks_report_garbled.json", "not valid JSON"),
     ("checks_report_text_sigma.json", "not a finite number: '1.17'"),
     ("checks_report_absent.json", "is missing"),
+    ("checks_report_verdict_error.json", "report.verdict is 'ERROR'"),
+    ("checks_report_no_verdict.json", "report.verdict is missing"),
+    ("checks_report_row_failed.json", "status is 'fail', not 'pass'"),
+    ("checks_report_text_disagrees.json", "text gives 1.76543 mV but"),
+    ("checks_report_binary.json", "is not UTF-8 text"),
 ])
 def test_offset_bad_report_fails_naming_the_problem(path, words, capsys):
     assert checks.main(["offset", str(CASES / path), "--sizing", str(SIZING)]) == 1
-    assert words in capsys.readouterr().err
+    captured = capsys.readouterr()
+    assert words in captured.err
+    assert len(captured.err.strip().splitlines()) == 1
+    assert "pass" not in captured.out
+
+
+def good_report(value=None, text=None):
+    report = json.loads((CASES / "checks_report_good.json").read_text())
+    spec = report["checks"]["spec"]
+    if value is not None:
+        spec["figures"]["spec.comparator_offset_sigma"]["value"] = value
+    if text is not None:
+        spec["items"][0]["text"] = text
+    return report
+
+
+# the text prints 1.765428, so it stands for 1.7654275 to 1.7654285
+@pytest.mark.parametrize("value, agrees", [
+    (1.7654274, False),
+    (1.7654276, True),
+    (1.7654284, True),
+    (1.7654286, False),
+])
+def test_offset_text_must_round_to_the_figure(value, agrees):
+    report = good_report(value)
+    if agrees:
+        assert checks.report_sigma(report) == (value, 40)
+    else:
+        with pytest.raises(checks.CheckError, match="text gives 1.76543 mV"):
+            checks.report_sigma(report)
+
+
+@pytest.mark.parametrize("text", ["sigma of 40 samples, 1.765428 mV", "1.765428 uV, sigma of 40 samples"])
+def test_offset_text_without_a_leading_figure_fails(text):
+    with pytest.raises(checks.CheckError, match="begins with no figure in mV"):
+        checks.report_sigma(good_report(text=text))
+
+
+@pytest.mark.parametrize("verdict", ["PASS", "OPEN", "PARTIAL", "FAIL"])
+def test_offset_reads_any_judged_verdict(verdict):
+    report = good_report()
+    report["verdict"] = verdict
+    assert checks.report_sigma(report)[0] == pytest.approx(1.7654282637)
+
+
+def test_offset_twice_listed_row_fails():
+    report = good_report()
+    items = report["checks"]["spec"]["items"]
+    items.append(copy.deepcopy(items[0]))
+    with pytest.raises(checks.CheckError, match="2 rows comparator_offset_sigma"):
+        checks.report_sigma(report)
 
 
 def test_offset_missing_sizing_fails(capsys):
