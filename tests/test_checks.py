@@ -480,6 +480,17 @@ def test_supply_missing_netlist_fails_without_simulating(capsys):
 
 REAL_RUN_LIMIT_S = 20
 NETLIST = Path(__file__).resolve().parents[1] / "build" / "netlist" / "main_comparator.spice"
+INVERTER = CASES / "checks_supply_inverter.spice"
+INVERTER_LOAD_F = 1e-12
+
+
+def test_supply_check_measures_the_charge_per_cycle_times_the_clock():
+    vdd = load_spec(paths.SPEC).vin
+    rows, errors, clocks = checks.check_supply(sizing=SUPPLY_SIZING, netlist=INVERTER, timeout=REAL_RUN_LIMIT_S)
+    assert not errors
+    assert [row.figure for row in rows] == list(clocks)
+    for row in rows:
+        assert row.simulated_ua == pytest.approx(INVERTER_LOAD_F * vdd * row.clock_hz * 1e6, rel=0.15)
 
 
 def test_supply_check_simulates_both_clocks_in_time():
