@@ -103,10 +103,10 @@ def check_report(path, document, sizing_digest):
 
 
 def check_specification(sizing, spec):
-    """Refuses a sizer's file written from another specification than spec."""
+    """The sizing document, refused when a sizer wrote it from another specification than spec."""
     document = read_document(sizing)
     if not isinstance(document, dict) or "generated_by" not in document:
-        return
+        return document
     record = document["specification"]
     try:
         found = digest(Path(spec).read_bytes())
@@ -115,6 +115,7 @@ def check_specification(sizing, spec):
     if found != record["sha256"]:
         raise SizingError(f"{sizing} was written from {record['path']} (sha256 {record['sha256'][:12]}), "
                           f"not from {spec} (sha256 {found[:12]}), run make size SPEC={spec}")
+    return document
 
 
 # CELLS

@@ -1,5 +1,6 @@
-import copy
 import contextlib
+import copy
+import dataclasses
 import fnmatch
 import hashlib
 import json
@@ -43,8 +44,71 @@ def test_pair_meets_the_sigma_share():
     sizes, prediction = sizing.size(spec, Tables.load(ROOT / "kit"))
     assert prediction["offset_sigma_mv"] <= spec.accuracy.comparator_sigma_mv
     assert sizes["input_pair"][0] >= 0.42
+
+
+def test_delay_with_the_model_error_fits_half_the_high_phase_at_each_checked_corner():
+    spec = load_spec(ROOT / "specs/dldo.toml")
+    _, prediction = sizing.size(spec, Tables.load(ROOT / "kit"))
+    assert list(prediction["delay_ns"]) == ["tt", "ss_cold", "ff_hot", "sf", "fs"]
+    assert prediction["high_phase_ns"]["sf"] == prediction["high_phase_ns"]["fs"] == 10.0
     for corner, value in prediction["delay_ns"].items():
-        assert value <= sizing.DELAY_MARGIN * prediction["high_phase_ns"][corner]
+        assert 1.3 * value <= 0.5 * prediction["high_phase_ns"][corner]
+
+
+# DELAY AND SUPPLY ESTIMATES
+
+
+@pytest.fixture(scope="module")
+def design():
+    spec = load_spec(ROOT / "specs/dldo.toml")
+    tables = Tables.load(ROOT / "kit")
+    sizes, _ = sizing.size(spec, tables)
+    return spec, sizing.bound_tables(spec, tables), sizes
+
+
+@pytest.mark.parametrize("drain_voltage, share", [(0.0, 0.0), (0.3, 0.75), (0.6, 1.0), (0.9, 1.0)])
+def test_triode_current_follows_the_square_law_up_to_saturation(design, drain_voltage, share):
+    spec, tables, sizes = design
+    tables = Tables(tables.pelgrom, [dict(row) for row in tables.drive]).at(spec.vin)
+    for row in tables.drive:
+        if (row["corner"], row["type"], row["quantity"]) == ("tt", "nfet", "vt") and row["l_um"] == 1.0:
+            row["value"] = spec.vin - 0.6
+    full_on = tables.id_per_um("tt", "nfet", 2.0) * 4.0
+    current = sizing.triode_current(spec, tables, "tt", "nfet", (4.0, 2.0), drain_voltage)
+    assert current == pytest.approx(share * full_on)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "sf", "fs"])
+def test_tail_point_carries_the_pair_current_at_vref(design, corner):
+    spec, tables, sizes = design
+    voltage, current = sizing.tail_point(spec, tables, corner, sizes)
+    width = sizes["input_pair"][0] * sizes["input_units"]
+    gate = tables.pair_gate_voltage(corner, sizes["input_pair"][1], current / 2 / width, spec.vref)
+    assert spec.vref - voltage == pytest.approx(gate, abs=1e-4)
+    assert 0 < voltage < spec.vin - tables.vt(corner, "nfet", sizes["tail1"][1])
+    assert current < sizing.tail1_current(tables, corner, sizes["tail1"])
+
+
+def test_tail_point_without_room_under_vref_names_the_field(design):
+    spec, tables, sizes = design
+    low = dataclasses.replace(spec, ladder=dataclasses.replace(spec.ladder, tap_ratio=0.4))
+    with pytest.raises(sizing.SizingError, match="ladder.tap_ratio"):
+        sizing.tail_point(low, tables, "tt", sizes)
+
+
+def test_delay_adds_the_set_reset_latch(design):
+    spec, tables, sizes = design
+    latch = sizing.set_reset_time(spec, tables, "tt", sizes)
+    assert 0 < latch < sizing.delay(spec, tables, "tt", sizes) - sizing.integration_time(spec, tables, "tt", sizes)
+    # the series pfets are weakest at ss_cold
+    assert sizing.set_reset_time(spec, tables, "ss_cold", sizes) > latch
+
+
+def test_supply_charge_counts_the_set_reset_latch(design):
+    spec, tables, sizes = design
+    charge = sizing.supply_charge(spec, tables, sizes)
+    assert charge["set-reset latch"] == pytest.approx(sizing.latch_node_capacitance(tables, "tt", sizes) * spec.vin)
+    assert sizing.supply_current(spec, tables, sizes, 50e6) == pytest.approx(sum(charge.values()) * 50e6)
 
 
 def test_tighter_share_is_met(project):
@@ -207,29 +271,30 @@ def test_strong_inversion_floor_edges(data, vref, inside):
 
 
 @pytest.mark.parametrize(
-    ("overdrive", "tail", "field_path"),
+    ("overdrive", "tail", "field_path", "rank"),
     [
-        (0.0505, 0.2, None),
-        (0.0495, 0.2, "accuracy.comparator_sigma_mv"),
-        (0.1, 0.1005, None),
-        (0.1, 0.0995, "ladder.tap_ratio"),
+        (0.0505, 0.2, None, None),
+        (0.0495, 0.2, "accuracy.comparator_sigma_mv", 1),
+        (0.1, 0.1005, None, None),
+        (0.1, 0.0995, "ladder.tap_ratio", 2),
     ],
 )
-def test_pair_bias_rule_edges(data, monkeypatch, overdrive, tail, field_path):
+def test_pair_bias_rule_edges(data, monkeypatch, overdrive, tail, field_path, rank):
     spec = spec_from_dict(data)
     monkeypatch.setattr(sizing, "pair_bias", lambda spec, tables, corner, sizes: (0.7, 0.7 - overdrive, tail))
     found = sizing.weak_pair(spec, TABLES, {"tail1": (2.0, 2.0)})
     if field_path is None:
         assert found is None
     else:
-        assert str(found).startswith(f"{field_path}: ")
+        assert str(found[0]).startswith(f"{field_path}: ")
+        assert found[1] == rank
 
 
 def test_weak_pair_names_the_first_corner_that_misses(data, monkeypatch):
     spec = spec_from_dict(data)
     tails = {"tt": 0.3, "ss_cold": 0.05, "ff_hot": 0.02}
     monkeypatch.setattr(sizing, "pair_bias", lambda spec, tables, corner, sizes: (0.7, 0.6, tails[corner]))
-    assert "at ss_cold" in str(sizing.weak_pair(spec, TABLES, {"tail1": (2.0, 2.0)}))
+    assert "at ss_cold" in str(sizing.weak_pair(spec, TABLES, {"tail1": (2.0, 2.0)})[0])
 
 
 @pytest.mark.parametrize(("vout", "field_path"), [(0.81, "ladder.tap_ratio"), (0.8, "supply.vout_v")])
@@ -253,8 +318,8 @@ def test_slow_corner_picks_the_worst_in_either_order(data, order):
 
 
 def test_low_vref_is_not_blamed_on_the_clock(data):
-    # VREF 0.847 V: the tails weak enough for the headroom are too slow at ff_hot
-    with_supply(data, 1.2, 0.847)
+    # VREF 0.825 V: the tails strong enough for ff_hot leave ss_cold no headroom
+    with_supply(data, 1.2, 0.825)
     assert refusal(data).startswith("ladder.tap_ratio: ")
 
 

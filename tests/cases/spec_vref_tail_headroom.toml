@@ -46,7 +46,7 @@ margin_ua = 10
 # ARCHITECTURE
 
 [ladder]
-tap_ratio = 0.77  # VREF over VOUT, the comparator's input common mode
+tap_ratio = 0.75  # VREF over VOUT, the comparator's input common mode
 
 [clock]
 steady_mhz = 8
