@@ -93,7 +93,7 @@ R13 to R17 and the two further items are the second round of the architecture's 
    * - R15. Q is slow, over half the placeholder high phases, and slower still into about 40 register select pins.
      - blocking
      - Every delay is taken to Q and QB within 10% of the rails through the buffer and load named in the sizing file, and the ring's high phase is set from that figure plus the register's setup simulated at 1.2 V.
-     - open, step 2 (the delay check at five corners, among the repairs that open the step) and step 3 (the ring bench's high phase against the decision time). The extracted delay of this release is the listed miss misses:comparator_delay_extracted (doc/comparator.rst, Results).
+     - The delay check to Q and QB within 10% of their rails at five corners (the repairs below). Open, step 3, for the buffer and the register load named in the sizing file and the ring bench's high phase against the decision time. The extracted delay of this release is the listed miss misses:comparator_delay_extracted (doc/comparator.rst, Results).
    * - R16. The trip point moves towards the last decision, and a one-sided ramp hides this dead band.
      - major
      - The trip bench approaches the trip from both sides and prints the farther point.
@@ -105,11 +105,11 @@ R13 to R17 and the two further items are the second round of the architecture's 
    * - Also found. A sub-1 V specification was sized without error although the comparator made no decision at any corner, because the sizer's tables were taken at 1.2 V only.
      - blocking
      - Characterise wherever the reader accepts a value, and refuse a comparator that cannot decide.
-     - open, step 2 (among the repairs that open the step)
+     - The repairs below (the drive table at the specification's supply and common mode, and the refusal of a VIN, VREF or ceiling that the sized comparator cannot meet).
    * - Also found. The delay and supply checks passed a factor of 1.6 to 1.85 inside a 0.5 to 2 band, and the offset check passed a report marked ERROR.
      - blocking
      - Bands that exclude a factor of 2 across the 40-sample spread, and an offset check that reads the verdict.
-     - open, step 2 (among the repairs that open the step)
+     - The repairs below (the bands, the sizer's mended estimates and the offset check's reading of the report).
 
 Second review of the plan
 -------------------------
@@ -174,4 +174,65 @@ In this release's sign-off run (``signoff run signoff/dldo.toml``), a row whose 
 Review repairs of the main comparator release
 ---------------------------------------------
 
-The rows of this section come with the repairs.
+A review of the main comparator release, run as a new user would run the tool and with bad inputs, found these cases. Each was mended at its cause with a test that fails before the mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - The delay and supply checks passed a prediction off by a factor of 2 (band 0.5 to 2), their band tests took their limits from the constants under test, and the offset band of 0.5 to 1.5 let a doubled prediction pass for about 6% of 40-sample draws.
+     - blocking
+     - Bands on simulated over predicted of 0.75 to 1.3 (delay) and 0.75 to 1.45 (supply), and 0.6 to 1.35 on measured over predicted sigma, each under a factor of 2 wide or, for the sigma, chosen across the 40-sample spread. The sizer's delay now takes MT1 in triode at the tail voltage, the charge the tail gives up before the pair conducts and the set-reset latch, and its supply charge the crowbar through MP3 and MP4 and the latch's switching. The offset and the delay share one bias point of the input pair.
+     - tests/test_checks.py: test_delay_ratio_band, test_supply_ratio_band and test_offset_band_limits on fixed numbers just inside and outside, test_delay_band_catches_a_factor_of_two, test_supply_band_catches_a_factor_of_two and test_offset_band_catches_a_factor_of_two_over_the_sample_spread. tests/test_sizing.py: test_triode_current_follows_the_square_law_up_to_saturation, test_tail_point_carries_the_pair_current_at_vref, test_delay_adds_the_set_reset_latch. Runs: ``make check`` (doc/comparator.rst, Results).
+   * - The supply check's test would pass ten times the simulated current.
+     - blocking
+     - The supply check's own deck and parser run on a stand-in inverter that charges 1 pF, against the charge per cycle times the clock.
+     - tests/test_checks.py: test_supply_check_measures_the_charge_per_cycle_times_the_clock, with tests/cases/checks_supply_inverter.spice.
+   * - The delay check measured to OUTP or OUTN, but the registers read Q, and QB was still short of its rail at the end of a 70 MHz high phase after extraction.
+     - blocking
+     - The delay runs to the later of Q and QB within 10% of its rail, fails when either never gets there within the cycle, and runs at sf and fs 27 C on the tt ceiling clock as well as at the three corners. The sizer adds the set-reset latch.
+     - tests/test_checks.py: test_delay_takes_the_later_of_q_and_qb_in_either_order, test_delay_picks_the_greatest_cycle_in_either_order, test_delay_output_short_of_its_level_fails, test_delay_crossing_in_a_later_cycle_fails, test_delay_corners_add_the_skews_at_the_tt_clock. Runs: ``make check`` and ``make check-extracted-delay``. The extracted delay is the listed miss misses:comparator_delay_extracted.
+   * - The offset check passed a report whose verdict was ERROR, a row whose status was fail, a row whose text disagreed with its figure, and gave a traceback on a binary report.
+     - blocking
+     - The check reads the verdict, the row's status and its text, and refuses a file that is not text in one line.
+     - tests/test_checks.py: test_offset_bad_report_fails_naming_the_problem with tests/cases/checks_report_verdict_error.json, checks_report_no_verdict.json, checks_report_row_failed.json, checks_report_text_disagrees.json and checks_report_binary.json, and test_offset_text_must_round_to_the_figure.
+   * - The corners' process and temperature in the specification changed nothing, because the tables are looked up by corner name.
+     - blocking
+     - The sizer refuses a corner whose process or temperature differs from the tables' rows of that name, or that has none, naming the field.
+     - tests/test_sizing.py: test_sizer_refusal_names_the_field (spec_corner_process_sf, spec_corner_150c, spec_corner_no_rows), test_corner_temperature_just_off_the_table, test_corner_with_two_processes_is_refused.
+   * - A VOUT that put VREF below the pair's threshold was sized with the overdrive of VREF 0.88 V and a negative channel charge.
+     - blocking
+     - The pair's gate voltage comes from the tables at the actual VREF and its threshold at its own source-body voltage. The sizer refuses a VREF at which the pair cannot hold 50 mV of overdrive with the tail node 0.1 V above ground at ss_cold, naming supply.vout_v or ladder.tap_ratio.
+     - tests/test_sizing.py: test_sizer_refusal_names_the_field (spec_vout_0p3, spec_tap_ratio_low, spec_vref_tail_headroom), test_strong_inversion_floor_edges, test_pair_bias_rule_edges, test_overdrive_follows_vref, test_low_vref_is_not_blamed_on_the_clock.
+   * - The tables held the tail current and the pair's threshold at 1.2 V and zero source-body voltage only, so a sub-1 V specification was sized although its comparator made no decision.
+     - blocking
+     - The drive table holds the full-on currents at 1.1, 1.2 and 1.3 V, the pair's bias at common modes from 0.7 to 1.0 V and thresholds at source-body voltages up to 0.6 V. The sizer refuses a VIN or VREF outside them, naming the field and the range, and a ceiling that no tail meets is blamed on that corner's clock.
+     - tests/test_sizing.py: test_supply_range, test_common_mode_ceiling, test_tail_current_follows_vin, test_sizer_refusal_names_the_field (spec_vin_below_tables, spec_vin_above_tables, spec_vref_above_tables, spec_clock_ceiling_high). tests/test_characterise.py: test_new_drive_rows_agree_with_a_plain_deck.
+   * - Nothing tied a sizing to its specification, and the spec step printed usage only.
+     - major
+     - The sizing file records its specification's path and sha256, benches and both simulated checks refuse a sizing written from another specification, make passes SPEC to every step that takes one, and ``python -m athwart_sizer spec FILE`` prints every field it read.
+     - tests/test_files.py: test_steps_refuse_a_sizing_of_another_specification, test_make_passes_the_specification_to_every_step_that_takes_one, test_spec_step_prints_every_field. tests/test_sizing.py: test_sizing_file_records_its_specification.
+   * - VIN 120 V was blamed on the clock ceiling, a corner named "tt " gave a table miss, absurd values were accepted and a byte-order mark gave a TOML error.
+     - major
+     - Every number of the specification has a stated range, corner names a pattern, and a byte-order mark is refused by name.
+     - tests/test_spec.py: test_every_number_has_a_range, test_range_just_inside_is_accepted, test_range_just_outside_is_refused, test_corner_name_pattern_refuses, test_byte_order_mark_is_refused_by_name, test_integer_too_large_for_a_float.
+   * - The benches step with a bad specification, the offset check with a binary report and the layout step with a truncated device GDS stopped with a traceback.
+     - minor
+     - Each gives one line that names the field or the file, and a non-zero status.
+     - tests/test_sizing.py: test_benches_refuse_a_bad_specification, test_benches_command_gives_one_line. tests/test_checks.py: test_offset_bad_report_fails_naming_the_problem (binary case). tests/test_layout.py: test_truncated_device_gds_fails_in_one_line.
+   * - Two sizes at once could leave a sizing file and a report of different runs, a kill between the writes left a mixed pair, views --commit copied in place, and a devices run with a bad kit deleted the old device GDS first.
+     - major
+     - One lock for the size step, a report that names the sha256 of the sizing file it describes, which every reader checks, commits through a temporary file and a rename, .partial files ignored, and the kit checked before any file is removed.
+     - tests/test_sizing.py: test_two_sizes_at_once_leave_a_whole_pair, test_size_killed_between_the_writes_is_refused_until_the_next, test_partial_and_lock_files_are_ignored_by_git. tests/test_views.py: test_failed_commit_keeps_the_committed_view. tests/test_files.py: test_failed_benches_commit_keeps_the_old_deck. tests/test_layout.py: test_devices_with_a_bad_kit_keep_the_old_gds.
+   * - Documentation lay in two folders, and the comparator note gave its extracted delay twice.
+     - minor
+     - doc/ holds every note, this table folds in the first review's table, and each figure is given once.
+     - The tree itself: doc/comparator.rst, doc/kit_tables.rst and this table.
+   * - Paths resolved against the working folder in some modules and the package in others, the model library path was set twice, and the fault generator held its own grid.
+     - minor
+     - athwart_sizer/paths.py holds every default path, relative to the project root, and athwart_sizer/technology.py the model names, layers, grid, minimum sizes and the kit's files. layout.py and checks.py have whole-word names and label docstrings.
+     - The whole test suite, committed views rebuilt byte-equal by ``make views`` and ``make commit-views``, and device and cell GDS compared byte for byte before and after the renames.

@@ -70,7 +70,7 @@ The current-factor difference is no independent draw. The command's output shows
 kit/drive.csv
 -------------
 
-One row holds one figure of one device, W 1 um and nf 1, at L 0.15, 0.3, 0.5 and 1 um, at the three corners of the specification. These are tt at 27 C, ss_cold at -40 C with high resistors and capacitors, and ff_hot at 85 C with low ones. Voltages are magnitudes, so a pfet row reads as its nfet counterpart would.
+One row holds one figure of one device, W 1 um and nf 1, at L 0.15, 0.3, 0.5 and 1 um, at the three corners of the specification and at the skews sf and fs at 27 C, which the delay check also runs. The corners are tt at 27 C, ss_cold at -40 C with high resistors and capacitors, and ff_hot at 85 C with low ones. Voltages are magnitudes, so a pfet row reads as its nfet counterpart would.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ One row holds one figure of one device, W 1 um and nf 1, at L 0.15, 0.3, 0.5 and
    * - column
      - meaning
    * - corner, process, temp_c
-     - the specification's corner
+     - the specification's corner, or the skew sf or fs
    * - type, w_um, l_um
      - the device
    * - quantity

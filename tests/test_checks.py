@@ -241,11 +241,11 @@ WIDE = {"tt": 100.0}
 
 # make check on the schematic netlist: simulated and predicted ns
 DELAYS = {
-    "tt": (3.023, 2.828),
-    "ss_cold": (4.019, 3.474),
-    "ff_hot": (2.749, 2.706),
-    "sf": (3.038, 2.574),
-    "fs": (3.141, 3.134),
+    "tt": (2.847, 2.884),
+    "ss_cold": (3.895, 3.663),
+    "ff_hot": (2.559, 2.742),
+    "sf": (2.901, 2.647),
+    "fs": (2.933, 3.234),
 }
 
 
@@ -414,7 +414,7 @@ def test_supply_deck_averages_whole_periods_after_two_cycles():
 CLOCKS = {"supply_ua_steady": 8e6}
 
 # make check: simulated and predicted uA, schematic then extracted netlist
-SUPPLIES = [(4.457, 4.14), (24.780, 25.88), (5.269, 4.14), (29.083, 25.88)]
+SUPPLIES = [(2.763, 2.90), (16.205, 18.12), (3.519, 2.90), (20.629, 18.12)]
 
 
 @pytest.mark.parametrize("simulated, passed", [
