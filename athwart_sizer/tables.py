@@ -74,18 +74,13 @@ class Tables:
     # DRIVE
 
     def _drive(self, corner, kind, length, quantity, vgs=None, vds=None, vsb=0.0):
-        rows = [
-            row
-            for row in self.drive
-            if row["corner"] == corner and row["type"] == kind and row["quantity"] == quantity
-            and (vgs is None or (row["vgs_v"] is not None and math.isclose(row["vgs_v"], vgs)))
-            and (vds is None or math.isclose(row["vds_v"], vds))
-            and math.isclose(row["vsb_v"], vsb)
-        ]
-        if not rows:
-            raise ValueError(f"kit tables: no {quantity} of {kind} at corner {corner}")
-        nearest = self._nearest_length(rows, length)
-        return next(row["value"] for row in rows if row["l_um"] == nearest), nearest
+        def keep(row):
+            return ((vgs is None or (row["vgs_v"] is not None and math.isclose(row["vgs_v"], vgs)))
+                    and (vds is None or math.isclose(row["vds_v"], vds))
+                    and math.isclose(row["vsb_v"], vsb))
+
+        rows, nearest = self._rows(corner, kind, length, quantity, keep)
+        return rows[0]["value"], nearest
 
     def _rows(self, corner, kind, length, quantity, keep):
         """Rows of one quantity at the nearest characterised length that keep(row) admits."""
