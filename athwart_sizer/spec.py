@@ -47,6 +47,7 @@ RANGES = {
     "quiescent.registers_and_logic_ua": (0.001, 10000),
     "quiescent.margin_ua": (0.001, 10000),
     "ladder.tap_ratio": (0.1, 1),
+    "ladder.window_half_width_mv": (1, 200),
     "clock.steady_mhz": (0.1, 1000),
     "comparator.decision_input_mv": (0.01, 100),
     "corner.temperature_c": (-55, 150),
@@ -124,6 +125,7 @@ class QuiescentShares:
 @dataclass(frozen=True)
 class Ladder:
     tap_ratio: float
+    window_half_width_mv: float
 
 
 @dataclass(frozen=True)

@@ -259,6 +259,7 @@ EXPECTED_RANGES = {
     "quiescent.registers_and_logic_ua": (0.001, 10000, 0.000999, 10001),
     "quiescent.margin_ua": (0.001, 10000, 0.000999, 10001),
     "ladder.tap_ratio": (0.1, 0.999, 0.0999, 1.001),
+    "ladder.window_half_width_mv": (1, 200, 0.999, 200.1),
     "clock.steady_mhz": (0.1, 1000, 0.0999, 1000.1),
     "comparator.decision_input_mv": (0.01, 100, 0.00999, 100.1),
     "corner.temperature_c": (-55, 150, -55.1, 150.1),

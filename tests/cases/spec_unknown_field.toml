@@ -48,6 +48,7 @@ margin_ua = 10
 
 [ladder]
 tap_ratio = 0.8  # VREF over VOUT, the comparator's input common mode
+window_half_width_mv = 30  # at VOUT, each side of the set point
 
 [clock]
 steady_mhz = 8
