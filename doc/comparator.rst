@@ -81,7 +81,7 @@ Layout
 
 The devices come from Magic's sky130 generators, one unit transistor each, and are placed and wired with klayout.db. Each cell has three rows. The input pair sits alone in the lowest row as D A B B A D, with its drains facing up. The other nfets share the middle row and the pfets the top row, each row on one shared guard ring. Every matched pair (MP1/MP2, MN5/MN6, MN3/MN4, MP3/MP4 and the latch halves in main_comparator) is mirrored about one axis, and the cross-coupled pairs sit next to that axis so OUTP and OUTN stay short. Ports are labelled on met4 in the top cell.
 
-The placer and router in athwart_sizer/layout.py follow these rules.
+The row placer and router in athwart_sizer/placement.py follow these rules.
 
 - A common-centroid group and its dummies sit in an outer row of their own, turned so that the source and drain channel faces the inner row. The other devices of that type form the inner row next to the other type, which keeps the latch nets clear of the wide pair.
 - Units of a matched pair alternate their drain side, so every drain faces a drain of the other device across a shared ring bar and both drain nets see the same neighbours.

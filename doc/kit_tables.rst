@@ -123,7 +123,7 @@ The nfet also has id and gm rows at the input pair's bias, where the gate sits a
 Bias range
 ----------
 
-The sizer reads the tables at the specification's own VIN and VREF, and refuses a specification outside what they hold, naming the field. VIN must lie within 1.1 to 1.3 V, where the full-on current is interpolated linearly between the supplies. VREF must lie within 0.7 to 1.0 V. There the input pair's VGS for a given current comes by log interpolation of the current on each common mode and linearly between common modes, and its threshold at the resulting VSB linearly between the vt rows. The pair's overdrive is VGS less that threshold. Within that range the sizer also refuses a VREF that cannot hold the input pair in strong inversion at some corner, by the rule that athwart_sizer/sizing.py states under INPUT PAIR BIAS. A corner of the specification must match the process and temperature of the rows of its name.
+The sizer reads the tables at the specification's own VIN and VREF, and refuses a specification outside what they hold, naming the field. VIN must lie within 1.1 to 1.3 V, where the full-on current is interpolated linearly between the supplies. VREF must lie within 0.7 to 1.0 V. There the input pair's VGS for a given current comes by log interpolation of the current on each common mode and linearly between common modes, and its threshold at the resulting VSB linearly between the vt rows. The pair's overdrive is VGS less that threshold. Within that range the sizer also refuses a VREF that cannot hold the input pair in strong inversion at some corner, by the rule that athwart_sizer/cells/double_tail.py states under INPUT PAIR BIAS. A corner of the specification must match the process and temperature of the rows of its name.
 
 Readers
 -------

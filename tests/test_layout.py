@@ -1,14 +1,15 @@
 import json
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
-from athwart_sizer import devices, layout
+from athwart_sizer import devices, layout, placement
 from athwart_sizer.devices import units_of
+from athwart_sizer.placement import LayoutError
 from athwart_sizer.sizing_file import SizingError, load_sizing
-from athwart_sizer.layout import LayoutError
 
 CASES = Path(__file__).resolve().parent / "cases"
 INVERTER = CASES / "layout_inverter.json"
@@ -87,7 +88,7 @@ def pair(units):
 
 
 def test_input_pair_in_common_centroid():
-    order = [(unit.device, flip) for unit, flip in layout.centroid_order(pair(2))]
+    order = [(unit.device, flip) for unit, flip in placement.centroid_order(pair(2))]
     assert [name for name, _ in order] == ["MD", "M1", "M2", "M2", "M1", "MD"]
     # each drain faces a drain of the other device across a shared ring bar
     assert [flip for _, flip in order[1:5]] == [True, False, True, False]
@@ -95,20 +96,20 @@ def test_input_pair_in_common_centroid():
 
 @pytest.mark.parametrize("units", [2, 4])
 def test_matched_units_share_one_centroid(units):
-    order = [unit.device for unit, _ in layout.centroid_order(pair(units))]
+    order = [unit.device for unit, _ in placement.centroid_order(pair(units))]
     centre = {name: sum(i for i, other in enumerate(order) if other == name) / units for name in ("M1", "M2")}
     assert centre["M1"] == centre["M2"] == (len(order) - 1) / 2
 
 
 def test_complementary_ports_seed_the_mirror():
-    assert layout.port_pairs(["VDD", "VSS", "CLK", "INP", "INN", "Q", "QB"]) == {
+    assert placement.port_pairs(["VDD", "VSS", "CLK", "INP", "INN", "Q", "QB"]) == {
         "INP": "INN", "INN": "INP", "Q": "QB", "QB": "Q"}
 
 
 def test_mirror_pairs_of_the_core():
     cell = load_sizing(COMPARATOR)["double_tail"]
-    seeds = layout.seeds_of(dict(cell, name="double_tail"), {})
-    partner, mirror = layout.mirror_map(cell["devices"], seeds)
+    seeds = placement.seeds_of(dict(cell, name="double_tail"), {})
+    partner, mirror = placement.mirror_map(cell["devices"], seeds)
     for first, second in (("M1", "M2"), ("MP1", "MP2"), ("MN3", "MN4"), ("MN5", "MN6"), ("MP3", "MP4")):
         assert partner[first] == second and partner[second] == first
     for name in ("MT1", "MT2", "MCP", "MCN", "MD"):
@@ -119,8 +120,8 @@ def test_mirror_pairs_of_the_core():
 
 def test_latch_devices_get_a_row_of_their_own():
     cell = load_sizing(COMPARATOR)["double_tail"]
-    partner, _ = layout.mirror_map(cell["devices"], layout.seeds_of(dict(cell, name="double_tail"), {}))
-    rows = layout.split_rows(units_of(cell), partner)
+    partner, _ = placement.mirror_map(cell["devices"], placement.seeds_of(dict(cell, name="double_tail"), {}))
+    rows = placement.split_rows(units_of(cell), partner)
     assert [(row.name, row.mirrored) for row, _ in rows] == [("n", True), ("n_inner", False), ("p", True)]
     names = [{unit.device for unit in units} for _, units in rows]
     assert names[0] == {"M1", "M2", "MD"}
@@ -130,16 +131,16 @@ def test_latch_devices_get_a_row_of_their_own():
 
 def test_cross_coupled_pairs_sit_innermost():
     cell = load_sizing(COMPARATOR)["double_tail"]
-    partner, _ = layout.mirror_map(cell["devices"], layout.seeds_of(dict(cell, name="double_tail"), {}))
+    partner, _ = placement.mirror_map(cell["devices"], placement.seeds_of(dict(cell, name="double_tail"), {}))
     pfets = [unit for unit in units_of(cell) if unit.type == "pfet"]
-    _, _, left, right = layout.row_plan(pfets, partner)
+    _, _, left, right = placement.row_plan(pfets, partner)
     assert (left[0][0].device, right[0][0].device) == ("MP3", "MP4")
 
 
 def test_half_width_partner_is_left_unpaired():
     cell = load_sizing(COMPARATOR)["double_tail"]
     devices_ = [dict(device, w=device["w"] / 2) if device["name"] == "M2" else device for device in cell["devices"]]
-    partner, mirror = layout.mirror_map(devices_, layout.seeds_of(dict(cell, name="double_tail"), {}))
+    partner, mirror = placement.mirror_map(devices_, placement.seeds_of(dict(cell, name="double_tail"), {}))
     assert "M1" not in partner and "M2" not in partner
     assert partner["MN5"] == "MN6" and mirror["FN"] == "FP"
 
@@ -149,7 +150,7 @@ def test_half_width_partner_is_left_unpaired():
 def test_terminals_of_generated_device(inverter):
     target = db.Layout()
     target.read(str(inverter / "devices" / "nfet_w0p42_l0p15.gds"))
-    device = layout.classify(target, target.cell("nfet_w0p42_l0p15"))
+    device = placement.classify(target, target.cell("nfet_w0p42_l0p15"))
     left, right = device.source_drain
     assert left.right < right.left
     assert device.gate.bottom > max(left.top, right.top)
@@ -184,15 +185,34 @@ def test_floor_port_used_above_its_subcell_fails(inverter, tmp_path):
         layout.build(CASES / "layout_floor_port_used.json", inverter / "devices", tmp_path)
 
 
+def test_cell_with_its_own_floorplan_bypasses_the_row_placer(inverter, tmp_path, monkeypatch):
+    """The same buffer that the row placer refuses, drawn by a floorplan of its own."""
+    seen = {}
+
+    def floorplan(target, cell, devices, plans):
+        seen.update(name=cell["name"], subcells=set(plans))
+        drawn = target.create_cell(cell["name"])
+        (instance,) = cell["instances"]
+        drawn.insert(db.CellInstArray(plans[instance["cell"]].cell.cell_index(), db.Trans()))
+        return placement.CellPlan(name=cell["name"], cell=drawn, columns={}, ceiling=0, doubled_axis=0, mirror={})
+
+    monkeypatch.setitem(layout.BY_NAME, "buffer", SimpleNamespace(floorplan=floorplan))
+    layout.build(CASES / "layout_floor_port_used.json", inverter / "devices", tmp_path)
+    assert seen == {"name": "buffer", "subcells": {"pulldown"}}
+    result = db.Layout()
+    result.read(str(tmp_path / "buffer.gds"))
+    assert [result.cell(index).name for index in result.top_cell().each_child_cell()] == ["pulldown"]
+
+
 # SYMMETRY
 
 def test_matched_nets_have_equal_routed_lengths(comparator):
     _, _, plans = comparator
-    lengths = layout.wire_lengths(plans["double_tail"])
+    lengths = placement.wire_lengths(plans["double_tail"])
     for first, second in MATCHED:
         assert lengths[first] == lengths[second], (first, second)
         assert lengths[first]["met3"] > 0
-    lengths = layout.wire_lengths(plans["main_comparator"])
+    lengths = placement.wire_lengths(plans["main_comparator"])
     for first, second in (("Q", "QB"), ("QM", "QBM"), ("OUTP", "OUTN")):
         assert lengths[first] == lengths[second], (first, second)
 
@@ -288,12 +308,12 @@ def test_input_ports_leave_through_the_floor(comparator):
         assert plan.floor_exits == {"INP", "INN"}
         for net in ("INP", "INN"):
             assert [bottom for (strap_net, _), (bottom, _) in plan.straps.items() if strap_net == net] == [0]
-    assert layout.wire_lengths(plans["main_comparator"])["INP"]["met4"] == layout.PORT_PATCH
+    assert placement.wire_lengths(plans["main_comparator"])["INP"]["met4"] == placement.PORT_PATCH
     layout_, cell = drawn(folder, "main_comparator")
     labels = {shape.text_string: shape.text_pos.y for shape in cell.shapes(layout_.layer(71, 5)).each()
               if shape.is_text()}
     assert set(labels) == {"VDD", "VSS", "CLK", "INP", "INN", "Q", "QB"}
-    assert labels["INP"] < layout.PORT_PATCH and labels["INN"] < layout.PORT_PATCH
+    assert labels["INP"] < placement.PORT_PATCH and labels["INN"] < placement.PORT_PATCH
 
 
 def test_half_width_core_still_builds(comparator):
@@ -301,7 +321,7 @@ def test_half_width_core_still_builds(comparator):
     written = layout.build(half, folder / "devices", folder / "half_gds", ["double_tail"])
     path, plan = written[0]
     assert path.is_file() and plan.devices == 18
-    lengths = layout.wire_lengths(plan)
+    lengths = placement.wire_lengths(plan)
     assert lengths["OUTP"] == lengths["OUTN"]
 
 

@@ -14,7 +14,8 @@ from pathlib import Path
 
 import pytest
 
-from athwart_sizer import benches, checks, devices, layout, paths, sizing, sizing_file, views
+from athwart_sizer import benches, checks, devices, estimates, layout, paths, sizing, sizing_file, views
+from athwart_sizer.cells import double_tail
 from athwart_sizer.sizing_file import SizingError
 from athwart_sizer.benches import render_offset
 from athwart_sizer.spec import load_spec, spec_from_dict
@@ -33,6 +34,12 @@ def project(tmp_path, monkeypatch):
     return tmp_path
 
 
+def core(spec, tables):
+    """Sizes of the double-tail core and the prediction of the size step."""
+    sized, prediction, _ = sizing.size(spec, tables)
+    return sized["double_tail"]["sizes"], prediction
+
+
 def test_committed_sizing_is_what_the_sizer_writes(project):
     assert sizing.main(["specs/dldo.toml"]) == 0
     assert (project / "design/sizing.json").read_text() == (ROOT / "design/sizing.json").read_text()
@@ -41,14 +48,14 @@ def test_committed_sizing_is_what_the_sizer_writes(project):
 
 def test_pair_meets_the_sigma_share():
     spec = load_spec(ROOT / "specs/dldo.toml")
-    sizes, prediction = sizing.size(spec, Tables.load(ROOT / "kit"))
+    sizes, prediction = core(spec, Tables.load(ROOT / "kit"))
     assert prediction["offset_sigma_mv"] <= spec.accuracy.comparator_sigma_mv
     assert sizes["input_pair"][0] >= 0.42
 
 
 def test_delay_with_the_model_error_fits_half_the_high_phase_at_each_checked_corner():
     spec = load_spec(ROOT / "specs/dldo.toml")
-    _, prediction = sizing.size(spec, Tables.load(ROOT / "kit"))
+    _, prediction = core(spec, Tables.load(ROOT / "kit"))
     assert list(prediction["delay_ns"]) == ["tt", "ss_cold", "ff_hot", "sf", "fs"]
     assert prediction["high_phase_ns"]["sf"] == prediction["high_phase_ns"]["fs"] == 10.0
     for corner, value in prediction["delay_ns"].items():
@@ -62,8 +69,8 @@ def test_delay_with_the_model_error_fits_half_the_high_phase_at_each_checked_cor
 def design():
     spec = load_spec(ROOT / "specs/dldo.toml")
     tables = Tables.load(ROOT / "kit")
-    sizes, _ = sizing.size(spec, tables)
-    return spec, sizing.bound_tables(spec, tables), sizes
+    sizes, _ = core(spec, tables)
+    return spec, estimates.bound_tables(spec, tables), sizes
 
 
 @pytest.mark.parametrize("drain_voltage, share", [(0.0, 0.0), (0.3, 0.75), (0.6, 1.0), (0.9, 1.0)])
@@ -74,63 +81,63 @@ def test_triode_current_follows_the_square_law_up_to_saturation(design, drain_vo
         if (row["corner"], row["type"], row["quantity"]) == ("tt", "nfet", "vt") and row["l_um"] == 1.0:
             row["value"] = spec.vin - 0.6
     full_on = tables.id_per_um("tt", "nfet", 2.0) * 4.0
-    current = sizing.triode_current(spec, tables, "tt", "nfet", (4.0, 2.0), drain_voltage)
+    current = estimates.triode_current(spec, tables, "tt", "nfet", (4.0, 2.0), drain_voltage)
     assert current == pytest.approx(share * full_on)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "sf", "fs"])
 def test_tail_point_carries_the_pair_current_at_vref(design, corner):
     spec, tables, sizes = design
-    voltage, current = sizing.tail_point(spec, tables, corner, sizes)
+    voltage, current = double_tail.tail_point(spec, tables, corner, sizes)
     width = sizes["input_pair"][0] * sizes["input_units"]
     gate = tables.pair_gate_voltage(corner, sizes["input_pair"][1], current / 2 / width, spec.vref)
     assert spec.vref - voltage == pytest.approx(gate, abs=1e-4)
     assert 0 < voltage < spec.vin - tables.vt(corner, "nfet", sizes["tail1"][1])
-    assert current < sizing.tail1_current(tables, corner, sizes["tail1"])
+    assert current < double_tail.tail1_current(tables, corner, sizes["tail1"])
 
 
 def test_tail_point_without_room_under_vref_names_the_field(design):
     spec, tables, sizes = design
     low = dataclasses.replace(spec, ladder=dataclasses.replace(spec.ladder, tap_ratio=0.4))
-    with pytest.raises(sizing.SizingError, match="ladder.tap_ratio"):
-        sizing.tail_point(low, tables, "tt", sizes)
+    with pytest.raises(estimates.SizingError, match="ladder.tap_ratio"):
+        double_tail.tail_point(low, tables, "tt", sizes)
 
 
 def test_delay_adds_the_set_reset_latch(design):
     spec, tables, sizes = design
-    latch = sizing.set_reset_time(spec, tables, "tt", sizes)
-    assert 0 < latch < sizing.delay(spec, tables, "tt", sizes) - sizing.integration_time(spec, tables, "tt", sizes)
+    latch = double_tail.set_reset_time(spec, tables, "tt", sizes)
+    assert 0 < latch < double_tail.delay(spec, tables, "tt", sizes) - double_tail.integration_time(spec, tables, "tt", sizes)
     # the series pfets are weakest at ss_cold
-    assert sizing.set_reset_time(spec, tables, "ss_cold", sizes) > latch
+    assert double_tail.set_reset_time(spec, tables, "ss_cold", sizes) > latch
 
 
 def test_supply_charge_counts_the_set_reset_latch(design):
     spec, tables, sizes = design
-    charge = sizing.supply_charge(spec, tables, sizes)
-    assert charge["set-reset latch"] == pytest.approx(sizing.latch_node_capacitance(tables, "tt", sizes) * spec.vin)
-    assert sizing.supply_current(spec, tables, sizes, 50e6) == pytest.approx(sum(charge.values()) * 50e6)
+    charge = double_tail.supply_charge(spec, tables, sizes)
+    assert charge["set-reset latch"] == pytest.approx(double_tail.latch_node_capacitance(tables, "tt", sizes) * spec.vin)
+    assert double_tail.supply_current(spec, tables, sizes, 50e6) == pytest.approx(sum(charge.values()) * 50e6)
 
 
 def test_tighter_share_is_met(project):
     text = Path("specs/dldo.toml").read_text().replace("comparator_sigma_mv = 2.0", "comparator_sigma_mv = 1.8")
     Path("specs/tight.toml").write_text(text)
-    _, prediction = sizing.size(load_spec("specs/tight.toml"), Tables.load("kit"))
+    _, prediction = core(load_spec("specs/tight.toml"), Tables.load("kit"))
     assert prediction["offset_sigma_mv"] <= 1.8
 
 
 def test_pair_is_the_fixed_point_of_its_own_overdrive():
     spec = load_spec(ROOT / "specs/dldo.toml")
-    tables = sizing.bound_tables(spec, Tables.load(ROOT / "kit"))
-    sizes, _ = sizing.size(spec, tables)
+    tables = estimates.bound_tables(spec, Tables.load(ROOT / "kit"))
+    sizes, _ = core(spec, tables)
     width = sizes["input_pair"][0]
-    assert sizing.required_width(spec, tables, sizes, width) <= width
-    assert sizing.required_width(spec, tables, sizes, width - 0.05) > width - 0.05
+    assert double_tail.required_width(spec, tables, sizes, width) <= width
+    assert double_tail.required_width(spec, tables, sizes, width - 0.05) > width - 0.05
 
 
 def test_unreachable_share_names_the_field(project):
     text = Path("specs/dldo.toml").read_text().replace("comparator_sigma_mv = 2.0", "comparator_sigma_mv = 0.2")
     Path("specs/bad.toml").write_text(text)
-    with pytest.raises(sizing.SizingError, match="^accuracy.comparator_sigma_mv: "):
+    with pytest.raises(estimates.SizingError, match="^accuracy.comparator_sigma_mv: "):
         sizing.size(load_spec("specs/bad.toml"), Tables.load("kit"))
 
 
@@ -184,13 +191,13 @@ def data():
 
 
 def refusal(data):
-    with pytest.raises(sizing.SizingError) as caught:
+    with pytest.raises(estimates.SizingError) as caught:
         sizing.size(spec_from_dict(data), TABLES)
     return str(caught.value)
 
 
 def sized(data):
-    sizes, prediction = sizing.size(spec_from_dict(data), TABLES)
+    sizes, prediction = core(spec_from_dict(data), TABLES)
     return sizes, prediction
 
 
@@ -211,7 +218,7 @@ def sized(data):
 )
 def test_sizer_refusal_names_the_field(project, case, field_path, words, capsys):
     shutil.copy(CASES / f"spec_{case}.toml", "specs/bad.toml")
-    with pytest.raises(sizing.SizingError) as caught:
+    with pytest.raises(estimates.SizingError) as caught:
         sizing.size(load_spec("specs/bad.toml"), Tables.load("kit"))
     assert str(caught.value).startswith(f"{field_path}: ")
     assert words in str(caught.value)
@@ -256,18 +263,18 @@ def test_common_mode_ceiling(data, vref, inside):
 
 def test_strong_inversion_floor_at_ss_cold():
     # threshold 0.657 V at VSB 0.1 V in kit/drive.csv, plus 50 mV and 0.1 V
-    assert sizing.strong_inversion_floor(TABLES, "ss_cold") == pytest.approx(0.807, abs=1e-6)
-    assert sizing.strong_inversion_floor(TABLES, "tt") < sizing.strong_inversion_floor(TABLES, "ss_cold")
+    assert double_tail.strong_inversion_floor(TABLES, "ss_cold") == pytest.approx(0.807, abs=1e-6)
+    assert double_tail.strong_inversion_floor(TABLES, "tt") < double_tail.strong_inversion_floor(TABLES, "ss_cold")
 
 
 @pytest.mark.parametrize(("vref", "inside"), [(0.808, True), (0.806, False)])
 def test_strong_inversion_floor_edges(data, vref, inside):
     spec = spec_from_dict(with_supply(data, 1.2, vref))
     if inside:
-        sizing.refuse_bias(spec, TABLES)
+        double_tail.refuse_bias(spec, TABLES)
     else:
-        with pytest.raises(sizing.SizingError, match="^ladder.tap_ratio: .* strong inversion at ss_cold"):
-            sizing.refuse_bias(spec, TABLES)
+        with pytest.raises(estimates.SizingError, match="^ladder.tap_ratio: .* strong inversion at ss_cold"):
+            double_tail.refuse_bias(spec, TABLES)
 
 
 @pytest.mark.parametrize(
@@ -281,8 +288,8 @@ def test_strong_inversion_floor_edges(data, vref, inside):
 )
 def test_pair_bias_rule_edges(data, monkeypatch, overdrive, tail, field_path, rank):
     spec = spec_from_dict(data)
-    monkeypatch.setattr(sizing, "pair_bias", lambda spec, tables, corner, sizes: (0.7, 0.7 - overdrive, tail))
-    found = sizing.weak_pair(spec, TABLES, {"tail1": (2.0, 2.0)})
+    monkeypatch.setattr(double_tail, "pair_bias", lambda spec, tables, corner, sizes: (0.7, 0.7 - overdrive, tail))
+    found = double_tail.weak_pair(spec, TABLES, {"tail1": (2.0, 2.0)})
     if field_path is None:
         assert found is None
     else:
@@ -293,14 +300,14 @@ def test_pair_bias_rule_edges(data, monkeypatch, overdrive, tail, field_path, ra
 def test_weak_pair_names_the_first_corner_that_misses(data, monkeypatch):
     spec = spec_from_dict(data)
     tails = {"tt": 0.3, "ss_cold": 0.05, "ff_hot": 0.02}
-    monkeypatch.setattr(sizing, "pair_bias", lambda spec, tables, corner, sizes: (0.7, 0.6, tails[corner]))
-    assert "at ss_cold" in str(sizing.weak_pair(spec, TABLES, {"tail1": (2.0, 2.0)})[0])
+    monkeypatch.setattr(double_tail, "pair_bias", lambda spec, tables, corner, sizes: (0.7, 0.6, tails[corner]))
+    assert "at ss_cold" in str(double_tail.weak_pair(spec, TABLES, {"tail1": (2.0, 2.0)})[0])
 
 
 @pytest.mark.parametrize(("vout", "field_path"), [(0.81, "ladder.tap_ratio"), (0.8, "supply.vout_v")])
 def test_vref_field(data, vout, field_path):
     data["supply"]["vout_v"] = vout
-    assert sizing.vref_field(spec_from_dict(data), 0.807, 1.0) == field_path
+    assert double_tail.vref_field(spec_from_dict(data), 0.807, 1.0) == field_path
 
 
 @pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
@@ -309,11 +316,11 @@ def test_slow_corner_picks_the_worst_in_either_order(data, order):
     high_phase = {"tt": 10e-9, "ss_cold": 17e-9}
     values = {"tt": 3e-9, "ss_cold": 4e-9}
     delays = {name: values[name] for name in order}
-    found = str(sizing.slow_corner(spec, {"tail1": (8.0, 2.0)}, delays, high_phase))
+    found = str(double_tail.slow_corner(spec, {"tail1": (8.0, 2.0)}, delays, high_phase))
     assert found.startswith("corner[0].clock_ceiling_mhz: ")
     values = {"tt": 1e-9, "ss_cold": 4e-9}
     delays = {name: values[name] for name in order}
-    found = str(sizing.slow_corner(spec, {"tail1": (8.0, 2.0)}, delays, high_phase))
+    found = str(double_tail.slow_corner(spec, {"tail1": (8.0, 2.0)}, delays, high_phase))
     assert found.startswith("corner[1].clock_ceiling_mhz: ")
 
 
@@ -325,19 +332,19 @@ def test_low_vref_is_not_blamed_on_the_clock(data):
 
 def test_overdrive_follows_vref(data):
     spec = spec_from_dict(data)
-    tables = sizing.bound_tables(spec, TABLES)
-    sizes, _ = sizing.size(spec, TABLES)
-    at_088 = sizing.pair_bias(spec, tables, "ss_cold", sizes)
+    tables = estimates.bound_tables(spec, TABLES)
+    sizes, _ = core(spec, TABLES)
+    at_088 = double_tail.pair_bias(spec, tables, "ss_cold", sizes)
     high = spec_from_dict(with_supply(copy.deepcopy(data), 1.2, 0.97))
-    at_097 = sizing.pair_bias(high, tables, "ss_cold", sizes)
+    at_097 = double_tail.pair_bias(high, tables, "ss_cold", sizes)
     assert at_097[0] > at_088[0] + 0.005
     assert at_097[1] > at_088[1] + 0.005
     assert at_097[2] > at_088[2] + 0.05
 
 
 def test_tail_current_follows_vin():
-    low = sizing.tail1_current(TABLES.at(1.1), "ss_cold", (2.0, 2.0))
-    high = sizing.tail1_current(TABLES.at(1.3), "ss_cold", (2.0, 2.0))
+    low = double_tail.tail1_current(TABLES.at(1.1), "ss_cold", (2.0, 2.0))
+    high = double_tail.tail1_current(TABLES.at(1.3), "ss_cold", (2.0, 2.0))
     assert high > 1.5 * low
 
 
@@ -475,7 +482,7 @@ def test_sizing_file_records_its_specification(project):
 
 def test_two_sizes_at_once_leave_a_whole_pair(project):
     tight = tight_spec()
-    pairs = [sizing.size(load_spec(name), Tables.load("kit"))[0]["input_pair"] for name in ("specs/dldo.toml", tight)]
+    pairs = [core(load_spec(name), Tables.load("kit"))[0]["input_pair"] for name in ("specs/dldo.toml", tight)]
     assert pairs[0] != pairs[1]
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     for repeat in range(REPEATS):
