@@ -13,6 +13,7 @@ V_os_preamp, V_os_latch, dV_th, dS_over_S, dR_over_R = sympy.symbols(
 )
 A_preamp, V_ov, A_VT, A_beta, WL = sympy.symbols("A_preamp V_ov A_VT A_beta WL", positive=True)
 sigma_load, sigma_latch, sigma_target = sympy.symbols("sigma_load sigma_latch sigma_target", nonnegative=True)
+R_1, R_2, R_3, R_4, V_OUT, V_REF = sympy.symbols("R_1 R_2 R_3 R_4 V_OUT V_REF", positive=True)
 
 # EQUATIONS (3), (4) AND (5)
 
@@ -32,6 +33,15 @@ PAIR_AREA = (A_VT**2 + (V_ov / 2) ** 2 * A_beta**2) / (
     sigma_target**2 - (V_ov / 2) ** 2 * sigma_load**2 - (sigma_latch / A_preamp) ** 2
 )
 
+# EQUATION (1)
+
+SEGMENT_NAMES = ("R1", "R2", "R3", "R4")
+LADDER_TOTAL = R_1 + R_2 + R_3 + R_4
+TAP_BELOW = {"VH": R_2 + R_3 + R_4, "VFB": R_3 + R_4, "VL": R_4}
+TAPS = {tap: below / LADDER_TOTAL * V_OUT for tap, below in TAP_BELOW.items()}
+TAP_VOUT = {tap: V_REF * LADDER_TOTAL / below for tap, below in TAP_BELOW.items()}
+TAP_RESISTANCE = {tap: (LADDER_TOTAL - below) * below / LADDER_TOTAL for tap, below in TAP_BELOW.items()}
+
 EQUATIONS = {
     "comparator_delay (3)": COMPARATOR_DELAY,
     "offset (4)": OFFSET,
@@ -39,6 +49,9 @@ EQUATIONS = {
     "preamp_offset_sigma": PREAMP_OFFSET_SIGMA,
     "offset_sigma": OFFSET_SIGMA,
     "pair_area": PAIR_AREA,
+    **{f"ladder_{tap} (1)": form for tap, form in TAPS.items()},
+    **{f"vout_at_{tap}": form for tap, form in TAP_VOUT.items()},
+    **{f"tap_resistance_{tap}": form for tap, form in TAP_RESISTANCE.items()},
 }
 
 
@@ -139,6 +152,56 @@ def pair_area(target_sigma, a_vt, a_beta, overdrive, load_sigma, latch_sigma, pr
     if left <= 0:
         raise ValueError("target_sigma: the load and latch terms alone reach the target")
     return (a_vt**2 + (overdrive / 2 * a_beta) ** 2) / left
+
+
+def _segments(segments):
+    """R1 (VOUT to VH) to R4 (VL to ground) as four positive floats."""
+    if not isinstance(segments, (list, tuple)):
+        raise ValueError(f"segments: must be a sequence of R1 to R4, not {segments!r}")
+    names = [f"segment {name}" for name in SEGMENT_NAMES]
+    if len(segments) < len(names):
+        raise ValueError(f"{names[len(segments)]}: missing, the ladder has four segments")
+    if len(segments) > len(names):
+        raise ValueError(f"segments: {len(segments)} given, the ladder has four (R1 to R4)")
+    return [_positive(name, value) for name, value in zip(names, segments)]
+
+
+def _tap(tap):
+    if tap not in TAP_BELOW:
+        raise ValueError(f"tap: must be one of {', '.join(TAP_BELOW)}, not {tap!r}")
+    return tap
+
+
+def _split(segments, tap):
+    """Resistance above and below a tap."""
+    index = list(TAP_BELOW).index(_tap(tap)) + 1
+    resistances = _segments(segments)
+    return sum(resistances[:index]), sum(resistances[index:])
+
+
+def ladder_taps(segments, vout):
+    """Equation (1): VH, VFB and VL of segments R1 to R4 from VOUT down."""
+    vout = _positive("vout", vout)
+    resistances = _segments(segments)
+    total = sum(resistances)
+    return tuple(sum(resistances[index:]) / total * vout for index in range(1, len(resistances)))
+
+
+def tap_vout(segments, tap, vref):
+    """VOUT at which the named tap equals vref, the inverse of equation (1)."""
+    above, below = _split(segments, tap)
+    return _positive("vref", vref) * (above + below) / below
+
+
+def window_edges(segments, vref):
+    """VOUT at the window's lower edge (VH at vref) and upper edge (VL at vref)."""
+    return tap_vout(segments, "VH", vref), tap_vout(segments, "VL", vref)
+
+
+def tap_resistance(segments, tap):
+    """Thevenin resistance of the named tap, the segments above and below in parallel."""
+    above, below = _split(segments, tap)
+    return above * below / (above + below)
 
 
 # COMMAND

@@ -7,11 +7,15 @@ import sympy
 from athwart_sizer import equations
 from athwart_sizer.equations import (
     comparator_delay,
+    ladder_taps,
     offset,
     offset_sigma,
     pair_area,
     preamp_offset,
     preamp_offset_sigma,
+    tap_resistance,
+    tap_vout,
+    window_edges,
 )
 
 
@@ -101,6 +105,52 @@ def test_pair_area_by_hand():
     assert offset_sigma(area, 5.0, 0.01, 200.0, 0.005, 10.0, 10.0) == pytest.approx(2.5)
 
 
+def test_ladder_taps_of_paper():
+    # Section 2: 5300, 200, 200 and 5300 Ohm at 0.55 V, total 11000 Ohm
+    vh, vfb, vl = ladder_taps([5300.0, 200.0, 200.0, 5300.0], 0.55)
+    assert vh == pytest.approx(0.285, rel=1e-12)
+    assert vfb == pytest.approx(0.275, rel=1e-12)
+    assert vl == pytest.approx(0.265, rel=1e-12)
+
+
+# 8, 1, 1 and 36 units of 2400 Ohm, 46 units or 110400 Ohm in all
+UNIT_LADDER = [8 * 2400.0, 2400.0, 2400.0, 36 * 2400.0]
+
+
+def test_ladder_taps_by_hand():
+    # VH = 38 / 46 * 1.1 = 0.9086957 V
+    # VFB = 37 / 46 * 1.1 = 0.8847826 V
+    # VL = 36 / 46 * 1.1 = 0.8608696 V
+    vh, vfb, vl = ladder_taps(UNIT_LADDER, 1.1)
+    assert vh == pytest.approx(0.9086957, rel=1e-7)
+    assert vfb == pytest.approx(0.8847826, rel=1e-7)
+    assert vl == pytest.approx(0.8608696, rel=1e-7)
+
+
+def test_tap_vout_by_hand():
+    # VFB at 0.88 V needs VOUT = 0.88 * 46 / 37 = 1.0940541 V
+    # window at 0.88 V from VH = 0.88 * 46 / 38 = 1.0652632 V to VL = 0.88 * 46 / 36 = 1.1244444 V
+    assert tap_vout(UNIT_LADDER, "VFB", 0.88) == pytest.approx(1.0940541, rel=1e-7)
+    lower, upper = window_edges(UNIT_LADDER, 0.88)
+    assert lower == pytest.approx(1.0652632, rel=1e-7)
+    assert upper == pytest.approx(1.1244444, rel=1e-7)
+
+
+def test_tap_vout_inverts_taps():
+    vout = 1.1
+    for tap, voltage in zip(("VH", "VFB", "VL"), ladder_taps(UNIT_LADDER, vout)):
+        assert tap_vout(UNIT_LADDER, tap, voltage) == pytest.approx(vout, rel=1e-12)
+
+
+def test_tap_resistance_by_hand():
+    # VH: 8 and 38 units in parallel, 304 / 46 * 2400 = 15860.870 Ohm
+    # VFB: 9 and 37 units, 333 / 46 * 2400 = 17373.913 Ohm
+    # VL: 10 and 36 units, 360 / 46 * 2400 = 18782.609 Ohm
+    assert tap_resistance(UNIT_LADDER, "VH") == pytest.approx(15860.870, rel=1e-7)
+    assert tap_resistance(UNIT_LADDER, "VFB") == pytest.approx(17373.913, rel=1e-7)
+    assert tap_resistance(UNIT_LADDER, "VL") == pytest.approx(18782.609, rel=1e-7)
+
+
 # SYMBOLIC AGAINST NUMERIC
 
 
@@ -144,6 +194,32 @@ def test_offset_and_preamp_symbolic_equal_numeric():
     assert offset(1.7, -12.0, 6.0) == pytest.approx(float(equations.OFFSET.subs(values)))
     values = {equations.dV_th: -1.1, equations.V_ov: 180.0, equations.dS_over_S: 0.004, equations.dR_over_R: 0.007}
     assert preamp_offset(-1.1, 180.0, 0.004, 0.007) == pytest.approx(float(equations.PREAMP_OFFSET.subs(values)))
+
+
+@pytest.mark.parametrize(
+    ("segments", "vout", "vref"),
+    [
+        ([5300.0, 200.0, 200.0, 5300.0], 0.55, 0.275),
+        (UNIT_LADDER, 1.1, 0.88),
+        ([17.3e3, 2.9e3, 4.1e3, 88.6e3], 1.08, 0.86),
+    ],
+)
+def test_ladder_symbolic_equals_numeric(segments, vout, vref):
+    values = dict(zip((equations.R_1, equations.R_2, equations.R_3, equations.R_4), segments))
+    values.update({equations.V_OUT: vout, equations.V_REF: vref})
+    for tap, voltage in zip(equations.TAPS, ladder_taps(segments, vout)):
+        assert voltage == pytest.approx(float(equations.TAPS[tap].subs(values)), rel=1e-12)
+        assert tap_vout(segments, tap, vref) == pytest.approx(float(equations.TAP_VOUT[tap].subs(values)), rel=1e-12)
+        assert tap_resistance(segments, tap) == pytest.approx(
+            float(equations.TAP_RESISTANCE[tap].subs(values)), rel=1e-12
+        )
+
+
+def test_ladder_inverse_solves_equation_1():
+    for tap, form in equations.TAPS.items():
+        solutions = sympy.solve(sympy.Eq(form, equations.V_REF), equations.V_OUT)
+        assert len(solutions) == 1
+        assert sympy.simplify(solutions[0] - equations.TAP_VOUT[tap]) == 0
 
 
 def test_delay_splits_as_paper_writes_it():
@@ -247,6 +323,49 @@ def test_pair_area_rejects_unreachable_target():
         pair_area(2.0, 5.0, 0.01, 200.0, 0.0, 10.0, 5.0)
     with pytest.raises(ValueError, match="target_sigma"):
         pair_area(0.0, 5.0, 0.01, 200.0, 0.0, 10.0, 10.0)
+
+
+@pytest.mark.parametrize("index", range(4))
+@pytest.mark.parametrize("value", [0.0, -200.0, float("nan"), "200", None])
+def test_ladder_rejects_garbled_segment(index, value):
+    segments = list(UNIT_LADDER)
+    segments[index] = value
+    name = f"segment R{index + 1}"
+    with pytest.raises(ValueError, match=name):
+        ladder_taps(segments, 1.1)
+    with pytest.raises(ValueError, match=name):
+        tap_vout(segments, "VFB", 0.88)
+    with pytest.raises(ValueError, match=name):
+        tap_resistance(segments, "VL")
+
+
+def test_ladder_rejects_negative_segment():
+    with pytest.raises(ValueError, match="segment R3: must be positive"):
+        ladder_taps([5300.0, 200.0, -200.0, 5300.0], 0.55)
+
+
+def test_ladder_rejects_missing_segment():
+    with pytest.raises(ValueError, match="segment R4: missing"):
+        ladder_taps([5300.0, 200.0, 200.0], 0.55)
+    with pytest.raises(ValueError, match="segment R1: missing"):
+        tap_resistance([], "VFB")
+
+
+@pytest.mark.parametrize("segments", [None, "5300 200 200 5300", 11000.0, [5300.0, 200.0, 200.0, 5300.0, 1.0]])
+def test_ladder_rejects_garbled_segments(segments):
+    with pytest.raises(ValueError, match="segments"):
+        ladder_taps(segments, 0.55)
+
+
+def test_ladder_rejects_garbled_voltage_and_tap():
+    with pytest.raises(ValueError, match="vout"):
+        ladder_taps(UNIT_LADDER, 0.0)
+    with pytest.raises(ValueError, match="vref"):
+        tap_vout(UNIT_LADDER, "VFB", "0.88")
+    with pytest.raises(ValueError, match="tap"):
+        tap_vout(UNIT_LADDER, "VMID", 0.88)
+    with pytest.raises(ValueError, match="tap"):
+        tap_resistance(UNIT_LADDER, None)
 
 
 def test_main_prints_every_equation(capsys):
