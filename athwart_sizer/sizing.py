@@ -54,15 +54,24 @@ def main(argv):
         except (SpecError, ValueError, OSError, cells.OrderError) as error:
             print(f"athwart_sizer size: {error}")
             return 1
-        write_pair(specification, entries, prediction, report(sections))
+        write_pair(specification, entries, prediction, report(sections), operating_point(sized))
     return 0
 
 
-def write_pair(specification, entries, prediction, report_text, sizing=paths.SIZING, report_path=paths.SIZING_REPORT):
+def operating_point(sized):
+    """What every bench takes from the sizing file: VREF, the VFB tap at the set point"""
+    if cells.ladder.NAME not in sized:
+        return {}
+    return {"vref_v": sized[cells.ladder.NAME]["sizes"]["vref_v"]}
+
+
+def write_pair(specification, entries, prediction, report_text, operating=None, sizing=paths.SIZING,
+               report_path=paths.SIZING_REPORT):
     """The sizing file, then its report, which names the sizing file's sha256 for every reader to check."""
     document = {
         "generated_by": GENERATOR,
         "specification": specification,
+        **(operating or {}),
         "report": Path(os.path.relpath(report_path, Path(sizing).parent)).as_posix(),
         "prediction": prediction,
         "cells": entries,

@@ -1,7 +1,7 @@
 import math
 
 from athwart_sizer import equations
-from athwart_sizer.sizing_errors import SizingError
+from athwart_sizer.estimates import SizingError
 
 NAME = "ladder"
 PORTS = ["VOUT", "VH", "VFB", "VL", "VSS"]
@@ -12,7 +12,8 @@ TAPS = ("VOUT", "VH", "VFB", "VL", "VSS")
 MIDDLE_UNITS = (1, 2, 3)  # units of VH-VFB and of VFB-VL
 MAX_UNITS = 200
 RATIO_TOLERANCE = 0.5e-3  # volts of VREF
-WINDOW_TOLERANCE = 0.2  # share of the half-width
+WINDOW_TOLERANCE = 0.15  # share of the half-width
+THEVENIN_TOLERANCE = 0.005  # RREF from whole units against the VFB tap
 
 # UNIT RESISTOR
 LENGTH_GRID = 0.01
@@ -22,8 +23,9 @@ DUMMIES = 2
 
 
 def counts(spec):
-    """Unit counts of R1 to R4: the tap ratio within a fraction of a millivolt of VREF, then the window
-    half-widths at VOUT nearest the target, then the fewest units."""
+    """Unit counts of R1 to R4 with the tap ratio within a fraction of a millivolt of VREF and both window
+    half-widths at VOUT near the target. Preferred are a VFB tap whose Thevenin resistance is a whole number
+    of units, so that RREF matches it, then the fewest units, then the window nearest the target."""
     target = spec.ladder.tap_ratio
     half_width = spec.ladder.window_half_width_mv * 1e-3
     best = None
@@ -40,7 +42,7 @@ def counts(spec):
             miss = max(abs(spec.vout - low - half_width), abs(high - spec.vout - half_width)) / half_width
             if miss > WINDOW_TOLERANCE:
                 continue
-            key = (round(miss, 2), total)
+            key = (thevenin_miss(found) > THEVENIN_TOLERANCE, total, miss)
             if best is None or key < best[0]:
                 best = (key, found)
     if best is None:
@@ -48,6 +50,18 @@ def counts(spec):
                           f"ratio of {target:g} and window edges within {WINDOW_TOLERANCE:.0%} of "
                           f"{spec.ladder.window_half_width_mv:g} mV")
     return best[1]
+
+
+def thevenin_units(units):
+    return equations.tap_resistance(units, "VFB")
+
+
+def reference_units(units):
+    return max(1, round(thevenin_units(units)))
+
+
+def thevenin_miss(units):
+    return abs(reference_units(units) / thevenin_units(units) - 1)
 
 
 def ratio_of(units):
@@ -88,16 +102,16 @@ def corners(spec):
     return [corner.name for corner in spec.corners]
 
 
-def size(spec, tables):
-    units = counts(spec)
+def choose_unit(spec, tables, units):
+    """The kit width of least area whose unit, at the length that keeps the ladder current inside its
+    share at every corner, also holds the ladder's sigma share at VOUT"""
     total = sum(units)
     least_unit = spec.vout / (spec.quiescent.ladder_ua * 1e-6 * total)
     share = spec.accuracy.ladder_sigma_mv * 1e-3
     choices = []
     for width in tables.resistor_widths():
-        # shortest length that keeps the current inside its share at every corner
-        length = max((least_unit - tables.resistor(name, width).head_ohm) * width / tables.resistor(name, width).sheet_ohm
-                      for name in corners(spec))
+        rows = [tables.resistor(name, width) for name in corners(spec)]
+        length = max((least_unit - row.head_ohm) * width / row.sheet_ohm for row in rows)
         length = max(MIN_LENGTH, math.ceil(round(length / LENGTH_GRID, 6)) * LENGTH_GRID)
         while vout_sigma(spec, tables, units, width, length) > share and length < MAX_LENGTH:
             length = round(length + LENGTH_GRID, 3)
@@ -107,7 +121,60 @@ def size(spec, tables):
         raise SizingError(f"accuracy.ladder_sigma_mv: no res_xhigh_po width of the kit holds {share * 1e3:g} mV "
                           f"at VOUT with {total} units up to L {MAX_LENGTH:g} um")
     _, width, length = min(choices)
-    return {"units": units, "width": width, "length": length}
+    return width, length
+
+
+def size(spec, tables, sized):
+    units = counts(spec)
+    width, length = choose_unit(spec, tables, units)
+    names = corners(spec)
+    unit_ohm = {name: unit_resistance(tables, name, width, length) for name in names}
+    current = {name: spec.vout / (sum(units) * unit_ohm[name]) for name in names}
+    taps = equations.ladder_taps(units, spec.vout)
+    low, high = window_edges(units, spec.vout)
+    sizes = {"units": list(units), "width": width, "length": length, "vref_v": round(taps[1], 6)}
+    prediction = {
+        "ladder": {
+            "units": list(units),
+            "taps_v": {name: round(value, 6) for name, value in zip(TAPS[1:4], taps)},
+            "unit_ohm": {name: round(value, 1) for name, value in unit_ohm.items()},
+            "current_ua": {name: round(value * 1e6, 3) for name, value in current.items()},
+            "sigma_vout_mv": round(vout_sigma(spec, tables, units, width, length) * 1e3, 3),
+            "window_v": [round(low, 5), round(high, 5)],
+        },
+    }
+    return sizes, prediction, report(spec, sizes, prediction["ladder"])
+
+
+def report(spec, sizes, figures):
+    units = sizes["units"]
+    rows = [
+        "## Ladder",
+        "",
+        f"Four segments of equal res_xhigh_po units, W {sizes['width']} um and L {sizes['length']} um, with "
+        f"{DUMMIES // 2} dummy at each end. VREF is the VFB tap at VOUT {spec.vout:g} V, equation (1).",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Units R1 (VOUT-VH), R2 (VH-VFB), R3 (VFB-VL), R4 (VL-VSS) | {', '.join(str(count) for count in units)} |",
+        f"| Tap ratio VFB/VOUT | {ratio_of(units):.5f} (specification {spec.ladder.tap_ratio:g}) |",
+        f"| VREF | {sizes['vref_v']:.4f} V |",
+        f"| Taps VH, VFB, VL at VOUT {spec.vout:g} V | "
+        + ", ".join(f"{value:.4f}" for value in figures["taps_v"].values()) + " V |",
+        f"| Ladder sigma at VOUT | {figures['sigma_vout_mv']} mV (share {spec.accuracy.ladder_sigma_mv:g} mV) |",
+        "",
+        "Window edges are the VOUT at which VH or VL meets VREF, from equation (1) with each corner's "
+        "resistances. Every segment is made of the same unit, so the edges move only with mismatch.",
+        "",
+        "| Corner | Unit (Ohm) | Total (kOhm) | Current at VOUT (uA) | Window low edge (V) | Window high edge (V) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, value in figures["unit_ohm"].items():
+        low, high = equations.window_edges([count * value for count in units], sizes["vref_v"])
+        rows.append(f"| {name} | {value} | {value * sum(units) / 1e3:.1f} | {figures['current_ua'][name]} | "
+                    f"{low:.4f} | {high:.4f} |")
+    rows += ["", f"The ladder's share of the quiescent budget is {spec.quiescent.ladder_ua:g} uA."]
+    return "\n".join(rows)
 
 
 def topology(ladder):
