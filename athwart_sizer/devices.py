@@ -9,8 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwart_sizer import paths, technology, templating
-from athwart_sizer.sizing_file import SizingError, load_sizing
-from athwart_sizer.technology import MODELS
+from athwart_sizer.sizing_file import SizingError, is_resistor, load_sizing, series_nets
+from athwart_sizer.technology import MODELS, RESISTORS, resistor_model
 
 TEMPLATE = "devices_generate.tcl.j2"
 MANIFEST = "devices.json"
@@ -49,6 +49,8 @@ def units_of(cell):
     """Every unit transistor of a cell, in sizing-file order."""
     result = []
     for device in cell.get("devices", []):
+        if is_resistor(device):
+            continue
         count = device.get("units", 1)
         for index in range(count):
             result.append(Unit(
@@ -61,6 +63,54 @@ def units_of(cell):
                 dummy=bool(device.get("dummy", False)),
             ))
     return result
+
+
+@dataclass(frozen=True)
+class ResistorUnit:
+    """One unit resistor of the layout, from p to n over body b."""
+    name: str
+    device: str
+    type: str
+    p: str
+    n: str
+    b: str
+    w: float
+    l: float
+    group: str
+    dummy: bool
+
+    @property
+    def cell(self):
+        return device_cell(self.type, self.w, self.l)
+
+    def net(self, terminal):
+        return getattr(self, terminal)
+
+
+def resistor_units_of(cell):
+    """Every unit resistor of a cell: NAME_0 .. NAME_N-1 of a series or parallel entry."""
+    result = []
+    for device in cell.get("devices", []):
+        if not is_resistor(device):
+            continue
+        nets = series_nets(device)
+        count = device.get("series", 1) * device.get("units", 1)
+        for index in range(count):
+            link = index if device.get("series", 1) > 1 else 0
+            result.append(ResistorUnit(
+                name=f"{device['name']}_{index}" if count > 1 else device["name"],
+                device=device["name"],
+                type=device["type"],
+                p=nets[link], n=nets[link + 1], b=device["b"],
+                w=float(device["w"]), l=float(device["l"]),
+                group=device.get("group", device["name"]),
+                dummy=bool(device.get("dummy", False)),
+            ))
+    return result
+
+
+def all_units(cell):
+    return units_of(cell) + resistor_units_of(cell)
 
 
 # DEVICE CELLS
@@ -77,9 +127,9 @@ def device_cell(kind, w, l):
 def distinct_devices(cells):
     found = {}
     for cell in cells.values():
-        for unit in units_of(cell):
-            found.setdefault(unit.cell, {"cell": unit.cell, "type": unit.type,
-                                         "model": MODELS[unit.type],
+        for unit in all_units(cell):
+            model = resistor_model(unit.type, unit.w) if isinstance(unit, ResistorUnit) else MODELS[unit.type]
+            found.setdefault(unit.cell, {"cell": unit.cell, "type": unit.type, "model": model,
                                          "w": round(unit.w, 3), "l": round(unit.l, 3)})
     return [found[name] for name in sorted(found)]
 
@@ -93,7 +143,8 @@ def magicrc():
 
 def script_text(devices, folder):
     environment = templating.environment()
-    entries = [dict(device, path=str((folder / f"{device['cell']}.gds").resolve())) for device in devices]
+    entries = [dict(device, path=str((folder / f"{device['cell']}.gds").resolve()), resistor=device["type"] in RESISTORS)
+               for device in devices]
     return environment.get_template(TEMPLATE).render(devices=entries)
 
 

@@ -8,10 +8,10 @@ from pathlib import Path
 import klayout.db as db
 
 from athwart_sizer import paths
-from athwart_sizer.devices import MANIFEST, units_of
+from athwart_sizer.devices import MANIFEST, all_units, resistor_units_of, units_of
 from athwart_sizer.sizing_file import TERMINALS, SizingError, load_sizing
-from athwart_sizer.technology import (DBU_UM, DIFF, GRID, LI, LICON, MET1, MET2, MET3, MET4, MET4_LABEL, MET4_PIN,
-                                      NWELL, POLY, TAP, VIA1, VIA2, VIA3)
+from athwart_sizer.technology import (DBU_UM, DIFF, GRID, LI, LICON, MCON, MET1, MET2, MET3, MET4, MET4_LABEL,
+                                      MET4_PIN, NPC, NWELL, POLY, PSDM, TAP, URPM, VIA1, VIA2, VIA3)
 
 # RULES AND PITCHES, nm
 VIA1_SIZE = 150
@@ -38,6 +38,18 @@ CELL_GAP = 1000
 STRAP_OVERLAP = 500
 PORT_PATCH = 1000
 TIE_OVERLAP = 100
+RESISTOR_SPACING = 480
+RESISTOR_STUB_WIDTH = 320
+RESISTOR_TRACK_WIDTH = 300
+RESISTOR_TRACK_PITCH = 600
+RESISTOR_TRACK_GAP = 300
+RESISTOR_TRACK_OVERHANG = 200
+RESISTOR_CHANNEL_MARGIN = 500
+TAP_WIDTH = 410
+TAP_CONTACT = 170
+TAP_CONTACT_PITCH = 510
+TAP_IMPLANT = 125
+MET3_PAD = 500
 
 
 @dataclass(frozen=True)
@@ -163,6 +175,203 @@ def classify(layout, cell):
                   nwell=None if nwell.is_empty() else nwell.bbox(),
                   bars=(snap(bars[0].bbox().center().x), snap(bars[-1].bbox().center().x)),
                   bar_width=bars[0].bbox().width())
+
+
+# RESISTORS
+
+@dataclass
+class Resistor:
+    """Ends of one generated unit resistor in its own frame, in nm."""
+    cell: str
+    index: int
+    ends: tuple
+    body: db.Box
+    place: db.Box
+
+
+@dataclass
+class PlacedResistor:
+    """A unit resistor in a row, with the nets of its bottom and top ends."""
+    unit: object
+    device: Resistor
+    nets: tuple
+    transform: db.Trans
+
+    def end(self, side):
+        return self.transform * self.device.ends[side]
+
+    @property
+    def body(self):
+        return self.transform * self.device.body
+
+    @property
+    def place(self):
+        return self.transform * self.device.place
+
+
+def classify_resistor(layout, cell):
+    """Finds the body and the two met1 end pads of a generated unit resistor."""
+    name = cell.name
+    poly = region(layout, cell, POLY).merged()
+    met1 = region(layout, cell, MET1).merged()
+    if poly.count() != 1 or met1.count() != 2:
+        raise LayoutError(f"{name}: {poly.count()} poly bodies and {met1.count()} met1 pads, "
+                          "expected one body with a met1 pad at each end")
+    ends = tuple(sorted((polygon.bbox() for polygon in met1.each()), key=lambda box: box.bottom))
+    body = poly.bbox()
+    if not (ends[0].top < body.center().y < ends[1].bottom):
+        raise LayoutError(f"{name}: the met1 pads are not at the two ends of the body")
+    everything = db.Region()
+    for index in layout.layer_indexes():
+        everything += db.Region(cell.begin_shapes_rec(index))
+    return Resistor(cell=name, index=cell.cell_index(), ends=ends, body=body, place=everything.bbox())
+
+
+def place_resistor_row(sequence, devices, left=0, bottom=0):
+    """Units side by side at the kit's body spacing, bodies upright, from (left, bottom).
+
+    sequence holds (unit, bottom net, top net) from left to right."""
+    kinds = {unit.cell for unit, _, _ in sequence}
+    if len(kinds) != 1:
+        raise LayoutError(f"a resistor row holds one unit size, found {', '.join(sorted(kinds)) or 'none'}")
+    device = devices[kinds.pop()]
+    pitch = device.body.width() + RESISTOR_SPACING
+    placed = []
+    for index, (unit, bottom_net, top_net) in enumerate(sequence):
+        transform = db.Trans(db.Trans.R0, left + index * pitch - device.body.left, bottom - device.body.bottom)
+        placed.append(PlacedResistor(unit=unit, device=device, nets=(bottom_net, top_net), transform=transform))
+    return placed
+
+
+def draw_resistor_row(paint, placed):
+    """The units, with each implant of theirs drawn as one box over the whole row.
+
+    Neighbouring units leave their implants closer than the implants' own
+    spacing rules allow, so fill those gaps in one piece."""
+    for item in placed:
+        paint.cell.insert(db.CellInstArray(item.device.index, item.transform))
+    layout, device = paint.layout, placed[0].device
+    for layer in (PSDM, URPM, NPC):
+        shapes = region(layout, layout.cell(device.index), layer)
+        if shapes.is_empty():
+            continue
+        cover = db.Box()
+        for item in placed:
+            cover += item.transform * shapes.bbox()
+        paint.box(layer, cover)
+
+
+def resistor_pads(placed, side):
+    """Centre x and end pad of every unit end on one side (0 bottom, 1 top), by net."""
+    pads = {}
+    for item in placed:
+        pads.setdefault(item.nets[side], []).append(item.end(side))
+    return pads
+
+
+def pack_levels(spans):
+    """Lowest free level of each net's span, left-edge first."""
+    levels, ends = {}, []
+    for net, (left, right) in sorted(spans.items(), key=lambda entry: (entry[1][0], entry[1][1], entry[0])):
+        for level, end in enumerate(ends):
+            if end + RESISTOR_TRACK_GAP <= left:
+                ends[level] = right
+                levels[net] = level
+                break
+        else:
+            levels[net] = len(ends)
+            ends.append(right)
+    return levels
+
+
+def resistor_channel(placed, side, skip=(), reach=None):
+    """Track levels of one channel: a met2 track per net over its pads' centres and reach's x."""
+    reach = reach or {}
+    spans = {}
+    for net, pads in resistor_pads(placed, side).items():
+        if net in skip:
+            continue
+        positions = [pad.center().x for pad in pads] + list(reach.get(net, []))
+        if len(positions) > 1:
+            spans[net] = (min(positions) - RESISTOR_TRACK_OVERHANG, max(positions) + RESISTOR_TRACK_OVERHANG)
+    return spans, pack_levels(spans)
+
+
+def channel_edge(placed, side):
+    """The outer edge of a row's pads on one side, where its channel starts."""
+    pads = [item.end(side) for item in placed]
+    return max(pad.top for pad in pads) if side else min(pad.bottom for pad in pads)
+
+
+def track_y(placed, side, level):
+    sign = 1 if side else -1
+    return channel_edge(placed, side) + sign * (RESISTOR_CHANNEL_MARGIN + level * RESISTOR_TRACK_PITCH)
+
+
+def draw_resistor_channel(paint, placed, side, spans, levels):
+    """Met1 stubs from the pads out to their net's met2 track, via1 at the track. Returns each track's y."""
+    heights = {net: track_y(placed, side, level) for net, level in levels.items()}
+    sign = 1 if side else -1
+    for net, (left, right) in spans.items():
+        y = heights[net]
+        paint.box(MET2, db.Box(left, y - RESISTOR_TRACK_WIDTH // 2, right, y + RESISTOR_TRACK_WIDTH // 2))
+    for net, pads in resistor_pads(placed, side).items():
+        if net not in heights:
+            continue
+        y = heights[net]
+        for pad in pads:
+            x = snap(pad.center().x)
+            inner = pad.top - TIE_OVERLAP if side else pad.bottom + TIE_OVERLAP
+            outer = y + sign * VIA1_PAD_LONG // 2
+            paint.box(MET1, db.Box(x - RESISTOR_STUB_WIDTH // 2, min(inner, outer), x + RESISTOR_STUB_WIDTH // 2,
+                                   max(inner, outer)))
+            paint.box(VIA1, centred(x, y, VIA1_SIZE, VIA1_SIZE))
+    return heights
+
+
+def tie_resistor_ends(paint, placed, net, side, y):
+    """Met1 from every pad of net on one side straight out to y, such as a tap bar on met1."""
+    for pad in resistor_pads(placed, side).get(net, []):
+        x = snap(pad.center().x)
+        inner = pad.top - TIE_OVERLAP if side else pad.bottom + TIE_OVERLAP
+        paint.box(MET1, db.Box(x - RESISTOR_STUB_WIDTH // 2, min(inner, y), x + RESISTOR_STUB_WIDTH // 2, max(inner, y)))
+
+
+def tap_ring(paint, bounds):
+    """Substrate tap ring just inside bounds: tap in p+ implant, contacts, li and met1 all round.
+
+    Returns the box inside the tap."""
+    outer = bounds.enlarged(-TAP_IMPLANT, -TAP_IMPLANT)
+    inner = outer.enlarged(-TAP_WIDTH, -TAP_WIDTH)
+    bars = [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            db.Box(outer.left, inner.top, outer.right, outer.top),
+            db.Box(outer.left, inner.bottom, inner.left, inner.top),
+            db.Box(inner.right, inner.bottom, outer.right, inner.top)]
+    for box in bars:
+        for layer in (TAP, LI, MET1):
+            paint.box(layer, box)
+        paint.box(PSDM, box.enlarged(TAP_IMPLANT, TAP_IMPLANT))
+        horizontal = box.width() > box.height()
+        length = box.width() if horizontal else box.height()
+        count = max(1, (length - TAP_CONTACT) // TAP_CONTACT_PITCH)
+        start = (length - (count - 1) * TAP_CONTACT_PITCH) // 2
+        for index in range(count):
+            offset = start + index * TAP_CONTACT_PITCH
+            x = box.left + offset if horizontal else box.center().x
+            y = box.center().y if horizontal else box.bottom + offset
+            for layer in (LICON, MCON):
+                paint.box(layer, centred(snap(x), snap(y), TAP_CONTACT, TAP_CONTACT))
+    return inner
+
+
+def via_stack(paint, point, low):
+    """Vias from met1 (low 1) or met2 (low 2) up to met4 at one point, with their pads."""
+    if low == 1:
+        paint.box(VIA1, centred(point.x, point.y, VIA1_SIZE, VIA1_SIZE))
+        paint.box(MET2, centred(point.x, point.y, VIA2_PAD_WIDTH, VIA2_PAD_HEIGHT))
+    paint.box(VIA2, centred(point.x, point.y, VIA2_SIZE, VIA2_SIZE))
+    paint.box(MET3, centred(point.x, point.y, MET3_PAD, MET3_PAD))
+    paint.via3(point)
 
 
 # MIRROR PAIRS
@@ -604,7 +813,8 @@ def load_devices(layout, folder, cells):
     except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
         raise LayoutError(f"{manifest}: unreadable ({error}), run python -m athwart_sizer devices again") from None
     devices = {}
-    needed = sorted({unit.cell for cell in cells.values() for unit in units_of(cell)})
+    needed = sorted({unit.cell for cell in cells.values() for unit in all_units(cell)})
+    resistors = {unit.cell for cell in cells.values() for unit in resistor_units_of(cell)}
     stale = [name for name in needed if name not in listed]
     if stale:
         raise LayoutError(f"{manifest}: no {', '.join(stale)}, run python -m athwart_sizer devices again")
@@ -622,7 +832,7 @@ def load_devices(layout, folder, cells):
         cell = layout.cell(name)
         if cell is None or name in before:
             raise LayoutError(f"{path}: holds no cell named {name}")
-        devices[name] = classify(layout, cell)
+        devices[name] = classify_resistor(layout, cell) if name in resistors else classify(layout, cell)
     return devices
 
 

@@ -6,7 +6,8 @@ import math
 import re
 from pathlib import Path
 
-from athwart_sizer.technology import GRID_UM, MINIMUM_LENGTH, MINIMUM_WIDTH, MODELS
+from athwart_sizer.technology import (GRID_UM, MINIMUM_LENGTH, MINIMUM_WIDTH, MODELS, RESISTOR_MINIMUM_LENGTH,
+                                      RESISTOR_TERMINALS, RESISTOR_WIDTHS, RESISTORS)
 
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 TERMINALS = ("d", "g", "s", "b")
@@ -173,6 +174,7 @@ def check_cell(where, cell, cells):
         for pin, net in pins.items():
             if not isinstance(net, str) or not NET.fullmatch(net):
                 raise SizingError(f"{label}.pins.{pin}: {net!r} is not a net name")
+    check_series_nets(where, cell)
 
 
 def check_device(where, device):
@@ -180,8 +182,11 @@ def check_device(where, device):
         raise SizingError(f"{where}: not a table")
     if not isinstance(device.get("name"), str) or not NET.fullmatch(device["name"]):
         raise SizingError(f"{where}.name: missing or not a name")
+    if device.get("type") in RESISTORS:
+        check_resistor(where, device)
+        return
     if device.get("type") not in MODELS:
-        raise SizingError(f"{where}.type: {device.get('type')!r} is not one of {', '.join(MODELS)}")
+        raise SizingError(f"{where}.type: {device.get('type')!r} is not one of {', '.join([*MODELS, *RESISTORS])}")
     for terminal in TERMINALS:
         net = device.get(terminal)
         if not isinstance(net, str) or not NET.fullmatch(net):
@@ -201,3 +206,59 @@ def check_device(where, device):
         raise SizingError(f"{where}.group: not a string")
     if not isinstance(device.get("dummy", False), bool):
         raise SizingError(f"{where}.dummy: not true or false")
+
+
+def is_resistor(device):
+    return device.get("type") in RESISTORS
+
+
+def series_nets(device):
+    """Nets of a resistor from p to n through its series units: p, NAME_1 .. NAME_N-1, n."""
+    count = device.get("series", 1)
+    return [device["p"], *(f"{device['name']}_{index}" for index in range(1, count)), device["n"]]
+
+
+def check_series_nets(where, cell):
+    """Inner nets of series resistors are their own: no port and no other device uses them."""
+    used = set(cell["ports"])
+    for device in cell.get("devices", []):
+        terminals = RESISTOR_TERMINALS if is_resistor(device) else TERMINALS
+        used.update(device[terminal] for terminal in terminals)
+    for instance in cell.get("instances", []):
+        used.update(instance["pins"].values())
+    for index, device in enumerate(cell.get("devices", [])):
+        if is_resistor(device):
+            for net in series_nets(device)[1:-1]:
+                if net in used:
+                    raise SizingError(f"{where}.devices[{index}].series: inner net {net} is used elsewhere in the cell")
+
+
+def check_resistor(where, device):
+    """A resistor entry: p, n and b nets, a kit body width, and series or parallel units."""
+    for terminal in RESISTOR_TERMINALS:
+        net = device.get(terminal)
+        if not isinstance(net, str) or not NET.fullmatch(net):
+            raise SizingError(f"{where}.{terminal}: {net!r} is not a net name")
+    for key in ("w", "l"):
+        value = device.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{where}.{key}: {value!r} is not a number")
+        if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+            raise SizingError(f"{where}.{key}: {value} um is off the {GRID_UM} um manufacturing grid")
+    if round(device["w"], 3) not in RESISTOR_WIDTHS:
+        widths = ", ".join(str(width) for width in RESISTOR_WIDTHS)
+        raise SizingError(f"{where}.w: {device['w']} um is not a kit body width ({widths} um)")
+    if device["l"] < RESISTOR_MINIMUM_LENGTH - 1e-9:
+        raise SizingError(f"{where}.l: {device['l']} um is under the kit minimum of {RESISTOR_MINIMUM_LENGTH} um")
+    for key in ("series", "units"):
+        count = device.get(key, 1)
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise SizingError(f"{where}.{key}: {count!r} is not a positive whole number")
+    if device.get("series", 1) > 1 and device.get("units", 1) > 1:
+        raise SizingError(f"{where}.series: a resistor has series units or parallel units, not both")
+    if not isinstance(device.get("group", ""), str):
+        raise SizingError(f"{where}.group: not a string")
+    if not isinstance(device.get("dummy", False), bool):
+        raise SizingError(f"{where}.dummy: not true or false")
+    if device.get("dummy") and not device["p"] == device["n"] == device["b"]:
+        raise SizingError(f"{where}.dummy: a dummy resistor has p, n and b on one net")

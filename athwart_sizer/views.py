@@ -9,9 +9,10 @@ import time
 from pathlib import Path
 
 from athwart_sizer import paths, sizing_file, technology, templating
-from athwart_sizer.sizing_file import TERMINALS, SizingError
+from athwart_sizer.devices import resistor_units_of
+from athwart_sizer.sizing_file import TERMINALS, SizingError, is_resistor
 from athwart_sizer.spec import write_atomically
-from athwart_sizer.technology import MODELS, SYMBOLS
+from athwart_sizer.technology import MODELS, RESISTOR_TERMINALS, SYMBOLS, resistor_model, resistor_models
 
 # SCHEMATIC GRID
 PORT_X = -160
@@ -22,6 +23,7 @@ ROW_PITCH = 200
 PIN_PITCH = 20
 STUB = 20
 BULK_STUB = 100
+RESISTORS_PER_LINE = 12
 
 
 class ViewError(Exception):
@@ -73,15 +75,22 @@ def port_kinds(cells, name):
     for device in cell.get("devices", []):
         if device.get("dummy"):
             continue
-        for terminal in TERMINALS:
+        for terminal, kind in terminal_kinds(device):
             if device[terminal] in reached:
-                reached[device[terminal]].add("b" if terminal == "b" else "g" if terminal == "g" else "ds")
+                reached[device[terminal]].add(kind)
     for instance in cell.get("instances", []):
         inner = port_kinds(cells, instance["cell"])
         for pin, net in instance["pins"].items():
             if net in reached:
                 reached[net].add({"iopin": "b", "ipin": "g", "opin": "ds"}[inner[pin]])
     return {port: "iopin" if "b" in kinds else "ipin" if kinds <= {"g"} else "opin" for port, kinds in reached.items()}
+
+
+def terminal_kinds(device):
+    """Each terminal with the port kind it gives: a gate is an input, a resistor end is passive."""
+    if is_resistor(device):
+        return [(terminal, "b") for terminal in RESISTOR_TERMINALS]
+    return [(terminal, "b" if terminal == "b" else "g" if terminal == "g" else "ds") for terminal in TERMINALS]
 
 
 # DRAWING
@@ -154,6 +163,15 @@ def drawing(cells, name):
         groups.setdefault(device.get("group", ""), []).append(device)
     for members in groups.values():
         y += ROW_PITCH // 2
+        if any(is_resistor(device) for device in members):
+            if not all(is_resistor(device) for device in members):
+                raise ViewError(f"cell {name}: group {members[0].get('group', '')!r} mixes resistors and transistors")
+            more_devices, more_labels, more_wires = resistor_row(members, y)
+            devices += more_devices
+            labels += more_labels
+            wires += more_wires
+            y = max(device["y"] for device in more_devices) + ROW_PITCH // 2
+            continue
         column = 0
         for device in members:
             for unit in range(device["units"]):
@@ -167,6 +185,7 @@ def drawing(cells, name):
                     "l": templating.number(device["l"]),
                     "x": x,
                     "y": y,
+                    "resistor": False,
                 })
                 for terminal, (dx, dy) in terminals[device["type"]].items():
                     ex, ey = stub(dx, dy)
@@ -176,6 +195,37 @@ def drawing(cells, name):
                     labels.append({"net": device[terminal], "x": end[0], "y": end[1], "rotation": 0, "flip": int(dx > 0)})
         y += ROW_PITCH // 2
     return {"ports": ports, "instances": instances, "devices": devices, "labels": labels, "wires": wires}
+
+
+def resistor_terminals(model):
+    """Pin points of a kit resistor symbol, by sizing-file terminal."""
+    path = kit_symbols() / f"{model}.sym"
+    if not path.is_file():
+        raise ViewError(f"{path}: the kit's symbol is missing")
+    boxes = re.findall(r"(?m)^B 5 (\S+) (\S+) (\S+) (\S+) \{name=([PMB])\b", path.read_text())
+    pins = {name: (round((float(x1) + float(x2)) / 2), round((float(y1) + float(y2)) / 2)) for x1, y1, x2, y2, name in boxes}
+    if sorted(pins) != ["B", "M", "P"]:
+        raise ViewError(f"{path}: expected pins P, M and B")
+    return {"p": pins["P"], "n": pins["M"], "b": pins["B"]}
+
+
+def resistor_row(members, top):
+    """One kit symbol per unit resistor, in lines of RESISTORS_PER_LINE, series units named NAME_0 .. NAME_N-1."""
+    devices, labels, wires = [], [], []
+    units = resistor_units_of({"devices": members})
+    for index, unit in enumerate(units):
+        model = resistor_model(unit.type, unit.w).removeprefix("sky130_fd_pr__")
+        line, column = divmod(index, RESISTORS_PER_LINE)
+        x, y = DEVICE_X + DEVICE_PITCH * column, top + ROW_PITCH * line
+        devices.append({"name": unit.name, "symbol": f"sky130_fd_pr/{model}.sym", "model": model,
+                        "l": templating.number(unit.l), "x": x, "y": y, "resistor": True})
+        for terminal, (dx, dy) in resistor_terminals(model).items():
+            ex, ey = stub(dx, dy)
+            start, end = (x + dx, y + dy), (x + dx + ex, y + dy + ey)
+            if start != end:
+                wires.append({"start": start, "end": end})
+            labels.append({"net": unit.net(terminal), "x": end[0], "y": end[1], "rotation": 0, "flip": int(dx > 0)})
+    return devices, labels, wires
 
 
 def environment():
@@ -266,7 +316,7 @@ def check_netlist(name, text):
         if words[-1] in defined:
             if re.search(r"(?i)\bm\s*=", line):
                 raise ViewError(f"netlist of {name} gives a multiplier to {words[0]}")
-        elif words[-1] not in set(MODELS.values()):
+        elif words[-1] not in set(MODELS.values()) | resistor_models():
             raise ViewError(f"netlist of {name} holds an unknown device: {line}")
 
 

@@ -329,3 +329,78 @@ def test_devices_with_a_bad_kit_keep_the_old_gds(tmp_path, monkeypatch, capsys):
     assert devices.main(["--sizing", str(INVERTER), "--out", str(folder)]) == 1
     assert "PDK_ROOT" in capsys.readouterr().err
     assert {path.name: path.read_text() for path in folder.iterdir()} == old
+
+
+# RESISTORS
+
+LADDER = CASES / "layout_ladder.json"
+UNIT_RESISTOR = "res_xhigh_po_w2p85_l3p3"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("layout_resistor_width.json", "devices[0].w: 2.84 um is not a kit body width"),
+    ("layout_resistor_length_under_minimum.json", "devices[0].l: 0.495 um is under the kit minimum"),
+    ("layout_resistor_series_zero.json", "devices[0].series: 0 is not a positive whole number"),
+    ("layout_resistor_series_text.json", "devices[0].series: '3' is not a positive whole number"),
+    ("layout_resistor_missing_end.json", "devices[0].n: None is not a net name"),
+    ("layout_resistor_series_and_units.json", "devices[0].series: a resistor has series units or parallel units"),
+    ("layout_resistor_dummy_open.json", "devices[0].dummy: a dummy resistor has p, n and b on one net"),
+    ("layout_resistor_inner_net.json", "devices[0].series: inner net R1_1 is used elsewhere"),
+])
+def test_bad_resistor_entry_names_the_field(case, words):
+    with pytest.raises(SizingError) as error:
+        load_sizing(CASES / case)
+    assert words in str(error.value)
+    assert case in str(error.value)
+
+
+def test_resistor_at_the_kit_limits_loads(tmp_path):
+    data = json.loads((CASES / "layout_resistor_width.json").read_text())
+    data["cells"]["ladder"]["devices"][0].update(w=0.35, l=0.5)
+    path = tmp_path / "limits.json"
+    path.write_text(json.dumps(data))
+    assert load_sizing(path)["ladder"]["devices"][0]["l"] == 0.5
+
+
+@pytest.fixture(scope="module")
+def resistors(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("resistors")
+    devices.build(LADDER, folder / "devices")
+    return folder
+
+
+def test_resistor_is_drawn_without_a_guard_ring():
+    script = devices.script_text([{"cell": UNIT_RESISTOR, "type": "res_xhigh_po", "w": 2.85, "l": 3.3,
+                                   "model": "sky130_fd_pr__res_xhigh_po_2p85"}], Path("devices"))
+    assert "sky130::sky130_fd_pr__res_xhigh_po_2p85 unit w 2.85 l 3.3 m 1 nx 1 snake 0 guard 0 vias 1" in script
+
+
+def test_ends_of_generated_resistor(resistors):
+    manifest = json.loads((resistors / "devices" / devices.MANIFEST).read_text())
+    assert {"cell": UNIT_RESISTOR, "type": "res_xhigh_po", "model": "sky130_fd_pr__res_xhigh_po_2p85",
+            "w": 2.85, "l": 3.3} in manifest["devices"]
+    target = db.Layout()
+    target.read(str(resistors / "devices" / f"{UNIT_RESISTOR}.gds"))
+    unit = layout.classify_resistor(target, target.cell(UNIT_RESISTOR))
+    bottom, top = unit.ends
+    assert bottom.top < unit.body.center().y < top.bottom
+    assert unit.body.width() == 2850
+    assert unit.place.contains(unit.body.p1) and unit.place.contains(unit.body.p2)
+
+
+def test_resistor_row_keeps_the_kit_spacing(resistors):
+    target = db.Layout()
+    target.dbu = 0.001
+    loaded = layout.load_devices(target, resistors / "devices", {"ladder": load_sizing(LADDER)["ladder"]})
+    units = devices.resistor_units_of(load_sizing(LADDER)["ladder"])[:3]
+    sequence = [(unit, unit.n, unit.p) if index % 2 == 0 else (unit, unit.p, unit.n) for index, unit in enumerate(units)]
+    placed = layout.place_resistor_row(sequence, loaded, left=1000, bottom=500)
+    assert [item.body.left for item in placed] == [1000, 1000 + 2850 + 480, 1000 + 2 * (2850 + 480)]
+    assert {item.body.bottom for item in placed} == {500}
+    assert placed[0].nets == ("R1_1", "VOUT")
+    centres = [item.end(0).center().x for item in placed]
+    assert centres == [2425, 5755, 9085]
+    assert layout.resistor_channel(placed, 0) == ({"R1_1": (2425 - 200, 5755 + 200)}, {"R1_1": 0})
+    spans, levels = layout.resistor_channel(placed, 1, reach={"VOUT": [12000]})
+    assert spans == {"R1_2": (5755 - 200, 9085 + 200), "VOUT": (2425 - 200, 12000 + 200)}
+    assert levels == {"VOUT": 0, "R1_2": 1}

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from athwart_sizer import paths, views
+from athwart_sizer import paths, technology, views
+from athwart_sizer.devices import resistor_units_of
 from athwart_sizer.technology import MODELS
 
 CASES = Path(__file__).parent / "cases"
@@ -126,3 +127,62 @@ def test_failed_commit_keeps_the_committed_view(tmp_path, monkeypatch):
         views.commit(files, out, tmp_path / "design")
     assert committed.read_text() == "committed\n"
     assert [path.name for path in committed.parent.iterdir()] == ["cell.sch"]
+
+
+# RESISTORS
+
+LADDER = CASES / "layout_ladder.json"
+
+
+@pytest.fixture(scope="module")
+def ladder_views(tmp_path_factory):
+    out = tmp_path_factory.mktemp("ladder")
+    assert views.main(["--sizing", str(LADDER), "--out", str(out)]) == 0
+    return out
+
+
+def resistor_lines(elements):
+    """Name, ends, body and parameters of every kit resistor line."""
+    found = {}
+    for words in elements:
+        if words[-1] in technology.resistor_models() or any(word in technology.resistor_models() for word in words):
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            found[words[0]] = {"ends": {nodes[0], nodes[1]}, "b": nodes[2], "model": nodes[3], **values}
+    return found
+
+
+def test_series_entry_expands_to_chained_units(ladder_views):
+    lines = resistor_lines(read_subcircuits(ladder_views / "netlist" / "ladder.spice")["ladder"]["elements"])
+    nets = ["VOUT", *(f"R1_{index}" for index in range(1, 8)), "VH"]
+    for index in range(8):
+        assert lines[f"XR1_{index}"]["ends"] == {nets[index], nets[index + 1]}
+    assert lines["XR2"]["ends"] == {"VH", "VFB"} and lines["XR3"]["ends"] == {"VFB", "VL"}
+    assert lines["XR4_0"]["ends"] == {"VL", "R4_1"} and lines["XR4_35"]["ends"] == {"R4_35", "VSS"}
+    assert lines["XRD_0"]["ends"] == lines["XRD_1"]["ends"] == {"VSS"}
+    assert len(lines) == 8 + 1 + 1 + 36 + 2
+    for line in lines.values():
+        assert line["b"] == "VSS" and line["model"] == "sky130_fd_pr__res_xhigh_po_2p85"
+        assert (line["L"], line["mult"], line["m"]) == ("3.3", "1", "1")
+
+
+def test_series_units_follow_the_sizing_names():
+    cell = {"ports": ["A", "B"], "devices": [
+        {"name": "RX", "type": "res_xhigh_po", "p": "A", "n": "B", "b": "B", "w": 0.35, "l": 1.0, "series": 3}]}
+    units = resistor_units_of(cell)
+    assert [(unit.name, unit.p, unit.n) for unit in units] == [("RX_0", "A", "RX_1"), ("RX_1", "RX_1", "RX_2"),
+                                                               ("RX_2", "RX_2", "B")]
+    assert technology.resistor_model("res_xhigh_po", 0.35) == "sky130_fd_pr__res_xhigh_po_0p35"
+
+
+def test_resistor_ports_are_passive(ladder_views):
+    cells = views.load_sizing(LADDER)
+    assert set(views.port_kinds(cells, "ladder").values()) == {"iopin"}
+    assert views.port_kinds(cells, "main_comparator")["INP"] == "ipin"
+
+
+def test_netlist_check_takes_kit_resistors_only():
+    line = "XR1 A B VSS sky130_fd_pr__res_xhigh_po_2p85 L=3.3 mult=1 m=1"
+    views.check_netlist("cell", f".subckt cell A B VSS\n{line}\n.ends\n")
+    with pytest.raises(views.ViewError, match="unknown device"):
+        views.check_netlist("cell", f".subckt cell A B VSS\n{line.replace('2p85', '2p84')}\n.ends\n")

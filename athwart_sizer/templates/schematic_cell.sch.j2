@@ -11,6 +11,14 @@ C {{ (port.kind ~ '.sym') | braced }} {{ port.x }} {{ port.y }} 0 0 {name=p{{ lo
 C {{ instance.symbol | braced }} {{ instance.x }} {{ instance.y }} 0 0 {name={{ instance.name }}}
 {% endfor -%}
 {% for device in devices -%}
+{% if device.resistor -%}
+C {{ device.symbol | braced }} {{ device.x }} {{ device.y }} 0 0 {name={{ device.name }}
+L={{ device.l }}
+mult=1
+model={{ device.model }}
+spiceprefix=X
+}
+{% else -%}
 C {{ device.symbol | braced }} {{ device.x }} {{ device.y }} 0 0 {name={{ device.name }}
 W={{ device.w }}
 L={{ device.l }}
@@ -19,6 +27,7 @@ mult=1
 model={{ device.model }}
 spiceprefix=X
 }
+{% endif -%}
 {% endfor -%}
 {% for label in labels -%}
 C {lab_pin.sym} {{ label.x }} {{ label.y }} {{ label.rotation }} {{ label.flip }} {name=l{{ loop.index }} sig_type=std_logic lab={{ label.net }}}
