@@ -8,8 +8,8 @@ import klayout.db as db
 
 from athwart_sizer import paths, placement
 from athwart_sizer.cells import BY_NAME
-from athwart_sizer.devices import MANIFEST, units_of
-from athwart_sizer.placement import LayoutError, classify
+from athwart_sizer.devices import MANIFEST, all_units, resistor_units_of
+from athwart_sizer.placement import LayoutError, classify, classify_resistor
 from athwart_sizer.sizing_file import SizingError, load_sizing
 from athwart_sizer.technology import DBU_UM
 
@@ -23,7 +23,8 @@ def load_devices(layout, folder, cells):
     except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
         raise LayoutError(f"{manifest}: unreadable ({error}), run python -m athwart_sizer devices again") from None
     devices = {}
-    needed = sorted({unit.cell for cell in cells.values() for unit in units_of(cell)})
+    needed = sorted({unit.cell for cell in cells.values() for unit in all_units(cell)})
+    resistors = {unit.cell for cell in cells.values() for unit in resistor_units_of(cell)}
     stale = [name for name in needed if name not in listed]
     if stale:
         raise LayoutError(f"{manifest}: no {', '.join(stale)}, run python -m athwart_sizer devices again")
@@ -41,7 +42,7 @@ def load_devices(layout, folder, cells):
         cell = layout.cell(name)
         if cell is None or name in before:
             raise LayoutError(f"{path}: holds no cell named {name}")
-        devices[name] = classify(layout, cell)
+        devices[name] = classify_resistor(layout, cell) if name in resistors else classify(layout, cell)
     return devices
 
 
