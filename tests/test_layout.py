@@ -401,7 +401,7 @@ def test_ends_of_generated_resistor(resistors):
             "w": 2.85, "l": 3.3} in manifest["devices"]
     target = db.Layout()
     target.read(str(resistors / "devices" / f"{UNIT_RESISTOR}.gds"))
-    unit = layout.classify_resistor(target, target.cell(UNIT_RESISTOR))
+    unit = placement.classify_resistor(target, target.cell(UNIT_RESISTOR))
     bottom, top = unit.ends
     assert bottom.top < unit.body.center().y < top.bottom
     assert unit.body.width() == 2850
@@ -414,13 +414,13 @@ def test_resistor_row_keeps_the_kit_spacing(resistors):
     loaded = layout.load_devices(target, resistors / "devices", {"ladder": load_sizing(LADDER)["ladder"]})
     units = devices.resistor_units_of(load_sizing(LADDER)["ladder"])[:3]
     sequence = [(unit, unit.n, unit.p) if index % 2 == 0 else (unit, unit.p, unit.n) for index, unit in enumerate(units)]
-    placed = layout.place_resistor_row(sequence, loaded, left=1000, bottom=500)
+    placed = placement.place_resistor_row(sequence, loaded, left=1000, bottom=500)
     assert [item.body.left for item in placed] == [1000, 1000 + 2850 + 480, 1000 + 2 * (2850 + 480)]
     assert {item.body.bottom for item in placed} == {500}
     assert placed[0].nets == ("R1_1", "VOUT")
     centres = [item.end(0).center().x for item in placed]
     assert centres == [2425, 5755, 9085]
-    assert layout.resistor_channel(placed, 0) == ({"R1_1": (2425 - 200, 5755 + 200)}, {"R1_1": 0})
-    spans, levels = layout.resistor_channel(placed, 1, reach={"VOUT": [12000]})
+    assert placement.resistor_channel(placed, 0) == ({"R1_1": (2425 - 200, 5755 + 200)}, {"R1_1": 0})
+    spans, levels = placement.resistor_channel(placed, 1, reach={"VOUT": [12000]})
     assert spans == {"R1_2": (5755 - 200, 9085 + 200), "VOUT": (2425 - 200, 12000 + 200)}
     assert levels == {"VOUT": 0, "R1_2": 1}
