@@ -60,6 +60,28 @@ PAIR_VGS = tuple(round(0.5 + 0.05 * step, 6) for step in range(9))
 PAIR_STEP = 0.01
 BODY_VSB = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
 
+# RESISTOR
+RESISTOR = "sky130_fd_pr__res_xhigh_po"
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+RESISTOR_LENGTHS = (5.0, 10.0, 20.0, 40.0)
+RESISTOR_MISMATCH_LENGTHS = (10.0, 40.0)
+RESISTOR_SAMPLES = 300
+RESISTOR_BIAS = 0.1
+RESISTOR_SEED = 500
+# Refuse a body whose resistance leaves a straight line in length by more than this
+RESISTOR_LINEARITY = 1e-3
+PASSIVES = ("typ", "high", "low")
+RESISTOR_COLUMNS = ("corner", "process", "temperature_c", "res", "cap", "width_um", "sheet_ohm", "length_shrink_um",
+                    "head_ohm", "body_pelgrom_pct_um", "head_mismatch_pct", "capacitance_af_per_um2",
+                    "head_capacitance_ff", "samples", "seed")
+
+# MOS CAPACITANCE
+MOS_CAPACITANCE_WIDTH = 6.0
+MOS_CAPACITANCE_LENGTHS = (2.0, 4.0, 6.0, 8.0)
+MOS_CAPACITANCE_GATE = tuple(round(0.6 + 0.05 * step, 6) for step in range(11))
+MOS_CAPACITANCE_COLUMNS = ("corner", "process", "temperature_c", "type", "width_um", "length_um", "gate_v",
+                           "capacitance_ff_per_um2")
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -76,6 +98,9 @@ CORNERS = (
     Corner("sf", "sf", 27.0),
     Corner("fs", "fs", 27.0),
 )
+
+# the specification's corners
+SPECIFICATION_CORNERS = tuple(corner for corner in CORNERS if corner.name in ("tt", "ss_cold", "ff_hot"))
 
 
 class CharacteriseError(RuntimeError):
@@ -129,6 +154,9 @@ def instance(name, drain, gate, source, body, kind, width, length):
 
 # RUNS
 
+NO_BIN = "could not find a valid modelname"
+
+
 class KitNgspice(NGspiceSimulator):
     _compatibility_mode = "hsa"
 
@@ -143,6 +171,8 @@ def check_log(log):
     if log is None or not Path(log).is_file():
         raise CharacteriseError(f"ngspice left no log for {log}")
     text = Path(log).read_text(errors="replace")
+    if NO_BIN in text:
+        raise CharacteriseError(f"{log}: a device size has no model bin ({NO_BIN})")
     bad = [line.strip() for line in text.split("\n")
            if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
     if bad:
@@ -163,7 +193,11 @@ def simulate(decks, folder, jobs):
     results = {}
     for name, task in tasks.items():
         if task is None or task.retcode != 0:
-            raise CharacteriseError(f"ngspice failed on {folder / name}.sp; see {folder / name}.exe.log and .fail")
+            logs = [folder / f"{name}{suffix}" for suffix in (".exe.log", ".fail")]
+            if any(log.is_file() and NO_BIN in log.read_text(errors="replace") for log in logs):
+                raise CharacteriseError(f"ngspice failed on {folder / name}.sp: "
+                                        f"a device size has no model bin ({NO_BIN})")
+            raise CharacteriseError(f"ngspice failed on {folder / name}.sp; see {logs[0]} and .fail")
         raw, log = task.get_results()
         check_log(log)
         results[name] = read_raw(raw)
@@ -464,6 +498,195 @@ def number(value):
     return str(value)
 
 
+# RESISTOR
+
+def resistor_model(width):
+    return f"{RESISTOR}_{width:.2f}".replace(".", "p")
+
+
+def resistor_name(width, length, sample=None):
+    name = f"w{length_tag(width)}l{length_tag(length)}"
+    return name if sample is None else f"{name}s{sample}"
+
+
+def resistor_instance(name, top, bottom, width, length):
+    return f"X{name} {top} {bottom} 0 {resistor_model(width)} l={length:g}"
+
+
+def resistor_seed(corner):
+    return RESISTOR_SEED + [entry.name for entry in CORNERS].index(corner.name) + 1
+
+
+def resistor_dc_deck(title, corner, resistors, seed=None):
+    """Each resistor of (name, width, length) across its own 0.1 V source, r1 and the substrate at ground."""
+    lines = [f"* {title} {corner.name}", *model_header(corner, seed), "Vsweep sweep 0 0"]
+    saved = []
+    for name, width, length in resistors:
+        lines.append(f"V{name} a{name} 0 {RESISTOR_BIAS:g}")
+        lines.append(resistor_instance(name, f"a{name}", "0", width, length))
+        # Probe inside the kit's subcircuit, so a kit that renames x0, t1 or t2 fails in wave()
+        saved += [f"i(v{name})", f"v(x{name}.x0.t1)", f"v(x{name}.x0.t2)"]
+    lines.append(".save " + " ".join(saved))
+    lines.append(".dc Vsweep 0 0 1")
+    return lines
+
+
+def resistor_capacitance_deck(corner, widths, lengths):
+    """Both ends of each resistor on one source at 1 MHz, the substrate at ground."""
+    lines = [f"* resistor capacitance {corner.name}", *model_header(corner)]
+    saved = []
+    for width in widths:
+        for length in lengths:
+            name = resistor_name(width, length)
+            lines.append(f"V{name} a{name} 0 DC 0 AC 1")
+            lines.append(resistor_instance(name, f"a{name}", f"a{name}", width, length))
+            saved.append(f"i(v{name})")
+    lines.append(".save " + " ".join(saved))
+    lines.append(f".ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}")
+    return lines
+
+
+def resistor_parts(traces, name):
+    """(body, both heads) of one resistor in ohms."""
+    current = abs(float(wave(traces, f"i(v{name})")[0]))
+    if current == 0:
+        raise CharacteriseError(f"resistor {name} carries no current")
+    across_body = float(wave(traces, f"v(x{name}.x0.t1)")[0] - wave(traces, f"v(x{name}.x0.t2)")[0])
+    return across_body / current, (RESISTOR_BIAS - across_body) / current
+
+
+def straight_line(lengths, values, what):
+    """(slope, intercept) of values against lengths, refused when a point leaves the line."""
+    slope, intercept = np.polyfit(lengths, values, 1)
+    fitted = slope * np.asarray(lengths) + intercept
+    departure = float(np.max(np.abs(fitted / np.asarray(values) - 1)))
+    if departure > RESISTOR_LINEARITY:
+        raise CharacteriseError(f"{what} leaves a straight line in length by {departure:.2%}")
+    return float(slope), float(intercept)
+
+
+def spread(values):
+    """Standard deviation over mean."""
+    return float(np.std(values, ddof=1) / np.mean(values))
+
+
+def resistor_rows(corners, widths, samples, folder, jobs, seeds=None):
+    seeds = seeds or {corner.name: resistor_seed(corner) for corner in corners}
+    decks = []
+    for corner in corners:
+        nominal = [(resistor_name(width, length), width, length) for width in widths for length in RESISTOR_LENGTHS]
+        mismatch_set = [(resistor_name(width, length, sample), width, length) for width in widths
+                        for length in RESISTOR_MISMATCH_LENGTHS for sample in range(samples)]
+        decks += [(f"resistor_nominal_{corner.name}", resistor_dc_deck("resistor nominal", corner, nominal)),
+                  (f"resistor_capacitance_{corner.name}", resistor_capacitance_deck(corner, widths, RESISTOR_LENGTHS)),
+                  (f"resistor_mismatch_{corner.name}",
+                   resistor_dc_deck("resistor mismatch", corner, mismatch_set, seeds[corner.name]))]
+    runs = simulate(decks, folder, jobs)
+    rows = []
+    for corner in corners:
+        nominal = runs[f"resistor_nominal_{corner.name}"]
+        capacitance = runs[f"resistor_capacitance_{corner.name}"]
+        mismatch = runs[f"resistor_mismatch_{corner.name}"]
+        for width in widths:
+            where = f"{corner.name} W {width:g} um"
+            parts = [resistor_parts(nominal, resistor_name(width, length)) for length in RESISTOR_LENGTHS]
+            slope, intercept = straight_line(RESISTOR_LENGTHS, [body for body, _ in parts], f"{where}: the body")
+            heads = [head for _, head in parts]
+            if spread(heads) > RESISTOR_LINEARITY:
+                raise CharacteriseError(f"{where}: the heads change with length by {spread(heads):.2%}")
+            currents = [wave(capacitance, f"i(v{resistor_name(width, length)})")[0] for length in RESISTOR_LENGTHS]
+            capacitances = [abs(current.imag) / (2 * math.pi * CAP_FREQUENCY) for current in currents]
+            capacitance_slope, capacitance_intercept = straight_line(RESISTOR_LENGTHS, capacitances,
+                                                                     f"{where}: the capacitance")
+            body_pelgrom, head_spread = [], []
+            for length in RESISTOR_MISMATCH_LENGTHS:
+                drawn = [resistor_parts(mismatch, resistor_name(width, length, sample)) for sample in range(samples)]
+                body_pelgrom.append(spread([body for body, _ in drawn]) * math.sqrt(width * length) * 100)
+                head_spread.append(spread([head for _, head in drawn]) * 100)
+            rows.append({
+                "corner": corner.name, "process": corner.process, "temperature_c": corner.temp,
+                "res": corner.passives, "cap": corner.passives, "width_um": width,
+                "sheet_ohm": slope * width, "length_shrink_um": -intercept / slope, "head_ohm": float(np.mean(heads)),
+                "body_pelgrom_pct_um": root_mean_square(body_pelgrom),
+                "head_mismatch_pct": root_mean_square(head_spread),
+                "capacitance_af_per_um2": capacitance_slope / width * 1e18,
+                "head_capacitance_ff": capacitance_intercept * 1e15,
+                "samples": samples, "seed": seeds[corner.name],
+                "body_pelgrom_by_length": body_pelgrom, "head_mismatch_by_length": head_spread,
+            })
+    return rows
+
+
+def listing(values):
+    words = [f"{value:g}" for value in values]
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def root_mean_square(values):
+    return math.sqrt(sum(value**2 for value in values) / len(values))
+
+
+def write_resistor(path, rows, command):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {command}\n")
+        handle.write(f"# bias {RESISTOR_BIAS:g} V across each resistor with r1 and the substrate at 0 V, "
+                     f"nominal at L {listing(RESISTOR_LENGTHS)} um, {rows[0]['samples']} mismatch samples "
+                     f"at L {listing(RESISTOR_MISMATCH_LENGTHS)} um, capacitance from the ac current "
+                     f"at {CAP_FREQUENCY / 1e6:g} MHz\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(RESISTOR_COLUMNS)
+        for row in rows:
+            writer.writerow([number(row[column]) for column in RESISTOR_COLUMNS])
+
+
+# MOS CAPACITANCE
+
+def mos_capacitance_name(length, gate):
+    return f"l{length_tag(length)}g{length_tag(gate)}"
+
+
+def mos_capacitance_deck(corner, lengths, gates):
+    """Small-signal gate current at 1 MHz, drain, source and body at ground, each gate on its own DC bias."""
+    lines = [f"* mos capacitance {corner.name}", *model_header(corner)]
+    saved = []
+    for length in lengths:
+        for gate in gates:
+            name = mos_capacitance_name(length, gate)
+            lines.append(f"Vg{name} g{name} 0 DC {gate:g} AC 1")
+            lines.append(instance(name, "0", f"g{name}", "0", "0", "nfet", MOS_CAPACITANCE_WIDTH, length))
+            saved.append(f"i(vg{name})")
+    lines.append(".save " + " ".join(saved))
+    lines.append(f".ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}")
+    return lines
+
+
+def mos_capacitance_rows(corners, lengths, folder, jobs, gates=MOS_CAPACITANCE_GATE):
+    decks = [(f"mos_capacitance_{corner.name}", mos_capacitance_deck(corner, lengths, gates)) for corner in corners]
+    runs = simulate(decks, folder, jobs)
+    rows = []
+    for corner in corners:
+        traces = runs[f"mos_capacitance_{corner.name}"]
+        for length in lengths:
+            for gate in gates:
+                current = wave(traces, f"i(vg{mos_capacitance_name(length, gate)})")[0]
+                capacitance = abs(current.imag) / (2 * math.pi * CAP_FREQUENCY)
+                rows.append({"corner": corner.name, "process": corner.process, "temperature_c": corner.temp,
+                             "type": "nfet", "width_um": MOS_CAPACITANCE_WIDTH, "length_um": length, "gate_v": gate,
+                             "capacitance_ff_per_um2": capacitance / (MOS_CAPACITANCE_WIDTH * length) * 1e15})
+    return rows
+
+
+def write_mos_capacitance(path, rows, command):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {command}\n")
+        handle.write(f"# ac gate current at {CAP_FREQUENCY / 1e6:g} MHz over 2 pi f with drain, source and body "
+                     f"at 0 V, per um2 of drawn W L\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(MOS_CAPACITANCE_COLUMNS)
+        for row in rows:
+            writer.writerow([number(row[column]) for column in MOS_CAPACITANCE_COLUMNS])
+
+
 # READERS
 
 def _table(path, columns):
@@ -572,22 +795,77 @@ def read_drive(path):
     return rows
 
 
+def _corner_fields(path, line, raw):
+    if not re.fullmatch(r"\w[\w.+-]*", raw["corner"]):
+        raise ValueError(f"{path}: line {line}: field corner: {raw['corner']!r} is not a corner name")
+    return {"corner": raw["corner"],
+            "process": _choice(path, line, "process", raw["process"], PROCESSES),
+            "temperature_c": _real(path, line, "temperature_c", raw["temperature_c"], low=-273.15)}
+
+
+def read_resistor(path):
+    """Rows of kit/resistor.csv as dicts, one per corner and width."""
+    rows, seen = [], set()
+    for line, raw in _table(path, RESISTOR_COLUMNS):
+        row = _corner_fields(path, line, raw)
+        row["res"] = _choice(path, line, "res", raw["res"], PASSIVES)
+        row["cap"] = _choice(path, line, "cap", raw["cap"], PASSIVES)
+        for field in ("width_um", "sheet_ohm", "head_ohm", "body_pelgrom_pct_um", "head_mismatch_pct",
+                      "capacitance_af_per_um2", "head_capacitance_ff"):
+            row[field] = _real(path, line, field, raw[field], positive=True)
+        row["length_shrink_um"] = _real(path, line, "length_shrink_um", raw["length_shrink_um"], low=0)
+        for field in ("samples", "seed"):
+            count = _real(path, line, field, raw[field], positive=True)
+            if count != int(count):
+                raise ValueError(f"{path}: line {line}: field {field}: {raw[field]!r} is not a count")
+            row[field] = int(count)
+        key = (row["corner"], row["width_um"])
+        if key in seen:
+            raise ValueError(f"{path}: line {line}: field width_um: {row['width_um']:g} um at corner {row['corner']} "
+                             f"is listed twice")
+        seen.add(key)
+        rows.append(row)
+    return rows
+
+
+def read_mos_capacitance(path):
+    """Rows of kit/mos_capacitance.csv as dicts, one per corner, length and gate voltage."""
+    rows, seen = [], set()
+    for line, raw in _table(path, MOS_CAPACITANCE_COLUMNS):
+        row = _corner_fields(path, line, raw)
+        row["type"] = _choice(path, line, "type", raw["type"], tuple(MODELS))
+        for field in ("width_um", "length_um", "gate_v", "capacitance_ff_per_um2"):
+            row[field] = _real(path, line, field, raw[field], positive=True)
+        key = (row["corner"], row["type"], row["width_um"], row["length_um"], row["gate_v"])
+        if key in seen:
+            raise ValueError(f"{path}: line {line}: field gate_v: {row['gate_v']:g} V at corner {row['corner']} and "
+                             f"L {row['length_um']:g} um is listed twice")
+        seen.add(key)
+        rows.append(row)
+    return rows
+
+
 # MAIN
 
+TABLES = ("pelgrom", "drive", "resistor", "mos_capacitance")
+
+
 def main(argv):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Characterise the kit's 1.8 V transistors for the sizer.")
-    parser.add_argument("--out", type=Path, default=paths.KIT_TABLES, help="folder of pelgrom.csv and drive.csv")
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Characterise the kit's devices for the sizer.")
+    parser.add_argument("--out", type=Path, default=paths.KIT_TABLES, help="folder of the tables")
     parser.add_argument("--work", type=Path, default=paths.CHARACTERISE_WORK, help="folder of decks, logs and raw files")
     parser.add_argument("--pairs", type=int, default=PELGROM_PAIRS, help="device pairs per mismatch geometry")
+    parser.add_argument("--samples", type=int, default=RESISTOR_SAMPLES, help="resistors per mismatch width and length")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each")
-    parser.add_argument("--only", choices=("pelgrom", "drive"), help="one table only")
+    parser.add_argument("--only", choices=TABLES, help="one table only")
     args = parser.parse_args(argv)
-    if args.pairs < 2 or args.jobs < 1:
-        parser.error("--pairs needs 2 or more and --jobs 1 or more")
+    if args.pairs < 2 or args.samples < 2 or args.jobs < 1:
+        parser.error("--pairs and --samples need 2 or more and --jobs 1 or more")
     command = " ".join([GENERATOR, *argv])
+    chosen = [args.only] if args.only else TABLES
     try:
         args.out.mkdir(parents=True, exist_ok=True)
-        if args.only != "drive":
+        if "pelgrom" in chosen:
             started = time.monotonic()
             rows = []
             for kind, geometries in PELGROM_GEOMETRIES.items():
@@ -602,7 +880,7 @@ def main(argv):
             write_pelgrom(args.out / "pelgrom.csv", rows, command)
             read_pelgrom(args.out / "pelgrom.csv")
             print(f"pelgrom: {time.monotonic() - started:.0f} s")
-        if args.only != "pelgrom":
+        if "drive" in chosen:
             started = time.monotonic()
             rows = drive_rows(CORNERS, tuple(MODELS), DRIVE_LENGTHS, args.work / "drive", args.jobs)
             write_drive(args.out / "drive.csv", rows, command)
@@ -612,6 +890,34 @@ def main(argv):
                     print(f"{row['corner']} {row['type']} L {row['l_um']:g}: id {row['value']:.1f} uA/um "
                           f"at |VGS| = |VDS| = {row['vds_v']:g} V")
             print(f"drive: {time.monotonic() - started:.0f} s")
+        if "resistor" in chosen:
+            started = time.monotonic()
+            rows = resistor_rows(SPECIFICATION_CORNERS, RESISTOR_WIDTHS, args.samples, args.work / "resistor",
+                                 args.jobs)
+            write_resistor(args.out / "resistor.csv", rows, command)
+            read_resistor(args.out / "resistor.csv")
+            for row in rows:
+                by_length = ", ".join(f"{body:.3f} and {head:.3f} at L {length:g}" for length, body, head in
+                                      zip(RESISTOR_MISMATCH_LENGTHS, row["body_pelgrom_by_length"],
+                                          row["head_mismatch_by_length"]))
+                print(f"{row['corner']} W {row['width_um']:g}: sheet {row['sheet_ohm']:.1f} ohm, "
+                      f"heads {row['head_ohm']:.1f} ohm, body {row['body_pelgrom_pct_um']:.3f} % um, "
+                      f"heads {row['head_mismatch_pct']:.3f} % ({by_length}), "
+                      f"{row['capacitance_af_per_um2']:.2f} aF/um2")
+            print(f"resistor: {time.monotonic() - started:.0f} s")
+        if "mos_capacitance" in chosen:
+            started = time.monotonic()
+            rows = mos_capacitance_rows(SPECIFICATION_CORNERS, MOS_CAPACITANCE_LENGTHS, args.work / "mos_capacitance",
+                                        args.jobs)
+            write_mos_capacitance(args.out / "mos_capacitance.csv", rows, command)
+            read_mos_capacitance(args.out / "mos_capacitance.csv")
+            for corner in SPECIFICATION_CORNERS:
+                for length in MOS_CAPACITANCE_LENGTHS:
+                    points = sorted((row["gate_v"], row["capacitance_ff_per_um2"]) for row in rows
+                                    if row["corner"] == corner.name and row["length_um"] == length)
+                    density = np.interp(INPUT_COMMON_MODE, *zip(*points))
+                    print(f"{corner.name} nfet L {length:g}: {density:.3f} fF/um2 at VG {INPUT_COMMON_MODE:g} V")
+            print(f"mos_capacitance: {time.monotonic() - started:.0f} s")
     except (CharacteriseError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

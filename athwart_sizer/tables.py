@@ -1,10 +1,13 @@
 import math
 from pathlib import Path
 
-from athwart_sizer.characterise import SATURATION_VDS, read_drive, read_pelgrom
+from athwart_sizer.characterise import (SATURATION_VDS, read_drive, read_mos_capacitance, read_pelgrom,
+                                        read_resistor)
 
 # Two bias voltages closer than this are the same point
 SAME_VOLTAGE = 1e-6
+# Two drawn sizes closer than this (um) are the same size
+SAME_LENGTH = 1e-6
 
 
 class Tables:
@@ -14,22 +17,26 @@ class Tables:
     sets to the specification's VIN.
     """
 
-    def __init__(self, pelgrom_rows, drive_rows, supply=None):
+    def __init__(self, pelgrom_rows, drive_rows, supply=None, resistor_rows=(), mos_capacitance_rows=()):
         self.pelgrom = [row for row in pelgrom_rows if row["w_um"] != "fit"]
         self.drive = drive_rows
         self.supply = supply
+        self.resistors = list(resistor_rows)
+        self.mos_capacitances = list(mos_capacitance_rows)
 
     @classmethod
     def load(cls, folder):
         folder = Path(folder)
-        return cls(read_pelgrom(folder / "pelgrom.csv"), read_drive(folder / "drive.csv"))
+        return cls(read_pelgrom(folder / "pelgrom.csv"), read_drive(folder / "drive.csv"),
+                   resistor_rows=read_resistor(folder / "resistor.csv"),
+                   mos_capacitance_rows=read_mos_capacitance(folder / "mos_capacitance.csv"))
 
     def at(self, supply):
         """The same tables with the full-on current read at supply (V)."""
         low, high = self.supply_range()
         if not low - SAME_VOLTAGE <= supply <= high + SAME_VOLTAGE:
             raise ValueError(f"kit tables: supply {supply:g} V outside the characterised {low:g} to {high:g} V")
-        return Tables(self.pelgrom, self.drive, supply)
+        return Tables(self.pelgrom, self.drive, supply, self.resistors, self.mos_capacitances)
 
     # CORNERS
 
@@ -112,6 +119,37 @@ class Tables:
 
     def cgg_per_um2(self, corner, kind, length=0.15):
         return self._drive(corner, kind, length, "cgg", vgs=1.2, vds=0.0)[0] * 1e-15
+
+    # PASSIVES
+
+    def _passive_rows(self, rows, table, corner, keep, what):
+        """Rows of one passive table at corner that keep(row) admits; what names the value refused."""
+        corners = sorted({row["corner"] for row in rows})
+        if corner not in corners:
+            listed = ", ".join(corners) or "empty"
+            raise ValueError(f"kit tables: corner {corner} is not in the {table} table ({listed})")
+        found = [row for row in rows if row["corner"] == corner and keep(row)]
+        if not found:
+            raise ValueError(f"kit tables: {what} is not in the {table} table at corner {corner}")
+        return found
+
+    def resistor(self, corner, width):
+        """The res_xhigh_po row at corner and drawn width (um), its figures in the units that its columns name.
+        A resistor of length L (um) has nominal resistance sheet_ohm * (L - length_shrink_um) / width_um + head_ohm."""
+        (row,) = self._passive_rows(self.resistors, "resistor", corner,
+                                    lambda row: abs(row["width_um"] - width) < SAME_LENGTH,
+                                    f"res_xhigh_po width {width:g} um")
+        return dict(row)
+
+    def mos_capacitance(self, corner, gate_voltage, length):
+        """Gate capacitance of an nfet_01v8 with drain, source and body at ground, per um2 of drawn W L (F/um2),
+        linear in gate voltage between the characterised points at the characterised length (um)."""
+        rows = self._passive_rows(self.mos_capacitances, "mos_capacitance", corner,
+                                  lambda row: abs(row["length_um"] - length) < SAME_LENGTH,
+                                  f"nfet length {length:g} um")
+        points = sorted((row["gate_v"], row["capacitance_ff_per_um2"]) for row in rows)
+        what = f"gate voltage of the nfet MOS capacitance at corner {corner} and L {length:g} um"
+        return interpolate(points, gate_voltage, what) * 1e-15
 
     # BIAS RANGE
 

@@ -1,7 +1,7 @@
 Kit tables
 ==========
 
-The sizer reads two tables of the kit's 1.8 V transistors, sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, from kit/pelgrom.csv and kit/drive.csv. Both are written by one command from the repository's root.
+The sizer reads two tables of the kit's 1.8 V transistors, sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, from kit/pelgrom.csv and kit/drive.csv, and two tables of the passives it sizes, the res_xhigh_po ladder and reference resistor in kit/resistor.csv and the nfet_01v8 MOS decoupling in kit/mos_capacitance.csv. All four are written by one command from the repository's root.
 
 ::
 
@@ -18,12 +18,15 @@ It runs ngspice through spicelib, two runs at a time with one thread each, and k
    * - ``--pairs``
      - 500
      - device pairs per mismatch geometry
+   * - ``--samples``
+     - 300
+     - resistors per mismatch width and length
    * - ``--jobs``
      - 2
      - ngspice runs at a time
    * - ``--only``
-     - both
-     - pelgrom or drive
+     - all four
+     - pelgrom, drive, resistor or mos_capacitance
    * - ``--out``
      - kit
      - folder of the tables
@@ -120,6 +123,172 @@ The nfet also has id and gm rows at the input pair's bias, where the gate sits a
    * - cgg
      - drive_cap, each device on its own DC bias
 
+kit/resistor.csv
+----------------
+
+The ladder and the reference resistor are drawn from sky130_fd_pr__res_xhigh_po, which the kit offers at five widths as the subcircuits sky130_fd_pr__res_xhigh_po_0p35 to _5p73 with pins r0, r1 and b. We characterise every width at tt, ss_cold and ff_hot, each with the resistor and capacitor corner that signoff gives it. One row holds one width at one corner.
+
+We checked the model header against signoff's own decks. ``signoff sim signoff/dldo.toml offset --corner ss_cold --samples 2 --schematic`` wrote a deck per sample whose header is, line for line, what the characterise step writes for ss_cold and that seed, and a nominal ff_hot run matched in the same way. A run without ``--schematic`` stopped because no layout exists yet. The header is therefore the one described under Models, with section ss_mm, ff_mm or tt_mm and ``.option seed=N`` for the mismatch runs.
+
+Each resistor sits across its own 0.1 V source with r1 and the substrate at ground. We read the current and the voltage across the body inside the kit's subcircuit, so every resistor gives its body and its two heads apart. Three decks run per corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - content
+     - gives
+   * - resistor_nominal
+     - every width at L 5, 10, 20 and 40 um, no mismatch
+     - sheet_ohm and length_shrink_um from a straight line of the body resistance against L, and head_ohm as the mean of the heads
+   * - resistor_capacitance
+     - both ends of each resistor on one source at 1 MHz
+     - capacitance_af_per_um2 and head_capacitance_ff from a straight line of the capacitance to the substrate against L
+   * - resistor_mismatch
+     - 300 resistors of every width at L 10 and 40 um, seed 501, 502 or 503
+     - body_pelgrom_pct_um and head_mismatch_pct
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - meaning
+   * - corner, process, temperature_c, res, cap
+     - the specification's corner and its passive corners (typ, high or low)
+   * - width_um
+     - drawn width
+   * - sheet_ohm
+     - body resistance per drawn square
+   * - length_shrink_um
+     - drawn length less the body's electrical length
+   * - head_ohm
+     - both heads of one resistor together
+   * - body_pelgrom_pct_um
+     - relative sigma of the body times sqrt(W L), the two lengths pooled
+   * - head_mismatch_pct
+     - relative sigma of both heads together, the two lengths pooled
+   * - capacitance_af_per_um2
+     - body capacitance to the substrate per um2 of drawn W L
+   * - head_capacitance_ff
+     - capacitance to the substrate of both ends together
+   * - samples, seed
+     - resistors per mismatch length, and the run's seed
+
+A resistor of drawn W and L has nominal resistance sheet_ohm (L - length_shrink_um) / W + head_ohm. The step refuses a body or capacitance that leaves its straight line by more than 0.1%, and heads that change with length by as much. Narrow bodies read above the model's sheet resistance per drawn square, because the model takes 0.056 um from each width and, below W 0.69 um, more for current crowding.
+
+We found three things in the model as ngspice 45 runs it.
+
+- The body has no temperature coefficient. Its model card names one, but the body is a resistor whose value depends on its own voltage, and the sheet resistance comes out equal at -40, 27 and 85 C. The heads follow theirs. The ss_cold and ff_hot sheets therefore differ from tt by the resistor corner alone, so these figures likely understate the spread of silicon over temperature.
+- The body's mismatch is the kit's 4.64% um at every width and corner within the sampling error.
+- The two heads of one resistor draw their mismatch apart, so both together spread by 1/sqrt(2) of one head.
+
+The figures at W 1.41 and 2.85 um are below, and the table holds all five widths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - W um
+     - sheet ohm
+     - heads ohm
+     - body % um
+     - heads %
+     - aF/um2
+   * - tt
+     - 1.41
+     - 2082.7
+     - 136.1
+     - 4.56
+     - 3.76
+     - 101.8
+   * - tt
+     - 2.85
+     - 2040.1
+     - 89.5
+     - 4.63
+     - 2.52
+     - 103.9
+   * - ss_cold
+     - 1.41
+     - 2395.1
+     - 149.1
+     - 4.50
+     - 3.87
+     - 121.1
+   * - ss_cold
+     - 2.85
+     - 2346.1
+     - 98.0
+     - 4.73
+     - 2.68
+     - 123.7
+   * - ff_hot
+     - 1.41
+     - 1770.3
+     - 110.5
+     - 4.70
+     - 3.77
+     - 82.5
+   * - ff_hot
+     - 2.85
+     - 1734.1
+     - 72.7
+     - 4.65
+     - 2.62
+     - 84.2
+
+kit/mos_capacitance.csv
+-----------------------
+
+The decoupling on the comparator inputs is an nfet_01v8 with drain, source and body at ground and its gate on the input, near 0.88 V. We take the small-signal gate current at 1 MHz with the gate at 0.6 to 1.1 V in 50 mV steps, divide its imaginary part by 2 pi f and by the drawn W L, and keep overlap and fringe in the figure. W is 6 um and L is 2, 4, 6 and 8 um, one ac deck per corner at tt, ss_cold and ff_hot. Every one of these sizes has a model bin. The step fails, naming the missing bin, on a size that has none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - meaning
+   * - corner, process, temperature_c
+     - the specification's corner
+   * - type, width_um, length_um
+     - the device, nf 1
+   * - gate_v
+     - gate voltage
+   * - capacitance_ff_per_um2
+     - gate capacitance per um2 of drawn W L
+
+The capacitance at 0.88 V, interpolated between the 0.85 and 0.9 V rows, is in fF/um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - L 2 um
+     - L 4 um
+     - L 6 um
+     - L 8 um
+   * - tt
+     - 7.556
+     - 7.493
+     - 7.471
+     - 7.461
+   * - ss_cold
+     - 7.603
+     - 7.549
+     - 7.529
+     - 7.519
+   * - ff_hot
+     - 7.530
+     - 7.458
+     - 7.435
+     - 7.423
+
+About 1 pF per input therefore takes about 134 um2 of gate, for instance W 6 um and L 8 um three times over.
+
+Runs
+----
+
+The committed tables come from ``python -m athwart_sizer characterise --only resistor --jobs 2`` and the same command with ``--only mos_capacitance``. The first took 11 s of wall time and the second 2 s, and a second run of each wrote the same figures. The tests re-simulate one point of each table with a plain deck. These are the resistance and the capacitance to the substrate of a W 2.85 um, L 25 um resistor at ss_cold within 0.1%, the relative sigma of 400 whole resistors of W 1.41 um and L 20 um at ff_hot with a seed of none of the table's within three combined standard errors, and the gate charge that a 10 mV transient step about 0.85 V draws into a W 6 um, L 4 um nfet at ss_cold within 0.5%. They also hold the tt sheet resistance and the poly capacitance to the model's equations within 0.1%, and every row's mismatch to the kit's coefficients within three standard errors.
+
 Bias range
 ----------
 
@@ -128,4 +297,6 @@ The sizer reads the tables at the specification's own VIN and VREF, and refuses 
 Readers
 -------
 
-athwart_sizer/characterise.py offers ``read_pelgrom(path)`` and ``read_drive(path)``. Each returns a list of dicts, one per row, with numbers as floats and empty fields as None. Each raises ValueError naming the file, the line and the field on a missing table, a wrong header, a field that is no number or out of range, a duplicate row, or a type without its fit row.
+athwart_sizer/characterise.py offers ``read_pelgrom(path)``, ``read_drive(path)``, ``read_resistor(path)`` and ``read_mos_capacitance(path)``. Each returns a list of dicts, one per row, with numbers as floats and empty fields as None. Each raises ValueError naming the file, the line and the field on a missing table, a wrong header, a field that is no number or out of range, a duplicate row, or a type without its fit row.
+
+The sizer reads the passives through ``Tables.resistor(corner, width)``, which gives the row of that corner and drawn width, and ``Tables.mos_capacitance(corner, gate_voltage, length)``, which gives F per um2 linear in gate voltage at a characterised length. Both refuse, by name, a corner or a size that the table lacks, and the second refuses a gate voltage outside 0.6 to 1.1 V.

@@ -1,7 +1,9 @@
 import math
 import re
+import statistics
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from athwart_sizer import characterise
@@ -9,6 +11,8 @@ from athwart_sizer import characterise
 KIT = Path(__file__).resolve().parent.parent / "kit"
 PELGROM = KIT / "pelgrom.csv"
 DRIVE = KIT / "drive.csv"
+RESISTOR = KIT / "resistor.csv"
+MOS_CAPACITANCE = KIT / "mos_capacitance.csv"
 
 # The sample standard deviation of n Gaussian pair differences has a relative standard error of
 # 1/sqrt(2(n-1)). The rerun and the committed row each carry one, and we allow three combined errors.
@@ -24,8 +28,33 @@ DRIVE_THRESHOLD_V = 0.001
 THRESHOLD_CURRENT_RELATIVE = 0.01
 
 
+# A resistor point is deterministic, and the sheet, shrink and heads come from a straight line on four lengths
+RESISTOR_RELATIVE = 0.001
+# The transient charge averages the capacitance over a 10 mV step, where it changes by about 0.3 %
+MOS_CAPACITANCE_RELATIVE = 0.005
+
+# KIT MODEL
+# sw_mm_sky130_fd_pr__res_xhigh_po, the body's relative sigma times sqrt(W L), %um
+MODEL_BODY_PELGROM = 4.64
+# sw_mm_sky130_fd_pr__res_generic_po_head, one head's relative sigma times sqrt(W), %um^0.5
+MODEL_HEAD_PELGROM = 6.3
+MODEL_SHEET = 2000.0
+# the body's width loss and the current-crowding term below W 0.69 um
+MODEL_WIDTH_LOSS = 0.056
+MODEL_CROWDING = 0.0672
+# poly over field oxide, aF/um2
+MODEL_POLY_CAPACITANCE = 106.0
+# nfet_01v8 toxe 4.148 nm and epsrox 3.9, fF/um2
+MODEL_OXIDE_CAPACITANCE = 3.9 * 8.854e-12 / 4.148e-9 * 1e3
+
+
 def standard_error(pairs):
     return 1 / math.sqrt(2 * (pairs - 1))
+
+
+def resistor_row(corner, width):
+    (row,) = [row for row in characterise.read_resistor(RESISTOR) if (row["corner"], row["width_um"]) == (corner, width)]
+    return row
 
 
 def drive_key(row):
@@ -76,6 +105,65 @@ def test_drive_table_covers_the_bias_range():
                 modes = {round(row["vgs_v"] + row["vsb_v"], 6) for row in found(corner.name, "nfet", length, quantity)
                          if row["vsb_v"] > 0}
                 assert modes == {0.7, 0.76, 0.82, 0.88, 0.94, 1.0}, (corner.name, length, quantity)
+
+
+def test_resistor_table_covers_the_widths():
+    rows = characterise.read_resistor(RESISTOR)
+    first, note = RESISTOR.read_text().split("\n")[:2]
+    assert re.fullmatch(rf"# {re.escape(characterise.GENERATOR)}( --only resistor)?( --jobs \d+)?", first)
+    assert note.startswith("# bias 0.1 V across each resistor")
+    for corner in characterise.SPECIFICATION_CORNERS:
+        found = {row["width_um"]: row for row in rows if row["corner"] == corner.name}
+        assert set(found) == set(characterise.RESISTOR_WIDTHS), corner.name
+        for row in found.values():
+            assert (row["process"], row["temperature_c"]) == (corner.process, corner.temp)
+            assert row["res"] == row["cap"] == corner.passives
+            assert row["samples"] >= 200
+
+
+def test_mos_capacitance_table_covers_the_gate_range():
+    rows = characterise.read_mos_capacitance(MOS_CAPACITANCE)
+    first = MOS_CAPACITANCE.read_text().split("\n")[0]
+    assert re.fullmatch(rf"# {re.escape(characterise.GENERATOR)}( --only mos_capacitance)?( --jobs \d+)?", first)
+    for corner in characterise.SPECIFICATION_CORNERS:
+        for length in characterise.MOS_CAPACITANCE_LENGTHS:
+            gates = sorted(row["gate_v"] for row in rows if (row["corner"], row["length_um"]) == (corner.name, length))
+            assert gates == [round(0.6 + 0.05 * step, 6) for step in range(11)], (corner.name, length)
+
+
+# HAND CHECKS
+
+def test_resistor_sheet_follows_the_model_at_tt():
+    """The kit's body is 2000 ohm per effective square, its width short by 0.056 um and, below W 0.69 um,
+    by current crowding too, so a drawn square of a wide body reads near 2000 ohm."""
+    for row in characterise.read_resistor(RESISTOR):
+        if row["corner"] != "tt":
+            continue
+        width = row["width_um"]
+        effective = width - MODEL_WIDTH_LOSS - MODEL_CROWDING * max(0.69 - width, 0)
+        assert row["sheet_ohm"] == pytest.approx(MODEL_SHEET * width / effective, rel=RESISTOR_RELATIVE), width
+        if width >= 2.85:
+            assert row["sheet_ohm"] == pytest.approx(MODEL_SHEET, rel=0.025), width
+        poly = MODEL_POLY_CAPACITANCE * (width - MODEL_WIDTH_LOSS) / width
+        assert row["capacitance_af_per_um2"] == pytest.approx(poly, rel=RESISTOR_RELATIVE), width
+
+
+def test_resistor_mismatch_follows_the_model():
+    """Each row pools two lengths. ngspice draws the two heads of one resistor apart, so both together
+    spread by 1/sqrt(2) of one."""
+    for row in characterise.read_resistor(RESISTOR):
+        tolerance = 3 * standard_error(2 * row["samples"])
+        assert abs(row["body_pelgrom_pct_um"] / MODEL_BODY_PELGROM - 1) < tolerance, row
+        head = MODEL_HEAD_PELGROM / math.sqrt(2 * row["width_um"])
+        assert abs(row["head_mismatch_pct"] / head - 1) < tolerance, row
+
+
+def test_mos_capacitance_lies_below_the_oxide():
+    """Strong inversion at 1.1 V reads between 85 and 100 % of the oxide capacitance, less the poly depletion and
+    the inversion layer's depth, the overlaps adding back a little on the shorter lengths."""
+    for row in characterise.read_mos_capacitance(MOS_CAPACITANCE):
+        if row["gate_v"] == 1.1:
+            assert 0.85 < row["capacitance_ff_per_um2"] / MODEL_OXIDE_CAPACITANCE < 1.0, row
 
 
 # RERUNS
@@ -139,6 +227,65 @@ def test_new_drive_rows_agree_with_a_plain_deck(tmp_path):
     assert abs(abs(traces["i(vbody)"][0]) / 100e-9 - 1) < THRESHOLD_CURRENT_RELATIVE
 
 
+def test_resistor_point_agrees_with_a_plain_deck(tmp_path):
+    """ss_cold W 2.85 um at L 25 um, a length that the fit did not use: the current at 0.1 V and the
+    ac current to the substrate at 1 MHz against the table's line."""
+    corner = characterise.CORNERS[1]
+    assert corner.name == "ss_cold"
+    row = resistor_row("ss_cold", 2.85)
+    resistance = row["sheet_ohm"] * (25 - row["length_shrink_um"]) / 2.85 + row["head_ohm"]
+    capacitance = row["capacitance_af_per_um2"] * 1e-18 * 2.85 * 25 + row["head_capacitance_ff"] * 1e-15
+    header = characterise.model_header(corner)
+    dc = ["* plain resistor", *header, "Vtop top 0 0.1", "Xunit top 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=25",
+          ".save i(vtop)", ".dc Vtop 0.1 0.1 1"]
+    ac = ["* plain resistor capacitance", *header, "Vtop top 0 DC 0 AC 1",
+          "Xunit top top 0 sky130_fd_pr__res_xhigh_po_2p85 l=25", ".save i(vtop)", ".ac lin 1 1e6 1e6"]
+    runs = characterise.simulate([("dc", dc), ("ac", ac)], tmp_path, 2)
+    assert 0.1 / abs(runs["dc"]["i(vtop)"][0]) == pytest.approx(resistance, rel=RESISTOR_RELATIVE)
+    assert abs(runs["ac"]["i(vtop)"][0].imag) / (2 * math.pi * 1e6) == pytest.approx(capacitance, rel=RESISTOR_RELATIVE)
+
+
+def test_resistor_mismatch_agrees_with_a_plain_deck(tmp_path):
+    """400 whole resistors of W 1.41 um and L 20 um at ff_hot with a seed of none of the table's: their
+    relative sigma against the body and heads of the table's row."""
+    corner = characterise.CORNERS[2]
+    assert corner.name == "ff_hot"
+    row = resistor_row("ff_hot", 1.41)
+    assert row["seed"] != RERUN_SEED
+    body = row["sheet_ohm"] * (20 - row["length_shrink_um"]) / 1.41
+    body_sigma = body * row["body_pelgrom_pct_um"] / math.sqrt(1.41 * 20)
+    sigma = math.hypot(body_sigma, row["head_ohm"] * row["head_mismatch_pct"])
+    expected = sigma / (body + row["head_ohm"]) / 100
+    lines = ["* plain resistor mismatch", *characterise.model_header(corner, RERUN_SEED)]
+    for index in range(RERUN_PAIRS):
+        lines += [f"V{index} top{index} 0 0.1", f"X{index} top{index} 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=20"]
+    lines += [".save " + " ".join(f"i(v{index})" for index in range(RERUN_PAIRS)), ".dc V0 0.1 0.1 1"]
+    (traces,) = characterise.simulate([("mismatch", lines)], tmp_path, 1).values()
+    resistance = [0.1 / abs(traces[f"i(v{index})"][0]) for index in range(RERUN_PAIRS)]
+    found = statistics.stdev(resistance) / statistics.mean(resistance)
+    tolerance = 3 * math.hypot(standard_error(RERUN_PAIRS), standard_error(2 * row["samples"]))
+    assert abs(found / expected - 1) < tolerance, (found, expected)
+
+
+def test_mos_capacitance_point_agrees_with_a_transient_charge(tmp_path):
+    """ss_cold nfet W 6 um, L 4 um: the charge that a 10 mV step about 0.85 V draws into the gate, against the table."""
+    corner = characterise.CORNERS[1]
+    assert corner.name == "ss_cold"
+    (row,) = [row for row in characterise.read_mos_capacitance(MOS_CAPACITANCE)
+              if (row["corner"], row["length_um"], row["gate_v"]) == ("ss_cold", 4.0, 0.85)]
+    lines = ["* plain gate charge", *characterise.model_header(corner), "Vgate gate 0 PWL(0 0.845 1u 0.855)",
+             characterise.instance("cap", "0", "gate", "0", "0", "nfet", 6.0, 4.0),
+             ".save i(vgate) time", ".tran 10n 1u 0 10n"]
+    (traces,) = characterise.simulate([("charge", lines)], tmp_path, 1).values()
+    charge = abs(np.trapezoid(traces["i(vgate)"], traces["time"]))
+    assert charge / 0.01 / 24 * 1e15 == pytest.approx(row["capacitance_ff_per_um2"], rel=MOS_CAPACITANCE_RELATIVE)
+
+
+def test_a_size_without_a_model_bin_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no model bin"):
+        characterise.mos_capacitance_rows(characterise.CORNERS[:1], (30.0,), tmp_path, 1, gates=(0.88,))
+
+
 # READERS
 
 def replace_field(text, line, column, value):
@@ -176,13 +323,39 @@ DRIVE_DAMAGE = {
 }
 
 
+RESISTOR_DAMAGE = {
+    "sheet_ohm": lambda text: replace_field(text, 3, 6, "2k"),
+    "res": lambda text: replace_field(text, 3, 3, "typical"),
+    "process": lambda text: replace_field(text, 4, 1, "nokit"),
+    "head_mismatch_pct": lambda text: replace_field(text, 4, 10, "-2.5"),
+    "samples": lambda text: replace_field(text, 5, 13, "300.5"),
+    "corner": lambda text: replace_field(text, 5, 0, "tt corner"),
+    "width_um": lambda text: text + text.split("\n")[3] + "\n",
+    "header": lambda text: text.replace("sheet_ohm", "sheet"),
+    "fields": lambda text: replace_field(text, 6, 14, "501,7"),
+}
+
+MOS_CAPACITANCE_DAMAGE = {
+    "capacitance_ff_per_um2": lambda text: replace_field(text, 3, 7, "inf"),
+    "gate_v": lambda text: replace_field(text, 4, 6, ""),
+    "type": lambda text: replace_field(text, 4, 3, "nokit"),
+    "temperature_c": lambda text: replace_field(text, 5, 2, "-300"),
+    "listed twice": lambda text: text + text.split("\n")[3] + "\n",
+    "no rows": lambda text: "\n".join(text.split("\n")[:3]),
+}
+
+
 def test_missing_tables_fail(tmp_path):
-    for reader, name in ((characterise.read_pelgrom, "pelgrom.csv"), (characterise.read_drive, "drive.csv")):
+    for reader, name in ((characterise.read_pelgrom, "pelgrom.csv"), (characterise.read_drive, "drive.csv"),
+                         (characterise.read_resistor, "resistor.csv"),
+                         (characterise.read_mos_capacitance, "mos_capacitance.csv")):
         with pytest.raises(ValueError, match=name):
             reader(tmp_path / name)
 
 
-GARBLED = [("pelgrom", field) for field in PELGROM_DAMAGE] + [("drive", field) for field in DRIVE_DAMAGE]
+GARBLED = ([("pelgrom", field) for field in PELGROM_DAMAGE] + [("drive", field) for field in DRIVE_DAMAGE]
+           + [("resistor", field) for field in RESISTOR_DAMAGE]
+           + [("mos_capacitance", field) for field in MOS_CAPACITANCE_DAMAGE])
 
 
 @pytest.mark.parametrize("table, field", GARBLED)
@@ -190,6 +363,8 @@ def test_garbled_table_fails(tmp_path, table, field):
     reader, committed, damage = {
         "pelgrom": (characterise.read_pelgrom, PELGROM, PELGROM_DAMAGE),
         "drive": (characterise.read_drive, DRIVE, DRIVE_DAMAGE),
+        "resistor": (characterise.read_resistor, RESISTOR, RESISTOR_DAMAGE),
+        "mos_capacitance": (characterise.read_mos_capacitance, MOS_CAPACITANCE, MOS_CAPACITANCE_DAMAGE),
     }[table]
     path = tmp_path / f"{table}.csv"
     path.write_text(damage[field](committed.read_text()))

@@ -404,7 +404,8 @@ def test_interpolate_edges(x, inside):
 
 
 def test_corner_with_two_processes_is_refused(tmp_path):
-    shutil.copy(ROOT / "kit/pelgrom.csv", tmp_path)
+    for name in ("pelgrom.csv", "resistor.csv", "mos_capacitance.csv"):
+        shutil.copy(ROOT / "kit" / name, tmp_path)
     committed = (ROOT / "kit/drive.csv").read_text()
     text = committed.replace("ff_hot,ff,85,nfet,1,0.15,vt,,0.1,0,", "ff_hot,sf,85,nfet,1,0.15,vt,,0.1,0,")
     assert text != committed
