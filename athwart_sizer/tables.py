@@ -141,6 +141,10 @@ class Tables:
                                     f"res_xhigh_po width {width:g} um")
         return dict(row)
 
+    def resistor_widths(self):
+        """Drawn widths (um) of the res_xhigh_po rows"""
+        return sorted({row["width_um"] for row in self.resistors})
+
     def mos_capacitance(self, corner, gate_voltage, length):
         """Gate capacitance of an nfet_01v8 with drain, source and body at ground, per um2 of drawn W L (F/um2),
         linear in gate voltage between the characterised points at the characterised length (um)."""

@@ -75,19 +75,23 @@ def window_edges(units, vout):
     return vref / high_tap, vref / low_tap
 
 
+def body_resistance(row, width, length):
+    return row["sheet_ohm"] * (length - row["length_shrink_um"]) / width
+
+
 def unit_resistance(tables, corner, width, length):
     row = tables.resistor(corner, width)
-    return row.sheet_ohm * length / width + row.head_ohm
+    return body_resistance(row, width, length) + row["head_ohm"]
 
 
 def unit_sigma(tables, corner, width, length):
     """Relative sigma of one unit: body Pelgrom and head mismatch"""
     row = tables.resistor(corner, width)
-    body = row.sheet_ohm * length / width
-    total = body + row.head_ohm
-    body_sigma = row.body_pelgrom_pct_um / 100 / math.sqrt(width * length)
-    head_sigma = row.head_mismatch_pct / 100
-    return math.hypot(body / total * body_sigma, row.head_ohm / total * head_sigma)
+    body = body_resistance(row, width, length)
+    total = body + row["head_ohm"]
+    body_sigma = row["body_pelgrom_pct_um"] / 100 / math.sqrt(width * length)
+    head_sigma = row["head_mismatch_pct"] / 100
+    return math.hypot(body / total * body_sigma, row["head_ohm"] / total * head_sigma)
 
 
 def vout_sigma(spec, tables, units, width, length, corner="tt"):
@@ -111,7 +115,8 @@ def choose_unit(spec, tables, units):
     choices = []
     for width in tables.resistor_widths():
         rows = [tables.resistor(name, width) for name in corners(spec)]
-        length = max((least_unit - row.head_ohm) * width / row.sheet_ohm for row in rows)
+        length = max((least_unit - row["head_ohm"]) * width / row["sheet_ohm"] + row["length_shrink_um"]
+                     for row in rows)
         length = max(MIN_LENGTH, math.ceil(round(length / LENGTH_GRID, 6)) * LENGTH_GRID)
         while vout_sigma(spec, tables, units, width, length) > share and length < MAX_LENGTH:
             length = round(length + LENGTH_GRID, 3)

@@ -90,7 +90,7 @@ def size_inputs(spec, tables, ladder, comparator, tail_voltages):
     kick = {name: settled[name] / node[name] for name in names}
     fraction = {name: early[name] / settled[name] for name in names}
     # each edge's charge comes back through RREF and the tap, whose difference leaves an average offset
-    drop = {name: settled[name] * spec.steady_clock_hz * abs(tap[name] - reference[name]) for name in names}
+    drop = {name: settled[name] / periods[name] * abs(tap[name] - reference[name]) for name in names}
     left = {name: kick[name] * fraction[name] * WIRING_ASYMMETRY + drop[name] for name in names}
     share = kick_share(spec) * spec.ladder.tap_ratio
     worst = max(names, key=lambda name: left[name])
@@ -128,8 +128,7 @@ def kick_share(spec):
 
 
 def ladder_unit(tables, corner, ladder):
-    row = tables.resistor(corner, ladder["width"])
-    return row.sheet_ohm * ladder["length"] / ladder["width"] + row.head_ohm
+    return ladder_cell.unit_resistance(tables, corner, ladder["width"], ladder["length"])
 
 
 # SIZING
