@@ -1,8 +1,11 @@
 PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
 SPEC ?= specs/dldo.toml
 SIGNOFF ?= signoff/dldo.toml
+CROSSINGS ?= signoff/crossings.toml
+# shortest bench of each drawn cell
+CROSSING_BENCHES ?= offset
 
-.PHONY: all setup test characterise size views devices layout build commit-views signoff check check-extracted-delay
+.PHONY: all setup test characterise size views devices layout build commit-views signoff crossings check check-extracted-delay
 
 all: setup size build signoff check
 
@@ -45,6 +48,20 @@ commit-views:
 # SIGN-OFF
 signoff: build
 	signoff run $(SIGNOFF)
+
+# not run by CI
+crossings: setup build
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $$($(PYTHON) -m athwart_sizer.crossings corners --configuration $(CROSSINGS)); do \
+		for bench in $(CROSSING_BENCHES); do \
+			OMP_NUM_THREADS=1 signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
+				> build/crossings/$$bench.$$corner.log 2>&1; \
+			echo "exit status $$?" >> build/crossings/$$bench.$$corner.log; \
+		done; \
+	done
+	$(PYTHON) -m athwart_sizer.crossings table $(CROSSING_BENCHES) --configuration $(CROSSINGS) \
+		--logs build/crossings --output doc/crossings.rst
 
 # OWN CHECKS
 check:

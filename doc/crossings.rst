@@ -1,0 +1,131 @@
+Crossings
+=========
+
+We run the shortest bench of each drawn cell once, without mismatch, at each corner of signoff/crossings.toml that CI's configuration does not hold. These corners combine the ends of the specification's process, temperature, passive and supply ranges in ways that CI does not run. The configuration includes the same locked limits and the same cells and benches as CI's. The figures are from the extracted netlists.
+
+This page is written by ``make crossings``, which runs ``signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 0`` for each bench and corner and then ``python -m athwart_sizer.crossings table``. A run that failed, a log that could not be read and a figure that was not printed are marked FAILED.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature
+     - VIN
+     - Resistors and capacitors
+   * - ss_cold_low
+     - ss
+     - -40 C
+     - 1.2 V
+     - low
+   * - ff_hot_high
+     - ff
+     - 85 C
+     - 1.2 V
+     - high
+   * - ss_hot
+     - ss
+     - 85 C
+     - 1.2 V
+     - typical
+   * - ff_cold
+     - ff
+     - -40 C
+     - 1.2 V
+     - typical
+   * - sf
+     - sf
+     - 27 C
+     - 1.2 V
+     - typical
+   * - fs
+     - fs
+     - 27 C
+     - 1.2 V
+     - typical
+   * - ff_hot_low_vin
+     - ff
+     - 85 C
+     - 1.1 V
+     - low
+
+Rows
+----
+
+A nominal run has no mismatch, so it shows the figure of a cell whose devices all sit at the corner's mean. A row over samples is judged on those samples, which only a run with mismatch can show.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Cell
+     - Figure
+     - Limit
+     - Samples
+     - A nominal figure shows
+   * - comparator_offset_sigma
+     - main_comparator
+     - offset.offset_mv
+     - at most 4 mV
+     - 40 (sigma)
+     - nothing of the sigma over 40 samples, since a nominal run has no mismatch
+   * - comparator_offset_spread
+     - main_comparator
+     - offset.offset_mv
+     - -12 to 12 mV
+     - 40 (3sigma)
+     - the corner's systematic figure, which must lie within the limit for the mean to, not the 3 sigma spread over 40 samples
+
+Results
+-------
+
+The cell works at a corner when its figure meets every row that a nominal figure bears on. Where no row can judge a nominal figure, the table says not shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Value
+     - Rows it bears on
+     - Cell works
+   * - ss_cold_low
+     - offset.offset_mv
+     - 0.9231 mV
+     - comparator_offset_sigma, comparator_offset_spread
+     - yes
+   * - ff_hot_high
+     - offset.offset_mv
+     - -0.9231 mV
+     - comparator_offset_sigma, comparator_offset_spread
+     - yes
+   * - ss_hot
+     - offset.offset_mv
+     - -0.3077 mV
+     - comparator_offset_sigma, comparator_offset_spread
+     - yes
+   * - ff_cold
+     - offset.offset_mv
+     - -0.3077 mV
+     - comparator_offset_sigma, comparator_offset_spread
+     - yes
+   * - sf
+     - offset.offset_mv
+     - -0.3077 mV
+     - comparator_offset_sigma, comparator_offset_spread
+     - yes
+   * - fs
+     - offset.offset_mv
+     - -0.3077 mV
+     - comparator_offset_sigma, comparator_offset_spread
+     - yes
+   * - ff_hot_low_vin
+     - offset.offset_mv
+     - -0.9231 mV
+     - comparator_offset_sigma, comparator_offset_spread
+     - yes
+
+Of 7 figures, 0 failed to run or to read and 0 show a cell that no longer works.

@@ -1,0 +1,7 @@
+include = "signoff/dldo.limits.toml"
+
+[[corner]]
+name = "sf"
+process = "sf"
+vdd = 1.2
+temp = "27"
