@@ -34,10 +34,18 @@ def render_offset(vcm, clock_hz, vdd):
     return template.render(**offset_values(vcm, clock_hz, vdd))
 
 
-def write_benches(spec, folder=paths.BUILT_BENCHES):
+def reference_voltage(document, sizing):
+    """VREF that the sizer wrote, the VFB tap at the set point"""
+    value = document.get("vref_v") if isinstance(document, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10:
+        raise sizing_file.SizingError(f"{sizing}: vref_v is missing or not a voltage ({value!r}), run make size")
+    return float(value)
+
+
+def write_benches(spec, vref, folder=paths.BUILT_BENCHES):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    decks = {"offset.sp": render_offset(spec.vref, spec.clock_ceiling_hz["tt"], spec.vin)}
+    decks = {"offset.sp": render_offset(vref, spec.clock_ceiling_hz["tt"], spec.vin)}
     for name, text in decks.items():
         (folder / name).write_text(text)
     return [folder / name for name in decks]
@@ -53,11 +61,12 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         spec = load_spec(args.spec)
-        sizing_file.check_specification(args.sizing, args.spec)
+        document = sizing_file.check_specification(args.sizing, args.spec)
+        vref = reference_voltage(document, args.sizing)
     except (SpecError, sizing_file.SizingError) as error:
         print(f"athwart_sizer benches: {error}", file=sys.stderr)
         return 1
-    written = write_benches(spec)
+    written = write_benches(spec, vref)
     if args.commit:
         paths.BENCHES.mkdir(exist_ok=True)
         for path in written:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from athwart_sizer import technology
+from athwart_sizer import benches, sizing_file, technology
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "offset.sp"
@@ -87,3 +87,14 @@ def test_lowered_input_moves_offset_up(offsets):
 
 def test_offset_beyond_the_search_prints_its_end(offsets):
     assert offsets["beyond"] <= SEARCH_END_MV + TOLERANCE_MV
+
+
+@pytest.mark.parametrize("value", [None, "0.88", True, -0.1, 12.0])
+def test_benches_refuse_a_sizing_without_a_reference_voltage(value):
+    document = {"vref_v": value} if value is not None else {}
+    with pytest.raises(sizing_file.SizingError, match="vref_v is missing or not a voltage"):
+        benches.reference_voltage(document, "design/sizing.json")
+
+
+def test_benches_take_the_reference_voltage_of_the_sizing_file():
+    assert benches.reference_voltage({"vref_v": 0.8848}, "design/sizing.json") == 0.8848
