@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import json
 import sys
 import time
@@ -40,8 +41,8 @@ PORT_PATCH = 1000
 TIE_OVERLAP = 100
 RESISTOR_SPACING = 480
 RESISTOR_STUB_WIDTH = 320
-RESISTOR_TRACK_WIDTH = 300
-RESISTOR_TRACK_PITCH = 600
+RESISTOR_TRACK_WIDTH = 600
+RESISTOR_TRACK_PITCH = 900
 RESISTOR_TRACK_GAP = 300
 RESISTOR_TRACK_OVERHANG = 200
 RESISTOR_CHANNEL_MARGIN = 500
@@ -50,6 +51,9 @@ TAP_CONTACT = 170
 TAP_CONTACT_PITCH = 510
 TAP_IMPLANT = 125
 MET3_PAD = 500
+
+# cells drawn by a floorplan module of their own
+FLOORPLANS = {"ladder": "athwart_sizer.cells.ladder"}
 
 
 @dataclass(frozen=True)
@@ -1200,6 +1204,9 @@ def draw_straps(paint, routing, ceiling, child_ceiling):
 
 def build_cell(layout, name, cells, devices, plans):
     if name in plans:
+        return plans[name]
+    if name in FLOORPLANS:
+        plans[name] = importlib.import_module(FLOORPLANS[name]).build_cell(layout, name, cells, devices, plans)
         return plans[name]
     cell_entry = dict(cells[name], name=name)
     instances = cell_entry.get("instances", [])
