@@ -1,0 +1,261 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from athwart_sizer import benches, technology
+from athwart_sizer.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+SPEC = ROOT / "specs" / "dldo.toml"
+SIZING = CASES / "trip_sizing.json"
+COMPARATOR = ROOT / "design" / "netlist" / "main_comparator.spice"
+SCHEMATIC_SENSE = CASES / "trip_sense.spice"
+BEHAVIOURAL_SENSE = CASES / "trip_sense_behavioural.spice"
+
+FIGURES = ("trip_below_mv", "trip_above_mv", "vout_error_mv")
+PORTS = ["VDD", "VSS", "CLK", "VOUT", "VREF", "Q", "QB"]
+SHIFT_MV = 15
+TOLERANCE_MV = 1.0
+JOBS = 2
+RUN_TIMEOUT_S = 300
+
+# (trip from below, trip from above) of the behavioural sense, mV at VOUT
+UNEQUAL_TRIPS = {
+    "lower_from_above": (-5.0, -6.2),
+    "lower_from_below": (-6.2, -5.0),
+    "upper_from_above": (5.0, 6.2),
+    "upper_from_below": (6.2, 5.0),
+    "negative_across_zero": (0.6, -1.0),
+    "positive_across_zero": (1.0, -0.6),
+}
+BEYOND_MV = 300
+
+
+# BENCH AND RUNS
+
+def rendered(folder):
+    """trip.sp as the benches step writes it for the sizing case."""
+    document = json.loads(SIZING.read_text())
+    written = benches.write_benches(load_spec(SPEC), document, SIZING, folder)
+    (deck,) = [path for path in written if path.name == "trip.sp"]
+    return deck.read_text()
+
+
+def deck(bench, header, shift_mv=0):
+    """The bench with header after its title and shift_mv in series with the cell's VOUT."""
+    title, *body = bench.splitlines()
+    instances = [index for index, line in enumerate(body) if line.split()[:1] == ["XDUT"]]
+    assert len(instances) == 1, "the bench must hold one XDUT"
+    words = body[instances[0]].split()
+    assert words[1:] == [*PORTS, "sense"]
+    if shift_mv:
+        words[4] = "VOUT_SHIFTED"
+        body[instances[0]] = " ".join(words)
+        body.insert(instances[0], f"VSHIFT VOUT_SHIFTED VOUT DC {shift_mv * 1e-3:g}")
+    return "\n".join([title, *header, *body]) + "\n"
+
+
+def schematic_header():
+    return [f".lib {technology.model_library()} tt", ".temp 27", ".param vdd=1.2",
+            f".include {COMPARATOR}", f".include {SCHEMATIC_SENSE}"]
+
+
+def behavioural_header(below_mv, above_mv):
+    return [".param vdd=1.2",
+            f".param trip_nominal_v=1.1 trip_from_below_mv={below_mv:g} trip_from_above_mv={above_mv:g}",
+            f".include {BEHAVIOURAL_SENSE}"]
+
+
+def figures(output, where="the log"):
+    """Each figure printed once as a finite number, or the run fails."""
+    found = {}
+    for name in FIGURES:
+        values = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
+        assert len(values) == 1, f"{name} printed {len(values)} times, see {where}"
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise AssertionError(f"{name} = {values[0]} is not a number, see {where}") from None
+        assert math.isfinite(value), f"{name} = {values[0]} is not finite, see {where}"
+        found[name] = value
+    return found
+
+
+def run(folder, text):
+    folder.mkdir()
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=RUN_TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    assert result.returncode == 0, f"ngspice exited with {result.returncode}, see {folder / 'run.log'}"
+    return figures(output, folder / "run.log")
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return rendered(tmp_path_factory.mktemp("trip_benches"))
+
+
+@pytest.fixture(scope="module")
+def schematic(bench, tmp_path_factory):
+    root = tmp_path_factory.mktemp("trip_schematic")
+    shifts = {"plain": 0, "raised": SHIFT_MV, "lowered": -SHIFT_MV}
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {name: pool.submit(run, root / name, deck(bench, schematic_header(), shift))
+                   for name, shift in shifts.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+@pytest.fixture(scope="module")
+def behavioural(bench, tmp_path_factory):
+    root = tmp_path_factory.mktemp("trip_behavioural")
+    trips = {**UNEQUAL_TRIPS, "beyond_above": (BEYOND_MV, BEYOND_MV), "beyond_below": (-BEYOND_MV, -BEYOND_MV)}
+    return {name: run(root / name, deck(bench, behavioural_header(*pair))) for name, pair in trips.items()}
+
+
+# DECK
+
+def passes():
+    return {name: (centre, direction, span * 1e3, decisions)
+            for name, centre, direction, span, decisions, _ in benches.TRIP_PASSES}
+
+
+def step_mv(span_mv, decisions):
+    return 2 * span_mv / (decisions - 1)
+
+
+def test_fine_steps_are_at_most_half_a_millivolt():
+    for name in ("below", "above"):
+        _, _, span_mv, decisions = passes()[name]
+        assert step_mv(span_mv, decisions) <= 0.5
+
+
+def test_each_pass_covers_half_a_step_of_the_pass_it_centres_on():
+    planned = passes()
+    for name, (centre, _, span_mv, _) in planned.items():
+        if centre in planned:
+            _, _, parent_span_mv, parent_decisions = planned[centre]
+            assert span_mv > step_mv(parent_span_mv, parent_decisions) / 2
+
+
+@pytest.mark.parametrize("planned, words", [
+    ((("below", "above", 1, 0.003, 14, 1e-4), ("above", "below", -1, 0.002, 9, 1e-4)),
+     "below centres on above, which is not an earlier pass"),
+    ((("wide", "nominal", 1, 0.25, 14, 1e-3), ("below", "wide", 1, 0.02, 14, 1e-4)), "no above pass"),
+])
+def test_passes_out_of_order_are_refused(planned, words):
+    with pytest.raises(ValueError, match=words):
+        benches.trip_values(1.1, 0.885, 8e6, passes=planned)
+
+
+def test_vout_steps_a_quarter_period_after_each_rising_edge():
+    values = benches.trip_values(1.1, 0.885, 8e6)
+    period = values["period"]
+    for index, change in enumerate(values["changes"]):
+        assert change["start"] - (values["first_edge"] + index * period) == pytest.approx(period / 4)
+
+
+def test_bench_takes_vref_from_the_sizing_file(bench):
+    assert ".param vref = 0.885" in bench.splitlines()
+
+
+# SCHEMATIC STAND-IN
+
+def test_plain_trip_leaves_room_for_the_shifts(schematic):
+    assert abs(schematic["plain"]["vout_error_mv"]) + SHIFT_MV < 250
+
+
+@pytest.mark.parametrize("name, moved_mv", [("raised", -SHIFT_MV), ("lowered", SHIFT_MV)])
+def test_shift_at_vout_is_measured_back(schematic, name, moved_mv):
+    for figure in FIGURES:
+        assert schematic[name][figure] - schematic["plain"][figure] == pytest.approx(moved_mv, abs=TOLERANCE_MV)
+
+
+# BEHAVIOURAL STAND-IN
+
+@pytest.mark.parametrize("name", UNEQUAL_TRIPS)
+def test_farther_approach_is_the_figure(behavioural, name):
+    below_mv, above_mv = UNEQUAL_TRIPS[name]
+    found = behavioural[name]
+    half_step_mv = max(step_mv(*passes()[side][2:]) for side in ("below", "above")) / 2
+    assert found["trip_below_mv"] == pytest.approx(below_mv, abs=half_step_mv)
+    assert found["trip_above_mv"] == pytest.approx(above_mv, abs=half_step_mv)
+    farther = "trip_below_mv" if abs(below_mv) > abs(above_mv) else "trip_above_mv"
+    assert found["vout_error_mv"] == found[farther]
+
+
+@pytest.mark.parametrize("name, sign", [("beyond_above", 1), ("beyond_below", -1)])
+def test_search_without_crossing_prints_its_range_end(behavioural, name, sign):
+    planned = passes()
+    below_end_mv = sum(planned[chained][2] for chained in ("wide", "middle", "below"))
+    above_end_mv = below_end_mv + planned["above"][2]
+    found = behavioural[name]
+    assert found["trip_below_mv"] == pytest.approx(sign * below_end_mv, abs=1e-3)
+    assert found["trip_above_mv"] == pytest.approx(sign * above_end_mv, abs=1e-3)
+    assert found["vout_error_mv"] == found["trip_above_mv"]
+
+
+# REFUSALS AND FAILURES
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    shutil.copytree(ROOT / "specs", tmp_path / "specs")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def sizing_case(change):
+    document = json.loads(SIZING.read_text())
+    change(document)
+    Path("sizing.json").write_text(json.dumps(document))
+    return "sizing.json"
+
+
+def test_sizing_with_sense_writes_the_trip_bench(project):
+    assert benches.main(["specs/dldo.toml", "--sizing", sizing_case(lambda document: None)]) == 0
+    assert sorted(path.name for path in Path("build/benches").iterdir()) == ["offset.sp", "trip.sp"]
+
+
+def test_sizing_without_sense_writes_no_trip_bench(project):
+    Path("build/benches").mkdir(parents=True)
+    Path("build/benches/trip.sp").write_text("stale\n")
+    assert benches.main(["specs/dldo.toml", "--sizing", sizing_case(lambda document: document["cells"].pop("sense"))]) == 0
+    assert sorted(path.name for path in Path("build/benches").iterdir()) == ["offset.sp"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda document: document.pop("vref_v"), "vref_v: missing"),
+    (lambda document: document.update(vref_v="0.885 V"), "vref_v: '0.885 V' is not a positive voltage"),
+    (lambda document: document.update(vref_v=-0.885), "vref_v: -0.885 is not a positive voltage"),
+])
+def test_sense_without_a_reference_is_refused(project, capsys, change, words):
+    assert benches.main(["specs/dldo.toml", "--sizing", sizing_case(change)]) == 1
+    (line,) = capsys.readouterr().err.splitlines()
+    assert line.startswith("athwart_sizer benches: sizing.json: ") and words in line
+    assert not Path("build").exists()
+
+
+@pytest.mark.parametrize("log", [
+    "trip_below_mv = -1.0\ntrip_above_mv = -1.5\n",
+    "trip_below_mv = -1.0\ntrip_above_mv = -1.5\nvout_error_mv = -1.5\nvout_error_mv = -1.5\n",
+    "trip_below_mv = -1.0\ntrip_above_mv = -1.5\nvout_error_mv = -1.5e\n",
+    "trip_below_mv = -1.0\ntrip_above_mv = nan\nvout_error_mv = -1.0\n",
+    "",
+])
+def test_log_without_every_figure_fails_the_helper(log):
+    with pytest.raises(AssertionError):
+        figures(log)
+
+
+def test_failed_run_fails_the_helper(bench, tmp_path):
+    with pytest.raises(AssertionError, match="ngspice exited"):
+        run(tmp_path / "no_cell", deck(bench, [".param vdd=1.2"]))
