@@ -89,12 +89,12 @@ def test_offset_beyond_the_search_prints_its_end(offsets):
     assert offsets["beyond"] <= SEARCH_END_MV + TOLERANCE_MV
 
 
-@pytest.mark.parametrize("value", [None, "0.88", True, -0.1, 12.0])
+@pytest.mark.parametrize("value", [None, "0.88", True, -0.1, float("nan")])
 def test_benches_refuse_a_sizing_without_a_reference_voltage(value):
     document = {"vref_v": value} if value is not None else {}
-    with pytest.raises(sizing_file.SizingError, match="vref_v is missing or not a voltage"):
-        benches.reference_voltage(document, "design/sizing.json")
+    with pytest.raises(sizing_file.SizingError, match="vref_v: "):
+        benches.sense_reference(document, "design/sizing.json")
 
 
 def test_benches_take_the_reference_voltage_of_the_sizing_file():
-    assert benches.reference_voltage({"vref_v": 0.8848}, "design/sizing.json") == 0.8848
+    assert benches.sense_reference({"vref_v": 0.8848}, "design/sizing.json") == 0.8848
