@@ -1,8 +1,10 @@
 import argparse
+import csv
 import json
 import math
 import os
 import re
+import statistics
 import subprocess
 import sys
 import tempfile
@@ -19,6 +21,9 @@ NETLIST = paths.netlist("main_comparator")
 DELAY_RATIO = (0.75, 1.3)  # simulated delay over predicted
 SUPPLY_RATIO = (0.75, 1.45)  # simulated current over predicted
 SIGMA_RATIO = (0.6, 1.35)  # measured sigma over predicted
+# upper end twice the lower, so a factor of 2 moves every passing ratio out
+TRIP_SIGMA_RATIO = (0.7, 1.4)  # measured trip sigma over predicted
+KICK_RATIO = (0.7, 1.4)  # simulated kick at tt over predicted
 HIGH_PHASE_SHARE = 0.5
 
 # DELAY BENCH
@@ -46,7 +51,34 @@ SUPPLY_EDGE_S = 100e-12
 # SIGNOFF REPORT
 SIGMA_ROW = "comparator_offset_sigma"
 SIGMA_SAMPLES = 40
+TRIP_ROW = "vout_accuracy_mc"
+TRIP_SAMPLES = 40
+VALUES = Path("spec") / "values.csv"  # beside report.json
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
+
+# LADDER
+LADDER_CELL = "ladder"
+LADDER_PORTS = ("VOUT", "VH", "VFB", "VL", "VSS")
+TAPS = ("VH", "VFB", "VL")
+TAP_TOLERANCE_MV = 1.0
+LADDER_CORNER = "tt"
+
+# KICK AND FOLLOW BENCH
+SENSE_CELL = "sense"
+SENSE_PORTS = ("VDD", "VSS", "CLK", "VOUT", "VREF", "Q", "QB")
+SENSE_NETS = ("VFB", "VREFC")
+KICK_PREDICTED_CORNER = "tt"
+KICK_JOBS = 2
+KICK_EDGE_S = 100e-12
+SEARCH_SPAN_V = 8e-3  # at VOUT, each side of the ladder's estimate
+SEARCH_STEPS = 8  # each way
+DECISION_READ = 0.9  # of a period after the edge
+KICK_EDGES = (2, 3, 4)
+SETTLE_CYCLES = 4
+FOLLOW_STEP_V = 5e-3  # each side of the trip point
+FOLLOW_CYCLES = 3
+# hold the time step to 0.25 ns, since at 1 ns the comparator decided wrongly against 4 mV
+MAX_STEP_S = 0.25e-9
 
 
 class CheckError(Exception):
@@ -527,6 +559,7 @@ class SigmaResult:
     measured_mv: float
     predicted_mv: float
     samples: int
+    band: tuple = SIGMA_RATIO
 
     @property
     def ratio(self):
@@ -534,7 +567,7 @@ class SigmaResult:
 
     @property
     def passed(self):
-        return within(self.ratio, SIGMA_RATIO)
+        return within(self.ratio, self.band)
 
 
 def report_verdict(report):
@@ -553,25 +586,31 @@ def text_sigma(text, where):
     return float(match.group(1)), 0.5 * 10.0 ** -len(match.group(2) or "")
 
 
-def report_sigma(report):
-    """Sigma in mV and sample count of the offset row"""
+def passed_row(report, name):
+    """Spec check, text and place of the row name, refused unless judged and passed"""
     report_verdict(report)
     spec = member(member(report, "checks", "report"), "spec", "report.checks")
     items = member(spec, "items", "report.checks.spec")
     if not isinstance(items, list):
         raise CheckError("report.checks.spec.items is not a list")
-    rows = [item for item in items if isinstance(item, dict) and item.get("name") == SIGMA_ROW]
+    rows = [item for item in items if isinstance(item, dict) and item.get("name") == name]
     if not rows:
-        raise CheckError(f"report.checks.spec.items has no row {SIGMA_ROW}")
+        raise CheckError(f"report.checks.spec.items has no row {name}")
     if len(rows) > 1:
-        raise CheckError(f"report.checks.spec.items has {len(rows)} rows {SIGMA_ROW}")
-    where = f"report.checks.spec.items[{SIGMA_ROW}]"
+        raise CheckError(f"report.checks.spec.items has {len(rows)} rows {name}")
+    where = f"report.checks.spec.items[{name}]"
     status = member(rows[0], "status", where)
     if status != "pass":
         raise CheckError(f"{where}.status is {status!r}, not 'pass'")
     text = member(rows[0], "text", where)
     if not isinstance(text, str):
         raise CheckError(f"{where}.text is not text: {text!r}")
+    return spec, text, where
+
+
+def report_sigma(report):
+    """Sigma in mV and sample count of the offset row"""
+    spec, text, where = passed_row(report, SIGMA_ROW)
     match = re.search(r"\bsigma of (\d+) samples\b", text)
     if not match:
         raise CheckError(f"{where}.text names no sigma over samples: {text!r}")
@@ -599,13 +638,548 @@ def check_offset(report=paths.SIGNOFF_REPORT, sizing=paths.SIZING):
     return SigmaResult(measured, predicted, samples)
 
 
-def offset_table(result):
-    verdict = "pass" if result.passed else f"ratio outside {SIGMA_RATIO[0]:g} to {SIGMA_RATIO[1]:g}"
-    figure = f"offset sigma, {result.samples} samples"
+def sigma_table(result, name):
+    verdict = "pass" if result.passed else f"ratio outside {result.band[0]:g} to {result.band[1]:g}"
+    figure = f"{name} sigma, {result.samples} samples"
     return "\n".join([
         f"{'figure':26} {'measured mV':>11} {'predicted mV':>12} {'meas/pred':>9}  verdict",
         f"{figure:26} {result.measured_mv:11.3f} {result.predicted_mv:12.3f} {result.ratio:9.2f}  {verdict}",
     ])
+
+
+def offset_table(result):
+    return sigma_table(result, "offset")
+
+
+# NETLIST PORTS
+
+
+def read_netlist(netlist):
+    path = Path(netlist)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise CheckError(f"netlist {path} is missing") from None
+    except OSError as error:
+        raise CheckError(f"netlist {path} cannot be read ({error.strerror})") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise CheckError(f"netlist {path} is not UTF-8 text (byte {error.start})") from None
+
+
+def netlist_lines(text):
+    """Lines with their continuations joined, comments dropped"""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuit(netlist, cell, ports, nets=()):
+    """Port order of cell in the netlist, refused unless it has exactly ports and holds nets"""
+    lines = netlist_lines(read_netlist(netlist))
+    heads = [index for index, line in enumerate(lines)
+             if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1].lower() == cell]
+    if not heads:
+        raise CheckError(f"netlist {netlist} defines no subcircuit {cell}")
+    if len(heads) > 1:
+        raise CheckError(f"netlist {netlist} defines subcircuit {cell} {len(heads)} times")
+    found = [word for word in lines[heads[0]].split()[2:] if "=" not in word]
+    upper = [port.upper() for port in found]
+    for port in ports:
+        if port not in upper:
+            raise CheckError(f"subcircuit {cell} in {netlist} has no port {port}")
+    for port in found:
+        if port.upper() not in ports:
+            raise CheckError(f"subcircuit {cell} in {netlist} has a port {port} that the check does not drive")
+    if len(set(upper)) != len(upper):
+        raise CheckError(f"subcircuit {cell} in {netlist} lists a port twice")
+    body = set()
+    for line in lines[heads[0] + 1:]:
+        if line.split()[0].lower() == ".ends":
+            break
+        body.update(word.upper() for word in line.split()[1:] if "=" not in word)
+    for net in nets:
+        if net not in body:
+            raise CheckError(f"subcircuit {cell} in {netlist} has no net {net}")
+    return [port.upper() for port in found]
+
+
+def sizing_document(sizing, spec):
+    try:
+        return sizing_file.check_specification(sizing, spec)
+    except sizing_file.SizingError as error:
+        raise CheckError(str(error)) from None
+
+
+def positive(table, key, where):
+    value = finite(member(table, key, where), f"{where}.{key}")
+    if value <= 0:
+        raise CheckError(f"{where}.{key} is not positive: {value!r}")
+    return value
+
+
+def kit_library():
+    try:
+        return technology.model_library()
+    except technology.KitError as error:
+        raise CheckError(str(error)) from None
+
+
+def load_specification(spec_path):
+    try:
+        return load_spec(spec_path)
+    except SpecError as error:
+        raise CheckError(str(error)) from None
+
+
+# LADDER TAPS
+
+
+@dataclass(frozen=True)
+class TapRow:
+    tap: str
+    simulated_v: float
+    predicted_v: float
+
+    @property
+    def error_mv(self):
+        return (self.simulated_v - self.predicted_v) * 1e3
+
+    @property
+    def passed(self):
+        return abs(self.error_mv) < TAP_TOLERANCE_MV
+
+
+def predicted_taps(predicted):
+    ladder = member(predicted, "ladder", "prediction")
+    return {tap: positive(member(ladder, "taps_v", "prediction.ladder"), tap, "prediction.ladder.taps_v")
+            for tap in TAPS}
+
+
+def ladder_deck(spec, corner, netlist, library, ports):
+    return environment().get_template("check_ladder.sp.j2").render(
+        corner=corner.name,
+        library=Path(library),
+        process=corner.process,
+        temperature=corner.temperature_c,
+        netlist=Path(netlist).resolve(),
+        vout=spec.vout,
+        ports=ports,
+        taps=[tap.lower() for tap in TAPS],
+    )
+
+
+def parse_taps(output):
+    """Tap voltages in V, by tap"""
+    return {tap: single_measure(output, f"tap_{tap.lower()}") for tap in TAPS}
+
+
+def judge_taps(simulated, predicted):
+    return [TapRow(tap, finite(simulated[tap], f"simulated {tap}"), predicted[tap]) for tap in TAPS]
+
+
+def check_ladder(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=paths.EXTRACTED / "ladder.spice",
+                 timeout=RUN_TIMEOUT_S):
+    spec = load_specification(spec_path)
+    predicted = predicted_taps(member(sizing_document(sizing, spec_path), "prediction", str(sizing)))
+    ports = subcircuit(netlist, LADDER_CELL, LADDER_PORTS)
+    try:
+        corner = spec.corner(LADDER_CORNER)
+    except KeyError:
+        raise CheckError(f"the specification has no corner {LADDER_CORNER}") from None
+    deck = ladder_deck(spec, corner, netlist, kit_library(), ports)
+    output = run_ngspice(deck, timeout, prefix="check_ladder_")
+    return judge_taps(parse_taps(output), predicted)
+
+
+def ladder_table(rows):
+    lines = [f"{'tap':5} {'simulated V':>11} {'predicted V':>11} {'error mV':>8}  verdict"]
+    for row in rows:
+        verdict = "pass" if row.passed else f"off by {TAP_TOLERANCE_MV:g} mV or more"
+        lines.append(f"{row.tap:5} {row.simulated_v:11.5f} {row.predicted_v:11.5f} {row.error_mv:8.3f}  {verdict}")
+    return "\n".join(lines)
+
+
+# TRIP SIGMA
+
+
+def number_text(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CheckError(f"{where} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise CheckError(f"{where} is not finite: {text!r}")
+    return value
+
+
+def read_values(path, row):
+    """Values of row in signoff's values.csv, by place"""
+    path = Path(path)
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except FileNotFoundError:
+        raise CheckError(f"signoff values {path} are missing") from None
+    except OSError as error:
+        raise CheckError(f"signoff values {path} cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise CheckError(f"signoff values {path} are not UTF-8 text (byte {error.start})") from None
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise CheckError(f"signoff values {path} do not begin with row,where,value,unit,netlist")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != 5:
+            raise CheckError(f"signoff values {path} line {number} has {len(line)} fields, not 5")
+        if line[0] != row:
+            continue
+        where = f"signoff values {path} line {number}"
+        if line[3] != "mV":
+            raise CheckError(f"{where} is in {line[3]!r}, not mV")
+        if line[1] in values:
+            raise CheckError(f"{where} repeats {line[1]!r}")
+        values[line[1]] = number_text(line[2], f"{where} value")
+    return values
+
+
+def report_trip_values(report, values_path):
+    """The trip row's sample values in mV, held against the row's text and figure"""
+    spec, text, where = passed_row(report, TRIP_ROW)
+    match = re.search(r";\s*(\d+) values from (\S+) to (\S+?)(?:,|$)", text)
+    if not match:
+        raise CheckError(f"{where}.text names no values over samples: {text!r}")
+    count = int(match.group(1))
+    if count != TRIP_SAMPLES:
+        raise CheckError(f"{where} covers {count} samples, not {TRIP_SAMPLES}")
+    least = number_text(match.group(2), f"{where}.text least value")
+    greatest = number_text(match.group(3), f"{where}.text greatest value")
+    figure_where = f"report.checks.spec.figures.spec.{TRIP_ROW}"
+    figure = member(member(spec, "figures", "report.checks.spec"), f"spec.{TRIP_ROW}", "report.checks.spec.figures")
+    worst = finite(member(figure, "value", figure_where), f"{figure_where}.value")
+    values = list(read_values(values_path, TRIP_ROW).values())
+    if len(values) != count:
+        raise CheckError(f"signoff values {values_path} hold {len(values)} values of {TRIP_ROW}, "
+                         f"but {where}.text counts {count}")
+    # the text prints five significant digits
+    for name, found, written in (("least", min(values), least), ("greatest", max(values), greatest)):
+        if float(f"{found:.5g}") != written:
+            raise CheckError(f"{where}.text gives {written:g} mV as the {name} value, "
+                             f"but {values_path} holds {found:.7g} mV")
+    if not any(math.isclose(value, worst, rel_tol=1e-9, abs_tol=1e-12) for value in values):
+        raise CheckError(f"{figure_where}.value {worst!r} is not among the values in {values_path}")
+    return values
+
+
+def check_trip(report=paths.SIGNOFF_REPORT, sizing=paths.SIZING):
+    report = Path(report)
+    values = report_trip_values(read_json(report, "signoff report"), report.parent / VALUES)
+    predicted = positive(prediction(sizing), "trip_sigma_mv", "prediction")
+    return SigmaResult(statistics.stdev(values), predicted, len(values), TRIP_SIGMA_RATIO)
+
+
+def trip_table(result):
+    return sigma_table(result, "trip")
+
+
+# KICK AND FOLLOW
+
+
+class NoTripPoint(CheckError):
+    pass
+
+
+@dataclass(frozen=True)
+class SensePrediction:
+    vref_v: float
+    kick_mv: dict
+    kick_bound_mv: float
+    follow_lead_ns: float
+    follow_bound_ns: float
+
+
+@dataclass(frozen=True)
+class SenseRow:
+    corner: str
+    kick_mv: float
+    split_mv: float
+    predicted: SensePrediction
+    trip_v: float = None
+    dead_band_mv: float = None
+    follow_up_ns: float = None
+    follow_down_ns: float = None
+    no_trip: str = ""
+
+    @property
+    def predicted_kick_mv(self):
+        return self.predicted.kick_mv[self.corner]
+
+    @property
+    def ratio(self):
+        return self.kick_mv / self.predicted_kick_mv
+
+    @property
+    def in_band(self):
+        return self.corner != KICK_PREDICTED_CORNER or within(self.ratio, KICK_RATIO)
+
+    @property
+    def kick_held(self):
+        return self.kick_mv < self.predicted.kick_bound_mv
+
+    @property
+    def follow_held(self):
+        if self.follow_up_ns is None or self.follow_down_ns is None:
+            return False
+        return max(self.follow_up_ns, self.follow_down_ns) < self.predicted.follow_bound_ns
+
+    @property
+    def passed(self):
+        return not self.no_trip and self.in_band and self.kick_held and self.follow_held
+
+
+def sense_prediction(document, corners, period_ns, where="sizing"):
+    vref = positive(document, "vref_v", where)
+    predicted = member(member(document, "prediction", where), "sense", "prediction")
+    kick = positive_figures(member(predicted, "kick_mv", "prediction.sense"), corners, "prediction.sense.kick_mv")
+    figures = positive_figures(predicted, ("kick_bound_mv", "follow_lead_ns", "follow_bound_ns"), "prediction.sense")
+    if figures["follow_lead_ns"] >= period_ns:
+        raise CheckError(f"prediction.sense.follow_lead_ns is {figures['follow_lead_ns']:g} ns, "
+                         f"not shorter than the steady clock's period of {period_ns:g} ns")
+    if figures["follow_bound_ns"] <= figures["follow_lead_ns"]:
+        raise CheckError("prediction.sense.follow_bound_ns is not longer than follow_lead_ns")
+    return SensePrediction(vref, kick, **figures)
+
+
+def sense_clock(spec):
+    period = 1.0 / spec.steady_clock_hz
+    return {"period": period, "first_edge": period / 2, "edge": KICK_EDGE_S, "high_time": period / 2 - KICK_EDGE_S}
+
+
+def edge_time(clock, index):
+    return clock["first_edge"] + index * clock["period"]
+
+
+def staircase(levels, clock):
+    """PWL points holding levels[i] over clock edge i, each changed half a period before its edge"""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        change = edge_time(clock, index) - clock["period"] / 2
+        points += [(change, levels[index - 1]), (change + KICK_EDGE_S, levels[index])]
+    return points
+
+
+def search_offsets():
+    """VOUT about the estimate at each searching edge, up then down"""
+    step = 2 * SEARCH_SPAN_V / SEARCH_STEPS
+    up = [-SEARCH_SPAN_V + index * step for index in range(SEARCH_STEPS + 1)]
+    return up, [-offset for offset in up]
+
+
+def first_search_edge():
+    return KICK_EDGES[-1] + 1
+
+
+def common_values(spec, corner, netlist, library, ports, vref):
+    clock = sense_clock(spec)
+    return {
+        "corner": corner.name,
+        "library": Path(library),
+        "process": corner.process,
+        "temperature": corner.temperature_c,
+        "vdd": spec.vin,
+        "vref": vref,
+        "netlist": Path(netlist).resolve(),
+        "ports": ports,
+        "step": clock["period"] / STEPS_PER_PERIOD,
+        "max_step": MAX_STEP_S,
+        **clock,
+    }
+
+
+def search_values(spec, corner, netlist, library, ports, vref):
+    values = common_values(spec, corner, netlist, library, ports, vref)
+    up, down = search_offsets()
+    start = first_search_edge()
+    offsets = [0.0] * start + up + down
+    values.update({
+        "vout": spec.vout,
+        "stair_points": staircase(offsets, values),
+        "windows": [(index, edge_time(values, index), edge_time(values, index) + values["period"] / 2)
+                    for index in KICK_EDGES],
+        "decisions": [(index, edge_time(values, start + index) + DECISION_READ * values["period"])
+                      for index in range(len(up) + len(down))],
+        "stop_time": edge_time(values, len(offsets)),
+    })
+    return values
+
+
+def search_deck(spec, corner, netlist, library, ports, vref):
+    values = search_values(spec, corner, netlist, library, ports, vref)
+    return environment().get_template("check_kick_search.sp.j2").render(**values)
+
+
+def largest_swing(output, name, edges=KICK_EDGES):
+    """Largest move in V of name's trace over an edge's high phase, from its value at the edge"""
+    before, high, low = (measures(output, f"{name}_{part}") for part in ("before", "high", "low"))
+    swings = []
+    for edge in edges:
+        start = measured_value(before, f"{name}_before", edge)
+        swings.append(max(measured_value(high, f"{name}_high", edge) - start,
+                          start - measured_value(low, f"{name}_low", edge)))
+    return max(swings)
+
+
+def parse_search(output, vdd):
+    """Kick and input difference in V, the ladder's estimate in V, and whether Q was high after each
+    searching edge on the way up and on the way down"""
+    kick, split = largest_swing(output, "vfb"), largest_swing(output, "split")
+    estimate = single_measure(output, "estimate")
+    found = measures(output, "decision")
+    up, down = search_offsets()
+    decided = [measured_value(found, "decision", index) > vdd / 2 for index in range(len(up) + len(down))]
+    return kick, split, estimate, decided[:len(up)], decided[len(up):]
+
+
+def trip_point(estimate, rising, falling):
+    """Trip point in V and the dead band in V, from the decisions on the way up and on the way down"""
+    up, down = search_offsets()
+    span_mv = SEARCH_SPAN_V * 1e3
+    if rising[0]:
+        raise NoTripPoint(f"Q was high at {estimate + up[0]:.4f} V on the way up, "
+                          f"so the trip point lies more than {span_mv:g} mV below the ladder's estimate")
+    if not rising[-1]:
+        raise NoTripPoint(f"Q was still low at {estimate + up[-1]:.4f} V on the way up, "
+                          f"so the trip point lies more than {span_mv:g} mV above the ladder's estimate")
+    if not falling[0]:
+        raise NoTripPoint(f"Q was low at {estimate + down[0]:.4f} V at the top of the search")
+    if falling[-1]:
+        raise NoTripPoint(f"Q was still high at {estimate + down[-1]:.4f} V on the way down, "
+                          f"so the trip point lies more than {span_mv:g} mV below the ladder's estimate")
+    first_high = max(index for index, high in enumerate(rising) if not high) + 1
+    first_low = max(index for index, high in enumerate(falling) if high) + 1
+    rising_trip = estimate + (up[first_high - 1] + up[first_high]) / 2
+    falling_trip = estimate + (down[first_low - 1] + down[first_low]) / 2
+    return (rising_trip + falling_trip) / 2, rising_trip - falling_trip
+
+
+def follow_values(spec, corner, netlist, library, ports, vref, trip, lead_s):
+    values = common_values(spec, corner, netlist, library, ports, vref)
+    up_time = edge_time(values, SETTLE_CYCLES) - lead_s
+    down_time = edge_time(values, 2 * SETTLE_CYCLES) - lead_s
+    low, high = trip - FOLLOW_STEP_V, trip + FOLLOW_STEP_V
+    values.update({
+        "vout_points": [(0.0, low), (up_time, low), (up_time + KICK_EDGE_S, high),
+                        (down_time, high), (down_time + KICK_EDGE_S, low)],
+        "up_time": up_time,
+        "down_time": down_time,
+        "high_level": (1 - RAIL_MARGIN) * spec.vin,
+        "stop_time": edge_time(values, 2 * SETTLE_CYCLES + FOLLOW_CYCLES),
+    })
+    return values
+
+
+def follow_deck(spec, corner, netlist, library, ports, vref, trip, lead_s):
+    values = follow_values(spec, corner, netlist, library, ports, vref, trip, lead_s)
+    return environment().get_template("check_kick_follow.sp.j2").render(**values)
+
+
+def follow_time(output, name, before_name, vdd):
+    """Seconds from the step to the new decision, refused when the output was not low before it"""
+    before = single_measure(output, before_name)
+    if before >= RAIL_MARGIN * vdd:
+        raise CheckError(f"measure {before_name} is {before:.3f} V, so the output was not low before the step")
+    value = single_measure(output, name)
+    if value <= 0:
+        raise CheckError(f"measure {name} is not a positive time: {value!r}")
+    return value
+
+
+def parse_follow(output, vdd):
+    """Seconds to follow the upward and the downward step"""
+    return (follow_time(output, "follow_up", "q_before_up", vdd),
+            follow_time(output, "follow_down", "qb_before_down", vdd))
+
+
+def simulate_sense_corner(spec, corner, netlist, library, ports, predicted, timeout=RUN_TIMEOUT_S):
+    output = run_ngspice(search_deck(spec, corner, netlist, library, ports, predicted.vref_v), timeout,
+                         prefix="check_kick_search_")
+    kick, split, estimate, rising, falling = parse_search(output, spec.vin)
+    figures = {"corner": corner.name, "kick_mv": kick * 1e3, "split_mv": split * 1e3, "predicted": predicted}
+    try:
+        trip, dead_band = trip_point(estimate, rising, falling)
+    except NoTripPoint as error:
+        return SenseRow(**figures, no_trip=str(error))
+    lead = predicted.follow_lead_ns * 1e-9
+    output = run_ngspice(follow_deck(spec, corner, netlist, library, ports, predicted.vref_v, trip, lead), timeout,
+                         prefix="check_kick_follow_")
+    follow_up, follow_down = parse_follow(output, spec.vin)
+    return SenseRow(**figures, trip_v=trip, dead_band_mv=dead_band * 1e3, follow_up_ns=follow_up * 1e9,
+                    follow_down_ns=follow_down * 1e9)
+
+
+def check_kick(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=paths.EXTRACTED / "sense.spice", jobs=KICK_JOBS,
+               timeout=RUN_TIMEOUT_S, corners=None):
+    """Rows of the simulated corners, the errors of the others, and the prediction"""
+    spec = load_specification(spec_path)
+    names = [corner.name for corner in spec.corners]
+    if KICK_PREDICTED_CORNER not in names:
+        raise CheckError(f"the specification has no corner {KICK_PREDICTED_CORNER}")
+    predicted = sense_prediction(sizing_document(sizing, spec_path), names, 1e9 / spec.steady_clock_hz, str(sizing))
+    ports = subcircuit(netlist, SENSE_CELL, SENSE_PORTS, SENSE_NETS)
+    library = kit_library()
+    tasks = {
+        corner.name: (lambda corner=corner: simulate_sense_corner(spec, corner, netlist, library, ports, predicted,
+                                                                  timeout))
+        for corner in spec.corners if corners is None or corner.name in corners
+    }
+    results = run_all(tasks, min(jobs, KICK_JOBS))
+    errors = {name: result for name, result in results.items() if isinstance(result, CheckError)}
+    rows = [result for name, result in results.items() if name not in errors]
+    return rows, errors, predicted
+
+
+def kick_verdict(row):
+    problems = [row.no_trip] if row.no_trip else []
+    if not row.kick_held:
+        problems.append("kick over its bound")
+    if not row.no_trip and not row.follow_held:
+        problems.append("follow over its bound")
+    if not row.in_band:
+        problems.append(f"kick ratio outside {KICK_RATIO[0]:g} to {KICK_RATIO[1]:g}")
+    return ", ".join(problems) or "pass"
+
+
+def optional(value, width, digits):
+    return f"{'-':>{width}}" if value is None else f"{value:{width}.{digits}f}"
+
+
+def kick_table(rows, errors=None, predicted=None):
+    """Rows, then the corners that failed to simulate, then the bounds"""
+    lines = [f"{'corner':10} {'kick mV':>8} {'predicted mV':>12} {'sim/pred':>8} {'VFB-VREFC mV':>12} {'trip V':>8} "
+             f"{'dead band mV':>12} {'follow up ns':>12} {'follow down ns':>14}  verdict"]
+    for row in rows:
+        lines.append(f"{row.corner:10} {row.kick_mv:8.3f} {row.predicted_kick_mv:12.3f} {row.ratio:8.2f} "
+                     f"{row.split_mv:12.3f} {optional(row.trip_v, 8, 5)} {optional(row.dead_band_mv, 12, 3)} "
+                     f"{optional(row.follow_up_ns, 12, 2)} {optional(row.follow_down_ns, 14, 2)}  {kick_verdict(row)}")
+    for corner, error in (errors or {}).items():
+        lines.append(f"{corner:10} {'-':>8} {'-':>12} {'-':>8} {'-':>12} {'-':>8} {'-':>12} {'-':>12} {'-':>14}  "
+                     f"FAIL, {error}")
+    if predicted is not None:
+        lines.append(f"Kick bound {predicted.kick_bound_mv:g} mV, and the ratio band "
+                     f"{KICK_RATIO[0]:g} to {KICK_RATIO[1]:g} at {KICK_PREDICTED_CORNER} only.")
+        lines.append(f"Follow bound {predicted.follow_bound_ns:g} ns from a {FOLLOW_STEP_V * 2e3:g} mV step of VOUT "
+                     f"{predicted.follow_lead_ns:g} ns before a rising edge.")
+    lines.append("Kick and VFB-VREFC are the largest moves over the high phase from their values at the rising edge, "
+                 "with VOUT where the ladder puts VFB at VREF.")
+    lines.append(f"Trip point from a search both ways in steps of {2e3 * SEARCH_SPAN_V / SEARCH_STEPS:g} mV of VOUT.")
+    return "\n".join(lines)
 
 
 # COMMAND
@@ -613,7 +1187,8 @@ def offset_table(result):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m athwart_sizer.checks",
-                                     description="Compare simulated comparator figures with the sizer's prediction.")
+                                     description="Compare simulated comparator and sense figures with the sizer's "
+                                                 "prediction.")
     commands = parser.add_subparsers(dest="command", required=True)
     delay = commands.add_parser("delay", help="decision delay per corner against prediction.delay_ns")
     delay.add_argument("--spec", type=Path, default=paths.SPEC)
@@ -629,6 +1204,20 @@ def main(argv):
     supply.add_argument("--sizing", type=Path, default=paths.SIZING)
     supply.add_argument("--netlist", type=Path, default=NETLIST)
     supply.add_argument("--jobs", type=int, default=SUPPLY_JOBS, help="parallel ngspice runs, at most 2")
+    ladder = commands.add_parser("ladder", help="tt tap voltages at the specification's VOUT "
+                                                "against prediction.ladder.taps_v")
+    ladder.add_argument("--spec", type=Path, default=paths.SPEC)
+    ladder.add_argument("--sizing", type=Path, default=paths.SIZING)
+    ladder.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "ladder.spice")
+    trip = commands.add_parser("trip", help="signoff's trip point sigma against prediction.trip_sigma_mv")
+    trip.add_argument("report", nargs="?", type=Path, default=paths.SIGNOFF_REPORT)
+    trip.add_argument("--sizing", type=Path, default=paths.SIZING)
+    kick = commands.add_parser("kick", help="kick on VFB and time to follow a step of VOUT per corner "
+                                            "against prediction.sense")
+    kick.add_argument("--spec", type=Path, default=paths.SPEC)
+    kick.add_argument("--sizing", type=Path, default=paths.SIZING)
+    kick.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "sense.spice")
+    kick.add_argument("--jobs", type=int, default=KICK_JOBS, help="parallel ngspice runs, at most 2")
     options = parser.parse_args(argv)
 
     try:
@@ -639,6 +1228,18 @@ def main(argv):
         elif options.command == "supply":
             rows, errors, clocks = check_supply(options.spec, options.sizing, options.netlist, options.jobs)
             print(supply_table(rows, errors, clocks))
+            passed = not errors and all(row.passed for row in rows)
+        elif options.command == "ladder":
+            rows = check_ladder(options.spec, options.sizing, options.netlist)
+            print(ladder_table(rows))
+            passed = all(row.passed for row in rows)
+        elif options.command == "trip":
+            result = check_trip(options.report, options.sizing)
+            print(trip_table(result))
+            passed = result.passed
+        elif options.command == "kick":
+            rows, errors, predicted = check_kick(options.spec, options.sizing, options.netlist, options.jobs)
+            print(kick_table(rows, errors, predicted))
             passed = not errors and all(row.passed for row in rows)
         else:
             result = check_offset(options.report, options.sizing)
