@@ -53,6 +53,10 @@ check:
 	signoff extract $(SIGNOFF) main_comparator
 	$(PYTHON) -m athwart_sizer checks supply --spec $(SPEC) --netlist build/extracted/main_comparator.spice
 	$(PYTHON) -m athwart_sizer checks offset build/signoff/dldo/report.json
+	signoff extract $(SIGNOFF) ladder sense
+	$(PYTHON) -m athwart_sizer checks ladder --spec $(SPEC) --netlist build/extracted/ladder.spice
+	$(PYTHON) -m athwart_sizer checks kick --spec $(SPEC) --netlist build/extracted/sense.spice
+	$(PYTHON) -m athwart_sizer checks trip build/signoff/dldo/report.json
 
 # listed in signoff/pending as misses:comparator_delay_extracted
 check-extracted-delay:

@@ -85,8 +85,8 @@ def test_steps_refuse_a_sizing_of_another_specification(project, change, capsys)
 
 def test_make_passes_the_specification_to_every_step_that_takes_one():
     lines = [line for line in (ROOT / "Makefile").read_text().splitlines()
-             if re.search(r"athwart_sizer (size|benches|checks (delay|supply))\b", line)]
-    assert len(lines) == 7
+             if re.search(r"athwart_sizer (size|benches|checks (delay|supply|ladder|kick))\b", line)]
+    assert len(lines) == 9
     for line in lines:
         assert re.search(r"athwart_sizer (size|benches) \$\(SPEC\)|--spec \$\(SPEC\)", line), line
 

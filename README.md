@@ -45,5 +45,5 @@ Every step runs from the project's root, and its default paths are relative to i
 | layout | build/gds, one GDS per cell |
 | commit-views | the committed copies in design/ and benches/ that signoff holds equal to the built ones |
 | signoff | build/signoff/dldo/report.json |
-| check | the project's own checks: the delay to Q and QB at tt, ss_cold, ff_hot, sf and fs and the supply current against the sizer's prediction in nominal runs, and the Monte Carlo offset sigma of the sign-off run against the predicted one, each within a band narrower than a factor of 2 |
+| check | the project's own checks: the delay to Q and QB at tt, ss_cold, ff_hot, sf and fs and the supply current against the sizer's prediction in nominal runs, and the Monte Carlo offset sigma of the sign-off run against the predicted one, each within a band narrower than a factor of 2, then the extracted ladder's taps, the extracted sense cell's kick and follow time, and the trip point sigma of the sign-off run (Sense checks note) |
 | check-extracted-delay | the delay check on the extracted netlist, a listed miss in signoff/pending |
