@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwart_sizer import paths, sizing_file, technology, templating
+from athwart_sizer import characterise, paths, sizing_file, technology, templating
 from athwart_sizer.spec import Corner, SpecError, load_spec
 
 NETLIST = paths.netlist("main_comparator")
@@ -990,6 +990,7 @@ def common_values(spec, corner, netlist, library, ports, vref):
     clock = sense_clock(spec)
     return {
         "corner": corner.name,
+        "header": passive_header(corner.name),
         "library": Path(library),
         "process": corner.process,
         "temperature": corner.temperature_c,
@@ -1001,6 +1002,17 @@ def common_values(spec, corner, netlist, library, ports, vref):
         "max_step": MAX_STEP_S,
         **clock,
     }
+
+
+def passive_header(name):
+    """Model cards as signoff loads them at the corner, its resistor and capacitor corner included"""
+    corners = {corner.name: corner for corner in characterise.CORNERS}
+    if name not in corners:
+        raise CheckError(f"corner {name}: no model header of that name, only {', '.join(corners)}")
+    try:
+        return characterise.model_header(corners[name])
+    except characterise.CharacteriseError as error:
+        raise CheckError(str(error)) from None
 
 
 def search_values(spec, corner, netlist, library, ports, vref):

@@ -296,7 +296,8 @@ def test_search_deck_holds_the_estimate_then_steps_both_ways():
         assert (time - values["first_edge"]) / period == pytest.approx(start + index + checks.DECISION_READ)
     deck = checks.search_deck(spec, spec.corner("ff_hot"), CASES / "absent.spice", LIBRARY,
                               list(checks.SENSE_PORTS), 0.88)
-    assert f"\n.lib {LIBRARY} ff\n" in deck and "\n.temp 85\n" in deck
+    # ff_hot's low resistors and capacitors, as signoff loads them
+    assert "\n.temp 85\n" in deck and "res_low__cap_low" in deck and "res_typical__cap_typical" not in deck
     assert "\nVREF VREF 0 0.88\n" in deck
     assert "\nXDUT VDD VSS CLK VOUT VREF Q QB sense\n" in deck
     assert re.search(r"^tran \S+ \S+ 0 2\.5e-10$", deck, re.MULTILINE)

@@ -1,8 +1,9 @@
 follow of sense at {{ corner }}
 * Written by python -m athwart_sizer.checks kick from athwart_sizer/templates/check_kick_follow.sp.j2.
 
-.lib {{ library }} {{ process }}
-.temp {{ temperature | number }}
+{% for line in header %}
+{{ line }}
+{% endfor %}
 .param vdd = {{ vdd | number }}
 .include {{ netlist }}
 

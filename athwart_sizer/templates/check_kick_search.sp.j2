@@ -1,8 +1,9 @@
 kick and trip search of sense at {{ corner }}
 * Written by python -m athwart_sizer.checks kick from athwart_sizer/templates/check_kick_search.sp.j2.
 
-.lib {{ library }} {{ process }}
-.temp {{ temperature | number }}
+{% for line in header %}
+{{ line }}
+{% endfor %}
 .param vdd = {{ vdd | number }}
 .param centre = {{ vout | number }}
 .include {{ netlist }}
