@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import json
 import sys
 import time
@@ -988,8 +989,24 @@ def draw_straps(paint, routing, ceiling, child_ceiling):
     return straps
 
 
+def floorplan_of(name):
+    """The floorplan function of a cell that has a module of its own in athwart_sizer/cells, or None."""
+    module_name = f"athwart_sizer.cells.{name}"
+    try:
+        module = importlib.import_module(module_name)
+    except ModuleNotFoundError as error:
+        if error.name == module_name:
+            return None
+        raise
+    return getattr(module, "floorplan", None)
+
+
 def build_cell(layout, name, cells, devices, plans):
     if name in plans:
+        return plans[name]
+    floorplan = floorplan_of(name)
+    if floorplan is not None:
+        plans[name] = floorplan(layout, name, cells, devices, plans)
         return plans[name]
     cell_entry = dict(cells[name], name=name)
     instances = cell_entry.get("instances", [])

@@ -1,0 +1,265 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from athwart_sizer import layout as placer
+from athwart_sizer.devices import units_of
+from athwart_sizer.layout import (STRAP_WIDTH, STUB_WIDTH, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH, CellPlan, LayoutError, Painter,
+                                  Wire, snap)
+from athwart_sizer.technology import LI, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3
+
+PORTS = ["VDD", "VSS", "CLK", "VOUT", "VREF", "Q", "QB"]
+INNER_NETS = ["VH", "VFB", "VL", "VREFC"]
+INSTANCES = {"XLAD": "ladder", "XCMP": "main_comparator"}
+DECOUPLING = {"VFB": "MCF", "VREFC": "MCR"}
+COMPARATOR_INPUTS = {"VFB": "INP", "VREFC": "INN"}
+
+# LABEL LAYERS AND THE METAL UNDER THEM
+LABELS = {(67, 5): (67, 20), (68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20), (71, 5): (71, 20)}
+PINS = {(67, 20): (67, 16), (68, 20): (68, 16), (69, 20): (69, 16), (70, 20): (70, 16), (71, 20): (71, 16)}
+
+# SPACING, nm
+BLOCK_GAP = 2000
+JOG_DROP = 1000
+FEED_GAP = 1200
+BRIDGE = 200
+SIDE_GAP = 2000
+EDGE_PATCH = 1000
+GROUND_STUB = 6000
+VIA_PAD = 370
+
+
+@dataclass
+class SensePlan(CellPlan):
+    axis: int = 0
+    inputs: dict = field(default_factory=dict)
+    feeds: dict = field(default_factory=dict)
+    decoupling: dict = field(default_factory=dict)
+    labels: dict = field(default_factory=dict)
+
+
+# SIZING ENTRY
+
+def check_entry(name, cell, cells):
+    found = {instance["name"]: instance for instance in cell.get("instances", [])}
+    for instance_name, child in INSTANCES.items():
+        if instance_name not in found:
+            raise LayoutError(f"{name}: no instance {instance_name} of {child}")
+        if found[instance_name]["cell"] != child:
+            raise LayoutError(f"{name}: instance {instance_name} is a {found[instance_name]['cell']}, not a {child}")
+    extra = sorted(set(found) - set(INSTANCES))
+    if extra:
+        raise LayoutError(f"{name}: instance {', '.join(extra)} has no place in the sense floorplan")
+    if cell["ports"] != PORTS:
+        raise LayoutError(f"{name}: ports {' '.join(cell['ports'])}, expected {' '.join(PORTS)}")
+    comparator = found["XCMP"]["pins"]
+    for net, pin in COMPARATOR_INPUTS.items():
+        if comparator[pin] != net:
+            raise LayoutError(f"{name}: XCMP.{pin} is on {comparator[pin]}, expected {net}")
+    devices = {device["name"]: device for device in cell.get("devices", [])}
+    for net, device_name in DECOUPLING.items():
+        device = devices.get(device_name)
+        if device is None:
+            raise LayoutError(f"{name}: no decoupling device {device_name}")
+        if (device["type"], device["g"], device["d"], device["s"], device["b"]) != ("nfet", net, "VSS", "VSS", "VSS"):
+            raise LayoutError(f"{name}: {device_name} is not an nfet with its gate on {net} and the rest on VSS")
+    first, second = (devices[device_name] for device_name in DECOUPLING.values())
+    if [first[key] for key in ("w", "l", "units")] != [second[key] for key in ("w", "l", "units")]:
+        raise LayoutError(f"{name}: MCF and MCR differ in size or units, so the kickback would not be common-mode")
+    return found, devices
+
+
+# PORT SHAPES
+
+def port_shapes(layout, cell):
+    """Labelled metal of a cell's top level: name to (drawing layer, box), the first label of each name."""
+    shapes = {}
+    for label_layer, metal_layer in LABELS.items():
+        label_index = layout.find_layer(*label_layer)
+        metal_index = layout.find_layer(*metal_layer)
+        if label_index is None or metal_index is None:
+            continue
+        metal = db.Region(cell.begin_shapes_rec(metal_index)).merged()
+        for shape in cell.shapes(label_index).each():
+            if not shape.is_text() or shape.text_string in shapes:
+                continue
+            point = shape.text_pos
+            under = [polygon for polygon in metal.each() if polygon.inside(point) or polygon.bbox().contains(point)]
+            if not under:
+                raise LayoutError(f"{cell.name}: label {shape.text_string} lies on no {metal_layer} metal")
+            shapes[shape.text_string] = (metal_layer, under[0].bbox())
+    return shapes
+
+
+def shape_of(shapes, cell_name, port, trans):
+    if port not in shapes:
+        raise LayoutError(f"{cell_name}: port {port} is not labelled on metal")
+    metal_layer, box = shapes[port]
+    return metal_layer, trans * box
+
+
+# DECOUPLING BLOCK
+
+def decoupling_block(layout, device, units, name):
+    """One column of MOS capacitors sharing ring bars, right bar centred on x = 0, with a gate spine on met2."""
+    cell = layout.create_cell(name)
+    paint = Painter(layout, cell)
+    pitch = device.ring.height() - device.bar_width
+    shift = -device.bars[1]
+    gates = []
+    for index in range(units):
+        trans = db.Trans(db.Trans.R0, shift, index * pitch)
+        cell.insert(db.CellInstArray(device.index, trans))
+        for strip in (0, 1):
+            paint.box(MET1, trans * device.strip_tie(strip))
+        point = trans * device.gate_via()
+        paint.via1(point, True)
+        gates.append(point)
+    bottom = shift + device.place.bottom
+    top = (units - 1) * pitch + device.place.top
+    rails = [db.Trans(db.Trans.R0, shift, index * pitch) * device.bulk for index in range(units)]
+    return cell, gates, db.Box(shift + device.place.left, bottom, shift + device.place.right, top), rails
+
+
+# DRAWING
+
+def label_layers(metal_layer):
+    label = next(label for label, metal in LABELS.items() if metal == metal_layer)
+    return label, PINS[metal_layer]
+
+
+def label(paint, net, metal_layer, box):
+    """Pin shape and text of a net in the top cell, over metal that is already there."""
+    text_layer, pin_layer = label_layers(metal_layer)
+    paint.box(metal_layer, box)
+    paint.box(pin_layer, box)
+    paint.cell.shapes(paint.layout.layer(*text_layer)).insert(db.Text(net, db.Trans(box.center())))
+
+
+def drop(paint, net, metal_layer, box, track_y):
+    """Vertical wire from a labelled shape down or up to a met3 track, and its length by layer."""
+    x = snap(box.center().x)
+    if metal_layer == MET4:
+        y = box.bottom if track_y < box.bottom else box.top
+        paint.strap(x, min(y, track_y - TRACK_WIDTH // 2), max(y, track_y + TRACK_WIDTH // 2))
+        paint.via3(db.Point(x, track_y))
+        return [Wire(net, "met4", abs(track_y - y) + TRACK_WIDTH // 2)]
+    y = snap(box.center().y)
+    if metal_layer == MET3:
+        paint.via2(db.Point(x, y))
+    elif metal_layer == MET1:
+        paint.via1(db.Point(x, y), True)
+    elif metal_layer != MET2:
+        raise LayoutError(f"{paint.cell.name}: {net} is labelled on {metal_layer}, which this floorplan cannot reach")
+    paint.stub(x, y, track_y)
+    paint.via2(db.Point(x, track_y))
+    return [Wire(net, "met2", abs(track_y - y))]
+
+
+# FLOORPLAN
+
+def floorplan(layout, name, cells, devices, plans):
+    cell_entry = cells[name]
+    instances, sizing_devices = check_entry(name, cell_entry, cells)
+    comparator_plan = placer.build_cell(layout, "main_comparator", cells, devices, plans)
+    ladder_plan = placer.build_cell(layout, "ladder", cells, devices, plans)
+
+    cell = layout.create_cell(name)
+    paint = Painter(layout, cell)
+    wires = []
+
+    # COMPARATOR
+    cell.insert(db.CellInstArray(comparator_plan.cell.cell_index(), db.Trans()))
+    comparator = port_shapes(layout, comparator_plan.cell)
+    inputs = {net: shape_of(comparator, "main_comparator", pin, db.Trans())[1] for net, pin in COMPARATOR_INPUTS.items()}
+    axis = (inputs["VFB"].center().x + inputs["VREFC"].center().x) // 2
+    if inputs["VFB"].center().x - axis != axis - inputs["VREFC"].center().x:
+        raise LayoutError(f"{name}: INP and INN of main_comparator are not mirror images")
+    comparator_box = comparator_plan.cell.bbox()
+    ground_layer, ground = shape_of(comparator, "main_comparator", "VSS", db.Trans())
+    ground_straps = sorted({snap(ground.center().x), 2 * axis - snap(ground.center().x)})
+
+    # DECOUPLING
+    units = units_of({"devices": [sizing_devices[DECOUPLING["VFB"]]]})
+    device = devices[units[0].cell]
+    block, gates, block_box, rails = decoupling_block(layout, device, len(units), f"{name}_decoupling")
+    jog_y = comparator_box.bottom - JOG_DROP
+    block_y = jog_y - BLOCK_GAP - block_box.top
+    placements = {"VREFC": db.Trans(db.Trans.R0, axis, block_y), "VFB": db.Trans(db.Trans.M90, axis, block_y)}
+    for trans in placements.values():
+        cell.insert(db.CellInstArray(block.cell_index(), trans))
+    for rail in rails:
+        moved = placements["VREFC"] * rail
+        paint.box(MET1, db.Box(axis - BRIDGE, moved.bottom, axis + BRIDGE, moved.top))
+
+    # FEED TRACKS
+    shield_y = block_y + block_box.bottom - FEED_GAP
+    tracks = {"VFB": shield_y - TRACK_PITCH, "VREFC": shield_y - 2 * TRACK_PITCH}
+    lower_shield_y = shield_y - 3 * TRACK_PITCH
+    spine_x = gates[0].x
+    input_wires, feed_wires = {}, {}
+    for net, trans in placements.items():
+        top_gate = trans * gates[-1]
+        bottom_gate = trans * gates[0]
+        paint.stub(top_gate.x, bottom_gate.y, jog_y)
+        paint.via2(db.Point(top_gate.x, jog_y))
+        riser_x = inputs[net].center().x
+        left, right = sorted((top_gate.x, riser_x))
+        paint.track(jog_y, left - TRACK_WIDTH // 2, right + TRACK_WIDTH // 2)
+        paint.via3(db.Point(riser_x, jog_y))
+        paint.strap(riser_x, jog_y - TRACK_WIDTH // 2, inputs[net].top)
+        input_wires[net] = [Wire(net, "met2", jog_y - top_gate.y), Wire(net, "met3", right - left + TRACK_WIDTH),
+                            Wire(net, "met4", inputs[net].top - jog_y + TRACK_WIDTH // 2)]
+        # both spines reach the lowest track, so each crosses the other's
+        paint.stub(bottom_gate.x, min(tracks.values()) - VIA_PAD // 2, bottom_gate.y)
+        paint.via2(db.Point(bottom_gate.x, tracks[net]))
+        feed_wires[net] = [Wire(net, "met2", bottom_gate.y - min(tracks.values()) + VIA_PAD // 2)]
+    for x in (axis - GROUND_STUB, axis + GROUND_STUB):
+        rail = placements["VREFC"] * rails[0]
+        paint.via1(db.Point(x, rail.center().y), True)
+        paint.stub(x, rail.center().y, shield_y)
+        paint.via2(db.Point(x, shield_y))
+
+    # LADDER
+    ladder_box = ladder_plan.cell.bbox()
+    ladder_x = ground_straps[0] - STRAP_WIDTH // 2 - SIDE_GAP - ladder_box.right
+    ladder_y = shield_y + FEED_GAP - ladder_box.bottom
+    ladder_trans = db.Trans(db.Trans.R0, ladder_x, ladder_y)
+    cell.insert(db.CellInstArray(ladder_plan.cell.cell_index(), ladder_trans))
+    ladder = port_shapes(layout, ladder_plan.cell)
+    sources = {"VFB": shape_of(ladder, "ladder", "VFB", ladder_trans)}
+    for net, (metal_layer, box) in sources.items():
+        feed_wires[net] += drop(paint, net, metal_layer, box, tracks[net])
+
+    # MATCHED FEED PAIR BETWEEN TWO GROUND TRACKS
+    spines = [(trans * gates[0]).x for trans in placements.values()]
+    starts = [snap(box.center().x) for _, box in sources.values()]
+    left, right = min(starts) - TRACK_OVERHANG, max(spines) + TRACK_OVERHANG
+    for net, y in tracks.items():
+        paint.track(y, left, right)
+        feed_wires[net].append(Wire(net, "met3", right - left))
+    shield_left = min(left, ground_straps[0] - TRACK_OVERHANG)
+    shield_right = max(right, ground_straps[-1] + TRACK_OVERHANG)
+    for y in (shield_y, lower_shield_y):
+        paint.track(y, shield_left, shield_right)
+        for x in ground_straps:
+            paint.via3(db.Point(x, y))
+    for x in ground_straps:
+        paint.strap(x, lower_shield_y - TRACK_WIDTH // 2, comparator_box.bottom + EDGE_PATCH)
+
+    # PORTS AND LABELS
+    top = max(cell.bbox().top, comparator_box.top)
+    for port in ("VDD", "VSS", "CLK", "Q", "QB"):
+        metal_layer, box = shape_of(comparator, "main_comparator", port, db.Trans())
+        label(paint, port, metal_layer, db.Box(box.left, box.top - EDGE_PATCH, box.right, top))
+    for net in ("VH", "VL", "VOUT"):
+        metal_layer, box = shape_of(ladder, "ladder", net, ladder_trans)
+        label(paint, net, metal_layer, box)
+    for net, y in tracks.items():
+        label(paint, net, MET3, db.Box(left, y - TRACK_WIDTH // 2, left + EDGE_PATCH, y + TRACK_WIDTH // 2))
+
+    wires += [wire for group in (input_wires, feed_wires) for net_wires in group.values() for wire in net_wires]
+    bounds = cell.bbox()
+    return SensePlan(name=name, cell=cell, columns={}, ceiling=bounds.top, doubled_axis=2 * axis, mirror={},
+                     wires=wires, area_um2=bounds.width() * bounds.height() * layout.dbu ** 2,
+                     devices=len(units_of(cell_entry)), axis=axis, inputs=input_wires, feeds=feed_wires)
