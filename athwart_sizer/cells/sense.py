@@ -3,10 +3,11 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from athwart_sizer import layout as placer
-from athwart_sizer.devices import units_of
-from athwart_sizer.layout import (STRAP_WIDTH, STUB_WIDTH, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH, CellPlan, LayoutError, Painter,
-                                  Wire, snap)
-from athwart_sizer.technology import LI, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3
+from athwart_sizer.devices import resistor_units_of, units_of
+from athwart_sizer.layout import (STRAP_WIDTH, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH, VIA1_PAD_LONG, CellPlan,
+                                  LayoutError, Painter, Wire, snap)
+from athwart_sizer.sizing_file import is_resistor
+from athwart_sizer.technology import MET1, MET2, MET3, MET4
 
 PORTS = ["VDD", "VSS", "CLK", "VOUT", "VREF", "Q", "QB"]
 INNER_NETS = ["VH", "VFB", "VL", "VREFC"]
@@ -27,6 +28,7 @@ SIDE_GAP = 2000
 EDGE_PATCH = 1000
 GROUND_STUB = 6000
 VIA_PAD = 370
+RING_CLEARANCE = 1000
 
 
 @dataclass
@@ -63,6 +65,15 @@ def check_entry(name, cell, cells):
             raise LayoutError(f"{name}: no decoupling device {device_name}")
         if (device["type"], device["g"], device["d"], device["s"], device["b"]) != ("nfet", net, "VSS", "VSS", "VSS"):
             raise LayoutError(f"{name}: {device_name} is not an nfet with its gate on {net} and the rest on VSS")
+    reference = devices.get("RREF")
+    if reference is None or not is_resistor(reference):
+        raise LayoutError(f"{name}: no reference resistor RREF")
+    if (reference["p"], reference["n"]) != ("VREF", "VREFC"):
+        raise LayoutError(f"{name}: RREF runs from {reference['p']} to {reference['n']}, expected VREF to VREFC")
+    ladder_units = {(device["type"], device["w"], device["l"]) for device in cells["ladder"].get("devices", [])
+                    if is_resistor(device)}
+    if ladder_units != {(reference["type"], reference["w"], reference["l"])}:
+        raise LayoutError(f"{name}: RREF is not made of the ladder's unit resistor")
     first, second = (devices[device_name] for device_name in DECOUPLING.values())
     if [first[key] for key in ("w", "l", "units")] != [second[key] for key in ("w", "l", "units")]:
         raise LayoutError(f"{name}: MCF and MCR differ in size or units, so the kickback would not be common-mode")
@@ -156,6 +167,43 @@ def drop(paint, net, metal_layer, box, track_y):
     return [Wire(net, "met2", abs(track_y - y))]
 
 
+# REFERENCE RESISTOR
+
+def reference_sequence(entry):
+    """Units of RREF from left to right with their bottom and top nets, VREF on top at the left, VREFC below at the right."""
+    sequence = []
+    for index, unit in enumerate(resistor_units_of({"devices": [entry]})):
+        sequence.append((unit, unit.n, unit.p) if index % 2 == 0 else (unit, unit.p, unit.n))
+    return sequence
+
+
+def reference_block(layout, entry, devices, name):
+    """RREF's units in one row with its series links in both channels, inside a tap ring."""
+    cell = layout.create_cell(name)
+    paint = Painter(layout, cell)
+    sequence = reference_sequence(entry)
+    placed = placer.place_resistor_row(sequence, devices)
+    placer.draw_resistor_row(paint, placed)
+    extent = db.Box()
+    for item in placed:
+        extent += item.place
+    for side in (0, 1):
+        spans, levels = placer.resistor_channel(placed, side)
+        heights = placer.draw_resistor_channel(paint, placed, side, spans, levels)
+        for net, y in heights.items():
+            extent += db.Box(spans[net][0], y - VIA1_PAD_LONG, spans[net][1], y + VIA1_PAD_LONG)
+    inner = extent.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    ring = inner.enlarged(placer.TAP_WIDTH + placer.TAP_IMPLANT, placer.TAP_WIDTH + placer.TAP_IMPLANT)
+    placer.tap_ring(paint, ring)
+    first, last = placed[0], placed[-1]
+    ends = {net: db.Point(snap(point.x), snap(point.y))
+            for net, point in ((entry["p"], first.end(1).center()), (entry["n"], last.end(0).center()))}
+    for point in ends.values():
+        placer.via_stack(paint, point, 1)
+    rail_y = ring.bottom + placer.TAP_IMPLANT + placer.TAP_WIDTH // 2
+    return cell, ends, ring, rail_y
+
+
 # FLOORPLAN
 
 def floorplan(layout, name, cells, devices, plans):
@@ -166,7 +214,6 @@ def floorplan(layout, name, cells, devices, plans):
 
     cell = layout.create_cell(name)
     paint = Painter(layout, cell)
-    wires = []
 
     # COMPARATOR
     cell.insert(db.CellInstArray(comparator_plan.cell.cell_index(), db.Trans()))
@@ -176,7 +223,7 @@ def floorplan(layout, name, cells, devices, plans):
     if inputs["VFB"].center().x - axis != axis - inputs["VREFC"].center().x:
         raise LayoutError(f"{name}: INP and INN of main_comparator are not mirror images")
     comparator_box = comparator_plan.cell.bbox()
-    ground_layer, ground = shape_of(comparator, "main_comparator", "VSS", db.Trans())
+    _, ground = shape_of(comparator, "main_comparator", "VSS", db.Trans())
     ground_straps = sorted({snap(ground.center().x), 2 * axis - snap(ground.center().x)})
 
     # DECOUPLING
@@ -192,15 +239,13 @@ def floorplan(layout, name, cells, devices, plans):
         moved = placements["VREFC"] * rail
         paint.box(MET1, db.Box(axis - BRIDGE, moved.bottom, axis + BRIDGE, moved.top))
 
-    # FEED TRACKS
+    # MATCHED INPUT WIRING
     shield_y = block_y + block_box.bottom - FEED_GAP
     tracks = {"VFB": shield_y - TRACK_PITCH, "VREFC": shield_y - 2 * TRACK_PITCH}
     lower_shield_y = shield_y - 3 * TRACK_PITCH
-    spine_x = gates[0].x
     input_wires, feed_wires = {}, {}
     for net, trans in placements.items():
-        top_gate = trans * gates[-1]
-        bottom_gate = trans * gates[0]
+        top_gate, bottom_gate = trans * gates[-1], trans * gates[0]
         paint.stub(top_gate.x, bottom_gate.y, jog_y)
         paint.via2(db.Point(top_gate.x, jog_y))
         riser_x = inputs[net].center().x
@@ -210,35 +255,52 @@ def floorplan(layout, name, cells, devices, plans):
         paint.strap(riser_x, jog_y - TRACK_WIDTH // 2, inputs[net].top)
         input_wires[net] = [Wire(net, "met2", jog_y - top_gate.y), Wire(net, "met3", right - left + TRACK_WIDTH),
                             Wire(net, "met4", inputs[net].top - jog_y + TRACK_WIDTH // 2)]
-        # both spines reach the lowest track, so each crosses the other's
-        paint.stub(bottom_gate.x, min(tracks.values()) - VIA_PAD // 2, bottom_gate.y)
+        # run both spines down to the lowest track, so that each crosses the other's
+        bottom = min(tracks.values()) - VIA_PAD // 2
+        paint.stub(bottom_gate.x, bottom, bottom_gate.y)
         paint.via2(db.Point(bottom_gate.x, tracks[net]))
-        feed_wires[net] = [Wire(net, "met2", bottom_gate.y - min(tracks.values()) + VIA_PAD // 2)]
+        feed_wires[net] = [Wire(net, "met2", bottom_gate.y - bottom)]
     for x in (axis - GROUND_STUB, axis + GROUND_STUB):
         rail = placements["VREFC"] * rails[0]
         paint.via1(db.Point(x, rail.center().y), True)
         paint.stub(x, rail.center().y, shield_y)
         paint.via2(db.Point(x, shield_y))
 
+    # REFERENCE RESISTOR
+    reference, ends, ring, rail_y = reference_block(layout, sizing_devices["RREF"], devices, f"{name}_reference")
+    reference_trans = db.Trans(db.Trans.R0, ground_straps[0] - STRAP_WIDTH // 2 - SIDE_GAP - ring.right,
+                               shield_y + FEED_GAP - ring.bottom)
+    cell.insert(db.CellInstArray(reference.cell_index(), reference_trans))
+    reference_box = reference_trans * ring
+    vrefc = reference_trans * ends["VREFC"]
+    paint.strap(vrefc.x, tracks["VREFC"] - TRACK_WIDTH // 2, vrefc.y + TRACK_WIDTH // 2)
+    paint.via3(db.Point(vrefc.x, tracks["VREFC"]))
+    feed_wires["VREFC"].append(Wire("VREFC", "met4", vrefc.y - tracks["VREFC"] + TRACK_WIDTH))
+    for x in (reference_box.left + GROUND_STUB, reference_box.right - GROUND_STUB):
+        y = reference_trans.disp.y + rail_y
+        paint.via1(db.Point(x, y), True)
+        paint.stub(x, y, shield_y)
+        paint.via2(db.Point(x, shield_y))
+
     # LADDER
     ladder_box = ladder_plan.cell.bbox()
-    ladder_x = ground_straps[0] - STRAP_WIDTH // 2 - SIDE_GAP - ladder_box.right
-    ladder_y = shield_y + FEED_GAP - ladder_box.bottom
-    ladder_trans = db.Trans(db.Trans.R0, ladder_x, ladder_y)
+    ladder_trans = db.Trans(db.Trans.R0, reference_box.left - SIDE_GAP - ladder_box.right,
+                            shield_y + FEED_GAP - ladder_box.bottom)
     cell.insert(db.CellInstArray(ladder_plan.cell.cell_index(), ladder_trans))
     ladder = port_shapes(layout, ladder_plan.cell)
-    sources = {"VFB": shape_of(ladder, "ladder", "VFB", ladder_trans)}
-    for net, (metal_layer, box) in sources.items():
-        feed_wires[net] += drop(paint, net, metal_layer, box, tracks[net])
+    metal_layer, box = shape_of(ladder, "ladder", "VFB", ladder_trans)
+    feed_wires["VFB"] += drop(paint, "VFB", metal_layer, box, tracks["VFB"])
+    metal_layer, box = shape_of(ladder, "ladder", "VSS", ladder_trans)
+    drop(paint, "VSS", metal_layer, box, shield_y)
 
-    # MATCHED FEED PAIR BETWEEN TWO GROUND TRACKS
+    # FEED PAIR BETWEEN TWO GROUND TRACKS
     spines = [(trans * gates[0]).x for trans in placements.values()]
-    starts = [snap(box.center().x) for _, box in sources.values()]
+    starts = [snap(box.center().x), vrefc.x]
     left, right = min(starts) - TRACK_OVERHANG, max(spines) + TRACK_OVERHANG
     for net, y in tracks.items():
         paint.track(y, left, right)
         feed_wires[net].append(Wire(net, "met3", right - left))
-    shield_left = min(left, ground_straps[0] - TRACK_OVERHANG)
+    shield_left = min(left, reference_box.left + GROUND_STUB) - TRACK_OVERHANG
     shield_right = max(right, ground_straps[-1] + TRACK_OVERHANG)
     for y in (shield_y, lower_shield_y):
         paint.track(y, shield_left, shield_right)
@@ -252,14 +314,23 @@ def floorplan(layout, name, cells, devices, plans):
     for port in ("VDD", "VSS", "CLK", "Q", "QB"):
         metal_layer, box = shape_of(comparator, "main_comparator", port, db.Trans())
         label(paint, port, metal_layer, db.Box(box.left, box.top - EDGE_PATCH, box.right, top))
-    for net in ("VH", "VL", "VOUT"):
+    vref = reference_trans * ends["VREF"]
+    paint.strap(vref.x, vref.y - TRACK_WIDTH // 2, top)
+    label(paint, "VREF", MET4, db.Box(vref.x - STRAP_WIDTH // 2, top - EDGE_PATCH, vref.x + STRAP_WIDTH // 2, top))
+    metal_layer, box = shape_of(ladder, "ladder", "VOUT", ladder_trans)
+    if metal_layer != MET4:
+        raise LayoutError(f"{name}: VOUT of the ladder is on {metal_layer}, expected met4")
+    paint.box(MET4, db.Box(box.left, box.top - STRAP_WIDTH, box.right, top))
+    label(paint, "VOUT", MET4, db.Box(box.left, top - EDGE_PATCH, box.right, top))
+    for net in ("VH", "VL"):
         metal_layer, box = shape_of(ladder, "ladder", net, ladder_trans)
         label(paint, net, metal_layer, box)
     for net, y in tracks.items():
         label(paint, net, MET3, db.Box(left, y - TRACK_WIDTH // 2, left + EDGE_PATCH, y + TRACK_WIDTH // 2))
 
-    wires += [wire for group in (input_wires, feed_wires) for net_wires in group.values() for wire in net_wires]
+    wires = [wire for group in (input_wires, feed_wires) for net_wires in group.values() for wire in net_wires]
     bounds = cell.bbox()
     return SensePlan(name=name, cell=cell, columns={}, ceiling=bounds.top, doubled_axis=2 * axis, mirror={},
                      wires=wires, area_um2=bounds.width() * bounds.height() * layout.dbu ** 2,
-                     devices=len(units_of(cell_entry)), axis=axis, inputs=input_wires, feeds=feed_wires)
+                     devices=len(units_of(cell_entry)) + len(resistor_units_of(cell_entry)),
+                     axis=axis, inputs=input_wires, feeds=feed_wires)
