@@ -1200,7 +1200,7 @@ def draw_straps(paint, routing, ceiling, child_ceiling):
 
 
 def floorplan_of(name):
-    """The floorplan function of a cell that has a module of its own in athwart_sizer/cells, or None."""
+    """The build_cell function of a cell that has a module of its own in athwart_sizer/cells, or None."""
     module_name = f"athwart_sizer.cells.{name}"
     try:
         module = importlib.import_module(module_name)
@@ -1208,7 +1208,7 @@ def floorplan_of(name):
         if error.name == module_name:
             return None
         raise
-    return getattr(module, "floorplan", None)
+    return getattr(module, "build_cell", None)
 
 
 def build_cell(layout, name, cells, devices, plans):

@@ -112,8 +112,8 @@ def test_ports_reach_the_cell_edge(built):
     shapes = sense.port_shapes(drawn, cell)
     for port in sense.PORTS:
         _, box = shapes[port]
-        assert bounds.top in (box.top,) or bounds.bottom == box.bottom or bounds.left == box.left \
-            or bounds.right == box.right, port
+        assert box.top == bounds.top or box.bottom == bounds.bottom or box.left == bounds.left \
+            or box.right == bounds.right, port
 
 
 # SYMMETRY

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from athwart_sizer import layout as placer
 from athwart_sizer.devices import resistor_units_of, units_of
-from athwart_sizer.layout import (STRAP_WIDTH, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH, VIA1_PAD_LONG, CellPlan,
+from athwart_sizer.layout import (STRAP_PITCH, STRAP_WIDTH, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH, VIA1_PAD_LONG, CellPlan,
                                   LayoutError, Painter, Wire, snap)
 from athwart_sizer.sizing_file import is_resistor
 from athwart_sizer.technology import MET1, MET2, MET3, MET4
@@ -29,6 +29,7 @@ EDGE_PATCH = 1000
 GROUND_STUB = 6000
 VIA_PAD = 370
 RING_CLEARANCE = 1000
+RING_STUB = 1500
 
 
 @dataclass
@@ -200,13 +201,12 @@ def reference_block(layout, entry, devices, name):
             for net, point in ((entry["p"], first.end(1).center()), (entry["n"], last.end(0).center()))}
     for point in ends.values():
         placer.via_stack(paint, point, 1)
-    rail_y = ring.bottom + placer.TAP_IMPLANT + placer.TAP_WIDTH // 2
-    return cell, ends, ring, rail_y
+    return cell, ends, ring
 
 
 # FLOORPLAN
 
-def floorplan(layout, name, cells, devices, plans):
+def build_cell(layout, name, cells, devices, plans):
     cell_entry = cells[name]
     instances, sizing_devices = check_entry(name, cell_entry, cells)
     comparator_plan = placer.build_cell(layout, "main_comparator", cells, devices, plans)
@@ -266,41 +266,63 @@ def floorplan(layout, name, cells, devices, plans):
         paint.stub(x, rail.center().y, shield_y)
         paint.via2(db.Point(x, shield_y))
 
+    # LADDER
+    # turn the ladder upright beside the comparator, its top level with the comparator's
+    ladder_box = ladder_plan.cell.bbox()
+    ladder = port_shapes(layout, ladder_plan.cell)
+    shapes = {net: shape_of(ladder, "ladder", net, db.Trans(db.Trans.R90, 0, 0)) for net in ("VOUT", "VH", "VFB", "VL", "VSS")}
+    for net, (metal_layer, box) in shapes.items():
+        if metal_layer != MET4 or box.width() <= box.height():
+            raise LayoutError(f"{name}: the ladder's {net} is not a met4 strap across the ladder")
+    targets = {"VFB": tracks["VFB"], "VSS": lower_shield_y}
+    ranked = sorted(targets, key=lambda net: -shapes[net][1].center().y)
+    columns_right = ground_straps[0] - STRAP_WIDTH // 2 - SIDE_GAP - STRAP_WIDTH // 2
+    columns = {net: columns_right - rank * STRAP_PITCH for rank, net in enumerate(ranked)}
+    ladder_right = min(columns.values()) - STRAP_WIDTH // 2 - SIDE_GAP
+    turned = db.Box(-ladder_box.top, ladder_box.left, -ladder_box.bottom, ladder_box.right)
+    ladder_trans = db.Trans(db.Trans.R90, ladder_right - turned.right, comparator_box.top - turned.top)
+    cell.insert(db.CellInstArray(ladder_plan.cell.cell_index(), ladder_trans))
+    shapes = {net: (metal_layer, box.moved(ladder_trans.disp))
+              for net, (metal_layer, box) in shapes.items()}
+    for net, target in targets.items():
+        _, bar = shapes[net]
+        if bar.center().y <= target:
+            raise LayoutError(f"{name}: the ladder's {net} lies below its track, which this floorplan does not route")
+        x = columns[net]
+        paint.box(MET4, db.Box(bar.right - STRAP_WIDTH, bar.bottom, x + STRAP_WIDTH // 2, bar.top))
+        paint.strap(x, target - TRACK_WIDTH // 2, bar.top)
+        paint.via3(db.Point(x, target))
+        if net in feed_wires:
+            feed_wires[net] += [Wire(net, "met4", x + STRAP_WIDTH // 2 - bar.right),
+                                Wire(net, "met4", bar.center().y - target + TRACK_WIDTH // 2)]
+
     # REFERENCE RESISTOR
-    reference, ends, ring, rail_y = reference_block(layout, sizing_devices["RREF"], devices, f"{name}_reference")
-    reference_trans = db.Trans(db.Trans.R0, ground_straps[0] - STRAP_WIDTH // 2 - SIDE_GAP - ring.right,
-                               shield_y + FEED_GAP - ring.bottom)
+    # turn the row like the ladder, so that every unit lies the same way and VREFC leaves at the top
+    reference, ends, ring = reference_block(layout, sizing_devices["RREF"], devices, f"{name}_reference")
+    turned = db.Trans(db.Trans.R90, 0, 0) * ring
+    reference_trans = db.Trans(db.Trans.R90, ladder_right + SIDE_GAP - turned.left,
+                               lower_shield_y - TRACK_WIDTH // 2 - FEED_GAP - turned.top)
     cell.insert(db.CellInstArray(reference.cell_index(), reference_trans))
     reference_box = reference_trans * ring
     vrefc = reference_trans * ends["VREFC"]
-    paint.strap(vrefc.x, tracks["VREFC"] - TRACK_WIDTH // 2, vrefc.y + TRACK_WIDTH // 2)
+    paint.strap(vrefc.x, vrefc.y - TRACK_WIDTH // 2, tracks["VREFC"] + TRACK_WIDTH // 2)
     paint.via3(db.Point(vrefc.x, tracks["VREFC"]))
-    feed_wires["VREFC"].append(Wire("VREFC", "met4", vrefc.y - tracks["VREFC"] + TRACK_WIDTH))
-    for x in (reference_box.left + GROUND_STUB, reference_box.right - GROUND_STUB):
-        y = reference_trans.disp.y + rail_y
-        paint.via1(db.Point(x, y), True)
-        paint.stub(x, y, shield_y)
-        paint.via2(db.Point(x, shield_y))
-
-    # LADDER
-    ladder_box = ladder_plan.cell.bbox()
-    ladder_trans = db.Trans(db.Trans.R0, reference_box.left - SIDE_GAP - ladder_box.right,
-                            shield_y + FEED_GAP - ladder_box.bottom)
-    cell.insert(db.CellInstArray(ladder_plan.cell.cell_index(), ladder_trans))
-    ladder = port_shapes(layout, ladder_plan.cell)
-    metal_layer, box = shape_of(ladder, "ladder", "VFB", ladder_trans)
-    feed_wires["VFB"] += drop(paint, "VFB", metal_layer, box, tracks["VFB"])
-    metal_layer, box = shape_of(ladder, "ladder", "VSS", ladder_trans)
-    drop(paint, "VSS", metal_layer, box, shield_y)
+    feed_wires["VREFC"].append(Wire("VREFC", "met4", tracks["VREFC"] - vrefc.y + TRACK_WIDTH))
+    rail = reference_box.top - placer.TAP_IMPLANT - placer.TAP_WIDTH // 2
+    reference_stubs = (reference_box.left + RING_STUB, reference_box.center().x)
+    for x in reference_stubs:
+        paint.via1(db.Point(x, rail), True)
+        paint.stub(x, rail, lower_shield_y)
+        paint.via2(db.Point(x, lower_shield_y))
 
     # FEED PAIR BETWEEN TWO GROUND TRACKS
     spines = [(trans * gates[0]).x for trans in placements.values()]
-    starts = [snap(box.center().x), vrefc.x]
-    left, right = min(starts) - TRACK_OVERHANG, max(spines) + TRACK_OVERHANG
+    left = min(columns["VFB"], vrefc.x) - TRACK_OVERHANG
+    right = max(spines) + TRACK_OVERHANG
     for net, y in tracks.items():
         paint.track(y, left, right)
         feed_wires[net].append(Wire(net, "met3", right - left))
-    shield_left = min(left, reference_box.left + GROUND_STUB) - TRACK_OVERHANG
+    shield_left = min(left, columns["VSS"], *reference_stubs) - TRACK_OVERHANG
     shield_right = max(right, ground_straps[-1] + TRACK_OVERHANG)
     for y in (shield_y, lower_shield_y):
         paint.track(y, shield_left, shield_right)
@@ -310,21 +332,17 @@ def floorplan(layout, name, cells, devices, plans):
         paint.strap(x, lower_shield_y - TRACK_WIDTH // 2, comparator_box.bottom + EDGE_PATCH)
 
     # PORTS AND LABELS
-    top = max(cell.bbox().top, comparator_box.top)
+    bounds = cell.bbox()
     for port in ("VDD", "VSS", "CLK", "Q", "QB"):
         metal_layer, box = shape_of(comparator, "main_comparator", port, db.Trans())
-        label(paint, port, metal_layer, db.Box(box.left, box.top - EDGE_PATCH, box.right, top))
+        label(paint, port, metal_layer, db.Box(box.left, box.top - EDGE_PATCH, box.right, bounds.top))
     vref = reference_trans * ends["VREF"]
-    paint.strap(vref.x, vref.y - TRACK_WIDTH // 2, top)
-    label(paint, "VREF", MET4, db.Box(vref.x - STRAP_WIDTH // 2, top - EDGE_PATCH, vref.x + STRAP_WIDTH // 2, top))
-    metal_layer, box = shape_of(ladder, "ladder", "VOUT", ladder_trans)
-    if metal_layer != MET4:
-        raise LayoutError(f"{name}: VOUT of the ladder is on {metal_layer}, expected met4")
-    paint.box(MET4, db.Box(box.left, box.top - STRAP_WIDTH, box.right, top))
-    label(paint, "VOUT", MET4, db.Box(box.left, top - EDGE_PATCH, box.right, top))
-    for net in ("VH", "VL"):
-        metal_layer, box = shape_of(ladder, "ladder", net, ladder_trans)
-        label(paint, net, metal_layer, box)
+    paint.strap(vref.x, bounds.bottom, vref.y + TRACK_WIDTH // 2)
+    label(paint, "VREF", MET4, db.Box(vref.x - STRAP_WIDTH // 2, bounds.bottom,
+                                      vref.x + STRAP_WIDTH // 2, bounds.bottom + EDGE_PATCH))
+    for net in ("VOUT", "VH", "VL"):
+        _, bar = shapes[net]
+        label(paint, net, MET4, db.Box(bar.left, bar.bottom, bar.left + EDGE_PATCH, bar.top))
     for net, y in tracks.items():
         label(paint, net, MET3, db.Box(left, y - TRACK_WIDTH // 2, left + EDGE_PATCH, y + TRACK_WIDTH // 2))
 
