@@ -41,8 +41,8 @@ PORT_PATCH = 1000
 TIE_OVERLAP = 100
 RESISTOR_SPACING = 480
 RESISTOR_STUB_WIDTH = 320
-RESISTOR_TRACK_WIDTH = 300
-RESISTOR_TRACK_PITCH = 600
+RESISTOR_TRACK_WIDTH = 600
+RESISTOR_TRACK_PITCH = 900
 RESISTOR_TRACK_GAP = 300
 RESISTOR_TRACK_OVERHANG = 200
 RESISTOR_CHANNEL_MARGIN = 500
@@ -51,6 +51,9 @@ TAP_CONTACT = 170
 TAP_CONTACT_PITCH = 510
 TAP_IMPLANT = 125
 MET3_PAD = 500
+
+# cells drawn by a floorplan module of their own
+FLOORPLANS = {"ladder": "athwart_sizer.cells.ladder", "sense": "athwart_sizer.cells.sense"}
 
 
 @dataclass(frozen=True)
@@ -1199,24 +1202,11 @@ def draw_straps(paint, routing, ceiling, child_ceiling):
     return straps
 
 
-def floorplan_of(name):
-    """The build_cell function of a cell that has a module of its own in athwart_sizer/cells, or None."""
-    module_name = f"athwart_sizer.cells.{name}"
-    try:
-        module = importlib.import_module(module_name)
-    except ModuleNotFoundError as error:
-        if error.name == module_name:
-            return None
-        raise
-    return getattr(module, "build_cell", None)
-
-
 def build_cell(layout, name, cells, devices, plans):
     if name in plans:
         return plans[name]
-    floorplan = floorplan_of(name)
-    if floorplan is not None:
-        plans[name] = floorplan(layout, name, cells, devices, plans)
+    if name in FLOORPLANS:
+        plans[name] = importlib.import_module(FLOORPLANS[name]).build_cell(layout, name, cells, devices, plans)
         return plans[name]
     cell_entry = dict(cells[name], name=name)
     instances = cell_entry.get("instances", [])
