@@ -186,3 +186,29 @@ def test_netlist_check_takes_kit_resistors_only():
     views.check_netlist("cell", f".subckt cell A B VSS\n{line}\n.ends\n")
     with pytest.raises(views.ViewError, match="unknown device"):
         views.check_netlist("cell", f".subckt cell A B VSS\n{line.replace('2p85', '2p84')}\n.ends\n")
+
+
+# TWO SUBCELLS
+
+SENSE = CASES / "layout_sense.json"
+
+
+def test_cell_with_two_subcells_and_own_devices(tmp_path):
+    assert views.main(["--sizing", str(SENSE), "--out", str(tmp_path)]) == 0
+    cells = json.loads(SENSE.read_text())["cells"]
+    subcircuits = read_subcircuits(tmp_path / "netlist" / "sense.spice")
+    assert sorted(subcircuits) == sorted(cells)
+    netlisted = subcircuits["sense"]
+    assert netlisted["ports"] == cells["sense"]["ports"]
+    calls = [words for words in netlisted["elements"] if words[-1] in cells]
+    for instance, words in zip(cells["sense"]["instances"], calls, strict=True):
+        inner = cells[instance["cell"]]["ports"]
+        assert words == [instance["name"], *(instance["pins"][port] for port in inner), instance["cell"]]
+    lines = resistor_lines(netlisted["elements"])
+    nets = ["VREF", *(f"RREF_{index}" for index in range(1, 7)), "VREFC"]
+    assert sorted(lines) == [f"XRREF_{index}" for index in range(7)]
+    for index in range(7):
+        assert lines[f"XRREF_{index}"]["ends"] == {nets[index], nets[index + 1]}
+    transistors = [device for device in cells["sense"]["devices"] if device["type"] == "nfet"]
+    assert netlisted_devices(netlisted["elements"]) == expected_devices({"devices": transistors})
+    assert len(calls) + len(lines) + sum(netlisted_devices(netlisted["elements"]).values()) == len(netlisted["elements"])
