@@ -78,6 +78,27 @@ def test_comparator_inputs_swapped_are_refused():
         sense.check_entry("sense", entry, data["cells"])
 
 
+@pytest.mark.parametrize("change, words", [
+    ({"l": 3.5}, "RREF is not made of the ladder's unit resistor"),
+    ({"w": 1.41}, "RREF is not made of the ladder's unit resistor"),
+    ({"n": "VFB"}, "RREF runs from VREF to VFB"),
+    ({"type": "nfet"}, "no reference resistor RREF"),
+])
+def test_bad_reference_resistor_is_refused(change, words):
+    data = case()
+    entry = data["cells"]["sense"]
+    for device in entry["devices"]:
+        if device["name"] == "RREF":
+            device.update(change)
+    with pytest.raises(LayoutError, match=words):
+        sense.check_entry("sense", entry, data["cells"])
+
+
+def test_unlabelled_port_fails():
+    with pytest.raises(LayoutError, match="ladder: port VFB is not labelled on metal"):
+        sense.shape_of({}, "ladder", "VFB", db.Trans())
+
+
 def test_label_on_no_metal_fails():
     drawn = db.Layout()
     cell = drawn.create_cell("probe")
@@ -100,8 +121,8 @@ def test_every_port_and_inner_net_is_labelled_on_metal(built):
         metal = db.Region(cell.shapes(drawn.layer(*metal_layer)))
         for shape in cell.shapes(index).each():
             if shape.is_text():
-                assert not metal.interacting(db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1))).is_empty(), \
-                    shape.text_string
+                spot = db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1))
+                assert not metal.interacting(spot).is_empty(), shape.text_string
                 found[shape.text_string] = metal_layer
     assert sorted(found) == sorted(sense.PORTS + sense.INNER_NETS)
 
@@ -134,8 +155,9 @@ def decoupling_units(drawn, cell):
 def test_decoupling_blocks_mirror_about_the_comparator_axis(built):
     plan, drawn, cell = built
     boxes = decoupling_units(drawn, cell)
-    left = sorted((box.left, box.bottom, box.right, box.top) for box in boxes if 2 * box.center().x < plan.doubled_axis)
-    right = sorted((box.left, box.bottom, box.right, box.top) for box in boxes if 2 * box.center().x > plan.doubled_axis)
+    edges = [(box.left, box.bottom, box.right, box.top) for box in boxes]
+    left = sorted(edge for edge in edges if edge[0] + edge[2] < plan.doubled_axis)
+    right = sorted(edge for edge in edges if edge[0] + edge[2] > plan.doubled_axis)
     units = next(device["units"] for device in case()["cells"]["sense"]["devices"] if device["name"] == "MCF")
     assert len(left) == len(right) == units
     mirrored = sorted((plan.doubled_axis - right_, bottom, plan.doubled_axis - left_, top)

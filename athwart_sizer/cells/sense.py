@@ -4,10 +4,10 @@ import klayout.db as db
 
 from athwart_sizer import layout as placer
 from athwart_sizer.devices import resistor_units_of, units_of
-from athwart_sizer.layout import (STRAP_PITCH, STRAP_WIDTH, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH, VIA1_PAD_LONG, CellPlan,
-                                  LayoutError, Painter, Wire, snap)
+from athwart_sizer.layout import (STRAP_PITCH, STRAP_WIDTH, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH, VIA1_PAD_LONG,
+                                  CellPlan, LayoutError, Painter, Wire, snap)
 from athwart_sizer.sizing_file import is_resistor
-from athwart_sizer.technology import MET1, MET2, MET3, MET4
+from athwart_sizer.technology import MET1, MET3, MET4
 
 PORTS = ["VDD", "VSS", "CLK", "VOUT", "VREF", "Q", "QB"]
 INNER_NETS = ["VH", "VFB", "VL", "VREFC"]
@@ -37,8 +37,6 @@ class SensePlan(CellPlan):
     axis: int = 0
     inputs: dict = field(default_factory=dict)
     feeds: dict = field(default_factory=dict)
-    decoupling: dict = field(default_factory=dict)
-    labels: dict = field(default_factory=dict)
 
 
 # SIZING ENTRY
@@ -148,30 +146,10 @@ def label(paint, net, metal_layer, box):
     paint.cell.shapes(paint.layout.layer(*text_layer)).insert(db.Text(net, db.Trans(box.center())))
 
 
-def drop(paint, net, metal_layer, box, track_y):
-    """Vertical wire from a labelled shape down or up to a met3 track, and its length by layer."""
-    x = snap(box.center().x)
-    if metal_layer == MET4:
-        y = box.bottom if track_y < box.bottom else box.top
-        paint.strap(x, min(y, track_y - TRACK_WIDTH // 2), max(y, track_y + TRACK_WIDTH // 2))
-        paint.via3(db.Point(x, track_y))
-        return [Wire(net, "met4", abs(track_y - y) + TRACK_WIDTH // 2)]
-    y = snap(box.center().y)
-    if metal_layer == MET3:
-        paint.via2(db.Point(x, y))
-    elif metal_layer == MET1:
-        paint.via1(db.Point(x, y), True)
-    elif metal_layer != MET2:
-        raise LayoutError(f"{paint.cell.name}: {net} is labelled on {metal_layer}, which this floorplan cannot reach")
-    paint.stub(x, y, track_y)
-    paint.via2(db.Point(x, track_y))
-    return [Wire(net, "met2", abs(track_y - y))]
-
-
 # REFERENCE RESISTOR
 
 def reference_sequence(entry):
-    """Units of RREF from left to right with their bottom and top nets, VREF on top at the left, VREFC below at the right."""
+    """RREF's units left to right with their bottom and top nets, VREF at the top left, VREFC at the bottom right."""
     sequence = []
     for index, unit in enumerate(resistor_units_of({"devices": [entry]})):
         sequence.append((unit, unit.n, unit.p) if index % 2 == 0 else (unit, unit.p, unit.n))
@@ -208,7 +186,7 @@ def reference_block(layout, entry, devices, name):
 
 def build_cell(layout, name, cells, devices, plans):
     cell_entry = cells[name]
-    instances, sizing_devices = check_entry(name, cell_entry, cells)
+    _, sizing_devices = check_entry(name, cell_entry, cells)
     comparator_plan = placer.build_cell(layout, "main_comparator", cells, devices, plans)
     ladder_plan = placer.build_cell(layout, "ladder", cells, devices, plans)
 
@@ -218,13 +196,19 @@ def build_cell(layout, name, cells, devices, plans):
     # COMPARATOR
     cell.insert(db.CellInstArray(comparator_plan.cell.cell_index(), db.Trans()))
     comparator = port_shapes(layout, comparator_plan.cell)
-    inputs = {net: shape_of(comparator, "main_comparator", pin, db.Trans())[1] for net, pin in COMPARATOR_INPUTS.items()}
+    inputs = {net: shape_of(comparator, "main_comparator", pin, db.Trans())[1]
+              for net, pin in COMPARATOR_INPUTS.items()}
     axis = (inputs["VFB"].center().x + inputs["VREFC"].center().x) // 2
     if inputs["VFB"].center().x - axis != axis - inputs["VREFC"].center().x:
         raise LayoutError(f"{name}: INP and INN of main_comparator are not mirror images")
     comparator_box = comparator_plan.cell.bbox()
     _, ground = shape_of(comparator, "main_comparator", "VSS", db.Trans())
     ground_straps = sorted({snap(ground.center().x), 2 * axis - snap(ground.center().x)})
+    comparator_metal = db.Region(comparator_plan.cell.begin_shapes_rec(layout.layer(*MET4)))
+    for x in ground_straps:
+        foot = db.Region(db.Box(x - 1, comparator_box.bottom, x + 1, comparator_box.bottom + 1))
+        if comparator_metal.interacting(foot).is_empty():
+            raise LayoutError(f"{name}: main_comparator has no VSS strap at its foot at x = {x} nm")
 
     # DECOUPLING
     units = units_of({"devices": [sizing_devices[DECOUPLING["VFB"]]]})
@@ -270,7 +254,8 @@ def build_cell(layout, name, cells, devices, plans):
     # turn the ladder upright beside the comparator, its top level with the comparator's
     ladder_box = ladder_plan.cell.bbox()
     ladder = port_shapes(layout, ladder_plan.cell)
-    shapes = {net: shape_of(ladder, "ladder", net, db.Trans(db.Trans.R90, 0, 0)) for net in ("VOUT", "VH", "VFB", "VL", "VSS")}
+    shapes = {net: shape_of(ladder, "ladder", net, db.Trans(db.Trans.R90, 0, 0))
+              for net in cells["ladder"]["ports"]}
     for net, (metal_layer, box) in shapes.items():
         if metal_layer != MET4 or box.width() <= box.height():
             raise LayoutError(f"{name}: the ladder's {net} is not a met4 strap across the ladder")
