@@ -46,6 +46,10 @@ def load_devices(layout, folder, cells):
     return devices
 
 
+def row_floorplan(layout, cell, devices, plans, cells):
+    return placement.place_rows(layout, cell, devices, plans)
+
+
 def build_cell(layout, name, cells, devices, plans):
     """Subcells first, then the cell's own floorplan, or the row placer for a cell that no cell module draws."""
     if name in plans:
@@ -53,8 +57,8 @@ def build_cell(layout, name, cells, devices, plans):
     for instance in cells[name].get("instances", []):
         build_cell(layout, instance["cell"], cells, devices, plans)
     module = BY_NAME.get(name)
-    floorplan = module.floorplan if module else placement.place_rows
-    plans[name] = floorplan(layout, dict(cells[name], name=name), devices, plans)
+    floorplan = module.floorplan if module else row_floorplan
+    plans[name] = floorplan(layout, dict(cells[name], name=name), devices, plans, cells)
     return plans[name]
 
 

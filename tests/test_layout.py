@@ -189,7 +189,7 @@ def test_cell_with_its_own_floorplan_bypasses_the_row_placer(inverter, tmp_path,
     """The same buffer that the row placer refuses, drawn by a floorplan of its own."""
     seen = {}
 
-    def floorplan(target, cell, devices, plans):
+    def floorplan(target, cell, devices, plans, cells):
         seen.update(name=cell["name"], subcells=set(plans))
         drawn = target.create_cell(cell["name"])
         (instance,) = cell["instances"]

@@ -336,7 +336,7 @@ def strap_columns(name, placed, ports, ring):
     return columns, sides
 
 
-def floorplan(target, cell_entry, devices, plans):
+def floorplan(target, cell_entry, devices, plans, cells):
     name = cell_entry["name"]
     ports = cell_entry["ports"]
     sequence = row_sequence(name, cell_entry)
