@@ -19,6 +19,7 @@ INNER_NETS = ["VH", "VFB", "VL", "VREFC"]
 # DECOUPLING
 DECOUPLING_WIDTH = 6.0
 DECOUPLING_LENGTHS = (8.0, 6.0, 4.0, 2.0)
+CAPACITANCE_SLACK = 0.95  # fewer, larger devices within this share of the most decoupling
 TAU_SHARE = 0.25  # of the steady clock period at each corner
 # the two inputs' capacitances differ by wiring and the ladder's own body capacitance
 WIRING_ASYMMETRY = 0.01
@@ -90,7 +91,9 @@ def size_inputs(spec, tables, ladder, comparator, tail_voltages):
     if not choices:
         raise SizingError(f"clock.steady_mhz: the tap's {tap['tt'] / 1e3:.1f} kOhm with the input pair's gate alone "
                           f"exceeds {TAU_SHARE:g} of the steady period, so no decoupling fits")
-    _, _, length, count = min(choices)
+    most = -min(choices)[0]
+    count, _, length = min((count, -length, length) for capacitance, _, length, count in choices
+                           if -capacitance >= CAPACITANCE_SLACK * most)
     node = nodes(length, count)
     tau = {name: resistance[name] * node[name] for name in names}
     settled = {name: settled_charge(spec, tables, name, comparator) for name in names}
@@ -407,7 +410,8 @@ def label(paint, net, metal_layer, box):
 # REFERENCE RESISTOR
 
 def reference_sequence(entry):
-    """RREF's units left to right with their bottom and top nets, VREF at the top left, VREFC at the bottom right."""
+    """RREF's units left to right with their bottom and top nets, VREF at the top left and VREFC at the right,
+    at the bottom for an odd count and at the top for an even one."""
     sequence = []
     for index, unit in enumerate(resistor_units_of({"devices": [entry]})):
         sequence.append((unit, unit.n, unit.p) if index % 2 == 0 else (unit, unit.p, unit.n))
@@ -433,8 +437,10 @@ def reference_block(layout, entry, devices, name):
     ring = inner.enlarged(placement.TAP_WIDTH + placement.TAP_IMPLANT, placement.TAP_WIDTH + placement.TAP_IMPLANT)
     placement.tap_ring(paint, ring)
     first, last = placed[0], placed[-1]
+    # with an even count both ends of the chain lie on one side of the row
     ends = {net: db.Point(snap(point.x), snap(point.y))
-            for net, point in ((entry["p"], first.end(1).center()), (entry["n"], last.end(0).center()))}
+            for net, point in ((entry["p"], first.end(first.nets.index(entry["p"])).center()),
+                               (entry["n"], last.end(last.nets.index(entry["n"])).center()))}
     for point in ends.values():
         placement.via_stack(paint, point, 1)
     return cell, ends, ring
@@ -542,8 +548,10 @@ def floorplan(layout, cell_entry, devices, plans, cells):
     # REFERENCE RESISTOR
     # turn the row like the ladder, so that every unit lies the same way and VREFC leaves at the top
     reference, ends, ring = reference_block(layout, sizing_devices["RREF"], devices, f"{name}_reference")
-    turned = db.Trans(db.Trans.R90, 0, 0) * ring
-    reference_trans = db.Trans(db.Trans.R90, ladder_right + SIDE_GAP - turned.left,
+    # VREFC must leave on the right, clear of the comparator's ground straps, so an even count is mirrored
+    turn = db.Trans.M45 if ends["VREFC"].y > ring.center().y else db.Trans.R90
+    turned = db.Trans(turn, 0, 0) * ring
+    reference_trans = db.Trans(turn, ladder_right + SIDE_GAP - turned.left,
                                lower_shield_y - TRACK_WIDTH // 2 - FEED_GAP - turned.top)
     cell.insert(db.CellInstArray(reference.cell_index(), reference_trans))
     reference_box = reference_trans * ring
@@ -552,7 +560,10 @@ def floorplan(layout, cell_entry, devices, plans, cells):
     paint.via3(db.Point(vrefc.x, tracks["VREFC"]))
     feed_wires["VREFC"].append(Wire("VREFC", "met4", tracks["VREFC"] - vrefc.y + TRACK_WIDTH))
     rail = reference_box.top - placement.TAP_IMPLANT - placement.TAP_WIDTH // 2
-    reference_stubs = (reference_box.left + RING_STUB, reference_box.center().x)
+    # ground stubs on the side away from VREFC's riser
+    far_side = (reference_box.left + RING_STUB if vrefc.x > reference_box.center().x
+                else reference_box.right - RING_STUB)
+    reference_stubs = (far_side, reference_box.center().x)
     for x in reference_stubs:
         paint.via1(db.Point(x, rail), True)
         paint.stub(x, rail, lower_shield_y)

@@ -30,9 +30,54 @@ Delay from the clock to Q and QB for a 1 mV decision (integration, equation (3) 
 | sf | 2.647 | 10.0 |
 | fs | 3.234 | 10.0 |
 
+## Ladder
+
+Four segments of equal res_xhigh_po units, W 2.85 um and L 4.32 um, with 1 dummy at each end. VREF is the VFB tap at VOUT 1.1 V, equation (1).
+
+| Figure | Value |
+|---|---|
+| Units R1 (VOUT-VH), R2 (VH-VFB), R3 (VFB-VL), R4 (VL-VSS) | 9, 1, 1, 39 |
+| Tap ratio VFB/VOUT | 0.80000 (specification 0.8) |
+| VREF | 0.8800 V |
+| Taps VH, VFB, VL at VOUT 1.1 V | 0.9020, 0.8800, 0.8580 V |
+| Ladder sigma at VOUT | 0.999 mV (share 1 mV) |
+
+Window edges are the VOUT at which VH or VL meets VREF, from equation (1) with each corner's resistances. Every segment is made of the same unit, so the edges move only with mismatch.
+
+| Corner | Unit (Ohm) | Total (kOhm) | Current at VOUT (uA) | Window low edge (V) | Window high edge (V) |
+|---|---|---|---|---|---|
+| tt | 3139.3 | 157.0 | 7.008 | 1.0732 | 1.1282 |
+| ss_cold | 3605.3 | 180.3 | 6.102 | 1.0732 | 1.1282 |
+| ff_hot | 2665.1 | 133.3 | 8.255 | 1.0732 | 1.1282 |
+
+The ladder's share of the quiescent budget is 10 uA.
+
+## Sense
+
+VREF reaches the comparator's INN through RREF, 8 ladder units in series, close to the VFB tap's Thevenin resistance. Both inputs carry 3 nfet_01v8 MOS capacitors of W 6.0 um and L 6.0 um, so the input pair's kick is common-mode to first order. The decoupling is the most that keeps each input's time constant within 0.25 of the steady period at every corner, taking the steady clock at each corner in proportion to its ceiling until the ring sets it. The fastest corner binds. Matched RC meets both this bound and the kick's share, so no neutralising capacitor is used.
+
+| Corner | Tap (kOhm) | RREF (kOhm) | Input (pF) | Tau (ns) | Bound (ns) | Kick (mV) | At the decision | Kick left (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25.11 | 25.11 | 0.964 | 24.2 | 31.25 | 53.535 | 0.243 | 0.13 |
+| ss_cold | 28.84 | 28.84 | 0.971 | 27.99 | 53.88 | 39.829 | 0.262 | 0.104 |
+| ff_hot | 21.32 | 21.32 | 0.959 | 20.45 | 22.32 | 64.882 | 0.231 | 0.15 |
+
+The kick is the charge that the pair's gate takes over a whole decision (its channel inverted at the full VREF) over the input capacitance, as the tap sees it against an ideal VREF. Only the share drawn while the pair integrates (the common source falling to the tail voltage) reaches the decision. The kick left is that share times 1%, for the difference of the two inputs' wiring and the ladder's own capacitance, plus the average offset that each edge's charge leaves through RREF and the tap where they differ. The own check holds the kick on the extracted cell under 267.1 mV, the most that keeps the part at the decision within the kick's share and the input pair in strong inversion, and a step of 10 mV at VOUT must be followed within 93.75 ns when it lands 31.25 ns before a rising edge.
+
+| Accuracy at VOUT | mV |
+|---|---|
+| Trip, 3 sigma (comparator and ladder) | 8.07 |
+| Dead band towards the last decision | 1.25 |
+| Kick left at the worst corner | 0.19 |
+| Half the ripple at the lightest load (share) | 5.00 |
+| Sum | 14.51 |
+| Remaining of the 20 mV limit | 5.49 |
+
+Predicted trip sigma at VOUT: 2.69 mV, the comparator's 1.998 mV divided by the tap ratio 0.8 with the ladder's 0.999 mV.
+
 ## Files
 
 | File | Path | sha256 |
 |---|---|---|
-| Specification | specs/dldo.toml | 95e57467daf544451473802e34ee0e3447ceea69447fce40fb20bdde5cbdb948 |
-| Sizing file | design/sizing.json | 399ed7f0769beea9af8e08bd3d742d9318b90e63f1c17dab8bbd3e91937968b3 |
+| Specification | specs/dldo.toml | f2c8d8101acf50205e988bf8fd21bbb3403e1e99acad0d29f90769aa75894aea |
+| Sizing file | design/sizing.json | a8ca03cdc11da6746808d5dd3baa8332c34a08e00adabb4f1648fa1340ba4709 |
