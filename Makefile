@@ -3,7 +3,7 @@ SPEC ?= specs/dldo.toml
 SIGNOFF ?= signoff/dldo.toml
 CROSSINGS ?= signoff/crossings.toml
 # shortest bench of each drawn cell
-CROSSING_BENCHES ?= offset
+CROSSING_BENCHES ?= offset trip
 
 .PHONY: all setup test characterise size views devices layout build commit-views signoff crossings check check-extracted-delay
 

@@ -1,7 +1,7 @@
 Ladder
 ======
 
-The ladder divides VOUT into the three taps that the sense cell compares. It is one chain of identical res_xhigh_po unit resistors in four segments (R1 from VOUT to VH, R2 from VH to VFB, R3 from VFB to VL and R4 from VL to VSS), with a dummy unit at each end of the row. The sizer sets the unit count of each segment and the unit's width and length. The layout below was drawn from the sizing case tests/cases/layout_ladder.json, which holds 8, 1, 1 and 36 units of W 2.85 um and L 3.3 um, until the sizer writes the ladder itself.
+The ladder divides VOUT into the three taps that the sense cell compares. It is one chain of identical res_xhigh_po unit resistors in four segments (R1 from VOUT to VH, R2 from VH to VFB, R3 from VFB to VL and R4 from VL to VSS), with a dummy unit at each end of the row. The sizer sets the unit count of each segment and the unit's width and length. This release has 9, 1, 1 and 39 units of W 2.85 um and L 4.32 um.
 
 Ports
 -----
@@ -22,6 +22,15 @@ Ports
    * - VSS
      - bottom of the chain, the dummies and the substrate, which is the body of every unit
 
+Sizing
+------
+
+The size step chooses the counts first. The tap ratio VFB/VOUT must give VREF within 0.5 mV of the specification's ratio times VOUT, and both window edges at VOUT must lie within 15% of the specification's half-width (30 mV). Among those ladders it prefers one whose VFB Thevenin resistance is a whole number of units, so that RREF in the sense cell can match it exactly, then the fewest units. The 9, 1, 1 and 39 ladder gives a ratio of exactly 0.8 and a Thevenin resistance of exactly 8 units, and equation (1) puts the window edges at 1.0732 V and 1.1282 V.
+
+The unit follows from two shares. Its length is the shortest that keeps the ladder current within the quiescent share (10 uA) at the corner of least resistance, and the width is the kit width of least area at which that unit also holds the ladder's sigma share at VOUT (1 mV). The sigma of VOUT from the ladder alone is VOUT times the unit's relative sigma times the square root of n_above / (n_below n_total), and the unit's sigma combines the body's Pelgrom coefficient with the head mismatch from the resistor table (the kit tables note). The narrower kit widths miss the share at the current's length, and the sigma share, not the current, sets the length at W 2.85 um.
+
+Every segment uses the same unit, so the tap ratio and the window edges are the same at every corner. The sizing report (section Ladder) gives the counts, VREF, the tap voltages, the unit and total resistance and the current at each corner.
+
 Unit resistors
 --------------
 
@@ -41,7 +50,7 @@ The units above VFB (R1 and R2) and those below it (R3 and R4) must see the same
 - The outer segment of the larger half (R4) fills the remaining positions.
 - Each segment runs left to right over its own positions, and the ends of consecutive units alternate between top and bottom, so every link of the chain lies in exactly one channel.
 
-With 46 active units the two halves cannot have exactly one centroid, because R1 and R2 together are an odd count on an even row. Their centroids differ by 0.07 of a pitch.
+When the units above VFB are an odd count on an even row, as with the 46 units of the first sizing case, the two halves cannot have exactly one centroid. There they differed by 0.07 of a pitch.
 
 The links run in two channels, one above and one below the row. Each end pad reaches up or down on met1 to its net's met2 track, and tracks that overlap take separate levels. The chain needs four levels above the row and two below it. The spread units of R1 need long links, so the upper half carries more wire per unit than the lower half, and that wire lowers the tap ratio. We therefore draw the tracks 0.6 um wide. With 0.3 um tracks the extracted VFB sat 0.56 mV below the schematic's. A substrate tap ring tied to VSS surrounds the row and the channels. The dummies and the last unit of R4 tie straight to the ring on met1.
 
@@ -50,14 +59,7 @@ Every tap leaves the cell on its own met4 strap, labelled in the top cell, which
 Results
 -------
 
-We built the views, devices and layout from the sizing case and ran DRC and LVS on the three drawn cells.
-
-.. code-block:: sh
-
-   .venv/bin/python -m athwart_sizer views --sizing tests/cases/layout_ladder.json
-   .venv/bin/python -m athwart_sizer devices --sizing tests/cases/layout_ladder.json
-   .venv/bin/python -m athwart_sizer layout --sizing tests/cases/layout_ladder.json
-   signoff run signoff/dldo.toml --only drc,lvs
+These figures come from ``signoff run signoff/dldo.toml`` on the sized ladder of this release, and the tap voltages from ``python -m athwart_sizer checks ladder`` in ``make check`` (an .op of the extracted ladder at tt with 1.1 V on VOUT).
 
 .. list-table::
    :header-rows: 1
@@ -65,35 +67,16 @@ We built the views, devices and layout from the sizing case and ran DRC and LVS 
    * - Item
      - Result
    * - Size
-     - 162.83 um by 15.33 um, 2496.2 um2
+     - 2721.5 um2
    * - DRC
      - no violation in the kit's KLayout deck nor in Magic's full rules
    * - LVS
-     - 48 devices and 5 ports match
-   * - Wiring capacitance (``signoff run signoff/dldo.toml --only pex``)
-     - 144.5 fF
+     - 52 devices (both dummies included) and 5 ports match
+   * - Wiring capacitance
+     - 157.9 fF
+   * - VH, VFB, VL, extracted, against equation (1)
+     - 0.90186, 0.87980, 0.85775 V, 0.14 to 0.25 mV low
 
-The device count includes both dummies.
+The wiring adds resistance to every unit, more above VFB than below it, so the extracted taps sit slightly low. At VOUT the VFB error is 0.25 mV, which the 3 mV systematic share of the accuracy budget carries.
 
-We also took an operating point at tt and 27 C with 1.1 V on VOUT, from a short ngspice deck that is not part of the repository, on the schematic netlist and on the extracted one that the pex check writes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Netlist
-     - VH
-     - VFB
-     - VL
-     - Current from VOUT
-   * - schematic
-     - 908.74 mV
-     - 884.83 mV
-     - 860.92 mV
-     - 9.928 uA
-   * - extracted
-     - 908.50 mV
-     - 884.51 mV
-     - 860.53 mV
-     - 9.844 uA
-
-The extracted ladder draws about 1% less current because the wiring and the end contacts add resistance to every unit. No bench and neither ladder fault has been run on this layout yet.
+The first layout, drawn from the sizing case tests/cases/layout_ladder.json (8, 1, 1 and 36 units of W 2.85 um and L 3.3 um), showed why the tracks are 0.6 um wide. With 0.3 um tracks its extracted VFB sat 0.56 mV below the schematic's, and with 0.6 um tracks 0.32 mV.

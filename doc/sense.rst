@@ -1,7 +1,7 @@
 Sense front end
 ===============
 
-The sense cell compares the ladder's feedback tap with the reference. It holds the ladder (XLAD), the main comparator (XCMP), the reference resistor RREF and two blocks of MOS decoupling. VREF reaches the comparator's INN through RREF, which equals the Thevenin resistance of the VFB tap and is made of the ladder's unit resistor. MCF on VFB and MCR on VREFC are equal nfet_01v8 capacitors, so the input pair's kickback is common-mode to first order (the architecture note, Ladder and window). The layout below was drawn from the sizing case tests/cases/layout_sense.json, which copies the comparator cells of the sizing file and adds the ladder and sense entries of this release, until the sizer writes them.
+The sense cell compares the ladder's feedback tap with the reference. It holds the ladder (XLAD), the main comparator (XCMP), the reference resistor RREF and two blocks of MOS decoupling. VREF reaches the comparator's INN through RREF, which equals the Thevenin resistance of the VFB tap and is made of the ladder's unit resistor. MCF on VFB and MCR on VREFC are equal nfet_01v8 capacitors, so the input pair's kickback is common-mode to first order (the architecture note, Ladder and window).
 
 Ports
 -----
@@ -33,15 +33,26 @@ Ports
 
 The inner nets VH, VFB, VL and VREFC are labelled in the top cell as well, so benches can probe them.
 
+Sizing
+------
+
+The size step sizes RREF and the decoupling from the ladder and the comparator that it sized before.
+
+- RREF is the VFB tap's Thevenin resistance in whole ladder units, 8 units in this release, which the ladder's counts make exact.
+- The decoupling is the largest nfet_01v8 capacitance that keeps each input's time constant (the tap or RREF times the decoupling and the pair's gate) within a quarter of the steady clock period at every corner. Until the ring sets it, the steady rate at a corner follows the specification's ceiling at that corner, so ff_hot, with 11.2 MHz and 22.3 ns, binds. Within 5% of the largest capacitance it takes the fewest and largest devices, 3 units of W 6 um and L 6 um per input, about 0.96 pF with the gate.
+- The kick on an input is the charge that the pair's gate takes over a whole decision, when FN, FP and the common source end at ground and the channel is inverted at the full VREF, over the input's capacitance. Only the part drawn while the pair integrates (the common source falling from a source follower's level to the tail voltage) reaches the decision, about a quarter of it. The kick left across the two inputs is that part times 1% for the difference of their wiring and the ladder's own capacitance, plus the average offset that each edge's charge leaves where RREF and the tap differ. It must stay within the kick's share of the systematic budget, half of what the dead band leaves.
+
+Matched RC meets both bounds for this specification, so no neutralising capacitor is built. Where it cannot, the sizer stops with an error naming accuracy.systematic_mv, as it does for VIN 1.1 V, where no ladder near the tap ratio has a whole-unit Thevenin resistance. The sizing report (section Sense) gives the Thevenin resistance, RREF, the decoupling, the time constant, the kick and the kick left at each corner, the bounds that the kick check holds, and the accuracy budget at VOUT with what remains of it.
+
 Placement
 ---------
 
 The floorplan lives in athwart_sizer/cells/sense.py and places the built ladder and main_comparator cells as subcells.
 
 - The comparator stands upright. Its INP and INN leave through its floor and are mirror images about its axis.
-- MCF and MCR are one decoupling block drawn once and placed twice below the comparator, MCR as drawn on the INN side and MCF mirrored on the INP side. Each block is a column of four units that share their ring bars, and the two columns share the bar on the axis.
+- MCF and MCR are one decoupling block drawn once and placed twice below the comparator, MCR as drawn on the INN side and MCF mirrored on the INP side. Each block is a column of units that share their ring bars, and the two columns share the bar on the axis.
 - The ladder is one long row, so we turn it upright to the left of the comparator, its top level with the comparator's top. Its taps then cross it as horizontal met4 straps.
-- RREF is one row of seven units in its own tap ring. We turn it the same way as the ladder, so every unit resistor of the cell lies in one direction, and place it beside the ladder's VFB side, below the decoupling.
+- RREF is one row of units in its own tap ring. We turn it the same way as the ladder, so every unit resistor of the cell lies in one direction, and place it beside the ladder's VFB side, below the decoupling. With an even count both of its ends lie on one side of the row, so the row is mirrored to bring VREFC out on the right, clear of the comparator's VSS straps.
 
 Matched routing
 ---------------
@@ -53,15 +64,7 @@ The feeds run as a pair of met3 tracks below the blocks, VFB above VREFC, betwee
 Results
 -------
 
-We built the views, devices and layout from the sizing case and ran DRC, LVS and extraction.
-
-.. code-block:: sh
-
-   .venv/bin/python -m athwart_sizer views --sizing tests/cases/layout_sense.json
-   .venv/bin/python -m athwart_sizer devices --sizing tests/cases/layout_sense.json
-   .venv/bin/python -m athwart_sizer layout --sizing tests/cases/layout_sense.json
-   signoff run signoff/dldo.toml --only drc,lvs
-   signoff extract signoff/dldo.toml sense
+These figures come from ``signoff run signoff/dldo.toml`` on the sized cell of this release.
 
 .. list-table::
    :header-rows: 1
@@ -69,33 +72,17 @@ We built the views, devices and layout from the sizing case and ran DRC, LVS and
    * - Item
      - Result
    * - Size
-     - 37.23 um by 162.83 um, 6062.2 um2
+     - 6579.2 um2, of which the ladder takes 2721.5 um2
    * - DRC
      - no violation in the kit's KLayout deck nor in Magic's full rules
    * - LVS
-     - 89 devices and 7 ports match
+     - 92 devices and 7 ports match
+   * - Wiring capacitance
+     - 334.1 fF
 
-The ladder sets the height and takes 2496.2 um2 of the area. The region below RREF and to its right is empty.
+The first layout, drawn from the sizing case tests/cases/layout_sense.json with four units of W 6 um and L 6 um per input and seven RREF units, gave 34.77 fF of wiring on VFB and 28.06 fF on VREFC in ``signoff extract signoff/dldo.toml sense``. Nearly all of VFB's extra 6.71 fF is to VSS, from its longer met4 feed and from the ladder's tap strap and channels, which VREFC has no counterpart of. That is about 0.7% of an input's capacitance, inside the 1% that the sizer allows for it. The kick check measures what is left across the two inputs on the extracted cell.
 
-Wire lengths are those the floorplan drew. The input wiring runs from the top gate of a block to the top of the comparator's input strap, and the feed from the bottom gate to the ladder's strap or RREF's end pad.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Net
-     - Input wiring, met2 / met3 / met4
-     - Feed, met2 / met3 / met4
-     - Extracted wiring capacitance
-   * - VFB
-     - 2.72 / 3.715 / 3.2 um
-     - 17.375 / 14.815 / 24.925 um
-     - 34.77 fF
-   * - VREFC
-     - 2.72 / 3.715 / 3.2 um
-     - 17.375 / 14.815 / 5.76 um
-     - 28.06 fF
-
-The capacitances sum every wiring capacitor of each net in the extracted netlist. They hold 3.59 fF from VFB to VREFC and 1.09 fF from each to the comparator's tail, equal on both sides. Nearly all of VFB's extra 6.71 fF is to VSS, from its longer met4 feed and from the ladder's tap strap and channels, which VREFC has no counterpart of. At the nfet_01v8 density that the architecture note gives at VGS 1.2 V, each block holds about 1.1 pF, so the difference is about 0.6% of an input's capacitance. We have not simulated its effect on the offset.
+The decoupling block has one known weakness. With 9 units of W 6 um and L 2 um per input, an earlier choice of the sizer, LVS failed because one unit reached VSS only through the substrate. The sizer now takes fewer, larger units, and the block is not yet tested with short units.
 
 Tests
 -----

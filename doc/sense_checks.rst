@@ -36,7 +36,7 @@ The first run starts with an .op, from which the VOUT that puts VFB at VREF (the
 
 The second run holds VOUT 5 mV below the trip point, steps it to the same distance above follow_lead_ns before a rising edge, and later steps it back down the same time before another edge. The follow time runs from each step until Q (or QB for the downward step) is within 10% of VDD. The run fails if the output was not low before its step.
 
-We measure the kick at the ladder's estimate rather than at the trip point found, so that a cell whose trip point lies outside the search still shows its kick. For a sound cell the two lie within the search step of each other. The time step is held to 0.25 ns because at 1 ns the comparator took a wrong decision against 4 mV of input. The corners load the kit's process sections, which hold typical resistors and capacitors, so ss_cold and ff_hot differ from the sign-off corners in their passives.
+We measure the kick at the ladder's estimate rather than at the trip point found, so that a cell whose trip point lies outside the search still shows its kick. For a sound cell the two lie within the search step of each other. The time step is held to 0.25 ns because at 1 ns the comparator took a wrong decision against 4 mV of input. Each corner loads the model cards as signoff does, with high resistors and capacitors at ss_cold and low ones at ff_hot. Both decks select KLU, ngspice's sparse solver, which runs the RC-extracted sense cell about three times faster than the default.
 
 Stand-in results
 ----------------

@@ -108,8 +108,9 @@ def test_missing_specification_is_refused(project, capsys):
 
 def test_benches_commit_writes_the_built_deck(project):
     assert benches.main(["specs/dldo.toml", "--commit"]) == 0
-    assert Path("benches/offset.sp").read_bytes() == Path("build/benches/offset.sp").read_bytes()
-    assert sorted(path.name for path in Path("benches").iterdir()) == ["offset.sp"]
+    for name in ("offset.sp", "trip.sp"):
+        assert Path("benches", name).read_bytes() == Path("build/benches", name).read_bytes()
+    assert sorted(path.name for path in Path("benches").iterdir()) == ["offset.sp", "trip.sp"]
 
 
 def test_failed_benches_commit_keeps_the_old_deck(project, monkeypatch):

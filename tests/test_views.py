@@ -54,7 +54,9 @@ def built(tmp_path_factory):
 
 
 def test_netlist_holds_the_sizing_devices(built):
-    cells = json.loads(paths.SIZING.read_text())["cells"]
+    # the comparator's cells, all transistors; the resistor cells have tests of their own
+    cells = {name: cell for name, cell in json.loads(paths.SIZING.read_text())["cells"].items()
+             if name in ("double_tail", "main_comparator")}
     subcircuits = read_subcircuits(built / "netlist" / "main_comparator.spice")
     assert sorted(subcircuits) == sorted(cells)
 
@@ -73,7 +75,8 @@ def test_two_builds_are_byte_equal(built, tmp_path):
     assert views.main(["--out", str(tmp_path)]) == 0
     first = sorted(path.relative_to(built) for path in built.rglob("*") if path.is_file())
     second = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
-    assert first == second and len(first) == 5
+    # four netlists, four schematics and the symbols of the three subcells
+    assert first == second and len(first) == 11
     for path in first:
         text = (tmp_path / path).read_bytes()
         assert text == (built / path).read_bytes(), path

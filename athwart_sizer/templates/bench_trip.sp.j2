@@ -26,7 +26,8 @@ XDUT VDD VSS CLK VOUT VREF Q QB sense
 
 * Integrate by gear, since the trapezoidal rule rings in the latch at large
 * steps and moved the trip by up to 18 mV at VOUT.
-.option method=gear
+* KLU, the sparse solver, runs the RC-extracted cell about three times faster
+.option method=gear klu
 
 .control
 set num_threads=1

@@ -4,6 +4,8 @@ kick and trip search of sense at {{ corner }}
 {% for line in header %}
 {{ line }}
 {% endfor %}
+* KLU, the sparse solver, runs the RC-extracted cell about three times faster
+.option klu
 .param vdd = {{ vdd | number }}
 .param centre = {{ vout | number }}
 .include {{ netlist }}
