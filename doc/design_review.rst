@@ -47,15 +47,15 @@ R1 to R10 are the architecture's design review, first round. R11 and R12 were fo
    * - R7. The accuracy budget cannot close with the comparator at its 4 mV limit, a narrow-body ladder and half the ripple on top.
      - blocking
      - The sizer enforces a share for the comparator sigma, the ladder sigma at VOUT, half the light-load ripple and the systematic error, and stops with an error when one cannot be met.
-     - Comparator share: the sizer's 2 mV sigma share in design/sizing_report.md, the rows comparator_offset_sigma and comparator_offset_spread with 40 samples, and ``python -m athwart_sizer checks offset`` (make check). Ladder share and vout_accuracy_mc are open, step 2.
+     - Comparator share: the sizer's 2 mV sigma share in design/sizing_report.md, the rows comparator_offset_sigma and comparator_offset_spread with 40 samples, and ``python -m athwart_sizer checks offset`` (make check). Ladder share: the sizer holds the ladder's sigma at VOUT to 1 mV (sizing report, section Ladder) and tests/test_sense_sizing.py (test_ladder_sigma_by_hand, test_unit_meets_both_shares_just_past_the_step_below). vout_accuracy_mc holds with 40 samples on the extracted sense cell in ``signoff run signoff/dldo.toml``, and ``python -m athwart_sizer checks trip`` holds the measured trip sigma against the predicted one (make check).
    * - R8. A fault entry whose row is still pending cannot pass the faults check, and neither can a pending row under which nothing fails.
      - blocking
      - Each fault entry lands in the change in which its row first passes on the clean copy, and signoff/pending lists a row only while something fails under it.
-     - comparator_half_width landed with comparator_offset_spread (signoff/dldo.toml). The other faults are open in signoff/pending, both ladder faults at step 2, and fine_unit_x4 and ring_stage_open at step 6.
+     - comparator_half_width landed with comparator_offset_spread (signoff/dldo.toml). ladder_short_lvs and ladder_short_accuracy landed with the ladder, sense and vout_accuracy_mc. fine_unit_x4 and ring_stage_open are open in signoff/pending, at step 6.
    * - R9. A short across one ladder unit moves VOUT by a few millivolts and LVS merges series resistors, so neither row fails.
      - blocking
      - The fault shorts the whole top segment (VOUT to VH) between two tap nets.
-     - open, step 2 (ladder_short_lvs and ladder_short_accuracy)
+     - tests/faults/ladder_short_lvs.patch and ladder_short_accuracy.patch, caught by the faults check of ``signoff run signoff/dldo.toml`` (LVS of ladder and sense, and the trip row).
    * - R10. With a ring stage open the clock stops and VOUT never enters the band, so the start-up run is void and the fault is not caught.
      - blocking
      - Windows are placed by time, startup_us prints the simulated time when VOUT never settles, and the fault cuts a stage's starved supply branch so no gate floats.
@@ -85,11 +85,11 @@ R13 to R17 and the two further items are the second round of the architecture's 
    * - R13. Kickback from the input pair through a high-resistance ladder tap moves INP by hundreds of millivolts and Q sticks. The offset bench's ideal sources cannot see it.
      - blocking
      - Inside sense VREF reaches the comparator through a resistor equal to the VFB tap's Thevenin resistance, and both inputs carry the same MOS decoupling, so the kick is common-mode to first order.
-     - open, step 2 (sense, the trip bench on the real ladder, vout_accuracy_mc on the extracted sense cell, and the own check of kick_mv)
+     - vout_accuracy_mc on the extracted sense cell with the trip bench on the real ladder and decoupling (``signoff run signoff/dldo.toml``), and ``python -m athwart_sizer checks kick`` at tt, ss_cold and ff_hot (make check), which holds kick_mv against the sizer's bound and, at tt, its prediction.
    * - R14. Decoupling large enough to hold an uncompensated kick adds a slow pole at the taps, and the light-load loop swings far beyond its ripple and never settles.
      - blocking
      - The sizer bounds each input's time constant to a quarter of the fastest steady period, cuts the kick at its source where matched RC cannot meet both bounds, and the loop model carries the taps' time constant.
-     - open, step 2 (own check of follow_ns on the extracted sense cell) and step 4 (the loop model's light-load cases and the reduced transistor-level loop at 0.2 mA and ff_hot)
+     - The sizer's bound at every corner (tests/test_sense_sizing.py: test_time_constant_within_a_quarter_of_the_steady_period_at_every_corner, test_one_more_decoupling_unit_breaks_the_time_constant) and follow_ns from ``python -m athwart_sizer checks kick`` on the extracted sense cell (make check). Open, step 4 (the loop model's light-load cases and the reduced transistor-level loop at 0.2 mA and ff_hot).
    * - R15. Q is slow, over half the placeholder high phases, and slower still into about 40 register select pins.
      - blocking
      - Every delay is taken to Q and QB within 10% of the rails through the buffer and load named in the sizing file, and the ring's high phase is set from that figure plus the register's setup simulated at 1.2 V.
@@ -97,7 +97,7 @@ R13 to R17 and the two further items are the second round of the architecture's 
    * - R16. The trip point moves towards the last decision, and a one-sided ramp hides this dead band.
      - major
      - The trip bench approaches the trip from both sides and prints the farther point.
-     - open, step 2 (the trip bench's two-sided search)
+     - benches/trip.sp from athwart_sizer/templates/bench_trip.sp.j2 and tests/test_trip_bench.py (the farther point with unequal approaches in both orders, and known shifts of +15 and -15 mV measured back within 1 mV).
    * - R17. A check of equation (6) on a ring of identical stages cannot see swapped pull-up and pull-down currents.
      - blocking
      - The check measures the rising and falling stage delays at an inner node in cases with unequal currents in both orders.
@@ -236,3 +236,38 @@ A review of the main comparator release, run as a new user would run the tool an
      - minor
      - athwart_sizer/paths.py holds every default path, relative to the project root, and athwart_sizer/technology.py the model names, layers, grid, minimum sizes and the kit's files. placement.py, layout.py and checks.py have whole-word names and label docstrings.
      - The whole test suite, committed views rebuilt byte-equal by ``make views`` and ``make commit-views``, and device and cell GDS compared byte for byte before and after the renames.
+
+Ladder and trip point
+---------------------
+
+These cases were found while the ladder and the sense cell were sized, drawn and signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - RREF of whole units misses the VFB tap's Thevenin resistance, and each edge's charge then leaves an average difference across the inputs.
+     - major
+     - The sizer prefers unit counts whose Thevenin resistance is a whole number of units (9, 1, 1 and 39 give exactly 8), and counts the average difference in the kick left. Where no such ladder exists it refuses the specification by the kick's share, as at VIN 1.1 V, because neutralising capacitors are not built.
+     - tests/test_sense_sizing.py: test_counts_give_the_tap_ratio_and_a_whole_unit_thevenin_resistance, test_fewer_units_win_when_no_ladder_has_a_whole_unit_thevenin_resistance, test_kick_over_its_share_is_refused_by_name. tests/test_sizing.py: test_supply_range.
+   * - With an even count RREF's two ends lie on one side of its row, and the first sense layout shorted VREFC to a VSS strap of the comparator.
+     - blocking
+     - The floorplan finds each end on its own side and mirrors the row so that VREFC leaves on the right, clear of the comparator's straps.
+     - LVS of sense in ``signoff run signoff/dldo.toml``.
+   * - The decoupling block with 9 units of W 6 um and L 2 um left one unit tied to VSS only through the substrate, and LVS failed.
+     - major
+     - The sizer takes the fewest and largest units within 5% of the most capacitance (3 units of W 6 um and L 6 um).
+     - Open. The block itself is not mended for short units, and no test case holds it.
+   * - A trip sample on the RC-extracted sense cell takes about 32 core-seconds with KLU (108 without), over the 15 core-seconds that the CI budget allows.
+     - major
+     - KLU in the trip and kick decks. The 40 samples and the fault's 40 stay within the 25 minutes of CI on this machine.
+     - Listed as misses:trip_sample_budget in signoff/pending.
+   * - ngspice 45 applies no temperature coefficient to the res_xhigh_po body, so ss_cold and ff_hot differ from tt in the ladder only by the resistor corner.
+     - minor
+     - None in the design. The ladder's tap ratio does not depend on it, but the ladder current and the inputs' time constants at -40 C would be about 16% higher on silicon.
+     - The kit tables note (resistor table).
+
