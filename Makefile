@@ -1,8 +1,11 @@
 PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
 SPEC ?= specs/dldo.toml
 SIGNOFF ?= signoff/dldo.toml
+CROSSINGS ?= signoff/crossings.toml
+# shortest bench of each drawn cell
+CROSSING_BENCHES ?= offset trip
 
-.PHONY: all setup test characterise size views devices layout build commit-views signoff check check-extracted-delay
+.PHONY: all setup test characterise size views devices layout build commit-views signoff crossings check check-extracted-delay
 
 all: setup size build signoff check
 
@@ -46,6 +49,20 @@ commit-views:
 signoff: build
 	signoff run $(SIGNOFF)
 
+# not run by CI
+crossings: setup build
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $$($(PYTHON) -m athwart_sizer.crossings corners --configuration $(CROSSINGS)); do \
+		for bench in $(CROSSING_BENCHES); do \
+			OMP_NUM_THREADS=1 signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
+				> build/crossings/$$bench.$$corner.log 2>&1; \
+			echo "exit status $$?" >> build/crossings/$$bench.$$corner.log; \
+		done; \
+	done
+	$(PYTHON) -m athwart_sizer.crossings table $(CROSSING_BENCHES) --configuration $(CROSSINGS) \
+		--logs build/crossings --output doc/crossings.rst
+
 # OWN CHECKS
 check:
 	$(PYTHON) -m athwart_sizer checks delay --spec $(SPEC)
@@ -53,6 +70,10 @@ check:
 	signoff extract $(SIGNOFF) main_comparator
 	$(PYTHON) -m athwart_sizer checks supply --spec $(SPEC) --netlist build/extracted/main_comparator.spice
 	$(PYTHON) -m athwart_sizer checks offset build/signoff/dldo/report.json
+	signoff extract $(SIGNOFF) ladder sense
+	$(PYTHON) -m athwart_sizer checks ladder --spec $(SPEC) --netlist build/extracted/ladder.spice
+	$(PYTHON) -m athwart_sizer checks kick --spec $(SPEC) --netlist build/extracted/sense.spice
+	$(PYTHON) -m athwart_sizer checks trip build/signoff/dldo/report.json
 
 # listed in signoff/pending as misses:comparator_delay_extracted
 check-extracted-delay:

@@ -247,7 +247,11 @@ def with_supply(data, vin, vref):
 def test_supply_range(data, vin, inside):
     with_supply(data, vin, 0.88)
     if inside:
-        sized(data)
+        # at VIN 1.1 V the reference resistor misses the tap by 2%, and the kick share refuses that sizing
+        if vin == 1.1:
+            assert refusal(data).startswith("accuracy.systematic_mv: matched RC leaves")
+        else:
+            sized(data)
     else:
         assert refusal(data).startswith("supply.vin_v: ")
 
@@ -411,7 +415,8 @@ def test_interpolate_edges(x, inside):
 
 
 def test_corner_with_two_processes_is_refused(tmp_path):
-    shutil.copy(ROOT / "kit/pelgrom.csv", tmp_path)
+    for name in ("pelgrom.csv", "resistor.csv", "mos_capacitance.csv"):
+        shutil.copy(ROOT / "kit" / name, tmp_path)
     committed = (ROOT / "kit/drive.csv").read_text()
     text = committed.replace("ff_hot,ff,85,nfet,1,0.15,vt,,0.1,0,", "ff_hot,sf,85,nfet,1,0.15,vt,,0.1,0,")
     assert text != committed

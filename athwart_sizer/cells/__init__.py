@@ -1,4 +1,4 @@
-from athwart_sizer.cells import double_tail, main_comparator
+from athwart_sizer.cells import double_tail, ladder, main_comparator, sense
 
 # CELL INTERFACE
 # Each cell module gives NAME, PORTS and three functions.
@@ -7,11 +7,11 @@ from athwart_sizer.cells import double_tail, main_comparator
 #     every cell before it, by name. prediction joins the sizing file's
 #     prediction, and section, a report section or None, the sizing report.
 #   topology(sizes) returns the cell's entry of the sizing file.
-#   floorplan(layout, cell, devices, plans) draws the cell into layout and
+#   floorplan(layout, cell, devices, plans, cells) draws the cell into layout and
 #     returns its placement.CellPlan. Its subcells are already in plans.
 
 # children before parents
-ORDER = [double_tail, main_comparator]
+ORDER = [double_tail, main_comparator, ladder, sense]
 BY_NAME = {cell.NAME: cell for cell in ORDER}
 
 

@@ -433,5 +433,5 @@ def size(spec, tables, sized):
 # FLOORPLAN
 
 
-def floorplan(layout, cell, devices, plans):
+def floorplan(layout, cell, devices, plans, cells):
     return placement.place_rows(layout, cell, devices, plans)

@@ -81,5 +81,5 @@ def report(spec, core, prediction):
 # FLOORPLAN
 
 
-def floorplan(layout, cell, devices, plans):
+def floorplan(layout, cell, devices, plans, cells):
     return placement.place_rows(layout, cell, devices, plans)
