@@ -626,17 +626,22 @@ def root_mean_square(values):
     return math.sqrt(sum(value**2 for value in values) / len(values))
 
 
-def write_resistor(path, rows, command):
+def write_table(path, rows, command, method, columns):
+    """A kit table: its generator and method as comment lines, then the columns"""
     with open(path, "w", newline="") as handle:
-        handle.write(f"# {command}\n")
-        handle.write(f"# bias {RESISTOR_BIAS:g} V across each resistor with r1 and the substrate at 0 V, "
-                     f"nominal at L {listing(RESISTOR_LENGTHS)} um, {rows[0]['samples']} mismatch samples "
-                     f"at L {listing(RESISTOR_MISMATCH_LENGTHS)} um, capacitance from the ac current "
-                     f"at {CAP_FREQUENCY / 1e6:g} MHz\n")
+        handle.write(f"# {command}\n# {method}\n")
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(RESISTOR_COLUMNS)
+        writer.writerow(columns)
         for row in rows:
-            writer.writerow([number(row[column]) for column in RESISTOR_COLUMNS])
+            writer.writerow([number(row[column]) for column in columns])
+
+
+def write_resistor(path, rows, command):
+    method = (f"bias {RESISTOR_BIAS:g} V across each resistor with r1 and the substrate at 0 V, "
+              f"nominal at L {listing(RESISTOR_LENGTHS)} um, {rows[0]['samples']} mismatch samples "
+              f"at L {listing(RESISTOR_MISMATCH_LENGTHS)} um, capacitance from the ac current "
+              f"at {CAP_FREQUENCY / 1e6:g} MHz")
+    write_table(path, rows, command, method, RESISTOR_COLUMNS)
 
 
 # MOS CAPACITANCE
@@ -677,14 +682,9 @@ def mos_capacitance_rows(corners, lengths, folder, jobs, gates=MOS_CAPACITANCE_G
 
 
 def write_mos_capacitance(path, rows, command):
-    with open(path, "w", newline="") as handle:
-        handle.write(f"# {command}\n")
-        handle.write(f"# ac gate current at {CAP_FREQUENCY / 1e6:g} MHz over 2 pi f with drain, source and body "
-                     f"at 0 V, per um2 of drawn W L\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(MOS_CAPACITANCE_COLUMNS)
-        for row in rows:
-            writer.writerow([number(row[column]) for column in MOS_CAPACITANCE_COLUMNS])
+    method = (f"ac gate current at {CAP_FREQUENCY / 1e6:g} MHz over 2 pi f with drain, source and body "
+              f"at 0 V, per um2 of drawn W L")
+    write_table(path, rows, command, method, MOS_CAPACITANCE_COLUMNS)
 
 
 # READERS

@@ -89,7 +89,7 @@ def environment():
     return templating.environment(trim_blocks=True, lstrip_blocks=True)
 
 
-def read_json(path, what):
+def read_text(path, what):
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -98,9 +98,13 @@ def read_json(path, what):
     except OSError as error:
         raise CheckError(f"{what} {path} cannot be read ({error.strerror})") from None
     try:
-        text = data.decode("utf-8")
+        return data.decode("utf-8")
     except UnicodeDecodeError as error:
         raise CheckError(f"{what} {path} is not UTF-8 text (byte {error.start})") from None
+
+
+def read_json(path, what):
+    text = read_text(path, what)
     try:
         return json.loads(text)
     except json.JSONDecodeError as error:
@@ -655,17 +659,7 @@ def offset_table(result):
 
 
 def read_netlist(netlist):
-    path = Path(netlist)
-    try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise CheckError(f"netlist {path} is missing") from None
-    except OSError as error:
-        raise CheckError(f"netlist {path} cannot be read ({error.strerror})") from None
-    try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        raise CheckError(f"netlist {path} is not UTF-8 text (byte {error.start})") from None
+    return read_text(netlist, "netlist")
 
 
 def netlist_lines(text):

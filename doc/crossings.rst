@@ -78,6 +78,12 @@ A nominal run has no mismatch, so it shows the figure of a cell whose devices al
      - -12 to 12 mV
      - 40 (3sigma)
      - the corner's systematic figure, which must lie within the limit for the mean to, not the 3 sigma spread over 40 samples
+   * - vout_accuracy_mc
+     - sense
+     - trip.vout_error_mv
+     - -20 to 20 mV
+     - 40
+     - one point that every one of 40 samples must meet, not the spread of the samples
 
 Results
 -------
@@ -127,5 +133,40 @@ The cell works at a corner when its figure meets every row that a nominal figure
      - -0.9231 mV
      - comparator_offset_sigma, comparator_offset_spread
      - yes
+   * - ss_cold_low
+     - trip.vout_error_mv
+     - -1.896 mV
+     - vout_accuracy_mc
+     - yes
+   * - ff_hot_high
+     - trip.vout_error_mv
+     - -2.85 mV
+     - vout_accuracy_mc
+     - yes
+   * - ss_hot
+     - trip.vout_error_mv
+     - -2.373 mV
+     - vout_accuracy_mc
+     - yes
+   * - ff_cold
+     - trip.vout_error_mv
+     - -1.896 mV
+     - vout_accuracy_mc
+     - yes
+   * - sf
+     - trip.vout_error_mv
+     - -2.373 mV
+     - vout_accuracy_mc
+     - yes
+   * - fs
+     - trip.vout_error_mv
+     - -2.373 mV
+     - vout_accuracy_mc
+     - yes
+   * - ff_hot_low_vin
+     - trip.vout_error_mv
+     - -2.373 mV
+     - vout_accuracy_mc
+     - yes
 
-Of 7 figures, 0 failed to run or to read and 0 show a cell that no longer works.
+Of 14 figures, 0 failed to run or to read and 0 show a cell that no longer works.

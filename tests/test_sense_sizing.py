@@ -1,14 +1,14 @@
 import dataclasses
 import math
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from athwart_sizer import estimates, sizing
+from athwart_sizer import sizing
 from athwart_sizer.cells import ladder, sense
-from athwart_sizer.spec import load_spec, spec_from_dict
+from athwart_sizer.spec import load_spec
 from athwart_sizer.tables import Tables
+from test_sizing import data, refusal  # the specification fixture and the refusal helper
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = load_spec(ROOT / "specs/dldo.toml")
@@ -18,18 +18,6 @@ TABLES = Tables.load(ROOT / "kit")
 @pytest.fixture(scope="module")
 def sized():
     return sizing.size(SPEC, TABLES)
-
-
-@pytest.fixture
-def data():
-    with (ROOT / "specs/dldo.toml").open("rb") as stream:
-        return tomllib.load(stream)
-
-
-def refusal(data):
-    with pytest.raises(estimates.SizingError) as caught:
-        sizing.size(spec_from_dict(data), TABLES)
-    return str(caught.value)
 
 
 def with_ladder(spec, **changes):
