@@ -145,6 +145,8 @@ We ran the deck with ngspice 45 in batch mode, one thread, one folder per run, w
 
 The schematic trips agree at both corners to within the fine step. About 4 s of each sample is loading of the kit models. With the comparator's wiring resistance a sample exceeds the 15 core-seconds that the CI budget gives it, and the time goes mostly to the kit's res_xhigh_po model, whose body resistance is a voltage-dependent expression evaluated for all 55 units at every iteration. With plain resistors in their place the analysis ran eight times faster.
 
+On the RC-extracted sense cell of this release one sample took 108 core-seconds with the default solver and 32.5 with KLU (the same run of ``signoff sim signoff/dldo.toml trip --corner tt`` repeated by hand with ngspice in its folder, the same figure of -4.758 mV both ways), and the deck now selects KLU. That is still over the budget, which signoff/pending lists as misses:trip_sample_budget.
+
 On the same stand-in a source of +15 mV in series with the cell's VOUT moved both trips by -15.2 and -14.7 mV, and one of -15 mV by +15.1 mV each. A two-sample mismatch run through ``signoff sim --schematic`` at tt, with trip and sense added to a configuration that was not committed, read both samples and took about 14.3 core-seconds each.
 
 Tests
