@@ -308,12 +308,7 @@ def pelgrom_fit(rows):
 
 
 def write_pelgrom(path, rows, command):
-    with open(path, "w", newline="") as handle:
-        handle.write(f"# {command}\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(PELGROM_COLUMNS)
-        for row in rows:
-            writer.writerow([number(row[column]) for column in PELGROM_COLUMNS])
+    write_table(path, rows, command, None, PELGROM_COLUMNS)
 
 
 # DRIVE
@@ -484,12 +479,7 @@ def drive_rows(corners, kinds, lengths, folder, jobs):
 
 
 def write_drive(path, rows, command):
-    with open(path, "w", newline="") as handle:
-        handle.write(f"# {command}\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(DRIVE_COLUMNS)
-        for row in rows:
-            writer.writerow([number(row[column]) for column in DRIVE_COLUMNS])
+    write_table(path, rows, command, None, DRIVE_COLUMNS)
 
 
 def number(value):
@@ -627,9 +617,11 @@ def root_mean_square(values):
 
 
 def write_table(path, rows, command, method, columns):
-    """A kit table: its generator and method as comment lines, then the columns"""
+    """A kit table: its generator and any method as comment lines, then the columns"""
     with open(path, "w", newline="") as handle:
-        handle.write(f"# {command}\n# {method}\n")
+        handle.write(f"# {command}\n")
+        if method:
+            handle.write(f"# {method}\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(columns)
         for row in rows:

@@ -463,13 +463,7 @@ def single_measure(output, name):
     match = re.search(rf"^\s*{name}\s*=\s*(\S+)", output, re.MULTILINE)
     if not match:
         raise CheckError(f"measure {name} failed or is missing")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        raise CheckError(f"measure {name} is not a number: {match.group(1)!r}") from None
-    if not math.isfinite(value):
-        raise CheckError(f"measure {name} is not finite: {match.group(1)!r}")
-    return value
+    return number_text(match.group(1), f"measure {name}")
 
 
 def measured_window(output, name):
