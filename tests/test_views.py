@@ -75,8 +75,8 @@ def test_two_builds_are_byte_equal(built, tmp_path):
     assert views.main(["--out", str(tmp_path)]) == 0
     first = sorted(path.relative_to(built) for path in built.rglob("*") if path.is_file())
     second = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
-    # four netlists, four schematics and the symbols of the three subcells
-    assert first == second and len(first) == 11
+    # five netlists, five schematics and the symbols of the three subcells
+    assert first == second and len(first) == 13
     for path in first:
         text = (tmp_path / path).read_bytes()
         assert text == (built / path).read_bytes(), path

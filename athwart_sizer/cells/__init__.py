@@ -1,4 +1,4 @@
-from athwart_sizer.cells import double_tail, ladder, main_comparator, sense
+from athwart_sizer.cells import double_tail, ladder, main_comparator, ring_clock, sense
 
 # CELL INTERFACE
 # Each cell module gives NAME, PORTS and three functions.
@@ -11,7 +11,7 @@ from athwart_sizer.cells import double_tail, ladder, main_comparator, sense
 #     returns its placement.CellPlan. Its subcells are already in plans.
 
 # children before parents
-ORDER = [double_tail, main_comparator, ladder, sense]
+ORDER = [double_tail, main_comparator, ladder, ring_clock, sense]
 BY_NAME = {cell.NAME: cell for cell in ORDER}
 
 

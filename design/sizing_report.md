@@ -80,4 +80,4 @@ Predicted trip sigma at VOUT: 2.69 mV, the comparator's 1.998 mV divided by the 
 | File | Path | sha256 |
 |---|---|---|
 | Specification | specs/dldo.toml | f2c8d8101acf50205e988bf8fd21bbb3403e1e99acad0d29f90769aa75894aea |
-| Sizing file | design/sizing.json | a8ca03cdc11da6746808d5dd3baa8332c34a08e00adabb4f1648fa1340ba4709 |
+| Sizing file | design/sizing.json | 2fffb2151b92bd9db9680b6628d8ac8059501a4bcfe2ef66f49144a25f3e3939 |
