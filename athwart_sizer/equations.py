@@ -14,6 +14,7 @@ V_os_preamp, V_os_latch, dV_th, dS_over_S, dR_over_R = sympy.symbols(
 A_preamp, V_ov, A_VT, A_beta, WL = sympy.symbols("A_preamp V_ov A_VT A_beta WL", positive=True)
 sigma_load, sigma_latch, sigma_target = sympy.symbols("sigma_load sigma_latch sigma_target", nonnegative=True)
 R_1, R_2, R_3, R_4, V_OUT, V_REF = sympy.symbols("R_1 R_2 R_3 R_4 V_OUT V_REF", positive=True)
+t_pu, t_pd = sympy.symbols("t_inv_pu t_inv_pd", positive=True)
 
 # EQUATIONS (3), (4) AND (5)
 
@@ -42,6 +43,17 @@ TAPS = {tap: below / LADDER_TOTAL * V_OUT for tap, below in TAP_BELOW.items()}
 TAP_VOUT = {tap: V_REF * LADDER_TOTAL / below for tap, below in TAP_BELOW.items()}
 TAP_RESISTANCE = {tap: (LADDER_TOTAL - below) * below / LADDER_TOTAL for tap, below in TAP_BELOW.items()}
 
+# EQUATION (6)
+
+RING_STAGES = 11
+T_RES = 6 * t_pu + 5 * t_pd
+T_QUAN = 5 * t_pu + 6 * t_pd
+RING_PERIOD = T_RES + T_QUAN
+
+# the paper's own ring, for comparison only
+PAPER_RING = {"pull_up_ua": 1.3, "pull_down_ua": 1.4, "calculated_mhz": 8.13, "simulated_mhz": 8.0,
+              "boost_ratio": 6.25}
+
 EQUATIONS = {
     "comparator_delay (3)": COMPARATOR_DELAY,
     "offset (4)": OFFSET,
@@ -52,6 +64,9 @@ EQUATIONS = {
     **{f"ladder_{tap} (1)": form for tap, form in TAPS.items()},
     **{f"vout_at_{tap}": form for tap, form in TAP_VOUT.items()},
     **{f"tap_resistance_{tap}": form for tap, form in TAP_RESISTANCE.items()},
+    "T_res (6)": T_RES,
+    "T_quan (6)": T_QUAN,
+    "ring_period": RING_PERIOD,
 }
 
 
@@ -204,6 +219,38 @@ def tap_resistance(segments, tap):
     return above * below / (above + below)
 
 
+def _stages(stages):
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 3 or stages % 2 == 0:
+        raise ValueError(f"stages: must be an odd whole number of at least 3, not {stages!r}")
+    return stages
+
+
+def ring_phases(pull_up_delay, pull_down_delay, stages=RING_STAGES):
+    """Equation (6): (T_res, T_quan), the times a ring node spends low and high. An edge goes once
+    round the ring in each, so T_res holds one more pull-up than pull-down and T_quan the reverse."""
+    pull_up_delay = _positive("pull_up_delay", pull_up_delay)
+    pull_down_delay = _positive("pull_down_delay", pull_down_delay)
+    more = (_stages(stages) + 1) // 2
+    return more * pull_up_delay + (more - 1) * pull_down_delay, (more - 1) * pull_up_delay + more * pull_down_delay
+
+
+def ring_period(pull_up_delay, pull_down_delay, stages=RING_STAGES):
+    return sum(ring_phases(pull_up_delay, pull_down_delay, stages))
+
+
+def stage_delays(low_time, high_time, stages=RING_STAGES):
+    """The inverse of equation (6): (t_pu, t_pd) from a node's low and high times."""
+    low_time = _positive("low_time", low_time)
+    high_time = _positive("high_time", high_time)
+    more = (_stages(stages) + 1) // 2
+    pull_up = (more * low_time - (more - 1) * high_time) / stages
+    pull_down = (more * high_time - (more - 1) * low_time) / stages
+    if pull_up <= 0 or pull_down <= 0:
+        raise ValueError(f"high_time: a node low for {low_time:g} and high for {high_time:g} has no positive "
+                         f"stage delays in a ring of {stages}")
+    return pull_up, pull_down
+
+
 # COMMAND
 
 
@@ -212,4 +259,8 @@ def main(argv):
     parser.parse_args(argv)
     for name, expression in EQUATIONS.items():
         print(f"{name} = {expression}")
+    paper = PAPER_RING
+    print(f"paper's ring, for comparison only: {paper['pull_up_ua']:g} uA pull-up and {paper['pull_down_ua']:g} uA "
+          f"pull-down give {paper['calculated_mhz']:g} MHz by equation (6) ({paper['simulated_mhz']:g} MHz simulated), "
+          f"steady to boosted 1:{paper['boost_ratio']:g}")
     return 0

@@ -373,3 +373,61 @@ def test_main_prints_every_equation(capsys):
     printed = capsys.readouterr().out
     for name in equations.EQUATIONS:
         assert name in printed
+
+
+# EQUATION (6)
+
+
+def test_ring_phases_by_hand():
+    # 2 ns up and 3 ns down: low 6*2 + 5*3 = 27 ns, high 5*2 + 6*3 = 28 ns
+    low, high = equations.ring_phases(2e-9, 3e-9)
+    assert low == pytest.approx(27e-9) and high == pytest.approx(28e-9)
+    assert equations.ring_period(2e-9, 3e-9) == pytest.approx(55e-9)
+
+
+def test_ring_phases_swapped_keep_the_period():
+    low, high = equations.ring_phases(3e-9, 6e-9)
+    swapped_low, swapped_high = equations.ring_phases(6e-9, 3e-9)
+    assert low + high == pytest.approx(swapped_low + swapped_high)
+    # duty moves by (5a + 6b) / (6a + 5b) with b = 2a
+    assert (high / (low + high)) / (swapped_high / (low + high)) == pytest.approx(17 / 16)
+    assert high / swapped_high == pytest.approx((5 * 3 + 6 * 6) / (6 * 3 + 5 * 6))
+
+
+def test_ring_phases_against_sympy():
+    values = {equations.t_pu: 1.7e-9, equations.t_pd: 4.1e-9}
+    low, high = equations.ring_phases(1.7e-9, 4.1e-9)
+    assert float(equations.T_RES.subs(values)) == pytest.approx(low)
+    assert float(equations.T_QUAN.subs(values)) == pytest.approx(high)
+
+
+def test_stage_delays_invert_ring_phases():
+    for up, down in ((2e-9, 5e-9), (5e-9, 2e-9)):
+        assert equations.stage_delays(*equations.ring_phases(up, down)) == pytest.approx((up, down))
+    assert equations.stage_delays(*equations.ring_phases(1.0, 2.0, stages=5), stages=5) == pytest.approx((1.0, 2.0))
+
+
+def test_stage_delays_refuse_impossible_duty():
+    # a node high for twice its low time cannot come from positive delays in 11 stages
+    with pytest.raises(ValueError, match="high_time"):
+        equations.stage_delays(10e-9, 20e-9)
+
+
+@pytest.mark.parametrize("bad", [None, "2n", float("nan"), -1e-9, 0.0, True])
+def test_ring_phases_refuse_garbled_delay(bad):
+    with pytest.raises(ValueError, match="pull_up_delay"):
+        equations.ring_phases(bad, 1e-9)
+    with pytest.raises(ValueError, match="pull_down_delay"):
+        equations.ring_phases(1e-9, bad)
+
+
+@pytest.mark.parametrize("stages", [10, 1, 11.0, "11", None])
+def test_ring_phases_refuse_garbled_stages(stages):
+    with pytest.raises(ValueError, match="stages"):
+        equations.ring_phases(1e-9, 1e-9, stages=stages)
+
+
+def test_main_prints_the_paper_ring_for_comparison(capsys):
+    equations.main([])
+    printed = capsys.readouterr().out
+    assert "8.13 MHz" in printed and "1:6.25" in printed
