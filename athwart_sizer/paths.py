@@ -11,6 +11,7 @@ KIT_TABLES = Path("kit")
 DESIGN = Path("design")
 SIZING = DESIGN / "sizing.json"
 SIZING_REPORT = DESIGN / "sizing_report.md"
+DECISION = DESIGN / "decision.csv"
 BENCHES = Path("benches")
 
 # BUILT FILES

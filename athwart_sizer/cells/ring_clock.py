@@ -1,9 +1,15 @@
-from athwart_sizer import placement
+import math
+
+from athwart_sizer import equations, paths, placement
+from athwart_sizer.cells import double_tail
+from athwart_sizer.estimates import SHORT, SizingError, drain_cap, gate_cap, triode_current
 from athwart_sizer.topology import device
 
 NAME = "ring_clock"
 PORTS = ["VDD", "VSS", "VREF", "VH", "VL", "UNDER", "OVER", "EN", "CLK"]
 STAGES = 11
+NOMINAL = "tt"
+DECISION_INPUT_V = 1e-3
 
 # UNIT STAGE
 # Every ring current is a whole number of VREF-gated units. The pull-down of
@@ -90,10 +96,45 @@ def topology(sizes):
             device(f"MBP{index}", "pfet", nets[index], nets[index - 1], "VDD", (p_width, 0.15), "buffer"),
             device(f"MBN{index}", "nfet", nets[index], nets[index - 1], "VSS", (n_width, 0.15), "buffer"),
         ]
-    return {"ports": PORTS, "devices": devices}
+    entry = {"ports": PORTS, "devices": devices}
+    for key in ("clock_load", "comparator_output"):
+        if key in sizes:
+            entry[key] = sizes[key]
+    return entry
 
 
 # SIZING
+
+# steady rate at the nominal corner, share of the specification's
+STEADY_TOLERANCE = 0.25
+REFERENCE_UNITS = (1, 2, 3)
+PULL_DOWN_UNITS = (1, 2, 3)
+MAX_TAIL_UNITS = 24
+# Stage and unit currents are read at this drain voltage. The pull-down's
+# swings during an edge and the reference's sits at PB.
+UNIT_VDS = 0.4
+HIGH_PHASE_MARGIN = 0.25  # over the buffered decision and the setup
+BOOST_STEP_V = 0.1  # tap below or above VREF in the bench's boost cases
+PAIR_SLOPE = 1.4  # subthreshold slope factor of the boost pair
+
+# CLOCK LOAD
+REGISTER_BITS = 40
+REGISTER_CELL = "sky130_fd_sc_hd__dfrtn_1"
+REGISTER_CLOCK_FF = 1.789  # CLK_N, the kit Liberty at tt 1.8 V
+CLOCK_WIRING_FF = 50.0
+
+# START-UP ESTIMATE
+# The coarse array is not sized yet. Its first estimate carries the largest
+# load with this margin at the slow corner in this many units, one more unit
+# on at each cycle of the ceiling. The fine loop then needs about half its
+# first-estimate span of steady cycles.
+COARSE_MARGIN = 1.3
+COARSE_UNITS = 20
+COARSE_LENGTH = 0.15
+HANDOVER_CYCLES = 12
+STARTUP_SHARE = 0.8  # of the start-up limit
+STARTUP_BAND_V = 0.02
+STARTUP_STEPS = 20000
 
 
 def first_sizes():
@@ -117,8 +158,312 @@ def first_sizes():
     }
 
 
+def thermal_voltage(temperature_c):
+    return 8.617333e-5 * (temperature_c + 273.15)
+
+
+def pair_share(spec, corner, step):
+    """Share of a boost tail that reaches PB with one gate step volts above the other, subthreshold"""
+    slope = PAIR_SLOPE * thermal_voltage(spec.corner(corner).temperature_c)
+    return 1.0 / (1.0 + math.exp(-step / slope))
+
+
+def unit_current(spec, tables, corner):
+    return tables.ring_unit_current(corner, spec.vref, UNIT_VDS) * 1e-6
+
+
+def ring_point(tables, corner, pull_up, pull_down, pull_down_units):
+    """(t_pu, t_pd) and (CLK high, CLK low), all in s. CLK is a ring node inverted, so it is high while the
+    node is low, for T_res of equation (6)."""
+    up_ns, down_ns = tables.ring_stage(corner, pull_up * 1e6, pull_down * 1e6, pull_down_units)
+    return (up_ns * 1e-9, down_ns * 1e-9), equations.ring_phases(up_ns * 1e-9, down_ns * 1e-9)
+
+
+def clock_load(spec, tables, comparator):
+    """CLK's load in F at tt: the comparator's clocked gates, the register bits' clock pins and wiring"""
+    gates = [("nfet", comparator["tail1"]), ("pfet", comparator["precharge"]), ("pfet", comparator["precharge"]),
+             ("pfet", comparator["logic_p"]), ("nfet", comparator["logic_n"])]
+    comparator_f = sum(gate_cap(tables, "tt", kind, size) for kind, size in gates) * 1e-15
+    registers_f = REGISTER_BITS * REGISTER_CLOCK_FF * 1e-15
+    return {"comparator_ff": round(comparator_f * 1e15, 2), "register_bits": REGISTER_BITS,
+            "register_cell": REGISTER_CELL, "register_clock_pin_ff": REGISTER_CLOCK_FF,
+            "wiring_ff": CLOCK_WIRING_FF,
+            "total_ff": round((comparator_f + registers_f) * 1e15 + CLOCK_WIRING_FF, 2)}
+
+
+def switched_capacitance(tables, corner, sizes, load_ff):
+    """Charge per CLK period over VDD in F: every ring node, the buffer's nodes and the CLK load"""
+    node = (gate_cap(tables, corner, "pfet", sizes["inverter_p"]) + gate_cap(tables, corner, "nfet", sizes["inverter_n"])
+            + drain_cap(tables, corner, "pfet", sizes["inverter_p"]) + drain_cap(tables, corner, "nfet", sizes["inverter_n"]))
+    buffer = 0.0
+    stages = sizes["buffer"]
+    for index, (p_width, n_width) in enumerate(stages):
+        buffer += drain_cap(tables, corner, "pfet", (p_width, SHORT)) + drain_cap(tables, corner, "nfet", (n_width, SHORT))
+        buffer += gate_cap(tables, corner, "pfet", (p_width, SHORT)) + gate_cap(tables, corner, "nfet", (n_width, SHORT))
+    return (STAGES * node + buffer) * 1e-15 + load_ff * 1e-15
+
+
+def coarse_unit_current(spec, tables, corner):
+    """First estimate of one coarse pfet unit at VSD = VIN - VOUT, the units sized at the weakest corner"""
+    dropout = spec.vin - spec.vout
+    weakest = min(triode_current(spec, tables, name, "pfet", (1.0, COARSE_LENGTH), dropout) for name in names(spec))
+    width = COARSE_MARGIN * spec.load.max_ma * 1e-3 / (weakest * 1e-6) / COARSE_UNITS
+    return triode_current(spec, tables, corner, "pfet", (width, COARSE_LENGTH), dropout) * 1e-6
+
+
+def startup_estimate(spec, unit, ceiling_hz):
+    """Time for VOUT to come within the band of its target from 0 V at the largest load, one coarse unit more
+    at each ceiling cycle, each unit a current source. The load is iload * min(1, VOUT / target)."""
+    capacitance = spec.output.capacitance_pf * 1e-12
+    load = spec.load.max_ma * 1e-3
+    target = spec.vout - STARTUP_BAND_V
+    step = 1.0 / ceiling_hz / 20
+    voltage, time = 0.0, 0.0
+    for _ in range(STARTUP_STEPS * 20):
+        units = min(COARSE_UNITS, math.floor(time * ceiling_hz))
+        voltage += (units * unit - load * min(1.0, voltage / spec.vout)) / capacitance * step
+        voltage = max(voltage, 0.0)
+        time += step
+        if voltage >= target:
+            return time
+    return math.inf
+
+
+def names(spec):
+    return [corner.name for corner in spec.corners]
+
+
+def evaluate(spec, tables, sizes, load_ff, corner):
+    """Steady, boosted and ceiling figures at one corner"""
+    unit = unit_current(spec, tables, corner)
+    reference, down_units, tail = sizes["reference_units"], sizes["pull_down_units"], sizes["tail_units"]
+    pull_down = down_units * unit
+    steady_up = reference * unit
+    steady_delays, (steady_high, steady_low) = ring_point(tables, corner, steady_up, pull_down, down_units)
+    boost_up = (reference + tail * pair_share(spec, corner, BOOST_STEP_V * spec.ladder.tap_ratio)) * unit
+    _, (boost_high, boost_low) = ring_point(tables, corner, boost_up, pull_down, down_units)
+    ceiling_up = (reference + tail) * unit
+    ceiling_delays, (ceiling_high, ceiling_low) = ring_point(tables, corner, ceiling_up, pull_down, down_units)
+    steady_hz = 1.0 / (steady_high + steady_low)
+    supply = reference * unit + switched_capacitance(tables, corner, sizes, load_ff) * spec.vin * steady_hz
+    return {
+        "unit_ua": unit * 1e6,
+        "pull_up_ua": steady_up * 1e6,
+        "pull_down_ua": pull_down * 1e6,
+        "t_pu_ns": steady_delays[0] * 1e9,
+        "t_pd_ns": steady_delays[1] * 1e9,
+        "steady_mhz": steady_hz / 1e6,
+        "steady_high_ns": steady_high * 1e9,
+        "duty": steady_high * steady_hz,
+        "boost_mhz": 1e-6 / (boost_high + boost_low),
+        "ceiling_mhz": 1e-6 / (ceiling_high + ceiling_low),
+        "high_ns": ceiling_high * 1e9,
+        "ceiling_t_pu_ns": ceiling_delays[0] * 1e9,
+        "ceiling_t_pd_ns": ceiling_delays[1] * 1e9,
+        "supply_ua": supply * 1e6,
+    }
+
+
+def steady_bounds(spec, tables, figures, comparator_supply_ua):
+    """(least, greatest) steady rate in Hz at each corner. The least finishes the hand-over within its share
+    of the start-up time after the coarse ramp at the ceiling. The greatest keeps the ring and the comparator
+    inside their quiescent shares."""
+    bounds = {}
+    limit = spec.targets.startup_time_us * 1e-6 * STARTUP_SHARE
+    for corner, figure in figures.items():
+        ramp = startup_estimate(spec, coarse_unit_current(spec, tables, corner), figure["ceiling_mhz"] * 1e6)
+        least = HANDOVER_CYCLES / (limit - ramp) if ramp < limit else math.inf
+        static = figure["pull_up_ua"]
+        per_hz = (figure["supply_ua"] - static) / (figure["steady_mhz"] * 1e6)
+        ring_most = (spec.quiescent.ring_and_mirror_ua - static) / per_hz if per_hz > 0 else math.inf
+        comparator_most = spec.quiescent.comparators_ua / comparator_supply_ua * spec.steady_clock_hz
+        bounds[corner] = (least, min(ring_most, comparator_most), ramp)
+    return bounds
+
+
+def decision_need(decision, corner):
+    row = decision[corner]
+    return (row["decision_ns"] + row["setup_ns"]) * (1 + HIGH_PHASE_MARGIN)
+
+
+def choose(spec, tables, decision, load_ff, comparator_supply_ua):
+    """Reference and pull-down units with the nominal steady rate nearest the specification's, the pull-up
+    the slower edge at every corner and the steady rate inside its bounds. Then the most tail units whose
+    ceiling keeps the high phase over the buffered decision and setup, with margin, at every corner, and
+    under the specification's ceiling for which the comparator was sized."""
+    target = spec.steady_clock_hz / 1e6
+    refusals = []
+    candidates = []
+    for reference in REFERENCE_UNITS:
+        for down_units in PULL_DOWN_UNITS:
+            sizes = {**first_sizes(), "reference_units": reference, "pull_down_units": down_units, "tail_units": 0}
+            figures = {corner: evaluate(spec, tables, sizes, load_ff, corner) for corner in names(spec)}
+            nominal = figures[NOMINAL]["steady_mhz"]
+            if abs(nominal / target - 1) > STEADY_TOLERANCE:
+                refusals.append(f"{reference} reference and {down_units} pull-down units run {nominal:.2f} MHz")
+                continue
+            if any(figure["t_pu_ns"] <= figure["t_pd_ns"] for figure in figures.values()):
+                refusals.append(f"{reference} reference and {down_units} pull-down units leave the pull-down "
+                                f"the slower edge")
+                continue
+            candidates.append((abs(nominal - target), reference, down_units))
+    if not candidates:
+        raise SizingError(f"clock.steady_mhz: no ring of the unit stage runs within {STEADY_TOLERANCE:.0%} of "
+                          f"{target:g} MHz at {NOMINAL} with the pull-up the slower edge ({'; '.join(refusals)})")
+    _, reference, down_units = min(candidates)
+    best = None
+    for tail in range(1, MAX_TAIL_UNITS + 1):
+        sizes = {**first_sizes(), "reference_units": reference, "pull_down_units": down_units, "tail_units": tail}
+        figures = {corner: evaluate(spec, tables, sizes, load_ff, corner) for corner in names(spec)}
+        fits = all(figure["high_ns"] >= decision_need(decision, corner)
+                   and figure["ceiling_mhz"] <= spec.corner(corner).clock_ceiling_mhz
+                   for corner, figure in figures.items())
+        if not fits:
+            break
+        best = (sizes, figures)
+    if best is None:
+        sizes = {**first_sizes(), "reference_units": reference, "pull_down_units": down_units, "tail_units": 1}
+        figures = {corner: evaluate(spec, tables, sizes, load_ff, corner) for corner in names(spec)}
+        worst = min(figures, key=lambda corner: figures[corner]["high_ns"] - decision_need(decision, corner))
+        raise SizingError(
+            f"comparator.decision_input_mv: with one tail unit the high phase at {worst} is "
+            f"{figures[worst]['high_ns']:.1f} ns against {decision_need(decision, worst):.1f} ns of buffered "
+            f"decision and setup with {HIGH_PHASE_MARGIN:.0%} margin, or the ceiling passes the corner's "
+            f"clock_ceiling_mhz")
+    sizes, figures = best
+    bounds = steady_bounds(spec, tables, figures, comparator_supply_ua)
+    for corner, (least, most, _) in bounds.items():
+        steady = figures[corner]["steady_mhz"] * 1e6
+        if steady < least:
+            raise SizingError(f"clock.steady_mhz: the steady rate at {corner} ({steady / 1e6:.2f} MHz) is under the "
+                              f"{least / 1e6:.2f} MHz that finishes start-up within {STARTUP_SHARE:.0%} of "
+                              f"{spec.targets.startup_time_us:g} us")
+        if steady > most:
+            raise SizingError(f"quiescent.ring_and_mirror_ua: the steady rate at {corner} ({steady / 1e6:.2f} MHz) "
+                              f"passes the {most / 1e6:.2f} MHz that the ring's and comparator's shares allow")
+    return sizes, figures, bounds
+
+
+def metastability(decision, corner, high_ns):
+    """Input in V below which Q is not settled at the falling edge, from the latch's time constant and the time
+    left after a decision on the 1 mV input and the setup"""
+    row = decision[corner]
+    left = high_ns - row["decision_ns"] - row["setup_ns"]
+    return DECISION_INPUT_V * math.exp(-left / row["tau_ns"]) if left > 0 else DECISION_INPUT_V
+
+
 def size(spec, tables, sized):
-    return first_sizes(), {}, None
+    comparator = sized[double_tail.NAME]
+    from athwart_sizer import decision as decision_table
+    decision = decision_table.read(paths.DECISION)
+    missing = [corner for corner in names(spec) if corner not in decision]
+    if missing:
+        raise SizingError(f"corner: {paths.DECISION} holds no decision time at {', '.join(missing)}")
+    load = clock_load(spec, tables, comparator["sizes"])
+    comparator_supply = comparator["prediction"]["supply_ua_steady"]
+    sizes, figures, bounds = choose(spec, tables, decision, load["total_ff"], comparator_supply)
+    sizes["clock_load"] = load
+    sizes["comparator_output"] = {key: decision[NOMINAL][key] for key in ("buffer", "load")}
+    rounded = {}
+    for key in figures[NOMINAL]:
+        rounded[key] = {corner: round(figure[key], 4 if key == "duty" else 3) for corner, figure in figures.items()}
+    rounded["steady_min_mhz"] = {corner: round(least / 1e6, 3) for corner, (least, _, _) in bounds.items()}
+    rounded["steady_max_mhz"] = {corner: round(most / 1e6, 3) for corner, (_, most, _) in bounds.items()}
+    rounded["startup_ramp_us"] = {corner: round(ramp * 1e6, 3) for corner, (_, _, ramp) in bounds.items()}
+    rounded["ceiling_max_mhz"] = {corner: round(ceiling_limit(tables, sizes, decision, corner, spec), 3)
+                                  for corner in names(spec)}
+    rounded["decision_ns"] = {corner: decision[corner]["decision_ns"] for corner in names(spec)}
+    rounded["setup_ns"] = {corner: decision[corner]["setup_ns"] for corner in names(spec)}
+    rounded["high_margin_ns"] = {corner: round(figures[corner]["high_ns"] - decision[corner]["decision_ns"]
+                                               - decision[corner]["setup_ns"], 3) for corner in names(spec)}
+    rounded["tau_ns"] = {corner: decision[corner]["tau_ns"] for corner in names(spec)}
+    rounded["unsettled_input_uv"] = {corner: round(metastability(decision, corner, figures[corner]["high_ns"]) * 1e6, 4)
+                                     for corner in names(spec)}
+    rounded["steady_unsettled_input_uv"] = {
+        corner: round(metastability(decision, corner, figures[corner]["steady_high_ns"]) * 1e6, 6)
+        for corner in names(spec)}
+    prediction = {"ring_clock": rounded}
+    return sizes, prediction, report(spec, sizes, rounded, decision)
+
+
+def ceiling_limit(tables, sizes, decision, corner, spec):
+    """Fastest CLK in MHz whose high phase holds the buffered decision and setup with margin: the boosted
+    pull-up current at which the high phase meets the need, searched between the steady and a large current"""
+    unit = unit_current(spec, tables, corner)
+    need = decision_need(decision, corner) * 1e-9
+    down_units = sizes["pull_down_units"]
+    pull_down = down_units * unit
+    low, high = sizes["reference_units"] * unit, (sizes["reference_units"] + MAX_TAIL_UNITS) * unit
+
+    def phases(pull_up):
+        return ring_point(tables, corner, pull_up, pull_down, down_units)[1]
+
+    if phases(high)[0] >= need:
+        return 1e-6 / sum(phases(high))
+    if phases(low)[0] < need:
+        return 1e-6 / sum(phases(low))
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        if phases(middle)[0] >= need:
+            low = middle
+        else:
+            high = middle
+    return 1e-6 / sum(phases(low))
+
+
+def report(spec, sizes, figures, decision):
+    load = sizes["clock_load"]
+    rows = [
+        "## Ring clock",
+        "",
+        f"Eleven current-starved stages. Every current is a whole number of nfet_01v8 units W "
+        f"{sizes['current_unit'][0]} um, L {sizes['current_unit'][1]} um with the gate at VREF: "
+        f"{sizes['pull_down_units']} per stage pull down, {sizes['reference_units']} feed the pull-ups through PB, "
+        f"and each boost pair has a tail of {sizes['tail_units']}. The boost adds pull-up current only. "
+        f"CLK is a ring node inverted, so its high phase is T_res of equation (6), 6 t_pu + 5 t_pd. "
+        f"Stage delays are from kit/ring_stage.csv and the unit current from kit/ring_current.csv at VDS "
+        f"{UNIT_VDS:g} V.",
+        "",
+        f"CLK drives {load['total_ff']} fF: the main comparator's clocked gates ({load['comparator_ff']} fF), "
+        f"{load['register_bits']} {load['register_cell']} clock pins at {load['register_clock_pin_ff']} fF and "
+        f"{load['wiring_ff']:g} fF of wiring.",
+        "",
+        "| Corner | Unit (uA) | t_pu, t_pd (ns) | Steady (MHz) | Duty | Boost (MHz) | Ceiling (MHz) | "
+        "High phase at the ceiling (ns) | Supply, steady (uA) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in figures["steady_mhz"]:
+        rows.append(
+            f"| {corner} | {figures['unit_ua'][corner]:.3f} | {figures['t_pu_ns'][corner]:.2f}, "
+            f"{figures['t_pd_ns'][corner]:.2f} | {figures['steady_mhz'][corner]:.2f} | {figures['duty'][corner]:.3f} | "
+            f"{figures['boost_mhz'][corner]:.2f} | {figures['ceiling_mhz'][corner]:.2f} | "
+            f"{figures['high_ns'][corner]:.2f} | {figures['supply_ua'][corner]:.2f} |")
+    rows += [
+        "",
+        f"Bounds of the steady rate: the least finishes the coarse ramp at the ceiling and {HANDOVER_CYCLES} steady "
+        f"cycles within {STARTUP_SHARE:.0%} of the {spec.targets.startup_time_us:g} us start-up limit (first "
+        f"estimate with {COARSE_UNITS} coarse units), the greatest keeps the ring within "
+        f"{spec.quiescent.ring_and_mirror_ua:g} uA and the comparator within {spec.quiescent.comparators_ua:g} uA. "
+        f"The ceiling must leave the high phase {HIGH_PHASE_MARGIN:.0%} over the buffered decision and the "
+        f"register setup (design/decision.csv) and stay under the specification's clock ceiling.",
+        "",
+        "| Corner | Coarse ramp (us) | Steady bounds (MHz) | Ceiling limit (MHz) | Decision (ns) | Setup (ns) | "
+        "High-phase margin (ns) | Latch tau (ns) | Unsettled below, ceiling (uV) | Unsettled below, steady (uV) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in figures["steady_mhz"]:
+        rows.append(
+            f"| {corner} | {figures['startup_ramp_us'][corner]:.3f} | {figures['steady_min_mhz'][corner]:.2f} to "
+            f"{figures['steady_max_mhz'][corner]:.2f} | {figures['ceiling_max_mhz'][corner]:.2f} | "
+            f"{figures['decision_ns'][corner]:g} | {figures['setup_ns'][corner]:g} | "
+            f"{figures['high_margin_ns'][corner]:.2f} | {figures['tau_ns'][corner]:g} | "
+            f"{figures['unsettled_input_uv'][corner]:.3g} | {figures['steady_unsettled_input_uv'][corner]:.3g} |")
+    rows += [
+        "",
+        "An input under the unsettled figure leaves Q or QB short of its rail at the falling edge, from the latch's "
+        "time constant and the time left after the 1 mV decision and the setup.",
+    ]
+    return "\n".join(rows)
 
 
 # FLOORPLAN
