@@ -354,11 +354,13 @@ def metastability(decision, corner, high_ns):
 
 def size(spec, tables, sized):
     comparator = sized[double_tail.NAME]
+    # imported here, because the decision table's reader leans on the checks, which lean on the cells
     from athwart_sizer import decision as decision_table
-    decision = decision_table.read(paths.DECISION)
-    missing = [corner for corner in names(spec) if corner not in decision]
-    if missing:
-        raise SizingError(f"corner: {paths.DECISION} holds no decision time at {', '.join(missing)}")
+    from athwart_sizer.checks import CheckError
+    try:
+        decision = decision_table.read_table(paths.DECISION, names(spec))
+    except CheckError as error:
+        raise SizingError(f"corner: {error}") from None
     load = clock_load(spec, tables, comparator["sizes"])
     comparator_supply = comparator["prediction"]["supply_ua_steady"]
     sizes, figures, bounds = choose(spec, tables, decision, load["total_ff"], comparator_supply)
