@@ -427,6 +427,10 @@ def stage_row(layout, cell_entry, devices):
     units = {}
     for unit in units_of(cell_entry):
         units.setdefault(unit.device, []).append(unit)
+    needed = [f"{prefix}{stage}" for stage in range(1, STAGES + 1) for prefix in ("MPS", "MPI", "MNI", "MNS")]
+    missing = [device for device in needed + ["MPEN", "MNEN"] if device not in units]
+    if missing:
+        raise LayoutError(f"{name}: no {', '.join(missing)} in the stage row")
     cell = layout.create_cell(name)
 
     # MEASURE
@@ -478,6 +482,7 @@ def stage_row(layout, cell_entry, devices):
                               doubled_axis=bounds.left + bounds.right, mirror={port: port for port in columns},
                               area_um2=bounds.width() * bounds.height() * layout.dbu ** 2,
                               devices=len(nfets) + len(pfets), straps=straps,
+                              centres={part.unit.name: part.ring.left + part.ring.right for part in nfets + pfets},
                               spans={"stages": (row_left, row_right)})
 
 
