@@ -1,0 +1,64 @@
+Ring clock
+==========
+
+The ring clock is an eleven-stage current-starved ring whose pull-up and pull-down currents are whole numbers of VREF-gated units. Its topology and sizing live in athwart_sizer/cells/ring_clock.py. This note covers the layout.
+
+Layout
+------
+
+The eleven stages stand in one row of columns, drawn as the subcell ring_clock_stages. Each column holds one stage. The pull-down units are stacked at the foot and share their tap bars, the inverter nfet sits on top of them, and the pull-up units stand beside the inverter pfet in a band of n-well across the row. Stage 1 adds the enable nfet beside its inverter nfet and the enable pfet beside its inverter pfet.
+
+The columns run in the order 1, 11, 2, 10, 3, 9, 4, 8, 5, 7, 6 from left to right. Every link then spans at most two columns, and the return from N11 to N1 spans one. The links and EN run on met3 in a band between the nfets and the pfets, where tracks whose spans overlap take separate levels. VSS and VREF run on met3 along the foot of the row, VDD along the pfet tap bars and PB above the pfets. Each terminal reaches its track on a met2 lane. The tap rings of one column are joined by li, and the p+ and n+ implants and the n-well are filled across the narrow gaps between devices.
+
+The mirror with its switches, the two boost pairs with their tails, the enable inverter and the CLK buffer are placed above the row by the shared row placer, which meets the row's VDD, VSS, VREF, PB, EN and N11 on met4 straps at the top of the subcell. Every count and width comes from the sizing file, so a change of pull_up_units, pull_down_units, reference_units, tail_units or a width moves the floorplan with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - Stage row (ring_clock_stages)
+     - 65.5 um by 18.1 um, 1183 um2
+   * - Whole cell
+     - 75.0 um by 76.5 um, 5734.9 um2 (the row placer alone drew 23770 um2)
+   * - DRC
+     - no violation in the kit's KLayout deck nor in Magic's full rules
+   * - LVS
+     - 86 devices and 9 ports match
+   * - Wiring after extraction
+     - 514.6 fF and 3616 resistors
+
+The figures come from ``make layout`` and ``signoff run signoff/dldo.toml --only drawn`` on the first sizes of the cell. The parts above the row take three quarters of the area, so they are the next thing to draw by hand.
+
+Planted fault
+-------------
+
+The fault ring_stage_open (tests/faults/ring_stage_open.patch) leaves the source strips of the pull-up units of stage 6 off the VDD tap ring. SP6 then has no supply, while every gate is still driven. The faulty layout fails LVS, so ``signoff extract`` writes no netlist for it. We simulated the C-only netlist that Magic extracted in that LVS run instead, with its port labels renamed in the cell's port order. The clean cell was simulated from ``signoff extract signoff/dldo.toml ring_clock``.
+
+The deck tests/cases/ring_stage_open.sp drives VREF at 0.88 V, VH at 0.93 V and VL at 0.83 V from ideal sources, holds UNDER and OVER low and raises EN at 10 ns. It runs for 3 us in plain ngspice with one thread, from a folder that holds the corner's kit section (corner.spice) and the netlist (netlist.spice). The table gives the CLK swing and the mean supply current over the last microsecond.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK swing, fault
+     - Supply, fault
+     - CLK swing, clean
+     - Supply, clean
+   * - tt
+     - 0.28 uV
+     - 1.19 uA
+     - 1.26 V
+     - 3.52 uA
+   * - ss_cold
+     - 0.14 uV
+     - 0.83 uA
+     - 1.25 V
+     - 2.11 uA
+   * - ff_hot
+     - 0.26 uV
+     - 1.80 uA
+     - 1.27 V
+     - 5.58 uA
+
+With the fault the ring stops at every corner with CLK held low, while the clean cell runs. The fault has no [[fault]] entry yet, because it must fail startup_time on the whole regulator.
