@@ -4,9 +4,9 @@ import klayout.db as db
 
 from athwart_sizer import placement
 from athwart_sizer.devices import units_of
-from athwart_sizer.placement import (GRID, LayoutError, Painter, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH,
+from athwart_sizer.placement import (LayoutError, Painter, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH,
                                      VIA1_PAD_LONG, VIA1_PAD_SHORT, snap)
-from athwart_sizer.technology import LI, MET1, MET4, NWELL, PSDM
+from athwart_sizer.technology import LI, MET1, NWELL, PSDM
 from athwart_sizer.topology import device
 
 NAME = "ring_clock"
@@ -141,7 +141,6 @@ TRACK_GAP = 400
 IMPLANT_CLOSING = 250  # fills implant gaps under twice this
 WELL_CLOSING = 700
 BRIDGE = 170
-STRAP_PITCH = 800
 ROW_PORTS = ["VDD", "VSS", "VREF", "PB", "EN", node(TAPPED_STAGE)]
 
 
