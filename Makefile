@@ -73,6 +73,7 @@ check:
 	signoff extract $(SIGNOFF) ladder sense
 	$(PYTHON) -m athwart_sizer checks ladder --spec $(SPEC) --netlist build/extracted/ladder.spice
 	$(PYTHON) -m athwart_sizer checks kick --spec $(SPEC) --netlist build/extracted/sense.spice
+	$(PYTHON) -m athwart_sizer checks ceiling --spec $(SPEC) --netlist build/extracted/sense.spice
 	$(PYTHON) -m athwart_sizer checks trip build/signoff/dldo/report.json
 
 # listed in signoff/pending as misses:comparator_delay_extracted
