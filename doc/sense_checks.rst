@@ -1,7 +1,7 @@
 Sense checks
 ============
 
-The sense cell holds the ladder, the main comparator and a reference resistor RREF from VREF to the comparator's INN (net VREFC), with the same MOS decoupling on VFB and on VREFC. Three of our own checks hold it to the sizer's prediction in design/sizing.json. The ladder and kick checks simulate the netlists that ``signoff extract signoff/dldo.toml ladder sense`` writes, and the trip check reads the last ``signoff run``. All three run in ``make check`` after the comparator checks.
+The sense cell holds the ladder, the main comparator and a reference resistor RREF from VREF to the comparator's INN (net VREFC), with the same MOS decoupling on VFB and on VREFC. Four of our own checks hold it to the sizer's prediction in design/sizing.json. The ladder and kick checks simulate the netlists that ``signoff extract signoff/dldo.toml ladder sense`` writes, and the trip check reads the last ``signoff run``. All four run in ``make check`` after the comparator checks.
 
 .. list-table::
    :header-rows: 1
@@ -22,6 +22,10 @@ The sense cell holds the ladder, the main comparator and a reference resistor RR
      - extracted sense, transient at every corner of the specification
      - kick on VFB, its part left across VFB and VREFC, and the time to follow a step of VOUT
      - prediction.sense.kick_bound_mv and follow_bound_ns at every corner, and kick_mv within the trip check's band at tt
+   * - ceiling
+     - extracted sense, the trip bench and the kick and follow decks at every corner of the specification, CLK at prediction.ring_clock.ceiling_mhz
+     - move of the trip from the steady rate to the ceiling, kick and VFB - VREFC, and the time to follow a step of VOUT
+     - accuracy.systematic_mv of the specification, prediction.sense.kick_bound_mv, and a follow bound of three quarters of the ceiling period
 
 A swapped tap moves VH and VL by about 49 mV, and one unit missing from the longest segment (R4) moves the taps by 4.4 to 5.5 mV, so the tolerance catches both. The trip check refuses a report that signoff did not judge, a row that did not pass, a row with fewer samples than it asks, and a values file whose count, least or greatest value disagrees with the row's text.
 
@@ -72,3 +76,90 @@ Until the extracted sense exists, the kick bench is tested on a schematic-level 
      - 62.88
 
 Two faulty copies run at tt only. Without decoupling on VFB the kick is 120 mV and VFB - VREFC moves by 91 mV, and Q never rises within the search. A run with the search widened to 100 mV each way found no trip point either, so the decision is lost, as the architecture note expects (Sizing flow, Ladder and window). With ten times the decoupling on both inputs the kick falls to 6.2 mV, but VFB cannot follow the step before the next edge and both follow times are 188 ns.
+
+Ceiling check
+-------------
+
+During start-up and an undershoot the boost drives the ring up to its ceiling, and the main comparator then decides at that rate. The trip row signs off at the steady rate only. ``python -m athwart_sizer checks ceiling`` therefore runs each corner of the specification four times on the extracted sense cell with nominal devices, and reads the ceiling of each corner from prediction.ring_clock.ceiling_mhz of the sizing file. A sizing file without that key fails, naming it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Clock
+     - Figures
+   * - trip, steady
+     - clock.steady_mhz
+     - trip_below_mv, trip_above_mv and vout_error_mv, from the trip bench as signoff runs it
+   * - trip, ceiling
+     - the ceiling, each level of VOUT held for several cycles
+     - the same three figures
+   * - kick
+     - the ceiling
+     - kick on VFB and VFB - VREFC over the high phase, from the kick bench's search deck
+   * - follow
+     - the ceiling
+     - time from a step of VOUT to the new decision on Q and on QB
+
+The steady run is the trip bench deck with the corner's model cards and the cell included. It gave the same figures as ``signoff sim signoff/dldo.toml trip --corner tt --samples 0``, -2.1231 and -2.3731 mV.
+
+At the ceiling one level per cycle leaves the taps no time to settle, since the tap time constant is longer than the ceiling period. At tt that run put the trip from below at +9.36 mV and left the pass from above at the end of its range, so it measured the ladder's lag. We therefore hold each level for the least count of ceiling cycles that lets it stand at least as long as at the steady rate, three quarters of the steady period before the edge that samples it. A ceiling high phase ends where the bench reads each decision, and VOUT changes right after that read, so the sampling edge takes the level that stood. The passes, their steps and the decision read are the trip bench's. A fine pass that prints an end of its range has not decided, and its row fails.
+
+We hold the trip to the systematic share of the accuracy budget, because that share covers every move of the trip that mismatch does not, and the trip row only sees the steady rate. The check takes the greatest move between the two rates of the trip from below, of the trip from above and of vout_error_mv, since the farther approach can change sides. A move of 3 mV or more at VOUT fails.
+
+The kick and VFB - VREFC at the ceiling are held under the kick check's bound, prediction.sense.kick_bound_mv. The follow step comes a quarter of the ceiling period before a rising edge, as the sizer's steady lead is a quarter of the steady period. The new decision must be on Q and QB by the end of that edge's high phase, so the bound is three quarters of the ceiling period, the same construction as the sizer's steady follow_bound_ns. A bound of a quarter period on the whole follow time cannot be met, because the follow time includes the lead. The sizer gives no follow bound at the ceiling yet.
+
+Ceiling results
+---------------
+
+We ran ``python -m athwart_sizer checks ceiling --sizing S --jobs 2`` on the cell that ``signoff extract signoff/dldo.toml sense`` wrote from this release. S was a copy of design/sizing.json, not committed, with prediction.ring_clock.ceiling_mhz set to the specification's placeholder ceilings, because the sizer does not write the ring clock's prediction yet. The run took 745 core-seconds and 8.6 minutes on two cores. Trips are in mV of VOUT from supply.vout_v, and the shift is the greatest move between the two rates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ceiling (MHz)
+     - Cycles per level
+     - Steady below, above (mV)
+     - Ceiling below, above (mV)
+     - Shift (mV)
+     - Kick (mV)
+     - VFB - VREFC (mV)
+     - Follow up, down (ns)
+     - Follow bound (ns)
+   * - tt
+     - 50
+     - 6
+     - -2.123, -2.373
+     - 0.215, -0.035
+     - 2.588
+     - 42.62
+     - 2.98
+     - 31.46, 31.41
+     - 15.00
+   * - ss_cold
+     - 29
+     - 4
+     - -1.646, -1.896
+     - -0.500, -0.750
+     - 1.146
+     - 38.76
+     - 2.84
+     - 61.54, 52.43
+     - 25.86
+   * - ff_hot
+     - 70
+     - 8
+     - -2.123, -2.373
+     - -0.215, -0.465
+     - 1.908
+     - 42.93
+     - 2.79
+     - 22.94, 22.66
+     - 10.71
+
+The check fails. The trip moves towards a higher VOUT at the ceiling, by up to 2.588 mV at tt, which is within the share but leaves little of it. At ss_cold the pass from below decided at its first level, so it printed its start and the trip from below is not placed. The kick is far under its bound at every corner. The decision follows a step of VOUT only at the second rising edge after it at every corner, because the taps' time constant of 20 to 28 ns (prediction.sense.tau_ns) was bounded against a quarter of the steady period, not of the ceiling period.
+
+To see the move of the trip without the search, we held VOUT fixed at one offset for 16 cycles in a deck written by hand, not committed, on the same extracted cell, and read Q at the end of each high phase. At tt Q settled low at -1.5 and -0.5 mV and high at +0.5 mV with CLK at 50 MHz, and high at -1.5 mV with CLK at 8 MHz. Q settled low at -3 mV and high at 0 mV at ss_cold with CLK at 29 MHz, and low at -4 mV and high at 0 mV at ff_hot with CLK at 70 MHz. The move at tt therefore comes from the cell and not from the search.
+
+tests/test_sense_ceiling.py covers the count of cycles per level at the placeholder ceilings and just past a step, the deck's clock and level changes, a pass at an end of its range, each bound just past its limit, the greatest move and the greater of kick and VFB - VREFC in both orders, and a missing or garbled prediction, netlist and log. Its sizing case adds the placeholder ceilings to the kick check's case. No test simulates the check, because one corner of the extracted cell takes about four core-minutes.
