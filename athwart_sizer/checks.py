@@ -1215,6 +1215,7 @@ class CeilingRow:
     follow_down_ns: float
     kick_bound_mv: float
     systematic_mv: float
+    follow_bound_ns: float  # the sizer's, as at the steady rate
 
     @property
     def period_ns(self):
@@ -1223,11 +1224,6 @@ class CeilingRow:
     @property
     def lead_ns(self):
         return FOLLOW_LEAD_SHARE * self.period_ns
-
-    @property
-    def follow_bound_ns(self):
-        # the new decision on Q and QB by the end of the first high phase after the step
-        return self.lead_ns + self.period_ns / 2
 
     @property
     def trip_shift_mv(self):
@@ -1356,7 +1352,8 @@ def simulate_ceiling_corner(spec, corner, netlist, library, ports, predicted, ce
                          prefix="check_ceiling_follow_")
     follow_up, follow_down = parse_follow(output, spec.vin)
     return CeilingRow(corner.name, ceiling_hz / 1e6, hold, steady, ceiling, kick * 1e3, split * 1e3,
-                      follow_up * 1e9, follow_down * 1e9, predicted.kick_bound_mv, spec.accuracy.systematic_mv)
+                      follow_up * 1e9, follow_down * 1e9, predicted.kick_bound_mv, spec.accuracy.systematic_mv,
+                      predicted.follow_bound_ns)
 
 
 def check_ceiling(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=paths.EXTRACTED / "sense.spice",

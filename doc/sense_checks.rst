@@ -25,7 +25,7 @@ The sense cell holds the ladder, the main comparator and a reference resistor RR
    * - ceiling
      - extracted sense, the trip bench and the kick and follow decks at every corner of the specification, CLK at prediction.ring_clock.ceiling_mhz
      - move of the trip from the steady rate to the ceiling, kick and VFB - VREFC, and the time to follow a step of VOUT
-     - accuracy.systematic_mv of the specification, prediction.sense.kick_bound_mv, and a follow bound of three quarters of the ceiling period
+     - accuracy.systematic_mv of the specification, prediction.sense.kick_bound_mv, and prediction.sense.follow_bound_ns
 
 A swapped tap moves VH and VL by about 49 mV, and one unit missing from the longest segment (R4) moves the taps by 4.4 to 5.5 mV, so the tolerance catches both. The trip check refuses a report that signoff did not judge, a row that did not pass, a row with fewer samples than it asks, and a values file whose count, least or greatest value disagrees with the row's text.
 
@@ -107,7 +107,7 @@ At the ceiling one level per cycle leaves the taps no time to settle, since the 
 
 We hold the trip to the systematic share of the accuracy budget, because that share covers every move of the trip that mismatch does not, and the trip row only sees the steady rate. The check takes the greatest move between the two rates of the trip from below, of the trip from above and of vout_error_mv, since the farther approach can change sides. A move of 3 mV or more at VOUT fails.
 
-The kick and VFB - VREFC at the ceiling are held under the kick check's bound, prediction.sense.kick_bound_mv. The follow step comes a quarter of the ceiling period before a rising edge, as the sizer's steady lead is a quarter of the steady period. The new decision must be on Q and QB by the end of that edge's high phase, so the bound is three quarters of the ceiling period, the same construction as the sizer's steady follow_bound_ns. A bound of a quarter period on the whole follow time cannot be met, because the follow time includes the lead. The sizer gives no follow bound at the ceiling yet.
+The kick and VFB - VREFC at the ceiling are held under the kick check's bound, prediction.sense.kick_bound_mv. The follow step comes a quarter of the ceiling period before a rising edge. The taps' time constant is bounded by the sizer against a quarter of the steady period (design review R14), so at the ceiling the decision may follow one or two cycles late, which the loop model carries. The follow time is therefore held against the sizer's own bound, prediction.sense.follow_bound_ns, in nanoseconds, the same bound as at the steady rate.
 
 Ceiling results
 ---------------
