@@ -190,7 +190,7 @@ def clock_load(spec, tables, comparator):
     """CLK's load in F at tt: the comparator's clocked gates, the register bits' clock pins and wiring"""
     gates = [("nfet", comparator["tail1"]), ("pfet", comparator["precharge"]), ("pfet", comparator["precharge"]),
              ("pfet", comparator["logic_p"]), ("nfet", comparator["logic_n"])]
-    comparator_f = sum(gate_cap(tables, "tt", kind, size) for kind, size in gates) * 1e-15
+    comparator_f = sum(gate_cap(tables, "tt", kind, size) for kind, size in gates)
     registers_f = REGISTER_BITS * REGISTER_CLOCK_FF * 1e-15
     return {"comparator_ff": round(comparator_f * 1e15, 2), "register_bits": REGISTER_BITS,
             "register_cell": REGISTER_CELL, "register_clock_pin_ff": REGISTER_CLOCK_FF,
@@ -207,7 +207,7 @@ def switched_capacitance(tables, corner, sizes, load_ff):
     for index, (p_width, n_width) in enumerate(stages):
         buffer += drain_cap(tables, corner, "pfet", (p_width, SHORT)) + drain_cap(tables, corner, "nfet", (n_width, SHORT))
         buffer += gate_cap(tables, corner, "pfet", (p_width, SHORT)) + gate_cap(tables, corner, "nfet", (n_width, SHORT))
-    return (STAGES * node + buffer) * 1e-15 + load_ff * 1e-15
+    return STAGES * node + buffer + load_ff * 1e-15
 
 
 def coarse_unit_current(spec, tables, corner):
@@ -268,10 +268,12 @@ def evaluate(spec, tables, sizes, load_ff, corner):
         "ceiling_t_pu_ns": ceiling_delays[0] * 1e9,
         "ceiling_t_pd_ns": ceiling_delays[1] * 1e9,
         "supply_ua": supply * 1e6,
+        # each load's charge counts in the share of the cell that carries it
+        "ring_share_ua": (supply - load_ff * 1e-15 * spec.vin * steady_hz) * 1e6,
     }
 
 
-def steady_bounds(spec, tables, figures, comparator_supply_ua):
+def steady_bounds(spec, tables, figures, comparator_supply_ua, comparator_ff=0.0):
     """(least, greatest) steady rate in Hz at each corner. The least finishes the hand-over within its share
     of the start-up time after the coarse ramp at the ceiling. The greatest keeps the ring and the comparator
     inside their quiescent shares."""
@@ -281,9 +283,10 @@ def steady_bounds(spec, tables, figures, comparator_supply_ua):
         ramp = startup_estimate(spec, coarse_unit_current(spec, tables, corner), figure["ceiling_mhz"] * 1e6)
         least = HANDOVER_CYCLES / (limit - ramp) if ramp < limit else math.inf
         static = figure["pull_up_ua"]
-        per_hz = (figure["supply_ua"] - static) / (figure["steady_mhz"] * 1e6)
+        per_hz = (figure["ring_share_ua"] - static) / (figure["steady_mhz"] * 1e6)
         ring_most = (spec.quiescent.ring_and_mirror_ua - static) / per_hz if per_hz > 0 else math.inf
-        comparator_most = spec.quiescent.comparators_ua / comparator_supply_ua * spec.steady_clock_hz
+        comparator_per_hz = comparator_supply_ua * 1e-6 / spec.steady_clock_hz + comparator_ff * 1e-15 * spec.vin
+        comparator_most = spec.quiescent.comparators_ua * 1e-6 / comparator_per_hz
         bounds[corner] = (least, min(ring_most, comparator_most), ramp)
     return bounds
 
@@ -293,7 +296,7 @@ def decision_need(decision, corner):
     return (row["decision_ns"] + row["setup_ns"]) * (1 + HIGH_PHASE_MARGIN)
 
 
-def choose(spec, tables, decision, load_ff, comparator_supply_ua):
+def choose(spec, tables, decision, load_ff, comparator_supply_ua, comparator_ff=0.0):
     """Reference and pull-down units with the nominal steady rate nearest the specification's, the pull-up
     the slower edge at every corner and the steady rate inside its bounds. Then the most tail units whose
     ceiling keeps the high phase over the buffered decision and setup, with margin, at every corner, and
@@ -321,7 +324,11 @@ def choose(spec, tables, decision, load_ff, comparator_supply_ua):
     best = None
     for tail in range(1, MAX_TAIL_UNITS + 1):
         sizes = {**first_sizes(), "reference_units": reference, "pull_down_units": down_units, "tail_units": tail}
-        figures = {corner: evaluate(spec, tables, sizes, load_ff, corner) for corner in names(spec)}
+        try:
+            figures = {corner: evaluate(spec, tables, sizes, load_ff, corner) for corner in names(spec)}
+        except ValueError:
+            # the pull-up mirror cannot carry this tail at some corner
+            break
         fits = all(figure["high_ns"] >= decision_need(decision, corner)
                    and figure["ceiling_mhz"] <= spec.corner(corner).clock_ceiling_mhz
                    for corner, figure in figures.items())
@@ -338,7 +345,7 @@ def choose(spec, tables, decision, load_ff, comparator_supply_ua):
             f"decision and setup with {HIGH_PHASE_MARGIN:.0%} margin, or the ceiling passes the corner's "
             f"clock_ceiling_mhz")
     sizes, figures = best
-    bounds = steady_bounds(spec, tables, figures, comparator_supply_ua)
+    bounds = steady_bounds(spec, tables, figures, comparator_supply_ua, comparator_ff)
     for corner, (least, most, _) in bounds.items():
         steady = figures[corner]["steady_mhz"] * 1e6
         if steady < least:
@@ -370,7 +377,7 @@ def size(spec, tables, sized):
         raise SizingError(f"corner: {error}") from None
     load = clock_load(spec, tables, comparator["sizes"])
     comparator_supply = comparator["prediction"]["supply_ua_steady"]
-    sizes, figures, bounds = choose(spec, tables, decision, load["total_ff"], comparator_supply)
+    sizes, figures, bounds = choose(spec, tables, decision, load["total_ff"], comparator_supply, load["comparator_ff"])
     sizes["clock_load"] = load
     sizes["comparator_output"] = {key: decision[NOMINAL][key] for key in ("buffer", "load")}
     rounded = {}
@@ -386,10 +393,10 @@ def size(spec, tables, sized):
     rounded["high_margin_ns"] = {corner: round(figures[corner]["high_ns"] - decision[corner]["decision_ns"]
                                                - decision[corner]["setup_ns"], 3) for corner in names(spec)}
     rounded["tau_ns"] = {corner: decision[corner]["tau_ns"] for corner in names(spec)}
-    rounded["unsettled_input_uv"] = {corner: round(metastability(decision, corner, figures[corner]["high_ns"]) * 1e6, 4)
-                                     for corner in names(spec)}
+    rounded["unsettled_input_uv"] = {
+        corner: float(f"{metastability(decision, corner, figures[corner]['high_ns']) * 1e6:.3g}") for corner in names(spec)}
     rounded["steady_unsettled_input_uv"] = {
-        corner: round(metastability(decision, corner, figures[corner]["steady_high_ns"]) * 1e6, 6)
+        corner: float(f"{metastability(decision, corner, figures[corner]['steady_high_ns']) * 1e6:.3g}")
         for corner in names(spec)}
     prediction = {"ring_clock": rounded}
     return sizes, prediction, report(spec, sizes, rounded, decision)
@@ -406,6 +413,24 @@ def ceiling_limit(tables, sizes, decision, corner, spec):
 
     def phases(pull_up):
         return ring_point(tables, corner, pull_up, pull_down, down_units)[1]
+
+    def carried(pull_up):
+        try:
+            phases(pull_up)
+            return True
+        except ValueError:
+            return False
+
+    # the largest pull-up that the mirror carries at this corner
+    if not carried(high):
+        least = low
+        for _ in range(40):
+            middle = math.sqrt(least * high)
+            if carried(middle):
+                least = middle
+            else:
+                high = middle
+        high = least
 
     if phases(high)[0] >= need:
         return 1e-6 / sum(phases(high))
@@ -435,18 +460,21 @@ def report(spec, sizes, figures, decision):
         "",
         f"CLK drives {load['total_ff']} fF: the main comparator's clocked gates ({load['comparator_ff']} fF), "
         f"{load['register_bits']} {load['register_cell']} clock pins at {load['register_clock_pin_ff']} fF and "
-        f"{load['wiring_ff']:g} fF of wiring.",
+        f"{load['wiring_ff']:g} fF of wiring. The supply counts all of it. The ring's share of the quiescent "
+        f"budget leaves the load out: the comparator's share carries its clocked gates and the registers' share the "
+        f"clock pins and the wiring.",
         "",
         "| Corner | Unit (uA) | t_pu, t_pd (ns) | Steady (MHz) | Duty | Boost (MHz) | Ceiling (MHz) | "
-        "High phase at the ceiling (ns) | Supply, steady (uA) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "High phase at the ceiling (ns) | Supply, steady (uA) | Ring's share (uA) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in figures["steady_mhz"]:
         rows.append(
             f"| {corner} | {figures['unit_ua'][corner]:.3f} | {figures['t_pu_ns'][corner]:.2f}, "
             f"{figures['t_pd_ns'][corner]:.2f} | {figures['steady_mhz'][corner]:.2f} | {figures['duty'][corner]:.3f} | "
             f"{figures['boost_mhz'][corner]:.2f} | {figures['ceiling_mhz'][corner]:.2f} | "
-            f"{figures['high_ns'][corner]:.2f} | {figures['supply_ua'][corner]:.2f} |")
+            f"{figures['high_ns'][corner]:.2f} | {figures['supply_ua'][corner]:.2f} | "
+            f"{figures['ring_share_ua'][corner]:.2f} |")
     rows += [
         "",
         f"Bounds of the steady rate: the least finishes the coarse ramp at the ceiling and {HANDOVER_CYCLES} steady "
