@@ -82,6 +82,36 @@ MOS_CAPACITANCE_GATE = tuple(round(0.6 + 0.05 * step, 6) for step in range(11))
 MOS_CAPACITANCE_COLUMNS = ("corner", "process", "temperature_c", "type", "width_um", "length_um", "gate_v",
                            "capacitance_ff_per_um2")
 
+# RING STAGE
+RING_SUPPLY = 1.2  # the specification's VIN
+RING_PULL_UP_UA = (0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
+RING_UNIT_UA = (0.5, 1.0, 2.0, 3.0)
+RING_PULL_DOWN_UNITS = (1, 2, 3)
+RING_PROBE = 6  # inner node whose edges are read
+RING_SETTLE = 2  # cycles left out after the start
+RING_CYCLES = 5  # cycles averaged
+# Size each run from bounds on the node capacitance, the least for the step and the most for the stop time.
+# ngspice takes steps of several edge times on these constant-current ramps unless the step is capped.
+RING_NODE_LEAST_F = 10e-15
+RING_NODE_MOST_F = 25e-15
+RING_STEPS_PER_DELAY = 20
+RING_STOP_CYCLES = RING_SETTLE + RING_CYCLES + 1
+# Run a ring short of its edges once more, this many times as long, since a bias beyond what the devices
+# can carry makes it slower than the node bound predicts
+RING_RETRY_STRETCH = 4
+RING_STAGE_COLUMNS = ("corner", "process", "temperature_c", "supply_v", "pull_down_units", "unit_ua", "pull_up_ua",
+                      "pull_down_ua", "t_pu_ns", "t_pd_ns", "period_ns", "supply_ua", "pull_up_gate_v",
+                      "pull_down_gate_v")
+# source and drain extent that the kit symbols give ad, as, pd, ps, nrd and nrs
+DIFFUSION_UM = 0.29
+
+# RING CURRENT
+RING_CURRENT_VGS = tuple(round(0.8 + 0.02 * step, 6) for step in range(9))
+RING_CURRENT_VDS = (0.2, 0.4, 0.6)
+RING_CURRENT_STEP = 0.001
+RING_CURRENT_COLUMNS = ("corner", "process", "temperature_c", "type", "width_um", "length_um", "vgs_v", "vds_v",
+                        "current_ua")
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -104,6 +134,10 @@ SPECIFICATION_CORNERS = tuple(corner for corner in CORNERS if corner.name in ("t
 
 
 class CharacteriseError(RuntimeError):
+    pass
+
+
+class RingShortError(CharacteriseError):
     pass
 
 
@@ -679,6 +713,210 @@ def write_mos_capacitance(path, rows, command):
     write_table(path, rows, command, method, MOS_CAPACITANCE_COLUMNS)
 
 
+# RING STAGE
+
+def ring_cell():
+    # Import the cell on use, since athwart_sizer.cells imports checks, which imports this module
+    from athwart_sizer.cells import ring_clock
+    return ring_clock
+
+
+def ring_instance(name, drain, gate, source, body, kind, size):
+    """A device with the junctions that the schematic netlist gives it, nf 1."""
+    width, length = size
+    return (f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} w={width:g} l={length:g} nf=1 "
+            f"ad={width * DIFFUSION_UM:g} as={width * DIFFUSION_UM:g} pd={2 * (width + DIFFUSION_UM):g} "
+            f"ps={2 * (width + DIFFUSION_UM):g} nrd={DIFFUSION_UM / width:g} nrs={DIFFUSION_UM / width:g}")
+
+
+def ring_sizes():
+    cell = ring_cell()
+    return {"pull_up": cell.PULL_UP, "inverter_p": cell.INVERTER_P, "inverter_n": cell.INVERTER_N,
+            "current_unit": cell.CURRENT_UNIT}
+
+
+def ring_points():
+    """(pull-up uA, unit uA, pull-down units) of the grid."""
+    return [(pull_up, unit, units) for units in RING_PULL_DOWN_UNITS for unit in RING_UNIT_UA
+            for pull_up in RING_PULL_UP_UA]
+
+
+def ring_name(corner, pull_up, unit, units):
+    return f"ring_{corner.name}_d{units}u{length_tag(unit)}p{length_tag(pull_up)}"
+
+
+def ring_timing(pull_up, pull_down):
+    """(largest step, stop time) in s for currents in uA."""
+    swing = RING_SUPPLY / 2
+    shortest = RING_NODE_LEAST_F * swing / (max(pull_up, pull_down) * 1e-6)
+    period = ring_cell().STAGES * RING_NODE_MOST_F * swing * (1 / pull_up + 1 / pull_down) * 1e6
+    return shortest / RING_STEPS_PER_DELAY, RING_STOP_CYCLES * period
+
+
+def ring_stage_deck(corner, pull_up, unit, units, stretch=1):
+    """Eleven plain current-starved stages. The pull-ups mirror an ideal current out of the PB diode, the pull-downs
+    repeat the NB diode, which an ideal current feeds. The bias has its own supply, so Vring carries the ring alone."""
+    cell, sizes = ring_cell(), ring_sizes()
+    step, stop = ring_timing(pull_up, unit * units)
+    stop *= stretch
+    lines = [f"* ring stage {corner.name} pull-up {pull_up:g} uA, {units} x {unit:g} uA", *model_header(corner),
+             f"Vring vdd 0 {RING_SUPPLY:g}", f"Vbias vbias 0 {RING_SUPPLY:g}",
+             f"Ipull pb 0 {pull_up * 1e-6:g}", f"Iunit 0 nb {unit * 1e-6:g}",
+             ring_instance("MPD", "pb", "pb", "vbias", "vbias", "pfet", sizes["pull_up"]),
+             ring_instance("MND", "nb", "nb", "0", "0", "nfet", sizes["current_unit"])]
+    for stage in range(1, cell.STAGES + 1):
+        inp, out = cell.node(stage - 1).lower(), cell.node(stage).lower()
+        lines += [ring_instance(f"MPS{stage}", f"sp{stage}", "pb", "vdd", "vdd", "pfet", sizes["pull_up"]),
+                  ring_instance(f"MPI{stage}", out, inp, f"sp{stage}", "vdd", "pfet", sizes["inverter_p"]),
+                  ring_instance(f"MNI{stage}", out, inp, f"sn{stage}", "0", "nfet", sizes["inverter_n"])]
+        lines += [ring_instance(f"MNS{stage}u{index}", f"sn{stage}", "nb", "0", "0", "nfet", sizes["current_unit"])
+                  for index in range(1, units + 1)]
+    # Start from alternate levels, since an odd ring's operating point sits at mid-rail and stays there
+    levels = [0 if stage % 2 else RING_SUPPLY for stage in range(1, cell.STAGES + 1)]
+    lines.append(".ic " + " ".join(f"v({cell.node(stage).lower()})={level:g}"
+                                   for stage, level in enumerate(levels, 1)))
+    probe, before = cell.node(RING_PROBE).lower(), cell.node(RING_PROBE - 1).lower()
+    lines.append(f".save v({before}) v({probe}) i(vring) v(pb) v(nb)")
+    lines.append(f".tran {step:.4g} {stop:.4g} 0 {step:.4g}")
+    return lines
+
+
+def crossings(time_points, values, level, rising):
+    """Times at which values cross level in one direction, linear between points."""
+    above = values >= level
+    index = np.nonzero(above[1:] & ~above[:-1])[0] if rising else np.nonzero(~above[1:] & above[:-1])[0]
+    low, high = values[index], values[index + 1]
+    return time_points[index] + (level - low) / (high - low) * (time_points[index + 1] - time_points[index])
+
+
+def ring_cycles(traces, what):
+    """t_pu, t_pd and period in s at the probe, the ring's supply current in A and the mean PB and NB in V,
+    each averaged over RING_CYCLES settled cycles."""
+    time_points = wave(traces, "time")
+    cell = ring_cell()
+    probe, before = cell.node(RING_PROBE).lower(), cell.node(RING_PROBE - 1).lower()
+    output, inp = wave(traces, f"v({probe})"), wave(traces, f"v({before})")
+    if not (len(time_points) == len(output) == len(inp) and np.all(np.isfinite(output)) and np.all(np.isfinite(inp))):
+        raise CharacteriseError(f"{what}: the probe waveforms are not finite or not of equal length")
+    level = RING_SUPPLY / 2
+    rises = crossings(time_points, output, level, True)
+    due = RING_SETTLE + RING_CYCLES + 1
+    if len(rises) < due:
+        raise RingShortError(f"{what}: the ring does not oscillate in {time_points[-1] * 1e9:.0f} ns, {len(rises)} "
+                             f"rising edges at {probe} where {due} are due")
+    start, end = rises[RING_SETTLE], rises[RING_SETTLE + RING_CYCLES]
+    falls = crossings(time_points, output, level, False)
+    input_rises, input_falls = crossings(time_points, inp, level, True), crossings(time_points, inp, level, False)
+
+    # Pair each edge with the nearest input edge, since a strong edge driven by a slow input can cross
+    # VDD/2 before its input does
+    def delay(edge, causes):
+        if len(causes) == 0:
+            raise CharacteriseError(f"{what}: {before} has no edge to match {probe}'s at {edge * 1e9:.3f} ns")
+        return edge - causes[np.argmin(np.abs(causes - edge))]
+
+    pull_up = [delay(edge, input_falls) for edge in rises if start <= edge < end]
+    pull_down = [delay(edge, input_rises) for edge in falls if start <= edge < end]
+    if len(pull_up) != RING_CYCLES or len(pull_down) != RING_CYCLES:
+        raise CharacteriseError(f"{what}: {len(pull_up)} rising and {len(pull_down)} falling edges at {probe} "
+                                f"in {RING_CYCLES} cycles")
+    window = (time_points >= start) & (time_points <= end)
+    span = time_points[window]
+
+    def mean(trace):
+        return float(np.trapezoid(wave(traces, trace)[window], span) / (span[-1] - span[0]))
+
+    return {"t_pu": float(np.mean(pull_up)), "t_pd": float(np.mean(pull_down)),
+            "period": float(end - start) / RING_CYCLES, "supply": -mean("i(vring)"),
+            "pull_up_gate": mean("v(pb)"), "pull_down_gate": mean("v(nb)")}
+
+
+def ring_stage_rows(corners, folder, jobs, points=None):
+    points = points or ring_points()
+    decks = [(ring_name(corner, *point), ring_stage_deck(corner, *point)) for corner in corners for point in points]
+    runs = simulate(decks, folder, jobs)
+    measured, short = {}, []
+    for corner in corners:
+        for point in points:
+            name = ring_name(corner, *point)
+            try:
+                measured[name] = ring_cycles(runs[name], name)
+            except RingShortError:
+                short.append((corner, point))
+    if short:
+        decks = [(f"{ring_name(corner, *point)}_long", ring_stage_deck(corner, *point, stretch=RING_RETRY_STRETCH))
+                 for corner, point in short]
+        runs = simulate(decks, folder, jobs)
+        for corner, point in short:
+            name = ring_name(corner, *point)
+            measured[name] = ring_cycles(runs[f"{name}_long"], f"{name}_long")
+    rows = []
+    for corner in corners:
+        for pull_up, unit, units in points:
+            found = measured[ring_name(corner, pull_up, unit, units)]
+            rows.append({"corner": corner.name, "process": corner.process, "temperature_c": corner.temp,
+                         "supply_v": RING_SUPPLY, "pull_down_units": units, "unit_ua": unit, "pull_up_ua": pull_up,
+                         "pull_down_ua": units * unit, "t_pu_ns": found["t_pu"] * 1e9, "t_pd_ns": found["t_pd"] * 1e9,
+                         "period_ns": found["period"] * 1e9, "supply_ua": found["supply"] * 1e6,
+                         "pull_up_gate_v": found["pull_up_gate"], "pull_down_gate_v": found["pull_down_gate"]})
+    return rows
+
+
+def size_text(size):
+    return f"W {size[0]:g} L {size[1]:g}"
+
+
+def ring_method():
+    sizes = ring_sizes()
+    return (f"ring_clock stage {', '.join(f'{name} {size_text(size)}' for name, size in sizes.items())}, "
+            f"VDD {RING_SUPPLY:g} V, delays at N{RING_PROBE} over {RING_CYCLES} cycles after {RING_SETTLE}")
+
+
+def write_ring_stage(path, rows, command):
+    write_table(path, rows, command, ring_method(), RING_STAGE_COLUMNS)
+
+
+# RING CURRENT
+
+def ring_current_name(vds):
+    return f"v{length_tag(vds)}"
+
+
+def ring_current_deck(corner):
+    """One CURRENT_UNIT nfet per VDS, source and body at ground, the gate swept."""
+    lines = [f"* ring current {corner.name}", *model_header(corner), "Vgate gate 0 0"]
+    saved = ["v(gate)"]
+    for vds in RING_CURRENT_VDS:
+        name = ring_current_name(vds)
+        lines += [f"Vd{name} d{name} 0 {vds:g}",
+                  ring_instance(name, f"d{name}", "gate", "0", "0", "nfet", ring_cell().CURRENT_UNIT)]
+        saved.append(f"i(vd{name})")
+    lines.append(".save " + " ".join(saved))
+    lines.append(f".dc Vgate {min(RING_CURRENT_VGS):g} {max(RING_CURRENT_VGS):g} {RING_CURRENT_STEP:g}")
+    return lines
+
+
+def ring_current_rows(corners, folder, jobs):
+    runs = simulate([(f"ring_current_{corner.name}", ring_current_deck(corner)) for corner in corners], folder, jobs)
+    width, length = ring_cell().CURRENT_UNIT
+    rows = []
+    for corner in corners:
+        traces = runs[f"ring_current_{corner.name}"]
+        gate = wave(traces, "v(gate)")
+        for vds in RING_CURRENT_VDS:
+            current = np.abs(wave(traces, f"i(vd{ring_current_name(vds)})"))
+            for vgs in RING_CURRENT_VGS:
+                rows.append({"corner": corner.name, "process": corner.process, "temperature_c": corner.temp,
+                             "type": "nfet", "width_um": width, "length_um": length, "vgs_v": vgs, "vds_v": vds,
+                             "current_ua": value_at(gate, current, vgs) * 1e6})
+    return rows
+
+
+def write_ring_current(path, rows, command):
+    method = "ring_clock CURRENT_UNIT, source and body at 0 V, one device per VDS, gate swept in 1 mV steps"
+    write_table(path, rows, command, method, RING_CURRENT_COLUMNS)
+
+
 # READERS
 
 def _table(path, columns):
@@ -837,9 +1075,57 @@ def read_mos_capacitance(path):
     return rows
 
 
+def _count(path, line, field, text):
+    value = _real(path, line, field, text, positive=True)
+    if value != int(value):
+        raise ValueError(f"{path}: line {line}: field {field}: {text!r} is not a count")
+    return int(value)
+
+
+def read_ring_stage(path):
+    """Rows of kit/ring_stage.csv as dicts, one per corner, pull-down units, unit current and pull-up current."""
+    rows, seen = [], set()
+    for line, raw in _table(path, RING_STAGE_COLUMNS):
+        row = _corner_fields(path, line, raw)
+        row["pull_down_units"] = _count(path, line, "pull_down_units", raw["pull_down_units"])
+        for field in ("unit_ua", "pull_up_ua", "pull_down_ua", "period_ns", "supply_ua"):
+            row[field] = _real(path, line, field, raw[field], positive=True)
+        # A delay may be negative, and an ideal bias may drive PB below VSS or NB above VDD
+        for field in ("t_pu_ns", "t_pd_ns", "pull_up_gate_v", "pull_down_gate_v"):
+            row[field] = _real(path, line, field, raw[field])
+        row["supply_v"] = _real(path, line, "supply_v", raw["supply_v"], positive=True)
+        if not math.isclose(row["pull_down_ua"], row["pull_down_units"] * row["unit_ua"], rel_tol=1e-4):
+            raise ValueError(f"{path}: line {line}: field pull_down_ua: {raw['pull_down_ua']!r} is not "
+                             f"pull_down_units times unit_ua")
+        key = (row["corner"], row["supply_v"], row["pull_down_units"], row["unit_ua"], row["pull_up_ua"])
+        if key in seen:
+            raise ValueError(f"{path}: line {line}: field pull_up_ua: {row['pull_up_ua']:g} uA at corner "
+                             f"{row['corner']}, {row['pull_down_units']} x {row['unit_ua']:g} uA is listed twice")
+        seen.add(key)
+        rows.append(row)
+    return rows
+
+
+def read_ring_current(path):
+    """Rows of kit/ring_current.csv as dicts, one per corner, VGS and VDS."""
+    rows, seen = [], set()
+    for line, raw in _table(path, RING_CURRENT_COLUMNS):
+        row = _corner_fields(path, line, raw)
+        row["type"] = _choice(path, line, "type", raw["type"], tuple(MODELS))
+        for field in ("width_um", "length_um", "vgs_v", "vds_v", "current_ua"):
+            row[field] = _real(path, line, field, raw[field], positive=True)
+        key = (row["corner"], row["type"], row["width_um"], row["length_um"], row["vgs_v"], row["vds_v"])
+        if key in seen:
+            raise ValueError(f"{path}: line {line}: field vds_v: VGS {row['vgs_v']:g} V and VDS {row['vds_v']:g} V "
+                             f"at corner {row['corner']} are listed twice")
+        seen.add(key)
+        rows.append(row)
+    return rows
+
+
 # MAIN
 
-TABLES = ("pelgrom", "drive", "resistor", "mos_capacitance")
+TABLES = ("pelgrom", "drive", "resistor", "mos_capacitance", "ring_stage", "ring_current")
 
 
 def main(argv):
@@ -910,6 +1196,27 @@ def main(argv):
                     density = np.interp(INPUT_COMMON_MODE, *zip(*points))
                     print(f"{corner.name} nfet L {length:g}: {density:.3f} fF/um2 at VG {INPUT_COMMON_MODE:g} V")
             print(f"mos_capacitance: {time.monotonic() - started:.0f} s")
+        if "ring_stage" in chosen:
+            started = time.monotonic()
+            rows = ring_stage_rows(CORNERS, args.work / "ring_stage", args.jobs)
+            write_ring_stage(args.out / "ring_stage.csv", rows, command)
+            read_ring_stage(args.out / "ring_stage.csv")
+            for row in rows:
+                if row["unit_ua"] == 1.0 and row["pull_down_units"] == 2:
+                    print(f"{row['corner']} pull-up {row['pull_up_ua']:g} uA, pull-down {row['pull_down_ua']:g} uA: "
+                          f"t_pu {row['t_pu_ns']:.3f} ns, t_pd {row['t_pd_ns']:.3f} ns, "
+                          f"{1e3 / row['period_ns']:.2f} MHz, {row['supply_ua']:.2f} uA")
+            print(f"ring_stage: {time.monotonic() - started:.0f} s")
+        if "ring_current" in chosen:
+            started = time.monotonic()
+            rows = ring_current_rows(CORNERS, args.work / "ring_current", args.jobs)
+            write_ring_current(args.out / "ring_current.csv", rows, command)
+            read_ring_current(args.out / "ring_current.csv")
+            for row in rows:
+                if math.isclose(row["vgs_v"], INPUT_COMMON_MODE):
+                    print(f"{row['corner']} CURRENT_UNIT at VGS {row['vgs_v']:g} V, VDS {row['vds_v']:g} V: "
+                          f"{row['current_ua']:.4f} uA")
+            print(f"ring_current: {time.monotonic() - started:.0f} s")
     except (CharacteriseError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

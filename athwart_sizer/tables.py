@@ -2,12 +2,14 @@ import math
 from pathlib import Path
 
 from athwart_sizer.characterise import (SATURATION_VDS, read_drive, read_mos_capacitance, read_pelgrom,
-                                        read_resistor)
+                                        read_resistor, read_ring_current, read_ring_stage)
 
 # Two bias voltages closer than this are the same point
 SAME_VOLTAGE = 1e-6
 # Two drawn sizes closer than this (um) are the same size
 SAME_LENGTH = 1e-6
+# Two currents whose ratio is closer to 1 than this are the same current
+SAME_CURRENT = 1e-6
 
 
 class Tables:
@@ -17,26 +19,32 @@ class Tables:
     sets to the specification's VIN.
     """
 
-    def __init__(self, pelgrom_rows, drive_rows, supply=None, resistor_rows=(), mos_capacitance_rows=()):
+    def __init__(self, pelgrom_rows, drive_rows, supply=None, resistor_rows=(), mos_capacitance_rows=(),
+                 ring_stage_rows=(), ring_current_rows=()):
         self.pelgrom = [row for row in pelgrom_rows if row["w_um"] != "fit"]
         self.drive = drive_rows
         self.supply = supply
         self.resistors = list(resistor_rows)
         self.mos_capacitances = list(mos_capacitance_rows)
+        self.ring_stages = list(ring_stage_rows)
+        self.ring_currents = list(ring_current_rows)
 
     @classmethod
     def load(cls, folder):
         folder = Path(folder)
         return cls(read_pelgrom(folder / "pelgrom.csv"), read_drive(folder / "drive.csv"),
                    resistor_rows=read_resistor(folder / "resistor.csv"),
-                   mos_capacitance_rows=read_mos_capacitance(folder / "mos_capacitance.csv"))
+                   mos_capacitance_rows=read_mos_capacitance(folder / "mos_capacitance.csv"),
+                   ring_stage_rows=read_ring_stage(folder / "ring_stage.csv"),
+                   ring_current_rows=read_ring_current(folder / "ring_current.csv"))
 
     def at(self, supply):
         """The same tables with the full-on current read at supply (V)."""
         low, high = self.supply_range()
         if not low - SAME_VOLTAGE <= supply <= high + SAME_VOLTAGE:
             raise ValueError(f"kit tables: supply {supply:g} V outside the characterised {low:g} to {high:g} V")
-        return Tables(self.pelgrom, self.drive, supply, self.resistors, self.mos_capacitances)
+        return Tables(self.pelgrom, self.drive, supply, self.resistors, self.mos_capacitances, self.ring_stages,
+                      self.ring_currents)
 
     # CORNERS
 
@@ -155,6 +163,55 @@ class Tables:
         what = f"gate voltage of the nfet MOS capacitance at corner {corner} and L {length:g} um"
         return interpolate(points, gate_voltage, what) * 1e-15
 
+    # RING CLOCK
+
+    def ring_stage(self, corner, pull_up_ua, pull_down_ua, pull_down_units):
+        """(t_pu, t_pd) in ns of one stage of the ring_clock unit in a ring of its own kind, at the pull-up and
+        stage pull-down currents in uA. The logarithm of each delay is bilinear in the logarithms of the currents.
+        A bound supply must be the table's VDD."""
+        rows = self._passive_rows(self.ring_stages, "ring_stage", corner,
+                                  lambda row: row["pull_down_units"] == pull_down_units,
+                                  f"a stage of {pull_down_units} pull-down units")
+        supplies = sorted({row["supply_v"] for row in rows})
+        if len(supplies) != 1:
+            raise ValueError(f"kit tables: the ring_stage table holds corner {corner} at more than one VDD")
+        if self.supply is not None and abs(self.supply - supplies[0]) > SAME_VOLTAGE:
+            raise ValueError(f"kit tables: the ring_stage table holds VDD {supplies[0]:g} V, not the bound "
+                             f"{self.supply:g} V")
+        grid = {(row["pull_up_ua"], row["pull_down_ua"]): row for row in rows}
+        ups, downs = sorted({key[0] for key in grid}), sorted({key[1] for key in grid})
+        where = f"at corner {corner} with {pull_down_units} pull-down units"
+        for up in ups:
+            for down in downs:
+                if (up, down) not in grid:
+                    raise ValueError(f"kit tables: the ring_stage table {where} has no row at pull-up {up:g} uA "
+                                     f"and pull-down {down:g} uA")
+        up_weights = log_weights(ups, pull_up_ua, f"ring pull-up current {where}")
+        down_weights = log_weights(downs, pull_down_ua, f"ring pull-down current {where}")
+        cell = [(grid[(up, down)], up_weight * down_weight) for up, up_weight in up_weights
+                for down, down_weight in down_weights if up_weight * down_weight > 0]
+        for row, _ in cell:
+            point = f"ring pull-up {row['pull_up_ua']:g} uA and pull-down {row['pull_down_ua']:g} uA {where}"
+            if row["pull_up_gate_v"] < 0 or row["pull_down_gate_v"] > row["supply_v"]:
+                raise ValueError(f"kit tables: {point} need PB {row['pull_up_gate_v']:.3f} V and "
+                                 f"NB {row['pull_down_gate_v']:.3f} V, outside the rails")
+            if min(row["t_pu_ns"], row["t_pd_ns"]) <= 0:
+                raise ValueError(f"kit tables: {point} give t_pu {row['t_pu_ns']:g} ns and t_pd {row['t_pd_ns']:g} ns, "
+                                 f"a delay that is not positive")
+        return tuple(math.exp(sum(weight * math.log(row[delay]) for row, weight in cell))
+                     for delay in ("t_pu_ns", "t_pd_ns"))
+
+    def ring_unit_current(self, corner, vgs, vds):
+        """Drain current in uA of one ring_clock CURRENT_UNIT nfet, source and body at ground. The logarithm of the
+        current is linear in VGS on each characterised VDS, and the current is linear between them."""
+        rows = self._passive_rows(self.ring_currents, "ring_current", corner, lambda row: True, "the current unit")
+        lines = {}
+        for row in rows:
+            lines.setdefault(row["vds_v"], []).append((row["vgs_v"], math.log(row["current_ua"])))
+        points = [(drain, math.exp(interpolate(sorted(line), vgs, f"VGS of the ring current unit at corner {corner}")))
+                  for drain, line in sorted(lines.items())]
+        return interpolate(points, vds, f"VDS of the ring current unit at corner {corner}")
+
     # BIAS RANGE
 
     def _groups(self, quantity, keep, axis):
@@ -227,6 +284,20 @@ def interpolate(points, x, what):
                 return y1
             return y0 + (y1 - y0) * (min(max(x, x0), x1) - x0) / (x1 - x0)
     return points[-1][1]
+
+
+def log_weights(axis, value, what):
+    """(axis value, weight) of the two sorted axis values about value, linear in their logarithms."""
+    low, high = axis[0], axis[-1]
+    if not low * (1 - SAME_CURRENT) <= value <= high * (1 + SAME_CURRENT):
+        raise ValueError(f"kit tables: {what}, {value:g} uA lies outside the characterised {low:g} to {high:g} uA")
+    if len(axis) == 1:
+        return [(low, 1.0)]
+    for below, above in zip(axis, axis[1:]):
+        if value <= above * (1 + SAME_CURRENT):
+            share = min(max(math.log(value / below) / math.log(above / below), 0.0), 1.0)
+            return [(below, 1 - share), (above, share)]
+    raise ValueError(f"kit tables: {what}, {value:g} uA is not on the axis")
 
 
 def gate_on_line(points, current):

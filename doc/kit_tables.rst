@@ -1,7 +1,7 @@
 Kit tables
 ==========
 
-The sizer reads two tables of the kit's 1.8 V transistors, sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, from kit/pelgrom.csv and kit/drive.csv, and two tables of the passives it sizes, the res_xhigh_po ladder and reference resistor in kit/resistor.csv and the nfet_01v8 MOS decoupling in kit/mos_capacitance.csv. All four are written by one command from the repository's root.
+The sizer reads two tables of the kit's 1.8 V transistors, sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, from kit/pelgrom.csv and kit/drive.csv, and two tables of the passives it sizes, the res_xhigh_po ladder and reference resistor in kit/resistor.csv and the nfet_01v8 MOS decoupling in kit/mos_capacitance.csv. Two more hold the ring clock's unit stage, its delays in kit/ring_stage.csv and its VREF-gated current unit in kit/ring_current.csv. All six are written by one command from the repository's root.
 
 ::
 
@@ -25,8 +25,8 @@ It runs ngspice through spicelib, two runs at a time with one thread each, and k
      - 2
      - ngspice runs at a time
    * - ``--only``
-     - all four
-     - pelgrom, drive, resistor or mos_capacitance
+     - all six
+     - pelgrom, drive, resistor, mos_capacitance, ring_stage or ring_current
    * - ``--out``
      - kit
      - folder of the tables
@@ -284,10 +284,151 @@ The capacitance at 0.88 V, interpolated between the 0.85 and 0.9 V rows, is in f
 
 About 1 pF per input therefore takes about 134 um2 of gate, for instance W 6 um and L 8 um three times over.
 
+kit/ring_stage.csv
+------------------
+
+The ring clock is eleven current-starved stages, and equation (6) of the reference paper (Section 3.2) sets its period from the pull-up delay t_pu and the pull-down delay t_pd of one stage. This table gives both delays of the unit stage of athwart_sizer/cells/ring_clock.py against its two currents. The stage is the starving pfet MPS (PULL_UP), the inverter pfet MPI (INVERTER_P), the inverter nfet MNI (INVERTER_N) and pull_down_units repeated CURRENT_UNIT nfets MNS. The step imports these sizes from the cell, and the table's second line names them, so a test fails when the cell changes and the table does not.
+
+We measure in a ring of eleven identical plain stages without the enable, because a stage's delay depends on the slope of its input, which the neighbouring stage's other edge sets. An ideal current I_pu flows out of a PB diode, one MPD identical to MPS, so every MPS mirrors it 1:1. An ideal current I_unit feeds an NB diode, one diode-connected CURRENT_UNIT nfet, and every MNS mirrors it, so a stage pulls down with pull_down_units times I_unit. The bias has its own 1.2 V supply, so the ring's supply source carries the stages alone. Every device has the junction areas and perimeters that the schematic netlist gives it. The ring starts from alternate levels, since an odd ring's operating point sits at mid-rail.
+
+At N6 we read t_pu from N5 crossing VDD/2 falling to N6 crossing VDD/2 rising, t_pd the other way, and the period between rising crossings of N6. Each figure is the mean over five cycles after the first two. The supply current and the PB and NB voltages are averaged over the same cycles. A ring with fewer than eight rising edges at N6 within its stop time is run once more, four times as long, and a ring still short of its edges stops the step with an error. The step never writes such a point as a row.
+
+ngspice takes steps of several edge times on these constant-current ramps unless the step is capped, so each run is sized from bounds on the node capacitance. The largest step is 1/20 of the delay of 10 fF at the larger current over half the supply, and the stop time is eight periods of 25 fF at both currents. Three tt points rerun through ``ring_stage_rows`` with RING_STEPS_PER_DELAY at 80 moved by no more than 0.1% in either delay.
+
+The grid is the product of the pull-up currents 0.25, 0.5, 1, 2, 4, 8 and 16 uA, the unit currents 0.5, 1, 2 and 3 uA and 1, 2 or 3 pull-down units, at the five corners tt, ss_cold, ff_hot, sf and fs. VDD is 1.2 V, the specification's VIN, and the table holds no other supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - meaning
+   * - corner, process, temperature_c
+     - the corner
+   * - supply_v
+     - VDD of the ring
+   * - pull_down_units, unit_ua
+     - MNS devices per stage and the NB diode's current I_unit
+   * - pull_up_ua, pull_down_ua
+     - the PB diode's current I_pu and the stage's pull-down current, pull_down_units times unit_ua
+   * - t_pu_ns, t_pd_ns, period_ns
+     - the delays at N6 and the period
+   * - supply_ua
+     - mean current of the eleven stages from VDD
+   * - pull_up_gate_v, pull_down_gate_v
+     - mean PB and NB
+
+The figures at a pull-up of 1 uA and two pull-down units of 1 uA are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - t_pu ns
+     - t_pd ns
+     - MHz
+     - supply uA
+     - PB V
+     - NB V
+   * - tt
+     - 8.05
+     - 5.07
+     - 6.93
+     - 1.02
+     - 0.463
+     - 0.846
+   * - ss_cold
+     - 11.10
+     - 6.10
+     - 5.29
+     - 0.73
+     - 0.253
+     - 0.897
+   * - ff_hot
+     - 6.19
+     - 5.40
+     - 7.84
+     - 1.65
+     - 0.663
+     - 0.798
+   * - sf
+     - 9.66
+     - 4.54
+     - 6.40
+     - 0.93
+     - 0.331
+     - 0.803
+   * - fs
+     - 6.74
+     - 5.71
+     - 7.30
+     - 1.10
+     - 0.592
+     - 0.891
+
+We found four things in the table.
+
+- The pull-down delay depends on the pull-up current and the other way round, because each stage's input edge is its neighbour's other edge. At tt with two units of 1 uA, t_pd falls from 9.75 ns to 2.56 ns as the pull-up goes from 0.25 to 16 uA.
+- Above about 4 uA the pull-up delay no longer scales as 1/I_pu. PB falls, so the starving pfet leaves saturation and the inverter pfet and the input's slope take over the edge.
+- The PB diode cannot carry 16 uA with PB above VSS at ss_cold and sf, where the ideal source drives PB to -0.097 and -0.034 V. The table keeps these rows, and ``Tables.ring_stage`` refuses every point that leans on them.
+- A slow pull-down lets a strong pull-up cross VDD/2 before its input does. At ff_hot with one unit of 0.5 uA and a pull-up of 8 or 16 uA, t_pu is -0.86 and -1.54 ns. The period still equals eleven stage delays, and ``Tables.ring_stage`` refuses every point that leans on a delay that is not positive.
+
+The pull-up delay times I_pu over half the supply at 0.25 uA and two units of 1 uA comes to 15.6 fF at ss_cold and 8.4 fF at ff_hot, against about 9.5 fF of gate on the next stage. The pull-up's charge per edge therefore moves with the corner more than the node's capacitance can. We have not separated the mirror's copy error from the node's charge.
+
+kit/ring_current.csv
+--------------------
+
+Every ring current is a whole number of CURRENT_UNIT nfets whose gate is at VREF. This table gives the drain current of one such device, W 0.42 um and L 4 um with the schematic netlist's junctions, source and body at ground. One DC deck per corner sweeps the gate in 1 mV steps with one device at each VDS, and we keep VGS 0.80 to 0.96 V in 20 mV steps at VDS 0.2, 0.4 and 0.6 V, at the same five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - meaning
+   * - corner, process, temperature_c
+     - the corner
+   * - type, width_um, length_um
+     - the device, nf 1
+   * - vgs_v, vds_v
+     - the bias
+   * - current_ua
+     - drain current
+
+The current of one unit at VGS 0.88 V, the specification's VREF, is in uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDS 0.2 V
+     - VDS 0.4 V
+     - VDS 0.6 V
+   * - tt
+     - 0.993
+     - 1.183
+     - 1.203
+   * - ss_cold
+     - 0.792
+     - 0.859
+     - 0.872
+   * - ff_hot
+     - 1.139
+     - 1.484
+     - 1.522
+   * - sf
+     - 1.188
+     - 1.488
+     - 1.518
+   * - fs
+     - 0.800
+     - 0.909
+     - 0.923
+
 Runs
 ----
 
-The committed tables come from ``python -m athwart_sizer characterise --only resistor --jobs 2`` and the same command with ``--only mos_capacitance``. The first took 11 s of wall time and the second 2 s, and a second run of each wrote the same figures. The tests re-simulate one point of each table with a plain deck. These are the resistance and the capacitance to the substrate of a W 2.85 um, L 25 um resistor at ss_cold within 0.1%, the relative sigma of 400 whole resistors of W 1.41 um and L 20 um at ff_hot with a seed of none of the table's within three combined standard errors, and the gate charge that a 10 mV transient step about 0.85 V draws into a W 6 um, L 4 um nfet at ss_cold within 0.5%. They also hold the tt sheet resistance and the poly capacitance to the model's equations within 0.1%, and every row's mismatch to the kit's coefficients within three standard errors.
+The ring tables come from ``python -m athwart_sizer characterise --only ring_stage --jobs 3`` and the same command with ``--only ring_current``. The first ran 420 rings and one longer rerun in 1246 s of wall time on three cores, and the second took 1 s. The tests rerun one ring point at tt and the whole tt corner of the current table, and compare the period of one tt ring with a plain transient that writes its devices as the schematic netlist does, at a step four times finer, within 0.5%. That transient gave 144.38 ns against the table's 144.27 ns. A hand check holds t_pu and t_pd at tt, pull-up 2 uA and two units of 1 uA, to a node charge per volt between the next stage's gate capacitance from kit/drive.csv and twice that. Every row's eleven stage delays must make its period within 0.5%.
+
+The committed passive tables come from ``python -m athwart_sizer characterise --only resistor --jobs 2`` and the same command with ``--only mos_capacitance``. The first took 11 s of wall time and the second 2 s, and a second run of each wrote the same figures. The tests re-simulate one point of each table with a plain deck. These are the resistance and the capacitance to the substrate of a W 2.85 um, L 25 um resistor at ss_cold within 0.1%, the relative sigma of 400 whole resistors of W 1.41 um and L 20 um at ff_hot with a seed of none of the table's within three combined standard errors, and the gate charge that a 10 mV transient step about 0.85 V draws into a W 6 um, L 4 um nfet at ss_cold within 0.5%. They also hold the tt sheet resistance and the poly capacitance to the model's equations within 0.1%, and every row's mismatch to the kit's coefficients within three standard errors.
 
 Bias range
 ----------
@@ -297,6 +438,8 @@ The sizer reads the tables at the specification's own VIN and VREF, and refuses 
 Readers
 -------
 
-athwart_sizer/characterise.py offers ``read_pelgrom(path)``, ``read_drive(path)``, ``read_resistor(path)`` and ``read_mos_capacitance(path)``. Each returns a list of dicts, one per row, with numbers as floats and empty fields as None. Each raises ValueError naming the file, the line and the field on a missing table, a wrong header, a field that is no number or out of range, a duplicate row, or a type without its fit row.
+athwart_sizer/characterise.py offers ``read_pelgrom(path)``, ``read_drive(path)``, ``read_resistor(path)``, ``read_mos_capacitance(path)``, ``read_ring_stage(path)`` and ``read_ring_current(path)``. Each returns a list of dicts, one per row, with numbers as floats and empty fields as None. Each raises ValueError naming the file, the line and the field on a missing table, a wrong header, a field that is no number or out of range, a duplicate row, or a type without its fit row.
 
 The sizer reads the passives through ``Tables.resistor(corner, width)``, which gives the row of that corner and drawn width, and ``Tables.mos_capacitance(corner, gate_voltage, length)``, which gives F per um2 linear in gate voltage at a characterised length. Both refuse, by name, a corner or a size that the table lacks, and the second refuses a gate voltage outside 0.6 to 1.1 V.
+
+The sizer reads the ring through ``Tables.ring_stage(corner, pull_up_ua, pull_down_ua, pull_down_units)``, which gives (t_pu, t_pd) in ns, and ``Tables.ring_unit_current(corner, vgs, vds)``, which gives the current unit's drain current in uA. The first takes the logarithm of each delay bilinear in the logarithms of the two currents, at a characterised number of pull-down units. It refuses, by name, a current outside the grid, a supply bound by ``Tables.at`` other than the table's VDD, an incomplete grid, and a point that leans on a row whose PB lies below VSS, whose NB lies above VDD or whose delay is not positive. The second takes the logarithm of the current linear in VGS on each characterised VDS and the current linear between them, and refuses a VGS or VDS outside the table. ``Tables.load`` needs both files, as it needs the other four.

@@ -7,12 +7,16 @@ import numpy as np
 import pytest
 
 from athwart_sizer import characterise
+from athwart_sizer.cells import ring_clock
+from athwart_sizer.tables import Tables
 
 KIT = Path(__file__).resolve().parent.parent / "kit"
 PELGROM = KIT / "pelgrom.csv"
 DRIVE = KIT / "drive.csv"
 RESISTOR = KIT / "resistor.csv"
 MOS_CAPACITANCE = KIT / "mos_capacitance.csv"
+RING_STAGE = KIT / "ring_stage.csv"
+RING_CURRENT = KIT / "ring_current.csv"
 
 # The sample standard deviation of n Gaussian pair differences has a relative standard error of
 # 1/sqrt(2(n-1)). The rerun and the committed row each carry one, and we allow three combined errors.
@@ -32,6 +36,13 @@ THRESHOLD_CURRENT_RELATIVE = 0.01
 RESISTOR_RELATIVE = 0.001
 # The transient charge averages the capacitance over a 10 mV step, where it changes by about 0.3 %
 MOS_CAPACITANCE_RELATIVE = 0.005
+
+# A ring point is deterministic, and its rerun takes the same steps
+RING_RELATIVE = 0.001
+# The table's step against one four times finer, and a node other than the probe
+RING_PLAIN_RELATIVE = 0.005
+# Every stage is alike, so eleven stage delays make the period, within the averaging over whole cycles
+RING_SUM_RELATIVE = 0.005
 
 # KIT MODEL
 # sw_mm_sky130_fd_pr__res_xhigh_po, the body's relative sigma times sqrt(W L), %um
@@ -54,6 +65,13 @@ def standard_error(pairs):
 
 def resistor_row(corner, width):
     (row,) = [row for row in characterise.read_resistor(RESISTOR) if (row["corner"], row["width_um"]) == (corner, width)]
+    return row
+
+
+def ring_row(corner, pull_up, unit, units):
+    point = (corner, pull_up, unit, units)
+    (row,) = [row for row in characterise.read_ring_stage(RING_STAGE)
+              if (row["corner"], row["pull_up_ua"], row["unit_ua"], row["pull_down_units"]) == point]
     return row
 
 
@@ -131,6 +149,34 @@ def test_mos_capacitance_table_covers_the_gate_range():
             assert gates == [round(0.6 + 0.05 * step, 6) for step in range(11)], (corner.name, length)
 
 
+def test_ring_stage_table_covers_the_grid():
+    rows = characterise.read_ring_stage(RING_STAGE)
+    first, method = RING_STAGE.read_text().split("\n")[:2]
+    assert re.fullmatch(rf"# {re.escape(characterise.GENERATOR)}( --only ring_stage)?( --jobs \d+)?", first)
+    assert method == f"# {characterise.ring_method()}"
+    for corner in characterise.CORNERS:
+        found = {(row["pull_up_ua"], row["unit_ua"], row["pull_down_units"]) for row in rows
+                 if (row["corner"], row["process"], row["temperature_c"]) == (corner.name, corner.process, corner.temp)}
+        assert found == set(characterise.ring_points()), corner.name
+    assert {row["supply_v"] for row in rows} == {1.2}
+
+
+def test_ring_stage_delays_make_the_period():
+    for row in characterise.read_ring_stage(RING_STAGE):
+        stages = ring_clock.STAGES * (row["t_pu_ns"] + row["t_pd_ns"])
+        assert stages == pytest.approx(row["period_ns"], rel=RING_SUM_RELATIVE), row
+
+
+def test_ring_current_table_covers_the_bias():
+    rows = characterise.read_ring_current(RING_CURRENT)
+    first = RING_CURRENT.read_text().split("\n")[0]
+    assert re.fullmatch(rf"# {re.escape(characterise.GENERATOR)}( --only ring_current)?( --jobs \d+)?", first)
+    assert {(row["width_um"], row["length_um"]) for row in rows} == {ring_clock.CURRENT_UNIT}
+    for corner in characterise.CORNERS:
+        found = {(row["vgs_v"], row["vds_v"]) for row in rows if row["corner"] == corner.name}
+        assert found == {(round(0.8 + 0.02 * step, 6), vds) for step in range(9) for vds in (0.2, 0.4, 0.6)}, corner
+
+
 # HAND CHECKS
 
 def test_resistor_sheet_follows_the_model_at_tt():
@@ -164,6 +210,21 @@ def test_mos_capacitance_lies_below_the_oxide():
     for row in characterise.read_mos_capacitance(MOS_CAPACITANCE):
         if row["gate_v"] == 1.1:
             assert 0.85 < row["capacitance_ff_per_um2"] / MODEL_OXIDE_CAPACITANCE < 1.0, row
+
+
+def test_ring_stage_delays_follow_the_node_capacitance():
+    """tt with pull-up 2 uA and two pull-down units of 1 uA, where both currents set the edges. Each delay times its
+    current over half the supply is the node's charge per volt. It must lie between the next stage's gate
+    capacitance (MPI and MNI at 1.2 V from the drive table) and twice that, since the two drains and the Miller
+    charge add less than the gates do."""
+    tables = Tables.load(KIT)
+    (pfet_width, pfet_length), (nfet_width, nfet_length) = ring_clock.INVERTER_P, ring_clock.INVERTER_N
+    gate = (tables.cgg_per_um2("tt", "pfet", pfet_length) * pfet_width * pfet_length
+            + tables.cgg_per_um2("tt", "nfet", nfet_length) * nfet_width * nfet_length)
+    row = ring_row("tt", 2.0, 1.0, 2)
+    for delay, current in ((row["t_pu_ns"], row["pull_up_ua"]), (row["t_pd_ns"], row["pull_down_ua"])):
+        node = delay * 1e-9 * current * 1e-6 / (row["supply_v"] / 2)
+        assert gate < node < 2 * gate, (delay, node, gate)
 
 
 # RERUNS
@@ -281,6 +342,149 @@ def test_mos_capacitance_point_agrees_with_a_transient_charge(tmp_path):
     assert charge / 0.01 / 24 * 1e15 == pytest.approx(row["capacitance_ff_per_um2"], rel=MOS_CAPACITANCE_RELATIVE)
 
 
+def test_ring_stage_rerun_agrees(tmp_path):
+    committed = ring_row("tt", 2.0, 1.0, 3)
+    (row,) = characterise.ring_stage_rows(characterise.CORNERS[:1], tmp_path, 1, points=[(2.0, 1.0, 3)])
+    for field in ("t_pu_ns", "t_pd_ns", "period_ns", "supply_ua", "pull_up_gate_v", "pull_down_gate_v"):
+        assert row[field] == pytest.approx(committed[field], rel=RING_RELATIVE), field
+
+
+def test_ring_stage_runs_a_short_ring_again(tmp_path, monkeypatch):
+    """A node bound of 5 fF stops the first run after less than two of the ring's periods, and the rerun four
+    times as long holds every due edge."""
+    committed = ring_row("tt", 1.0, 1.0, 2)
+    monkeypatch.setattr(characterise, "RING_NODE_MOST_F", 5e-15)
+    (row,) = characterise.ring_stage_rows(characterise.CORNERS[:1], tmp_path, 1, points=[(1.0, 1.0, 2)])
+    assert (tmp_path / "ring_tt_d2u1p1_long.raw").is_file()
+    assert row["period_ns"] == pytest.approx(committed["period_ns"], rel=RING_RELATIVE)
+
+
+def plain_ring_device(name, drain, gate, source, body, model, width, length):
+    """A device as the schematic netlist writes it, its junctions from the kit symbol's expressions."""
+    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} L={length} W={width} nf=1 "
+            "ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+            "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+            "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
+
+
+def test_ring_stage_period_agrees_with_a_plain_transient(tmp_path):
+    """tt, pull-up 1 uA, two pull-down units of 1 uA: the same ring written as the schematic netlist writes its
+    devices, run with a step four times finer than the table's, its period read at N1 over six cycles."""
+    committed = ring_row("tt", 1.0, 1.0, 2)
+    step, _ = characterise.ring_timing(1.0, 2.0)
+    lines = ["* plain ring", *characterise.model_header(characterise.CORNERS[0]), "Vdd vdd 0 1.2",
+             "Ipu pb 0 1u", "Iunit 0 nb 1u",
+             plain_ring_device("MPD", "pb", "pb", "vdd", "vdd", "pfet_01v8", *ring_clock.PULL_UP),
+             plain_ring_device("MND", "nb", "nb", "0", "0", "nfet_01v8", *ring_clock.CURRENT_UNIT)]
+    for stage in range(1, 12):
+        before = 11 if stage == 1 else stage - 1
+        lines += [plain_ring_device(f"MPS{stage}", f"sp{stage}", "pb", "vdd", "vdd", "pfet_01v8", *ring_clock.PULL_UP),
+                  plain_ring_device(f"MPI{stage}", f"n{stage}", f"n{before}", f"sp{stage}", "vdd", "pfet_01v8",
+                                    *ring_clock.INVERTER_P),
+                  plain_ring_device(f"MNI{stage}", f"n{stage}", f"n{before}", f"sn{stage}", "0", "nfet_01v8",
+                                    *ring_clock.INVERTER_N)]
+        lines += [plain_ring_device(f"MNS{stage}{unit}", f"sn{stage}", "nb", "0", "0", "nfet_01v8",
+                                    *ring_clock.CURRENT_UNIT) for unit in "ab"]
+    lines += [".ic v(n1)=1.2 v(n2)=0", ".save v(n1)", f".tran {step / 4:g} 1.5u 0 {step / 4:g}"]
+    (traces,) = characterise.simulate([("plain", lines)], tmp_path, 1).values()
+    time_points, node = traces["time"], traces["v(n1)"]
+    index = np.nonzero((node[:-1] < 0.6) & (node[1:] >= 0.6))[0]
+    rises = time_points[index] + (0.6 - node[index]) / (node[index + 1] - node[index]) * (
+        time_points[index + 1] - time_points[index])
+    assert len(rises) >= 9
+    period = (rises[8] - rises[2]) / 6 * 1e9
+    assert period == pytest.approx(committed["period_ns"], rel=RING_PLAIN_RELATIVE)
+
+
+def test_ring_current_rerun_agrees(tmp_path):
+    committed = {(row["corner"], row["vgs_v"], row["vds_v"]): row["current_ua"]
+                 for row in characterise.read_ring_current(RING_CURRENT)}
+    rows = characterise.ring_current_rows(characterise.CORNERS[:1], tmp_path, 1)
+    assert len(rows) == 27
+    for row in rows:
+        key = (row["corner"], row["vgs_v"], row["vds_v"])
+        assert row["current_ua"] == pytest.approx(committed[key], rel=DRIVE_RELATIVE), key
+
+
+def test_ring_current_point_agrees_with_a_plain_deck(tmp_path):
+    """ff_hot at VGS 0.88 V and VDS 0.4 V, one operating point of a device written as the schematic netlist does."""
+    corner = characterise.CORNERS[2]
+    assert corner.name == "ff_hot"
+    committed = {(row["corner"], row["vgs_v"], row["vds_v"]): row["current_ua"]
+                 for row in characterise.read_ring_current(RING_CURRENT)}
+    lines = ["* plain current unit", *characterise.model_header(corner), "Vgate g 0 0.88", "Vdrain d 0 0.4",
+             plain_ring_device("unit", "d", "g", "0", "0", "nfet_01v8", *ring_clock.CURRENT_UNIT),
+             ".save i(vdrain)", ".dc Vgate 0.88 0.88 1"]
+    (traces,) = characterise.simulate([("plain", lines)], tmp_path, 1).values()
+    current = abs(traces["i(vdrain)"][0]) * 1e6
+    assert current == pytest.approx(committed[("ff_hot", 0.88, 0.4)], rel=DRIVE_RELATIVE)
+
+
+# RING MEASUREMENT
+
+def square_wave(time_points, rises, falls, ramp=0.2e-9):
+    """0 to 1.2 V edges centred on the given times, low before the first edge if it rises."""
+    edges = sorted([(edge, 1.2) for edge in rises] + [(edge, 0.0) for edge in falls])
+    level = 1.2 - edges[0][1]
+    corners_x, corners_y = [time_points[0]], [level]
+    for edge, target in edges:
+        corners_x += [edge - ramp / 2, edge + ramp / 2]
+        corners_y += [level, target]
+        level = target
+    corners_x.append(time_points[-1])
+    corners_y.append(level)
+    return np.interp(time_points, corners_x, corners_y)
+
+
+def ring_traces(t_pu, t_pd, cycles, period=40e-9):
+    time_points = np.linspace(0, (cycles + 1) * period, 20001)
+    input_falls = [period * (cycle + 0.25) for cycle in range(cycles + 1)]
+    input_rises = [period * (cycle + 0.75) for cycle in range(cycles + 1)]
+    rises = [edge + t_pu for edge in input_falls][:cycles]
+    falls = [edge + t_pd for edge in input_rises][:cycles]
+    probe = ring_clock.node(characterise.RING_PROBE).lower()
+    before = ring_clock.node(characterise.RING_PROBE - 1).lower()
+    return {"time": time_points, f"v({before})": square_wave(time_points, input_rises, input_falls),
+            f"v({probe})": square_wave(time_points, rises, falls), "i(vring)": np.full(len(time_points), -2e-6),
+            "v(pb)": np.full(len(time_points), 0.45), "v(nb)": np.full(len(time_points), 0.85)}
+
+
+def test_ring_cycles_reads_unequal_delays_in_either_order():
+    due = characterise.RING_SETTLE + characterise.RING_CYCLES + 1
+    for t_pu, t_pd in ((3e-9, 1e-9), (1e-9, 3e-9), (-0.5e-9, 3e-9), (3e-9, -0.5e-9)):
+        found = characterise.ring_cycles(ring_traces(t_pu, t_pd, due), "synthetic")
+        assert found["t_pu"] == pytest.approx(t_pu, rel=1e-3)
+        assert found["t_pd"] == pytest.approx(t_pd, rel=1e-3)
+        assert found["period"] == pytest.approx(40e-9, rel=1e-6)
+        assert found["supply"] == pytest.approx(2e-6)
+        assert (found["pull_up_gate"], found["pull_down_gate"]) == pytest.approx((0.45, 0.85))
+
+
+def test_ring_cycles_refuses_a_ring_short_of_its_edges():
+    due = characterise.RING_SETTLE + characterise.RING_CYCLES + 1
+    characterise.ring_cycles(ring_traces(2e-9, 1e-9, due), "synthetic")
+    with pytest.raises(characterise.RingShortError, match=rf"does not oscillate in 320 ns, {due - 1} rising edges"):
+        characterise.ring_cycles(ring_traces(2e-9, 1e-9, due - 1), "synthetic")
+
+
+def test_ring_cycles_refuses_a_still_or_broken_ring():
+    traces = ring_traces(2e-9, 1e-9, 10)
+    probe = f"v({ring_clock.node(characterise.RING_PROBE).lower()})"
+    still = dict(traces, **{probe: np.full(len(traces["time"]), 0.6)})
+    with pytest.raises(characterise.RingShortError, match="does not oscillate in 440 ns, 0 rising edges"):
+        characterise.ring_cycles(still, "synthetic")
+    broken = dict(traces, **{probe: np.where(traces["time"] > 100e-9, np.nan, traces[probe])})
+    with pytest.raises(characterise.CharacteriseError, match="not finite"):
+        characterise.ring_cycles(broken, "synthetic")
+    before = f"v({ring_clock.node(characterise.RING_PROBE - 1).lower()})"
+    quiet = dict(traces, **{before: np.full(len(traces["time"]), 0.0)})
+    with pytest.raises(characterise.CharacteriseError, match="n5 has no edge to match n6's"):
+        characterise.ring_cycles(quiet, "synthetic")
+    missing = {name: values for name, values in traces.items() if name != "i(vring)"}
+    with pytest.raises(characterise.CharacteriseError, match=r"no trace i\(vring\)"):
+        characterise.ring_cycles(missing, "synthetic")
+
+
 def test_a_size_without_a_model_bin_fails(tmp_path):
     with pytest.raises(characterise.CharacteriseError, match="no model bin"):
         characterise.mos_capacitance_rows(characterise.CORNERS[:1], (30.0,), tmp_path, 1, gates=(0.88,))
@@ -344,18 +548,43 @@ MOS_CAPACITANCE_DAMAGE = {
     "no rows": lambda text: "\n".join(text.split("\n")[:3]),
 }
 
+RING_STAGE_DAMAGE = {
+    "t_pu_ns": lambda text: replace_field(text, 3, 8, "1 ns"),
+    "period_ns": lambda text: replace_field(text, 3, 10, "0"),
+    "pull_down_units": lambda text: replace_field(text, 3, 4, "2.5"),
+    "pull_down_ua": lambda text: replace_field(text, 4, 7, "99"),
+    "pull_up_gate_v": lambda text: replace_field(text, 4, 12, "nan"),
+    "corner": lambda text: replace_field(text, 5, 0, "tt corner"),
+    "process": lambda text: replace_field(text, 5, 1, "nokit"),
+    "listed twice": lambda text: text + text.split("\n")[3] + "\n",
+    "header": lambda text: text.replace("t_pu_ns", "t_pu"),
+    "fields": lambda text: replace_field(text, 6, 13, "0.8,0.9"),
+}
+
+RING_CURRENT_DAMAGE = {
+    "current_ua": lambda text: replace_field(text, 3, 8, "-1"),
+    "vds_v": lambda text: replace_field(text, 4, 7, ""),
+    "type": lambda text: replace_field(text, 4, 3, "nokit"),
+    "listed twice": lambda text: text + text.split("\n")[3] + "\n",
+    "no rows": lambda text: "\n".join(text.split("\n")[:3]),
+}
+
 
 def test_missing_tables_fail(tmp_path):
     for reader, name in ((characterise.read_pelgrom, "pelgrom.csv"), (characterise.read_drive, "drive.csv"),
                          (characterise.read_resistor, "resistor.csv"),
-                         (characterise.read_mos_capacitance, "mos_capacitance.csv")):
+                         (characterise.read_mos_capacitance, "mos_capacitance.csv"),
+                         (characterise.read_ring_stage, "ring_stage.csv"),
+                         (characterise.read_ring_current, "ring_current.csv")):
         with pytest.raises(ValueError, match=name):
             reader(tmp_path / name)
 
 
 GARBLED = ([("pelgrom", field) for field in PELGROM_DAMAGE] + [("drive", field) for field in DRIVE_DAMAGE]
            + [("resistor", field) for field in RESISTOR_DAMAGE]
-           + [("mos_capacitance", field) for field in MOS_CAPACITANCE_DAMAGE])
+           + [("mos_capacitance", field) for field in MOS_CAPACITANCE_DAMAGE]
+           + [("ring_stage", field) for field in RING_STAGE_DAMAGE]
+           + [("ring_current", field) for field in RING_CURRENT_DAMAGE])
 
 
 @pytest.mark.parametrize("table, field", GARBLED)
@@ -365,6 +594,8 @@ def test_garbled_table_fails(tmp_path, table, field):
         "drive": (characterise.read_drive, DRIVE, DRIVE_DAMAGE),
         "resistor": (characterise.read_resistor, RESISTOR, RESISTOR_DAMAGE),
         "mos_capacitance": (characterise.read_mos_capacitance, MOS_CAPACITANCE, MOS_CAPACITANCE_DAMAGE),
+        "ring_stage": (characterise.read_ring_stage, RING_STAGE, RING_STAGE_DAMAGE),
+        "ring_current": (characterise.read_ring_current, RING_CURRENT, RING_CURRENT_DAMAGE),
     }[table]
     path = tmp_path / f"{table}.csv"
     path.write_text(damage[field](committed.read_text()))

@@ -415,7 +415,7 @@ def test_interpolate_edges(x, inside):
 
 
 def test_corner_with_two_processes_is_refused(tmp_path):
-    for name in ("pelgrom.csv", "resistor.csv", "mos_capacitance.csv"):
+    for name in ("pelgrom.csv", "resistor.csv", "mos_capacitance.csv", "ring_stage.csv", "ring_current.csv"):
         shutil.copy(ROOT / "kit" / name, tmp_path)
     committed = (ROOT / "kit/drive.csv").read_text()
     text = committed.replace("ff_hot,ff,85,nfet,1,0.15,vt,,0.1,0,", "ff_hot,sf,85,nfet,1,0.15,vt,,0.1,0,")
