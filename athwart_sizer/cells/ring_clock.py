@@ -139,7 +139,6 @@ COARSE_MARGIN = 1.3
 COARSE_UNITS = 20
 COARSE_LENGTH = 0.15
 HANDOVER_CYCLES = 12
-STARTUP_SHARE = 0.8  # of the start-up limit
 STARTUP_BAND_V = 0.02
 STARTUP_STEPS = 20000
 
@@ -278,7 +277,7 @@ def steady_bounds(spec, tables, figures, comparator_supply_ua, comparator_ff=0.0
     of the start-up time after the coarse ramp at the ceiling. The greatest keeps the ring and the comparator
     inside their quiescent shares."""
     bounds = {}
-    limit = spec.targets.startup_time_us * 1e-6 * STARTUP_SHARE
+    limit = spec.targets.startup_time_us * 1e-6
     for corner, figure in figures.items():
         ramp = startup_estimate(spec, coarse_unit_current(spec, tables, corner), figure["ceiling_mhz"] * 1e6)
         least = HANDOVER_CYCLES / (limit - ramp) if ramp < limit else math.inf
@@ -350,8 +349,8 @@ def choose(spec, tables, decision, load_ff, comparator_supply_ua, comparator_ff=
         steady = figures[corner]["steady_mhz"] * 1e6
         if steady < least:
             raise SizingError(f"clock.steady_mhz: the steady rate at {corner} ({steady / 1e6:.2f} MHz) is under the "
-                              f"{least / 1e6:.2f} MHz that finishes start-up within {STARTUP_SHARE:.0%} of "
-                              f"{spec.targets.startup_time_us:g} us")
+                              f"{least / 1e6:.2f} MHz at which the first estimate of start-up meets its "
+                              f"{spec.targets.startup_time_us:g} us limit")
         if steady > most:
             raise SizingError(f"quiescent.ring_and_mirror_ua: the steady rate at {corner} ({steady / 1e6:.2f} MHz) "
                               f"passes the {most / 1e6:.2f} MHz that the ring's and comparator's shares allow")
@@ -478,7 +477,7 @@ def report(spec, sizes, figures, decision):
     rows += [
         "",
         f"Bounds of the steady rate: the least finishes the coarse ramp at the ceiling and {HANDOVER_CYCLES} steady "
-        f"cycles within {STARTUP_SHARE:.0%} of the {spec.targets.startup_time_us:g} us start-up limit (first "
+        f"cycles within the {spec.targets.startup_time_us:g} us start-up limit (first "
         f"estimate with {COARSE_UNITS} coarse units), the greatest keeps the ring within "
         f"{spec.quiescent.ring_and_mirror_ua:g} uA and the comparator within {spec.quiescent.comparators_ua:g} uA. "
         f"The ceiling must leave the high phase {HIGH_PHASE_MARGIN:.0%} over the buffered decision and the "
