@@ -74,6 +74,7 @@ check:
 	$(PYTHON) -m athwart_sizer checks ladder --spec $(SPEC) --netlist build/extracted/ladder.spice
 	$(PYTHON) -m athwart_sizer checks kick --spec $(SPEC) --netlist build/extracted/sense.spice
 	$(PYTHON) -m athwart_sizer checks trip build/signoff/dldo/report.json
+	$(PYTHON) -m athwart_sizer checks decision --spec $(SPEC) --netlist build/extracted/main_comparator.spice
 
 # listed in signoff/pending as misses:comparator_delay_extracted
 check-extracted-delay:

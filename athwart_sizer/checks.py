@@ -1186,6 +1186,9 @@ def kick_table(rows, errors=None, predicted=None):
 
 
 def main(argv):
+    if argv and argv[0] == "decision":
+        from athwart_sizer import decision
+        return decision.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m athwart_sizer.checks",
                                      description="Compare simulated comparator and sense figures with the sizer's "
                                                  "prediction.")

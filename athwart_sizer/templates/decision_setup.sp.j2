@@ -1,0 +1,61 @@
+setup of dfrtn_1 behind mux2_1 through {{ buffer }} at {{ corner }}, select {{ direction }}
+* Written by python -m athwart_sizer checks decision from athwart_sizer/templates/decision_setup.sp.j2.
+
+{% for line in header %}
+{{ line }}
+{% endfor %}
+.include {{ cells }}
+
+* supplies
+VDD VDD 0 {{ vdd | number }}
+VSS VSS 0 0
+
+* select, the old value until the first clock edge is taken, then the new one
+VDRIVE DRIVE 0 PWL(0 {{ old | number }} {{ change | number }} {{ old | number }} {{ (change + edge) | number }} {{ new | number }})
+XBUFFER DRIVE VSS VSS VDD VDD SELECT sky130_fd_sc_hd__{{ buffer }}
+CWIRE SELECT 0 {{ wiring | number }}
+{% for index in range(pins) %}
+XMUX{{ index }} VSS VDD SELECT VSS VSS VDD VDD MUX{{ index }} sky130_fd_sc_hd__mux2_1
+{% endfor %}
+
+* clock, one falling edge that takes the old value, then the one under test at v(TAKE)
+VRESET RESET_B 0 PWL(0 0 {{ reset_end | number }} 0 {{ (reset_end + edge) | number }} {{ vdd | number }})
+VFIRST FIRST 0 PWL(0 {{ vdd | number }} {{ first_fall | number }} {{ vdd | number }} {{ (first_fall + edge) | number }} 0 {{ first_rise | number }} 0 {{ (first_rise + edge) | number }} {{ vdd | number }})
+VTAKE TAKE 0 DC {{ last_take | number }}
+BCLOCK CLOCK 0 V=v(FIRST)*(1-min(max((time-v(TAKE))/{{ edge | number }}, 0), 1))
+XFLOP CLOCK MUX0 RESET_B VSS VSS VDD VDD STATE sky130_fd_sc_hd__dfrtn_1
+
+{% macro attempt(name) %}
+  setplot const
+  alter vtake dc = $&{{ name }}
+  tran {{ step | number }} {{ stop_time | number }} 0 {{ max_step | number }}
+  meas tran settled WHEN v(SELECT)={{ settled_level | number }} {{ "RISE" if direction == "rising" else "FALL" }}=1
+  meas tran taken_old FIND v(STATE) AT={{ first_read | number }}
+  meas tran state FIND v(STATE) AT={{ stop_time | number }}
+  set state = $&state
+  echo "attempt = $&const.{{ name }} settled = $&settled old = $&taken_old state = $state"
+  setplot const
+{% endmacro %}
+.control
+set num_threads=1
+* both ends first, then bisect the edge between one that loses the new value and one that takes it
+* keep the search in the const plot, since each tran makes its own
+let early = {{ early | number }}
+let late = {{ late | number }}
+{{ attempt("early") }}  destroy all
+{{ attempt("late") }}  destroy all
+repeat {{ iterations }}
+  setplot const
+  let take = (early + late) / 2
+{{ attempt("take") }}  if $state {{ ">" if new > old else "<" }} {{ half_vdd | number }}
+    let late = take
+  else
+    let early = take
+  end
+  destroy all
+end
+setplot const
+echo "early = $&early"
+echo "late = $&late"
+.endc
+.end
