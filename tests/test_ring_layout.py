@@ -86,7 +86,8 @@ def test_a_size_change_is_followed(built, resized):
         assert sum(name.startswith(f"MPS{stage}_") for name in resized_row.centres) == 2
     assert resized_row.devices == row.devices + 2 * ring_clock.STAGES
     assert resized_row.ceiling > row.ceiling
-    assert resized_plan.devices == plan.devices + (2 - 1) + (2 - 1) + 2 * (3 - 4)
+    assert plan.devices == 86
+    assert resized_plan.devices == plan.devices + 2 * ring_clock.STAGES + (2 - 1) + (2 - 1) + 2 * (3 - 4)
 
 
 # ORDER AND PACKING

@@ -765,9 +765,10 @@ def build_columns(router, units, devices, pfet_bottom):
     return nfets, pfets
 
 
-def stage_row(layout, cell_entry, devices):
+def stage_row(layout, cell_entry, devices, outside=None):
     """The eleven stages in one row, interleaved, with VSS and VREF under the nfets, VDD and PB over the
-    pfets, and the links and EN in a band between them."""
+    pfets, and the links and EN in a band between them. Band nets drawn outside the row share its levels,
+    so a net on both sides keeps one level."""
     name = cell_entry["name"]
     units = {}
     for unit in units_of(cell_entry):
@@ -784,6 +785,9 @@ def stage_row(layout, cell_entry, devices):
     fixed = {"VSS": snap(nfets[0].bulk.center().y), "VREF": nfets[0].gate_y}
     spans = {net: (min(xs) - TRACK_OVERHANG, max(xs) + TRACK_OVERHANG) for net, xs in probe.reach.items()
              if net not in ("VSS", "VREF", "VDD", "PB")}
+    for net, (left, right_edge) in (outside or {}).items():
+        known = spans.get(net, (left, right_edge))
+        spans[net] = (min(known[0], left), max(known[1], right_edge))
     levels = pack(spans)
     band_bottom = top(nfets) + TRACK_CLEARANCE
     band_top = band_bottom + (max(levels.values(), default=0) + 1) * TRACK_PITCH + TRACK_CLEARANCE
@@ -823,21 +827,180 @@ def stage_row(layout, cell_entry, devices):
         straps[(port, x)] = (y - TRACK_WIDTH // 2, ceiling)
 
     bounds = cell.bbox()
-    return placement.CellPlan(name=name, cell=cell, columns=columns, ceiling=ceiling,
+    plan = placement.CellPlan(name=name, cell=cell, columns=columns, ceiling=ceiling,
                               doubled_axis=bounds.left + bounds.right, mirror={port: port for port in columns},
                               area_um2=bounds.width() * bounds.height() * layout.dbu ** 2,
                               devices=len(nfets) + len(pfets), straps=straps,
                               centres={part.unit.name: part.ring.left + part.ring.right for part in nfets + pfets},
                               spans={"stages": (row_left, row_right)})
+    frame = Frame(fixed=fixed, levels=levels, band_bottom=band_bottom, pfet_bottom=pfet_bottom,
+                  pfet_top=top(pfets), left=row_left, right=row_right, ceiling=ceiling,
+                  reach={net: (min(xs), max(xs)) for net, xs in router.reach.items()})
+    return plan, frame
+
+
+@dataclass
+class Frame:
+    """Heights and tracks of the stage row that the support block beside it shares, in nm."""
+    fixed: dict
+    levels: dict
+    band_bottom: int
+    pfet_bottom: int
+    pfet_top: int
+    left: int
+    right: int
+    ceiling: int
+    reach: dict
+
+
+# SUPPORT BLOCK
+# One device per column, left to right, so that each terminal keeps its own
+# lane. Inverter pairs stand side by side and the boost chains run from the
+# pair to the tail.
+SUPPORT_ORDER = ["MBP3", "MBN3", "MBN2", "MBP2", "MBP1", "MBN1", "MENN", "MENP", "MPDS", "MPD", "MPBOFF",
+                 "MREFS", "MREF", "MU1", "MU2", "MSU2", "MSU1", "MTU", "MTO", "MSO1", "MSO2", "MO2", "MO1"]
+WELL_GAP = 600  # nfet ring to pfet ring, over the well's enclosure and the tap to well spacing
+BLOCK_GAP = 1000  # support block to stage row
+PORT_REACH = 1200  # each side of a port's lone lane, room for its strap
+RAILS = {"nfet": "VSS", "pfet": "VDD"}
+
+
+def support_column(router, units, devices, name, left, frame):
+    """One device, its units stacked. The source strip is tied to the ring when it sits on the rail, and
+    every other terminal takes a lane of its own."""
+    chain = units[name]
+    unit = chain[0]
+    rail = RAILS[unit.type]
+    parts = stack(chain, devices, left, 0)
+    if unit.type == "pfet":
+        height = top(parts) - parts[0].ring.bottom
+        bottom = frame.pfet_bottom if frame.pfet_bottom + height <= frame.pfet_top else frame.pfet_top - height
+        parts = stack(chain, devices, left, bottom)
+    first = parts[0]
+    if unit.s == rail:
+        for part in parts:
+            router.tie(part, 0)
+    else:
+        points = [router.strip_via(part, 0) for part in parts]
+        router.lane(points[0], points[-1])
+        router.join(unit.s, points[0])
+    points = [router.strip_via(part, 1) for part in parts]
+    router.lane(points[0], points[-1])
+    router.join(unit.d, points[0])
+    gate_x = first.gate_x
+    if min(abs(gate_x - first.strip_x(index)) for index in (0, 1)) < LANE_PITCH:
+        gate_x = first.strip_x(1) + LANE_PITCH
+    points = [router.gate_via(part, gate_x) for part in parts]
+    router.lane(points[0], points[-1])
+    router.join(unit.g, points[0])
+    router.join(rail, router.bulk_via(first, first.strip_x(0) - LANE_PITCH))
+    return parts
+
+
+def support_columns(router, units, devices, frame):
+    """The block from its left edge at 0, each pair of columns of unlike type kept a well gap apart."""
+    left, parts, kind = 0, [], None
+    for name in SUPPORT_ORDER:
+        if kind is not None:
+            left += WELL_GAP if units[name][0].type != kind else DEVICE_GAP
+        column = support_column(router, units, devices, name, left, frame)
+        parts += column
+        kind = units[name][0].type
+        left = right(column)
+    return parts
+
+
+def support_units(cell_entry):
+    units = {}
+    for unit in units_of(cell_entry):
+        units.setdefault(unit.device, []).append(unit)
+    missing = [name for name in SUPPORT_ORDER if name not in units]
+    extra = sorted(set(units) - set(SUPPORT_ORDER))
+    if missing or extra:
+        raise LayoutError(f"{cell_entry['name']}: the support block places {', '.join(SUPPORT_ORDER)}, but "
+                          f"{'no ' + ', '.join(missing) if missing else ''}"
+                          f"{' and ' if missing and extra else ''}{'also ' + ', '.join(extra) if extra else ''}")
+    return units
 
 
 # FLOORPLAN
 
 def floorplan(layout, cell, devices, plans, cells):
-    """The stage row as a subcell, with the mirror, boost pairs, enable inverter and CLK buffer above it."""
+    """The stage row as a subcell, with the mirror, boost pairs, enable inverter and CLK buffer in columns to
+    its left. The block shares the row's rails, its band levels and its height."""
+    name = cell["name"]
     stages = [entry for entry in cell["devices"] if entry["group"].startswith("stage")]
     rest = [entry for entry in cell["devices"] if not entry["group"].startswith("stage")]
-    plans[ROW] = stage_row(layout, {"name": ROW, "ports": ROW_PORTS, "devices": stages}, devices)
-    entry = {"name": cell["name"], "ports": cell["ports"], "devices": rest,
-             "instances": [{"name": "XSTAGES", "cell": ROW, "pins": {port: port for port in ROW_PORTS}}]}
-    return placement.place_rows(layout, entry, devices, plans)
+    units = support_units({"name": name, "devices": rest})
+    row_entry = {"name": ROW, "ports": ROW_PORTS, "devices": stages}
+    top_cell = layout.create_cell(name)
+
+    # MEASURE
+    probe_plan, probe_frame = stage_row(layout, row_entry, devices)
+    layout.delete_cell(probe_plan.cell.cell_index())
+    probe = Router(Quiet(layout, top_cell), {net: 0 for net in ("VSS", "VREF", "VDD", "PB")})
+    parts = support_columns(probe, units, devices, probe_frame)
+    shift = probe_frame.left - BLOCK_GAP - right(parts)
+    outside = {}
+    for net, xs in probe.reach.items():
+        if net in probe.fixed:
+            continue
+        low, high = min(xs) + shift, max(xs) + shift
+        if net in cell["ports"] and low == high:
+            low, high = low - PORT_REACH, high + PORT_REACH
+        outside[net] = (low - TRACK_OVERHANG, high + TRACK_OVERHANG)
+    plans[ROW], frame = stage_row(layout, row_entry, devices, outside)
+
+    # DRAWING
+    block = layout.create_cell(f"{name}_support")
+    paint = Painter(layout, block)
+    router = Router(paint, frame.fixed, frame.levels, frame.band_bottom)
+    parts = support_columns(router, units, devices, frame)
+    for part in parts:
+        block.insert(db.CellInstArray(part.device.index, db.Trans(db.Trans.R0, part.x, part.y)))
+    nfets = [part for part in parts if part.unit.type == "nfet"]
+    pfets = [part for part in parts if part.unit.type == "pfet"]
+    fill(paint, PSDM, [part.place for part in nfets], [part.ring for part in nfets], IMPLANT_CLOSING)
+    fill(paint, NSDM, [part.place for part in pfets], [part.ring for part in pfets], IMPLANT_CLOSING)
+    fill(paint, NWELL, [part.moved(part.device.nwell) for part in pfets], [], WELL_CLOSING)
+    top_cell.insert(db.CellInstArray(plans[ROW].cell.cell_index(), db.Trans(db.Trans.R0, 0, 0)))
+    top_cell.insert(db.CellInstArray(block.cell_index(), db.Trans(db.Trans.R0, shift, 0)))
+
+    # TRACKS AND PORTS
+    paint = Painter(layout, top_cell)
+    reach = {net: [x + shift for x in xs] for net, xs in router.reach.items()}
+    block_left = min(part.ring.left for part in parts) + shift
+    block_right = right(parts) + shift
+    used, columns = [], {}
+    for port in cell["ports"]:
+        if port in frame.fixed:
+            low, high = block_left, block_right
+        else:
+            low, high = outside[port][0] + TRACK_OVERHANG, min(outside[port][1] - TRACK_OVERHANG, block_right)
+        x = placement.find_column((low + high) / 2, lambda x, low=low, high=high: low <= x <= high, used)
+        used.append(x)
+        columns[port] = [x]
+        reach[port].append(x)
+    for net, xs in reach.items():
+        if net in frame.fixed:
+            left, right_edge = block_left, frame.left + TRACK_OVERHANG
+        else:
+            left, right_edge = min(xs) - TRACK_OVERHANG, max(xs) + TRACK_OVERHANG
+            if net in frame.reach:
+                right_edge = max(right_edge, frame.reach[net][0])
+        paint.track(router.track_y(net), left, right_edge)
+    straps = {}
+    for port, (x,) in columns.items():
+        y = router.track_y(port)
+        paint.via3(db.Point(x, y))
+        box = paint.strap(x, y - TRACK_WIDTH // 2, frame.ceiling)
+        paint.port(port, box)
+        straps[(port, x)] = (box.bottom, box.top)
+
+    bounds = top_cell.bbox()
+    return placement.CellPlan(name=name, cell=top_cell, columns=columns, ceiling=frame.ceiling,
+                              doubled_axis=bounds.left + bounds.right, mirror={port: port for port in columns},
+                              area_um2=bounds.width() * bounds.height() * layout.dbu ** 2,
+                              devices=plans[ROW].devices + len(parts), straps=straps,
+                              centres={part.unit.name: 2 * shift + part.ring.left + part.ring.right for part in parts},
+                              spans={"support": (block_left, block_right), "stages": (frame.left, frame.right)})
