@@ -649,18 +649,15 @@ class Router:
             self.paint.box(LI, db.Box(a.right - BRIDGE, bottom, b.left + BRIDGE, bottom + BRIDGE))
 
 
-def pack(spans):
-    """Lowest free level of each span, left edge first."""
-    levels, ends = {}, []
+def pack(spans, taken=None):
+    """Lowest free level of each span, left edge first, clear of the spans already taken on each level."""
+    levels, busy = {}, {level: list(found) for level, found in (taken or {}).items()}
     for net, (left, right_edge) in sorted(spans.items(), key=lambda entry: (entry[1][0], entry[1][1], entry[0])):
-        for level, end in enumerate(ends):
-            if end + TRACK_GAP <= left:
-                ends[level] = right_edge
-                levels[net] = level
-                break
-        else:
-            levels[net] = len(ends)
-            ends.append(right_edge)
+        level = 0
+        while any(left < end + TRACK_GAP and start < right_edge + TRACK_GAP for start, end in busy.get(level, [])):
+            level += 1
+        busy.setdefault(level, []).append((left, right_edge))
+        levels[net] = level
     return levels
 
 
@@ -861,7 +858,6 @@ SUPPORT_ORDER = ["MBP3", "MBN3", "MBN2", "MBP2", "MBP1", "MBN1", "MENN", "MENP",
                  "MREFS", "MREF", "MU1", "MU2", "MSU2", "MSU1", "MTU", "MTO", "MSO1", "MSO2", "MO2", "MO1"]
 WELL_GAP = 600  # nfet ring to pfet ring, over the well's enclosure and the tap to well spacing
 BLOCK_GAP = 1000  # support block to stage row
-PORT_REACH = 1200  # each side of a port's lone lane, room for its strap
 RAILS = {"nfet": "VSS", "pfet": "VDD"}
 
 
@@ -941,20 +937,28 @@ def floorplan(layout, cell, devices, plans, cells):
     probe = Router(Quiet(layout, top_cell), {net: 0 for net in ("VSS", "VREF", "VDD", "PB")})
     parts = support_columns(probe, units, devices, probe_frame)
     shift = probe_frame.left - BLOCK_GAP - right(parts)
-    outside = {}
-    for net, xs in probe.reach.items():
-        if net in probe.fixed:
-            continue
-        low, high = min(xs) + shift, max(xs) + shift
-        if net in cell["ports"] and low == high:
-            low, high = low - PORT_REACH, high + PORT_REACH
-        outside[net] = (low - TRACK_OVERHANG, high + TRACK_OVERHANG)
-    plans[ROW], frame = stage_row(layout, row_entry, devices, outside)
+    outside = {net: (min(xs) + shift - TRACK_OVERHANG, max(xs) + shift + TRACK_OVERHANG)
+               for net, xs in probe.reach.items() if net not in probe.fixed}
+    shared = {net: span for net, span in outside.items() if net in ROW_PORTS}
+    plans[ROW], frame = stage_row(layout, row_entry, devices, shared)
+    taken = {}
+    for net, (left, _) in shared.items():
+        taken.setdefault(frame.levels[net], []).append((left, frame.right))
+    levels = {**pack({net: span for net, span in outside.items() if net not in shared}, taken),
+              **{net: frame.levels[net] for net in shared}}
+    fixed = dict(frame.fixed)
+    band_levels = max(frame.levels.values(), default=0) + 1
+    for net, level in levels.items():
+        if level >= band_levels:
+            # levels past the row's band go over the block's pfets, where the row draws no met3
+            fixed[net] = frame.fixed["VDD"] + (level - band_levels + 1) * TRACK_PITCH
+            if fixed[net] + TRACK_PITCH > frame.fixed["PB"]:
+                raise LayoutError(f"{name}: {net} finds no free track in the support block")
 
     # DRAWING
     block = layout.create_cell(f"{name}_support")
     paint = Painter(layout, block)
-    router = Router(paint, frame.fixed, frame.levels, frame.band_bottom)
+    router = Router(paint, fixed, levels, frame.band_bottom)
     parts = support_columns(router, units, devices, frame)
     for part in parts:
         block.insert(db.CellInstArray(part.device.index, db.Trans(db.Trans.R0, part.x, part.y)))
@@ -972,7 +976,8 @@ def floorplan(layout, cell, devices, plans, cells):
     block_left = min(part.ring.left for part in parts) + shift
     block_right = right(parts) + shift
     used, columns = [], {}
-    for port in cell["ports"]:
+    # lone-lane ports first, their straps stand on the lane
+    for port in sorted(cell["ports"], key=lambda port: port in frame.fixed or len(set(reach[port])) > 1):
         if port in frame.fixed:
             low, high = block_left, block_right
         else:
@@ -982,7 +987,7 @@ def floorplan(layout, cell, devices, plans, cells):
         columns[port] = [x]
         reach[port].append(x)
     for net, xs in reach.items():
-        if net in frame.fixed:
+        if net in RAILS.values() or net in ("VREF", "PB"):
             left, right_edge = block_left, frame.left + TRACK_OVERHANG
         else:
             left, right_edge = min(xs) - TRACK_OVERHANG, max(xs) + TRACK_OVERHANG
