@@ -870,7 +870,7 @@ def support_column(router, units, devices, name, left, frame):
     parts = stack(chain, devices, left, 0)
     if unit.type == "pfet":
         height = top(parts) - parts[0].ring.bottom
-        bottom = frame.pfet_bottom if frame.pfet_bottom + height <= frame.pfet_top else frame.pfet_top - height
+        bottom = frame.pfet_bottom if frame.pfet_bottom + height <= frame.pfet_top else max(0, frame.pfet_top - height)
         parts = stack(chain, devices, left, bottom)
     first = parts[0]
     if unit.s == rail:
