@@ -851,58 +851,105 @@ class Frame:
 
 
 # SUPPORT BLOCK
-# One device per column, left to right, so that each terminal keeps its own
-# lane. Inverter pairs stand side by side and the boost chains run from the
-# pair to the tail.
-SUPPORT_ORDER = ["MBP3", "MBN3", "MBN2", "MBP2", "MBP1", "MBN1", "MENN", "MENP", "MPDS", "MPD", "MPBOFF",
+# Columns left to right, each terminal on a lane of its own. An nfet and a
+# pfet share a column when every lane position they both use carries one net,
+# and the boost chains run from the pair to the tail.
+SUPPORT_ORDER = ["MBP3", "MBN3", ("MBN2", "MBP2"), ("MBN1", "MBP1"), ("MENN", "MENP"), ("MPBOFF", "MPDS"), "MPD",
                  "MREFS", "MREF", "MU1", "MU2", "MSU2", "MSU1", "MTU", "MTO", "MSO1", "MSO2", "MO2", "MO1"]
 WELL_GAP = 600  # nfet ring to pfet ring, over the well's enclosure and the tap to well spacing
 BLOCK_GAP = 1000  # support block to stage row
 RAILS = {"nfet": "VSS", "pfet": "VDD"}
 
 
-def support_column(router, units, devices, name, left, frame):
-    """One device, its units stacked. The source strip is tied to the ring when it sits on the rail, and
-    every other terminal takes a lane of its own."""
-    chain = units[name]
+def lanes(unit, device, swapped):
+    """Lane position in the device's frame of each terminal that takes one, the source on strip 0 unless
+    swapped. A source on the rail is tied to the ring instead."""
+    source, drain = (1, 0) if swapped else (0, 1)
+    strip = [snap(box.center().x) for box in device.source_drain]
+    gate_x = snap(device.gate.center().x)
+    if min(abs(gate_x - x) for x in strip) < LANE_PITCH:
+        gate_x = strip[1] + LANE_PITCH
+    found = {strip[drain]: unit.d, gate_x: unit.g}
+    if unit.s != RAILS[unit.type]:
+        found[strip[source]] = unit.s
+    return found, source, drain, gate_x
+
+
+def pairing(units, devices, nfet, pfet, frame):
+    """(nfet swapped, pfet swapped) for a shared column, or None"""
+    lower, upper = units[nfet][0], units[pfet][0]
+    below, above = devices[lower.cell], devices[upper.cell]
+    if below.ring.width() != above.ring.width() or below.ring.left != above.ring.left:
+        return None
+    low_top = len(units[nfet]) * (below.ring.height() - below.bar_width) + below.bar_width
+    high = len(units[pfet]) * (above.ring.height() - above.bar_width) + above.bar_width
+    if low_top + SECTION_GAP > frame.pfet_bottom or frame.pfet_bottom + high > frame.pfet_top:
+        return None
+    for swaps in ((False, False), (False, True), (True, False), (True, True)):
+        first, second = lanes(lower, below, swaps[0])[0], lanes(upper, above, swaps[1])[0]
+        if all(first[x] == second[x] for x in set(first) & set(second)):
+            return swaps
+    return None
+
+
+def support_device(router, chain, devices, left, bottom, swapped):
+    """One device, its units stacked"""
     unit = chain[0]
     rail = RAILS[unit.type]
-    parts = stack(chain, devices, left, 0)
-    if unit.type == "pfet":
-        height = top(parts) - parts[0].ring.bottom
-        bottom = frame.pfet_bottom if frame.pfet_bottom + height <= frame.pfet_top else max(0, frame.pfet_top - height)
-        parts = stack(chain, devices, left, bottom)
+    parts = stack(chain, devices, left, bottom)
     first = parts[0]
+    _, source, drain, gate_x = lanes(unit, first.device, swapped)
     if unit.s == rail:
         for part in parts:
-            router.tie(part, 0)
+            router.tie(part, source)
     else:
-        points = [router.strip_via(part, 0) for part in parts]
+        points = [router.strip_via(part, source) for part in parts]
         router.lane(points[0], points[-1])
         router.join(unit.s, points[0])
-    points = [router.strip_via(part, 1) for part in parts]
+    points = [router.strip_via(part, drain) for part in parts]
     router.lane(points[0], points[-1])
     router.join(unit.d, points[0])
-    gate_x = first.gate_x
-    if min(abs(gate_x - first.strip_x(index)) for index in (0, 1)) < LANE_PITCH:
-        gate_x = first.strip_x(1) + LANE_PITCH
-    points = [router.gate_via(part, gate_x) for part in parts]
+    points = [router.gate_via(part, first.x + gate_x) for part in parts]
     router.lane(points[0], points[-1])
     router.join(unit.g, points[0])
     router.join(rail, router.bulk_via(first, first.strip_x(0) - LANE_PITCH))
     return parts
 
 
-def support_columns(router, units, devices, frame):
-    """The block from its left edge at 0, each pair of columns of unlike type kept a well gap apart."""
-    left, parts, kind = 0, [], None
-    for name in SUPPORT_ORDER:
-        if kind is not None:
-            left += WELL_GAP if units[name][0].type != kind else DEVICE_GAP
-        column = support_column(router, units, devices, name, left, frame)
-        parts += column
-        kind = units[name][0].type
-        left = right(column)
+def pfet_bottom(chain, devices, frame):
+    """The row's pfet band, or the foot for a pfet taller than the band"""
+    device = devices[chain[0].cell]
+    height = len(chain) * (device.ring.height() - device.bar_width) + device.bar_width
+    return frame.pfet_bottom if frame.pfet_bottom + height <= frame.pfet_top else max(0, frame.pfet_top - height)
+
+
+def support_plan(units, devices, frame):
+    """Columns of (device, swapped) from left to right. A pair that cannot share its column stands in two."""
+    columns = []
+    for entry in SUPPORT_ORDER:
+        swaps = pairing(units, devices, *entry, frame) if isinstance(entry, tuple) else None
+        if swaps:
+            columns.append(list(zip(entry, swaps)))
+        else:
+            columns += [[(name, False)] for name in (entry if isinstance(entry, tuple) else (entry,))]
+    return columns
+
+
+def support_columns(router, units, devices, columns, frame):
+    """The block from its left edge at 0, columns of unlike types a well gap apart"""
+    left, parts, kinds = 0, [], None
+    for column in columns:
+        found = {units[name][0].type for name, _ in column}
+        if kinds is not None:
+            left += DEVICE_GAP if found == kinds else WELL_GAP
+        placed = []
+        for name, swapped in column:
+            chain = units[name]
+            bottom = 0 if chain[0].type == "nfet" else pfet_bottom(chain, devices, frame)
+            placed += support_device(router, chain, devices, left, bottom, swapped)
+        parts += placed
+        kinds = found
+        left = right(placed)
     return parts
 
 
@@ -910,10 +957,11 @@ def support_units(cell_entry):
     units = {}
     for unit in units_of(cell_entry):
         units.setdefault(unit.device, []).append(unit)
-    missing = [name for name in SUPPORT_ORDER if name not in units]
-    extra = sorted(set(units) - set(SUPPORT_ORDER))
+    names = [name for entry in SUPPORT_ORDER for name in (entry if isinstance(entry, tuple) else (entry,))]
+    missing = [name for name in names if name not in units]
+    extra = sorted(set(units) - set(names))
     if missing or extra:
-        raise LayoutError(f"{cell_entry['name']}: the support block places {', '.join(SUPPORT_ORDER)}, but "
+        raise LayoutError(f"{cell_entry['name']}: the support block places {', '.join(names)}, but "
                           f"{'no ' + ', '.join(missing) if missing else ''}"
                           f"{' and ' if missing and extra else ''}{'also ' + ', '.join(extra) if extra else ''}")
     return units
@@ -935,7 +983,9 @@ def floorplan(layout, cell, devices, plans, cells):
     probe_plan, probe_frame = stage_row(layout, row_entry, devices)
     layout.delete_cell(probe_plan.cell.cell_index())
     probe = Router(Quiet(layout, top_cell), {net: 0 for net in ("VSS", "VREF", "VDD", "PB")})
-    parts = support_columns(probe, units, devices, probe_frame)
+    # pairs chosen on the probe's band hold on the final one, which is never lower
+    columns = support_plan(units, devices, probe_frame)
+    parts = support_columns(probe, units, devices, columns, probe_frame)
     shift = probe_frame.left - BLOCK_GAP - right(parts)
     outside = {net: (min(xs) + shift - TRACK_OVERHANG, max(xs) + shift + TRACK_OVERHANG)
                for net, xs in probe.reach.items() if net not in probe.fixed}
@@ -959,7 +1009,7 @@ def floorplan(layout, cell, devices, plans, cells):
     block = layout.create_cell(f"{name}_support")
     paint = Painter(layout, block)
     router = Router(paint, fixed, levels, frame.band_bottom)
-    parts = support_columns(router, units, devices, frame)
+    parts = support_columns(router, units, devices, columns, frame)
     for part in parts:
         block.insert(db.CellInstArray(part.device.index, db.Trans(db.Trans.R0, part.x, part.y)))
     nfets = [part for part in parts if part.unit.type == "nfet"]
