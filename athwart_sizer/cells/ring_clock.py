@@ -1,3 +1,4 @@
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -855,7 +856,7 @@ class Frame:
 # pfet share a column when every lane position they both use carries one net,
 # and the boost chains run from the pair to the tail.
 SUPPORT_ORDER = ["MBP3", "MBN3", ("MBN2", "MBP2"), ("MBN1", "MBP1"), ("MENN", "MENP"), ("MPBOFF", "MPDS"), "MPD",
-                 "MREFS", "MREF", "MU1", "MU2", "MSU2", "MSU1", "MTU", "MTO", "MSO1", "MSO2", "MO2", "MO1"]
+                 "MREFS", "MREF", "MU1", "MU2", "MSU2", "MSU1", ("MTU", "MTO"), "MSO1", "MSO2", "MO2", "MO1"]
 WELL_GAP = 600  # nfet ring to pfet ring, over the well's enclosure and the tap to well spacing
 BLOCK_GAP = 1000  # support block to stage row
 RAILS = {"nfet": "VSS", "pfet": "VDD"}
@@ -875,20 +876,39 @@ def lanes(unit, device, swapped):
     return found, source, drain, gate_x
 
 
-def pairing(units, devices, nfet, pfet, frame):
-    """(nfet swapped, pfet swapped) for a shared column, or None"""
-    lower, upper = units[nfet][0], units[pfet][0]
-    below, above = devices[lower.cell], devices[upper.cell]
-    if below.ring.width() != above.ring.width() or below.ring.left != above.ring.left:
+def height(chain, devices):
+    device = devices[chain[0].cell]
+    return len(chain) * (device.ring.height() - device.bar_width) + device.bar_width
+
+
+def sharing(units, devices, names, frame):
+    """Swaps of the devices that share one column, nfets stacked from the foot and a pfet on the row's pfet
+    band, or None when they do not fit or two of them need one lane position for two nets."""
+    chains = [units[name] for name in names]
+    rings = {(devices[chain[0].cell].ring.left, devices[chain[0].cell].ring.width()) for chain in chains}
+    if len(rings) > 1:
         return None
-    low_top = len(units[nfet]) * (below.ring.height() - below.bar_width) + below.bar_width
-    high = len(units[pfet]) * (above.ring.height() - above.bar_width) + above.bar_width
-    if low_top + SECTION_GAP > frame.pfet_bottom or frame.pfet_bottom + high > frame.pfet_top:
+    nfets = [chain for chain in chains if chain[0].type == "nfet"]
+    pfets = [chain for chain in chains if chain[0].type == "pfet"]
+    nfet_top = sum(height(chain, devices) for chain in nfets) + DEVICE_GAP * (len(nfets) - 1)
+    if len(pfets) > 1 or chains[:len(nfets)] != nfets:
         return None
-    for swaps in ((False, False), (False, True), (True, False), (True, True)):
-        first, second = lanes(lower, below, swaps[0])[0], lanes(upper, above, swaps[1])[0]
-        if all(first[x] == second[x] for x in set(first) & set(second)):
-            return swaps
+    if pfets and (nfet_top + SECTION_GAP > frame.pfet_bottom
+                  or frame.pfet_bottom + height(pfets[0], devices) > frame.pfet_top):
+        return None
+    if nfet_top > frame.pfet_top:
+        return None
+    for swaps in itertools.product((False, True), repeat=len(chains)):
+        taken = {}
+        for chain, swapped in zip(chains, swaps):
+            for x, net in lanes(chain[0], devices[chain[0].cell], swapped)[0].items():
+                if taken.setdefault(x, net) != net:
+                    break
+            else:
+                continue
+            break
+        else:
+            return list(swaps)
     return None
 
 
@@ -918,16 +938,15 @@ def support_device(router, chain, devices, left, bottom, swapped):
 
 def pfet_bottom(chain, devices, frame):
     """The row's pfet band, or the foot for a pfet taller than the band"""
-    device = devices[chain[0].cell]
-    height = len(chain) * (device.ring.height() - device.bar_width) + device.bar_width
-    return frame.pfet_bottom if frame.pfet_bottom + height <= frame.pfet_top else max(0, frame.pfet_top - height)
+    tall = height(chain, devices)
+    return frame.pfet_bottom if frame.pfet_bottom + tall <= frame.pfet_top else max(0, frame.pfet_top - tall)
 
 
 def support_plan(units, devices, frame):
     """Columns of (device, swapped) from left to right. A pair that cannot share its column stands in two."""
     columns = []
     for entry in SUPPORT_ORDER:
-        swaps = pairing(units, devices, *entry, frame) if isinstance(entry, tuple) else None
+        swaps = sharing(units, devices, entry, frame) if isinstance(entry, tuple) else None
         if swaps:
             columns.append(list(zip(entry, swaps)))
         else:
@@ -942,11 +961,13 @@ def support_columns(router, units, devices, columns, frame):
         found = {units[name][0].type for name, _ in column}
         if kinds is not None:
             left += DEVICE_GAP if found == kinds else WELL_GAP
-        placed = []
+        placed, floor = [], 0
         for name, swapped in column:
             chain = units[name]
-            bottom = 0 if chain[0].type == "nfet" else pfet_bottom(chain, devices, frame)
-            placed += support_device(router, chain, devices, left, bottom, swapped)
+            bottom = floor if chain[0].type == "nfet" else pfet_bottom(chain, devices, frame)
+            stacked = support_device(router, chain, devices, left, bottom, swapped)
+            placed += stacked
+            floor = top(stacked) + DEVICE_GAP
         parts += placed
         kinds = found
         left = right(placed)
