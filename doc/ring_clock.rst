@@ -10,7 +10,9 @@ The eleven stages stand in one row of columns, drawn as the subcell ring_clock_s
 
 The columns run in the order 1, 11, 2, 10, 3, 9, 4, 8, 5, 7, 6 from left to right. Every link then spans at most two columns, and the return from N11 to N1 spans one. The links and EN run on met3 in a band between the nfets and the pfets, where tracks whose spans overlap take separate levels. VSS and VREF run on met3 along the foot of the row, VDD along the pfet tap bars and PB above the pfets. Each terminal reaches its track on a met2 lane. The tap rings of one column are joined by li, and the p+ and n+ implants and the n-well are filled across the narrow gaps between devices.
 
-The mirror with its switches, the two boost pairs with their tails, the enable inverter and the CLK buffer are placed above the row by the shared row placer, which meets the row's VDD, VSS, VREF, PB, EN and N11 on met4 straps at the top of the subcell. Every count and width comes from the sizing file, so a change of pull_up_units, pull_down_units, reference_units, tail_units or a width moves the floorplan with it.
+The mirror with its switches, the two boost pairs with their tails, the enable inverter and the CLK buffer stand in columns to the left of the row, drawn as the subcell ring_clock_support. The block takes the row's VSS, VREF, VDD and PB tracks and the levels of its band, so EN and N11 run on one level from stage 1 and stage 11 into the block. Band nets of the block that find no free level in the row's band take tracks over the block's pfets, where the row draws no met3. Every terminal keeps a lane position of its own, and a source on its rail is tied to the device's ring on met1.
+
+The nfet and pfet of each of the first two buffer inverters share a column, as do the enable nfet and pfet and the two switches that hold PB, because every lane position they both use carries one net. The two boost tails are stacked in one column in the same way. A pair that would need one lane for two nets, or that does not fit under the pfet band, falls back to two columns, and the last buffer pfet, which is taller than the band, stands on the foot. Every count and width comes from the sizing file, so a change of pull_up_units, pull_down_units, reference_units, tail_units or a width moves the floorplan with it. The nine ports are labelled on met4 straps in the top cell over the block.
 
 .. list-table::
    :header-rows: 1
@@ -19,21 +21,23 @@ The mirror with its switches, the two boost pairs with their tails, the enable i
      - Result
    * - Stage row (ring_clock_stages)
      - 65.5 um by 18.1 um, 1183 um2
+   * - Support block (ring_clock_support)
+     - 49.2 um by 17.8 um
    * - Whole cell
-     - 75.0 um by 76.5 um, 5734.9 um2 (the row placer alone drew 23770 um2)
+     - 115.4 um by 18.1 um, 2091.1 um2 (the earlier floorplan, with the block placed above the row by the shared row placer, drew 5734.9 um2)
    * - DRC
      - no violation in the kit's KLayout deck nor in Magic's full rules
    * - LVS
      - 86 devices and 9 ports match
    * - Wiring after extraction
-     - 514.6 fF and 3616 resistors
+     - 307.6 fF and 1447 resistors
 
-The figures come from ``make layout`` and ``signoff run signoff/dldo.toml --only drawn`` on the first sizes of the cell. The parts above the row take three quarters of the area, so they are the next thing to draw by hand.
+The figures come from ``make layout`` and ``signoff run signoff/dldo.toml --only drawn`` on the sizes in the sizing file. We ran DRC and LVS on those sizes alone. The other sizes that the layout tests draw were checked for placement only.
 
 Planted fault
 -------------
 
-The fault ring_stage_open (tests/faults/ring_stage_open.patch) leaves the source strips of the pull-up units of stage 6 off the VDD tap ring. SP6 then has no supply, while every gate is still driven. The faulty layout fails LVS, so ``signoff extract`` writes no netlist for it. We simulated the C-only netlist that Magic extracted in that LVS run instead, with its port labels renamed in the cell's port order. The clean cell was simulated from ``signoff extract signoff/dldo.toml ring_clock``.
+The fault ring_stage_open (tests/faults/ring_stage_open.patch) leaves the source strips of the pull-up units of stage 6 off the VDD tap ring. SP6 then has no supply, while every gate is still driven. The faulty layout fails LVS, so ``signoff extract`` writes no netlist for it. We simulated the C-only netlist that Magic extracted in that LVS run instead, with its port labels renamed in the cell's port order. The clean cell was simulated from ``signoff extract signoff/dldo.toml ring_clock``. On the present floorplan we applied the patch and ran ``signoff run signoff/dldo.toml --only drawn``, where LVS finds the pfet source on VDD missing.
 
 The deck tests/cases/ring_stage_open.sp drives VREF at 0.88 V, VH at 0.93 V and VL at 0.83 V from ideal sources, holds UNDER and OVER low and raises EN at 10 ns. It runs for 3 us in plain ngspice with one thread, from a folder that holds the corner's kit section (corner.spice) and the netlist (netlist.spice). The table gives the CLK swing and the mean supply current over the last microsecond.
 
@@ -61,4 +65,4 @@ The deck tests/cases/ring_stage_open.sp drives VREF at 0.88 V, VH at 0.93 V and 
      - 1.27 V
      - 5.58 uA
 
-With the fault the ring stops at every corner with CLK held low, while the clean cell runs. The fault has no [[fault]] entry yet, because it must fail startup_time on the whole regulator.
+With the fault the ring stops at every corner with CLK held low, while the clean cell runs. We simulated both on the earlier floorplan, which drew the support devices above the row, and have not repeated the simulation on the present one. The fault has no [[fault]] entry yet, because it must fail startup_time on the whole regulator.

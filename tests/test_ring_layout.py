@@ -1,4 +1,5 @@
 import json
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
@@ -114,3 +115,95 @@ def test_row_without_enable_nfet_is_refused():
     stages = [device for device in entry["devices"] if device["group"].startswith("stage") and device["name"] != "MNEN"]
     with pytest.raises(LayoutError, match="no MNEN"):
         ring_clock.stage_row(db.Layout(), {"name": "row", "ports": ring_clock.ROW_PORTS, "devices": stages}, {})
+
+
+# SUPPORT BLOCK
+
+def test_support_block_stands_left_of_the_row_within_its_height(built):
+    path, plan, row = built
+    result = db.Layout()
+    result.read(str(path))
+    cells = {cell.name: cell.bbox() for cell in result.each_cell()}
+    assert plan.spans["support"][1] + ring_clock.BLOCK_GAP <= plan.spans["stages"][0]
+    assert cells["ring_clock"].top == cells[ring_clock.ROW].top
+    assert cells[ring_clock.ROW].bottom - cells["ring_clock"].bottom <= 200
+    assert plan.area_um2 < 2500
+
+
+@pytest.mark.parametrize("pair", [("MENN", "MENP"), ("MBN1", "MBP1"), ("MBN2", "MBP2"), ("MPBOFF", "MPDS")])
+def test_inverter_and_switch_pairs_share_a_column(built, pair):
+    _, plan, _ = built
+    lower, upper = pair
+    assert plan.centres[lower] == plan.centres[upper]
+
+
+def test_tails_share_a_column_at_any_count(built, resized):
+    for _, plan, _ in (built, resized):
+        assert plan.centres["MTU_0"] == plan.centres["MTO_0"]
+
+
+def fake_unit(name, kind, d, g, s, cell="narrow"):
+    return SimpleNamespace(name=name, device=name, type=kind, d=d, g=g, s=s, cell=cell)
+
+
+def fake_device(height):
+    return SimpleNamespace(source_drain=[db.Box(455, 475, 685, 975), db.Box(895, 475, 1125, 975)],
+                           gate=db.Box(645, 1180, 935, 1410), ring=db.Box(-85, -85, 1665, height - 85),
+                           bar_width=170)
+
+
+FRAME = SimpleNamespace(pfet_bottom=6000, pfet_top=8000)
+
+
+def test_sharing_refuses_two_nets_on_one_lane_in_either_order():
+    units = {"MN": [fake_unit("MN", "nfet", "A", "EN", "VSS")], "MP": [fake_unit("MP", "pfet", "B", "PB", "VDD")]}
+    devices = {"narrow": fake_device(2000)}
+    assert ring_clock.sharing(units, devices, ("MN", "MP"), FRAME) is None
+    units["MP"] = [fake_unit("MP", "pfet", "A", "EN", "VDD")]
+    assert ring_clock.sharing(units, devices, ("MN", "MP"), FRAME) == [False, False]
+    units["MP"] = [fake_unit("MP", "pfet", "C", "EN", "A")]
+    assert ring_clock.sharing(units, devices, ("MN", "MP"), FRAME) == [False, True]
+    units["MN"], units["MP"] = [fake_unit("MN", "nfet", "B", "PB", "VSS")], [fake_unit("MP", "pfet", "A", "EN", "VDD")]
+    assert ring_clock.sharing(units, devices, ("MN", "MP"), FRAME) is None
+    units["MN"] = [fake_unit("MN", "nfet", "A", "EN", "VSS")]
+    assert ring_clock.sharing(units, devices, ("MP", "MN"), FRAME) is None
+
+
+def test_sharing_refuses_a_pfet_just_past_the_band():
+    units = {"MN": [fake_unit("MN", "nfet", "A", "EN", "VSS")], "MP": [fake_unit("MP", "pfet", "A", "EN", "VDD", "tall")]}
+    devices = {"narrow": fake_device(2000), "tall": fake_device(2000)}
+    assert ring_clock.sharing(units, devices, ("MN", "MP"), FRAME) == [False, False]
+    devices["tall"] = fake_device(2005)
+    assert ring_clock.sharing(units, devices, ("MN", "MP"), FRAME) is None
+
+
+def test_sharing_refuses_an_nfet_just_under_the_section_gap():
+    units = {"MN": [fake_unit("MN", "nfet", "A", "EN", "VSS", "low")], "MP": [fake_unit("MP", "pfet", "A", "EN", "VDD")]}
+    top = FRAME.pfet_bottom - ring_clock.SECTION_GAP
+    devices = {"low": fake_device(top), "narrow": fake_device(2000)}
+    assert ring_clock.sharing(units, devices, ("MN", "MP"), FRAME) == [False, False]
+    devices["low"] = fake_device(top + 5)
+    assert ring_clock.sharing(units, devices, ("MN", "MP"), FRAME) is None
+
+
+def test_packing_keeps_clear_of_taken_spans():
+    taken = {0: [(0, 1000)]}
+    assert ring_clock.pack({"A": (1000 + ring_clock.TRACK_GAP, 3000)}, taken) == {"A": 0}
+    assert ring_clock.pack({"A": (1000 + ring_clock.TRACK_GAP - 5, 3000)}, taken) == {"A": 1}
+    assert ring_clock.pack({"A": (-3000, -ring_clock.TRACK_GAP)}, taken) == {"A": 0}
+    assert ring_clock.pack({"A": (-3000, -ring_clock.TRACK_GAP + 5)}, taken) == {"A": 1}
+
+
+def test_support_block_without_a_tail_is_refused():
+    entry = ring_clock.topology(ring_clock.first_sizes())
+    rest = [device for device in entry["devices"] if not device["group"].startswith("stage") and device["name"] != "MTU"]
+    with pytest.raises(LayoutError, match="no MTU"):
+        ring_clock.support_units({"name": "ring_clock", "devices": rest})
+
+
+def test_support_block_with_an_unknown_device_is_refused():
+    entry = ring_clock.topology(ring_clock.first_sizes())
+    rest = [device for device in entry["devices"] if not device["group"].startswith("stage")]
+    rest.append(dict(rest[0], name="MEXTRA"))
+    with pytest.raises(LayoutError, match="also MEXTRA"):
+        ring_clock.support_units({"name": "ring_clock", "devices": rest})
