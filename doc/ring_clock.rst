@@ -32,7 +32,25 @@ The nfet and pfet of each of the first two buffer inverters share a column, as d
    * - Wiring after extraction
      - 307.6 fF and 1447 resistors
 
-The figures come from ``make layout`` and ``signoff run signoff/dldo.toml --only drawn`` on the sizes in the sizing file. We ran DRC and LVS on those sizes alone. The other sizes that the layout tests draw were checked for placement only.
+The figures come from ``make layout`` and ``signoff run signoff/dldo.toml --only drawn`` on the sizes in the sizing file.
+
+We also drew two other sets of sizes from a sizing file that holds the ring clock alone, as the layout tests do. We wrote its schematic netlist and layout into build through the views, devices and layout functions of the package, because the command line asks for the sizing report, and then ran the same sign-off command. In the second set the two tails no longer fit one column and the last buffer pfet is taller than the cell, so the cell grows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes
+     - Devices
+     - Area
+     - DRC and LVS
+   * - pull_down_units 3, pull_up_units 2, reference_units 2, tail_units 3
+     - 108
+     - 2278.7 um2
+     - clean, 9 ports match
+   * - pull_down_units 1, pull_up_units 3, reference_units 3, tail_units 8, boost pair W 2 um, buffer widths 2 and 1, 6 and 3, 20 and 10 um
+     - 109
+     - 2700.6 um2
+     - clean, 9 ports match
 
 Planted fault
 -------------

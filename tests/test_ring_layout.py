@@ -207,3 +207,9 @@ def test_support_block_with_an_unknown_device_is_refused():
     rest.append(dict(rest[0], name="MEXTRA"))
     with pytest.raises(LayoutError, match="also MEXTRA"):
         ring_clock.support_units({"name": "ring_clock", "devices": rest})
+
+
+def test_tails_too_tall_for_one_column_stand_in_two(tmp_path):
+    _, plan, _ = draw(tmp_path, tail_units=8)
+    assert plan.centres["MTU_0"] != plan.centres["MTO_0"]
+    assert plan.centres["MENN"] == plan.centres["MENP"]
