@@ -1,3 +1,4 @@
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -676,18 +677,15 @@ class Router:
             self.paint.box(LI, db.Box(a.right - BRIDGE, bottom, b.left + BRIDGE, bottom + BRIDGE))
 
 
-def pack(spans):
-    """Lowest free level of each span, left edge first."""
-    levels, ends = {}, []
+def pack(spans, taken=None):
+    """Lowest free level of each span, left edge first, clear of the spans already taken on each level."""
+    levels, busy = {}, {level: list(found) for level, found in (taken or {}).items()}
     for net, (left, right_edge) in sorted(spans.items(), key=lambda entry: (entry[1][0], entry[1][1], entry[0])):
-        for level, end in enumerate(ends):
-            if end + TRACK_GAP <= left:
-                ends[level] = right_edge
-                levels[net] = level
-                break
-        else:
-            levels[net] = len(ends)
-            ends.append(right_edge)
+        level = 0
+        while any(left < end + TRACK_GAP and start < right_edge + TRACK_GAP for start, end in busy.get(level, [])):
+            level += 1
+        busy.setdefault(level, []).append((left, right_edge))
+        levels[net] = level
     return levels
 
 
@@ -792,9 +790,10 @@ def build_columns(router, units, devices, pfet_bottom):
     return nfets, pfets
 
 
-def stage_row(layout, cell_entry, devices):
+def stage_row(layout, cell_entry, devices, outside=None):
     """The eleven stages in one row, interleaved, with VSS and VREF under the nfets, VDD and PB over the
-    pfets, and the links and EN in a band between them."""
+    pfets, and the links and EN in a band between them. Band nets drawn outside the row share its levels,
+    so a net on both sides keeps one level."""
     name = cell_entry["name"]
     units = {}
     for unit in units_of(cell_entry):
@@ -811,6 +810,9 @@ def stage_row(layout, cell_entry, devices):
     fixed = {"VSS": snap(nfets[0].bulk.center().y), "VREF": nfets[0].gate_y}
     spans = {net: (min(xs) - TRACK_OVERHANG, max(xs) + TRACK_OVERHANG) for net, xs in probe.reach.items()
              if net not in ("VSS", "VREF", "VDD", "PB")}
+    for net, (left, right_edge) in (outside or {}).items():
+        known = spans.get(net, (left, right_edge))
+        spans[net] = (min(known[0], left), max(known[1], right_edge))
     levels = pack(spans)
     band_bottom = top(nfets) + TRACK_CLEARANCE
     band_top = band_bottom + (max(levels.values(), default=0) + 1) * TRACK_PITCH + TRACK_CLEARANCE
@@ -850,21 +852,258 @@ def stage_row(layout, cell_entry, devices):
         straps[(port, x)] = (y - TRACK_WIDTH // 2, ceiling)
 
     bounds = cell.bbox()
-    return placement.CellPlan(name=name, cell=cell, columns=columns, ceiling=ceiling,
+    plan = placement.CellPlan(name=name, cell=cell, columns=columns, ceiling=ceiling,
                               doubled_axis=bounds.left + bounds.right, mirror={port: port for port in columns},
                               area_um2=bounds.width() * bounds.height() * layout.dbu ** 2,
                               devices=len(nfets) + len(pfets), straps=straps,
                               centres={part.unit.name: part.ring.left + part.ring.right for part in nfets + pfets},
                               spans={"stages": (row_left, row_right)})
+    frame = Frame(fixed=fixed, levels=levels, band_bottom=band_bottom, pfet_bottom=pfet_bottom,
+                  pfet_top=top(pfets), left=row_left, right=row_right, ceiling=ceiling,
+                  reach={net: (min(xs), max(xs)) for net, xs in router.reach.items()})
+    return plan, frame
+
+
+@dataclass
+class Frame:
+    """Heights and tracks of the stage row that the support block beside it shares, in nm."""
+    fixed: dict
+    levels: dict
+    band_bottom: int
+    pfet_bottom: int
+    pfet_top: int
+    left: int
+    right: int
+    ceiling: int
+    reach: dict
+
+
+# SUPPORT BLOCK
+# Columns left to right, each terminal on a lane of its own. An nfet and a
+# pfet share a column when every lane position they both use carries one net,
+# and the boost chains run from the pair to the tail.
+SUPPORT_ORDER = ["MBP3", "MBN3", ("MBN2", "MBP2"), ("MBN1", "MBP1"), ("MENN", "MENP"), ("MPBOFF", "MPDS"), "MPD",
+                 "MREFS", "MREF", "MU1", "MU2", "MSU2", "MSU1", ("MTU", "MTO"), "MSO1", "MSO2", "MO2", "MO1"]
+WELL_GAP = 600  # nfet ring to pfet ring, over the well's enclosure and the tap to well spacing
+BLOCK_GAP = 1000  # support block to stage row
+RAILS = {"nfet": "VSS", "pfet": "VDD"}
+
+
+def lanes(unit, device, swapped):
+    """Lane position in the device's frame of each terminal that takes one, the source on strip 0 unless
+    swapped. A source on the rail is tied to the ring instead."""
+    source, drain = (1, 0) if swapped else (0, 1)
+    strip = [snap(box.center().x) for box in device.source_drain]
+    gate_x = snap(device.gate.center().x)
+    if min(abs(gate_x - x) for x in strip) < LANE_PITCH:
+        gate_x = strip[1] + LANE_PITCH
+    found = {strip[drain]: unit.d, gate_x: unit.g}
+    if unit.s != RAILS[unit.type]:
+        found[strip[source]] = unit.s
+    return found, source, drain, gate_x
+
+
+def height(chain, devices):
+    device = devices[chain[0].cell]
+    return len(chain) * (device.ring.height() - device.bar_width) + device.bar_width
+
+
+def sharing(units, devices, names, frame):
+    """Swaps of the devices that share one column, nfets stacked from the foot and a pfet on the row's pfet
+    band, or None when they do not fit or two of them need one lane position for two nets."""
+    chains = [units[name] for name in names]
+    rings = {(devices[chain[0].cell].ring.left, devices[chain[0].cell].ring.width()) for chain in chains}
+    if len(rings) > 1:
+        return None
+    nfets = [chain for chain in chains if chain[0].type == "nfet"]
+    pfets = [chain for chain in chains if chain[0].type == "pfet"]
+    nfet_top = sum(height(chain, devices) for chain in nfets) + DEVICE_GAP * (len(nfets) - 1)
+    if len(pfets) > 1 or chains[:len(nfets)] != nfets:
+        return None
+    if pfets and (nfet_top + SECTION_GAP > frame.pfet_bottom
+                  or frame.pfet_bottom + height(pfets[0], devices) > frame.pfet_top):
+        return None
+    if nfet_top > frame.pfet_top:
+        return None
+    for swaps in itertools.product((False, True), repeat=len(chains)):
+        taken = {}
+        for chain, swapped in zip(chains, swaps):
+            for x, net in lanes(chain[0], devices[chain[0].cell], swapped)[0].items():
+                if taken.setdefault(x, net) != net:
+                    break
+            else:
+                continue
+            break
+        else:
+            return list(swaps)
+    return None
+
+
+def support_device(router, chain, devices, left, bottom, swapped):
+    """One device, its units stacked"""
+    unit = chain[0]
+    rail = RAILS[unit.type]
+    parts = stack(chain, devices, left, bottom)
+    first = parts[0]
+    _, source, drain, gate_x = lanes(unit, first.device, swapped)
+    if unit.s == rail:
+        for part in parts:
+            router.tie(part, source)
+    else:
+        points = [router.strip_via(part, source) for part in parts]
+        router.lane(points[0], points[-1])
+        router.join(unit.s, points[0])
+    points = [router.strip_via(part, drain) for part in parts]
+    router.lane(points[0], points[-1])
+    router.join(unit.d, points[0])
+    points = [router.gate_via(part, first.x + gate_x) for part in parts]
+    router.lane(points[0], points[-1])
+    router.join(unit.g, points[0])
+    router.join(rail, router.bulk_via(first, first.strip_x(0) - LANE_PITCH))
+    return parts
+
+
+def pfet_bottom(chain, devices, frame):
+    """The row's pfet band, or the foot for a pfet taller than the band"""
+    tall = height(chain, devices)
+    return frame.pfet_bottom if frame.pfet_bottom + tall <= frame.pfet_top else max(0, frame.pfet_top - tall)
+
+
+def support_plan(units, devices, frame):
+    """Columns of (device, swapped) from left to right. A pair that cannot share its column stands in two."""
+    columns = []
+    for entry in SUPPORT_ORDER:
+        swaps = sharing(units, devices, entry, frame) if isinstance(entry, tuple) else None
+        if swaps:
+            columns.append(list(zip(entry, swaps)))
+        else:
+            columns += [[(name, False)] for name in (entry if isinstance(entry, tuple) else (entry,))]
+    return columns
+
+
+def support_columns(router, units, devices, columns, frame):
+    """The block from its left edge at 0, columns of unlike types a well gap apart"""
+    left, parts, kinds = 0, [], None
+    for column in columns:
+        found = {units[name][0].type for name, _ in column}
+        if kinds is not None:
+            left += DEVICE_GAP if found == kinds else WELL_GAP
+        placed, floor = [], 0
+        for name, swapped in column:
+            chain = units[name]
+            bottom = floor if chain[0].type == "nfet" else pfet_bottom(chain, devices, frame)
+            stacked = support_device(router, chain, devices, left, bottom, swapped)
+            placed += stacked
+            floor = top(stacked) + DEVICE_GAP
+        parts += placed
+        kinds = found
+        left = right(placed)
+    return parts
+
+
+def support_units(cell_entry):
+    units = {}
+    for unit in units_of(cell_entry):
+        units.setdefault(unit.device, []).append(unit)
+    names = [name for entry in SUPPORT_ORDER for name in (entry if isinstance(entry, tuple) else (entry,))]
+    missing = [name for name in names if name not in units]
+    extra = sorted(set(units) - set(names))
+    if missing or extra:
+        raise LayoutError(f"{cell_entry['name']}: the support block places {', '.join(names)}, but "
+                          f"{'no ' + ', '.join(missing) if missing else ''}"
+                          f"{' and ' if missing and extra else ''}{'also ' + ', '.join(extra) if extra else ''}")
+    return units
 
 
 # FLOORPLAN
 
 def floorplan(layout, cell, devices, plans, cells):
-    """The stage row as a subcell, with the mirror, boost pairs, enable inverter and CLK buffer above it."""
+    """The stage row as a subcell, with the mirror, boost pairs, enable inverter and CLK buffer in columns to
+    its left. The block shares the row's rails, its band levels and its height."""
+    name = cell["name"]
     stages = [entry for entry in cell["devices"] if entry["group"].startswith("stage")]
     rest = [entry for entry in cell["devices"] if not entry["group"].startswith("stage")]
-    plans[ROW] = stage_row(layout, {"name": ROW, "ports": ROW_PORTS, "devices": stages}, devices)
-    entry = {"name": cell["name"], "ports": cell["ports"], "devices": rest,
-             "instances": [{"name": "XSTAGES", "cell": ROW, "pins": {port: port for port in ROW_PORTS}}]}
-    return placement.place_rows(layout, entry, devices, plans)
+    units = support_units({"name": name, "devices": rest})
+    row_entry = {"name": ROW, "ports": ROW_PORTS, "devices": stages}
+    top_cell = layout.create_cell(name)
+
+    # MEASURE
+    probe_plan, probe_frame = stage_row(layout, row_entry, devices)
+    layout.delete_cell(probe_plan.cell.cell_index())
+    probe = Router(Quiet(layout, top_cell), {net: 0 for net in ("VSS", "VREF", "VDD", "PB")})
+    # pairs chosen on the probe's band hold on the final one, which is never lower
+    columns = support_plan(units, devices, probe_frame)
+    parts = support_columns(probe, units, devices, columns, probe_frame)
+    shift = probe_frame.left - BLOCK_GAP - right(parts)
+    outside = {net: (min(xs) + shift - TRACK_OVERHANG, max(xs) + shift + TRACK_OVERHANG)
+               for net, xs in probe.reach.items() if net not in probe.fixed}
+    shared = {net: span for net, span in outside.items() if net in ROW_PORTS}
+    plans[ROW], frame = stage_row(layout, row_entry, devices, shared)
+    taken = {}
+    for net, (left, _) in shared.items():
+        taken.setdefault(frame.levels[net], []).append((left, frame.right))
+    levels = {**pack({net: span for net, span in outside.items() if net not in shared}, taken),
+              **{net: frame.levels[net] for net in shared}}
+    fixed = dict(frame.fixed)
+    band_levels = max(frame.levels.values(), default=0) + 1
+    for net, level in levels.items():
+        if level >= band_levels:
+            # levels past the row's band go over the block's pfets, where the row draws no met3
+            fixed[net] = frame.fixed["VDD"] + (level - band_levels + 1) * TRACK_PITCH
+            if fixed[net] + TRACK_PITCH > frame.fixed["PB"]:
+                raise LayoutError(f"{name}: {net} finds no free track in the support block")
+
+    # DRAWING
+    block = layout.create_cell(f"{name}_support")
+    paint = Painter(layout, block)
+    router = Router(paint, fixed, levels, frame.band_bottom)
+    parts = support_columns(router, units, devices, columns, frame)
+    for part in parts:
+        block.insert(db.CellInstArray(part.device.index, db.Trans(db.Trans.R0, part.x, part.y)))
+    nfets = [part for part in parts if part.unit.type == "nfet"]
+    pfets = [part for part in parts if part.unit.type == "pfet"]
+    fill(paint, PSDM, [part.place for part in nfets], [part.ring for part in nfets], IMPLANT_CLOSING)
+    fill(paint, NSDM, [part.place for part in pfets], [part.ring for part in pfets], IMPLANT_CLOSING)
+    fill(paint, NWELL, [part.moved(part.device.nwell) for part in pfets], [], WELL_CLOSING)
+    top_cell.insert(db.CellInstArray(plans[ROW].cell.cell_index(), db.Trans(db.Trans.R0, 0, 0)))
+    top_cell.insert(db.CellInstArray(block.cell_index(), db.Trans(db.Trans.R0, shift, 0)))
+
+    # TRACKS AND PORTS
+    paint = Painter(layout, top_cell)
+    reach = {net: [x + shift for x in xs] for net, xs in router.reach.items()}
+    block_left = min(part.ring.left for part in parts) + shift
+    block_right = right(parts) + shift
+    used, columns = [], {}
+    # lone-lane ports first, their straps stand on the lane
+    for port in sorted(cell["ports"], key=lambda port: port in frame.fixed or len(set(reach[port])) > 1):
+        if port in frame.fixed:
+            low, high = block_left, block_right
+        else:
+            low, high = outside[port][0] + TRACK_OVERHANG, min(outside[port][1] - TRACK_OVERHANG, block_right)
+        x = placement.find_column((low + high) / 2, lambda x, low=low, high=high: low <= x <= high, used)
+        used.append(x)
+        columns[port] = [x]
+        reach[port].append(x)
+    for net, xs in reach.items():
+        if net in RAILS.values() or net in ("VREF", "PB"):
+            left, right_edge = block_left, frame.left + TRACK_OVERHANG
+        else:
+            left, right_edge = min(xs) - TRACK_OVERHANG, max(xs) + TRACK_OVERHANG
+            if net in frame.reach:
+                right_edge = max(right_edge, frame.reach[net][0])
+        paint.track(router.track_y(net), left, right_edge)
+    straps = {}
+    for port, (x,) in columns.items():
+        y = router.track_y(port)
+        paint.via3(db.Point(x, y))
+        box = paint.strap(x, y - TRACK_WIDTH // 2, frame.ceiling)
+        paint.port(port, box)
+        straps[(port, x)] = (box.bottom, box.top)
+
+    bounds = top_cell.bbox()
+    return placement.CellPlan(name=name, cell=top_cell, columns=columns, ceiling=frame.ceiling,
+                              doubled_axis=bounds.left + bounds.right, mirror={port: port for port in columns},
+                              area_um2=bounds.width() * bounds.height() * layout.dbu ** 2,
+                              devices=plans[ROW].devices + len(parts), straps=straps,
+                              centres={part.unit.name: 2 * shift + part.ring.left + part.ring.right for part in parts},
+                              spans={"support": (block_left, block_right), "stages": (frame.left, frame.right)})
