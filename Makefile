@@ -3,7 +3,7 @@ SPEC ?= specs/dldo.toml
 SIGNOFF ?= signoff/dldo.toml
 CROSSINGS ?= signoff/crossings.toml
 # shortest bench of each drawn cell
-CROSSING_BENCHES ?= offset trip
+CROSSING_BENCHES ?= offset trip ring
 
 .PHONY: all setup test characterise size views devices layout build commit-views signoff crossings check check-extracted-delay
 
@@ -74,6 +74,8 @@ check:
 	$(PYTHON) -m athwart_sizer checks ladder --spec $(SPEC) --netlist build/extracted/ladder.spice
 	$(PYTHON) -m athwart_sizer checks kick --spec $(SPEC) --netlist build/extracted/sense.spice
 	$(PYTHON) -m athwart_sizer checks trip build/signoff/dldo/report.json
+	signoff extract $(SIGNOFF) ring_clock
+	$(PYTHON) -m athwart_sizer checks ring --spec $(SPEC) --netlist build/extracted/ring_clock.spice
 
 # listed in signoff/pending as misses:comparator_delay_extracted
 check-extracted-delay:

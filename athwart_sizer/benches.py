@@ -96,6 +96,83 @@ def render_trip(vout, vref, clock_hz, **choices):
     return template.render(**trip_values(vout, vref, clock_hz, **choices))
 
 
+# RING CASES
+# (name, figure, about, VH and VL about VREF in volts, UNDER, OVER); VH and VL
+# at 0 V are written as None
+RING_CASES = (
+    ("steady", "steady_mhz", "VH and VL 24 mV either side of VREF, flags low", 0.024, -0.024, 0, 0),
+    ("undershoot", "boost_mhz", "VH 100 mV below VREF, UNDER high", -0.1, -0.124, 1, 0),
+    ("overshoot", "boost_over_mhz", "VL 100 mV above VREF, OVER high", 0.124, 0.1, 0, 1),
+    ("ceiling", "ceiling_mhz", "VOUT at 0 V, so VH and VL at 0 V, UNDER high", None, None, 1, 0),
+)
+RING_FIGURES = ("steady_mhz", "boost_mhz", "boost_over_mhz", "ceiling_mhz", "high_ns", "steady_high_ns", "duty",
+                "supply_ua", "t_pu_ns", "t_pd_ns")
+RING_PORTS = ("VDD", "VSS", "VREF", "VH", "VL", "UNDER", "OVER", "EN", "CLK")
+# windows in periods of the specification's steady clock
+RING_SETTLE_PERIODS = 2
+RING_STEADY_PERIODS = 10
+RING_BOOSTED_PERIODS = 5
+RING_ENABLE_S = 5e-9
+RING_EDGE_S = 100e-12
+RING_STEP_S = 50e-12
+RING_MAX_STEP_S = 1e-9
+RING_THRESHOLD = 0.5  # of VDD
+# inner stage whose delays are read, neither N1 (the NAND) nor N11 (the buffer's input)
+RING_PROBE_STAGE = 6
+# 40 dfrtn_1 CLK_N pins, the comparator's clock devices and wiring, until the
+# sizing file states the load as prediction.ring_clock.clk_load_ff
+RING_CLK_LOAD_F = 150e-15
+NEVER_S = 1.0
+
+
+def ring_load(document):
+    """CLK load in farads and where it came from"""
+    predicted = document.get("prediction", {}).get("ring_clock", {}) if isinstance(document, dict) else {}
+    value = predicted.get("clk_load_ff") if isinstance(predicted, dict) else None
+    if value is None:
+        return RING_CLK_LOAD_F, "a stated capacitor, since the sizing file states no load"
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise sizing_file.SizingError(f"prediction.ring_clock.clk_load_ff: {value!r} is not a positive capacitance")
+    return value * 1e-15, "prediction.ring_clock.clk_load_ff of the sizing file"
+
+
+def ring_values(vref, clock_hz, load, load_source, header=(), netlist=None, ports=RING_PORTS):
+    period = 1.0 / clock_hz
+    settle = RING_ENABLE_S + RING_SETTLE_PERIODS * period
+    cases = []
+    for name, figure, about, high, low, under, over in RING_CASES:
+        periods = RING_STEADY_PERIODS if name == "steady" else RING_BOOSTED_PERIODS
+        cases.append({
+            "name": name, "figure": figure, "about": about,
+            "high": 0.0 if high is None else vref + high, "low": 0.0 if low is None else vref + low,
+            "under": under, "over": over, "start": settle, "stop": settle + periods * period,
+        })
+    return {
+        "vref": vref,
+        "steady_margin": RING_CASES[0][3],
+        "cases": cases,
+        "figures": RING_FIGURES,
+        "enable": RING_ENABLE_S,
+        "edge": RING_EDGE_S,
+        "step": RING_STEP_S,
+        "max_step": RING_MAX_STEP_S,
+        "threshold": RING_THRESHOLD,
+        "probe_input": f"N{RING_PROBE_STAGE - 1}",
+        "probe_output": f"N{RING_PROBE_STAGE}",
+        "load": load,
+        "load_source": load_source,
+        "never": NEVER_S,
+        "header": list(header),
+        "netlist": netlist,
+        "ports": list(ports),
+    }
+
+
+def render_ring(vref, clock_hz, load, load_source, **choices):
+    template = environment(trim_blocks=True, lstrip_blocks=True).get_template("bench_ring.sp.j2")
+    return template.render(**ring_values(vref, clock_hz, load, load_source, **choices))
+
+
 def sense_reference(document, where):
     """The sizing file's vref_v, which the trip bench applies to VREF."""
     value = document.get("vref_v") if isinstance(document, dict) else None
@@ -106,8 +183,12 @@ def sense_reference(document, where):
     return float(value)
 
 
+def holds_cell(document, cell):
+    return isinstance(document, dict) and isinstance(document.get("cells"), dict) and cell in document["cells"]
+
+
 def holds_sense(document):
-    return isinstance(document, dict) and isinstance(document.get("cells"), dict) and "sense" in document["cells"]
+    return holds_cell(document, "sense")
 
 
 def write_benches(spec, document, where=paths.SIZING, folder=paths.BUILT_BENCHES):
@@ -115,10 +196,13 @@ def write_benches(spec, document, where=paths.SIZING, folder=paths.BUILT_BENCHES
     decks = {"offset.sp": render_offset(vref, spec.clock_ceiling_hz["tt"], spec.vin)}
     if holds_sense(document):
         decks["trip.sp"] = render_trip(spec.vout, vref, spec.steady_clock_hz)
+    if holds_cell(document, "ring_clock"):
+        decks["ring.sp"] = render_ring(vref, spec.steady_clock_hz, *ring_load(document))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if "trip.sp" not in decks:
-        (folder / "trip.sp").unlink(missing_ok=True)
+    for name in ("trip.sp", "ring.sp"):
+        if name not in decks:
+            (folder / name).unlink(missing_ok=True)
     for name, text in decks.items():
         (folder / name).write_text(text)
     return [folder / name for name in decks]

@@ -1218,6 +1218,13 @@ def main(argv):
     kick.add_argument("--sizing", type=Path, default=paths.SIZING)
     kick.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "sense.spice")
     kick.add_argument("--jobs", type=int, default=KICK_JOBS, help="parallel ngspice runs, at most 2")
+    ring = commands.add_parser("ring", help="ring rates, CLK high phase and stage delays per corner against "
+                                            "prediction.ring_clock and the decision table")
+    ring.add_argument("--spec", type=Path, default=paths.SPEC)
+    ring.add_argument("--sizing", type=Path, default=paths.SIZING)
+    ring.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "ring_clock.spice")
+    ring.add_argument("--decisions", type=Path, default=paths.DESIGN / "decision.csv")
+    ring.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, at most 2")
     options = parser.parse_args(argv)
 
     try:
@@ -1237,6 +1244,13 @@ def main(argv):
             result = check_trip(options.report, options.sizing)
             print(trip_table(result))
             passed = result.passed
+        elif options.command == "ring":
+            from athwart_sizer import ring_checks
+
+            rows, errors = ring_checks.check_ring(options.spec, options.sizing, options.netlist, options.decisions,
+                                                  options.jobs)
+            print(ring_checks.ring_table(rows, errors))
+            passed = not errors and all(row.passed for row in rows)
         elif options.command == "kick":
             rows, errors, predicted = check_kick(options.spec, options.sizing, options.netlist, options.jobs)
             print(kick_table(rows, errors, predicted))

@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from athwart_sizer.benches import RING_FIGURES
+
 CONFIGURATION = Path("signoff/crossings.toml")
 LOGS = Path("build/crossings")
 TABLE = Path("doc/crossings.rst")
@@ -19,6 +21,10 @@ KNOWN_LINES = ("row ", "Not a sign-off.")
 
 # statistics that a nominal figure cannot judge
 SPREAD_STATISTICS = ("sigma", "sigma/mean")
+
+# benches that no row of the specification names, listed with their figures
+UNJUDGED_BENCHES = {"ring": RING_FIGURES}
+UNITS = {"_mhz": "MHz", "_ns": "ns", "_ua": "uA", "_mv": "mV"}
 
 
 class CrossingError(Exception):
@@ -180,9 +186,21 @@ def read_rows(path):
 
 def bench_rows(rows, bench):
     found = [row for row in rows if row.bench == bench]
-    if not found:
+    if not found and bench not in UNJUDGED_BENCHES:
         raise CrossingError(f"no row names a figure of bench {bench}")
     return found
+
+
+def bench_figures(rows, bench):
+    found = list(dict.fromkeys(row.measure for row in bench_rows(rows, bench)))
+    return found or list(UNJUDGED_BENCHES[bench])
+
+
+def figure_unit(name, rows):
+    unit = next((row.unit for row in rows if row.figure == name), None)
+    if unit is not None:
+        return unit
+    return next((unit for suffix, unit in UNITS.items() if name.endswith(suffix)), "")
 
 
 # LOGS
@@ -235,7 +253,7 @@ def read_log(logs, bench, corner):
 def results(corners, rows, benches, logs):
     found = []
     for bench in benches:
-        measures = list(dict.fromkeys(row.measure for row in bench_rows(rows, bench)))
+        measures = bench_figures(rows, bench)
         for corner in corners:
             try:
                 figures = read_log(logs, bench, corner.name)
@@ -302,11 +320,15 @@ def page(corners, rows, benches, found, configuration, command):
     lines += title("Results", "-")
     lines += ["The cell works at a corner when its figure meets every row that a nominal figure bears on. "
               "Where no row can judge a nominal figure, the table says not shown.", ""]
+    unjudged = [bench for bench in benches if not bench_rows(rows, bench)]
+    if unjudged:
+        lines += [f"No row names the figures of {', '.join(unjudged)}, so they are listed for reading and "
+                  "not judged.", ""]
     body = []
     for result in found:
         verdict = works(result, rows)
-        names = ", ".join(row.name for row in used if row.figure == f"{result.bench}.{result.figure}")
-        unit = next((row.unit for row in used if row.figure == f"{result.bench}.{result.figure}"), "")
+        names = ", ".join(row.name for row in used if row.figure == f"{result.bench}.{result.figure}") or "none"
+        unit = figure_unit(f"{result.bench}.{result.figure}", used)
         value = f"FAILED: {result.failure}" if result.failed else f"{result.value:.4g} {unit}".strip()
         cell = "FAILED" if result.failed else "not shown" if verdict is None else "yes" if verdict else "no"
         body.append((result.corner, f"{result.bench}.{result.figure}", value, names, cell))

@@ -213,3 +213,23 @@ def test_make_benches_are_configured():
     benches = re.search(r"^CROSSING_BENCHES \?= (.*)$", text, re.M).group(1).split()
     configured = {bench["name"] for bench in read("signoff/crossings.toml")["bench"]}
     assert benches and set(benches) <= configured
+
+
+# BENCHES WITHOUT ROWS
+
+
+def test_ring_figures_are_listed_and_not_judged(tmp_path):
+    folder = tmp_path / "logs"
+    folder.mkdir()
+    shutil.copy(CASES / "crossings_ring_figures.log", folder / "ring.sf.log")
+    shutil.copy(CASES / "crossings_ring_no_duty.log", folder / "ring.fs.log")
+    output = tmp_path / "crossings.rst"
+    status = crossings.main(["table", "ring", "--configuration", str(CONFIGURATION), "--logs", str(folder),
+                             "--output", str(output)])
+    text = output.read_text()
+    assert status == 1
+    assert "No row names the figures of ring" in text
+    assert "     - ring.steady_mhz\n     - 8.1 MHz\n     - none\n     - not shown" in text
+    assert "     - ring.high_ns\n     - 29.1 ns\n" in text
+    assert "     - ring.duty\n     - FAILED: the figure was not printed\n" in text
+    assert text.count("ring.") == 2 * len(crossings.UNJUDGED_BENCHES["ring"])

@@ -85,8 +85,8 @@ def test_steps_refuse_a_sizing_of_another_specification(project, change, capsys)
 
 def test_make_passes_the_specification_to_every_step_that_takes_one():
     lines = [line for line in (ROOT / "Makefile").read_text().splitlines()
-             if re.search(r"athwart_sizer (size|benches|checks (delay|supply|ladder|kick))\b", line)]
-    assert len(lines) == 9
+             if re.search(r"athwart_sizer (size|benches|checks (delay|supply|ladder|kick|ring))\b", line)]
+    assert len(lines) == 10
     for line in lines:
         assert re.search(r"athwart_sizer (size|benches) \$\(SPEC\)|--spec \$\(SPEC\)", line), line
 
@@ -108,9 +108,9 @@ def test_missing_specification_is_refused(project, capsys):
 
 def test_benches_commit_writes_the_built_deck(project):
     assert benches.main(["specs/dldo.toml", "--commit"]) == 0
-    for name in ("offset.sp", "trip.sp"):
+    for name in ("offset.sp", "ring.sp", "trip.sp"):
         assert Path("benches", name).read_bytes() == Path("build/benches", name).read_bytes()
-    assert sorted(path.name for path in Path("benches").iterdir()) == ["offset.sp", "trip.sp"]
+    assert sorted(path.name for path in Path("benches").iterdir()) == ["offset.sp", "ring.sp", "trip.sp"]
 
 
 def test_failed_benches_commit_keeps_the_old_deck(project, monkeypatch):
