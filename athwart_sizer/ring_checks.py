@@ -40,15 +40,12 @@ class RingPrediction:
 
     @property
     def phases_ns(self):
-        """(T_res, T_quan) of equation (6), the CLK high and low phases"""
-        phases = getattr(equations, "ring_phases", None)
-        if phases is None:
-            raise CheckError("equations.ring_phases (equation (6)) is missing")
-        return tuple(float(value) for value in phases(self.t_pu_ns, self.t_pd_ns))
+        """(T_res, T_quan) of equation (6), so CLK's high phase and then its low phase"""
+        return equations.ring_phases(self.t_pu_ns, self.t_pd_ns)
 
     @property
     def period_ns(self):
-        return sum(self.phases_ns)
+        return equations.ring_period(self.t_pu_ns, self.t_pd_ns)
 
     @property
     def duty(self):

@@ -21,17 +21,6 @@ STAND_IN = {"steady_mhz": 10.0, "high_ns": 55.0, "steady_high_ns": 55.0, "duty":
             "t_pd_ns": 4.0, "supply_ua": 1.2}
 
 
-def local_ring_phases(t_pu, t_pd):
-    return 6 * t_pu + 5 * t_pd, 5 * t_pu + 6 * t_pd
-
-
-@pytest.fixture(autouse=True)
-def ring_phases(monkeypatch):
-    # the lead's equation (6) once it has landed, this copy until then
-    if not hasattr(equations, "ring_phases"):
-        monkeypatch.setattr(equations, "ring_phases", local_ring_phases, raising=False)
-
-
 def case(name):
     return CASES / f"ring_checks_{name}.spice"
 
@@ -65,7 +54,7 @@ def row(figures=None, predicted=None, decision=(20.0, 0.5)):
 
 def exact_row(t_pu=7.7, t_pd=4.87, period_ratio=1.0, duty_ratio=1.0):
     """A row whose steady rate and duty lie at the given ratios to equation (6)"""
-    high, low = local_ring_phases(t_pu, t_pd)
+    high, low = equations.ring_phases(t_pu, t_pd)
     period = (high + low) * period_ratio
     figures = {"steady_mhz": 1e3 / period, "duty": high / (high + low) * duty_ratio, "t_pu_ns": t_pu,
                "t_pd_ns": t_pd}
@@ -235,12 +224,6 @@ def test_equation_six_sums_to_eleven_stage_pairs():
     predicted = prediction(6.0, 4.0)
     assert predicted.period_ns == pytest.approx(110.0)
     assert predicted.duty == pytest.approx(56 / 110)
-
-
-def test_missing_equation_six_fails(monkeypatch):
-    monkeypatch.delattr(equations, "ring_phases", raising=False)
-    with pytest.raises(checks.CheckError, match="equations.ring_phases"):
-        prediction().period_ns
 
 
 # INPUTS
