@@ -97,8 +97,7 @@ def render_trip(vout, vref, clock_hz, **choices):
 
 
 # RING CASES
-# (name, figure, about, VH and VL about VREF in volts, UNDER, OVER); VH and VL
-# at 0 V are written as None
+# (name, figure, about, VH and VL about VREF in volts or None for 0 V, UNDER, OVER)
 RING_CASES = (
     ("steady", "steady_mhz", "VH and VL 24 mV either side of VREF, flags low", 0.024, -0.024, 0, 0),
     ("undershoot", "boost_mhz", "VH 100 mV below VREF, UNDER high", -0.1, -0.124, 1, 0),

@@ -1186,6 +1186,8 @@ def kick_table(rows, errors=None, predicted=None):
 
 
 def main(argv):
+    from athwart_sizer import ring_checks
+
     parser = argparse.ArgumentParser(prog="python -m athwart_sizer.checks",
                                      description="Compare simulated comparator and sense figures with the sizer's "
                                                  "prediction.")
@@ -1222,9 +1224,10 @@ def main(argv):
                                             "prediction.ring_clock and the decision table")
     ring.add_argument("--spec", type=Path, default=paths.SPEC)
     ring.add_argument("--sizing", type=Path, default=paths.SIZING)
-    ring.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "ring_clock.spice")
-    ring.add_argument("--decisions", type=Path, default=paths.DESIGN / "decision.csv")
-    ring.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, at most 2")
+    ring.add_argument("--netlist", type=Path, default=ring_checks.NETLIST)
+    ring.add_argument("--decisions", type=Path, default=ring_checks.DECISION, help="the comparator's decision table")
+    ring.add_argument("--jobs", type=int, default=ring_checks.JOBS,
+                      help=f"parallel ngspice runs, at most {ring_checks.JOBS}")
     options = parser.parse_args(argv)
 
     try:
@@ -1245,8 +1248,6 @@ def main(argv):
             print(trip_table(result))
             passed = result.passed
         elif options.command == "ring":
-            from athwart_sizer import ring_checks
-
             rows, errors = ring_checks.check_ring(options.spec, options.sizing, options.netlist, options.decisions,
                                                   options.jobs)
             print(ring_checks.ring_table(rows, errors))

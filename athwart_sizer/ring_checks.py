@@ -17,7 +17,7 @@ JOBS = 2
 RUN_TIMEOUT_S = 300
 
 # BANDS
-# measured over equation (6); a factor of 2 in either direction falls outside both
+# measured over equation (6), each excluding a factor of 2 either way
 PERIOD_RATIO = (0.75, 1.3)
 DUTY_RATIO = (0.9, 1.1)
 # measured stage delay over its prediction, narrowed further at each corner by the swap rule of StageDelay

@@ -90,6 +90,8 @@ Results
 
 The cell works at a corner when its figure meets every row that a nominal figure bears on. Where no row can judge a nominal figure, the table says not shown.
 
+No row names the figures of ring, so they are listed for reading and not judged.
+
 .. list-table::
    :header-rows: 1
 
@@ -168,5 +170,355 @@ The cell works at a corner when its figure meets every row that a nominal figure
      - -2.373 mV
      - vout_accuracy_mc
      - yes
+   * - ss_cold_low
+     - ring.steady_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ss_cold_low
+     - ring.boost_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ss_cold_low
+     - ring.boost_over_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ss_cold_low
+     - ring.ceiling_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ss_cold_low
+     - ring.high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ss_cold_low
+     - ring.steady_high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ss_cold_low
+     - ring.duty
+     - 0
+     - none
+     - not shown
+   * - ss_cold_low
+     - ring.supply_ua
+     - 1.802 uA
+     - none
+     - not shown
+   * - ss_cold_low
+     - ring.t_pu_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ss_cold_low
+     - ring.t_pd_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ff_hot_high
+     - ring.steady_mhz
+     - 1.151 MHz
+     - none
+     - not shown
+   * - ff_hot_high
+     - ring.boost_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ff_hot_high
+     - ring.boost_over_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ff_hot_high
+     - ring.ceiling_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ff_hot_high
+     - ring.high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ff_hot_high
+     - ring.steady_high_ns
+     - 453.1 ns
+     - none
+     - not shown
+   * - ff_hot_high
+     - ring.duty
+     - 0.5217
+     - none
+     - not shown
+   * - ff_hot_high
+     - ring.supply_ua
+     - 4.684 uA
+     - none
+     - not shown
+   * - ff_hot_high
+     - ring.t_pu_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ff_hot_high
+     - ring.t_pd_ns
+     - 40.09 ns
+     - none
+     - not shown
+   * - ss_hot
+     - ring.steady_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ss_hot
+     - ring.boost_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ss_hot
+     - ring.boost_over_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ss_hot
+     - ring.ceiling_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ss_hot
+     - ring.high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ss_hot
+     - ring.steady_high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ss_hot
+     - ring.duty
+     - 0
+     - none
+     - not shown
+   * - ss_hot
+     - ring.supply_ua
+     - 2.651 uA
+     - none
+     - not shown
+   * - ss_hot
+     - ring.t_pu_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ss_hot
+     - ring.t_pd_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ff_cold
+     - ring.steady_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ff_cold
+     - ring.boost_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ff_cold
+     - ring.boost_over_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ff_cold
+     - ring.ceiling_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ff_cold
+     - ring.high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ff_cold
+     - ring.steady_high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ff_cold
+     - ring.duty
+     - 0
+     - none
+     - not shown
+   * - ff_cold
+     - ring.supply_ua
+     - 3.124 uA
+     - none
+     - not shown
+   * - ff_cold
+     - ring.t_pu_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ff_cold
+     - ring.t_pd_ns
+     - 0 ns
+     - none
+     - not shown
+   * - sf
+     - ring.steady_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - sf
+     - ring.boost_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - sf
+     - ring.boost_over_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - sf
+     - ring.ceiling_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - sf
+     - ring.high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - sf
+     - ring.steady_high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - sf
+     - ring.duty
+     - 0
+     - none
+     - not shown
+   * - sf
+     - ring.supply_ua
+     - 3.114 uA
+     - none
+     - not shown
+   * - sf
+     - ring.t_pu_ns
+     - 0 ns
+     - none
+     - not shown
+   * - sf
+     - ring.t_pd_ns
+     - 0 ns
+     - none
+     - not shown
+   * - fs
+     - ring.steady_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - fs
+     - ring.boost_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - fs
+     - ring.boost_over_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - fs
+     - ring.ceiling_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - fs
+     - ring.high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - fs
+     - ring.steady_high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - fs
+     - ring.duty
+     - 0
+     - none
+     - not shown
+   * - fs
+     - ring.supply_ua
+     - 2.302 uA
+     - none
+     - not shown
+   * - fs
+     - ring.t_pu_ns
+     - 0 ns
+     - none
+     - not shown
+   * - fs
+     - ring.t_pd_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ff_hot_low_vin
+     - ring.steady_mhz
+     - 1.141 MHz
+     - none
+     - not shown
+   * - ff_hot_low_vin
+     - ring.boost_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ff_hot_low_vin
+     - ring.boost_over_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ff_hot_low_vin
+     - ring.ceiling_mhz
+     - 0 MHz
+     - none
+     - not shown
+   * - ff_hot_low_vin
+     - ring.high_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ff_hot_low_vin
+     - ring.steady_high_ns
+     - 457.4 ns
+     - none
+     - not shown
+   * - ff_hot_low_vin
+     - ring.duty
+     - 0.5218
+     - none
+     - not shown
+   * - ff_hot_low_vin
+     - ring.supply_ua
+     - 4.213 uA
+     - none
+     - not shown
+   * - ff_hot_low_vin
+     - ring.t_pu_ns
+     - 0 ns
+     - none
+     - not shown
+   * - ff_hot_low_vin
+     - ring.t_pd_ns
+     - 41.95 ns
+     - none
+     - not shown
 
-Of 14 figures, 0 failed to run or to read and 0 show a cell that no longer works.
+Of 84 figures, 0 failed to run or to read and 0 show a cell that no longer works.

@@ -133,6 +133,89 @@ Extracted run
 
 The layout on main is still the row placer's (about 23770 um2), so its wiring loads every node far more than a compact floorplan will. We extracted it with ``signoff extract signoff/dldo.toml ring_clock`` and ran ``signoff sim signoff/dldo.toml ring --corner tt --samples 0 -j 1``. The whole run, all four cases and deck loading included, took 28.1 s of wall time and 27.4 s of user time on one core, within the 60 core-second budget. A plain 6 us transient of the same extracted deck, run outside the bench, showed CLK rising every 1.305 us (0.77 MHz) at tt, so no window held two rising edges and every rate printed 0 MHz. The run time of an oscillating extracted ring must therefore be measured again on the compact floorplan. Before KLU was enabled in the deck, the same run took 144 s.
 
+Crossings
+~~~~~~~~~
+
+``make crossings`` now runs the ring bench at every crossing corner of signoff/crossings.toml and lists its figures in the crossings table (Crossings), which no row judges. Those runs are on the extracted layout of main, so every rate there reads 0 MHz for the reason given above. To see the ring itself at the crossings we ran ``signoff sim signoff/crossings.toml ring --corner CORNER --schematic --samples 0`` at each of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - steady_mhz
+     - boost_mhz
+     - ceiling_mhz
+     - high_ns
+     - duty
+     - supply_ua
+     - t_pu_ns
+     - t_pd_ns
+   * - ss_cold_low
+     - 4.977
+     - 9.91
+     - 10.29
+     - 48.05
+     - 0.530
+     - 2.72
+     - 11.6
+     - 6.38
+   * - ff_hot_high
+     - 11.68
+     - 23.68
+     - 25.38
+     - 19.16
+     - 0.520
+     - 7.09
+     - 4
+     - 3.66
+   * - ss_hot
+     - 7.611
+     - 15.13
+     - 15.94
+     - 31.34
+     - 0.525
+     - 4.12
+     - 6.59
+     - 5.16
+   * - ff_cold
+     - 8.879
+     - 18.83
+     - 19.63
+     - 24.93
+     - 0.523
+     - 4.89
+     - 6.37
+     - 3.69
+   * - sf
+     - 8.923
+     - 16.82
+     - 18.28
+     - 26.55
+     - 0.515
+     - 4.93
+     - 6.65
+     - 3.36
+   * - fs
+     - 7.094
+     - 14.52
+     - 15.25
+     - 33.32
+     - 0.535
+     - 3.82
+     - 6.83
+     - 5.78
+   * - ff_hot_low_vin
+     - 11.77
+     - 23.55
+     - 25.13
+     - 19.54
+     - 0.517
+     - 6.37
+     - 3.79
+     - 3.82
+
+ss_cold_low and ff_hot_high repeat ss_cold and ff_hot exactly, since the ring holds no kit resistor or capacitor. At ff 85 C with VIN at 1.1 V the pull-down is slower than the pull-up by 1%, so there the pull-up is no longer the slower direction in the steady state, and a swap of the two currents cannot be seen. sf has the widest spread of the two stage delays, a ratio of 2.0.
+
 Own check
 ---------
 
