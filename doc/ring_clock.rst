@@ -128,15 +128,69 @@ Equation (6) with the measured inner-stage delays gives a period 1.6% shorter th
 
 The own check's deck is the same template with the kit header of characterise.model_header and the netlist included. On the same schematic it gave every figure within 0.7% of the signoff runs above.
 
-Extracted run
-~~~~~~~~~~~~~
+Extracted runs
+~~~~~~~~~~~~~~
 
-The layout on main is still the row placer's (about 23770 um2), so its wiring loads every node far more than a compact floorplan will. We extracted it with ``signoff extract signoff/dldo.toml ring_clock`` and ran ``signoff sim signoff/dldo.toml ring --corner tt --samples 0 -j 1``. The whole run, all four cases and deck loading included, took 28.1 s of wall time and 27.4 s of user time on one core, within the 60 core-second budget. A plain 6 us transient of the same extracted deck, run outside the bench, showed CLK rising every 1.305 us (0.77 MHz) at tt, so no window held two rising edges and every rate printed 0 MHz. The run time of an oscillating extracted ring must therefore be measured again on the compact floorplan. Before KLU was enabled in the deck, the same run took 144 s.
+The layout on main is still the row placer's, so its wiring loads every node far more than the compact floorplan of the layout section will. We extracted it with ``signoff extract signoff/dldo.toml ring_clock`` and ran ``signoff sim signoff/dldo.toml ring --corner tt --samples 0 -j 1``. The whole run, all four cases and deck loading included, took 28.1 s of wall time and 27.4 s of user time on one core. A plain 6 us transient of the same extracted deck, run outside the bench, showed CLK rising every 1.305 us (0.77 MHz) at tt, so no window held two rising edges and every rate printed 0 MHz. Before KLU was enabled in the deck, the same run took 144 s.
+
+We then built the compact floorplan from its branch, before it was merged, in a scratch copy of the project with this bench added, and ran the same command at each corner on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - steady_mhz
+     - boost_mhz
+     - boost_over_mhz
+     - ceiling_mhz
+     - high_ns
+     - duty
+     - t_pu_ns
+     - t_pd_ns
+     - Wall time
+     - User time
+   * - tt
+     - 4.459
+     - 8.489
+     - 8.893
+     - 8.867
+     - 53.25
+     - 0.532
+     - 11.02
+     - 7.87
+     - 21.0 s
+     - 20.4 s
+   * - ss_cold
+     - 2.481
+     - 4.901
+     - 4.752
+     - 5.085
+     - 93.99
+     - 0.547
+     - 21.20
+     - 12.75
+     - 18.3 s
+     - 17.8 s
+   * - ff_hot
+     - 6.407
+     - 12.33
+     - 13.11
+     - 13.05
+     - 36.15
+     - 0.519
+     - 6.77
+     - 6.50
+     - 21.3 s
+     - 20.8 s
+
+One extracted run of every case therefore takes about 21 core-seconds, within the 60 core-second budget. The wiring roughly halves every rate against the schematic, so a prediction taken from stages without wiring is about a factor of 2 too fast, and the own check's period band will refuse it.
+
+The steady window of 1.25 us reads every rate of 1.6 MHz or more, and each boosted window of 0.625 us every rate of 3.2 MHz or more. The slowest extracted rates above lie inside both.
 
 Crossings
 ~~~~~~~~~
 
-``make crossings`` now runs the ring bench at every crossing corner of signoff/crossings.toml and lists its figures in the crossings table (Crossings), which no row judges. Those runs are on the extracted layout of main, so every rate there reads 0 MHz for the reason given above. To see the ring itself at the crossings we ran ``signoff sim signoff/crossings.toml ring --corner CORNER --schematic --samples 0`` at each of them.
+``make crossings`` runs the ring bench at every crossing corner of signoff/crossings.toml and lists its figures in the crossings table (Crossings), which no row judges. Those runs are on the extracted layout of main, so every rate there reads 0 MHz for the reason given above. To see the ring itself at the crossings we ran ``signoff sim signoff/crossings.toml ring --corner CORNER --schematic --samples 0`` at each of them.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +268,7 @@ Crossings
      - 3.79
      - 3.82
 
-ss_cold_low and ff_hot_high repeat ss_cold and ff_hot exactly, since the ring holds no kit resistor or capacitor. At ff 85 C with VIN at 1.1 V the pull-down is slower than the pull-up by 1%, so there the pull-up is no longer the slower direction in the steady state, and a swap of the two currents cannot be seen. sf has the widest spread of the two stage delays, a ratio of 2.0.
+ss_cold_low and ff_hot_high repeat ss_cold and ff_hot exactly, since the ring holds no kit resistor or capacitor. At ff 85 C with VIN at 1.1 V the pull-down is slower than the pull-up by 1%, so there the pull-up is no longer the slower direction in the steady state, and a swap of the two currents would move each delay by only 1%. sf has the widest spread of the two stage delays, a ratio of 2.0.
 
 Own check
 ---------
@@ -281,4 +335,4 @@ tests/cases/ring_checks_cases.py writes two rings of ring_clock's unit stages wh
      - 4.830
      - 5.570
 
-The stronger current shortens its own direction in both rings, and the duty moves across one half. The pull-down does not halve when its current doubles, because the inverter nfet at L 0.5 um adds its own delay. Held to its own delays, each ring passes. Held to its delays swapped, each ring keeps its period exactly and its duty within the band, and fails on the stage delays alone, which is the case of R17. A stand-in of ideal pulses with a known period, high phase and delay gives back every figure to 0.1%, and a ring that never starts prints 0 for every figure.
+The stronger current shortens its own direction in both rings, and the duty moves across one half. The pull-down does not halve when its current doubles, most likely because the inverter nfet at L 0.5 um adds a delay of its own. Held to its own delays, each ring passes. Held to its delays swapped, each ring keeps its period exactly and its duty within the band, and fails on the stage delays alone, which is the case of R17. A stand-in of ideal pulses with a known period, high phase and delay gives back every figure to 0.1%, and a ring that never starts prints 0 for every figure.
