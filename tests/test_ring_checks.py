@@ -323,3 +323,12 @@ def test_check_passes_the_ring_it_was_sized_for_at_tt():
 def test_check_fails_the_stopped_ring_at_tt():
     rows, errors = ring_checks.check_ring(SPEC, SIZING, case("stopped"), DECISIONS, corners=("tt",))
     assert not errors and not rows[0].passed
+
+
+def test_make_check_runs_the_ring_check_on_the_fresh_extraction():
+    lines = [line.strip() for line in (ROOT / "Makefile").read_text().split("\ncheck:\n", 1)[1].split("\n\n")[0]
+             .splitlines()]
+    extract = lines.index("signoff extract $(SIGNOFF) ring_clock")
+    check = next(index for index, line in enumerate(lines) if "athwart_sizer checks ring" in line)
+    assert check == extract + 1
+    assert "--netlist build/extracted/ring_clock.spice" in lines[check] and "--spec $(SPEC)" in lines[check]
