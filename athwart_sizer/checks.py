@@ -1416,6 +1416,8 @@ def main(argv):
     if argv and argv[0] == "decision":
         from athwart_sizer import decision
         return decision.main(argv[1:])
+    from athwart_sizer import ring_checks
+
     parser = argparse.ArgumentParser(prog="python -m athwart_sizer.checks",
                                      description="Compare simulated comparator and sense figures with the sizer's "
                                                  "prediction.")
@@ -1454,6 +1456,14 @@ def main(argv):
     ceiling.add_argument("--sizing", type=Path, default=paths.SIZING)
     ceiling.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "sense.spice")
     ceiling.add_argument("--jobs", type=int, default=CEILING_JOBS, help="parallel corners, at most 2")
+    ring = commands.add_parser("ring", help="ring rates, CLK high phase and stage delays per corner against "
+                                            "prediction.ring_clock and the decision table")
+    ring.add_argument("--spec", type=Path, default=paths.SPEC)
+    ring.add_argument("--sizing", type=Path, default=paths.SIZING)
+    ring.add_argument("--netlist", type=Path, default=ring_checks.NETLIST)
+    ring.add_argument("--decisions", type=Path, default=ring_checks.DECISION, help="the comparator's decision table")
+    ring.add_argument("--jobs", type=int, default=ring_checks.JOBS,
+                      help=f"parallel ngspice runs, at most {ring_checks.JOBS}")
     options = parser.parse_args(argv)
 
     try:
@@ -1473,6 +1483,11 @@ def main(argv):
             result = check_trip(options.report, options.sizing)
             print(trip_table(result))
             passed = result.passed
+        elif options.command == "ring":
+            rows, errors = ring_checks.check_ring(options.spec, options.sizing, options.netlist, options.decisions,
+                                                  options.jobs)
+            print(ring_checks.ring_table(rows, errors))
+            passed = not errors and all(row.passed for row in rows)
         elif options.command == "kick":
             rows, errors, predicted = check_kick(options.spec, options.sizing, options.netlist, options.jobs)
             print(kick_table(rows, errors, predicted))
