@@ -35,6 +35,11 @@ class StageTables:
                 PULL_DOWN_Q / (pull_down_ua * 1e-6) * 1e-3 / self.speed)
 
 
+@pytest.fixture(autouse=True)
+def no_wiring(monkeypatch):
+    monkeypatch.setattr(ring_clock, "WIRING_PER_NODE_FF", 0.0)
+
+
 def decision_rows(decision_ns=8.0, setup_ns=1.0, tau_ns=0.5):
     return {corner: {"decision_ns": decision_ns, "setup_ns": setup_ns, "tau_ns": tau_ns,
                      "buffer": "sky130_fd_sc_hd__buf_4", "load": "40 mux2_1 S"} for corner in UNIT_UA}
@@ -90,13 +95,40 @@ def test_choose_takes_the_steady_rate_nearest_the_target():
 
 
 def test_a_decision_no_tail_can_hold_is_refused_by_name():
-    with pytest.raises(SizingError, match="^comparator.decision_input_mv: with one tail unit"):
+    with pytest.raises(SizingError, match="^comparator.decision_input_mv: no ring .* with one tail unit"):
         ring_clock.choose(SPEC, StageTables(), decision_rows(decision_ns=60.0), 100.0, 5.0)
 
 
-def test_a_ring_far_from_the_steady_target_is_refused_by_name():
-    with pytest.raises(SizingError, match="^clock.steady_mhz: no ring"):
-        ring_clock.choose(SPEC, StageTables(speed=10.0), decision_rows(), 100.0, 5.0)
+def test_a_ring_too_slow_for_start_up_is_kept_and_reported():
+    sizes, figures, bounds = ring_clock.choose(SPEC, StageTables(speed=0.3), decision_rows(decision_ns=1.0), 100.0, 5.0)
+    assert ring_clock.slow_corners(figures, bounds)
+
+
+@pytest.mark.parametrize("steady, field", [
+    (3.99, None), (4.0, None), (12.0, None), (12.01, "quiescent.ring_and_mirror_ua"),
+])
+def test_out_of_bounds_just_past_each_bound(steady, field):
+    figures = {"tt": {"steady_mhz": 8.0}, "ss_cold": {"steady_mhz": steady}}
+    bounds = {"tt": (4e6, 12e6, 1e-6), "ss_cold": (4e6, 12e6, 1e-6)}
+    found = ring_clock.out_of_bounds(SPEC, figures, bounds)
+    assert (found[0] if found else None) == field
+    if found:
+        assert "ss_cold" in found[1]
+    assert ring_clock.slow_corners(figures, bounds) == (["ss_cold"] if steady < 4.0 else [])
+
+
+def test_wiring_stretches_both_edges_by_the_node_share(monkeypatch):
+    monkeypatch.setattr(ring_clock, "WIRING_PER_NODE_FF", 8.0)
+    tables = StageTables()
+    sizes = ring_clock.first_sizes()
+    own = ring_clock.node_capacitance(tables, "tt", sizes)
+    stretch = ring_clock.wiring_stretch(tables, "tt", sizes)
+    assert stretch == pytest.approx((own + 8e-15) / own)
+    plain = ring_clock.evaluate(SPEC, tables, {**sizes, "tail_units": 3}, 100.0, "tt")
+    monkeypatch.setattr(ring_clock, "WIRING_PER_NODE_FF", 0.0)
+    bare = ring_clock.evaluate(SPEC, tables, {**sizes, "tail_units": 3}, 100.0, "tt")
+    assert plain["t_pu_ns"] == pytest.approx(bare["t_pu_ns"] * stretch)
+    assert plain["steady_mhz"] == pytest.approx(bare["steady_mhz"] / stretch)
 
 
 def test_metastability_by_hand():

@@ -122,6 +122,10 @@ MAX_TAIL_UNITS = 24
 # swings during an edge and the reference's sits at PB.
 UNIT_VDS = 0.4
 HIGH_PHASE_MARGIN = 0.25  # over the buffered decision and the setup
+# The stage table has no wiring. Each ring node of the drawn floorplan carries
+# about this much (signoff extract of ring_clock, 6.3 to 8.1 fF on N1 to N10),
+# which stretches both edges in proportion to the node's own capacitance.
+WIRING_PER_NODE_FF = 8.0
 BOOST_STEP_V = 0.1  # tap below or above VREF in the bench's boost cases
 PAIR_SLOPE = 1.4  # subthreshold slope factor of the boost pair
 
@@ -179,11 +183,23 @@ def unit_current(spec, tables, corner):
     return tables.ring_unit_current(corner, spec.vref, UNIT_VDS) * 1e-6
 
 
-def ring_point(tables, corner, pull_up, pull_down, pull_down_units):
+def node_capacitance(tables, corner, sizes):
+    """A ring node's own capacitance in F: the next stage's gates and this stage's drains"""
+    return (gate_cap(tables, corner, "pfet", sizes["inverter_p"]) + gate_cap(tables, corner, "nfet", sizes["inverter_n"])
+            + drain_cap(tables, corner, "pfet", sizes["inverter_p"]) + drain_cap(tables, corner, "nfet", sizes["inverter_n"]))
+
+
+def wiring_stretch(tables, corner, sizes):
+    own = node_capacitance(tables, corner, sizes)
+    return (own + WIRING_PER_NODE_FF * 1e-15) / own
+
+
+def ring_point(tables, corner, pull_up, pull_down, pull_down_units, stretch=1.0):
     """(t_pu, t_pd) and (CLK high, CLK low), all in s. CLK is a ring node inverted, so it is high while the
     node is low, for T_res of equation (6)."""
     up_ns, down_ns = tables.ring_stage(corner, pull_up * 1e6, pull_down * 1e6, pull_down_units)
-    return (up_ns * 1e-9, down_ns * 1e-9), equations.ring_phases(up_ns * 1e-9, down_ns * 1e-9)
+    up, down = up_ns * 1e-9 * stretch, down_ns * 1e-9 * stretch
+    return (up, down), equations.ring_phases(up, down)
 
 
 def clock_load(spec, tables, comparator):
@@ -200,8 +216,7 @@ def clock_load(spec, tables, comparator):
 
 def switched_capacitance(tables, corner, sizes, load_ff):
     """Charge per CLK period over VDD in F: every ring node, the buffer's nodes and the CLK load"""
-    node = (gate_cap(tables, corner, "pfet", sizes["inverter_p"]) + gate_cap(tables, corner, "nfet", sizes["inverter_n"])
-            + drain_cap(tables, corner, "pfet", sizes["inverter_p"]) + drain_cap(tables, corner, "nfet", sizes["inverter_n"]))
+    node = node_capacitance(tables, corner, sizes) + WIRING_PER_NODE_FF * 1e-15
     buffer = 0.0
     stages = sizes["buffer"]
     for index, (p_width, n_width) in enumerate(stages):
@@ -246,11 +261,13 @@ def evaluate(spec, tables, sizes, load_ff, corner):
     reference, down_units, tail = sizes["reference_units"], sizes["pull_down_units"], sizes["tail_units"]
     pull_down = down_units * unit
     steady_up = reference * unit
-    steady_delays, (steady_high, steady_low) = ring_point(tables, corner, steady_up, pull_down, down_units)
+    stretch = wiring_stretch(tables, corner, sizes)
+    steady_delays, (steady_high, steady_low) = ring_point(tables, corner, steady_up, pull_down, down_units, stretch)
     boost_up = (reference + tail * pair_share(spec, corner, BOOST_STEP_V * spec.ladder.tap_ratio)) * unit
-    _, (boost_high, boost_low) = ring_point(tables, corner, boost_up, pull_down, down_units)
+    _, (boost_high, boost_low) = ring_point(tables, corner, boost_up, pull_down, down_units, stretch)
     ceiling_up = (reference + tail) * unit
-    ceiling_delays, (ceiling_high, ceiling_low) = ring_point(tables, corner, ceiling_up, pull_down, down_units)
+    ceiling_delays, (ceiling_high, ceiling_low) = ring_point(tables, corner, ceiling_up, pull_down, down_units,
+                                                             stretch)
     steady_hz = 1.0 / (steady_high + steady_low)
     supply = reference * unit + switched_capacitance(tables, corner, sizes, load_ff) * spec.vin * steady_hz
     return {
@@ -296,31 +313,10 @@ def decision_need(decision, corner):
     return (row["decision_ns"] + row["setup_ns"]) * (1 + HIGH_PHASE_MARGIN)
 
 
-def choose(spec, tables, decision, load_ff, comparator_supply_ua, comparator_ff=0.0):
-    """Reference and pull-down units with the nominal steady rate nearest the specification's, the pull-up
-    the slower edge at every corner and the steady rate inside its bounds. Then the most tail units whose
-    ceiling keeps the high phase over the buffered decision and setup, with margin, at every corner, and
-    under the specification's ceiling for which the comparator was sized."""
-    target = spec.steady_clock_hz / 1e6
-    refusals = []
-    candidates = []
-    for reference in REFERENCE_UNITS:
-        for down_units in PULL_DOWN_UNITS:
-            sizes = {**first_sizes(), "reference_units": reference, "pull_down_units": down_units, "tail_units": 0}
-            figures = {corner: evaluate(spec, tables, sizes, load_ff, corner) for corner in names(spec)}
-            nominal = figures[NOMINAL]["steady_mhz"]
-            if abs(nominal / target - 1) > STEADY_TOLERANCE:
-                refusals.append(f"{reference} reference and {down_units} pull-down units run {nominal:.2f} MHz")
-                continue
-            if any(figure["t_pu_ns"] <= figure["t_pd_ns"] for figure in figures.values()):
-                refusals.append(f"{reference} reference and {down_units} pull-down units leave the pull-down "
-                                f"the slower edge")
-                continue
-            candidates.append((abs(nominal - target), reference, down_units))
-    if not candidates:
-        raise SizingError(f"clock.steady_mhz: no ring of the unit stage runs within {STEADY_TOLERANCE:.0%} of "
-                          f"{target:g} MHz at {NOMINAL} with the pull-up the slower edge ({'; '.join(refusals)})")
-    _, reference, down_units = min(candidates)
+def most_tail(spec, tables, decision, load_ff, reference, down_units):
+    """The most tail units whose ceiling keeps the high phase over the buffered decision and setup with margin,
+    stays under the specification's ceiling and is carried by the pull-up mirror at every corner, with the
+    figures, or None"""
     best = None
     for tail in range(1, MAX_TAIL_UNITS + 1):
         sizes = {**first_sizes(), "reference_units": reference, "pull_down_units": down_units, "tail_units": tail}
@@ -335,26 +331,60 @@ def choose(spec, tables, decision, load_ff, comparator_supply_ua, comparator_ff=
         if not fits:
             break
         best = (sizes, figures)
-    if best is None:
-        sizes = {**first_sizes(), "reference_units": reference, "pull_down_units": down_units, "tail_units": 1}
-        figures = {corner: evaluate(spec, tables, sizes, load_ff, corner) for corner in names(spec)}
-        worst = min(figures, key=lambda corner: figures[corner]["high_ns"] - decision_need(decision, corner))
-        raise SizingError(
-            f"comparator.decision_input_mv: with one tail unit the high phase at {worst} is "
-            f"{figures[worst]['high_ns']:.1f} ns against {decision_need(decision, worst):.1f} ns of buffered "
-            f"decision and setup with {HIGH_PHASE_MARGIN:.0%} margin, or the ceiling passes the corner's "
-            f"clock_ceiling_mhz")
-    sizes, figures = best
-    bounds = steady_bounds(spec, tables, figures, comparator_supply_ua, comparator_ff)
+    return best
+
+
+def slow_corners(figures, bounds):
+    """Corners whose steady rate is under the least that the first estimate of start-up allows"""
+    return [corner for corner, (least, _, _) in bounds.items() if figures[corner]["steady_mhz"] * 1e6 < least]
+
+
+def out_of_bounds(spec, figures, bounds):
+    """The first corner's reason to refuse a steady rate, as (field, words), or None. A rate under the start-up
+    estimate's least is not refused: the estimate is a first one, which the loop model replaces, and the
+    shortfall is reported."""
     for corner, (least, most, _) in bounds.items():
         steady = figures[corner]["steady_mhz"] * 1e6
-        if steady < least:
-            raise SizingError(f"clock.steady_mhz: the steady rate at {corner} ({steady / 1e6:.2f} MHz) is under the "
-                              f"{least / 1e6:.2f} MHz at which the first estimate of start-up meets its "
-                              f"{spec.targets.startup_time_us:g} us limit")
         if steady > most:
-            raise SizingError(f"quiescent.ring_and_mirror_ua: the steady rate at {corner} ({steady / 1e6:.2f} MHz) "
-                              f"passes the {most / 1e6:.2f} MHz that the ring's and comparator's shares allow")
+            return ("quiescent.ring_and_mirror_ua", f"the steady rate at {corner} ({steady / 1e6:.2f} MHz) passes "
+                    f"the {most / 1e6:.2f} MHz that the ring's and comparator's shares allow")
+    return None
+
+
+def choose(spec, tables, decision, load_ff, comparator_supply_ua, comparator_ff=0.0):
+    """Of the reference and pull-down unit counts whose pull-up is the slower edge at every corner, whose most
+    tail keeps the ceiling's high phase and whose steady rate lies inside its bounds at every corner, the one
+    with the nominal steady rate nearest the specification's"""
+    target = spec.steady_clock_hz / 1e6
+    refusals = []
+    candidates = []
+    for reference in REFERENCE_UNITS:
+        for down_units in PULL_DOWN_UNITS:
+            label = f"{reference} reference and {down_units} pull-down units"
+            sizes = {**first_sizes(), "reference_units": reference, "pull_down_units": down_units, "tail_units": 0}
+            figures = {corner: evaluate(spec, tables, sizes, load_ff, corner) for corner in names(spec)}
+            if any(figure["t_pu_ns"] <= figure["t_pd_ns"] for figure in figures.values()):
+                refusals.append(("clock.steady_mhz", f"{label} leave the pull-down the slower edge"))
+                continue
+            chosen = most_tail(spec, tables, decision, load_ff, reference, down_units)
+            if chosen is None:
+                worst = min(figures, key=lambda corner: figures[corner]["high_ns"] - decision_need(decision, corner))
+                refusals.append(("comparator.decision_input_mv", f"{label} with one tail unit leave the high phase "
+                                 f"at {worst} under {decision_need(decision, worst):.1f} ns of buffered decision and "
+                                 f"setup with {HIGH_PHASE_MARGIN:.0%} margin, or pass the corner's clock_ceiling_mhz"))
+                continue
+            sizes, figures = chosen
+            bounds = steady_bounds(spec, tables, figures, comparator_supply_ua, comparator_ff)
+            refusal = out_of_bounds(spec, figures, bounds)
+            if refusal:
+                refusals.append((refusal[0], f"{label}: {refusal[1]}"))
+                continue
+            candidates.append((len(slow_corners(figures, bounds)), abs(figures[NOMINAL]["steady_mhz"] - target),
+                               reference, down_units, sizes, figures, bounds))
+    if not candidates:
+        field = refusals[0][0]
+        raise SizingError(f"{field}: no ring of the unit stage meets its bounds ({'; '.join(words for _, words in refusals)})")
+    *_, sizes, figures, bounds = min(candidates, key=lambda candidate: candidate[:4])
     return sizes, figures, bounds
 
 
@@ -386,6 +416,9 @@ def size(spec, tables, sized):
     rounded["steady_min_mhz"] = {corner: round(least / 1e6, 3) for corner, (least, _, _) in bounds.items()}
     rounded["steady_max_mhz"] = {corner: round(most / 1e6, 3) for corner, (_, most, _) in bounds.items()}
     rounded["startup_ramp_us"] = {corner: round(ramp * 1e6, 3) for corner, (_, _, ramp) in bounds.items()}
+    rounded["startup_estimate_us"] = {
+        corner: round((ramp + HANDOVER_CYCLES / (figures[corner]["steady_mhz"] * 1e6)) * 1e6, 3)
+        for corner, (_, _, ramp) in bounds.items()}
     rounded["ceiling_max_mhz"] = {corner: round(ceiling_limit(tables, sizes, decision, corner, spec), 3)
                                   for corner in names(spec)}
     rounded["decision_ns"] = {corner: decision[corner]["decision_ns"] for corner in names(spec)}
@@ -411,8 +444,10 @@ def ceiling_limit(tables, sizes, decision, corner, spec):
     pull_down = down_units * unit
     low, high = sizes["reference_units"] * unit, (sizes["reference_units"] + MAX_TAIL_UNITS) * unit
 
+    stretch = wiring_stretch(tables, corner, sizes)
+
     def phases(pull_up):
-        return ring_point(tables, corner, pull_up, pull_down, down_units)[1]
+        return ring_point(tables, corner, pull_up, pull_down, down_units, stretch)[1]
 
     def carried(pull_up):
         try:

@@ -541,7 +541,39 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1240 2500 0 0 {name=MSU1
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2500 0 0 {name=MTU_5
+W=0.42
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 2500 0 0 {name=MTU_6
+W=0.42
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2500 0 0 {name=MTU_7
+W=0.42
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 2500 0 0 {name=MTU_8
+W=0.42
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 2500 0 0 {name=MSU1
 W=1
 L=0.15
 nf=1
@@ -549,7 +581,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1520 2500 0 0 {name=MSU2
+C {sky130_fd_pr/nfet_01v8.sym} 2640 2500 0 0 {name=MSU2
 W=1
 L=0.15
 nf=1
@@ -557,7 +589,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2500 0 0 {name=MU1
+C {sky130_fd_pr/nfet_01v8.sym} 2920 2500 0 0 {name=MU1
 W=1
 L=1
 nf=1
@@ -565,7 +597,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2080 2500 0 0 {name=MU2
+C {sky130_fd_pr/nfet_01v8.sym} 3200 2500 0 0 {name=MU2
 W=1
 L=1
 nf=1
@@ -573,7 +605,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2360 2500 0 0 {name=MTO_1
+C {sky130_fd_pr/nfet_01v8.sym} 3480 2500 0 0 {name=MTO_1
 W=0.42
 L=4
 nf=1
@@ -581,7 +613,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2640 2500 0 0 {name=MTO_2
+C {sky130_fd_pr/nfet_01v8.sym} 3760 2500 0 0 {name=MTO_2
 W=0.42
 L=4
 nf=1
@@ -589,7 +621,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2920 2500 0 0 {name=MTO_3
+C {sky130_fd_pr/nfet_01v8.sym} 4040 2500 0 0 {name=MTO_3
 W=0.42
 L=4
 nf=1
@@ -597,7 +629,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 3200 2500 0 0 {name=MTO_4
+C {sky130_fd_pr/nfet_01v8.sym} 4320 2500 0 0 {name=MTO_4
 W=0.42
 L=4
 nf=1
@@ -605,7 +637,39 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 3480 2500 0 0 {name=MSO1
+C {sky130_fd_pr/nfet_01v8.sym} 4600 2500 0 0 {name=MTO_5
+W=0.42
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 4880 2500 0 0 {name=MTO_6
+W=0.42
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 5160 2500 0 0 {name=MTO_7
+W=0.42
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 5440 2500 0 0 {name=MTO_8
+W=0.42
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 5720 2500 0 0 {name=MSO1
 W=1
 L=0.15
 nf=1
@@ -613,7 +677,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 3760 2500 0 0 {name=MSO2
+C {sky130_fd_pr/nfet_01v8.sym} 6000 2500 0 0 {name=MSO2
 W=1
 L=0.15
 nf=1
@@ -621,7 +685,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 4040 2500 0 0 {name=MO1
+C {sky130_fd_pr/nfet_01v8.sym} 6280 2500 0 0 {name=MO1
 W=1
 L=1
 nf=1
@@ -629,7 +693,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 4320 2500 0 0 {name=MO2
+C {sky130_fd_pr/nfet_01v8.sym} 6560 2500 0 0 {name=MO2
 W=1
 L=1
 nf=1
@@ -965,86 +1029,118 @@ C {lab_pin.sym} 980 2450 0 1 {name=l261 sig_type=std_logic lab=TU1}
 C {lab_pin.sym} 940 2500 0 0 {name=l262 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 980 2550 0 1 {name=l263 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 2500 0 1 {name=l264 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1260 2450 0 1 {name=l265 sig_type=std_logic lab=TU2}
-C {lab_pin.sym} 1220 2500 0 0 {name=l266 sig_type=std_logic lab=UNDER}
-C {lab_pin.sym} 1260 2550 0 1 {name=l267 sig_type=std_logic lab=TU1}
+C {lab_pin.sym} 1260 2450 0 1 {name=l265 sig_type=std_logic lab=TU1}
+C {lab_pin.sym} 1220 2500 0 0 {name=l266 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1260 2550 0 1 {name=l267 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 2500 0 1 {name=l268 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1540 2450 0 1 {name=l269 sig_type=std_logic lab=TUS}
-C {lab_pin.sym} 1500 2500 0 0 {name=l270 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1540 2550 0 1 {name=l271 sig_type=std_logic lab=TU2}
+C {lab_pin.sym} 1540 2450 0 1 {name=l269 sig_type=std_logic lab=TU1}
+C {lab_pin.sym} 1500 2500 0 0 {name=l270 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1540 2550 0 1 {name=l271 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1640 2500 0 1 {name=l272 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 2450 0 1 {name=l273 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1820 2450 0 1 {name=l273 sig_type=std_logic lab=TU1}
 C {lab_pin.sym} 1780 2500 0 0 {name=l274 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1820 2550 0 1 {name=l275 sig_type=std_logic lab=TUS}
+C {lab_pin.sym} 1820 2550 0 1 {name=l275 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 2500 0 1 {name=l276 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2100 2450 0 1 {name=l277 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2060 2500 0 0 {name=l278 sig_type=std_logic lab=VH}
-C {lab_pin.sym} 2100 2550 0 1 {name=l279 sig_type=std_logic lab=TUS}
+C {lab_pin.sym} 2100 2450 0 1 {name=l277 sig_type=std_logic lab=TU1}
+C {lab_pin.sym} 2060 2500 0 0 {name=l278 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 2100 2550 0 1 {name=l279 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 2500 0 1 {name=l280 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2380 2450 0 1 {name=l281 sig_type=std_logic lab=TO1}
-C {lab_pin.sym} 2340 2500 0 0 {name=l282 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 2380 2550 0 1 {name=l283 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 2450 0 1 {name=l281 sig_type=std_logic lab=TU2}
+C {lab_pin.sym} 2340 2500 0 0 {name=l282 sig_type=std_logic lab=UNDER}
+C {lab_pin.sym} 2380 2550 0 1 {name=l283 sig_type=std_logic lab=TU1}
 C {lab_pin.sym} 2480 2500 0 1 {name=l284 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2660 2450 0 1 {name=l285 sig_type=std_logic lab=TO1}
-C {lab_pin.sym} 2620 2500 0 0 {name=l286 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 2660 2550 0 1 {name=l287 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2660 2450 0 1 {name=l285 sig_type=std_logic lab=TUS}
+C {lab_pin.sym} 2620 2500 0 0 {name=l286 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2660 2550 0 1 {name=l287 sig_type=std_logic lab=TU2}
 C {lab_pin.sym} 2760 2500 0 1 {name=l288 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2940 2450 0 1 {name=l289 sig_type=std_logic lab=TO1}
+C {lab_pin.sym} 2940 2450 0 1 {name=l289 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2900 2500 0 0 {name=l290 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 2940 2550 0 1 {name=l291 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2940 2550 0 1 {name=l291 sig_type=std_logic lab=TUS}
 C {lab_pin.sym} 3040 2500 0 1 {name=l292 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3220 2450 0 1 {name=l293 sig_type=std_logic lab=TO1}
-C {lab_pin.sym} 3180 2500 0 0 {name=l294 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 3220 2550 0 1 {name=l295 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 2450 0 1 {name=l293 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3180 2500 0 0 {name=l294 sig_type=std_logic lab=VH}
+C {lab_pin.sym} 3220 2550 0 1 {name=l295 sig_type=std_logic lab=TUS}
 C {lab_pin.sym} 3320 2500 0 1 {name=l296 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3500 2450 0 1 {name=l297 sig_type=std_logic lab=TO2}
-C {lab_pin.sym} 3460 2500 0 0 {name=l298 sig_type=std_logic lab=OVER}
-C {lab_pin.sym} 3500 2550 0 1 {name=l299 sig_type=std_logic lab=TO1}
+C {lab_pin.sym} 3500 2450 0 1 {name=l297 sig_type=std_logic lab=TO1}
+C {lab_pin.sym} 3460 2500 0 0 {name=l298 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 3500 2550 0 1 {name=l299 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3600 2500 0 1 {name=l300 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3780 2450 0 1 {name=l301 sig_type=std_logic lab=TOS}
-C {lab_pin.sym} 3740 2500 0 0 {name=l302 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 3780 2550 0 1 {name=l303 sig_type=std_logic lab=TO2}
+C {lab_pin.sym} 3780 2450 0 1 {name=l301 sig_type=std_logic lab=TO1}
+C {lab_pin.sym} 3740 2500 0 0 {name=l302 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 3780 2550 0 1 {name=l303 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3880 2500 0 1 {name=l304 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4060 2450 0 1 {name=l305 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 4020 2500 0 0 {name=l306 sig_type=std_logic lab=VL}
-C {lab_pin.sym} 4060 2550 0 1 {name=l307 sig_type=std_logic lab=TOS}
+C {lab_pin.sym} 4060 2450 0 1 {name=l305 sig_type=std_logic lab=TO1}
+C {lab_pin.sym} 4020 2500 0 0 {name=l306 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 4060 2550 0 1 {name=l307 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4160 2500 0 1 {name=l308 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4340 2450 0 1 {name=l309 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4340 2450 0 1 {name=l309 sig_type=std_logic lab=TO1}
 C {lab_pin.sym} 4300 2500 0 0 {name=l310 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 4340 2550 0 1 {name=l311 sig_type=std_logic lab=TOS}
+C {lab_pin.sym} 4340 2550 0 1 {name=l311 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4440 2500 0 1 {name=l312 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 140 2750 0 1 {name=l313 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 100 2700 0 0 {name=l314 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 140 2650 0 1 {name=l315 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 240 2700 0 1 {name=l316 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 2650 0 1 {name=l317 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 380 2700 0 0 {name=l318 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 420 2750 0 1 {name=l319 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 2700 0 1 {name=l320 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 140 2950 0 1 {name=l321 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 100 2900 0 0 {name=l322 sig_type=std_logic lab=N11}
-C {lab_pin.sym} 140 2850 0 1 {name=l323 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 240 2900 0 1 {name=l324 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 2850 0 1 {name=l325 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 380 2900 0 0 {name=l326 sig_type=std_logic lab=N11}
-C {lab_pin.sym} 420 2950 0 1 {name=l327 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 2900 0 1 {name=l328 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 700 2950 0 1 {name=l329 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 660 2900 0 0 {name=l330 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 700 2850 0 1 {name=l331 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 2900 0 1 {name=l332 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 2850 0 1 {name=l333 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 940 2900 0 0 {name=l334 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 980 2950 0 1 {name=l335 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1080 2900 0 1 {name=l336 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1260 2950 0 1 {name=l337 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1220 2900 0 0 {name=l338 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 1260 2850 0 1 {name=l339 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1360 2900 0 1 {name=l340 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 2850 0 1 {name=l341 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1500 2900 0 0 {name=l342 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 1540 2950 0 1 {name=l343 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1640 2900 0 1 {name=l344 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4620 2450 0 1 {name=l313 sig_type=std_logic lab=TO1}
+C {lab_pin.sym} 4580 2500 0 0 {name=l314 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 4620 2550 0 1 {name=l315 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4720 2500 0 1 {name=l316 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4900 2450 0 1 {name=l317 sig_type=std_logic lab=TO1}
+C {lab_pin.sym} 4860 2500 0 0 {name=l318 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 4900 2550 0 1 {name=l319 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5000 2500 0 1 {name=l320 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5180 2450 0 1 {name=l321 sig_type=std_logic lab=TO1}
+C {lab_pin.sym} 5140 2500 0 0 {name=l322 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 5180 2550 0 1 {name=l323 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5280 2500 0 1 {name=l324 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5460 2450 0 1 {name=l325 sig_type=std_logic lab=TO1}
+C {lab_pin.sym} 5420 2500 0 0 {name=l326 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 5460 2550 0 1 {name=l327 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5560 2500 0 1 {name=l328 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5740 2450 0 1 {name=l329 sig_type=std_logic lab=TO2}
+C {lab_pin.sym} 5700 2500 0 0 {name=l330 sig_type=std_logic lab=OVER}
+C {lab_pin.sym} 5740 2550 0 1 {name=l331 sig_type=std_logic lab=TO1}
+C {lab_pin.sym} 5840 2500 0 1 {name=l332 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6020 2450 0 1 {name=l333 sig_type=std_logic lab=TOS}
+C {lab_pin.sym} 5980 2500 0 0 {name=l334 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 6020 2550 0 1 {name=l335 sig_type=std_logic lab=TO2}
+C {lab_pin.sym} 6120 2500 0 1 {name=l336 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6300 2450 0 1 {name=l337 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 6260 2500 0 0 {name=l338 sig_type=std_logic lab=VL}
+C {lab_pin.sym} 6300 2550 0 1 {name=l339 sig_type=std_logic lab=TOS}
+C {lab_pin.sym} 6400 2500 0 1 {name=l340 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6580 2450 0 1 {name=l341 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6540 2500 0 0 {name=l342 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 6580 2550 0 1 {name=l343 sig_type=std_logic lab=TOS}
+C {lab_pin.sym} 6680 2500 0 1 {name=l344 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 2750 0 1 {name=l345 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 100 2700 0 0 {name=l346 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 140 2650 0 1 {name=l347 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 2700 0 1 {name=l348 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 2650 0 1 {name=l349 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 380 2700 0 0 {name=l350 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 420 2750 0 1 {name=l351 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 2700 0 1 {name=l352 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 2950 0 1 {name=l353 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 100 2900 0 0 {name=l354 sig_type=std_logic lab=N11}
+C {lab_pin.sym} 140 2850 0 1 {name=l355 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 2900 0 1 {name=l356 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 2850 0 1 {name=l357 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 380 2900 0 0 {name=l358 sig_type=std_logic lab=N11}
+C {lab_pin.sym} 420 2950 0 1 {name=l359 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 2900 0 1 {name=l360 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 2950 0 1 {name=l361 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 660 2900 0 0 {name=l362 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 700 2850 0 1 {name=l363 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 2900 0 1 {name=l364 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 2850 0 1 {name=l365 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 940 2900 0 0 {name=l366 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 980 2950 0 1 {name=l367 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1080 2900 0 1 {name=l368 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260 2950 0 1 {name=l369 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 1220 2900 0 0 {name=l370 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 1260 2850 0 1 {name=l371 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 2900 0 1 {name=l372 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 2850 0 1 {name=l373 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 1500 2900 0 0 {name=l374 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 1540 2950 0 1 {name=l375 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1640 2900 0 1 {name=l376 sig_type=std_logic lab=VSS}
 N 140 130 140 150 {}
 N 140 70 140 50 {}
 N 140 100 240 100 {}
@@ -1279,6 +1375,30 @@ N 4060 2500 4160 2500 {}
 N 4340 2470 4340 2450 {}
 N 4340 2530 4340 2550 {}
 N 4340 2500 4440 2500 {}
+N 4620 2470 4620 2450 {}
+N 4620 2530 4620 2550 {}
+N 4620 2500 4720 2500 {}
+N 4900 2470 4900 2450 {}
+N 4900 2530 4900 2550 {}
+N 4900 2500 5000 2500 {}
+N 5180 2470 5180 2450 {}
+N 5180 2530 5180 2550 {}
+N 5180 2500 5280 2500 {}
+N 5460 2470 5460 2450 {}
+N 5460 2530 5460 2550 {}
+N 5460 2500 5560 2500 {}
+N 5740 2470 5740 2450 {}
+N 5740 2530 5740 2550 {}
+N 5740 2500 5840 2500 {}
+N 6020 2470 6020 2450 {}
+N 6020 2530 6020 2550 {}
+N 6020 2500 6120 2500 {}
+N 6300 2470 6300 2450 {}
+N 6300 2530 6300 2550 {}
+N 6300 2500 6400 2500 {}
+N 6580 2470 6580 2450 {}
+N 6580 2530 6580 2550 {}
+N 6580 2500 6680 2500 {}
 N 140 2730 140 2750 {}
 N 140 2670 140 2650 {}
 N 140 2700 240 2700 {}

@@ -54,35 +54,35 @@ The ladder's share of the quiescent budget is 10 uA.
 
 ## Ring clock
 
-Eleven current-starved stages. Every current is a whole number of nfet_01v8 units W 0.42 um, L 4.0 um with the gate at VREF: 2 per stage pull down, 1 feed the pull-ups through PB, and each boost pair has a tail of 8. The boost adds pull-up current only. CLK is a ring node inverted, so its high phase is T_res of equation (6), 6 t_pu + 5 t_pd. Stage delays are from kit/ring_stage.csv and the unit current from kit/ring_current.csv at VDS 0.4 V.
+Eleven current-starved stages. Every current is a whole number of nfet_01v8 units W 0.42 um, L 4.0 um with the gate at VREF: 3 per stage pull down, 1 feed the pull-ups through PB, and each boost pair has a tail of 8. The boost adds pull-up current only. CLK is a ring node inverted, so its high phase is T_res of equation (6), 6 t_pu + 5 t_pd. Stage delays are from kit/ring_stage.csv and the unit current from kit/ring_current.csv at VDS 0.4 V.
 
 CLK drives 188.32 fF: the main comparator's clocked gates (66.76 fF), 40 sky130_fd_sc_hd__dfrtn_1 clock pins at 1.789 fF and 50 fF of wiring. The supply counts all of it. The ring's share of the quiescent budget leaves the load out: the comparator's share carries its clocked gates and the registers' share the clock pins and the wiring.
 
 | Corner | Unit (uA) | t_pu, t_pd (ns) | Steady (MHz) | Duty | Boost (MHz) | Ceiling (MHz) | High phase at the ceiling (ns) | Supply, steady (uA) | Ring's share (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.183 | 6.99, 4.53 | 7.89 | 0.510 | 20.78 | 21.09 | 23.55 | 5.01 | 3.23 |
-| ss_cold | 0.859 | 12.90, 6.98 | 4.57 | 0.513 | 12.02 | 12.14 | 41.59 | 3.06 | 2.03 |
-| ff_hot | 1.484 | 4.39, 4.04 | 10.79 | 0.502 | 31.21 | 32.26 | 14.92 | 6.74 | 4.30 |
+| tt | 1.183 | 10.69, 6.08 | 5.42 | 0.512 | 18.02 | 18.42 | 27.32 | 4.38 | 3.16 |
+| ss_cold | 0.859 | 19.73, 9.70 | 3.09 | 0.515 | 10.30 | 10.45 | 48.81 | 2.67 | 1.98 |
+| ff_hot | 1.484 | 6.76, 5.32 | 7.53 | 0.505 | 26.45 | 27.78 | 17.70 | 5.95 | 4.25 |
 
 Bounds of the steady rate: the least finishes the coarse ramp at the ceiling and 12 steady cycles within the 5 us start-up limit (first estimate with 20 coarse units), the greatest keeps the ring within 5 uA and the comparator within 15 uA. The ceiling must leave the high phase 25% over the buffered decision and the register setup (design/decision.csv) and stay under the specification's clock ceiling.
 
 | Corner | Coarse ramp (us) | Steady bounds (MHz) | Ceiling limit (MHz) | Decision (ns) | Setup (ns) | High-phase margin (ns) | Latch tau (ns) | Unsettled below, ceiling (uV) | Unsettled below, steady (uV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.669 | 2.77 to 14.74 | 22.49 | 8.197 | 1.038 | 14.31 | 2.22 | 1.58 | 1.49e-08 |
-| ss_cold | 1.343 | 3.28 to 16.19 | 12.22 | 20.51 | 3.776 | 17.30 | 26.12 | 516 | 34.4 |
-| ff_hot | 0.429 | 2.62 to 13.46 | 33.77 | 5.704 | 0.4753 | 8.74 | 0.4866 | 1.57e-05 | 9.82e-34 |
+| tt | 0.754 | 2.83 to 10.47 | 20.33 | 8.197 | 1.038 | 18.08 | 2.22 | 0.29 | 2.08e-14 |
+| ss_cold | 1.550 | 3.48 to 11.46 | 10.55 | 20.51 | 3.776 | 24.53 | 26.12 | 391 | 4.25 |
+| ff_hot | 0.488 | 2.66 to 9.59 | 29.76 | 5.704 | 0.4753 | 11.52 | 0.4866 | 5.27e-08 | 3.9e-52 |
 
 An input under the unsettled figure leaves Q or QB short of its rail at the falling edge, from the latch's time constant and the time left after the 1 mV decision and the setup.
 
 ## Sense
 
-VREF reaches the comparator's INN through RREF, 8 ladder units in series, close to the VFB tap's Thevenin resistance. Both inputs carry 5 nfet_01v8 MOS capacitors of W 6.0 um and L 4.0 um, so the input pair's kick is common-mode to first order. The decoupling is the most that keeps each input's time constant within 0.25 of the steady period of the ring clock at every corner. The fastest corner binds. Matched RC meets both this bound and the kick's share, so no neutralising capacitor is used.
+VREF reaches the comparator's INN through RREF, 8 ladder units in series, close to the VFB tap's Thevenin resistance. Both inputs carry 5 nfet_01v8 MOS capacitors of W 6.0 um and L 6.0 um, so the input pair's kick is common-mode to first order. The decoupling is the most that keeps each input's time constant within 0.25 of the steady period of the ring clock at every corner. The fastest corner binds. Matched RC meets both this bound and the kick's share, so no neutralising capacitor is used.
 
 | Corner | Tap (kOhm) | RREF (kOhm) | Input (pF) | Tau (ns) | Bound (ns) | Kick (mV) | At the decision | Kick left (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 25.11 | 25.11 | 1.056 | 26.52 | 31.67 | 48.86 | 0.243 | 0.119 |
-| ss_cold | 28.84 | 28.84 | 1.063 | 30.67 | 54.66 | 36.357 | 0.262 | 0.095 |
-| ff_hot | 21.32 | 21.32 | 1.051 | 22.41 | 23.17 | 59.204 | 0.231 | 0.137 |
+| tt | 25.11 | 25.11 | 1.502 | 37.71 | 46.1 | 34.356 | 0.243 | 0.084 |
+| ss_cold | 28.84 | 28.84 | 1.513 | 43.63 | 80.96 | 25.555 | 0.262 | 0.067 |
+| ff_hot | 21.32 | 21.32 | 1.495 | 31.86 | 33.21 | 41.643 | 0.231 | 0.096 |
 
 The kick is the charge that the pair's gate takes over a whole decision (its channel inverted at the full VREF) over the input capacitance, as the tap sees it against an ideal VREF. Only the share drawn while the pair integrates (the common source falling to the tail voltage) reaches the decision. The kick left is that share times 1%, for the difference of the two inputs' wiring and the ladder's own capacitance, plus the average offset that each edge's charge leaves through RREF and the tap where they differ. The own check holds the kick on the extracted cell under 267.1 mV, the most that keeps the part at the decision within the kick's share and the input pair in strong inversion, and a step of 10 mV at VOUT must be followed within 93.75 ns when it lands 31.25 ns before a rising edge.
 
@@ -90,10 +90,10 @@ The kick is the charge that the pair's gate takes over a whole decision (its cha
 |---|---|
 | Trip, 3 sigma (comparator and ladder) | 8.07 |
 | Dead band towards the last decision | 1.25 |
-| Kick left at the worst corner | 0.17 |
+| Kick left at the worst corner | 0.12 |
 | Half the ripple at the lightest load (share) | 5.00 |
-| Sum | 14.49 |
-| Remaining of the 20 mV limit | 5.51 |
+| Sum | 14.44 |
+| Remaining of the 20 mV limit | 5.56 |
 
 Predicted trip sigma at VOUT: 2.69 mV, the comparator's 1.998 mV divided by the tap ratio 0.8 with the ladder's 0.999 mV.
 
@@ -102,4 +102,4 @@ Predicted trip sigma at VOUT: 2.69 mV, the comparator's 1.998 mV divided by the 
 | File | Path | sha256 |
 |---|---|---|
 | Specification | specs/dldo.toml | f2c8d8101acf50205e988bf8fd21bbb3403e1e99acad0d29f90769aa75894aea |
-| Sizing file | design/sizing.json | 1df90d44ed768c5567f16774d442e1566360ce6a63d9a2823e02592fadcb5bbe |
+| Sizing file | design/sizing.json | c41dbe737fa729b078306083d297b5e107836d3cdb7393d09b007430ac35739e |
