@@ -61,7 +61,7 @@ DIRECTIONS = ("rising", "falling")
 # BANDS
 REGENERATION_RATIO = (0.8, 1.25)  # step from 0.1 mV to 10 uV over step from 1 mV to 0.1 mV
 TABLE_RATIO = (0.9, 1.1)  # measured over committed
-# a setup found to 20 ps moves by one step on a few hundred ps
+# a setup bisected to 31 ps may move by one step between runs
 SETUP_TOLERANCE_NS = 0.05
 
 # RUNS
