@@ -577,16 +577,15 @@ def read_table(path=TABLE, corners=SPEC_CORNERS):
 
 
 def high_phases(sizing, spec_path, corners):
-    """prediction.ring_clock.<corner>.high_ns, by corner"""
+    """prediction.ring_clock.high_ns, by corner"""
     try:
         document = sizing_file.check_specification(sizing, spec_path)
     except sizing_file.SizingError as error:
         raise CheckError(str(error)) from None
     predicted = checks.member(document, "prediction", str(sizing))
     ring = checks.member(predicted, "ring_clock", "prediction")
-    return {corner: checks.positive(checks.member(ring, corner, "prediction.ring_clock"), "high_ns",
-                                    f"prediction.ring_clock.{corner}")
-            for corner in corners}
+    high = checks.member(ring, "high_ns", "prediction.ring_clock")
+    return {corner: checks.positive(high, corner, "prediction.ring_clock.high_ns") for corner in corners}
 
 
 @dataclass(frozen=True)

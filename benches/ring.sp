@@ -17,8 +17,8 @@ VUNDER UNDER 0 {under_level * vdd}
 VOVER OVER 0 {over_level * vdd}
 VEN EN 0 PWL(0 0 5e-09 0 5.1e-09 {vdd})
 
-* CLK load, a stated capacitor, since the sizing file states no load
-CLOAD CLK 0 1.5e-13
+* CLK load, prediction.ring_clock.clk_load_ff of the sizing file
+CLOAD CLK 0 1.8832e-13
 
 XDUT VDD VSS VREF VH VL UNDER OVER EN CLK ring_clock
 

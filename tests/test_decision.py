@@ -204,13 +204,13 @@ def test_missing_ring_clock_prediction_fails_naming_it():
 
 
 def test_missing_high_phase_fails_naming_it():
-    with pytest.raises(CheckError, match=r"prediction\.ring_clock\.ss_cold\.high_ns is missing"):
+    with pytest.raises(CheckError, match=r"prediction\.ring_clock\.high_ns\.ss_cold is missing"):
         decision.high_phases(case("sizing_no_high.json"), paths.SPEC, decision.SPEC_CORNERS)
 
 
-def test_the_project_sizing_has_no_ring_clock_yet():
-    with pytest.raises(CheckError, match=r"prediction\.ring_clock"):
-        decision.high_phases(paths.SIZING, paths.SPEC, decision.SPEC_CORNERS)
+def test_the_project_sizing_gives_every_high_phase():
+    high = decision.high_phases(paths.SIZING, paths.SPEC, decision.SPEC_CORNERS)
+    assert sorted(high) == sorted(decision.SPEC_CORNERS) and min(high.values()) > 0
 
 
 def test_missing_table_fails_before_any_run():

@@ -431,6 +431,7 @@ def size(spec, tables, sized):
     rounded["steady_unsettled_input_uv"] = {
         corner: float(f"{metastability(decision, corner, figures[corner]['steady_high_ns']) * 1e6:.3g}")
         for corner in names(spec)}
+    rounded["clk_load_ff"] = load["total_ff"]
     prediction = {"ring_clock": rounded}
     return sizes, prediction, report(spec, sizes, rounded, decision)
 

@@ -63,7 +63,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 120 740 0 0 {name=MCF_1
 W=6
-L=4
+L=6
 nf=1
 mult=1
 model=nfet_01v8
@@ -71,7 +71,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 740 0 0 {name=MCF_2
 W=6
-L=4
+L=6
 nf=1
 mult=1
 model=nfet_01v8
@@ -79,7 +79,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 680 740 0 0 {name=MCF_3
 W=6
-L=4
+L=6
 nf=1
 mult=1
 model=nfet_01v8
@@ -87,7 +87,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 960 740 0 0 {name=MCF_4
 W=6
-L=4
+L=6
 nf=1
 mult=1
 model=nfet_01v8
@@ -95,7 +95,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1240 740 0 0 {name=MCF_5
 W=6
-L=4
+L=6
 nf=1
 mult=1
 model=nfet_01v8
@@ -103,7 +103,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1520 740 0 0 {name=MCR_1
 W=6
-L=4
+L=6
 nf=1
 mult=1
 model=nfet_01v8
@@ -111,7 +111,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1800 740 0 0 {name=MCR_2
 W=6
-L=4
+L=6
 nf=1
 mult=1
 model=nfet_01v8
@@ -119,7 +119,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2080 740 0 0 {name=MCR_3
 W=6
-L=4
+L=6
 nf=1
 mult=1
 model=nfet_01v8
@@ -127,7 +127,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2360 740 0 0 {name=MCR_4
 W=6
-L=4
+L=6
 nf=1
 mult=1
 model=nfet_01v8
@@ -135,7 +135,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2640 740 0 0 {name=MCR_5
 W=6
-L=4
+L=6
 nf=1
 mult=1
 model=nfet_01v8

@@ -102,4 +102,4 @@ Predicted trip sigma at VOUT: 2.69 mV, the comparator's 1.998 mV divided by the 
 | File | Path | sha256 |
 |---|---|---|
 | Specification | specs/dldo.toml | f2c8d8101acf50205e988bf8fd21bbb3403e1e99acad0d29f90769aa75894aea |
-| Sizing file | design/sizing.json | c41dbe737fa729b078306083d297b5e107836d3cdb7393d09b007430ac35739e |
+| Sizing file | design/sizing.json | 99c05d5df61217acd56ad804682dacd9efee2dbcfe39932a9cd39d4e9ec54ae1 |
