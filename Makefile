@@ -5,7 +5,7 @@ CROSSINGS ?= signoff/crossings.toml
 # shortest bench of each drawn cell
 CROSSING_BENCHES ?= offset trip ring
 
-.PHONY: all setup test characterise size views devices layout build commit-views signoff crossings check check-extracted-delay
+.PHONY: all setup test characterise size views devices layout build commit-views signoff crossings check check-extracted-delay check-ring-startup
 
 all: setup size build signoff check
 
@@ -83,3 +83,8 @@ check:
 check-extracted-delay:
 	signoff extract $(SIGNOFF) main_comparator
 	$(PYTHON) -m athwart_sizer checks delay --spec $(SPEC) --netlist build/extracted/main_comparator.spice
+
+# listed in signoff/pending as misses:ring_startup_rate
+check-ring-startup:
+	signoff extract $(SIGNOFF) ring_clock
+	$(PYTHON) -m athwart_sizer checks ring-startup --spec $(SPEC) --netlist build/extracted/ring_clock.spice

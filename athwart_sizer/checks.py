@@ -1464,6 +1464,14 @@ def main(argv):
     ring.add_argument("--decisions", type=Path, default=ring_checks.DECISION, help="the comparator's decision table")
     ring.add_argument("--jobs", type=int, default=ring_checks.JOBS,
                       help=f"parallel ngspice runs, at most {ring_checks.JOBS}")
+    startup = commands.add_parser("ring-startup", help="steady ring rate per corner against the least that the "
+                                                       "sizer's first estimate of start-up allows")
+    startup.add_argument("--spec", type=Path, default=paths.SPEC)
+    startup.add_argument("--sizing", type=Path, default=paths.SIZING)
+    startup.add_argument("--netlist", type=Path, default=ring_checks.NETLIST)
+    startup.add_argument("--decisions", type=Path, default=ring_checks.DECISION, help="the comparator's decision table")
+    startup.add_argument("--jobs", type=int, default=ring_checks.JOBS,
+                      help=f"parallel ngspice runs, at most {ring_checks.JOBS}")
     options = parser.parse_args(argv)
 
     try:
@@ -1488,6 +1496,11 @@ def main(argv):
                                                   options.jobs)
             print(ring_checks.ring_table(rows, errors))
             passed = not errors and all(row.passed for row in rows)
+        elif options.command == "ring-startup":
+            rows, errors = ring_checks.check_ring(options.spec, options.sizing, options.netlist, options.decisions,
+                                                  options.jobs)
+            print(ring_checks.startup_table(rows, errors))
+            passed = not errors and all(row.oscillates and row.startup_held for row in rows)
         elif options.command == "kick":
             rows, errors, predicted = check_kick(options.spec, options.sizing, options.netlist, options.jobs)
             print(kick_table(rows, errors, predicted))

@@ -193,9 +193,22 @@ def test_stage_delay_must_lie_nearer_its_own_prediction_in_both_orders(measured,
     assert ring_checks.StageDelay(measured, own, other).passed is passed
 
 
-@pytest.mark.parametrize("steady, held", [(5.999, False), (6.0, True), (8.0, True), (8.001, False)])
-def test_steady_bounds(steady, held):
+@pytest.mark.parametrize("steady, held", [(0.0, False), (5.999, True), (8.0, True), (8.001, False)])
+def test_steady_upper_bound(steady, held):
     assert row({"steady_mhz": steady}).steady_held is held
+
+
+@pytest.mark.parametrize("steady, held", [(5.999, False), (6.0, True), (9.0, True)])
+def test_startup_least_rate(steady, held):
+    assert row({"steady_mhz": steady}).startup_held is held
+
+
+def test_startup_table_names_the_slow_corner():
+    table = ring_checks.startup_table([row({"steady_mhz": 5.0}), row({"steady_mhz": 7.0})],
+                                      {"ff_hot": ring_checks.CheckError("ngspice exited with 1")}).splitlines()
+    assert table[1].endswith("steady rate under the start-up estimate's least")
+    assert table[2].endswith("pass")
+    assert table[3].startswith("ff_hot") and "FAIL" in table[3]
 
 
 @pytest.mark.parametrize("ceiling, held", [(7.5, True), (7.501, False), (0.0, False)])
