@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from athwart_sizer import placement
-from athwart_sizer.cells import double_tail, ladder as ladder_cell, main_comparator, ring_clock
+from athwart_sizer.cells import double_tail, ladder as ladder_cell, main_comparator
 from athwart_sizer.devices import resistor_units_of, units_of
 from athwart_sizer.estimates import SizingError
 from athwart_sizer.placement import (STRAP_PITCH, STRAP_WIDTH, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH, VIA1_PAD_LONG,
@@ -13,7 +13,6 @@ from athwart_sizer.sizing_file import is_resistor
 from athwart_sizer.technology import MET1, MET3, MET4
 
 NAME = "sense"
-RING = ring_clock.NAME
 PORTS = ["VDD", "VSS", "CLK", "VOUT", "VREF", "Q", "QB"]
 INNER_NETS = ["VH", "VFB", "VL", "VREFC"]
 
@@ -27,13 +26,10 @@ WIRING_ASYMMETRY = 0.01
 DEAD_BAND = 1.0e-3  # trip shift towards the last decision, at the comparator input
 
 
-def steady_periods(spec, sized):
-    """Steady clock period by corner, the ring's"""
-    try:
-        steady = sized[RING]["prediction"]["ring_clock"]["steady_mhz"]
-    except KeyError:
-        raise SizingError(f"cell order: {NAME} needs the steady rates of {RING}, sized before it") from None
-    return {corner.name: 1e-6 / steady[corner.name] for corner in spec.corners}
+def steady_periods(spec):
+    """Steady clock period by corner. Until the ring sets it, the steady rate follows the ceiling's spread."""
+    nominal = spec.corner("tt").clock_ceiling_mhz
+    return {corner.name: 1.0 / (spec.steady_clock_hz * corner.clock_ceiling_mhz / nominal) for corner in spec.corners}
 
 
 def thevenin(units, unit_ohm):
@@ -68,9 +64,10 @@ def decoupling_unit(tables, corner, length, gate_voltage):
     return tables.mos_capacitance(corner, gate_voltage, length) * DECOUPLING_WIDTH * length
 
 
-def size_inputs(spec, tables, ladder, comparator, tail_voltages, periods):
+def size_inputs(spec, tables, ladder, comparator, tail_voltages):
     """RREF from the ladder's units, and the most MOS decoupling that keeps each input's time constant
     within its share of the steady period at every corner. The fastest corner binds. Then the kick."""
+    periods = steady_periods(spec)
     names = list(periods)
     unit_ohm = {name: ladder_unit(tables, name, ladder) for name in names}
     tap = {name: thevenin(ladder["units"], unit_ohm[name]) for name in names}
@@ -152,7 +149,7 @@ def size(spec, tables, sized):
     ladder = sized[ladder_cell.NAME]["sizes"]
     comparator = sized[double_tail.NAME]["sizes"]
     tails = {corner.name: double_tail.tail_point(spec, tables, corner.name, comparator)[0] for corner in spec.corners}
-    inputs = size_inputs(spec, tables, ladder, comparator, tails, steady_periods(spec, sized))
+    inputs = size_inputs(spec, tables, ladder, comparator, tails)
     period = 1.0 / spec.steady_clock_hz
     comparator_sigma = sized[double_tail.NAME]["prediction"]["offset_sigma_mv"] / spec.ladder.tap_ratio
     ladder_sigma = sized[ladder_cell.NAME]["prediction"]["ladder"]["sigma_vout_mv"]
@@ -205,7 +202,8 @@ def report(spec, sized, sizes, prediction):
         f"close to the VFB tap's Thevenin resistance. Both inputs carry {sizes['decoupling_units']} nfet_01v8 "
         f"MOS capacitors of W {width} um and L {length} um, so the input pair's kick is common-mode to first "
         f"order. The decoupling is the most that keeps each input's time constant within {TAU_SHARE:g} of the "
-        f"steady period of the ring clock at every corner. The fastest corner binds. Matched RC meets both this bound and the kick's "
+        f"steady period at every corner, taking the steady clock at each corner in proportion to its ceiling "
+        f"until the ring sets it. The fastest corner binds. Matched RC meets both this bound and the kick's "
         f"share, so no neutralising capacitor is used.",
         "",
         "| Corner | Tap (kOhm) | RREF (kOhm) | Input (pF) | Tau (ns) | Bound (ns) | Kick (mV) | At the decision | Kick left (mV) |",
