@@ -31,11 +31,11 @@ R1 to R10 are the architecture's design review, first round. R11 and R12 were fo
    * - R3. Ring currents from a pfet biased by VREF are subthreshold, and the steady clock falls to kHz at ss_cold.
      - blocking
      - Every ring current comes from an nfet_01v8 gated by VREF and is mirrored into the pull-ups. The sizer stops with an error when a rate is out of bounds at some corner.
-     - open, step 3 (ring_clock bench at three corners against equation (6)) and step 8 (crossings)
+     - The ring bench (benches/ring.sp) on the RC-extracted ring_clock at tt, ss_cold and ff_hot in ``python -m athwart_sizer checks ring`` (make check), which holds the steady rate under its bound and equation (6) with the stage table's delays against the measured period and duty, and the ring bench at the crossings in ``make crossings`` (doc/crossings.rst). The sizer refuses a ring whose steady rate breaks the quiescent share (tests/test_ring_sizing.py). The steady rate at ss_cold under the start-up estimate's least is the listed miss misses:ring_startup_rate (``make check-ring-startup``).
    * - R4. The boost has no ceiling, so at start-up the ring runs unstarved and the latch and registers lose decisions.
      - blocking
      - The boost pair's tail current caps the clock at a ceiling that the latch and registers meet at ff_hot, and the comparator is sized for that ceiling at ss_cold.
-     - open, step 3 (ceiling in the ring) and step 6 (clock_peak_mhz in every regulation run, held by the project's own check)
+     - The ring bench's ceiling case (VOUT at 0 V, UNDER high) on the extracted ring at three corners, held under the sizer's ceiling_max_mhz and with CLK's high phase over the buffered decision and setup by ``checks ring``, and the decision check ``checks decision`` (make check). Open, step 6 (clock_peak_mhz in every regulation run).
    * - R5. The paper's narrow offset ramp never crosses with one input device at half width, so the run is void and the planted fault is not caught.
      - blocking
      - A wide ramp of about +-250 mV finds the crossing, a slow +-5 mV ramp centred on it measures the offset, and offset_mv is always printed.
@@ -93,7 +93,7 @@ R13 to R17 and the two further items are the second round of the architecture's 
    * - R15. Q is slow, over half the placeholder high phases, and slower still into about 40 register select pins.
      - blocking
      - Every delay is taken to Q and QB within 10% of the rails through the buffer and load named in the sizing file, and the ring's high phase is set from that figure plus the register's setup simulated at 1.2 V.
-     - The delay check to Q and QB within 10% of their rails at five corners (the repairs below). Open, step 3, for the buffer and the register load named in the sizing file and the ring bench's high phase against the decision time. The extracted delay of this release is the listed miss misses:comparator_delay_extracted (doc/comparator.rst, Results).
+     - The delay check to Q and QB within 10% of their rails at five corners (the repairs below). design/decision.csv holds the extracted comparator's decision through sky130_fd_sc_hd__buf_8 into 40 mux2_1 S pins and 120 fF, and the dfrtn_1 setup at 1.2 V, both named in the sizing file (doc/decision.rst). ``checks decision`` re-measures them and holds them under CLK's high phase at the ceiling, and ``checks ring`` holds the extracted ring's high phase over them (make check). The extracted delay against the sizer's own prediction stays the listed miss misses:comparator_delay_extracted (doc/comparator.rst, Results).
    * - R16. The trip point moves towards the last decision, and a one-sided ramp hides this dead band.
      - major
      - The trip bench approaches the trip from both sides and prints the farther point.
@@ -101,7 +101,7 @@ R13 to R17 and the two further items are the second round of the architecture's 
    * - R17. A check of equation (6) on a ring of identical stages cannot see swapped pull-up and pull-down currents.
      - blocking
      - The check measures the rising and falling stage delays at an inner node in cases with unequal currents in both orders.
-     - open, step 3 (the ring's own check)
+     - ``checks ring`` reads t_pu and t_pd at N5 to N6 of the extracted ring, which is sized with unequal currents (the pull-up the slower edge), and holds each within 0.8 to 1.25 of its prediction and nearer its own prediction than the other one's. tests/test_ring_checks.py runs the same measurement on two schematic rings with ideal currents, the pull-up twice the pull-down and the reverse, and shows that a swapped prediction fails on the stage delays alone.
    * - Also found. A sub-1 V specification was sized without error although the comparator made no decision at any corner, because the sizer's tables were taken at 1.2 V only.
      - blocking
      - Characterise wherever the reader accepts a value, and refuse a comparator that cannot decide.

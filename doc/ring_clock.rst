@@ -1,7 +1,102 @@
 Ring clock
 ==========
 
-The ring clock is an eleven-stage current-starved ring whose pull-up and pull-down currents are whole numbers of VREF-gated units. Its topology and sizing live in athwart_sizer/cells/ring_clock.py. This note covers the layout.
+The ring clock is an eleven-stage current-starved ring whose pull-up and pull-down currents are whole numbers of VREF-gated units. Its topology, sizing rule and floorplan live in athwart_sizer/cells/ring_clock.py.
+
+Design
+------
+
+Every current is a whole number of one nfet_01v8 unit (W 0.42 um, L 4 um) with its gate at VREF. Each stage pulls down through its own units. The pull-ups mirror the reference units through the diode PB, which is 1:1 with each stage's starving pfet. A pfet biased from VREF would sit in deep subthreshold (design review R3), so no current in the cell depends on a pfet's gate at VREF.
+
+The two boost pairs compare VH with VREF (undershoot) and VL with VREF (overshoot). Their tails are VREF-gated units, switched on by UNDER or OVER and by EN, and their current flows into PB. The boost therefore adds pull-up current only, and the steady ring is sized with the pull-up the slower edge, so that the extra current shortens the period. With VOUT at 0 V the whole undershoot tail flows into PB, which sets the ceiling (R4).
+
+CLK is N11 through three inverters, so it is high while a ring node is low. By equation (6) of the reference paper (Section 3.2) that is T_res = 6 t_pu + 5 t_pd, the longer phase when t_pu > t_pd. With EN low, PB is pulled to VSS with its diode opened, stage 1 (a NAND with EN) holds N1 high, and every node rests at a defined level with no static current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+   * - VREF
+     - input
+     - the reference, gate of every current unit
+   * - VH, VL
+     - input
+     - the ladder's window taps, inputs of the boost pairs
+   * - UNDER, OVER
+     - input
+     - the detector's flags, each enabling one boost tail
+   * - EN
+     - input
+     - enable, active high
+   * - CLK
+     - output
+     - the clock of the main comparator and the registers
+
+Sizing
+------
+
+The size step reads the stage delays from kit/ring_stage.csv (t_pu and t_pd of one stage against its pull-up and pull-down currents) and the unit current from kit/ring_current.csv, both at VIN 1.2 V. The stage table has no wiring, so each delay is stretched by the share that 8 fF of wiring adds to a node's own capacitance. The 8 fF is what ``signoff extract signoff/dldo.toml ring_clock`` gave on N1 to N10 of the drawn floorplan (6.3 to 8.1 fF).
+
+The rule takes, from 1 to 3 reference units and 1 to 3 pull-down units, the pair with the pull-up the slower edge at every corner, then the most tail units whose ceiling keeps CLK's high phase 25% over the buffered decision and the register setup (design/decision.csv, doc/decision.rst) and under the specification's clock ceiling, and that the pull-up mirror can carry at every corner. Of the pairs whose steady rate keeps the ring within its 5 uA share of the quiescent budget, it takes the one with the fewest corners under the start-up estimate's least rate, then the one nearest the specification's 8 MHz at tt. The start-up estimate is a first one: the coarse ramp at the ceiling with 20 coarse units, one more each cycle, then 12 steady cycles for the fine loop. The loop model will replace it.
+
+The CLK load named in the sizing file is 188.3 fF: the main comparator's clocked gates (66.8 fF), 40 sky130_fd_sc_hd__dfrtn_1 CLK_N pins at 1.789 fF and 50 fF of wiring. The sizing file also names the buffer between Q (or QB) and the register selects, sky130_fd_sc_hd__buf_8, and its load, 40 mux2_1 S pins and 120 fF of wiring.
+
+The sized ring has 1 reference unit, 3 pull-down units per stage and 8 units in each boost tail. The prediction below is from design/sizing_report.md (``python -m athwart_sizer size``). The extracted figures come from ``signoff sim signoff/dldo.toml ring --corner C --samples 0`` on the RC-extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Steady rate, predicted / extracted (MHz)
+     - 5.42 / 4.90
+     - 3.09 / 2.69
+     - 7.53 / 7.06
+   * - Boost, undershoot and overshoot, extracted (MHz)
+     - 11.92, 12.52
+     - 6.75, 6.51
+     - 17.23, 18.69
+   * - Ceiling, predicted / extracted (MHz)
+     - 18.42 / 12.53
+     - 10.45 / 7.03
+     - 27.78 / 18.42
+   * - CLK high phase at the ceiling, predicted / extracted (ns)
+     - 27.3 / 38.9
+     - 48.8 / 70.6
+     - 17.7 / 26.5
+   * - Buffered decision plus setup (ns)
+     - 9.2
+     - 24.3
+     - 6.2
+   * - Steady duty of CLK, extracted
+     - 0.540
+     - 0.558
+     - 0.529
+   * - t_pu, t_pd at N5 to N6, predicted / extracted (ns)
+     - 10.69, 6.08 / 10.10, 6.32
+     - 19.73, 9.70 / 19.31, 10.53
+     - 6.76, 5.32 / 6.29, 5.16
+   * - Supply current with the CLK load, steady, predicted / extracted (uA)
+     - 4.38 / 4.15
+     - 2.67 / 2.39
+     - 5.95 / 6.68
+
+Equation (6) with the table's delays holds the extracted steady period within 1.07 to 1.15 and the duty within 1.05 to 1.08 (``checks ring``, below). The ceiling is predicted about 1.5 times too fast. We have not separated the cause. One candidate is the tail's drain voltage, which the prediction takes equal to the reference's while in the cell the tail sits under the pair and two switches. The ceiling only has to stay under its bound, which it does with room, and the high phase at the ceiling is longer than predicted, so the error is on the safe side for the comparator.
+
+The steady rate is not near 8 MHz. With the drawn wiring, a faster ring of this unit stage (2 reference units) leaves the pull-down the slower edge or breaks the ring's 5 uA share at ff_hot. At ss_cold the extracted steady rate (2.69 MHz) is under the 3.48 MHz at which the first start-up estimate meets 5 us. This is the listed miss misses:ring_startup_rate, checked by ``make check-ring-startup``. A stage with less capacitance per node, and a longer current unit to keep the current down, is the next step, and the loop model will say how fast the steady ring must be.
+
+Metastability
+-------------
+
+The latch's regeneration time constant (design/decision.csv) is 2.22 ns at tt, 26.1 ns at ss_cold and 0.49 ns at ff_hot. The sizing report gives the input below which Q or QB is short of its rail at the falling edge, from the time constant and the time left after the 1 mV decision and the setup. At the predicted ceiling that is 0.29 uV at tt, 391 uV at ss_cold and far under 1 uV at ff_hot, and at the steady rate 4.25 uV at ss_cold. The ss_cold latch is slow, so inputs under about 0.4 mV are undecided at the ceiling there. The controller will take this figure into its register timing.
+
 
 Layout
 ------

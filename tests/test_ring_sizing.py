@@ -156,3 +156,15 @@ def test_startup_estimate_by_hand():
     time = ring_clock.startup_estimate(spec, unit, ceiling)
     assert time < 2e-6
     assert math.isinf(ring_clock.startup_estimate(spec, 1e-9, ceiling))
+
+
+def test_sense_refuses_a_ring_faster_than_its_decoupling_bound():
+    from athwart_sizer.cells import sense
+    periods = sense.steady_periods(SPEC)
+    slow = {"ring_clock": {"prediction": {"ring_clock": {"steady_mhz": {
+        name: 1e-6 / period * 0.99 for name, period in periods.items()}}}}}
+    sense.refuse_faster_ring(SPEC, slow)
+    fast = {"ring_clock": {"prediction": {"ring_clock": {"steady_mhz": {
+        name: 1e-6 / period * (1.01 if name == "ff_hot" else 0.5) for name, period in periods.items()}}}}}
+    with pytest.raises(SizingError, match="^clock.steady_mhz: the ring's steady rate at ff_hot"):
+        sense.refuse_faster_ring(SPEC, fast)

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from athwart_sizer import placement
-from athwart_sizer.cells import double_tail, ladder as ladder_cell, main_comparator
+from athwart_sizer.cells import double_tail, ladder as ladder_cell, main_comparator, ring_clock
 from athwart_sizer.devices import resistor_units_of, units_of
 from athwart_sizer.estimates import SizingError
 from athwart_sizer.placement import (STRAP_PITCH, STRAP_WIDTH, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH, VIA1_PAD_LONG,
@@ -27,9 +27,21 @@ DEAD_BAND = 1.0e-3  # trip shift towards the last decision, at the comparator in
 
 
 def steady_periods(spec):
-    """Steady clock period by corner. Until the ring sets it, the steady rate follows the ceiling's spread."""
+    """Steady clock period by corner, the specification's steady rate scaled by each corner's ceiling. The ring's
+    own steady rates are slower at every corner (doc/ring_clock.rst), so this bound is the tighter one."""
     nominal = spec.corner("tt").clock_ceiling_mhz
     return {corner.name: 1.0 / (spec.steady_clock_hz * corner.clock_ceiling_mhz / nominal) for corner in spec.corners}
+
+
+def refuse_faster_ring(spec, sized):
+    """The decoupling's bound holds for the ring only where the ring's steady period is no shorter"""
+    ring = sized.get(ring_clock.NAME, {}).get("prediction", {}).get("ring_clock", {}).get("steady_mhz")
+    if not ring:
+        return
+    for name, period in steady_periods(spec).items():
+        if 1e-6 / ring[name] < period:
+            raise SizingError(f"clock.steady_mhz: the ring's steady rate at {name} ({ring[name]:g} MHz) is faster "
+                              f"than the {1e-6 / period:.3g} MHz that the input decoupling is bounded against")
 
 
 def thevenin(units, unit_ohm):
@@ -149,6 +161,7 @@ def size(spec, tables, sized):
     ladder = sized[ladder_cell.NAME]["sizes"]
     comparator = sized[double_tail.NAME]["sizes"]
     tails = {corner.name: double_tail.tail_point(spec, tables, corner.name, comparator)[0] for corner in spec.corners}
+    refuse_faster_ring(spec, sized)
     inputs = size_inputs(spec, tables, ladder, comparator, tails)
     period = 1.0 / spec.steady_clock_hz
     comparator_sigma = sized[double_tail.NAME]["prediction"]["offset_sigma_mv"] / spec.ladder.tap_ratio
@@ -202,8 +215,9 @@ def report(spec, sized, sizes, prediction):
         f"close to the VFB tap's Thevenin resistance. Both inputs carry {sizes['decoupling_units']} nfet_01v8 "
         f"MOS capacitors of W {width} um and L {length} um, so the input pair's kick is common-mode to first "
         f"order. The decoupling is the most that keeps each input's time constant within {TAU_SHARE:g} of the "
-        f"steady period at every corner, taking the steady clock at each corner in proportion to its ceiling "
-        f"until the ring sets it. The fastest corner binds. Matched RC meets both this bound and the kick's "
+        f"steady period at every corner, taking the steady clock at each corner in proportion to its ceiling. "
+        f"The ring clock runs slower than that at every corner, so the bound holds against its steady periods "
+        f"with room. The fastest corner binds. Matched RC meets both this bound and the kick's "
         f"share, so no neutralising capacitor is used.",
         "",
         "| Corner | Tap (kOhm) | RREF (kOhm) | Input (pF) | Tau (ns) | Bound (ns) | Kick (mV) | At the decision | Kick left (mV) |",

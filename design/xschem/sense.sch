@@ -85,7 +85,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 960 740 0 0 {name=MCF_4
+C {sky130_fd_pr/nfet_01v8.sym} 960 740 0 0 {name=MCR_1
 W=6
 L=6
 nf=1
@@ -93,7 +93,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1240 740 0 0 {name=MCF_5
+C {sky130_fd_pr/nfet_01v8.sym} 1240 740 0 0 {name=MCR_2
 W=6
 L=6
 nf=1
@@ -101,39 +101,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1520 740 0 0 {name=MCR_1
-W=6
-L=6
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 740 0 0 {name=MCR_2
-W=6
-L=6
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 740 0 0 {name=MCR_3
-W=6
-L=6
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 740 0 0 {name=MCR_4
-W=6
-L=6
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 740 0 0 {name=MCR_5
+C {sky130_fd_pr/nfet_01v8.sym} 1520 740 0 0 {name=MCR_3
 W=6
 L=6
 nf=1
@@ -190,33 +158,17 @@ C {lab_pin.sym} 660 740 0 0 {name=l46 sig_type=std_logic lab=VFB}
 C {lab_pin.sym} 700 790 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 740 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 690 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 740 0 0 {name=l50 sig_type=std_logic lab=VFB}
+C {lab_pin.sym} 940 740 0 0 {name=l50 sig_type=std_logic lab=VREFC}
 C {lab_pin.sym} 980 790 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 740 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 690 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 740 0 0 {name=l54 sig_type=std_logic lab=VFB}
+C {lab_pin.sym} 1220 740 0 0 {name=l54 sig_type=std_logic lab=VREFC}
 C {lab_pin.sym} 1260 790 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 740 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 690 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1500 740 0 0 {name=l58 sig_type=std_logic lab=VREFC}
 C {lab_pin.sym} 1540 790 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1640 740 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 690 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1780 740 0 0 {name=l62 sig_type=std_logic lab=VREFC}
-C {lab_pin.sym} 1820 790 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 740 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2100 690 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2060 740 0 0 {name=l66 sig_type=std_logic lab=VREFC}
-C {lab_pin.sym} 2100 790 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2200 740 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2380 690 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2340 740 0 0 {name=l70 sig_type=std_logic lab=VREFC}
-C {lab_pin.sym} 2380 790 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2480 740 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2660 690 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2620 740 0 0 {name=l74 sig_type=std_logic lab=VREFC}
-C {lab_pin.sym} 2660 790 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2760 740 0 1 {name=l76 sig_type=std_logic lab=VSS}
 N 120 510 120 490 {}
 N 120 570 120 590 {}
 N 400 510 400 490 {}
@@ -251,15 +203,3 @@ N 1260 740 1360 740 {}
 N 1540 710 1540 690 {}
 N 1540 770 1540 790 {}
 N 1540 740 1640 740 {}
-N 1820 710 1820 690 {}
-N 1820 770 1820 790 {}
-N 1820 740 1920 740 {}
-N 2100 710 2100 690 {}
-N 2100 770 2100 790 {}
-N 2100 740 2200 740 {}
-N 2380 710 2380 690 {}
-N 2380 770 2380 790 {}
-N 2380 740 2480 740 {}
-N 2660 710 2660 690 {}
-N 2660 770 2660 790 {}
-N 2660 740 2760 740 {}

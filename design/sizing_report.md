@@ -76,13 +76,13 @@ An input under the unsettled figure leaves Q or QB short of its rail at the fall
 
 ## Sense
 
-VREF reaches the comparator's INN through RREF, 8 ladder units in series, close to the VFB tap's Thevenin resistance. Both inputs carry 5 nfet_01v8 MOS capacitors of W 6.0 um and L 6.0 um, so the input pair's kick is common-mode to first order. The decoupling is the most that keeps each input's time constant within 0.25 of the steady period of the ring clock at every corner. The fastest corner binds. Matched RC meets both this bound and the kick's share, so no neutralising capacitor is used.
+VREF reaches the comparator's INN through RREF, 8 ladder units in series, close to the VFB tap's Thevenin resistance. Both inputs carry 3 nfet_01v8 MOS capacitors of W 6.0 um and L 6.0 um, so the input pair's kick is common-mode to first order. The decoupling is the most that keeps each input's time constant within 0.25 of the steady period at every corner, taking the steady clock at each corner in proportion to its ceiling. The ring clock runs slower than that at every corner, so the bound holds against its steady periods with room. The fastest corner binds. Matched RC meets both this bound and the kick's share, so no neutralising capacitor is used.
 
 | Corner | Tap (kOhm) | RREF (kOhm) | Input (pF) | Tau (ns) | Bound (ns) | Kick (mV) | At the decision | Kick left (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 25.11 | 25.11 | 1.502 | 37.71 | 46.1 | 34.356 | 0.243 | 0.084 |
-| ss_cold | 28.84 | 28.84 | 1.513 | 43.63 | 80.96 | 25.555 | 0.262 | 0.067 |
-| ff_hot | 21.32 | 21.32 | 1.495 | 31.86 | 33.21 | 41.643 | 0.231 | 0.096 |
+| tt | 25.11 | 25.11 | 0.964 | 24.2 | 31.25 | 53.535 | 0.243 | 0.13 |
+| ss_cold | 28.84 | 28.84 | 0.971 | 27.99 | 53.88 | 39.829 | 0.262 | 0.104 |
+| ff_hot | 21.32 | 21.32 | 0.959 | 20.45 | 22.32 | 64.882 | 0.231 | 0.15 |
 
 The kick is the charge that the pair's gate takes over a whole decision (its channel inverted at the full VREF) over the input capacitance, as the tap sees it against an ideal VREF. Only the share drawn while the pair integrates (the common source falling to the tail voltage) reaches the decision. The kick left is that share times 1%, for the difference of the two inputs' wiring and the ladder's own capacitance, plus the average offset that each edge's charge leaves through RREF and the tap where they differ. The own check holds the kick on the extracted cell under 267.1 mV, the most that keeps the part at the decision within the kick's share and the input pair in strong inversion, and a step of 10 mV at VOUT must be followed within 93.75 ns when it lands 31.25 ns before a rising edge.
 
@@ -90,10 +90,10 @@ The kick is the charge that the pair's gate takes over a whole decision (its cha
 |---|---|
 | Trip, 3 sigma (comparator and ladder) | 8.07 |
 | Dead band towards the last decision | 1.25 |
-| Kick left at the worst corner | 0.12 |
+| Kick left at the worst corner | 0.19 |
 | Half the ripple at the lightest load (share) | 5.00 |
-| Sum | 14.44 |
-| Remaining of the 20 mV limit | 5.56 |
+| Sum | 14.51 |
+| Remaining of the 20 mV limit | 5.49 |
 
 Predicted trip sigma at VOUT: 2.69 mV, the comparator's 1.998 mV divided by the tap ratio 0.8 with the ladder's 0.999 mV.
 
@@ -102,4 +102,4 @@ Predicted trip sigma at VOUT: 2.69 mV, the comparator's 1.998 mV divided by the 
 | File | Path | sha256 |
 |---|---|---|
 | Specification | specs/dldo.toml | f2c8d8101acf50205e988bf8fd21bbb3403e1e99acad0d29f90769aa75894aea |
-| Sizing file | design/sizing.json | 99c05d5df61217acd56ad804682dacd9efee2dbcfe39932a9cd39d4e9ec54ae1 |
+| Sizing file | design/sizing.json | abc96965134138e62466195925da92cd9d740210d98ad6d78c1b5bf6d19c3089 |
