@@ -172,352 +172,352 @@ No row names the figures of ring, so they are listed for reading and not judged.
      - yes
    * - ss_cold_low
      - ring.steady_mhz
-     - 0 MHz
+     - 2.693 MHz
      - none
      - not shown
    * - ss_cold_low
      - ring.boost_mhz
-     - 0 MHz
+     - 6.749 MHz
      - none
      - not shown
    * - ss_cold_low
      - ring.boost_over_mhz
-     - 0 MHz
+     - 6.505 MHz
      - none
      - not shown
    * - ss_cold_low
      - ring.ceiling_mhz
-     - 0 MHz
+     - 7.03 MHz
      - none
      - not shown
    * - ss_cold_low
      - ring.high_ns
-     - 0 ns
+     - 70.62 ns
      - none
      - not shown
    * - ss_cold_low
      - ring.steady_high_ns
-     - 0 ns
+     - 207 ns
      - none
      - not shown
    * - ss_cold_low
      - ring.duty
-     - 0
+     - 0.5576
      - none
      - not shown
    * - ss_cold_low
      - ring.supply_ua
-     - 1.802 uA
+     - 2.388 uA
      - none
      - not shown
    * - ss_cold_low
      - ring.t_pu_ns
-     - 0 ns
+     - 19.31 ns
      - none
      - not shown
    * - ss_cold_low
      - ring.t_pd_ns
-     - 0 ns
+     - 10.53 ns
      - none
      - not shown
    * - ff_hot_high
      - ring.steady_mhz
-     - 1.151 MHz
+     - 7.064 MHz
      - none
      - not shown
    * - ff_hot_high
      - ring.boost_mhz
-     - 0 MHz
+     - 17.23 MHz
      - none
      - not shown
    * - ff_hot_high
      - ring.boost_over_mhz
-     - 0 MHz
+     - 18.69 MHz
      - none
      - not shown
    * - ff_hot_high
      - ring.ceiling_mhz
-     - 0 MHz
+     - 18.42 MHz
      - none
      - not shown
    * - ff_hot_high
      - ring.high_ns
-     - 0 ns
+     - 26.47 ns
      - none
      - not shown
    * - ff_hot_high
      - ring.steady_high_ns
-     - 453.1 ns
+     - 74.82 ns
      - none
      - not shown
    * - ff_hot_high
      - ring.duty
-     - 0.5217
+     - 0.5285
      - none
      - not shown
    * - ff_hot_high
      - ring.supply_ua
-     - 4.684 uA
+     - 6.681 uA
      - none
      - not shown
    * - ff_hot_high
      - ring.t_pu_ns
-     - 0 ns
+     - 6.293 ns
      - none
      - not shown
    * - ff_hot_high
      - ring.t_pd_ns
-     - 40.09 ns
+     - 5.156 ns
      - none
      - not shown
    * - ss_hot
      - ring.steady_mhz
-     - 0 MHz
+     - 4.437 MHz
      - none
      - not shown
    * - ss_hot
      - ring.boost_mhz
-     - 0 MHz
+     - 10.65 MHz
      - none
      - not shown
    * - ss_hot
      - ring.boost_over_mhz
-     - 0 MHz
+     - 11.24 MHz
      - none
      - not shown
    * - ss_hot
      - ring.ceiling_mhz
-     - 0 MHz
+     - 11.27 MHz
      - none
      - not shown
    * - ss_hot
      - ring.high_ns
-     - 0 ns
+     - 43.6 ns
      - none
      - not shown
    * - ss_hot
      - ring.steady_high_ns
-     - 0 ns
+     - 121.9 ns
      - none
      - not shown
    * - ss_hot
      - ring.duty
-     - 0
+     - 0.5411
      - none
      - not shown
    * - ss_hot
      - ring.supply_ua
-     - 2.651 uA
+     - 3.882 uA
      - none
      - not shown
    * - ss_hot
      - ring.t_pu_ns
-     - 0 ns
+     - 10.57 ns
      - none
      - not shown
    * - ss_hot
      - ring.t_pd_ns
-     - 0 ns
+     - 7.592 ns
      - none
      - not shown
    * - ff_cold
      - ring.steady_mhz
-     - 0 MHz
+     - 4.876 MHz
      - none
      - not shown
    * - ff_cold
      - ring.boost_mhz
-     - 0 MHz
+     - 13.09 MHz
      - none
      - not shown
    * - ff_cold
      - ring.boost_over_mhz
-     - 0 MHz
+     - 13.67 MHz
      - none
      - not shown
    * - ff_cold
      - ring.ceiling_mhz
-     - 0 MHz
+     - 13.65 MHz
      - none
      - not shown
    * - ff_cold
      - ring.high_ns
-     - 0 ns
+     - 35.65 ns
      - none
      - not shown
    * - ff_cold
      - ring.steady_high_ns
-     - 0 ns
+     - 111.8 ns
      - none
      - not shown
    * - ff_cold
      - ring.duty
-     - 0
+     - 0.5453
      - none
      - not shown
    * - ff_cold
      - ring.supply_ua
-     - 3.124 uA
+     - 4.336 uA
      - none
      - not shown
    * - ff_cold
      - ring.t_pu_ns
-     - 0 ns
+     - 10.47 ns
      - none
      - not shown
    * - ff_cold
      - ring.t_pd_ns
-     - 0 ns
+     - 5.972 ns
      - none
      - not shown
    * - sf
      - ring.steady_mhz
-     - 0 MHz
+     - 4.979 MHz
      - none
      - not shown
    * - sf
      - ring.boost_mhz
-     - 0 MHz
+     - 11.22 MHz
      - none
      - not shown
    * - sf
      - ring.boost_over_mhz
-     - 0 MHz
+     - 10.03 MHz
      - none
      - not shown
    * - sf
      - ring.ceiling_mhz
-     - 0 MHz
+     - 12.37 MHz
      - none
      - not shown
    * - sf
      - ring.high_ns
-     - 0 ns
+     - 39.33 ns
      - none
      - not shown
    * - sf
      - ring.steady_high_ns
-     - 0 ns
+     - 106.6 ns
      - none
      - not shown
    * - sf
      - ring.duty
-     - 0
+     - 0.5308
      - none
      - not shown
    * - sf
      - ring.supply_ua
-     - 3.114 uA
+     - 4.603 uA
      - none
      - not shown
    * - sf
      - ring.t_pu_ns
-     - 0 ns
+     - 10.78 ns
      - none
      - not shown
    * - sf
      - ring.t_pd_ns
-     - 0 ns
+     - 5.278 ns
      - none
      - not shown
    * - fs
      - ring.steady_mhz
-     - 0 MHz
+     - 4.107 MHz
      - none
      - not shown
    * - fs
      - ring.boost_mhz
-     - 0 MHz
+     - 10.23 MHz
      - none
      - not shown
    * - fs
      - ring.boost_over_mhz
-     - 0 MHz
+     - 11.47 MHz
      - none
      - not shown
    * - fs
      - ring.ceiling_mhz
-     - 0 MHz
+     - 10.74 MHz
      - none
      - not shown
    * - fs
      - ring.high_ns
-     - 0 ns
+     - 46.75 ns
      - none
      - not shown
    * - fs
      - ring.steady_high_ns
-     - 0 ns
+     - 135.5 ns
      - none
      - not shown
    * - fs
      - ring.duty
-     - 0
+     - 0.5564
      - none
      - not shown
    * - fs
      - ring.supply_ua
-     - 2.302 uA
+     - 3.411 uA
      - none
      - not shown
    * - fs
      - ring.t_pu_ns
-     - 0 ns
+     - 11.07 ns
      - none
      - not shown
    * - fs
      - ring.t_pd_ns
-     - 0 ns
+     - 8.599 ns
      - none
      - not shown
    * - ff_hot_low_vin
      - ring.steady_mhz
-     - 1.141 MHz
+     - 6.988 MHz
      - none
      - not shown
    * - ff_hot_low_vin
      - ring.boost_mhz
-     - 0 MHz
+     - 16.51 MHz
      - none
      - not shown
    * - ff_hot_low_vin
      - ring.boost_over_mhz
-     - 0 MHz
+     - 17.2 MHz
      - none
      - not shown
    * - ff_hot_low_vin
      - ring.ceiling_mhz
-     - 0 MHz
+     - 17.59 MHz
      - none
      - not shown
    * - ff_hot_low_vin
      - ring.high_ns
-     - 0 ns
+     - 27.68 ns
      - none
      - not shown
    * - ff_hot_low_vin
      - ring.steady_high_ns
-     - 457.4 ns
+     - 75.72 ns
      - none
      - not shown
    * - ff_hot_low_vin
      - ring.duty
-     - 0.5218
+     - 0.5291
      - none
      - not shown
    * - ff_hot_low_vin
      - ring.supply_ua
-     - 4.213 uA
+     - 5.929 uA
      - none
      - not shown
    * - ff_hot_low_vin
      - ring.t_pu_ns
-     - 0 ns
+     - 6.044 ns
      - none
      - not shown
    * - ff_hot_low_vin
      - ring.t_pd_ns
-     - 41.95 ns
+     - 5.544 ns
      - none
      - not shown
 

@@ -261,7 +261,7 @@ These cases were found while the ladder and the sense cell were sized, drawn and
    * - The decoupling block with 9 units of W 6 um and L 2 um left one unit tied to VSS only through the substrate, and LVS failed.
      - major
      - The sizer takes the fewest and largest units within 5% of the most capacitance (3 units of W 6 um and L 6 um).
-     - Open. The block itself is not mended for short units, and no test case holds it.
+     - Open. The block itself is not mended for short units, and no test case holds it. A trial sizing with 5 units of W 6 um and L 4 um failed LVS in the same way (``signoff run signoff/dldo.toml --only drawn``).
    * - A trip sample on the RC-extracted sense cell takes about 32 core-seconds with KLU (108 without), over the 15 core-seconds that the CI budget allows.
      - major
      - KLU in the trip and kick decks. The 40 samples and the fault's 40 stay within the 25 minutes of CI on this machine.
@@ -271,3 +271,41 @@ These cases were found while the ladder and the sense cell were sized, drawn and
      - None in the design. The ladder's tap ratio does not depend on it, but the ladder current and the inputs' time constants at -40 C would be about 16% higher on silicon.
      - The kit tables note (resistor table).
 
+
+Ring clock
+----------
+
+These cases were found while the ring clock was sized, drawn and checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - The pfet_01v8 mirror needs about 1 V of gate drive at ss -40 C, and a long pfet cannot carry the reference current from 1.2 V. A starving pfet wider than its inverter also shares its charge onto the output and leaves the edge unstarved.
+     - blocking
+     - The pull-ups and PB use short pfets of W 0.5 um, the inverters carry the node's capacitance, and every current is a whole number of VREF-gated nfet units.
+     - kit/ring_stage.csv with its PB and NB voltages (doc/kit_tables.rst), the extracted ring's stage delays in ``checks ring``.
+   * - The boost adds pull-up current only, so the ceiling is reached where the pull-up mirror runs out of gate drive at ss_cold, with 8 tail units.
+     - major
+     - The sizer stops adding tail units where the stage table refuses the pull-up current at some corner, and reports the ceiling that results.
+     - tests/test_ring_sizing.py and the sizing report, section Ring clock.
+   * - The stage table has no wiring. On the drawn floorplan about 8 fF of wiring on each node stretched both edges, and the extracted ring ran at about half the first prediction.
+     - blocking
+     - The sizer stretches each stage delay by the wiring's share of the node capacitance. Equation (6) with the stretched delays holds the extracted steady period within 1.07 to 1.15.
+     - ``checks ring`` (make check), tests/test_ring_sizing.py: test_wiring_stretches_both_edges_by_the_node_share.
+   * - With the wiring, the steady rate at ss_cold (2.69 MHz extracted) is under the 3.48 MHz at which the first start-up estimate meets 5 us, and no ring of this unit stage is both faster and inside the ring's quiescent share.
+     - major
+     - None yet. The next stage has less capacitance per node with a longer current unit, and the loop model replaces the first estimate.
+     - Listed as misses:ring_startup_rate (``make check-ring-startup``).
+   * - The ring's ceiling is predicted about 1.5 times faster than the extracted ring runs, while the steady rate is predicted within 15%.
+     - minor
+     - None. The ceiling only has to stay under its bound, and the high phase is longer than predicted, the safe side for the comparator.
+     - ``checks ring`` (the ceiling under ceiling_max_mhz, the high phase over decision and setup), doc/ring_clock.rst.
+   * - At the ceiling the taps, whose time constant is bounded against a quarter of the steady period, follow a step of VOUT only at the second rising edge.
+     - major
+     - The follow time at the ceiling is held against the sizer's own follow bound in nanoseconds, as at the steady rate, and the loop model carries the taps' time constant (R14).
+     - ``checks ceiling`` (make check), doc/sense_checks.rst.

@@ -86,7 +86,7 @@ def test_steps_refuse_a_sizing_of_another_specification(project, change, capsys)
 def test_make_passes_the_specification_to_every_step_that_takes_one():
     lines = [line for line in (ROOT / "Makefile").read_text().splitlines()
              if re.search(r"athwart_sizer (size|benches|checks (delay|supply|ladder|kick|ring))\b", line)]
-    assert len(lines) == 10
+    assert len(lines) == 11
     for line in lines:
         assert re.search(r"athwart_sizer (size|benches) \$\(SPEC\)|--spec \$\(SPEC\)", line), line
 

@@ -30,6 +30,7 @@ def project(tmp_path, monkeypatch):
     for folder in ("specs", "kit"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     (tmp_path / "design").mkdir()
+    shutil.copy(ROOT / "design" / "decision.csv", tmp_path / "design")
     monkeypatch.chdir(tmp_path)
     return tmp_path
 
@@ -247,20 +248,21 @@ def with_supply(data, vin, vref):
 def test_supply_range(data, vin, inside):
     with_supply(data, vin, 0.88)
     if inside:
-        # at VIN 1.1 V the reference resistor misses the tap by 2%, and the kick share refuses that sizing
-        if vin == 1.1:
-            assert refusal(data).startswith("accuracy.systematic_mv: matched RC leaves")
-        else:
-            sized(data)
+        # inside the drive tables, but the ring's stage table holds VIN 1.2 V only
+        assert refusal(data).startswith("supply.vin_v: kit tables: the ring_stage table holds VDD 1.2 V")
     else:
         assert refusal(data).startswith("supply.vin_v: ")
 
 
-@pytest.mark.parametrize(("vref", "inside"), [(1.0, True), (1.001, False)])
+@pytest.mark.parametrize(("vref", "inside"), [(0.96, True), (0.961, False), (1.0, False), (1.001, False)])
 def test_common_mode_ceiling(data, vref, inside):
+    # the ring's current table ends at 0.96 V, under the comparator's 1.0 V, and at 0.96 V the VREF-gated
+    # units run the ring past its quiescent share
     with_supply(data, 1.2, vref)
     if inside:
-        sized(data)
+        words = refusal(data)
+        assert words.startswith("clock.steady_mhz: no ring of the unit stage meets its bounds")
+        assert "shares allow" in words
     else:
         assert refusal(data).startswith("ladder.tap_ratio: ")
 

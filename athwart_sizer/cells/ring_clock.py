@@ -396,7 +396,21 @@ def metastability(decision, corner, high_ns):
     return DECISION_INPUT_V * math.exp(-left / row["tau_ns"]) if left > 0 else DECISION_INPUT_V
 
 
+def refuse_tables(spec, tables):
+    """VREF and VIN within the ring tables"""
+    for corner in names(spec):
+        try:
+            tables.ring_unit_current(corner, spec.vref, UNIT_VDS)
+        except ValueError as error:
+            raise SizingError(f"ladder.tap_ratio: VREF {spec.vref:.4g} V is outside the ring's current table ({error})") from None
+    try:
+        tables.ring_stage(NOMINAL, 1.0, 2.0, first_sizes()["pull_down_units"])
+    except ValueError as error:
+        raise SizingError(f"supply.vin_v: {error}") from None
+
+
 def size(spec, tables, sized):
+    refuse_tables(spec, tables)
     comparator = sized[double_tail.NAME]
     # imported here, because the decision table's reader leans on the checks, which lean on the cells
     from athwart_sizer import decision as decision_table

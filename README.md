@@ -1,6 +1,6 @@
 # athwart-sizer
 
-athwart-sizer turns a specification into a sized double-edge-triggered coarse/fine digital LDO on SKY130, writes its schematics, netlists, benches and layouts, and signs the block off. The design follows the reference paper (A Double-Edge-Triggered Digital LDO with Built-In Adaptive VCO Clock, Sections 2 and 3). This release holds the sense front end: the main comparator (cells double_tail and main_comparator), the res_xhigh_po ladder that sets VOUT, and the sense cell that joins them with the reference resistor and the input decoupling. The other cells are listed in signoff/pending. Each cell's topology, sizing rule and floorplan live in one module under athwart_sizer/cells/.
+athwart-sizer turns a specification into a sized double-edge-triggered coarse/fine digital LDO on SKY130, writes its schematics, netlists, benches and layouts, and signs the block off. The design follows the reference paper (A Double-Edge-Triggered Digital LDO with Built-In Adaptive VCO Clock, Sections 2 and 3). This release holds the sense front end and the clock: the main comparator (cells double_tail and main_comparator), the res_xhigh_po ladder that sets VOUT, the sense cell that joins them with the reference resistor and the input decoupling, and ring_clock, the adaptive ring oscillator whose currents all come from VREF-gated nfet units. The other cells are listed in signoff/pending. Each cell's topology, sizing rule and floorplan live in one module under athwart_sizer/cells/.
 
 ## Commands
 
@@ -45,6 +45,9 @@ Every step runs from the project's root, and its default paths are relative to i
 | layout | build/gds, one GDS per cell |
 | commit-views | the committed copies in design/ and benches/ that signoff holds equal to the built ones |
 | signoff | build/signoff/dldo/report.json |
-| check | the project's own checks: the delay to Q and QB at tt, ss_cold, ff_hot, sf and fs and the supply current against the sizer's prediction in nominal runs, and the Monte Carlo offset sigma of the sign-off run against the predicted one, each within a band narrower than a factor of 2, then the extracted ladder's taps, the extracted sense cell's kick and follow time, and the trip point sigma of the sign-off run (Sense checks note) |
+| check | the project's own checks: the delay to Q and QB at tt, ss_cold, ff_hot, sf and fs and the supply current against the sizer's prediction in nominal runs, and the Monte Carlo offset sigma of the sign-off run against the predicted one, each within a band narrower than a factor of 2, then the extracted ladder's taps, the extracted sense cell's kick and follow time at the steady rate and at the ring's ceiling, the trip point sigma of the sign-off run (Sense checks note), the buffered decision and register setup against the ceiling's high phase (Decision note), and the extracted ring's rates, high phase and stage delays against equation (6) and the sizer's bounds (Ring clock note) |
 | check-extracted-delay | the delay check on the extracted netlist, a listed miss in signoff/pending |
+| check-ring-startup | the extracted ring's steady rate against the least that the sizer's first estimate of start-up allows, a listed miss in signoff/pending |
 | crossings | doc/crossings.rst, the shortest bench of each drawn cell once at each crossing corner of signoff/crossings.toml (not run by CI) |
+
+The ring's sizing reads design/decision.csv, the extracted main comparator's decision through its output buffer and the register setup at 1.2 V. It is written by `.venv/bin/python -m athwart_sizer checks decision --write` after `signoff extract signoff/dldo.toml main_comparator`, committed, and held by `checks decision` in make check.
