@@ -1456,22 +1456,21 @@ def main(argv):
     ceiling.add_argument("--sizing", type=Path, default=paths.SIZING)
     ceiling.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "sense.spice")
     ceiling.add_argument("--jobs", type=int, default=CEILING_JOBS, help="parallel corners, at most 2")
-    ring = commands.add_parser("ring", help="ring rates, CLK high phase and stage delays per corner against "
-                                            "prediction.ring_clock and the decision table")
-    ring.add_argument("--spec", type=Path, default=paths.SPEC)
-    ring.add_argument("--sizing", type=Path, default=paths.SIZING)
-    ring.add_argument("--netlist", type=Path, default=ring_checks.NETLIST)
-    ring.add_argument("--decisions", type=Path, default=ring_checks.DECISION, help="the comparator's decision table")
-    ring.add_argument("--jobs", type=int, default=ring_checks.JOBS,
-                      help=f"parallel ngspice runs, at most {ring_checks.JOBS}")
-    startup = commands.add_parser("ring-startup", help="steady ring rate per corner against the least that the "
-                                                       "sizer's first estimate of start-up allows")
-    startup.add_argument("--spec", type=Path, default=paths.SPEC)
-    startup.add_argument("--sizing", type=Path, default=paths.SIZING)
-    startup.add_argument("--netlist", type=Path, default=ring_checks.NETLIST)
-    startup.add_argument("--decisions", type=Path, default=ring_checks.DECISION, help="the comparator's decision table")
-    startup.add_argument("--jobs", type=int, default=ring_checks.JOBS,
-                      help=f"parallel ngspice runs, at most {ring_checks.JOBS}")
+    ring_commands = {
+        "ring": "ring rates, CLK high phase and stage delays per corner against prediction.ring_clock and the "
+                "decision table",
+        "ring-startup": "steady ring rate per corner against the least that the sizer's first estimate of start-up "
+                        "allows",
+    }
+    for name, words in ring_commands.items():
+        ring = commands.add_parser(name, help=words)
+        ring.add_argument("--spec", type=Path, default=paths.SPEC)
+        ring.add_argument("--sizing", type=Path, default=paths.SIZING)
+        ring.add_argument("--netlist", type=Path, default=ring_checks.NETLIST)
+        ring.add_argument("--decisions", type=Path, default=ring_checks.DECISION,
+                          help="the comparator's decision table")
+        ring.add_argument("--jobs", type=int, default=ring_checks.JOBS,
+                          help=f"parallel ngspice runs, at most {ring_checks.JOBS}")
     options = parser.parse_args(argv)
 
     try:
