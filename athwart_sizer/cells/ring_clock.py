@@ -506,7 +506,8 @@ def report(spec, sizes, figures, decision):
         f"and each boost pair has a tail of {sizes['tail_units']}. The boost adds pull-up current only. "
         f"CLK is a ring node inverted, so its high phase is T_res of equation (6), 6 t_pu + 5 t_pd. "
         f"Stage delays are from kit/ring_stage.csv and the unit current from kit/ring_current.csv at VDS "
-        f"{UNIT_VDS:g} V.",
+        f"{UNIT_VDS:g} V. Each delay is stretched by the share that {WIRING_PER_NODE_FF:g} fF of wiring adds to a "
+        f"node's own capacitance, because the stage table has none.",
         "",
         f"CLK drives {load['total_ff']} fF: the main comparator's clocked gates ({load['comparator_ff']} fF), "
         f"{load['register_bits']} {load['register_cell']} clock pins at {load['register_clock_pin_ff']} fF and "
@@ -532,7 +533,9 @@ def report(spec, sizes, figures, decision):
         f"estimate with {COARSE_UNITS} coarse units), the greatest keeps the ring within "
         f"{spec.quiescent.ring_and_mirror_ua:g} uA and the comparator within {spec.quiescent.comparators_ua:g} uA. "
         f"The ceiling must leave the high phase {HIGH_PHASE_MARGIN:.0%} over the buffered decision and the "
-        f"register setup (design/decision.csv) and stay under the specification's clock ceiling.",
+        f"register setup (design/decision.csv), stay under the specification's clock ceiling and be carried by the "
+        f"pull-up mirror at every corner. A steady rate under the start-up estimate's least is reported, not "
+        f"refused, because the estimate is a first one.",
         "",
         "| Corner | Coarse ramp (us) | Steady bounds (MHz) | Ceiling limit (MHz) | Decision (ns) | Setup (ns) | "
         "High-phase margin (ns) | Latch tau (ns) | Unsettled below, ceiling (uV) | Unsettled below, steady (uV) |",

@@ -54,7 +54,7 @@ The ladder's share of the quiescent budget is 10 uA.
 
 ## Ring clock
 
-Eleven current-starved stages. Every current is a whole number of nfet_01v8 units W 0.42 um, L 4.0 um with the gate at VREF: 3 per stage pull down, 1 feed the pull-ups through PB, and each boost pair has a tail of 8. The boost adds pull-up current only. CLK is a ring node inverted, so its high phase is T_res of equation (6), 6 t_pu + 5 t_pd. Stage delays are from kit/ring_stage.csv and the unit current from kit/ring_current.csv at VDS 0.4 V.
+Eleven current-starved stages. Every current is a whole number of nfet_01v8 units W 0.42 um, L 4.0 um with the gate at VREF: 3 per stage pull down, 1 feed the pull-ups through PB, and each boost pair has a tail of 8. The boost adds pull-up current only. CLK is a ring node inverted, so its high phase is T_res of equation (6), 6 t_pu + 5 t_pd. Stage delays are from kit/ring_stage.csv and the unit current from kit/ring_current.csv at VDS 0.4 V. Each delay is stretched by the share that 8 fF of wiring adds to a node's own capacitance, because the stage table has none.
 
 CLK drives 188.32 fF: the main comparator's clocked gates (66.76 fF), 40 sky130_fd_sc_hd__dfrtn_1 clock pins at 1.789 fF and 50 fF of wiring. The supply counts all of it. The ring's share of the quiescent budget leaves the load out: the comparator's share carries its clocked gates and the registers' share the clock pins and the wiring.
 
@@ -64,7 +64,7 @@ CLK drives 188.32 fF: the main comparator's clocked gates (66.76 fF), 40 sky130_
 | ss_cold | 0.859 | 19.73, 9.70 | 3.09 | 0.515 | 10.30 | 10.45 | 48.81 | 2.67 | 1.98 |
 | ff_hot | 1.484 | 6.76, 5.32 | 7.53 | 0.505 | 26.45 | 27.78 | 17.70 | 5.95 | 4.25 |
 
-Bounds of the steady rate: the least finishes the coarse ramp at the ceiling and 12 steady cycles within the 5 us start-up limit (first estimate with 20 coarse units), the greatest keeps the ring within 5 uA and the comparator within 15 uA. The ceiling must leave the high phase 25% over the buffered decision and the register setup (design/decision.csv) and stay under the specification's clock ceiling.
+Bounds of the steady rate: the least finishes the coarse ramp at the ceiling and 12 steady cycles within the 5 us start-up limit (first estimate with 20 coarse units), the greatest keeps the ring within 5 uA and the comparator within 15 uA. The ceiling must leave the high phase 25% over the buffered decision and the register setup (design/decision.csv), stay under the specification's clock ceiling and be carried by the pull-up mirror at every corner. A steady rate under the start-up estimate's least is reported, not refused, because the estimate is a first one.
 
 | Corner | Coarse ramp (us) | Steady bounds (MHz) | Ceiling limit (MHz) | Decision (ns) | Setup (ns) | High-phase margin (ns) | Latch tau (ns) | Unsettled below, ceiling (uV) | Unsettled below, steady (uV) |
 |---|---|---|---|---|---|---|---|---|---|
