@@ -68,7 +68,7 @@ SENSE_CELL = "sense"
 SENSE_PORTS = ("VDD", "VSS", "CLK", "VOUT", "VREF", "Q", "QB")
 SENSE_NETS = ("VFB", "VREFC")
 KICK_PREDICTED_CORNER = "tt"
-KICK_JOBS = 2
+KICK_JOBS = 3  # one run per corner
 KICK_EDGE_S = 100e-12
 SEARCH_SPAN_V = 8e-3  # at VOUT, each side of the ladder's estimate
 SEARCH_STEPS = 8  # each way
@@ -1185,7 +1185,7 @@ def kick_table(rows, errors=None, predicted=None):
 
 
 # TRIP AND KICK AT THE CEILING
-CEILING_JOBS = 2
+CEILING_JOBS = 3  # one per corner
 CEILING_TIMEOUT_S = 900
 CEILING_HOLD_LIMIT = 24  # the read window must stay inside one ceiling high phase
 LEVEL_SETTLE_SHARE = 0.75  # of the steady period, from a level's change to the edge that samples it
@@ -1449,13 +1449,13 @@ def main(argv):
     kick.add_argument("--spec", type=Path, default=paths.SPEC)
     kick.add_argument("--sizing", type=Path, default=paths.SIZING)
     kick.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "sense.spice")
-    kick.add_argument("--jobs", type=int, default=KICK_JOBS, help="parallel ngspice runs, at most 2")
+    kick.add_argument("--jobs", type=int, default=KICK_JOBS, help=f"parallel ngspice runs, at most {KICK_JOBS}")
     ceiling = commands.add_parser("ceiling", help="trip shift, kick and follow per corner with CLK at "
                                                   "prediction.ring_clock.ceiling_mhz")
     ceiling.add_argument("--spec", type=Path, default=paths.SPEC)
     ceiling.add_argument("--sizing", type=Path, default=paths.SIZING)
     ceiling.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "sense.spice")
-    ceiling.add_argument("--jobs", type=int, default=CEILING_JOBS, help="parallel corners, at most 2")
+    ceiling.add_argument("--jobs", type=int, default=CEILING_JOBS, help=f"parallel corners, at most {CEILING_JOBS}")
     ring_commands = {
         "ring": "ring rates, CLK high phase and stage delays per corner against prediction.ring_clock and the "
                 "decision table",

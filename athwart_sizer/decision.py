@@ -66,7 +66,7 @@ SETUP_TOLERANCE_NS = 0.05
 
 # RUNS
 RUN_TIMEOUT_S = 300
-JOBS = 2
+JOBS = 3
 SPEC_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # TABLE

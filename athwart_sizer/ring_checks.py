@@ -13,7 +13,7 @@ RING_CELL = "ring_clock"
 NETLIST = paths.EXTRACTED / "ring_clock.spice"
 DECISION = paths.DESIGN / "decision.csv"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-JOBS = 2
+JOBS = 3
 RUN_TIMEOUT_S = 300
 
 # BANDS
