@@ -129,6 +129,6 @@ An earlier probe at ss -40 C found OUTP and OUTN at 0.64 and 0.34 V at the end o
 Check
 -----
 
-``python -m athwart_sizer checks decision --spec specs/dldo.toml --netlist build/extracted/main_comparator.spice``, the last line of ``make check``, measures tt, ss_cold and ff_hot again at 1 mV and 0.1 mV and for the setup. It holds the decision times and tau within 0.9 to 1.1 of the committed table and the setup within 0.05 ns of it. It then holds the decision time at 1 mV plus the setup against the CLK high phase at the ring's ceiling, prediction.ring_clock.CORNER.high_ns in design/sizing.json. The sizer does not write that entry yet, so the check fails and names it. The check leaves out the 10 uV run, which is the longest.
+``python -m athwart_sizer checks decision --spec specs/dldo.toml --netlist build/extracted/main_comparator.spice``, in ``make check``, measures tt, ss_cold and ff_hot again at 1 mV and 0.1 mV and for the setup. It holds the decision times and tau within 0.9 to 1.1 of the committed table and the setup within 0.05 ns of it. It then holds the decision time at 1 mV plus the setup against the CLK high phase at the ring's ceiling, prediction.ring_clock.high_ns in design/sizing.json. On this release it passes at every corner, 9.2, 24.3 and 6.2 ns against 27.3, 48.8 and 17.7 ns (tt, ss_cold, ff_hot), in the CI run on a clean clone at 797c457. The check leaves out the 10 uV run, which is the longest.
 
 tests/test_decision.py covers the table reader (a missing file, corner or column, a garbled or infinite value, a missing generator line, a corner given twice and a short line), the parsers of the three benches with a case just past each limit and the worst of unequal values in both orders, the ratio bands, the high phase budget and the missing ring_clock entry.

@@ -253,7 +253,7 @@ Every figure comes from counted edges, never from a measure that can fail. The d
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from ``signoff sim signoff/dldo.toml ring --corner CORNER --schematic --samples 0`` on the sizing file of this branch, with the stated 150 fF load.
+These figures come from ``signoff sim signoff/dldo.toml ring --corner CORNER --schematic --samples 0`` on the first sizes of the cell (1 reference unit, 2 pull-down units and 4 tail units), before the ring was sized, with a stated 150 fF load. The sized ring's figures are in the Sizing section.
 
 .. list-table::
    :header-rows: 1
@@ -310,9 +310,9 @@ The own check's deck is the same template with the kit header of characterise.mo
 Extracted runs
 ~~~~~~~~~~~~~~
 
-The layout on main is still the row placer's, so its wiring loads every node far more than the compact floorplan of the layout section will. We extracted it with ``signoff extract signoff/dldo.toml ring_clock`` and ran ``signoff sim signoff/dldo.toml ring --corner tt --samples 0 -j 1``. The whole run, all four cases and deck loading included, took 28.1 s of wall time and 27.4 s of user time on one core. A plain 6 us transient of the same extracted deck, run outside the bench, showed CLK rising every 1.305 us (0.77 MHz) at tt, so no window held two rising edges and every rate printed 0 MHz. Before KLU was enabled in the deck, the same run took 144 s.
+The first layout, drawn by the shared row placer on the first sizes, loaded every node far more than the compact floorplan of the layout section does. We extracted it with ``signoff extract signoff/dldo.toml ring_clock`` and ran ``signoff sim signoff/dldo.toml ring --corner tt --samples 0 -j 1``. The whole run, all four cases and deck loading included, took 28.1 s of wall time and 27.4 s of user time on one core. A plain 6 us transient of the same extracted deck, run outside the bench, showed CLK rising every 1.305 us (0.77 MHz) at tt, so no window held two rising edges and every rate printed 0 MHz. Before KLU was enabled in the deck, the same run took 144 s.
 
-We then built the compact floorplan from its branch, before it was merged, in a scratch copy of the project with this bench added, and ran the same command at each corner on one core.
+We then ran the same command at each corner on one core, on an earlier compact floorplan and the first sizes, in a scratch copy of the project.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +369,7 @@ The steady window of 1.25 us reads every rate of 1.6 MHz or more, and each boost
 Crossings
 ~~~~~~~~~
 
-``make crossings`` runs the ring bench at every crossing corner of signoff/crossings.toml and lists its figures in the crossings table (Crossings), which no row judges. Those runs are on the extracted layout of main, so every rate there reads 0 MHz for the reason given above. To see the ring itself at the crossings we ran ``signoff sim signoff/crossings.toml ring --corner CORNER --schematic --samples 0`` at each of them.
+``make crossings`` runs the ring bench at every crossing corner of signoff/crossings.toml and lists its figures in the crossings table (Crossings), which no row judges. The crossing table holds the extracted sized ring, from ``signoff sim signoff/crossings.toml ring --corner CORNER --samples 0`` at each crossing corner. Earlier, on the first sizes and before the compact floorplan existed, we ran ``signoff sim signoff/crossings.toml ring --corner CORNER --schematic --samples 0`` at each of them, with the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +488,7 @@ Own check
 
 Both ratio bands of equation (6) exclude a factor of 2 either way. The last condition makes the stage tolerance tighter than a swap at every corner, because a ring whose pull-up and pull-down currents are swapped puts each measured delay nearer the other prediction. Equal predictions therefore fail, since they cannot show a swap. A corner whose ring does not oscillate in every case fails, and so do a missing or garbled prediction, a missing decision table, column or corner, and a netlist without the ring's ports or the nets N5 and N6.
 
-The sizing file of this branch has no prediction.ring_clock yet and design/decision.csv does not exist, so the check fails naming the first of them and has not been run on the design.
+On the sized and drawn ring, ``python -m athwart_sizer checks ring --spec specs/dldo.toml --netlist build/extracted/ring_clock.spice`` passes at every corner, with period ratios of 1.108, 1.148 and 1.065 and duty ratios of 1.054, 1.081 and 1.048 (tt, ss_cold, ff_hot), as the Sizing section gives.
 
 Test rings
 ~~~~~~~~~~
