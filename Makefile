@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
 SPEC ?= specs/dldo.toml
 SIGNOFF ?= signoff/dldo.toml
@@ -64,27 +65,30 @@ crossings: setup build
 		--logs build/crossings --output doc/crossings.rst
 
 # OWN CHECKS
+# bash's time keyword counts every process the step waited for, ngspice included
+TIMED = TIMEFORMAT='  step: %1R s wall, %1U s user + %1S s system'; time
+
 check:
-	$(PYTHON) -m athwart_sizer checks delay --spec $(SPEC)
-	$(PYTHON) -m athwart_sizer checks supply --spec $(SPEC)
-	signoff extract $(SIGNOFF) main_comparator
-	$(PYTHON) -m athwart_sizer checks supply --spec $(SPEC) --netlist build/extracted/main_comparator.spice
-	$(PYTHON) -m athwart_sizer checks offset build/signoff/dldo/report.json
-	signoff extract $(SIGNOFF) ladder sense
-	$(PYTHON) -m athwart_sizer checks ladder --spec $(SPEC) --netlist build/extracted/ladder.spice
-	$(PYTHON) -m athwart_sizer checks kick --spec $(SPEC) --netlist build/extracted/sense.spice
-	$(PYTHON) -m athwart_sizer checks ceiling --spec $(SPEC) --netlist build/extracted/sense.spice
-	$(PYTHON) -m athwart_sizer checks trip build/signoff/dldo/report.json
-	$(PYTHON) -m athwart_sizer checks decision --spec $(SPEC) --netlist build/extracted/main_comparator.spice
-	signoff extract $(SIGNOFF) ring_clock
-	$(PYTHON) -m athwart_sizer checks ring --spec $(SPEC) --netlist build/extracted/ring_clock.spice
+	$(TIMED) $(PYTHON) -m athwart_sizer checks delay --spec $(SPEC)
+	$(TIMED) $(PYTHON) -m athwart_sizer checks supply --spec $(SPEC)
+	$(TIMED) signoff extract $(SIGNOFF) main_comparator
+	$(TIMED) $(PYTHON) -m athwart_sizer checks supply --spec $(SPEC) --netlist build/extracted/main_comparator.spice
+	$(TIMED) $(PYTHON) -m athwart_sizer checks offset build/signoff/dldo/report.json
+	$(TIMED) signoff extract $(SIGNOFF) ladder sense
+	$(TIMED) $(PYTHON) -m athwart_sizer checks ladder --spec $(SPEC) --netlist build/extracted/ladder.spice
+	$(TIMED) $(PYTHON) -m athwart_sizer checks kick --spec $(SPEC) --netlist build/extracted/sense.spice
+	$(TIMED) $(PYTHON) -m athwart_sizer checks ceiling --spec $(SPEC) --netlist build/extracted/sense.spice
+	$(TIMED) $(PYTHON) -m athwart_sizer checks trip build/signoff/dldo/report.json
+	$(TIMED) $(PYTHON) -m athwart_sizer checks decision --spec $(SPEC) --netlist build/extracted/main_comparator.spice
+	$(TIMED) signoff extract $(SIGNOFF) ring_clock
+	$(TIMED) $(PYTHON) -m athwart_sizer checks ring --spec $(SPEC) --netlist build/extracted/ring_clock.spice
 
 # listed in signoff/pending as misses:comparator_delay_extracted
 check-extracted-delay:
-	signoff extract $(SIGNOFF) main_comparator
-	$(PYTHON) -m athwart_sizer checks delay --spec $(SPEC) --netlist build/extracted/main_comparator.spice
+	$(TIMED) signoff extract $(SIGNOFF) main_comparator
+	$(TIMED) $(PYTHON) -m athwart_sizer checks delay --spec $(SPEC) --netlist build/extracted/main_comparator.spice
 
 # listed in signoff/pending as misses:ring_startup_rate
 check-ring-startup:
-	signoff extract $(SIGNOFF) ring_clock
-	$(PYTHON) -m athwart_sizer checks ring-startup --spec $(SPEC) --netlist build/extracted/ring_clock.spice
+	$(TIMED) signoff extract $(SIGNOFF) ring_clock
+	$(TIMED) $(PYTHON) -m athwart_sizer checks ring-startup --spec $(SPEC) --netlist build/extracted/ring_clock.spice

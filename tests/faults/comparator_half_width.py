@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SIZING = "design/sizing.json"
 REPORT = "design/sizing_report.md"
 HEADER = """Deliberate test bug: the INN input device M2 of the main comparator is drawn
-at half the width of M1, which must fail comparator_offset_spread.
+at half the width of M1, which must fail the nominal offset row (offset_nominal).
 Written by python tests/faults/comparator_half_width.py from design/sizing.json,
 with the report's sha256 of the sizing file following the change.
 
