@@ -1,11 +1,11 @@
 Design review table
 ===================
 
-We follow every finding about the regulator here to its fix and to the test or run that covers it. The findings come from the architecture's design review (R1 to R17 and what its second round found besides) and from the second review of the plan, whose four cases and rules are given at the end of the table.
+We follow every finding about the regulator here to its fix and to the test or run that covers it. The findings come from the architecture's design review (R1 to R22 and what its second round found besides) and from the second review of the plan, whose four cases and rules are given at the end of the table.
 
 Severity is blocking when a row of the specification would fail or a check or run would give a wrong verdict, major when a figure or budget would be wrong with no verdict changed, and minor when only wording or cost is at stake.
 
-A finding marked open names the step of the architecture's order of work that will cover it. A pending key names the finding's row in signoff/pending.
+A finding marked open names the step of the architecture's order of work (section Order of work) that will cover it. A pending key names the finding's row in signoff/pending.
 
 Design review of the architecture, first round
 ----------------------------------------------
@@ -23,11 +23,11 @@ R1 to R10 are the architecture's design review, first round. R11 and R12 were fo
    * - R1. At 0.2 mA one coarse unit carries more than the load, and a fine register cleared at EN can only add current, so VOUT parks above the band or the coarse register chatters.
      - blocking
      - The fine register resets to mid-scale with a span of at least one coarse unit each way, a decision that the selected register cannot take shifts the other one, and the sizer refuses a sizing that the loop model shows locking up or chattering.
-     - open, step 4 (loop model at three loads and three corners) and step 6 (regulation rows at 0.2 mA)
+     - open, step 5 (loop model at three loads and three corners) and step 8 (regulation rows at 0.2 mA)
    * - R2. The ripple formula leaves out the pass array's on-resistance, so the fault fine_unit_x4 cannot fail ripple.
      - blocking
      - Ripple is ``I_fine * r_on * tanh(T_clk / (2 * r_on * C))`` in the sizer and the loop model, and the sizing report prints the ripple of the four-times case. A fault that a sound design cannot catch becomes the listed miss dldo:faults:fine_unit_x4 with its figure.
-     - open, step 4 (loop model ripple against a hand calculation) and step 6 (regulation at three loads, fault fine_unit_x4)
+     - open, step 5 (loop model ripple against a hand calculation) and step 8 (regulation at three loads, fault fine_unit_x4)
    * - R3. Ring currents from a pfet biased by VREF are subthreshold, and the steady clock falls to kHz at ss_cold.
      - blocking
      - Every ring current comes from an nfet_01v8 gated by VREF and is mirrored into the pull-ups. The sizer stops with an error when a rate is out of bounds at some corner.
@@ -35,15 +35,15 @@ R1 to R10 are the architecture's design review, first round. R11 and R12 were fo
    * - R4. The boost has no ceiling, so at start-up the ring runs unstarved and the latch and registers lose decisions.
      - blocking
      - The boost pair's tail current caps the clock at a ceiling that the latch and registers meet at ff_hot, and the comparator is sized for that ceiling at ss_cold.
-     - The ring bench's ceiling case (VOUT at 0 V, UNDER high) on the extracted ring at three corners, held under the sizer's ceiling_max_mhz and with CLK's high phase over the buffered decision and setup by ``checks ring``, and the decision check ``checks decision`` (make check). Open, step 6 (clock_peak_mhz in every regulation run).
+     - The ring bench's ceiling case (VOUT at 0 V, UNDER high) on the extracted ring at three corners, held under the sizer's ceiling_max_mhz and with CLK's high phase over the buffered decision and setup by ``checks ring``, and the decision check ``checks decision`` (make check). Open, step 8 (clock_peak_mhz in every regulation run).
    * - R5. The paper's narrow offset ramp never crosses with one input device at half width, so the run is void and the planted fault is not caught.
      - blocking
      - A wide ramp of about +-250 mV finds the crossing, a slow +-5 mV ramp centred on it measures the offset, and offset_mv is always printed.
-     - The two-pass search in benches/offset.sp, the fault comparator_half_width in signoff/dldo.toml, and tests/test_offset_bench.py with known offsets of +20 mV and -20 mV (test_raised_input_moves_offset_down, test_lowered_input_moves_offset_up) and one beyond the search range (test_offset_beyond_the_search_prints_its_end). The trip bench's search is open, step 2.
+     - The two-pass search in benches/offset.sp, the fault comparator_half_width in signoff/dldo.toml, and tests/test_offset_bench.py with known offsets of +20 mV and -20 mV (test_raised_input_moves_offset_down, test_lowered_input_moves_offset_up) and one beyond the search range (test_offset_beyond_the_search_prints_its_end). The trip bench (benches/trip.sp) searches the same wide range first and is held by tests/test_trip_bench.py with a search that never crosses. Since the faults moved to the nominal rows, comparator_half_width fails offset_nominal at tt, ss_cold and ff_hot.
    * - R6. The CI time left out the fault runs and came to about twice the 60-minute limit on 2 cores.
      - major
      - The CI budget counts every run with a ceiling each, faults point at their cheapest rows, the register count stays near 40 bits, and the window comparators' free-running rate is capped.
-     - open, step 6 (a whole-block run and a whole ``signoff run`` timed on 2 cores)
+     - open, step 8 (a whole-block run and a whole ``signoff run`` timed on 2 cores)
    * - R7. The accuracy budget cannot close with the comparator at its 4 mV limit, a narrow-body ladder and half the ripple on top.
      - blocking
      - The sizer enforces a share for the comparator sigma, the ladder sigma at VOUT, half the light-load ripple and the systematic error, and stops with an error when one cannot be met.
@@ -51,7 +51,7 @@ R1 to R10 are the architecture's design review, first round. R11 and R12 were fo
    * - R8. A fault entry whose row is still pending cannot pass the faults check, and neither can a pending row under which nothing fails.
      - blocking
      - Each fault entry lands in the change in which its row first passes on the clean copy, and signoff/pending lists a row only while something fails under it.
-     - comparator_half_width landed with comparator_offset_spread (signoff/dldo.toml). ladder_short_lvs and ladder_short_accuracy landed with the ladder, sense and vout_accuracy_mc. fine_unit_x4 and ring_stage_open are open in signoff/pending, at step 6.
+     - comparator_half_width landed with comparator_offset_spread, and ladder_short_lvs and ladder_short_accuracy with the ladder, sense and vout_accuracy_mc. The two accuracy faults now fail the project's nominal rows offset_nominal and trip_nominal at three corners (signoff/dldo.toml). fine_unit_x4 and ring_stage_open are open in signoff/pending, at step 8.
    * - R9. A short across one ladder unit moves VOUT by a few millivolts and LVS merges series resistors, so neither row fails.
      - blocking
      - The fault shorts the whole top segment (VOUT to VH) between two tap nets.
@@ -59,15 +59,15 @@ R1 to R10 are the architecture's design review, first round. R11 and R12 were fo
    * - R10. With a ring stage open the clock stops and VOUT never enters the band, so the start-up run is void and the fault is not caught.
      - blocking
      - Windows are placed by time, startup_us prints the simulated time when VOUT never settles, and the fault cuts a stage's starved supply branch so no gate floats.
-     - open, step 6 (fault ring_stage_open)
+     - open, step 8 (fault ring_stage_open)
    * - R11. The mid-scale reset of R1 would leave half the fine units on in power-down.
      - blocking
      - EN forces every pass gate off whatever the registers hold, and the fine register loads mid-scale as EN rises.
-     - open, step 5 (controller) and step 6 (powerdown bench at every corner)
+     - open, step 7 (controller) and step 8 (powerdown bench at every corner)
    * - R12. An ideal constant-current load pulls VOUT below ground before start-up, so the start-up figures would describe the bench.
      - major
      - The regulation bench's load is iload times min(1, VOUT/1.1 V). The step bench applies its step after start-up with a plain current source.
-     - open, step 6 (regulation bench at 2 mA)
+     - open, step 8 (regulation bench at 2 mA)
 
 Design review of the architecture, second round
 -----------------------------------------------
@@ -89,7 +89,7 @@ R13 to R17 and the two further items are the second round of the architecture's 
    * - R14. Decoupling large enough to hold an uncompensated kick adds a slow pole at the taps, and the light-load loop swings far beyond its ripple and never settles.
      - blocking
      - The sizer bounds each input's time constant to a quarter of the fastest steady period, cuts the kick at its source where matched RC cannot meet both bounds, and the loop model carries the taps' time constant.
-     - The sizer's bound at every corner (tests/test_sense_sizing.py: test_time_constant_within_a_quarter_of_the_steady_period_at_every_corner, test_one_more_decoupling_unit_breaks_the_time_constant) and follow_ns from ``python -m athwart_sizer checks kick`` on the extracted sense cell (make check). Open, step 4 (the loop model's light-load cases and the reduced transistor-level loop at 0.2 mA and ff_hot).
+     - The sizer's bound at every corner (tests/test_sense_sizing.py: test_time_constant_within_a_quarter_of_the_steady_period_at_every_corner, test_one_more_decoupling_unit_breaks_the_time_constant) and follow_ns from ``python -m athwart_sizer checks kick`` on the extracted sense cell (make check). Open, step 5 (the loop model's light-load cases and the reduced transistor-level loop at 0.2 mA and ff_hot).
    * - R15. Q is slow, over half the placeholder high phases, and slower still into about 40 register select pins.
      - blocking
      - Every delay is taken to Q and QB within 10% of the rails through the buffer and load named in the sizing file, and the ring's high phase is set from that figure plus the register's setup simulated at 1.2 V.
@@ -111,6 +111,40 @@ R13 to R17 and the two further items are the second round of the architecture's 
      - Bands that exclude a factor of 2 across the 40-sample spread, and an offset check that reads the verdict.
      - The repairs below (the bands, the sizer's mended estimates and the offset check's reading of the report).
 
+Design review of the architecture, third round
+----------------------------------------------
+
+R18 to R22 are the third round of the architecture's design review, the drawn cells against the loop and the CI budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18. A regulation bench of about 5 us against the 5 us start-up limit prints about 5 us for a start-up that never settles, and a step after a slow start-up leaves about 9 us against the 10 us recovery row, so neither bench can fail its row.
+     - blocking
+     - Each bench is longer than its limit (regulation about 8 us with two mode-1 cycles of the slow corner after the 5 us limit, step about 17 us), a crossing that never happens prints a time past the limit, and the CI budget is priced at these lengths.
+     - open, step 8 (the regulation and step benches, with a test of a run that never settles). Pending key misses:void_recovery_passes. The budget lines at these lengths are in doc/ci_budget.rst.
+   * - R19. At 2 mA and ss_cold the last coarse step can leave VOUT near the lower window edge, and the fine loop then walks into the 20 mV band at the steady clock, so start-up takes 5.6 to 7.4 us.
+     - blocking
+     - The loop model counts the walk from each window edge into the band, and the clock plan chooses a lever for the hand-over other than the whole ring's rate.
+     - open, step 5 (the loop model's start-up case at 2 mA, ss_cold and the ring 3 sigma slow) and step 6 (clock plan). The present ring's shortfall is the listed miss misses:ring_startup_rate.
+   * - R20. The CI budget came to at least 145 core-minutes once the trip samples with both window comparators, the ring_stage_open runs and the longer benches of R18 were priced, over 60 minutes on 2 cores.
+     - blocking
+     - The window edges get a nominal bench of their own, ring_stage_open fails a start-up row at one load, a reserve line covers setup, the present parts are held to 22 minutes on 2 cores, and every whole-block line is priced from a measured extracted run.
+     - RUNS_R20
+   * - R21. In mode 1 the tap decoupling's lag cuts the swing that the comparator sees at 0.2 mA and ff_hot to about 1 mV each side (0.5 mV with the ring 3 sigma fast), against a dead band of 0.2 to 1.0 mV, so the cycle can fall to mode 2 and double the ripple.
+     - blocking
+     - The lag is booked as lost swing, the loop model carries each corner's measured dead band, and a model case at 0.2 mA, ff_hot and the 3-sigma-fast ring must show the swing at the comparator above the dead band with margin.
+     - open, step 5 (the loop model's light-load case, and a trip bench case with a ripple at half the clock rate locked to it as the second opinion).
+   * - R22. With the measured trip (3.55 mV sigma, -2.18 mV mean) and 5 mV for half the light-load ripple, the accuracy sum is 17.8 mV of the 20 mV row, and no CI row sees that sum.
+     - major
+     - The sizer gives every matched element of the sense path a share, predicts the trip sigma from all of them, and prints the accuracy sum from the last sign-off's mean and sigma beside the prediction. The clock plan returns the comparator to its 2 mV share.
+     - open, step 6 (clock plan) for the comparator's share, with ``checks trip`` held against the fuller prediction. The comparator's part is the listed miss misses:comparator_sigma_share_extracted.
+
 Second review of the plan
 -------------------------
 
@@ -125,19 +159,19 @@ Second review of the plan
    * - A borrow turns every pass device off.
      - blocking
      - The controller's preset rule, below.
-     - open, step 5 (controller), with the slow downward load ramp in the loop model of step 4 and the regulation benches of step 6. Pending key misses:borrow_all_off.
+     - open, step 7 (controller), with the slow downward load ramp in the loop model of step 5 and the regulation benches of step 8. Pending key misses:borrow_all_off.
    * - The light-load excursion is larger than the accuracy budget allows.
      - blocking
      - The sizer's excursion budget, below.
-     - open, step 4 (loop model and fine unit sizing). Pending key misses:light_load_excursion.
+     - open, step 5 (loop model and fine unit sizing). Pending key misses:light_load_excursion.
    * - A recovery time is printed for a regulator that never recovers.
      - blocking
      - The benches' rule, below.
-     - open, step 6 (regulation and step benches). Pending key misses:void_recovery_passes. The offset bench's end-of-search figure is held by test_offset_beyond_the_search_prints_its_end in tests/test_offset_bench.py.
+     - open, step 8 (regulation and step benches). Pending key misses:void_recovery_passes. The offset bench's end-of-search figure is held by test_offset_beyond_the_search_prints_its_end in tests/test_offset_bench.py.
    * - The CI time leaves out the runs before extraction.
      - major
      - The whole-block step's budget rule, below.
-     - open, step 6 (CI timed on 2 cores). Pending key misses:ci_budget_two_views.
+     - open, step 8 (CI timed on 2 cores). Pending key misses:ci_budget_two_views.
 
 These cases were found by reading the architecture and the specification. None of them could be simulated yet, because the cells they concern (arrays, controller, regulation and step benches) are not drawn. Each held when checked by hand against the plan's own figures, so each is carried as a rule for the part that will meet it and as a row in signoff/pending until that part and its case exist.
 
