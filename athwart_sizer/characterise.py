@@ -4,21 +4,17 @@ import math
 import re
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead, SimRunner
-from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from athwart_sizer import paths, technology
+from athwart_sizer import paths
+from athwart_sizer.cells import ring_clock
+from athwart_sizer.simulate import CORNERS, SimulationError, model_header, run_decks
 from athwart_sizer.technology import MODELS
 
 GENERATOR = "python -m athwart_sizer characterise"
 
-
-# The start-up lines that signoff gives ngspice for this kit
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
 # THRESHOLD
 VT_CURRENT = 100e-9  # amperes per square (W/L)
@@ -113,136 +109,19 @@ RING_CURRENT_COLUMNS = ("corner", "process", "temperature_c", "type", "width_um"
                         "current_ua")
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    passives: str = "typ"
-
-
-CORNERS = (
-    Corner("tt", "tt", 27.0),
-    Corner("ss_cold", "ss", -40.0, "high"),
-    Corner("ff_hot", "ff", 85.0, "low"),
-    Corner("sf", "sf", 27.0),
-    Corner("fs", "fs", 27.0),
-)
-
 # the specification's corners
 SPECIFICATION_CORNERS = tuple(corner for corner in CORNERS if corner.name in ("tt", "ss_cold", "ff_hot"))
 
-
-class CharacteriseError(RuntimeError):
-    pass
+# the runs' own class, so main stops on a failed run as on any refusal
+CharacteriseError = SimulationError
 
 
 class RingShortError(CharacteriseError):
     pass
 
 
-# KIT HEADER
-
-def kit_library():
-    try:
-        return technology.model_library()
-    except technology.KitError as error:
-        raise CharacteriseError(str(error)) from None
-
-
-def library_section(path, name):
-    text = path.read_text()
-    match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not match:
-        raise CharacteriseError(f"{path}: no section {name}")
-    lines = []
-    for line in match[1].split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            lines += library_section(path.parent / words[1], words[2])
-        elif line.startswith(".include "):
-            lines.append(f".include {path.parent / words[1]}")
-        elif line.startswith("."):
-            lines.append(line)
-    return lines
-
-
-def model_header(corner, seed=None):
-    """The model cards as signoff loads them: a section of combined/sky130.lib.spice, _mm for a mismatch sample,
-    with the passive corner swapped in, then the seed and the temperature."""
-    section = corner.process + ("_mm" if seed is not None else "")
-    lines = library_section(kit_library(), section)
-    if corner.passives != "typ":
-        swapped = []
-        for line in lines:
-            line = line.replace("res_nom", f"res_{corner.passives}").replace("cap_nom", f"cap_{corner.passives}")
-            swapped.append(line.replace("res_typical__cap_typical", f"res_{corner.passives}__cap_{corner.passives}"))
-        lines = swapped
-    lines += [f".option seed={seed or 1}", f".temp {corner.temp:g}"]
-    return lines
-
-
 def instance(name, drain, gate, source, body, kind, width, length):
     return f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} w={width:g} l={length:g} nf=1"
-
-
-# RUNS
-
-NO_BIN = "could not find a valid modelname"
-
-
-class KitNgspice(NGspiceSimulator):
-    _compatibility_mode = "hsa"
-
-
-def runner(folder, jobs):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    return SimRunner(simulator=KitNgspice, parallel_sims=jobs, output_folder=folder, cwd=folder, timeout=1800)
-
-
-def check_log(log):
-    if log is None or not Path(log).is_file():
-        raise CharacteriseError(f"ngspice left no log for {log}")
-    text = Path(log).read_text(errors="replace")
-    if NO_BIN in text:
-        raise CharacteriseError(f"{log}: a device size has no model bin ({NO_BIN})")
-    bad = [line.strip() for line in text.split("\n")
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
-    if bad:
-        raise CharacteriseError(f"{log}: {bad[0]}")
-
-
-def simulate(decks, folder, jobs):
-    """Run each (name, lines) deck through spicelib; returns {name: {trace: array}}."""
-    batch = runner(folder, jobs)
-    source = folder / "decks"
-    source.mkdir(exist_ok=True)
-    tasks = {}
-    for name, lines in decks:
-        path = source / f"{name}.sp"
-        path.write_text("\n".join(lines) + "\n.end\n")
-        tasks[name] = batch.run(path, run_filename=f"{name}.sp", exe_log=True)
-    batch.wait_completion()
-    results = {}
-    for name, task in tasks.items():
-        if task is None or task.retcode != 0:
-            logs = [folder / f"{name}{suffix}" for suffix in (".exe.log", ".fail")]
-            if any(log.is_file() and NO_BIN in log.read_text(errors="replace") for log in logs):
-                raise CharacteriseError(f"ngspice failed on {folder / name}.sp: "
-                                        f"a device size has no model bin ({NO_BIN})")
-            raise CharacteriseError(f"ngspice failed on {folder / name}.sp; see {logs[0]} and .fail")
-        raw, log = task.get_results()
-        check_log(log)
-        results[name] = read_raw(raw)
-    return results
-
-
-def read_raw(path):
-    """Every trace of a raw file as its own array."""
-    # Read all traces in one pass: spicelib rereads the whole data section for each trace fetched alone
-    raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
-    return {name.lower(): np.array(raw.get_wave(name)) for name in raw.get_trace_names()}
 
 
 def wave(traces, name):
@@ -316,7 +195,7 @@ def pelgrom_rows(kind, geometries, pairs, folder, jobs, seeds=None):
     seeds = seeds or {geometry: pelgrom_seed(kind, *geometry) for geometry in geometries}
     decks = [(f"pelgrom_{kind}_w{width:g}_l{length:g}", pelgrom_deck(kind, width, length, pairs, seeds[(width, length)]))
              for width, length in geometries]
-    runs = simulate(decks, folder, jobs)
+    runs = run_decks(decks, folder, jobs)
     rows = []
     for (width, length), (name, _) in zip(geometries, decks):
         found = pair_statistics(runs[name], pairs, width, length)
@@ -467,7 +346,7 @@ def drive_rows(corners, kinds, lengths, folder, jobs):
         if "nfet" in kinds:
             decks.append((f"drive_tail_{corner.name}", tail_sweep_deck(corner, lengths)))
         decks.append((f"drive_cap_{corner.name}", cap_deck(corner, kinds, lengths)))
-    runs = simulate(decks, folder, jobs)
+    runs = run_decks(decks, folder, jobs)
     rows = []
     for corner in corners:
         gate = runs[f"drive_gate_{corner.name}"]
@@ -605,7 +484,7 @@ def resistor_rows(corners, widths, samples, folder, jobs, seeds=None):
                   (f"resistor_capacitance_{corner.name}", resistor_capacitance_deck(corner, widths, RESISTOR_LENGTHS)),
                   (f"resistor_mismatch_{corner.name}",
                    resistor_dc_deck("resistor mismatch", corner, mismatch_set, seeds[corner.name]))]
-    runs = simulate(decks, folder, jobs)
+    runs = run_decks(decks, folder, jobs)
     rows = []
     for corner in corners:
         nominal = runs[f"resistor_nominal_{corner.name}"]
@@ -693,7 +572,7 @@ def mos_capacitance_deck(corner, lengths, gates):
 
 def mos_capacitance_rows(corners, lengths, folder, jobs, gates=MOS_CAPACITANCE_GATE):
     decks = [(f"mos_capacitance_{corner.name}", mos_capacitance_deck(corner, lengths, gates)) for corner in corners]
-    runs = simulate(decks, folder, jobs)
+    runs = run_decks(decks, folder, jobs)
     rows = []
     for corner in corners:
         traces = runs[f"mos_capacitance_{corner.name}"]
@@ -715,12 +594,6 @@ def write_mos_capacitance(path, rows, command):
 
 # RING STAGE
 
-def ring_cell():
-    # Import the cell on use, since athwart_sizer.cells imports checks, which imports this module
-    from athwart_sizer.cells import ring_clock
-    return ring_clock
-
-
 def ring_instance(name, drain, gate, source, body, kind, size):
     """A device with the junctions that the schematic netlist gives it, nf 1."""
     width, length = size
@@ -730,9 +603,8 @@ def ring_instance(name, drain, gate, source, body, kind, size):
 
 
 def ring_sizes():
-    cell = ring_cell()
-    return {"pull_up": cell.PULL_UP, "inverter_p": cell.INVERTER_P, "inverter_n": cell.INVERTER_N,
-            "current_unit": cell.CURRENT_UNIT}
+    return {"pull_up": ring_clock.PULL_UP, "inverter_p": ring_clock.INVERTER_P, "inverter_n": ring_clock.INVERTER_N,
+            "current_unit": ring_clock.CURRENT_UNIT}
 
 
 def ring_points():
@@ -749,14 +621,14 @@ def ring_timing(pull_up, pull_down):
     """(largest step, stop time) in s for currents in uA."""
     swing = RING_SUPPLY / 2
     shortest = RING_NODE_LEAST_F * swing / (max(pull_up, pull_down) * 1e-6)
-    period = ring_cell().STAGES * RING_NODE_MOST_F * swing * (1 / pull_up + 1 / pull_down) * 1e6
+    period = ring_clock.STAGES * RING_NODE_MOST_F * swing * (1 / pull_up + 1 / pull_down) * 1e6
     return shortest / RING_STEPS_PER_DELAY, RING_STOP_CYCLES * period
 
 
 def ring_stage_deck(corner, pull_up, unit, units, stretch=1):
     """Eleven plain current-starved stages. The pull-ups mirror an ideal current out of the PB diode, the pull-downs
     repeat the NB diode, which an ideal current feeds. The bias has its own supply, so Vring carries the ring alone."""
-    cell, sizes = ring_cell(), ring_sizes()
+    sizes = ring_sizes()
     step, stop = ring_timing(pull_up, unit * units)
     stop *= stretch
     lines = [f"* ring stage {corner.name} pull-up {pull_up:g} uA, {units} x {unit:g} uA", *model_header(corner),
@@ -764,18 +636,18 @@ def ring_stage_deck(corner, pull_up, unit, units, stretch=1):
              f"Ipull pb 0 {pull_up * 1e-6:g}", f"Iunit 0 nb {unit * 1e-6:g}",
              ring_instance("MPD", "pb", "pb", "vbias", "vbias", "pfet", sizes["pull_up"]),
              ring_instance("MND", "nb", "nb", "0", "0", "nfet", sizes["current_unit"])]
-    for stage in range(1, cell.STAGES + 1):
-        inp, out = cell.node(stage - 1).lower(), cell.node(stage).lower()
+    for stage in range(1, ring_clock.STAGES + 1):
+        inp, out = ring_clock.node(stage - 1).lower(), ring_clock.node(stage).lower()
         lines += [ring_instance(f"MPS{stage}", f"sp{stage}", "pb", "vdd", "vdd", "pfet", sizes["pull_up"]),
                   ring_instance(f"MPI{stage}", out, inp, f"sp{stage}", "vdd", "pfet", sizes["inverter_p"]),
                   ring_instance(f"MNI{stage}", out, inp, f"sn{stage}", "0", "nfet", sizes["inverter_n"])]
         lines += [ring_instance(f"MNS{stage}u{index}", f"sn{stage}", "nb", "0", "0", "nfet", sizes["current_unit"])
                   for index in range(1, units + 1)]
     # Start from alternate levels, since an odd ring's operating point sits at mid-rail and stays there
-    levels = [0 if stage % 2 else RING_SUPPLY for stage in range(1, cell.STAGES + 1)]
-    lines.append(".ic " + " ".join(f"v({cell.node(stage).lower()})={level:g}"
+    levels = [0 if stage % 2 else RING_SUPPLY for stage in range(1, ring_clock.STAGES + 1)]
+    lines.append(".ic " + " ".join(f"v({ring_clock.node(stage).lower()})={level:g}"
                                    for stage, level in enumerate(levels, 1)))
-    probe, before = cell.node(RING_PROBE).lower(), cell.node(RING_PROBE - 1).lower()
+    probe, before = ring_clock.node(RING_PROBE).lower(), ring_clock.node(RING_PROBE - 1).lower()
     lines.append(f".save v({before}) v({probe}) i(vring) v(pb) v(nb)")
     lines.append(f".tran {step:.4g} {stop:.4g} 0 {step:.4g}")
     return lines
@@ -793,8 +665,7 @@ def ring_cycles(traces, what):
     """t_pu, t_pd and period in s at the probe, the ring's supply current in A and the mean PB and NB in V,
     each averaged over RING_CYCLES settled cycles."""
     time_points = wave(traces, "time")
-    cell = ring_cell()
-    probe, before = cell.node(RING_PROBE).lower(), cell.node(RING_PROBE - 1).lower()
+    probe, before = ring_clock.node(RING_PROBE).lower(), ring_clock.node(RING_PROBE - 1).lower()
     output, inp = wave(traces, f"v({probe})"), wave(traces, f"v({before})")
     if not (len(time_points) == len(output) == len(inp) and np.all(np.isfinite(output)) and np.all(np.isfinite(inp))):
         raise CharacteriseError(f"{what}: the probe waveforms are not finite or not of equal length")
@@ -834,7 +705,7 @@ def ring_cycles(traces, what):
 def ring_stage_rows(corners, folder, jobs, points=None):
     points = points or ring_points()
     decks = [(ring_name(corner, *point), ring_stage_deck(corner, *point)) for corner in corners for point in points]
-    runs = simulate(decks, folder, jobs)
+    runs = run_decks(decks, folder, jobs)
     measured, short = {}, []
     for corner in corners:
         for point in points:
@@ -846,7 +717,7 @@ def ring_stage_rows(corners, folder, jobs, points=None):
     if short:
         decks = [(f"{ring_name(corner, *point)}_long", ring_stage_deck(corner, *point, stretch=RING_RETRY_STRETCH))
                  for corner, point in short]
-        runs = simulate(decks, folder, jobs)
+        runs = run_decks(decks, folder, jobs)
         for corner, point in short:
             name = ring_name(corner, *point)
             measured[name] = ring_cycles(runs[f"{name}_long"], f"{name}_long")
@@ -889,7 +760,7 @@ def ring_current_deck(corner):
     for vds in RING_CURRENT_VDS:
         name = ring_current_name(vds)
         lines += [f"Vd{name} d{name} 0 {vds:g}",
-                  ring_instance(name, f"d{name}", "gate", "0", "0", "nfet", ring_cell().CURRENT_UNIT)]
+                  ring_instance(name, f"d{name}", "gate", "0", "0", "nfet", ring_clock.CURRENT_UNIT)]
         saved.append(f"i(vd{name})")
     lines.append(".save " + " ".join(saved))
     lines.append(f".dc Vgate {min(RING_CURRENT_VGS):g} {max(RING_CURRENT_VGS):g} {RING_CURRENT_STEP:g}")
@@ -897,8 +768,8 @@ def ring_current_deck(corner):
 
 
 def ring_current_rows(corners, folder, jobs):
-    runs = simulate([(f"ring_current_{corner.name}", ring_current_deck(corner)) for corner in corners], folder, jobs)
-    width, length = ring_cell().CURRENT_UNIT
+    runs = run_decks([(f"ring_current_{corner.name}", ring_current_deck(corner)) for corner in corners], folder, jobs)
+    width, length = ring_clock.CURRENT_UNIT
     rows = []
     for corner in corners:
         traces = runs[f"ring_current_{corner.name}"]

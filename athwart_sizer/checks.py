@@ -2,17 +2,17 @@ import argparse
 import csv
 import json
 import math
-import os
 import re
 import statistics
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwart_sizer import benches, characterise, paths, sizing_file, technology, templating
+from athwart_sizer import benches, paths, sizing_file, templating
+from athwart_sizer.simulate import (RUN_TIMEOUT_S, SPICEINIT, SimulationError, corner_header, kit_library,
+                                    measured_value, measured_window, measures, number_text, run_ngspice,
+                                    single_measure)
 from athwart_sizer.spec import Corner, SpecError, load_spec
 
 NETLIST = paths.netlist("main_comparator")
@@ -30,7 +30,6 @@ HIGH_PHASE_SHARE = 0.5
 CYCLES = 8
 FIRST_MEASURED = 2
 STEPS_PER_PERIOD = 2000
-RUN_TIMEOUT_S = 300
 JOBS = 3
 RAIL_MARGIN = 0.1  # of VDD, Q and QB settled
 
@@ -81,8 +80,8 @@ FOLLOW_CYCLES = 3
 MAX_STEP_S = 0.25e-9
 
 
-class CheckError(Exception):
-    pass
+# the runs' own class, so a run that fails fails its check
+CheckError = SimulationError
 
 
 def environment():
@@ -232,24 +231,6 @@ def delay_deck(spec, corner, netlist, library):
     return environment().get_template("check_delay.sp.j2").render(**delay_values(spec, corner, netlist, library))
 
 
-def measures(output, name):
-    """Printed text of NAME_<cycle>, by cycle"""
-    pattern = rf"^\s*{name}_(\d+)\s*=\s*(\S+)"
-    return {int(match.group(1)): match.group(2) for match in re.finditer(pattern, output, re.MULTILINE)}
-
-
-def measured_value(found, name, cycle):
-    if cycle not in found:
-        raise CheckError(f"measure {name}_{cycle} failed or is missing")
-    try:
-        value = float(found[cycle])
-    except ValueError:
-        raise CheckError(f"measure {name}_{cycle} is not a number: {found[cycle]!r}") from None
-    if not math.isfinite(value):
-        raise CheckError(f"measure {name}_{cycle} is not finite: {found[cycle]!r}")
-    return value
-
-
 def settling_time(found, name, cycle, period):
     value = measured_value(found, name, cycle)
     if value <= 0:
@@ -281,34 +262,8 @@ def greatest_delay(delays):
     return max(delays)
 
 
-def run_ngspice(deck, timeout=RUN_TIMEOUT_S, prefix="check_delay_", init=()):
-    with tempfile.TemporaryDirectory(prefix=prefix) as folder:
-        path = Path(folder) / "run.sp"
-        path.write_text(deck)
-        if init:
-            (Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
-        try:
-            result = subprocess.run(
-                ["ngspice", "-b", path.name],
-                cwd=folder,
-                capture_output=True,
-                text=True,
-                timeout=timeout,
-                env={**os.environ, "OMP_NUM_THREADS": "1"},
-            )
-        except subprocess.TimeoutExpired:
-            raise CheckError(f"ngspice did not finish within {timeout} s") from None
-        except FileNotFoundError:
-            raise CheckError("ngspice is not on PATH") from None
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        tail = "\n".join(output.splitlines()[-10:])
-        raise CheckError(f"ngspice exited with {result.returncode}\n{tail}")
-    return output
-
-
 def simulate_corner(spec, corner, netlist, library, timeout=RUN_TIMEOUT_S):
-    output = run_ngspice(delay_deck(spec, corner, netlist, library), timeout)
+    output = run_ngspice(delay_deck(spec, corner, netlist, library), timeout, prefix="check_delay_")
     return greatest_delay(parse_delays(output, spec.vin / 2, 2 * high_phase_s(corner)))
 
 
@@ -316,10 +271,7 @@ def bench_inputs(netlist):
     """Model library, once the netlist is found"""
     if not Path(netlist).is_file():
         raise CheckError(f"netlist {netlist} is missing (make views)")
-    try:
-        return technology.model_library()
-    except technology.KitError as error:
-        raise CheckError(str(error)) from None
+    return kit_library()
 
 
 def run_all(tasks, jobs):
@@ -459,24 +411,6 @@ def supply_values(spec, clock_hz, netlist, library):
 
 def supply_deck(spec, clock_hz, netlist, library):
     return environment().get_template("check_supply.sp.j2").render(**supply_values(spec, clock_hz, netlist, library))
-
-
-def single_measure(output, name):
-    match = re.search(rf"^\s*{name}\s*=\s*(\S+)", output, re.MULTILINE)
-    if not match:
-        raise CheckError(f"measure {name} failed or is missing")
-    return number_text(match.group(1), f"measure {name}")
-
-
-def measured_window(output, name):
-    """Printed FROM and TO of NAME, in s"""
-    match = re.search(rf"^\s*{name}\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", output, re.MULTILINE)
-    if not match:
-        raise CheckError(f"measure {name} names no window")
-    try:
-        return float(match.group(1)), float(match.group(2))
-    except ValueError:
-        raise CheckError(f"measure {name} window is not a number: {match.group(1)!r} to {match.group(2)!r}") from None
 
 
 def parse_supply(output, window):
@@ -716,13 +650,6 @@ def positive(table, key, where):
     return value
 
 
-def kit_library():
-    try:
-        return technology.model_library()
-    except technology.KitError as error:
-        raise CheckError(str(error)) from None
-
-
 def load_specification(spec_path):
     try:
         return load_spec(spec_path)
@@ -799,16 +726,6 @@ def ladder_table(rows):
 
 
 # TRIP SIGMA
-
-
-def number_text(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise CheckError(f"{where} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise CheckError(f"{where} is not finite: {text!r}")
-    return value
 
 
 def read_values(path, row):
@@ -980,7 +897,7 @@ def common_values(spec, corner, netlist, library, ports, vref, clock_hz=None):
     clock = sense_clock(spec, clock_hz)
     return {
         "corner": corner.name,
-        "header": passive_header(corner.name),
+        "header": corner_header(corner.name),
         "library": Path(library),
         "process": corner.process,
         "temperature": corner.temperature_c,
@@ -992,17 +909,6 @@ def common_values(spec, corner, netlist, library, ports, vref, clock_hz=None):
         "max_step": MAX_STEP_S,
         **clock,
     }
-
-
-def passive_header(name):
-    """Model cards as signoff loads them at the corner, its resistor and capacitor corner included"""
-    corners = {corner.name: corner for corner in characterise.CORNERS}
-    if name not in corners:
-        raise CheckError(f"corner {name}: no model header of that name, only {', '.join(corners)}")
-    try:
-        return characterise.model_header(corners[name])
-    except characterise.CharacteriseError as error:
-        raise CheckError(str(error)) from None
 
 
 def search_values(spec, corner, netlist, library, ports, vref, clock_hz=None):
@@ -1315,7 +1221,7 @@ def trip_deck(spec, corner, netlist, library, ports, vref, clock_hz, hold=None):
     text = replace_line(text, "XDUT ", f"XDUT {' '.join(ports)} sense")
     text = replace_line(text, ".endc", "let middle_mv = $middle_v * 1000\nprint middle_mv\n.endc")
     title, body = text.split("\n", 1)
-    return "\n".join([title, *passive_header(corner.name), f".param vdd = {spec.vin:g}",
+    return "\n".join([title, *corner_header(corner.name), f".param vdd = {spec.vin:g}",
                       f".include {Path(netlist).resolve()}", body])
 
 
@@ -1336,7 +1242,7 @@ def parse_trip(output, rate):
 def simulate_ceiling_corner(spec, corner, netlist, library, ports, predicted, ceiling_hz, timeout=CEILING_TIMEOUT_S):
     def trip(clock_hz, hold, rate):
         deck = trip_deck(spec, corner, netlist, library, ports, predicted.vref_v, clock_hz, hold)
-        return parse_trip(run_ngspice(deck, timeout, prefix="check_ceiling_trip_", init=characterise.SPICEINIT), rate)
+        return parse_trip(run_ngspice(deck, timeout, prefix="check_ceiling_trip_", init=SPICEINIT), rate)
 
     hold = ceiling_hold(spec.steady_clock_hz, ceiling_hz)
     steady = trip(spec.steady_clock_hz, None, "the steady rate")

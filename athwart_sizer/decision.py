@@ -8,8 +8,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwart_sizer import characterise, checks, crossings, paths, sizing_file, technology
+from athwart_sizer import checks, crossings, paths, simulate, sizing_file, technology
 from athwart_sizer.checks import CheckError
+from athwart_sizer.simulate import echoed, measured_value, measures, model_header, run_ngspice
 
 TABLE = paths.DESIGN / "decision.csv"
 NETLIST = paths.EXTRACTED / "main_comparator.spice"
@@ -95,7 +96,7 @@ class BenchCorner:
 
     @property
     def model_corner(self):
-        return characterise.Corner(self.name, self.process, self.temperature_c, self.passives)
+        return simulate.Corner(self.name, self.process, self.temperature_c, self.passives)
 
 
 @dataclass(frozen=True)
@@ -141,7 +142,7 @@ def low_phase_s(spec, name):
 
 
 def specification_corners(spec, names=SPEC_CORNERS):
-    kit = {corner.name: corner for corner in characterise.CORNERS}
+    kit = {corner.name: corner for corner in simulate.CORNERS}
     corners = []
     for name in names:
         if name not in kit:
@@ -165,13 +166,6 @@ def crossing_corners(spec, configuration=CROSSINGS):
         corners.append(BenchCorner(corner.name, corner.process, corner.temperature, corner.vdd, passives,
                                    low_phase_s(spec, ceiling)))
     return corners
-
-
-def header(corner):
-    try:
-        return characterise.model_header(corner.model_corner)
-    except characterise.CharacteriseError as error:
-        raise CheckError(str(error)) from None
 
 
 # KIT CELLS
@@ -219,7 +213,7 @@ def common_values(spec, corner, netlist, high_s):
     timing = clock(corner, high_s)
     return {
         "corner": corner.name,
-        "header": header(corner),
+        "header": model_header(corner.model_corner),
         "netlist": Path(netlist).resolve(),
         "vdd": corner.vdd,
         "vref": spec.vref,
@@ -259,23 +253,6 @@ def trip_deck(spec, corner, netlist):
     return checks.environment().get_template("decision_trip.sp.j2").render(**trip_values(spec, corner, netlist))
 
 
-def echoed(output, name):
-    """Every printed value of name"""
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", output, re.M)
-    if not found:
-        raise CheckError(f"the run printed no {name}")
-    values = []
-    for text in found:
-        try:
-            value = float(text)
-        except ValueError:
-            raise CheckError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{name} is not finite: {text!r}")
-        values.append(value)
-    return values
-
-
 def parse_trip(output, vdd, iterations=TRIP_ITERATIONS, span=TRIP_SPAN_V):
     """Trips after a high and after a low decision, in V from INN"""
     highs, lows = echoed(output, "setting_high"), echoed(output, "setting_low")
@@ -296,7 +273,7 @@ def parse_trip(output, vdd, iterations=TRIP_ITERATIONS, span=TRIP_SPAN_V):
 
 
 def simulate_trip(spec, corner, netlist, timeout=RUN_TIMEOUT_S):
-    output = checks.run_ngspice(trip_deck(spec, corner, netlist), timeout, prefix="decision_trip_")
+    output = run_ngspice(trip_deck(spec, corner, netlist), timeout, prefix="decision_trip_")
     return parse_trip(output, corner.vdd)
 
 
@@ -338,23 +315,23 @@ class Decision:
 
 def parse_decision(output, vdd, high_s, cycles=(2, 4)):
     """Later of both selects settling, worst of both decisions"""
-    levels, rising, falling = (checks.measures(output, name) for name in ("level", "rise", "fall"))
-    positive, negative = checks.measures(output, "outp"), checks.measures(output, "outn")
+    levels, rising, falling = (measures(output, name) for name in ("level", "rise", "fall"))
+    positive, negative = measures(output, "outp"), measures(output, "outn")
     times, outputs = [], []
     for cycle in cycles:
-        level = checks.measured_value(levels, "level", cycle)
+        level = measured_value(levels, "level", cycle)
         if level >= vdd / 2:
             raise CheckError(f"OUTP and OUTN were not reset at clock edge {cycle} (the higher is at {level:.3f} V)")
         later = max(checks.settling_time(rising, "rise", cycle, high_s),
                     checks.settling_time(falling, "fall", cycle, high_s))
         times.append(later)
-        outputs.append((checks.measured_value(positive, "outp", cycle), checks.measured_value(negative, "outn", cycle)))
+        outputs.append((measured_value(positive, "outp", cycle), measured_value(negative, "outn", cycle)))
     return Decision(max(times), tuple(outputs))
 
 
 def simulate_decision(spec, corner, netlist, cells, buffer, trips, step_v, timeout=RUN_TIMEOUT_S):
     deck = decision_deck(spec, corner, netlist, cells, buffer, trips, step_v)
-    output = checks.run_ngspice(deck, timeout, prefix="decision_time_")
+    output = run_ngspice(deck, timeout, prefix="decision_time_")
     return parse_decision(output, corner.vdd, measure_high_s(corner, step_v))
 
 
@@ -369,7 +346,7 @@ def setup_values(corner, cells, buffer, direction):
     late = SETUP_CHANGE_S + SETUP_SEARCH_S
     return {
         "corner": corner.name,
-        "header": header(corner),
+        "header": model_header(corner.model_corner),
         "cells": Path(cells).resolve(),
         "buffer": buffer,
         "direction": direction,
@@ -447,7 +424,7 @@ def parse_setup(output, vdd, direction, iterations=SETUP_ITERATIONS):
 
 
 def simulate_setup(corner, cells, buffer, direction, timeout=RUN_TIMEOUT_S):
-    output = checks.run_ngspice(setup_deck(corner, cells, buffer, direction), timeout, prefix="decision_setup_")
+    output = run_ngspice(setup_deck(corner, cells, buffer, direction), timeout, prefix="decision_setup_")
     return parse_setup(output, corner.vdd, direction)
 
 

@@ -5,9 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwart_sizer import benches, equations, paths, sizing_file
-from athwart_sizer.checks import (CheckError, finite, load_specification, member, passive_header,
-                                  run_all, run_ngspice, read_text, single_measure, sizing_document, subcircuit,
-                                  within)
+from athwart_sizer.checks import (CheckError, finite, load_specification, member, read_text, run_all,
+                                  sizing_document, subcircuit, within)
+from athwart_sizer.simulate import corner_header, run_ngspice, single_measure
 
 RING_CELL = "ring_clock"
 NETLIST = paths.EXTRACTED / "ring_clock.spice"
@@ -210,7 +210,7 @@ def parse_ring(output):
 
 
 def ring_deck(spec, corner, netlist, ports, vref, load, load_source):
-    header = [*passive_header(corner.name), f".param vdd = {spec.vin:g}"]
+    header = [*corner_header(corner.name), f".param vdd = {spec.vin:g}"]
     return benches.render_ring(vref, spec.steady_clock_hz, load, load_source, header=header,
                                netlist=Path(netlist).resolve(), ports=ports)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwart_sizer import characterise
+from athwart_sizer import characterise, simulate
 from athwart_sizer.cells import ring_clock
 from athwart_sizer.tables import Tables
 
@@ -279,7 +279,7 @@ def test_new_drive_rows_agree_with_a_plain_deck(tmp_path):
         ".save i(vsourcelow) i(vsourcehigh) i(vfull) i(vbody)",
         ".dc Vsweep 0 0 1",
     ]
-    (traces,) = characterise.simulate([("plain", lines)], tmp_path, 1).values()
+    (traces,) = simulate.run_decks([("plain", lines)], tmp_path, 1).values()
     low, high = (abs(traces[f"i(vsource{side})"][0]) * 1e6 for side in ("low", "high"))
     assert abs((low + high) / 2 / pair - 1) < DRIVE_RELATIVE
     assert abs((high - low) / 0.001 / pair_gm - 1) < DRIVE_RELATIVE
@@ -301,7 +301,7 @@ def test_resistor_point_agrees_with_a_plain_deck(tmp_path):
           ".save i(vtop)", ".dc Vtop 0.1 0.1 1"]
     ac = ["* plain resistor capacitance", *header, "Vtop top 0 DC 0 AC 1",
           "Xunit top top 0 sky130_fd_pr__res_xhigh_po_2p85 l=25", ".save i(vtop)", ".ac lin 1 1e6 1e6"]
-    runs = characterise.simulate([("dc", dc), ("ac", ac)], tmp_path, 2)
+    runs = simulate.run_decks([("dc", dc), ("ac", ac)], tmp_path, 2)
     assert 0.1 / abs(runs["dc"]["i(vtop)"][0]) == pytest.approx(resistance, rel=RESISTOR_RELATIVE)
     assert abs(runs["ac"]["i(vtop)"][0].imag) / (2 * math.pi * 1e6) == pytest.approx(capacitance, rel=RESISTOR_RELATIVE)
 
@@ -321,7 +321,7 @@ def test_resistor_mismatch_agrees_with_a_plain_deck(tmp_path):
     for index in range(RERUN_PAIRS):
         lines += [f"V{index} top{index} 0 0.1", f"X{index} top{index} 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=20"]
     lines += [".save " + " ".join(f"i(v{index})" for index in range(RERUN_PAIRS)), ".dc V0 0.1 0.1 1"]
-    (traces,) = characterise.simulate([("mismatch", lines)], tmp_path, 1).values()
+    (traces,) = simulate.run_decks([("mismatch", lines)], tmp_path, 1).values()
     resistance = [0.1 / abs(traces[f"i(v{index})"][0]) for index in range(RERUN_PAIRS)]
     found = statistics.stdev(resistance) / statistics.mean(resistance)
     tolerance = 3 * math.hypot(standard_error(RERUN_PAIRS), standard_error(2 * row["samples"]))
@@ -337,7 +337,7 @@ def test_mos_capacitance_point_agrees_with_a_transient_charge(tmp_path):
     lines = ["* plain gate charge", *characterise.model_header(corner), "Vgate gate 0 PWL(0 0.845 1u 0.855)",
              characterise.instance("cap", "0", "gate", "0", "0", "nfet", 6.0, 4.0),
              ".save i(vgate) time", ".tran 10n 1u 0 10n"]
-    (traces,) = characterise.simulate([("charge", lines)], tmp_path, 1).values()
+    (traces,) = simulate.run_decks([("charge", lines)], tmp_path, 1).values()
     charge = abs(np.trapezoid(traces["i(vgate)"], traces["time"]))
     assert charge / 0.01 / 24 * 1e15 == pytest.approx(row["capacitance_ff_per_um2"], rel=MOS_CAPACITANCE_RELATIVE)
 
@@ -386,7 +386,7 @@ def test_ring_stage_period_agrees_with_a_plain_transient(tmp_path):
         lines += [plain_ring_device(f"MNS{stage}{unit}", f"sn{stage}", "nb", "0", "0", "nfet_01v8",
                                     *ring_clock.CURRENT_UNIT) for unit in "ab"]
     lines += [".ic v(n1)=1.2 v(n2)=0", ".save v(n1)", f".tran {step / 4:g} 1.5u 0 {step / 4:g}"]
-    (traces,) = characterise.simulate([("plain", lines)], tmp_path, 1).values()
+    (traces,) = simulate.run_decks([("plain", lines)], tmp_path, 1).values()
     time_points, node = traces["time"], traces["v(n1)"]
     index = np.nonzero((node[:-1] < 0.6) & (node[1:] >= 0.6))[0]
     rises = time_points[index] + (0.6 - node[index]) / (node[index + 1] - node[index]) * (
@@ -415,7 +415,7 @@ def test_ring_current_point_agrees_with_a_plain_deck(tmp_path):
     lines = ["* plain current unit", *characterise.model_header(corner), "Vgate g 0 0.88", "Vdrain d 0 0.4",
              plain_ring_device("unit", "d", "g", "0", "0", "nfet_01v8", *ring_clock.CURRENT_UNIT),
              ".save i(vdrain)", ".dc Vgate 0.88 0.88 1"]
-    (traces,) = characterise.simulate([("plain", lines)], tmp_path, 1).values()
+    (traces,) = simulate.run_decks([("plain", lines)], tmp_path, 1).values()
     current = abs(traces["i(vdrain)"][0]) * 1e6
     assert current == pytest.approx(committed[("ff_hot", 0.88, 0.4)], rel=DRIVE_RELATIVE)
 
