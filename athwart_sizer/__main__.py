@@ -9,7 +9,7 @@ STEPS = {
     "benches": "athwart_sizer.benches",
     "devices": "athwart_sizer.devices",
     "layout": "athwart_sizer.layout",
-    "checks": "athwart_sizer.checks",
+    "checks": "athwart_sizer.checks.command",
 }
 
 

@@ -62,7 +62,7 @@ We chose buf_8 because it gives the least decision time at both corners. Its 7.0
 Benches
 -------
 
-All three benches run with one thread, and the comparator benches run on the extracted netlist from ``signoff extract signoff/dldo.toml main_comparator``. The kit header comes from characterise.model_header, so the resistor and capacitor corners follow each corner's passives.
+All three benches run with one thread, and the comparator benches run on the extracted netlist from ``signoff extract signoff/dldo.toml main_comparator``. The kit header comes from simulate.model_header, so the resistor and capacitor corners follow each corner's passives.
 
 The clock is an ideal pulse with edges of 100 ps. Its low phase is the half period of the specification's ceiling clock at the corner of the same process (tt for the skews), which is the shortest reset the block can give. The high phase is long enough for the input to decide. It is twice the low phase for 1 mV, six times for 0.1 mV and twelve times for 10 uV.
 

@@ -305,7 +305,7 @@ These figures come from ``signoff sim signoff/dldo.toml ring --corner CORNER --s
 
 Equation (6) with the measured inner-stage delays gives a period 1.6% shorter than the measured one at each corner and a duty 2.8 to 3.5% lower. We have not separated the causes. The NAND stage and the buffer's load on N11 are the likely ones, since the inner stage sees neither. At ff_hot the two stage delays differ by only 9%, so a swap of the pull-up and pull-down currents moves each by little there.
 
-The own check's deck is the same template with the kit header of characterise.model_header and the netlist included. On the same schematic it gave every figure within 0.7% of the signoff runs above.
+The own check's deck is the same template with the kit header of simulate.model_header and the netlist included. On the same schematic it gave every figure within 0.7% of the signoff runs above.
 
 Extracted runs
 ~~~~~~~~~~~~~~

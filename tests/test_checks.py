@@ -9,7 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from athwart_sizer import checks, paths
+from athwart_sizer import paths
+from athwart_sizer.checks import (command as checks_command, delay as delay_checks, offset as offset_checks,
+                                  supply as supply_checks)
+from athwart_sizer.checks.common import CheckError
 from athwart_sizer.spec import Corner, load_spec
 
 CASES = Path(__file__).parent / "cases"
@@ -17,7 +20,7 @@ SIZING = CASES / "checks_sizing.json"
 
 
 def offset(name):
-    return checks.check_offset(CASES / name, SIZING)
+    return offset_checks.check_offset(CASES / name, SIZING)
 
 
 # OFFSET SIGMA
@@ -45,16 +48,16 @@ def test_offset_just_past_a_limit_fails(name):
     (2.71, False),
 ])
 def test_offset_band_limits(sigma, passed):
-    assert checks.SigmaResult(sigma, 2.0, 40).passed is passed
+    assert offset_checks.SigmaResult(sigma, 2.0, 40).passed is passed
 
 
 # a 40-sample sigma lies within 0.78 to 1.22 of the true one for 95 % of seeds
 @pytest.mark.parametrize("spread", [0.78, 1.0, 1.22])
 def test_offset_band_catches_a_factor_of_two_over_the_sample_spread(spread):
     measured = 1.77 * spread
-    assert checks.SigmaResult(measured, 2.00, 40).passed
-    assert not checks.SigmaResult(measured, 2.00 * 2, 40).passed
-    assert not checks.SigmaResult(measured, 2.00 / 2, 40).passed
+    assert offset_checks.SigmaResult(measured, 2.00, 40).passed
+    assert not offset_checks.SigmaResult(measured, 2.00 * 2, 40).passed
+    assert not offset_checks.SigmaResult(measured, 2.00 / 2, 40).passed
 
 
 @pytest.mark.parametrize("path, words", [
@@ -72,7 +75,7 @@ def test_offset_band_catches_a_factor_of_two_over_the_sample_spread(spread):
     ("checks_report_binary.json", "is not UTF-8 text"),
 ])
 def test_offset_bad_report_fails_naming_the_problem(path, words, capsys):
-    assert checks.main(["offset", str(CASES / path), "--sizing", str(SIZING)]) == 1
+    assert checks_command.main(["offset", str(CASES / path), "--sizing", str(SIZING)]) == 1
     captured = capsys.readouterr()
     assert words in captured.err
     assert len(captured.err.strip().splitlines()) == 1
@@ -99,41 +102,41 @@ def good_report(value=None, text=None):
 def test_offset_text_must_round_to_the_figure(value, agrees):
     report = good_report(value)
     if agrees:
-        assert checks.report_sigma(report) == (value, 40)
+        assert offset_checks.report_sigma(report) == (value, 40)
     else:
-        with pytest.raises(checks.CheckError, match="text gives 1.76543 mV"):
-            checks.report_sigma(report)
+        with pytest.raises(CheckError, match="text gives 1.76543 mV"):
+            offset_checks.report_sigma(report)
 
 
 @pytest.mark.parametrize("text", ["sigma of 40 samples, 1.765428 mV", "1.765428 uV, sigma of 40 samples"])
 def test_offset_text_without_a_leading_figure_fails(text):
-    with pytest.raises(checks.CheckError, match="begins with no figure in mV"):
-        checks.report_sigma(good_report(text=text))
+    with pytest.raises(CheckError, match="begins with no figure in mV"):
+        offset_checks.report_sigma(good_report(text=text))
 
 
 @pytest.mark.parametrize("verdict", ["PASS", "OPEN", "PARTIAL", "FAIL"])
 def test_offset_reads_any_judged_verdict(verdict):
     report = good_report()
     report["verdict"] = verdict
-    assert checks.report_sigma(report)[0] == pytest.approx(1.7654282637)
+    assert offset_checks.report_sigma(report)[0] == pytest.approx(1.7654282637)
 
 
 def test_offset_twice_listed_row_fails():
     report = good_report()
     items = report["checks"]["spec"]["items"]
     items.append(copy.deepcopy(items[0]))
-    with pytest.raises(checks.CheckError, match="2 rows comparator_offset_sigma"):
-        checks.report_sigma(report)
+    with pytest.raises(CheckError, match="2 rows comparator_offset_sigma"):
+        offset_checks.report_sigma(report)
 
 
 def test_offset_missing_sizing_fails(capsys):
     absent = CASES / "checks_sizing_absent.json"
-    assert checks.main(["offset", str(CASES / "checks_report_good.json"), "--sizing", str(absent)]) == 1
+    assert checks_command.main(["offset", str(CASES / "checks_report_good.json"), "--sizing", str(absent)]) == 1
     assert "sizing file" in capsys.readouterr().err
 
 
 def test_offset_command_prints_a_table(capsys):
-    assert checks.main(["offset", str(CASES / "checks_report_good.json"), "--sizing", str(SIZING)]) == 0
+    assert checks_command.main(["offset", str(CASES / "checks_report_good.json"), "--sizing", str(SIZING)]) == 0
     output = capsys.readouterr().out
     assert "meas/pred" in output.splitlines()[0]
     assert re.search(r"offset sigma, 40 samples\s+1\.765\s+2\.000\s+0\.88\s+pass", output)
@@ -163,48 +166,48 @@ CYCLES = range(2, 5)
     ["4.1e-09", "4.2e-09", "4.3e-09"],
 ])
 def test_delay_picks_the_greatest_cycle_in_either_order(delays):
-    parsed = checks.parse_delays(ngspice_output(delays), 0.6, PERIOD, CYCLES)
+    parsed = delay_checks.parse_delays(ngspice_output(delays), 0.6, PERIOD, CYCLES)
     assert parsed == [float(value) for value in delays]
-    assert checks.greatest_delay(parsed) == pytest.approx(4.3e-9)
+    assert delay_checks.greatest_delay(parsed) == pytest.approx(4.3e-9)
 
 
 def test_delay_takes_the_later_of_q_and_qb_in_either_order():
     output = ngspice_output(["3.1e-09", "4.5e-09", "3.3e-09"], ["4.0e-09", "3.5e-09", "3.3e-09"])
-    assert checks.parse_delays(output, 0.6, PERIOD, CYCLES) == [4.0e-9, 4.5e-9, 3.3e-9]
+    assert delay_checks.parse_delays(output, 0.6, PERIOD, CYCLES) == [4.0e-9, 4.5e-9, 3.3e-9]
 
 
 @pytest.mark.parametrize("measure", ["rise_3", "fall_3"])
 def test_delay_output_short_of_its_level_fails(measure):
     output = ngspice_output(["4.1e-09", "4.2e-09", "4.3e-09"]).replace(f"{measure} ", "other ")
-    with pytest.raises(checks.CheckError, match=f"{measure} failed or is missing"):
-        checks.parse_delays(output, 0.6, PERIOD, CYCLES)
+    with pytest.raises(CheckError, match=f"{measure} failed or is missing"):
+        delay_checks.parse_delays(output, 0.6, PERIOD, CYCLES)
 
 
 @pytest.mark.parametrize("value, settled", [("1.99e-08", True), ("2.0e-08", False), ("3.1e-08", False)])
 def test_delay_crossing_in_a_later_cycle_fails(value, settled):
     output = ngspice_output(["4.1e-09", "4.2e-09", "4.3e-09"], ["4.1e-09", value, "4.3e-09"])
     if settled:
-        assert checks.parse_delays(output, 0.6, PERIOD, CYCLES)[1] == float(value)
+        assert delay_checks.parse_delays(output, 0.6, PERIOD, CYCLES)[1] == float(value)
     else:
-        with pytest.raises(checks.CheckError, match="did not settle in cycle 3"):
-            checks.parse_delays(output, 0.6, PERIOD, CYCLES)
+        with pytest.raises(CheckError, match="did not settle in cycle 3"):
+            delay_checks.parse_delays(output, 0.6, PERIOD, CYCLES)
 
 
 def test_delay_unreset_outputs_fail():
     output = ngspice_output(["4.1e-09", "4.2e-09", "4.3e-09"], levels=[0.0, 1.27, 0.0])
-    with pytest.raises(checks.CheckError, match="not reset at clock edge 3"):
-        checks.parse_delays(output, 0.6, PERIOD, CYCLES)
+    with pytest.raises(CheckError, match="not reset at clock edge 3"):
+        delay_checks.parse_delays(output, 0.6, PERIOD, CYCLES)
 
 
 @pytest.mark.parametrize("value", ["nan", "failed", "-4.1e-09", "0"])
 def test_delay_bad_number_fails(value):
-    with pytest.raises(checks.CheckError, match="rise_2"):
-        checks.parse_delays(ngspice_output([value, "4.2e-09", "4.3e-09"]), 0.6, PERIOD, CYCLES)
+    with pytest.raises(CheckError, match="rise_2"):
+        delay_checks.parse_delays(ngspice_output([value, "4.2e-09", "4.3e-09"]), 0.6, PERIOD, CYCLES)
 
 
 def test_delay_no_cycle_fails():
-    with pytest.raises(checks.CheckError):
-        checks.greatest_delay([])
+    with pytest.raises(CheckError):
+        delay_checks.greatest_delay([])
 
 
 # DELAY CORNERS
@@ -212,7 +215,7 @@ def test_delay_no_cycle_fails():
 
 def test_delay_corners_add_the_skews_at_the_tt_clock():
     spec = load_spec(paths.SPEC)
-    corners = checks.delay_corners(spec)
+    corners = delay_checks.delay_corners(spec)
     assert [corner.name for corner in corners] == ["tt", "ss_cold", "ff_hot", "sf", "fs"]
     for corner in corners[3:]:
         assert (corner.process, corner.temperature_c, corner.clock_ceiling_mhz) == (corner.name, 27.0, 50.0)
@@ -222,7 +225,7 @@ def test_delay_corners_keep_a_skew_the_specification_names():
     spec = load_spec(paths.SPEC)
     own = Corner("sf", "sf", 85.0, 60.0)
     spec = dataclasses.replace(spec, corners=spec.corners + (own,))
-    corners = checks.delay_corners(spec)
+    corners = delay_checks.delay_corners(spec)
     assert [corner.name for corner in corners] == ["tt", "ss_cold", "ff_hot", "sf", "fs"]
     assert corners[3] == own
 
@@ -230,8 +233,8 @@ def test_delay_corners_keep_a_skew_the_specification_names():
 def test_delay_corners_need_the_tt_clock():
     spec = load_spec(paths.SPEC)
     spec = dataclasses.replace(spec, corners=(spec.corner("ss_cold"),))
-    with pytest.raises(checks.CheckError, match="no corner tt"):
-        checks.delay_corners(spec)
+    with pytest.raises(CheckError, match="no corner tt"):
+        delay_checks.delay_corners(spec)
 
 
 # DELAY DECISION
@@ -258,7 +261,7 @@ DELAYS = {
     (2.61, False),
 ])
 def test_delay_ratio_band(simulated, passed):
-    (row,) = checks.judge_delays({"tt": simulated}, PREDICTED, WIDE)
+    (row,) = delay_checks.judge_delays({"tt": simulated}, PREDICTED, WIDE)
     assert row.in_high_phase
     assert row.passed is passed
 
@@ -267,7 +270,7 @@ def test_delay_ratio_band(simulated, passed):
 def test_delay_band_catches_a_factor_of_two(corner):
     simulated, predicted = DELAYS[corner]
     for factor, passed in ((1.0, True), (2.0, False), (0.5, False)):
-        (row,) = checks.judge_delays({corner: simulated}, {corner: predicted * factor}, {corner: 100.0})
+        (row,) = delay_checks.judge_delays({corner: simulated}, {corner: predicted * factor}, {corner: 100.0})
         assert row.in_band is passed
 
 
@@ -277,15 +280,15 @@ def test_delay_band_catches_a_factor_of_two(corner):
     (3.99, False),
 ])
 def test_delay_half_high_phase(high_phase, passed):
-    (row,) = checks.judge_delays({"tt": 2.0}, PREDICTED, {"tt": high_phase})
+    (row,) = delay_checks.judge_delays({"tt": 2.0}, PREDICTED, {"tt": high_phase})
     assert row.in_band
     assert row.passed is passed
 
 
 def test_delay_table_names_each_failure():
-    rows = checks.judge_delays({"tt": 2.6, "ff_hot": 4.1, "sf": 3.0}, {"tt": 2.5, "ff_hot": 2.0, "sf": 2.8},
-                               {"tt": 10.0, "ff_hot": 7.143, "sf": 10.0})
-    table = checks.delay_table(rows, {"ss_cold": checks.CheckError("no decision")}).splitlines()
+    rows = delay_checks.judge_delays({"tt": 2.6, "ff_hot": 4.1, "sf": 3.0}, {"tt": 2.5, "ff_hot": 2.0, "sf": 2.8},
+                                     {"tt": 10.0, "ff_hot": 7.143, "sf": 10.0})
+    table = delay_checks.delay_table(rows, {"ss_cold": CheckError("no decision")}).splitlines()
     assert table[0].split()[:8] == ["corner", "clock", "MHz", "simulated", "ns", "predicted", "ns", "sim/pred"]
     assert table[1].split()[:5] == ["tt", "50.000", "2.600", "2.500", "1.04"] and table[1].endswith("pass")
     assert "ratio outside" in table[2] and "high phase" in table[2]
@@ -296,33 +299,35 @@ def test_delay_table_names_each_failure():
 
 
 def test_delay_prediction_must_cover_each_corner():
-    with pytest.raises(checks.CheckError, match="prediction.delay_ns.ss_cold is missing"):
-        checks.predicted_delays({"delay_ns": {"tt": 2.5}}, ["tt", "ss_cold"])
-    with pytest.raises(checks.CheckError, match="not a finite number"):
-        checks.predicted_delays({"delay_ns": {"tt": "2.5"}}, ["tt"])
+    with pytest.raises(CheckError, match="prediction.delay_ns.ss_cold is missing"):
+        delay_checks.predicted_delays({"delay_ns": {"tt": 2.5}}, ["tt", "ss_cold"])
+    with pytest.raises(CheckError, match="not a finite number"):
+        delay_checks.predicted_delays({"delay_ns": {"tt": "2.5"}}, ["tt"])
 
 
 def test_delay_deck_alternates_the_input():
     spec = load_spec(paths.SPEC)
     corner = spec.corner("ss_cold")
-    deck = checks.delay_deck(spec, corner, CASES / "absent.spice", "/kit/sky130A/libs.tech/combined/sky130.lib.spice")
+    deck = delay_checks.delay_deck(spec, corner, CASES / "absent.spice",
+                                   "/kit/sky130A/libs.tech/combined/sky130.lib.spice")
     assert "\n.lib /kit/sky130A/libs.tech/combined/sky130.lib.spice ss\n" in deck
     assert "\n.temp -40\n" in deck
     points = re.search(r"^VINP INP 0 PWL\((.*)\)$", deck, re.MULTILINE).group(1).split()
     levels = [float(value) for value in points[1::2]]
     signs = [round((level - spec.vref) / spec.decision_input) for level in levels[0::2]]
-    assert signs == [1 if cycle % 2 else -1 for cycle in range(1, checks.CYCLES + 1)]
+    assert signs == [1 if cycle % 2 else -1 for cycle in range(1, delay_checks.CYCLES + 1)]
     rises = re.findall(r"^meas tran rise_(\d+) .* RISE=\1 TARG v\((\w+)\) VAL=(\S+) TD=\S+ RISE=1$", deck, re.MULTILINE)
     falls = re.findall(r"^meas tran fall_(\d+) .* RISE=\1 TARG v\((\w+)\) VAL=(\S+) TD=\S+ FALL=1$", deck, re.MULTILINE)
-    cycles = range(checks.FIRST_MEASURED, checks.CYCLES + 1)
+    cycles = range(delay_checks.FIRST_MEASURED, delay_checks.CYCLES + 1)
     assert rises == [(str(cycle), "Q" if cycle % 2 else "QB", "1.08") for cycle in cycles]
     assert falls == [(str(cycle), "QB" if cycle % 2 else "Q", "0.12") for cycle in cycles]
 
 
 def test_delay_deck_runs_a_skew_at_the_tt_clock():
     spec = load_spec(paths.SPEC)
-    corner = checks.delay_corners(spec)[-1]
-    deck = checks.delay_deck(spec, corner, CASES / "absent.spice", "/kit/sky130A/libs.tech/combined/sky130.lib.spice")
+    corner = delay_checks.delay_corners(spec)[-1]
+    deck = delay_checks.delay_deck(spec, corner, CASES / "absent.spice",
+                                   "/kit/sky130A/libs.tech/combined/sky130.lib.spice")
     assert "\n.lib /kit/sky130A/libs.tech/combined/sky130.lib.spice fs\n" in deck
     assert "\n.temp 27\n" in deck
     pulse = re.search(r"^VCLK CLK 0 PULSE\((.*)\)$", deck, re.MULTILINE).group(1).split()
@@ -331,13 +336,13 @@ def test_delay_deck_runs_a_skew_at_the_tt_clock():
 
 def test_delay_missing_netlist_fails_without_simulating(capsys):
     absent = CASES / "checks_absent.spice"
-    assert checks.main(["delay", "--netlist", str(absent), "--sizing", str(SIZING)]) == 1
+    assert checks_command.main(["delay", "--netlist", str(absent), "--sizing", str(SIZING)]) == 1
     assert "checks_absent.spice is missing" in capsys.readouterr().err
 
 
 def test_delay_missing_sizing_fails(capsys):
     absent = CASES / "checks_sizing_absent.json"
-    assert checks.main(["delay", "--sizing", str(absent)]) == 1
+    assert checks_command.main(["delay", "--sizing", str(absent)]) == 1
     assert "sizing file" in capsys.readouterr().err
 
 
@@ -356,26 +361,26 @@ def supply_output(value="3.456795e-06", start="3.125000e-07", end="1.062500e-06"
 
 
 def test_supply_reads_the_average():
-    assert checks.parse_supply(supply_output(), WINDOW) == pytest.approx(3.456795e-6)
+    assert supply_checks.parse_supply(supply_output(), WINDOW) == pytest.approx(3.456795e-6)
 
 
 def test_supply_failed_measure_fails():
     output = "Error: measure  supply  avg(TRIG) : no such vector as 'vdd_current'\n" \
              " meas tran supply avg vdd_current from=3.125000e-07 to=1.062500e-06 failed!\n"
-    with pytest.raises(checks.CheckError, match="measure supply failed or is missing"):
-        checks.parse_supply(output, WINDOW)
+    with pytest.raises(CheckError, match="measure supply failed or is missing"):
+        supply_checks.parse_supply(output, WINDOW)
 
 
 @pytest.mark.parametrize("value", ["failed", "nan", "inf"])
 def test_supply_non_number_fails(value):
-    with pytest.raises(checks.CheckError, match="measure supply is not"):
-        checks.parse_supply(supply_output(value), WINDOW)
+    with pytest.raises(CheckError, match="measure supply is not"):
+        supply_checks.parse_supply(supply_output(value), WINDOW)
 
 
 @pytest.mark.parametrize("value", ["0.000000e+00", "-3.456795e-06"])
 def test_supply_current_into_vdd_fails(value):
-    with pytest.raises(checks.CheckError, match="not a current drawn from VDD"):
-        checks.parse_supply(supply_output(value), WINDOW)
+    with pytest.raises(CheckError, match="not a current drawn from VDD"):
+        supply_checks.parse_supply(supply_output(value), WINDOW)
 
 
 @pytest.mark.parametrize("start, end", [
@@ -384,29 +389,30 @@ def test_supply_current_into_vdd_fails(value):
     ("3.125000e-07", "garbled"),
 ])
 def test_supply_clipped_window_fails(start, end):
-    with pytest.raises(checks.CheckError, match="whole periods|window"):
-        checks.parse_supply(supply_output(start=start, end=end), WINDOW)
+    with pytest.raises(CheckError, match="whole periods|window"):
+        supply_checks.parse_supply(supply_output(start=start, end=end), WINDOW)
 
 
 def test_supply_deck_averages_whole_periods_after_two_cycles():
     spec = load_spec(paths.SPEC)
-    for figure, hertz in checks.supply_clocks(spec).items():
-        deck = checks.supply_deck(spec, hertz, CASES / "absent.spice", "/kit/sky130A/libs.tech/combined/sky130.lib.spice")
+    for figure, hertz in supply_checks.supply_clocks(spec).items():
+        deck = supply_checks.supply_deck(spec, hertz, CASES / "absent.spice",
+                                         "/kit/sky130A/libs.tech/combined/sky130.lib.spice")
         assert "\n.lib /kit/sky130A/libs.tech/combined/sky130.lib.spice tt\n" in deck
         assert "\n.temp 27\n" in deck
         pulse = re.search(r"^VCLK CLK 0 PULSE\((.*)\)$", deck, re.MULTILINE).group(1).split()
         first_edge, rise, period = float(pulse[2]), float(pulse[3]), float(pulse[6])
-        assert period == pytest.approx(1 / hertz) and rise == checks.SUPPLY_EDGE_S
+        assert period == pytest.approx(1 / hertz) and rise == supply_checks.SUPPLY_EDGE_S
         start, end = (float(value) for value in
                       re.search(r"^meas tran supply AVG vdd_current FROM=(\S+) TO=(\S+)$", deck, re.MULTILINE).groups())
-        assert (start - first_edge) / period == pytest.approx(checks.SKIPPED_CYCLES)
-        assert (end - start) / period == pytest.approx(checks.CYCLES - checks.SKIPPED_CYCLES)
+        assert (start - first_edge) / period == pytest.approx(supply_checks.SKIPPED_CYCLES)
+        assert (end - start) / period == pytest.approx(delay_checks.CYCLES - supply_checks.SKIPPED_CYCLES)
         stop = float(re.search(r"^tran \S+ (\S+)$", deck, re.MULTILINE).group(1))
         assert stop >= end
         points = re.search(r"^VINP INP 0 PWL\((.*)\)$", deck, re.MULTILINE).group(1).split()
         levels = [float(value) for value in points[1::2]]
         signs = [round((level - spec.vref) / spec.decision_input) for level in levels[0::2]]
-        assert signs == [1 if cycle % 2 else -1 for cycle in range(1, checks.CYCLES + 1)]
+        assert signs == [1 if cycle % 2 else -1 for cycle in range(1, delay_checks.CYCLES + 1)]
 
 
 # SUPPLY DECISION
@@ -426,23 +432,23 @@ SUPPLIES = [(2.763, 2.90), (16.205, 18.12), (3.519, 2.90), (20.629, 18.12)]
     (2.91, False),
 ])
 def test_supply_ratio_band(simulated, passed):
-    (row,) = checks.judge_supplies({"supply_ua_steady": simulated}, {"supply_ua_steady": 2.0}, CLOCKS)
+    (row,) = supply_checks.judge_supplies({"supply_ua_steady": simulated}, {"supply_ua_steady": 2.0}, CLOCKS)
     assert row.passed is passed
 
 
 @pytest.mark.parametrize("simulated, predicted", SUPPLIES)
 def test_supply_band_catches_a_factor_of_two(simulated, predicted):
     for factor, passed in ((1.0, True), (2.0, False), (0.5, False)):
-        (row,) = checks.judge_supplies({"supply_ua_steady": simulated}, {"supply_ua_steady": predicted * factor},
-                                       CLOCKS)
+        (row,) = supply_checks.judge_supplies({"supply_ua_steady": simulated},
+                                              {"supply_ua_steady": predicted * factor}, CLOCKS)
         assert row.passed is passed
 
 
 def test_supply_table_names_each_failure():
     clocks = {"supply_ua_steady": 8e6, "supply_ua_ceiling_tt": 50e6}
-    rows = checks.judge_supplies({"supply_ua_steady": 2.0}, {"supply_ua_steady": 1.45}, clocks)
-    table = checks.supply_table(rows, {"supply_ua_ceiling_tt": checks.CheckError("measure supply failed")},
-                                clocks).splitlines()
+    rows = supply_checks.judge_supplies({"supply_ua_steady": 2.0}, {"supply_ua_steady": 1.45}, clocks)
+    table = supply_checks.supply_table(rows, {"supply_ua_ceiling_tt": CheckError("measure supply failed")},
+                                       clocks).splitlines()
     assert "sim/pred" in table[0]
     assert table[1].split()[:5] == ["supply_ua_steady", "8.000", "2.000", "1.450", "1.38"]
     assert table[1].endswith("pass")
@@ -456,23 +462,24 @@ def test_supply_table_names_each_failure():
     ({"supply_ua_steady": 0.0, "supply_ua_ceiling_tt": 8.44}, "prediction.supply_ua_steady is not positive"),
 ])
 def test_supply_prediction_must_hold_each_figure(predicted, words):
-    with pytest.raises(checks.CheckError, match=re.escape(words)):
-        checks.predicted_supplies(predicted, ["supply_ua_steady", "supply_ua_ceiling_tt"])
+    with pytest.raises(CheckError, match=re.escape(words)):
+        supply_checks.predicted_supplies(predicted, ["supply_ua_steady", "supply_ua_ceiling_tt"])
 
 
 def test_supply_missing_sizing_figure_fails_without_simulating(capsys):
-    assert checks.main(["supply", "--sizing", str(SIZING), "--netlist", str(CASES / "checks_absent.spice")]) == 1
+    assert checks_command.main(["supply", "--sizing", str(SIZING), "--netlist",
+                                str(CASES / "checks_absent.spice")]) == 1
     assert "prediction.supply_ua_steady is missing" in capsys.readouterr().err
 
 
 def test_supply_missing_sizing_fails(capsys):
-    assert checks.main(["supply", "--sizing", str(CASES / "checks_sizing_absent.json")]) == 1
+    assert checks_command.main(["supply", "--sizing", str(CASES / "checks_sizing_absent.json")]) == 1
     assert "sizing file" in capsys.readouterr().err
 
 
 def test_supply_missing_netlist_fails_without_simulating(capsys):
     absent = CASES / "checks_absent.spice"
-    assert checks.main(["supply", "--netlist", str(absent), "--sizing", str(SUPPLY_SIZING)]) == 1
+    assert checks_command.main(["supply", "--netlist", str(absent), "--sizing", str(SUPPLY_SIZING)]) == 1
     assert "checks_absent.spice is missing" in capsys.readouterr().err
 
 
@@ -486,7 +493,7 @@ INVERTER_LOAD_F = 1e-12
 
 def test_supply_check_measures_the_charge_per_cycle_times_the_clock():
     vdd = load_spec(paths.SPEC).vin
-    rows, errors, clocks = checks.check_supply(sizing=SUPPLY_SIZING, netlist=INVERTER, timeout=REAL_RUN_LIMIT_S)
+    rows, errors, clocks = supply_checks.check_supply(sizing=SUPPLY_SIZING, netlist=INVERTER, timeout=REAL_RUN_LIMIT_S)
     assert not errors
     assert [row.figure for row in rows] == list(clocks)
     for row in rows:
@@ -499,7 +506,7 @@ def test_supply_check_simulates_both_clocks_in_time():
         subprocess.run([sys.executable, "-m", "athwart_sizer", "views"], cwd=NETLIST.parents[2], check=True,
                        capture_output=True, text=True)
     start = time.monotonic()
-    rows, errors, clocks = checks.check_supply(sizing=SUPPLY_SIZING, netlist=NETLIST, timeout=REAL_RUN_LIMIT_S)
+    rows, errors, clocks = supply_checks.check_supply(sizing=SUPPLY_SIZING, netlist=NETLIST, timeout=REAL_RUN_LIMIT_S)
     elapsed = time.monotonic() - start
     assert not errors
     assert elapsed < REAL_RUN_LIMIT_S

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from athwart_sizer import checks, decision, paths
-from athwart_sizer.checks import CheckError
+from athwart_sizer import paths
+from athwart_sizer.checks import common, decision
+from athwart_sizer.checks.common import CheckError
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -276,7 +277,7 @@ def test_unknown_setup_direction_is_refused():
 
 
 def test_crossing_corners_take_the_ceiling_of_their_process():
-    spec = checks.load_specification(paths.SPEC)
+    spec = common.load_specification(paths.SPEC)
     corners = {corner.name: corner for corner in decision.crossing_corners(spec)}
     assert corners["ss_hot"].low_phase_s == decision.low_phase_s(spec, "ss_cold")
     assert corners["ff_hot_low_vin"].low_phase_s == decision.low_phase_s(spec, "ff_hot")

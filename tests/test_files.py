@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from athwart_sizer import __main__ as command
-from athwart_sizer import benches, checks, sizing_file
+from athwart_sizer import benches, sizing_file
+from athwart_sizer.checks import command as checks_command
 from athwart_sizer.sizing_file import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,8 +75,8 @@ def other_spec(text):
 def test_steps_refuse_a_sizing_of_another_specification(project, change, capsys):
     spec = other_spec(change(Path("specs/dldo.toml").read_text()))
     assert benches.main([spec]) == 1
-    assert checks.main(["delay", "--spec", spec, "--netlist", "absent.spice"]) == 1
-    assert checks.main(["supply", "--spec", spec, "--netlist", "absent.spice"]) == 1
+    assert checks_command.main(["delay", "--spec", spec, "--netlist", "absent.spice"]) == 1
+    assert checks_command.main(["supply", "--spec", spec, "--netlist", "absent.spice"]) == 1
     errors = capsys.readouterr().err.splitlines()
     assert len(errors) == 3
     for error in errors:

@@ -6,7 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from athwart_sizer import benches, checks, equations, ring_checks
+from athwart_sizer import benches, equations
+from athwart_sizer.checks import command as checks_command, common, ring as ring_checks
+from athwart_sizer.checks.common import CheckError
+from athwart_sizer.simulate import run_ngspice
 from athwart_sizer.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,9 +31,9 @@ def case(name):
 def simulate(name, corner="tt"):
     spec = load_spec(SPEC)
     netlist = case(name)
-    ports = checks.subcircuit(netlist, "ring_clock", benches.RING_PORTS, ("N5", "N6"))
+    ports = common.subcircuit(netlist, "ring_clock", benches.RING_PORTS, ("N5", "N6"))
     deck = ring_checks.ring_deck(spec, spec.corner(corner), netlist, ports, 0.88, *LOAD)
-    return ring_checks.parse_ring(checks.run_ngspice(deck, prefix="test_ring_"))
+    return ring_checks.parse_ring(run_ngspice(deck, prefix="test_ring_"))
 
 
 @pytest.fixture(scope="module")
@@ -256,14 +259,14 @@ def test_prediction_is_read_by_corner():
 ])
 def test_bad_prediction_fails_naming_it(tmp_path, change, words):
     document = json.loads(write_sizing(tmp_path, change).read_text())
-    with pytest.raises(checks.CheckError, match=words.replace(".", r"\.").replace("(", r"\(")):
+    with pytest.raises(CheckError, match=words.replace(".", r"\.").replace("(", r"\(")):
         ring_checks.ring_prediction(document, ring_checks.CORNERS)
 
 
 def test_sizing_file_without_the_ring_prediction_fails(capsys):
     arguments = ["ring", "--spec", SPEC, "--sizing", CASES / "sense_checks_sizing.json", "--netlist",
                  case("pull_down_strong"), "--decisions", DECISIONS]
-    assert checks.main([str(argument) for argument in arguments]) == 1
+    assert checks_command.main([str(argument) for argument in arguments]) == 1
     assert "prediction.ring_clock is missing" in capsys.readouterr().err
 
 
@@ -283,7 +286,7 @@ def test_decision_table_is_read_by_corner():
 def test_bad_decision_table_fails_naming_it(tmp_path, text, words):
     path = tmp_path / "decision.csv"
     path.write_text(text)
-    with pytest.raises(checks.CheckError, match=words):
+    with pytest.raises(CheckError, match=words):
         ring_checks.read_decisions(path, ring_checks.CORNERS)
 
 
@@ -291,7 +294,7 @@ def test_absent_decision_table_fails_naming_the_file(tmp_path, capsys):
     absent = tmp_path / "decision.csv"
     arguments = ["ring", "--spec", SPEC, "--sizing", SIZING, "--netlist", case("pull_down_strong"),
                  "--decisions", absent]
-    assert checks.main([str(argument) for argument in arguments]) == 1
+    assert checks_command.main([str(argument) for argument in arguments]) == 1
     error = capsys.readouterr().err
     assert f"decision table {absent} is missing" in error and len(error.strip().splitlines()) == 1
 
@@ -306,19 +309,19 @@ def test_bad_netlist_fails_naming_it(tmp_path, name, words, capsys):
         netlist = tmp_path / "ring.spice"
         netlist.write_text(case("stopped").read_text().replace("RN6 N6 VSS", "RN7 N7 VSS"))
     arguments = ["ring", "--spec", SPEC, "--sizing", SIZING, "--netlist", netlist, "--decisions", DECISIONS]
-    assert checks.main([str(argument) for argument in arguments]) == 1
+    assert checks_command.main([str(argument) for argument in arguments]) == 1
     assert words in capsys.readouterr().err
 
 
 def test_output_missing_a_figure_fails():
     output = "\n".join(f"{name} = 1.0" for name in benches.RING_FIGURES if name != "duty")
-    with pytest.raises(checks.CheckError, match="measure duty failed or is missing"):
+    with pytest.raises(CheckError, match="measure duty failed or is missing"):
         ring_checks.parse_ring(output)
 
 
 def test_garbled_figure_fails():
     output = "\n".join(f"{name} = {'nan' if name == 'high_ns' else '1.0'}" for name in benches.RING_FIGURES)
-    with pytest.raises(checks.CheckError, match="high_ns"):
+    with pytest.raises(CheckError, match="high_ns"):
         ring_checks.parse_ring(output)
 
 

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from athwart_sizer import benches, checks, paths
+from athwart_sizer import benches, paths
+from athwart_sizer.checks import ceiling as ceiling_checks, command as checks_command
+from athwart_sizer.checks.common import CheckError
 from athwart_sizer.spec import load_spec
 
 CASES = Path(__file__).parent / "cases"
@@ -15,7 +17,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def run_main(*arguments):
-    return checks.main([str(argument) for argument in arguments])
+    return checks_command.main([str(argument) for argument in arguments])
 
 
 # PREDICTION
@@ -23,7 +25,7 @@ def run_main(*arguments):
 
 def test_ceilings_are_read_by_corner():
     document = json.loads(SIZING.read_text())
-    assert checks.ring_ceilings(document, CORNERS) == {"tt": 50.0, "ss_cold": 29.0, "ff_hot": 70.0}
+    assert ceiling_checks.ring_ceilings(document, CORNERS) == {"tt": 50.0, "ss_cold": 29.0, "ff_hot": 70.0}
 
 
 @pytest.mark.parametrize("change, words", [
@@ -38,8 +40,8 @@ def test_ceilings_are_read_by_corner():
 def test_ceilings_missing_or_garbled_fail(change, words):
     document = json.loads(SIZING.read_text())
     change(document["prediction"])
-    with pytest.raises(checks.CheckError, match=re.escape(words)):
-        checks.ring_ceilings(document, CORNERS)
+    with pytest.raises(CheckError, match=re.escape(words)):
+        ceiling_checks.ring_ceilings(document, CORNERS)
 
 
 def test_command_without_ring_prediction_fails_naming_the_key(capsys):
@@ -66,19 +68,19 @@ def test_command_with_missing_netlist_fails(capsys):
 
 @pytest.mark.parametrize("ceiling_mhz, hold", [(8, 2), (29, 4), (50, 6), (70, 8)])
 def test_hold_for_the_placeholder_ceilings(ceiling_mhz, hold):
-    assert checks.ceiling_hold(8e6, ceiling_mhz * 1e6) == hold
+    assert ceiling_checks.ceiling_hold(8e6, ceiling_mhz * 1e6) == hold
 
 
 # four cycles let a level stand 3.5 ceiling periods, the steady bench's 93.75 ns up to 37.33 MHz
 @pytest.mark.parametrize("ceiling_mhz, hold", [(37.33, 4), (37.34, 5)])
 def test_hold_just_past_a_step(ceiling_mhz, hold):
-    assert checks.ceiling_hold(8e6, ceiling_mhz * 1e6) == hold
+    assert ceiling_checks.ceiling_hold(8e6, ceiling_mhz * 1e6) == hold
 
 
 def test_hold_past_its_limit_fails():
-    assert checks.ceiling_hold(8e6, 250e6) == 24
-    with pytest.raises(checks.CheckError, match="more than 24 cycles"):
-        checks.ceiling_hold(8e6, 251e6)
+    assert ceiling_checks.ceiling_hold(8e6, 250e6) == 24
+    with pytest.raises(CheckError, match="more than 24 cycles"):
+        ceiling_checks.ceiling_hold(8e6, 251e6)
 
 
 # TRIP DECK
@@ -87,8 +89,8 @@ def test_hold_past_its_limit_fails():
 def deck_lines(clock_hz, hold, corner="ff_hot"):
     spec = load_spec(paths.SPEC)
     ports = ["VSS", "VDD", "CLK", "VOUT", "VREF", "QB", "Q"]
-    return checks.trip_deck(spec, spec.corner(corner), CASES / "absent.spice", LIBRARY, ports, 0.88, clock_hz,
-                            hold).splitlines()
+    return ceiling_checks.trip_deck(spec, spec.corner(corner), CASES / "absent.spice", LIBRARY, ports, 0.88, clock_hz,
+                                    hold).splitlines()
 
 
 def clock_of(lines):
@@ -132,8 +134,8 @@ def test_trip_deck_at_the_ceiling_holds_each_level(clock_hz, hold):
 
 
 def test_trip_deck_refuses_a_bench_without_its_clock():
-    with pytest.raises(checks.CheckError, match="0 lines beginning 'VCLK'"):
-        checks.replace_line("title\nVDD VDD 0 1.2\n", "VCLK ", "VCLK CLK 0 0")
+    with pytest.raises(CheckError, match="0 lines beginning 'VCLK'"):
+        ceiling_checks.replace_line("title\nVDD VDD 0 1.2\n", "VCLK ", "VCLK CLK 0 0")
 
 
 # TRIP FIGURES
@@ -147,7 +149,8 @@ TRIP_OUTPUT = "\n".join([
 
 
 def test_trip_output_is_read():
-    assert checks.parse_trip(TRIP_OUTPUT, "the ceiling") == checks.TripFigures(-0.215385, 0.034615, -0.215385)
+    figures = ceiling_checks.TripFigures(-0.215385, 0.034615, -0.215385)
+    assert ceiling_checks.parse_trip(TRIP_OUTPUT, "the ceiling") == figures
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -158,8 +161,8 @@ def test_trip_output_is_read():
     ("vout_error_mv = -2.153850000e-01", "vout_error_mv = 3.4615000000e-02", "not the farther"),
 ])
 def test_trip_output_bad_fails(old, new, words):
-    with pytest.raises(checks.CheckError, match=re.escape(words)):
-        checks.parse_trip(TRIP_OUTPUT.replace(old, new), "the ceiling")
+    with pytest.raises(CheckError, match=re.escape(words)):
+        ceiling_checks.parse_trip(TRIP_OUTPUT.replace(old, new), "the ceiling")
 
 
 # the below pass at the end of its 3.1 mV range about the middle one, the above pass 2 mV from the below one
@@ -171,50 +174,50 @@ def test_trip_output_at_a_range_end_is_undecided(old, new, words):
     output = TRIP_OUTPUT.replace(old, new)
     if "1.784615" in new:
         output = output.replace("vout_error_mv = -2.153850000e-01", "vout_error_mv = 1.784615e+00")
-    figures = checks.parse_trip(output, "the ceiling")
+    figures = ceiling_checks.parse_trip(output, "the ceiling")
     assert figures.undecided.startswith(words)
     result = row(figures)
     assert not result.passed
-    assert checks.ceiling_verdict(result).startswith(words)
+    assert ceiling_checks.ceiling_verdict(result).startswith(words)
 
 
 def test_trip_output_just_inside_a_range_is_decided():
-    figures = checks.parse_trip(TRIP_OUTPUT.replace("middle_mv = 1.700000000e+00", "middle_mv = 2.8846e+00"),
-                                "the ceiling")
+    figures = ceiling_checks.parse_trip(TRIP_OUTPUT.replace("middle_mv = 1.700000000e+00", "middle_mv = 2.8846e+00"),
+                                        "the ceiling")
     assert figures.below_mv == pytest.approx(-0.215385) and not figures.undecided
 
 
 # SHIFT, KICK AND FOLLOW
 
-STEADY = checks.TripFigures(-2.0, -2.5, -2.5)
+STEADY = ceiling_checks.TripFigures(-2.0, -2.5, -2.5)
 
 
 def row(ceiling=None, kick=50.0, split=1.0, up=12.0, down=12.0):
-    return checks.CeilingRow("tt", 50.0, 6, STEADY, ceiling or checks.TripFigures(-1.0, -1.5, -1.5), kick, split,
-                             up, down, 267.1, 3.0, 93.75)
+    return ceiling_checks.CeilingRow("tt", 50.0, 6, STEADY, ceiling or ceiling_checks.TripFigures(-1.0, -1.5, -1.5),
+                                     kick, split, up, down, 267.1, 3.0, 93.75)
 
 
 @pytest.mark.parametrize("ceiling, shift", [
-    (checks.TripFigures(0.5, -2.0, 0.5), 3.0),
-    (checks.TripFigures(-2.5, 0.5, 0.5), 3.0),
-    (checks.TripFigures(-1.0, -5.0, -5.0), -2.5),
-    (checks.TripFigures(-5.0, -1.0, -5.0), -3.0),
+    (ceiling_checks.TripFigures(0.5, -2.0, 0.5), 3.0),
+    (ceiling_checks.TripFigures(-2.5, 0.5, 0.5), 3.0),
+    (ceiling_checks.TripFigures(-1.0, -5.0, -5.0), -2.5),
+    (ceiling_checks.TripFigures(-5.0, -1.0, -5.0), -3.0),
     # the figure changes sides of the steady approaches
-    (checks.TripFigures(-0.5, 1.0, 1.0), 3.5),
+    (ceiling_checks.TripFigures(-0.5, 1.0, 1.0), 3.5),
 ])
 def test_shift_takes_the_greatest_move_in_either_order(ceiling, shift):
-    assert checks.greatest_shift(STEADY, ceiling) == pytest.approx(shift)
+    assert ceiling_checks.greatest_shift(STEADY, ceiling) == pytest.approx(shift)
 
 
 def test_shift_on_a_tie_takes_the_trip_from_below():
-    assert checks.greatest_shift(STEADY, checks.TripFigures(-1.0, -3.5, -3.5)) == pytest.approx(1.0)
+    assert ceiling_checks.greatest_shift(STEADY, ceiling_checks.TripFigures(-1.0, -3.5, -3.5)) == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("shift, held", [
     (2.999, True), (3.0, False), (3.001, False), (-2.999, True), (-3.0, False), (-3.001, False),
 ])
 def test_trip_shift_limit(shift, held):
-    ceiling = checks.TripFigures(STEADY.below_mv + shift, STEADY.above_mv, STEADY.error_mv)
+    ceiling = ceiling_checks.TripFigures(STEADY.below_mv + shift, STEADY.above_mv, STEADY.error_mv)
     assert row(ceiling).trip_held is held
 
 
@@ -238,8 +241,8 @@ def test_follow_bound_takes_the_slower_step(up, down, held):
 
 
 def test_table_names_each_failure():
-    rows = [row(), row(ceiling=checks.TripFigures(1.5, -1.5, 1.5), kick=300.0, up=95.0)]
-    table = checks.ceiling_table(rows, {"ff_hot": checks.CheckError("ngspice exited with 1")}).splitlines()
+    rows = [row(), row(ceiling=ceiling_checks.TripFigures(1.5, -1.5, 1.5), kick=300.0, up=95.0)]
+    table = ceiling_checks.ceiling_table(rows, {"ff_hot": CheckError("ngspice exited with 1")}).splitlines()
     assert table[0].split()[:3] == ["corner", "MHz", "hold"]
     assert table[1].split()[:8] == ["tt", "50.0", "6", "-2.000", "-2.500", "-1.000", "-1.500", "1.000"]
     assert table[1].endswith("pass")

@@ -8,7 +8,10 @@ from pathlib import Path
 import pytest
 from scipy import stats
 
-from athwart_sizer import checks, paths
+from athwart_sizer import paths
+from athwart_sizer.checks import (command as checks_command, common, kick as kick_checks, ladder as ladder_checks,
+                                  offset as offset_checks, trip as trip_checks)
+from athwart_sizer.checks.common import CheckError
 from athwart_sizer.spec import load_spec
 
 CASES = Path(__file__).parent / "cases"
@@ -21,7 +24,7 @@ def case(name):
 
 
 def run_main(*arguments):
-    return checks.main([str(argument) for argument in arguments])
+    return checks_command.main([str(argument) for argument in arguments])
 
 
 # GENERATED CASES
@@ -39,7 +42,7 @@ def test_cases_equal_what_their_generator_writes(tmp_path):
 
 
 def ladder(name):
-    return checks.check_ladder(sizing=SIZING, netlist=case(f"{name}.spice"))
+    return ladder_checks.check_ladder(sizing=SIZING, netlist=case(f"{name}.spice"))
 
 
 def test_ladder_with_the_right_taps_passes():
@@ -72,7 +75,7 @@ def test_ladder_one_unit_short_fails():
     (-1.001, False), (-1.0, False), (-0.999, True), (0.999, True), (1.0, False), (1.001, False),
 ])
 def test_ladder_tap_tolerance(error_mv, passed):
-    assert checks.TapRow("VFB", 0.88 + error_mv * 1e-3, 0.88).passed is passed
+    assert ladder_checks.TapRow("VFB", 0.88 + error_mv * 1e-3, 0.88).passed is passed
 
 
 @pytest.mark.parametrize("name, words", [
@@ -93,21 +96,21 @@ def test_ladder_missing_tap_names_it(capsys):
 
 def test_ladder_output_missing_a_tap_fails():
     output = "tap_vh = 9.044e-01\ntap_vfb = 8.800e-01\n"
-    with pytest.raises(checks.CheckError, match="measure tap_vl failed or is missing"):
-        checks.parse_taps(output)
+    with pytest.raises(CheckError, match="measure tap_vl failed or is missing"):
+        ladder_checks.parse_taps(output)
 
 
 def test_ladder_prediction_must_hold_each_tap():
-    with pytest.raises(checks.CheckError, match="prediction.ladder.taps_v.VL is missing"):
-        checks.predicted_taps({"ladder": {"taps_v": {"VH": 0.9, "VFB": 0.88}}})
+    with pytest.raises(CheckError, match="prediction.ladder.taps_v.VL is missing"):
+        ladder_checks.predicted_taps({"ladder": {"taps_v": {"VH": 0.9, "VFB": 0.88}}})
 
 
 def test_ladder_deck_drives_the_ports_in_the_netlist_order(tmp_path):
     netlist = tmp_path / "ladder.spice"
     netlist.write_text(".subckt ladder VSS VL VFB\n+ VH VOUT\nR1 VOUT VSS 1k\n.ends\n")
-    ports = checks.subcircuit(netlist, "ladder", checks.LADDER_PORTS)
+    ports = common.subcircuit(netlist, "ladder", ladder_checks.LADDER_PORTS)
     spec = load_spec(paths.SPEC)
-    deck = checks.ladder_deck(spec, spec.corner("tt"), netlist, LIBRARY, ports)
+    deck = ladder_checks.ladder_deck(spec, spec.corner("tt"), netlist, LIBRARY, ports)
     assert f"\n.lib {LIBRARY} tt\n" in deck
     assert "\nVOUT VOUT 0 1.1\n" in deck
     assert "\nXDUT VSS VL VFB VH VOUT ladder\n" in deck
@@ -116,12 +119,13 @@ def test_ladder_deck_drives_the_ports_in_the_netlist_order(tmp_path):
 def test_ladder_extra_port_fails(tmp_path):
     netlist = tmp_path / "ladder.spice"
     netlist.write_text(".subckt ladder VOUT VH VFB VL VSS VTEST\n.ends\n")
-    with pytest.raises(checks.CheckError, match="port VTEST that the check does not drive"):
-        checks.subcircuit(netlist, "ladder", checks.LADDER_PORTS)
+    with pytest.raises(CheckError, match="port VTEST that the check does not drive"):
+        common.subcircuit(netlist, "ladder", ladder_checks.LADDER_PORTS)
 
 
 def test_ladder_table_names_each_failure():
-    table = checks.ladder_table([checks.TapRow("VH", 0.9, 0.90444), checks.TapRow("VFB", 0.88005, 0.88)])
+    table = ladder_checks.ladder_table([ladder_checks.TapRow("VH", 0.9, 0.90444),
+                                        ladder_checks.TapRow("VFB", 0.88005, 0.88)])
     lines = table.splitlines()
     assert lines[1].split()[:4] == ["VH", "0.90000", "0.90444", "-4.440"] and "off by 1 mV" in lines[1]
     assert lines[2].endswith("pass")
@@ -131,7 +135,7 @@ def test_ladder_table_names_each_failure():
 
 
 def trip(name):
-    return checks.check_trip(case(f"trip_{name}") / "report.json", SIZING)
+    return trip_checks.check_trip(case(f"trip_{name}") / "report.json", SIZING)
 
 
 def test_trip_good_report_passes():
@@ -153,7 +157,7 @@ def test_trip_outside_the_band_fails(name, ratio):
     (1.749, False), (1.75, False), (1.751, True), (3.499, True), (3.5, False), (3.501, False),
 ])
 def test_trip_band_limits(sigma, passed):
-    assert checks.SigmaResult(sigma, 2.5, 40, checks.TRIP_SIGMA_RATIO).passed is passed
+    assert offset_checks.SigmaResult(sigma, 2.5, 40, trip_checks.TRIP_SIGMA_RATIO).passed is passed
 
 
 # A 40-sample sigma lies within 0.78 to 1.22 of the true one for 95 % of seeds.
@@ -163,10 +167,10 @@ def test_trip_band_catches_a_factor_of_two_over_the_sample_spread():
     low, high = (float((stats.chi2.ppf(share, 39) / 39) ** 0.5) for share in (0.025, 0.975))
     assert (round(low, 2), round(high, 2)) == (0.78, 1.22)
     for spread in (low, 1.0, high):
-        assert checks.SigmaResult(2.5 * spread, 2.5, 40, checks.TRIP_SIGMA_RATIO).passed
-        assert not checks.SigmaResult(2.5 * spread, 5.0, 40, checks.TRIP_SIGMA_RATIO).passed
-        assert not checks.SigmaResult(2.5 * spread, 1.25, 40, checks.TRIP_SIGMA_RATIO).passed
-    assert checks.SigmaResult(2.5 * high, 5.0, 40).passed
+        assert offset_checks.SigmaResult(2.5 * spread, 2.5, 40, trip_checks.TRIP_SIGMA_RATIO).passed
+        assert not offset_checks.SigmaResult(2.5 * spread, 5.0, 40, trip_checks.TRIP_SIGMA_RATIO).passed
+        assert not offset_checks.SigmaResult(2.5 * spread, 1.25, 40, trip_checks.TRIP_SIGMA_RATIO).passed
+    assert offset_checks.SigmaResult(2.5 * high, 5.0, 40).passed
 
 
 @pytest.mark.parametrize("name, words", [
@@ -202,7 +206,7 @@ def test_trip_command_prints_a_table(capsys):
 
 # KICK SEARCH PARSING
 
-UP, DOWN = checks.search_offsets()
+UP, DOWN = kick_checks.search_offsets()
 
 
 def crossing(values, index):
@@ -217,7 +221,7 @@ def crossing(values, index):
 def test_trip_point_from_both_ways(up_index, down_index, trip_mv, dead_band_mv):
     rising = crossing(UP, up_index)
     falling = [not low for low in crossing(DOWN, down_index)]
-    trip, dead_band = checks.trip_point(1.1, rising, falling)
+    trip, dead_band = kick_checks.trip_point(1.1, rising, falling)
     assert (trip - 1.1) * 1e3 == pytest.approx(trip_mv)
     assert dead_band * 1e3 == pytest.approx(dead_band_mv)
 
@@ -225,7 +229,7 @@ def test_trip_point_from_both_ways(up_index, down_index, trip_mv, dead_band_mv):
 def test_trip_point_takes_the_last_change_of_a_toggling_search():
     rising = [False, False, True, False, False, True, True, True, True]
     falling = [True, True, True, True, False, True, False, False, False]
-    trip, dead_band = checks.trip_point(1.1, rising, falling)
+    trip, dead_band = kick_checks.trip_point(1.1, rising, falling)
     assert (trip - 1.1) * 1e3 == pytest.approx(-1.0)
     assert dead_band * 1e3 == pytest.approx(4.0)
 
@@ -237,13 +241,13 @@ def test_trip_point_takes_the_last_change_of_a_toggling_search():
     ([False] * 4 + [True] * 5, [True] * 9, "more than 8 mV below"),
 ])
 def test_trip_point_outside_the_search_fails(rising, falling, words):
-    with pytest.raises(checks.NoTripPoint, match=words):
-        checks.trip_point(1.1, rising, falling)
+    with pytest.raises(kick_checks.NoTripPoint, match=words):
+        kick_checks.trip_point(1.1, rising, falling)
 
 
 def search_output(kicks=(0.041, 0.043, 0.042), rises=(0.003, 0.003, 0.003), decisions=None, drop=None):
     lines = ["estimate = 1.099940e+00"]
-    for edge, kick, rise in zip(checks.KICK_EDGES, kicks, rises):
+    for edge, kick, rise in zip(kick_checks.KICK_EDGES, kicks, rises):
         lines += [f"vfb_before_{edge}        =  8.82e-01",
                   f"vfb_high_{edge}          =  {0.882 + rise:.6e} at=  3.1e-07",
                   f"vfb_low_{edge}           =  {0.882 - kick:.6e} at=  3.1e-07",
@@ -257,7 +261,7 @@ def search_output(kicks=(0.041, 0.043, 0.042), rises=(0.003, 0.003, 0.003), deci
 
 @pytest.mark.parametrize("kicks", [(0.041, 0.043, 0.042), (0.043, 0.042, 0.041)])
 def test_search_takes_the_greatest_kick_in_either_order(kicks):
-    kick, split, estimate, rising, falling = checks.parse_search(search_output(kicks), 1.2)
+    kick, split, estimate, rising, falling = kick_checks.parse_search(search_output(kicks), 1.2)
     assert kick == pytest.approx(0.043)
     assert split == pytest.approx(0.0008)
     assert estimate == pytest.approx(1.09994)
@@ -265,7 +269,7 @@ def test_search_takes_the_greatest_kick_in_either_order(kicks):
 
 
 def test_search_takes_a_rise_greater_than_the_fall():
-    kick = checks.parse_search(search_output(kicks=(0.01, 0.01, 0.01), rises=(0.002, 0.03, 0.004)), 1.2)[0]
+    kick = kick_checks.parse_search(search_output(kicks=(0.01, 0.01, 0.01), rises=(0.002, 0.03, 0.004)), 1.2)[0]
     assert kick == pytest.approx(0.03)
 
 
@@ -276,26 +280,26 @@ def test_search_takes_a_rise_greater_than_the_fall():
     ("decision_11", "measure decision_11 failed or is missing"),
 ])
 def test_search_log_missing_a_figure_fails(drop, words):
-    with pytest.raises(checks.CheckError, match=words):
-        checks.parse_search(search_output(drop=drop), 1.2)
+    with pytest.raises(CheckError, match=words):
+        kick_checks.parse_search(search_output(drop=drop), 1.2)
 
 
 def test_search_deck_holds_the_estimate_then_steps_both_ways():
     spec = load_spec(paths.SPEC)
-    values = checks.search_values(spec, spec.corner("ff_hot"), CASES / "absent.spice", LIBRARY,
-                                  list(checks.SENSE_PORTS), 0.88)
+    values = kick_checks.search_values(spec, spec.corner("ff_hot"), CASES / "absent.spice", LIBRARY,
+                                       list(kick_checks.SENSE_PORTS), 0.88)
     period = 1 / spec.steady_clock_hz
-    start = checks.first_search_edge()
+    start = kick_checks.first_search_edge()
     points = values["stair_points"]
     for edge, offset in enumerate([0.0] * start + UP + DOWN):
         time, level = points[2 * edge]
         assert level == pytest.approx(offset)
         if edge:
-            assert time == pytest.approx(values["first_edge"] + (edge - 0.5) * period + checks.KICK_EDGE_S)
+            assert time == pytest.approx(values["first_edge"] + (edge - 0.5) * period + kick_checks.KICK_EDGE_S)
     for index, time in values["decisions"]:
-        assert (time - values["first_edge"]) / period == pytest.approx(start + index + checks.DECISION_READ)
-    deck = checks.search_deck(spec, spec.corner("ff_hot"), CASES / "absent.spice", LIBRARY,
-                              list(checks.SENSE_PORTS), 0.88)
+        assert (time - values["first_edge"]) / period == pytest.approx(start + index + kick_checks.DECISION_READ)
+    deck = kick_checks.search_deck(spec, spec.corner("ff_hot"), CASES / "absent.spice", LIBRARY,
+                                   list(kick_checks.SENSE_PORTS), 0.88)
     # ff_hot's low resistors and capacitors, as signoff loads them
     assert "\n.temp 85\n" in deck and "res_low__cap_low" in deck and "res_typical__cap_typical" not in deck
     assert "\nVREF VREF 0 0.88\n" in deck
@@ -314,7 +318,7 @@ FOLLOW_OUTPUT = "\n".join([
 
 
 def test_follow_reads_both_steps():
-    assert checks.parse_follow(FOLLOW_OUTPUT, 1.2) == (6.296387e-08, 6.300479e-08)
+    assert kick_checks.parse_follow(FOLLOW_OUTPUT, 1.2) == (6.296387e-08, 6.300479e-08)
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -324,30 +328,30 @@ def test_follow_reads_both_steps():
     ("follow_up           =  6.296387e-08", "follow_up           =  -1.0e-09", "not a positive time"),
 ])
 def test_follow_bad_log_fails(old, new, words):
-    with pytest.raises(checks.CheckError, match=words):
-        checks.parse_follow(FOLLOW_OUTPUT.replace(old, new), 1.2)
+    with pytest.raises(CheckError, match=words):
+        kick_checks.parse_follow(FOLLOW_OUTPUT.replace(old, new), 1.2)
 
 
 def test_follow_deck_steps_the_lead_before_an_edge():
     spec = load_spec(paths.SPEC)
-    values = checks.follow_values(spec, spec.corner("tt"), CASES / "absent.spice", LIBRARY,
-                                  list(checks.SENSE_PORTS), 0.88, 1.1, 60e-9)
+    values = kick_checks.follow_values(spec, spec.corner("tt"), CASES / "absent.spice", LIBRARY,
+                                       list(kick_checks.SENSE_PORTS), 0.88, 1.1, 60e-9)
     period = 1 / spec.steady_clock_hz
     for time in (values["up_time"], values["down_time"]):
         edge = round((time + 60e-9 - values["first_edge"]) / period)
         assert values["first_edge"] + edge * period - time == pytest.approx(60e-9)
     levels = [level for _, level in values["vout_points"]]
     assert levels == pytest.approx([1.095, 1.095, 1.105, 1.105, 1.095])
-    assert values["stop_time"] > values["down_time"] + checks.FOLLOW_CYCLES * period - 60e-9
+    assert values["stop_time"] > values["down_time"] + kick_checks.FOLLOW_CYCLES * period - 60e-9
 
 
 # KICK DECISION
 
-PREDICTION = checks.SensePrediction(0.88, {"tt": 40.0, "ss_cold": 40.0, "ff_hot": 40.0}, 80.0, 60.0, 80.0)
+PREDICTION = kick_checks.SensePrediction(0.88, {"tt": 40.0, "ss_cold": 40.0, "ff_hot": 40.0}, 80.0, 60.0, 80.0)
 
 
 def row(corner="tt", kick=40.0, follow_up=63.0, follow_down=63.0, **more):
-    return checks.SenseRow(corner, kick, 0.8, PREDICTION, 1.099, 0.0, follow_up, follow_down, **more)
+    return kick_checks.SenseRow(corner, kick, 0.8, PREDICTION, 1.099, 0.0, follow_up, follow_down, **more)
 
 
 @pytest.mark.parametrize("kick, in_band", [
@@ -361,8 +365,8 @@ def test_kick_ratio_band_at_tt(kick, in_band):
 # stand-in at tt, simulated and predicted kick in mV
 @pytest.mark.parametrize("factor, passed", [(1.0, True), (2.0, False), (0.5, False)])
 def test_kick_band_catches_a_factor_of_two(factor, passed):
-    prediction = checks.SensePrediction(0.88, {"tt": 40.0 * factor}, 80.0, 60.0, 80.0)
-    assert checks.SenseRow("tt", 41.272, 0.859, prediction).in_band is passed
+    prediction = kick_checks.SensePrediction(0.88, {"tt": 40.0 * factor}, 80.0, 60.0, 80.0)
+    assert kick_checks.SenseRow("tt", 41.272, 0.859, prediction).in_band is passed
 
 
 @pytest.mark.parametrize("kick, held", [(79.9, True), (80.0, False), (80.1, False)])
@@ -378,15 +382,15 @@ def test_follow_bound_takes_the_slower_step(up, down, held):
 
 
 def test_kick_row_without_a_trip_point_fails():
-    missing = checks.SenseRow("tt", 40.0, 0.8, PREDICTION, no_trip="Q was still low")
+    missing = kick_checks.SenseRow("tt", 40.0, 0.8, PREDICTION, no_trip="Q was still low")
     assert not missing.passed and not missing.follow_held
-    assert checks.kick_verdict(missing) == "Q was still low"
+    assert kick_checks.kick_verdict(missing) == "Q was still low"
 
 
 def test_kick_table_names_each_failure():
     rows = [row(), row(corner="ss_cold", kick=90.0, follow_up=190.0),
-            checks.SenseRow("ff_hot", 120.0, 91.4, PREDICTION, no_trip="Q was still low at 1.1079 V")]
-    table = checks.kick_table(rows, {"tt": checks.CheckError("ngspice exited with 1")}, PREDICTION).splitlines()
+            kick_checks.SenseRow("ff_hot", 120.0, 91.4, PREDICTION, no_trip="Q was still low at 1.1079 V")]
+    table = kick_checks.kick_table(rows, {"tt": CheckError("ngspice exited with 1")}, PREDICTION).splitlines()
     assert table[0].split()[:4] == ["corner", "kick", "mV", "predicted"]
     assert table[1].split()[:5] == ["tt", "40.000", "40.000", "1.00", "0.800"] and table[1].endswith("pass")
     assert table[2].endswith("kick over its bound, follow over its bound")
@@ -404,15 +408,15 @@ def test_kick_table_names_each_failure():
 def test_kick_prediction_must_hold_each_figure(change, words):
     document = json.loads(SIZING.read_text())
     change(document["prediction"]["sense"])
-    with pytest.raises(checks.CheckError, match=re.escape(words)):
-        checks.sense_prediction(document, ["tt", "ss_cold", "ff_hot"], 125.0)
+    with pytest.raises(CheckError, match=re.escape(words)):
+        kick_checks.sense_prediction(document, ["tt", "ss_cold", "ff_hot"], 125.0)
 
 
 def test_kick_prediction_needs_vref():
     document = json.loads(SIZING.read_text())
     del document["vref_v"]
-    with pytest.raises(checks.CheckError, match="vref_v is missing"):
-        checks.sense_prediction(document, ["tt"], 125.0)
+    with pytest.raises(CheckError, match="vref_v is missing"):
+        kick_checks.sense_prediction(document, ["tt"], 125.0)
 
 
 @pytest.mark.parametrize("name, words", [
@@ -449,12 +453,12 @@ STAND_INS = {
 def stand_in_rows():
     """Row of each stand-in and corner, two ngspice runs at a time"""
     def simulate(variant, corner):
-        rows, errors, _ = checks.check_kick(sizing=SIZING, netlist=case(f"{variant}.spice"), jobs=1,
-                                            corners=(corner,))
+        rows, errors, _ = kick_checks.check_kick(sizing=SIZING, netlist=case(f"{variant}.spice"), jobs=1,
+                                                 corners=(corner,))
         assert not errors, errors
         return rows[0]
 
-    with ThreadPoolExecutor(max_workers=checks.KICK_JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=kick_checks.KICK_JOBS) as pool:
         futures = {key: pool.submit(simulate, *key) for key in sorted(STAND_INS)}
         return {key: future.result() for key, future in futures.items()}
 
@@ -462,7 +466,7 @@ def stand_in_rows():
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_kick_stand_in_passes(stand_in_rows, corner):
     result = stand_in_rows[("stand_in", corner)]
-    assert result.passed, checks.kick_verdict(result)
+    assert result.passed, kick_checks.kick_verdict(result)
     assert abs(result.trip_v - 1.1) < 2e-3
 
 

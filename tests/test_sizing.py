@@ -14,10 +14,11 @@ from pathlib import Path
 
 import pytest
 
-from athwart_sizer import benches, checks, devices, estimates, layout, paths, sizing, sizing_file, views
-from athwart_sizer.cells import double_tail
-from athwart_sizer.sizing_file import SizingError
+from athwart_sizer import benches, devices, estimates, layout, paths, sizing, sizing_file, views
 from athwart_sizer.benches import render_offset
+from athwart_sizer.cells import double_tail
+from athwart_sizer.checks import command as checks_command, common
+from athwart_sizer.sizing_file import SizingError
 from athwart_sizer.spec import load_spec, spec_from_dict
 from athwart_sizer.tables import Tables, interpolate
 
@@ -512,13 +513,13 @@ def readers_refuse(capsys, words):
     with pytest.raises(SizingError, match=words):
         sizing_file.load_sizing("design/sizing.json")
     with pytest.raises(SizingError, match=words):
-        checks.prediction(Path("design/sizing.json"))
+        common.prediction(Path("design/sizing.json"))
     assert views.main(["--out", "build"]) == 1
     assert devices.main(["--out", "build/devices"]) == 1
     assert layout.main(["--devices", "build/devices", "--out", "build/gds"]) == 1
     assert benches.main(["specs/dldo.toml"]) == 1
-    assert checks.main(["delay", "--spec", "specs/dldo.toml"]) == 1
-    assert checks.main(["supply", "--spec", "specs/dldo.toml"]) == 1
+    assert checks_command.main(["delay", "--spec", "specs/dldo.toml"]) == 1
+    assert checks_command.main(["supply", "--spec", "specs/dldo.toml"]) == 1
     errors = capsys.readouterr().err.splitlines()
     assert len(errors) == 6 and all(re.search(words, line) and "run make size" in line for line in errors)
     assert not Path("build").exists()
@@ -542,7 +543,7 @@ def test_size_killed_between_the_writes_is_refused_until_the_next(project, monke
     readers_refuse(capsys, "design/sizing_report.md describes another sizing file than design/sizing.json")
     assert sizing.main(["specs/dldo.toml"]) == 0
     assert sizing_file.load_sizing("design/sizing.json")
-    assert checks.prediction(Path("design/sizing.json"))
+    assert common.prediction(Path("design/sizing.json"))
     assert not list(Path("design").glob("*.partial"))
 
 

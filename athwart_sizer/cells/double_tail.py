@@ -3,7 +3,7 @@ import math
 import scipy.optimize
 
 from athwart_sizer import equations, placement
-from athwart_sizer.checks import DELAY_RATIO, RAIL_MARGIN, SKEW_CLOCK_CORNER, CheckError, delay_corners
+from athwart_sizer.checks.delay import DELAY_RATIO, RAIL_MARGIN, SKEW_CLOCK_CORNER, CheckError, delay_corners
 from athwart_sizer.estimates import (SHORT, TOLERANCE, SizingError, ceil_to, drain_cap, gate_cap,
                                      triode_current)
 from athwart_sizer.spec import RANGES

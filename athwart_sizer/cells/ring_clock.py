@@ -413,8 +413,8 @@ def size(spec, tables, sized):
     refuse_tables(spec, tables)
     comparator = sized[double_tail.NAME]
     # imported here, because the decision table's reader leans on the checks, which lean on the cells
-    from athwart_sizer import decision as decision_table
-    from athwart_sizer.checks import CheckError
+    from athwart_sizer.checks import decision as decision_table
+    from athwart_sizer.checks.common import CheckError
     try:
         decision = decision_table.read_table(paths.DECISION, names(spec))
     except CheckError as error:

@@ -5,16 +5,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwart_sizer import benches, equations, paths, sizing_file
-from athwart_sizer.checks import (CheckError, finite, load_specification, member, read_text, run_all,
-                                  sizing_document, subcircuit, within)
-from athwart_sizer.simulate import corner_header, run_ngspice, single_measure
+from athwart_sizer.checks.common import (CheckError, finite, load_specification, member, read_text, run_all,
+                                         sizing_document, subcircuit, within)
+from athwart_sizer.simulate import RUN_TIMEOUT_S, corner_header, run_ngspice, single_measure
 
 RING_CELL = "ring_clock"
 NETLIST = paths.EXTRACTED / "ring_clock.spice"
 DECISION = paths.DESIGN / "decision.csv"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 JOBS = 3
-RUN_TIMEOUT_S = 300
 
 # BANDS
 # measured over equation (6), each excluding a factor of 2 either way

@@ -8,9 +8,11 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwart_sizer import checks, crossings, paths, simulate, sizing_file, technology
-from athwart_sizer.checks import CheckError
-from athwart_sizer.simulate import echoed, measured_value, measures, model_header, run_ngspice
+from athwart_sizer import crossings, paths, simulate, sizing_file, technology
+from athwart_sizer.checks.common import (CheckError, bench_inputs, environment, load_specification, member, positive,
+                                         read_text, run_all, settling_time, within)
+from athwart_sizer.checks.delay import RAIL_MARGIN
+from athwart_sizer.simulate import RUN_TIMEOUT_S, echoed, measured_value, measures, model_header, run_ngspice
 
 TABLE = paths.DESIGN / "decision.csv"
 NETLIST = paths.EXTRACTED / "main_comparator.spice"
@@ -45,7 +47,6 @@ INPUTS_V = (LARGE_V, SMALL_V, TINY_V)
 HIGH_SHARES = {LARGE_V: 2.0, SMALL_V: 6.0, TINY_V: 12.0}
 # the half period of an earlier probe at ss -40 C
 PROBE_DELAY_S = 8.6e-9
-RAIL_MARGIN = checks.RAIL_MARGIN
 
 # SETUP
 SETUP_RESET_END_S = 1e-9
@@ -66,7 +67,6 @@ TABLE_RATIO = (0.9, 1.1)  # measured over committed
 SETUP_TOLERANCE_NS = 0.05
 
 # RUNS
-RUN_TIMEOUT_S = 300
 JOBS = 3
 SPEC_CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -125,7 +125,7 @@ class Row:
     @property
     def regenerates(self):
         ratio = self.regeneration_ratio
-        return ratio is not None and checks.within(ratio, REGENERATION_RATIO)
+        return ratio is not None and within(ratio, REGENERATION_RATIO)
 
     def values(self):
         return {column: getattr(self, column) for column in COLUMNS}
@@ -178,7 +178,7 @@ def cell_library():
 
 def cell_text(library, cells=CELLS):
     """Subcircuits of the named hd cells, so ngspice parses only those"""
-    text = checks.read_text(library, "cell netlist")
+    text = read_text(library, "cell netlist")
     found = []
     for cell in cells:
         match = re.search(rf"^\.subckt sky130_fd_sc_hd__{re.escape(cell)} .*?^\.ends", text, re.S | re.M | re.I)
@@ -250,7 +250,7 @@ def trip_values(spec, corner, netlist):
 
 
 def trip_deck(spec, corner, netlist):
-    return checks.environment().get_template("decision_trip.sp.j2").render(**trip_values(spec, corner, netlist))
+    return environment().get_template("decision_trip.sp.j2").render(**trip_values(spec, corner, netlist))
 
 
 def parse_trip(output, vdd, iterations=TRIP_ITERATIONS, span=TRIP_SPAN_V):
@@ -304,7 +304,7 @@ def decision_values(spec, corner, netlist, cells, buffer, trips, step_v):
 
 def decision_deck(spec, corner, netlist, cells, buffer, trips, step_v):
     values = decision_values(spec, corner, netlist, cells, buffer, trips, step_v)
-    return checks.environment().get_template("decision_time.sp.j2").render(**values)
+    return environment().get_template("decision_time.sp.j2").render(**values)
 
 
 @dataclass(frozen=True)
@@ -322,8 +322,8 @@ def parse_decision(output, vdd, high_s, cycles=(2, 4)):
         level = measured_value(levels, "level", cycle)
         if level >= vdd / 2:
             raise CheckError(f"OUTP and OUTN were not reset at clock edge {cycle} (the higher is at {level:.3f} V)")
-        later = max(checks.settling_time(rising, "rise", cycle, high_s),
-                    checks.settling_time(falling, "fall", cycle, high_s))
+        later = max(settling_time(rising, "rise", cycle, high_s),
+                    settling_time(falling, "fall", cycle, high_s))
         times.append(later)
         outputs.append((measured_value(positive, "outp", cycle), measured_value(negative, "outn", cycle)))
     return Decision(max(times), tuple(outputs))
@@ -374,7 +374,7 @@ def setup_values(corner, cells, buffer, direction):
 
 
 def setup_deck(corner, cells, buffer, direction):
-    return checks.environment().get_template("decision_setup.sp.j2").render(
+    return environment().get_template("decision_setup.sp.j2").render(
         **setup_values(corner, cells, buffer, direction))
 
 
@@ -439,7 +439,7 @@ def measure_corner(spec, corner, netlist, cells, buffer=BUFFER, timeout=RUN_TIME
              for step_v in inputs}
     tasks.update({direction: (lambda direction=direction: simulate_setup(corner, cells, buffer, direction, timeout))
                   for direction in DIRECTIONS})
-    results = checks.run_all(tasks, 1)
+    results = run_all(tasks, 1)
     undecided = results.get(TINY_V) if isinstance(results.get(TINY_V), CheckError) else None
     for name, result in results.items():
         if isinstance(result, CheckError) and name != TINY_V:
@@ -466,13 +466,13 @@ def with_cells(task):
 def measure_corners(spec, corners, netlist=NETLIST, buffer=BUFFER, jobs=JOBS, timeout=RUN_TIMEOUT_S,
                     inputs=INPUTS_V):
     """Row, probes and undecided run, or CheckError, by corner"""
-    checks.bench_inputs(netlist)
+    bench_inputs(netlist)
 
     def run(cells):
         tasks = {corner.name: (lambda corner=corner: measure_corner(spec, corner, netlist, cells, buffer, timeout,
                                                                     inputs))
                  for corner in corners}
-        return checks.run_all(tasks, jobs)
+        return run_all(tasks, jobs)
 
     return with_cells(run)
 
@@ -502,7 +502,7 @@ def write_table(path, rows, command=COMMAND):
 
 def read_table(path=TABLE, corners=SPEC_CORNERS):
     """Figures by corner and column, refused when the file, a corner, a column or a value is missing or garbled"""
-    text = checks.read_text(path, "decision table")
+    text = read_text(path, "decision table")
     if not text.startswith("# "):
         raise CheckError(f"decision table {path} does not name its generator on its first line")
     lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if not line.startswith("#")]
@@ -559,10 +559,10 @@ def high_phases(sizing, spec_path, corners):
         document = sizing_file.check_specification(sizing, spec_path)
     except sizing_file.SizingError as error:
         raise CheckError(str(error)) from None
-    predicted = checks.member(document, "prediction", str(sizing))
-    ring = checks.member(predicted, "ring_clock", "prediction")
-    high = checks.member(ring, "high_ns", "prediction.ring_clock")
-    return {corner: checks.positive(high, corner, "prediction.ring_clock.high_ns") for corner in corners}
+    predicted = member(document, "prediction", str(sizing))
+    ring = member(predicted, "ring_clock", "prediction")
+    high = member(ring, "high_ns", "prediction.ring_clock")
+    return {corner: positive(high, corner, "prediction.ring_clock.high_ns") for corner in corners}
 
 
 @dataclass(frozen=True)
@@ -577,7 +577,7 @@ class CheckRow:
     @property
     def matches(self):
         for column in ("decision_ns", "decision_small_ns", "tau_ns"):
-            if not checks.within(self.ratio(column), TABLE_RATIO):
+            if not within(self.ratio(column), TABLE_RATIO):
                 return False
         return abs(self.measured.setup_ns - self.committed["setup_ns"]) < SETUP_TOLERANCE_NS
 
@@ -601,7 +601,7 @@ def judge(rows, table, high_ns):
 def check_decision(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=NETLIST, table_path=TABLE, jobs=JOBS,
                    timeout=RUN_TIMEOUT_S):
     """Rows of the measured corners, and the errors of the others"""
-    spec = checks.load_specification(spec_path)
+    spec = load_specification(spec_path)
     table = read_table(table_path)
     high_ns = high_phases(sizing, spec_path, SPEC_CORNERS)
     results = measure_corners(spec, specification_corners(spec), netlist, jobs=jobs, timeout=timeout,
@@ -656,7 +656,7 @@ def optional(value, width, digits):
 
 def write(spec_path=paths.SPEC, netlist=NETLIST, table_path=TABLE, configuration=CROSSINGS, jobs=JOBS,
           with_crossings=True, timeout=RUN_TIMEOUT_S):
-    spec = checks.load_specification(spec_path)
+    spec = load_specification(spec_path)
     corners = specification_corners(spec)
     if with_crossings:
         corners += crossing_corners(spec, configuration)
