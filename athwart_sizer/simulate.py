@@ -44,6 +44,23 @@ CORNERS = (
 )
 
 
+# FILES
+
+
+def read_text(path, what):
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise SimulationError(f"{what} {path} is missing") from None
+    except OSError as error:
+        raise SimulationError(f"{what} {path} cannot be read ({error.strerror})") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise SimulationError(f"{what} {path} is not UTF-8 text (byte {error.start})") from None
+
+
 # MODEL HEADER
 
 

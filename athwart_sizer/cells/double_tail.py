@@ -3,10 +3,9 @@ import math
 import scipy.optimize
 
 from athwart_sizer import equations, placement
-from athwart_sizer.checks.delay import DELAY_RATIO, RAIL_MARGIN, SKEW_CLOCK_CORNER, CheckError, delay_corners
 from athwart_sizer.estimates import (SHORT, TOLERANCE, SizingError, ceil_to, drain_cap, gate_cap,
                                      triode_current)
-from athwart_sizer.spec import RANGES
+from athwart_sizer.spec import RANGES, Corner
 from athwart_sizer.technology import MINIMUM_WIDTH
 from athwart_sizer.topology import device
 
@@ -24,7 +23,14 @@ DELAY_MARGIN = 0.5  # of the clock's high phase
 
 # The prediction must leave room for its own error, which the delay check
 # bounds by the upper end of its band against simulation.
-DELAY_MODEL_ERROR = DELAY_RATIO[1]
+DELAY_MODEL_ERROR = 1.3
+RAIL_MARGIN = 0.1  # of VDD, Q and QB settled
+
+# SKEWS
+# not corners of the specification, so they run at the tt ceiling clock
+SKEWS = ("sf", "fs")
+SKEW_TEMPERATURE_C = 27.0
+SKEW_CLOCK_CORNER = "tt"
 
 # The latch pfets stay at the smallest drive. Their pull-up fights MN5 and
 # MN6, so a wider or longer pfet raises its share of the offset although its
@@ -338,13 +344,20 @@ def supply_current(spec, tables, sizes, clock_hz):
     return sum(supply_charge(spec, tables, sizes).values()) * clock_hz
 
 
+def delay_corners(spec):
+    """Specification's corners, then the skews"""
+    try:
+        ceiling = spec.corner(SKEW_CLOCK_CORNER).clock_ceiling_mhz
+    except KeyError:
+        raise SizingError(f"the specification has no corner {SKEW_CLOCK_CORNER}") from None
+    names = {corner.name for corner in spec.corners}
+    skews = tuple(Corner(name, name, SKEW_TEMPERATURE_C, ceiling) for name in SKEWS if name not in names)
+    return tuple(spec.corners) + skews
+
+
 def high_phases(spec):
     """High phase of the ceiling clock in s, by checked corner"""
-    try:
-        corners = delay_corners(spec)
-    except CheckError as error:
-        raise SizingError(str(error)) from None
-    return {corner.name: 0.5e-6 / corner.clock_ceiling_mhz for corner in corners}
+    return {corner.name: 0.5e-6 / corner.clock_ceiling_mhz for corner in delay_corners(spec)}
 
 
 # SET-RESET LATCH

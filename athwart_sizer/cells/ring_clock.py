@@ -4,12 +4,13 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from athwart_sizer import equations, paths, placement
+from athwart_sizer import decision_table, equations, paths, placement
 from athwart_sizer.cells import double_tail
 from athwart_sizer.devices import units_of
 from athwart_sizer.estimates import SHORT, SizingError, drain_cap, gate_cap, triode_current
 from athwart_sizer.placement import (LayoutError, Painter, TRACK_OVERHANG, TRACK_PITCH, TRACK_WIDTH,
                                      VIA1_PAD_LONG, VIA1_PAD_SHORT, snap)
+from athwart_sizer.simulate import SimulationError
 from athwart_sizer.technology import LI, MET1, NWELL, PSDM
 from athwart_sizer.topology import device
 
@@ -412,12 +413,9 @@ def refuse_tables(spec, tables):
 def size(spec, tables, sized):
     refuse_tables(spec, tables)
     comparator = sized[double_tail.NAME]
-    # imported here, because the decision table's reader leans on the checks, which lean on the cells
-    from athwart_sizer.checks import decision as decision_table
-    from athwart_sizer.checks.common import CheckError
     try:
         decision = decision_table.read_table(paths.DECISION, names(spec))
-    except CheckError as error:
+    except SimulationError as error:
         raise SizingError(f"corner: {error}") from None
     load = clock_load(spec, tables, comparator["sizes"])
     comparator_supply = comparator["prediction"]["supply_ua_steady"]

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from athwart_sizer import paths, sizing_file, templating
-from athwart_sizer.simulate import SimulationError, kit_library, measured_value
+from athwart_sizer.simulate import SimulationError, kit_library, measured_value, read_text
 from athwart_sizer.spec import SpecError, load_spec
 
 STEPS_PER_PERIOD = 2000  # in every bench
@@ -19,20 +19,6 @@ CheckError = SimulationError
 
 def environment():
     return templating.environment(trim_blocks=True, lstrip_blocks=True)
-
-
-def read_text(path, what):
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise CheckError(f"{what} {path} is missing") from None
-    except OSError as error:
-        raise CheckError(f"{what} {path} cannot be read ({error.strerror})") from None
-    try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        raise CheckError(f"{what} {path} is not UTF-8 text (byte {error.start})") from None
 
 
 def read_json(path, what):

@@ -9,12 +9,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwart_sizer import crossings, paths, simulate, sizing_file, technology
+from athwart_sizer.cells.double_tail import RAIL_MARGIN
+from athwart_sizer.decision_table import COLUMNS, SPEC_CORNERS, UNDECIDED, read_table
 from athwart_sizer.checks.common import (CheckError, bench_inputs, environment, load_specification, member, positive,
                                          read_text, run_all, settling_time, within)
-from athwart_sizer.checks.delay import RAIL_MARGIN
 from athwart_sizer.simulate import RUN_TIMEOUT_S, echoed, measured_value, measures, model_header, run_ngspice
 
-TABLE = paths.DESIGN / "decision.csv"
+TABLE = paths.DECISION
 NETLIST = paths.EXTRACTED / "main_comparator.spice"
 CROSSINGS = Path("signoff/crossings.toml")
 COMMAND = "python -m athwart_sizer checks decision --write"
@@ -68,15 +69,6 @@ SETUP_TOLERANCE_NS = 0.05
 
 # RUNS
 JOBS = 3
-SPEC_CORNERS = ("tt", "ss_cold", "ff_hot")
-
-# TABLE
-COLUMNS = ("corner", "vdd_v", "buffer", "load", "trip_fall_mv", "trip_rise_mv", "decision_ns",
-           "decision_small_ns", "decision_tiny_ns", "tau_ns", "regeneration_ratio", "setup_ns")
-TEXT_COLUMNS = ("corner", "buffer", "load")
-# the 10 uV input may stay undecided within its high phase
-OPTIONAL_COLUMNS = ("decision_tiny_ns", "regeneration_ratio")
-UNDECIDED = "undecided"
 # the check leaves out the 10 uV input, the longest run
 CHECK_INPUTS_V = (LARGE_V, SMALL_V)
 
@@ -498,56 +490,6 @@ def table_text(rows, command=COMMAND):
 
 def write_table(path, rows, command=COMMAND):
     Path(path).write_text(table_text(rows, command))
-
-
-def read_table(path=TABLE, corners=SPEC_CORNERS):
-    """Figures by corner and column, refused when the file, a corner, a column or a value is missing or garbled"""
-    text = read_text(path, "decision table")
-    if not text.startswith("# "):
-        raise CheckError(f"decision table {path} does not name its generator on its first line")
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if not line.startswith("#")]
-    if not lines:
-        raise CheckError(f"decision table {path} has no header")
-    names = next(csv.reader([lines[0][1]]))
-    for column in COLUMNS:
-        if column not in names:
-            raise CheckError(f"decision table {path} has no column {column}")
-    table = {}
-    for number, line in lines[1:]:
-        if not line.strip():
-            continue
-        fields = next(csv.reader([line]))
-        if len(fields) != len(names):
-            raise CheckError(f"decision table {path} line {number} has {len(fields)} fields, not {len(names)}")
-        row = dict(zip(names, fields))
-        corner = row["corner"]
-        if not corner:
-            raise CheckError(f"decision table {path} line {number} names no corner")
-        if corner in table:
-            raise CheckError(f"decision table {path} lists corner {corner} twice")
-        figures = {}
-        for column in COLUMNS:
-            if column in TEXT_COLUMNS:
-                if not row[column]:
-                    raise CheckError(f"decision table {path}, corner {corner}: {column} is empty")
-                figures[column] = row[column]
-                continue
-            if column in OPTIONAL_COLUMNS and row[column] == UNDECIDED:
-                figures[column] = None
-                continue
-            try:
-                value = float(row[column])
-            except ValueError:
-                raise CheckError(f"decision table {path}, corner {corner}: {column} is not a number: "
-                                 f"{row[column]!r}") from None
-            if not math.isfinite(value):
-                raise CheckError(f"decision table {path}, corner {corner}: {column} is not finite: {row[column]!r}")
-            figures[column] = value
-        table[corner] = figures
-    for corner in corners:
-        if corner not in table:
-            raise CheckError(f"decision table {path} has no corner {corner}")
-    return table
 
 
 # CHECK

@@ -2,39 +2,31 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwart_sizer import paths
+from athwart_sizer.cells import double_tail
+from athwart_sizer.cells.double_tail import DELAY_MODEL_ERROR, RAIL_MARGIN, SKEW_CLOCK_CORNER, SKEWS
 from athwart_sizer.checks.common import (STEPS_PER_PERIOD, CheckError, bench_inputs, environment, finite, member,
                                          positive_figures, prediction, run_all, settling_time, within)
+from athwart_sizer.estimates import SizingError
 from athwart_sizer.simulate import RUN_TIMEOUT_S, measured_value, measures, run_ngspice
-from athwart_sizer.spec import Corner, SpecError, load_spec
+from athwart_sizer.spec import SpecError, load_spec
 
 NETLIST = paths.netlist("main_comparator")
 
 # BAND
-DELAY_RATIO = (0.75, 1.3)  # simulated delay over predicted
+DELAY_RATIO = (0.75, DELAY_MODEL_ERROR)  # simulated delay over predicted
 HIGH_PHASE_SHARE = 0.5
 
 # BENCH
 CYCLES = 8
 FIRST_MEASURED = 2
 JOBS = 3
-RAIL_MARGIN = 0.1  # of VDD, Q and QB settled
-
-# SKEWS
-# not corners of the specification, so they run at the tt ceiling clock
-SKEWS = ("sf", "fs")
-SKEW_TEMPERATURE_C = 27.0
-SKEW_CLOCK_CORNER = "tt"
 
 
 def delay_corners(spec):
-    """Specification's corners, then the skews"""
     try:
-        ceiling = spec.corner(SKEW_CLOCK_CORNER).clock_ceiling_mhz
-    except KeyError:
-        raise CheckError(f"the specification has no corner {SKEW_CLOCK_CORNER}") from None
-    names = {corner.name for corner in spec.corners}
-    skews = tuple(Corner(name, name, SKEW_TEMPERATURE_C, ceiling) for name in SKEWS if name not in names)
-    return tuple(spec.corners) + skews
+        return double_tail.delay_corners(spec)
+    except SizingError as error:
+        raise CheckError(str(error)) from None
 
 
 def high_phase_s(corner):

@@ -2,9 +2,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwart_sizer import paths
+from athwart_sizer.cells.double_tail import RAIL_MARGIN
 from athwart_sizer.checks.common import (STEPS_PER_PERIOD, CheckError, environment, load_specification, member,
                                          positive, positive_figures, run_all, sizing_document, subcircuit, within)
-from athwart_sizer.checks.delay import RAIL_MARGIN
 from athwart_sizer.simulate import (RUN_TIMEOUT_S, corner_header, kit_library, measured_value, measures, run_ngspice,
                                     single_measure)
 

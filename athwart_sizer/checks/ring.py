@@ -11,7 +11,7 @@ from athwart_sizer.simulate import RUN_TIMEOUT_S, corner_header, run_ngspice, si
 
 RING_CELL = "ring_clock"
 NETLIST = paths.EXTRACTED / "ring_clock.spice"
-DECISION = paths.DESIGN / "decision.csv"
+DECISION = paths.DECISION
 CORNERS = ("tt", "ss_cold", "ff_hot")
 JOBS = 3
 
