@@ -650,6 +650,8 @@ class Quiet(Painter):
 
 # WIRING
 
+# Route the ring with lanes of its own, since placement's routing serves mirrored rows of matched pairs through
+# channels about one axis, and the ring's stages stand in columns with neither an axis nor pairs.
 class Router:
     """Lanes on met2 from device terminals to met3 tracks: fixed tracks by net, and band tracks packed by span."""
 
