@@ -20,11 +20,11 @@ MAX_PAIR_WIDTH = 40.0
 TAIL1_LENGTH = 2.0
 TAIL1_WIDTHS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 DELAY_MARGIN = 0.5  # of the clock's high phase
+RAIL_MARGIN = 0.1  # of VDD, Q and QB settled
 
 # The prediction must leave room for its own error, which the delay check
 # bounds by the upper end of its band against simulation.
 DELAY_MODEL_ERROR = 1.3
-RAIL_MARGIN = 0.1  # of VDD, Q and QB settled
 
 # SKEWS
 # not corners of the specification, so they run at the tt ceiling clock

@@ -51,18 +51,13 @@ def positive(table, key, where):
 
 
 def positive_figures(table, keys, where):
-    values = {}
-    for key in keys:
-        path = f"{where}.{key}"
-        values[key] = finite(member(table, key, where), path)
-        if values[key] <= 0:
-            raise CheckError(f"{path} is not positive: {values[key]!r}")
-    return values
+    return {key: positive(table, key, where) for key in keys}
 
 
 def within(ratio, band):
     # open, so a ratio on a limit fails
     return band[0] < ratio < band[1]
+
 
 # SPECIFICATION AND SIZING
 
@@ -85,6 +80,7 @@ def prediction(path=paths.SIZING, spec=None):
     """prediction of the sizing file, read once, refused when written from another specification than spec"""
     document = sizing_file.read_document(path) if spec is None else sizing_file.check_specification(path, spec)
     return member(document, "prediction", str(path))
+
 
 # RUNS
 
@@ -118,6 +114,7 @@ def settling_time(found, name, cycle, period):
         raise CheckError(f"measure {name}_{cycle} is {value:.4g} s, past the next clock edge, "
                          f"so the output did not settle in cycle {cycle}")
     return value
+
 
 # SIGNOFF REPORT
 
@@ -158,6 +155,7 @@ def passed_row(report, name):
     if not isinstance(text, str):
         raise CheckError(f"{where}.text is not text: {text!r}")
     return spec, text, where
+
 
 # NETLIST PORTS
 

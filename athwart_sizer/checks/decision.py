@@ -10,9 +10,9 @@ from pathlib import Path
 
 from athwart_sizer import crossings, paths, simulate, sizing_file, technology
 from athwart_sizer.cells.double_tail import RAIL_MARGIN
-from athwart_sizer.decision_table import COLUMNS, SPEC_CORNERS, UNDECIDED, read_table
 from athwart_sizer.checks.common import (CheckError, bench_inputs, environment, load_specification, member, positive,
                                          read_text, run_all, settling_time, within)
+from athwart_sizer.decision_table import COLUMNS, SPEC_CORNERS, UNDECIDED, read_table
 from athwart_sizer.simulate import RUN_TIMEOUT_S, echoed, measured_value, measures, model_header, run_ngspice
 
 TABLE = paths.DECISION

@@ -4,11 +4,11 @@ from pathlib import Path
 from athwart_sizer import paths
 from athwart_sizer.cells import double_tail
 from athwart_sizer.cells.double_tail import DELAY_MODEL_ERROR, RAIL_MARGIN, SKEW_CLOCK_CORNER, SKEWS
-from athwart_sizer.checks.common import (STEPS_PER_PERIOD, CheckError, bench_inputs, environment, finite, member,
-                                         positive_figures, prediction, run_all, settling_time, within)
+from athwart_sizer.checks.common import (STEPS_PER_PERIOD, CheckError, bench_inputs, environment, finite,
+                                         load_specification, member, positive_figures, prediction, run_all,
+                                         settling_time, within)
 from athwart_sizer.estimates import SizingError
 from athwart_sizer.simulate import RUN_TIMEOUT_S, measured_value, measures, run_ngspice
-from athwart_sizer.spec import SpecError, load_spec
 
 NETLIST = paths.netlist("main_comparator")
 
@@ -188,10 +188,7 @@ def delay_table(rows, errors=None):
 
 def check_delay(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=NETLIST, jobs=JOBS):
     """Rows of the simulated corners, and the errors of the others"""
-    try:
-        spec = load_spec(spec_path)
-    except SpecError as error:
-        raise CheckError(str(error)) from None
+    spec = load_specification(spec_path)
     corners = delay_corners(spec)
     predicted = predicted_delays(prediction(sizing, spec_path), [corner.name for corner in corners])
     high_phase_ns = {corner.name: high_phase_s(corner) * 1e9 for corner in corners}

@@ -1,11 +1,10 @@
 from dataclasses import dataclass
 
 from athwart_sizer import paths
-from athwart_sizer.checks.common import (CheckError, bench_inputs, environment, finite, positive_figures, prediction,
-                                         run_all, within)
+from athwart_sizer.checks.common import (CheckError, bench_inputs, environment, finite, load_specification,
+                                         positive_figures, prediction, run_all, within)
 from athwart_sizer.checks.delay import NETLIST, comparator_values
 from athwart_sizer.simulate import RUN_TIMEOUT_S, measured_window, run_ngspice, single_measure
-from athwart_sizer.spec import SpecError, load_spec
 
 # BAND
 SUPPLY_RATIO = (0.75, 1.45)  # simulated current over predicted
@@ -114,10 +113,7 @@ def supply_table(rows, errors=None, clocks_hz=None):
 
 def check_supply(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=NETLIST, jobs=SUPPLY_JOBS, timeout=RUN_TIMEOUT_S):
     """Rows of the simulated figures, the errors of the others, and the clocks"""
-    try:
-        spec = load_spec(spec_path)
-    except SpecError as error:
-        raise CheckError(str(error)) from None
+    spec = load_specification(spec_path)
     try:
         clocks = supply_clocks(spec)
     except KeyError:
