@@ -8,10 +8,14 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwart_sizer import characterise, checks, crossings, paths, sizing_file, technology
-from athwart_sizer.checks import CheckError
+from athwart_sizer import crossings, paths, simulate, sizing_file, technology
+from athwart_sizer.cells.double_tail import RAIL_MARGIN
+from athwart_sizer.checks.common import (CheckError, bench_inputs, environment, load_specification, member, positive,
+                                         read_text, run_all, settling_time, within)
+from athwart_sizer.decision_table import COLUMNS, SPEC_CORNERS, UNDECIDED, read_table
+from athwart_sizer.simulate import RUN_TIMEOUT_S, echoed, measured_value, measures, model_header, run_ngspice
 
-TABLE = paths.DESIGN / "decision.csv"
+TABLE = paths.DECISION
 NETLIST = paths.EXTRACTED / "main_comparator.spice"
 CROSSINGS = Path("signoff/crossings.toml")
 COMMAND = "python -m athwart_sizer checks decision --write"
@@ -44,7 +48,6 @@ INPUTS_V = (LARGE_V, SMALL_V, TINY_V)
 HIGH_SHARES = {LARGE_V: 2.0, SMALL_V: 6.0, TINY_V: 12.0}
 # the half period of an earlier probe at ss -40 C
 PROBE_DELAY_S = 8.6e-9
-RAIL_MARGIN = checks.RAIL_MARGIN
 
 # SETUP
 SETUP_RESET_END_S = 1e-9
@@ -65,17 +68,7 @@ TABLE_RATIO = (0.9, 1.1)  # measured over committed
 SETUP_TOLERANCE_NS = 0.05
 
 # RUNS
-RUN_TIMEOUT_S = 300
 JOBS = 3
-SPEC_CORNERS = ("tt", "ss_cold", "ff_hot")
-
-# TABLE
-COLUMNS = ("corner", "vdd_v", "buffer", "load", "trip_fall_mv", "trip_rise_mv", "decision_ns",
-           "decision_small_ns", "decision_tiny_ns", "tau_ns", "regeneration_ratio", "setup_ns")
-TEXT_COLUMNS = ("corner", "buffer", "load")
-# the 10 uV input may stay undecided within its high phase
-OPTIONAL_COLUMNS = ("decision_tiny_ns", "regeneration_ratio")
-UNDECIDED = "undecided"
 # the check leaves out the 10 uV input, the longest run
 CHECK_INPUTS_V = (LARGE_V, SMALL_V)
 
@@ -95,7 +88,7 @@ class BenchCorner:
 
     @property
     def model_corner(self):
-        return characterise.Corner(self.name, self.process, self.temperature_c, self.passives)
+        return simulate.Corner(self.name, self.process, self.temperature_c, self.passives)
 
 
 @dataclass(frozen=True)
@@ -124,7 +117,7 @@ class Row:
     @property
     def regenerates(self):
         ratio = self.regeneration_ratio
-        return ratio is not None and checks.within(ratio, REGENERATION_RATIO)
+        return ratio is not None and within(ratio, REGENERATION_RATIO)
 
     def values(self):
         return {column: getattr(self, column) for column in COLUMNS}
@@ -141,7 +134,7 @@ def low_phase_s(spec, name):
 
 
 def specification_corners(spec, names=SPEC_CORNERS):
-    kit = {corner.name: corner for corner in characterise.CORNERS}
+    kit = {corner.name: corner for corner in simulate.CORNERS}
     corners = []
     for name in names:
         if name not in kit:
@@ -167,13 +160,6 @@ def crossing_corners(spec, configuration=CROSSINGS):
     return corners
 
 
-def header(corner):
-    try:
-        return characterise.model_header(corner.model_corner)
-    except characterise.CharacteriseError as error:
-        raise CheckError(str(error)) from None
-
-
 # KIT CELLS
 
 
@@ -184,7 +170,7 @@ def cell_library():
 
 def cell_text(library, cells=CELLS):
     """Subcircuits of the named hd cells, so ngspice parses only those"""
-    text = checks.read_text(library, "cell netlist")
+    text = read_text(library, "cell netlist")
     found = []
     for cell in cells:
         match = re.search(rf"^\.subckt sky130_fd_sc_hd__{re.escape(cell)} .*?^\.ends", text, re.S | re.M | re.I)
@@ -219,7 +205,7 @@ def common_values(spec, corner, netlist, high_s):
     timing = clock(corner, high_s)
     return {
         "corner": corner.name,
-        "header": header(corner),
+        "header": model_header(corner.model_corner),
         "netlist": Path(netlist).resolve(),
         "vdd": corner.vdd,
         "vref": spec.vref,
@@ -256,24 +242,7 @@ def trip_values(spec, corner, netlist):
 
 
 def trip_deck(spec, corner, netlist):
-    return checks.environment().get_template("decision_trip.sp.j2").render(**trip_values(spec, corner, netlist))
-
-
-def echoed(output, name):
-    """Every printed value of name"""
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", output, re.M)
-    if not found:
-        raise CheckError(f"the run printed no {name}")
-    values = []
-    for text in found:
-        try:
-            value = float(text)
-        except ValueError:
-            raise CheckError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{name} is not finite: {text!r}")
-        values.append(value)
-    return values
+    return environment().get_template("decision_trip.sp.j2").render(**trip_values(spec, corner, netlist))
 
 
 def parse_trip(output, vdd, iterations=TRIP_ITERATIONS, span=TRIP_SPAN_V):
@@ -296,7 +265,7 @@ def parse_trip(output, vdd, iterations=TRIP_ITERATIONS, span=TRIP_SPAN_V):
 
 
 def simulate_trip(spec, corner, netlist, timeout=RUN_TIMEOUT_S):
-    output = checks.run_ngspice(trip_deck(spec, corner, netlist), timeout, prefix="decision_trip_")
+    output = run_ngspice(trip_deck(spec, corner, netlist), timeout, prefix="decision_trip_")
     return parse_trip(output, corner.vdd)
 
 
@@ -327,7 +296,7 @@ def decision_values(spec, corner, netlist, cells, buffer, trips, step_v):
 
 def decision_deck(spec, corner, netlist, cells, buffer, trips, step_v):
     values = decision_values(spec, corner, netlist, cells, buffer, trips, step_v)
-    return checks.environment().get_template("decision_time.sp.j2").render(**values)
+    return environment().get_template("decision_time.sp.j2").render(**values)
 
 
 @dataclass(frozen=True)
@@ -338,23 +307,23 @@ class Decision:
 
 def parse_decision(output, vdd, high_s, cycles=(2, 4)):
     """Later of both selects settling, worst of both decisions"""
-    levels, rising, falling = (checks.measures(output, name) for name in ("level", "rise", "fall"))
-    positive, negative = checks.measures(output, "outp"), checks.measures(output, "outn")
+    levels, rising, falling = (measures(output, name) for name in ("level", "rise", "fall"))
+    positive, negative = measures(output, "outp"), measures(output, "outn")
     times, outputs = [], []
     for cycle in cycles:
-        level = checks.measured_value(levels, "level", cycle)
+        level = measured_value(levels, "level", cycle)
         if level >= vdd / 2:
             raise CheckError(f"OUTP and OUTN were not reset at clock edge {cycle} (the higher is at {level:.3f} V)")
-        later = max(checks.settling_time(rising, "rise", cycle, high_s),
-                    checks.settling_time(falling, "fall", cycle, high_s))
+        later = max(settling_time(rising, "rise", cycle, high_s),
+                    settling_time(falling, "fall", cycle, high_s))
         times.append(later)
-        outputs.append((checks.measured_value(positive, "outp", cycle), checks.measured_value(negative, "outn", cycle)))
+        outputs.append((measured_value(positive, "outp", cycle), measured_value(negative, "outn", cycle)))
     return Decision(max(times), tuple(outputs))
 
 
 def simulate_decision(spec, corner, netlist, cells, buffer, trips, step_v, timeout=RUN_TIMEOUT_S):
     deck = decision_deck(spec, corner, netlist, cells, buffer, trips, step_v)
-    output = checks.run_ngspice(deck, timeout, prefix="decision_time_")
+    output = run_ngspice(deck, timeout, prefix="decision_time_")
     return parse_decision(output, corner.vdd, measure_high_s(corner, step_v))
 
 
@@ -369,7 +338,7 @@ def setup_values(corner, cells, buffer, direction):
     late = SETUP_CHANGE_S + SETUP_SEARCH_S
     return {
         "corner": corner.name,
-        "header": header(corner),
+        "header": model_header(corner.model_corner),
         "cells": Path(cells).resolve(),
         "buffer": buffer,
         "direction": direction,
@@ -397,7 +366,7 @@ def setup_values(corner, cells, buffer, direction):
 
 
 def setup_deck(corner, cells, buffer, direction):
-    return checks.environment().get_template("decision_setup.sp.j2").render(
+    return environment().get_template("decision_setup.sp.j2").render(
         **setup_values(corner, cells, buffer, direction))
 
 
@@ -447,7 +416,7 @@ def parse_setup(output, vdd, direction, iterations=SETUP_ITERATIONS):
 
 
 def simulate_setup(corner, cells, buffer, direction, timeout=RUN_TIMEOUT_S):
-    output = checks.run_ngspice(setup_deck(corner, cells, buffer, direction), timeout, prefix="decision_setup_")
+    output = run_ngspice(setup_deck(corner, cells, buffer, direction), timeout, prefix="decision_setup_")
     return parse_setup(output, corner.vdd, direction)
 
 
@@ -462,7 +431,7 @@ def measure_corner(spec, corner, netlist, cells, buffer=BUFFER, timeout=RUN_TIME
              for step_v in inputs}
     tasks.update({direction: (lambda direction=direction: simulate_setup(corner, cells, buffer, direction, timeout))
                   for direction in DIRECTIONS})
-    results = checks.run_all(tasks, 1)
+    results = run_all(tasks, 1)
     undecided = results.get(TINY_V) if isinstance(results.get(TINY_V), CheckError) else None
     for name, result in results.items():
         if isinstance(result, CheckError) and name != TINY_V:
@@ -489,13 +458,13 @@ def with_cells(task):
 def measure_corners(spec, corners, netlist=NETLIST, buffer=BUFFER, jobs=JOBS, timeout=RUN_TIMEOUT_S,
                     inputs=INPUTS_V):
     """Row, probes and undecided run, or CheckError, by corner"""
-    checks.bench_inputs(netlist)
+    bench_inputs(netlist)
 
     def run(cells):
         tasks = {corner.name: (lambda corner=corner: measure_corner(spec, corner, netlist, cells, buffer, timeout,
                                                                     inputs))
                  for corner in corners}
-        return checks.run_all(tasks, jobs)
+        return run_all(tasks, jobs)
 
     return with_cells(run)
 
@@ -523,56 +492,6 @@ def write_table(path, rows, command=COMMAND):
     Path(path).write_text(table_text(rows, command))
 
 
-def read_table(path=TABLE, corners=SPEC_CORNERS):
-    """Figures by corner and column, refused when the file, a corner, a column or a value is missing or garbled"""
-    text = checks.read_text(path, "decision table")
-    if not text.startswith("# "):
-        raise CheckError(f"decision table {path} does not name its generator on its first line")
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if not line.startswith("#")]
-    if not lines:
-        raise CheckError(f"decision table {path} has no header")
-    names = next(csv.reader([lines[0][1]]))
-    for column in COLUMNS:
-        if column not in names:
-            raise CheckError(f"decision table {path} has no column {column}")
-    table = {}
-    for number, line in lines[1:]:
-        if not line.strip():
-            continue
-        fields = next(csv.reader([line]))
-        if len(fields) != len(names):
-            raise CheckError(f"decision table {path} line {number} has {len(fields)} fields, not {len(names)}")
-        row = dict(zip(names, fields))
-        corner = row["corner"]
-        if not corner:
-            raise CheckError(f"decision table {path} line {number} names no corner")
-        if corner in table:
-            raise CheckError(f"decision table {path} lists corner {corner} twice")
-        figures = {}
-        for column in COLUMNS:
-            if column in TEXT_COLUMNS:
-                if not row[column]:
-                    raise CheckError(f"decision table {path}, corner {corner}: {column} is empty")
-                figures[column] = row[column]
-                continue
-            if column in OPTIONAL_COLUMNS and row[column] == UNDECIDED:
-                figures[column] = None
-                continue
-            try:
-                value = float(row[column])
-            except ValueError:
-                raise CheckError(f"decision table {path}, corner {corner}: {column} is not a number: "
-                                 f"{row[column]!r}") from None
-            if not math.isfinite(value):
-                raise CheckError(f"decision table {path}, corner {corner}: {column} is not finite: {row[column]!r}")
-            figures[column] = value
-        table[corner] = figures
-    for corner in corners:
-        if corner not in table:
-            raise CheckError(f"decision table {path} has no corner {corner}")
-    return table
-
-
 # CHECK
 
 
@@ -582,10 +501,10 @@ def high_phases(sizing, spec_path, corners):
         document = sizing_file.check_specification(sizing, spec_path)
     except sizing_file.SizingError as error:
         raise CheckError(str(error)) from None
-    predicted = checks.member(document, "prediction", str(sizing))
-    ring = checks.member(predicted, "ring_clock", "prediction")
-    high = checks.member(ring, "high_ns", "prediction.ring_clock")
-    return {corner: checks.positive(high, corner, "prediction.ring_clock.high_ns") for corner in corners}
+    predicted = member(document, "prediction", str(sizing))
+    ring = member(predicted, "ring_clock", "prediction")
+    high = member(ring, "high_ns", "prediction.ring_clock")
+    return {corner: positive(high, corner, "prediction.ring_clock.high_ns") for corner in corners}
 
 
 @dataclass(frozen=True)
@@ -600,7 +519,7 @@ class CheckRow:
     @property
     def matches(self):
         for column in ("decision_ns", "decision_small_ns", "tau_ns"):
-            if not checks.within(self.ratio(column), TABLE_RATIO):
+            if not within(self.ratio(column), TABLE_RATIO):
                 return False
         return abs(self.measured.setup_ns - self.committed["setup_ns"]) < SETUP_TOLERANCE_NS
 
@@ -624,7 +543,7 @@ def judge(rows, table, high_ns):
 def check_decision(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=NETLIST, table_path=TABLE, jobs=JOBS,
                    timeout=RUN_TIMEOUT_S):
     """Rows of the measured corners, and the errors of the others"""
-    spec = checks.load_specification(spec_path)
+    spec = load_specification(spec_path)
     table = read_table(table_path)
     high_ns = high_phases(sizing, spec_path, SPEC_CORNERS)
     results = measure_corners(spec, specification_corners(spec), netlist, jobs=jobs, timeout=timeout,
@@ -679,7 +598,7 @@ def optional(value, width, digits):
 
 def write(spec_path=paths.SPEC, netlist=NETLIST, table_path=TABLE, configuration=CROSSINGS, jobs=JOBS,
           with_crossings=True, timeout=RUN_TIMEOUT_S):
-    spec = checks.load_specification(spec_path)
+    spec = load_specification(spec_path)
     corners = specification_corners(spec)
     if with_crossings:
         corners += crossing_corners(spec, configuration)

@@ -5,16 +5,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwart_sizer import benches, equations, paths, sizing_file
-from athwart_sizer.checks import (CheckError, finite, load_specification, member, passive_header,
-                                  run_all, run_ngspice, read_text, single_measure, sizing_document, subcircuit,
-                                  within)
+from athwart_sizer.checks.common import (CheckError, finite, load_specification, member, read_text, run_all,
+                                         sizing_document, subcircuit, within)
+from athwart_sizer.simulate import RUN_TIMEOUT_S, corner_header, run_ngspice, single_measure
 
 RING_CELL = "ring_clock"
 NETLIST = paths.EXTRACTED / "ring_clock.spice"
-DECISION = paths.DESIGN / "decision.csv"
+DECISION = paths.DECISION
 CORNERS = ("tt", "ss_cold", "ff_hot")
 JOBS = 3
-RUN_TIMEOUT_S = 300
 
 # BANDS
 # measured over equation (6), each excluding a factor of 2 either way
@@ -210,7 +209,7 @@ def parse_ring(output):
 
 
 def ring_deck(spec, corner, netlist, ports, vref, load, load_source):
-    header = [*passive_header(corner.name), f".param vdd = {spec.vin:g}"]
+    header = [*corner_header(corner.name), f".param vdd = {spec.vin:g}"]
     return benches.render_ring(vref, spec.steady_clock_hz, load, load_source, header=header,
                                netlist=Path(netlist).resolve(), ports=ports)
 
