@@ -27,7 +27,7 @@ The allowance assumes one met2 trunk past 40 bit slices of 13.34 um (mux2_1 of 4
 Buffer
 ------
 
-We ran the decision bench with each candidate buffer at 1 mV beyond the trip point, at tt and ss_cold, from a script outside the tree that called the bench functions of athwart_sizer/decision.py with the buffer changed. These runs used a time step of 50 ps. The committed table uses 100 ps, and the buf_8 figures agreed within 10 ps at both corners.
+We ran the decision bench with each candidate buffer at 1 mV beyond the trip point, at tt and ss_cold, from a script outside the tree that called the bench functions of the decision check (now athwart_sizer/checks/decision.py) with the buffer changed. These runs used a time step of 50 ps. The committed table uses 100 ps, and the buf_8 figures agreed within 10 ps at both corners.
 
 .. list-table::
    :header-rows: 1

@@ -268,7 +268,7 @@ A review of the main comparator release, run as a new user would run the tool an
      - The tree itself: doc/comparator.rst, doc/kit_tables.rst and this table.
    * - Paths resolved against the working folder in some modules and the package in others, the model library path was set twice, and the fault generator held its own grid.
      - minor
-     - athwart_sizer/paths.py holds every default path, relative to the project root, and athwart_sizer/technology.py the model names, layers, grid, minimum sizes and the kit's files. placement.py, layout.py and checks.py have whole-word names and label docstrings.
+     - athwart_sizer/paths.py holds every default path, relative to the project root, and athwart_sizer/technology.py the model names, layers, grid, minimum sizes and the kit's files. placement.py, layout.py and the checks (then checks.py, now the package athwart_sizer/checks/) have whole-word names and label docstrings.
      - The whole test suite, committed views rebuilt byte-equal by ``make views`` and ``make commit-views``, and device and cell GDS compared byte for byte before and after the renames.
 
 Ladder and trip point

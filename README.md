@@ -1,6 +1,6 @@
 # athwart-sizer
 
-athwart-sizer turns a specification into a sized double-edge-triggered coarse/fine digital LDO on SKY130, writes its schematics, netlists, benches and layouts, and signs the block off. The design follows the reference paper (A Double-Edge-Triggered Digital LDO with Built-In Adaptive VCO Clock, Sections 2 and 3). This release holds the sense front end and the clock: the main comparator (cells double_tail and main_comparator), the res_xhigh_po ladder that sets VOUT, the sense cell that joins them with the reference resistor and the input decoupling, and ring_clock, the adaptive ring oscillator whose currents all come from VREF-gated nfet units. The other cells are listed in signoff/pending. Each cell's topology, sizing rule and floorplan live in one module under athwart_sizer/cells/.
+athwart-sizer turns a specification into a sized double-edge-triggered coarse/fine digital LDO on SKY130, writes its schematics, netlists, benches and layouts, and signs the block off. The design follows the reference paper (A Double-Edge-Triggered Digital LDO with Built-In Adaptive VCO Clock, Sections 2 and 3). This release holds the sense front end and the clock: the main comparator (cells double_tail and main_comparator), the res_xhigh_po ladder that sets VOUT, the sense cell that joins them with the reference resistor and the input decoupling, and ring_clock, the adaptive ring oscillator whose currents all come from VREF-gated nfet units. The other cells are listed in signoff/pending. Each cell's topology, sizing rule and floorplan live in one module under athwart_sizer/cells/. The project's own checks are the package athwart_sizer/checks/, one module for each figure, and every ngspice run of the checks and of characterise goes through athwart_sizer/simulate.py. A cell imports no check (tests/test_imports.py).
 
 ## Commands
 
