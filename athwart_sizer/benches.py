@@ -7,22 +7,47 @@ from athwart_sizer import paths, sizing_file
 from athwart_sizer.templating import environment
 
 # OFFSET SEARCH
-# (span in volts, decisions): the fine span covers the wide pass's step with margin
-OFFSET_PASSES = ((0.25, 32), (0.01, 32))
+# (name, pass it centres on, span in volts, decisions)
+OFFSET_PASSES = (
+    ("wide", "nominal", 0.25, 18),
+    ("middle", "wide", 0.03, 20),
+    ("fine", "middle", 0.003, 20),
+)
 
 
-def offset_values(vcm, clock_hz, vdd):
+def ramp_step(span, decisions):
+    """Input change between decisions, the ramp running half a period past the last edge"""
+    return 2 * span / (decisions + 0.5)
+
+
+def check_offset_passes(passes):
+    """Each pass centres on the pass before it and spans at least that pass's step either side."""
+    if not passes:
+        raise ValueError("the offset search has no pass")
+    before = "nominal"
+    step = None
+    for name, centre, span, decisions in passes:
+        if centre != before:
+            raise ValueError(f"offset pass {name} centres on {centre}, not on the pass before it ({before})")
+        if step is not None and span < step:
+            raise ValueError(f"offset pass {name} spans +-{span * 1e3:g} mV, less than the {step * 1e3:g} mV step of {before}")
+        before = name
+        step = ramp_step(span, decisions)
+
+
+def offset_values(vcm, clock_hz, vdd, passes=OFFSET_PASSES):
+    check_offset_passes(passes)
     period = 1.0 / clock_hz
-    passes = [
-        {"span": span, "cycles": cycles, "stop_time": period / 2 + cycles * period}
-        for span, cycles in OFFSET_PASSES
+    planned = [
+        {"name": name, "centre": centre, "span": span, "decisions": decisions,
+         "stop_time": period / 2 + decisions * period, "level_step": ramp_step(span, decisions)}
+        for name, centre, span, decisions in passes
     ]
     return {
         "vcm": vcm,
-        "passes": passes,
+        "passes": planned,
         "period": period,
         "first_edge": period / 2,
-        "settle": period / 2,
         "edge": period / 200,
         "high_time": period / 2 - period / 200,
         "step": period / 100,
@@ -30,9 +55,9 @@ def offset_values(vcm, clock_hz, vdd):
     }
 
 
-def render_offset(vcm, clock_hz, vdd):
-    template = environment().get_template("bench_offset.sp.j2")
-    return template.render(**offset_values(vcm, clock_hz, vdd))
+def render_offset(vcm, clock_hz, vdd, **choices):
+    template = environment(trim_blocks=True).get_template("bench_offset.sp.j2")
+    return template.render(**offset_values(vcm, clock_hz, vdd, **choices))
 
 
 # TRIP SEARCH
