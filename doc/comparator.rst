@@ -115,6 +115,207 @@ Capacitance per net, from ``signoff extract signoff/dldo.toml double_tail main_c
 
 INP and INN differ by 0.18 fF because the dummies sit next to M1's outer units. The offset bench drives both inputs from ideal sources, so this does not reach the offset figures.
 
+Offset bench
+------------
+
+The offset bench (benches/offset.sp) measures the input-referred offset of main_comparator as the comparator decides it at the rising clock edge, with Q read at half of VDD. The benches step writes it from athwart_sizer/templates/bench_offset.sp.j2 and the search plan in athwart_sizer/benches.py, and signoff runs it on the extracted cell for comparator_offset_sigma and comparator_offset_spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Node
+     - Value
+   * - VDD
+     - VDD
+     - {vdd}, set by signoff at each corner
+   * - VCLK
+     - CLK
+     - pulse at the tt clock ceiling of the specification (20 ns period), first rising edge at half a period
+   * - VINN
+     - INN
+     - vref_v of the sizing file
+   * - VINP
+     - INP
+     - a ramp across INN, one for each pass
+   * - XDUT
+     - VDD VSS CLK INP INN Q QB
+     - main_comparator
+
+Search
+~~~~~~
+
+We run three ramp passes in one deck. Each pass is started by alterparam and reset, so a mismatch sample keeps its devices from pass to pass, and each centres on the estimate of the pass before it. A ramp runs half a period past its last edge, so the step between decisions is the full range over the decisions plus one half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Centred on
+     - Span
+     - Decisions
+     - Step
+   * - wide
+     - 0
+     - +-250 mV
+     - 18
+     - 27.0 mV
+   * - middle
+     - wide
+     - +-30 mV
+     - 20
+     - 2.93 mV
+   * - fine
+     - middle
+     - +-3 mV
+     - 20
+     - 0.293 mV
+
+A pass stops at the first time point after the first edge where Q is above half of VDD (ngspice's stop when), so it runs only as far as its crossing. The last rising edge before that point is the one that decided, and the pass takes the offset halfway between the input at that edge and at the edge before. Each span is at least the step of the pass before it, which leaves half of that step for the lag of a faster ramp, and the benches step refuses a plan that breaks this. An .ic holds Q low at the operating point, where the latch may rest in either state and a Q left high would end a pass at once.
+
+A pass that never sees Q high runs to its end, and the next pass centres on the end of its range. A run with no crossing therefore prints 267.9 mV, and one whose decisions are high from the first edge prints -283.0 mV. Both lie beyond the wide range and fail both offset rows. tests/test_offset_bench.py holds both ends, a known input offset of 20 mV each way, the plan's rules, and a missing, repeated or garbled offset_mv in tests/cases/offset_*.log.
+
+Every pass integrates with ngspice's defaults (trapezoidal rule, reltol 1e-3) and a step limit of 0.2 ns, a hundredth of the period. A coarser wide pass did not hold. We ran the schematic cell in the deck of tests/test_offset_bench.py with 11 input shifts from -20 to +20 mV. With a 1 ns limit in the wide pass its estimates lay up to 23 mV from the final figure at reltol 1e-3 and up to 31 mV at 1e-2, where half the wide step is 13.5 mV, and at 1e-2 the middle pass found no crossing in four of the 11 runs. A 1 ns limit in the middle pass put one of 41 extracted tt samples outside the fine range. A reltol of 1e-2 in the wide pass at the 0.2 ns limit gave the same decisions as the default in those 11 runs and 12 extracted samples and saved little, so the default stands in all three passes.
+
+The deck selects KLU, the sparse solver. On the nominal tt run of the earlier two-pass search it gave the same figure with the same time points and iterations.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+We took the nominal tt run of ``signoff sim signoff/dldo.toml offset --corner tt --samples 0 -j 1`` and reran its deck by hand with ngspice 45, one thread, with rusage printed after each pass. Each figure is one run on the shared 8-core machine at a load average of about 9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Earlier two-pass search
+     - This search
+   * - Wide pass
+     - 32 decisions, 4062 time points
+     - 10 decisions, 1220 time points
+   * - Middle pass
+     -
+     - 13 decisions, 1603 time points
+   * - Fine pass
+     - 32 decisions, 4056 time points
+     - 15 decisions, 1884 time points
+   * - Core seconds, default solver
+     - 12.1
+     - 7.7
+   * - Core seconds, KLU
+     - 4.7
+     - 3.2
+
+Almost all of the time is the transient analysis. Loading the kit's models and the first operating point took about 0.5 core-seconds, and each further reset and operating point about 0.07, timed with the same deck cut to operating points only. The two passes of the earlier search cost the same because each ran to its end. The step limit sets about 123 time points a period at about three Newton iterations each, so the cost follows the number of decisions simulated. The earlier search simulated 64 decisions on this sample and this one 38. KLU cuts the cost of a time point on the RC-extracted cell (1393 resistors and 292 capacitors) by about 2.5.
+
+Agreement with the earlier search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The earlier figures come from ``signoff run signoff/dldo.toml`` on commit a67a214. Its values.csv and report.json hold only the two 40-sample rows, so each sample's figure is read from its run.log under build/signoff/dldo/spec/offset. The new figures come from ``signoff sim signoff/dldo.toml offset --samples 40 -j 2`` on this tree, with the same seeds. For the times we copied each sample's folder from both runs and reran its deck with ``OMP_NUM_THREADS=1 /usr/bin/time -f "%e %U %S" ngspice -b run.sp``, the earlier and the new deck of one sample side by side, two runs at a time on the shared machine at a load average of 8 to 10. Core seconds are user plus system time.
+
+.. csv-table::
+   :header: "Sample", "Earlier (mV)", "New (mV)", "Difference (mV)", "Earlier wall (s)", "Earlier core (s)", "New wall (s)", "New core (s)"
+
+   1, 2.769, 2.975, +0.206, 11.8, 11.8, 4.2, 4.2
+   2, 0.923, 0.634, -0.290, 12.8, 12.8, 3.7, 3.7
+   3, -2.154, -2.001, +0.153, 11.8, 11.8, 3.3, 3.3
+   4, 0.308, 0.048, -0.260, 11.6, 11.6, 3.1, 3.0
+   5, 0.308, 0.048, -0.260, 12.7, 12.7, 2.7, 2.7
+   6, -0.308, -0.537, -0.230, 10.9, 10.9, 2.7, 2.7
+   7, -0.923, -0.537, +0.386, 10.0, 10.0, 2.7, 2.7
+   8, -1.538, -1.708, -0.169, 10.1, 10.0, 2.5, 2.5
+   9, -2.769, -2.879, -0.109, 9.7, 9.7, 2.2, 2.2
+   10, 3.385, 3.268, -0.117, 10.0, 10.0, 2.4, 2.4
+   11, 0.923, 1.219, +0.296, 9.9, 9.9, 2.6, 2.6
+   12, 0.308, 0.341, +0.033, 10.6, 10.5, 2.3, 2.3
+   13, 0.308, 0.048, -0.260, 10.1, 10.1, 2.3, 2.3
+   14, -2.154, -2.293, -0.139, 9.9, 9.9, 2.4, 2.4
+   15, 4.000, 3.853, -0.147, 10.8, 10.8, 2.6, 2.6
+   16, -0.923, -1.123, -0.200, 10.8, 10.8, 3.9, 3.9
+   17, -0.923, -0.830, +0.093, 12.1, 12.1, 3.2, 3.2
+   18, -0.308, -0.537, -0.230, 10.8, 10.8, 3.0, 3.0
+   19, -1.538, -1.708, -0.169, 11.0, 11.0, 3.0, 3.0
+   20, 1.538, 1.804, +0.266, 11.3, 11.3, 2.9, 2.9
+   21, -2.769, -3.171, -0.402, 12.9, 12.9, 3.7, 3.7
+   22, -1.538, -1.708, -0.169, 12.4, 12.4, 2.8, 2.8
+   23, -1.538, -1.123, +0.416, 14.8, 14.7, 3.6, 3.6
+   24, 1.538, 1.804, +0.266, 11.4, 11.2, 3.2, 3.1
+   25, 2.769, 2.975, +0.206, 11.2, 10.8, 3.2, 3.1
+   26, -1.538, -1.708, -0.169, 10.9, 10.8, 3.2, 2.8
+   27, 2.769, 2.975, +0.206, 10.5, 10.3, 3.2, 3.2
+   28, -0.923, -0.830, +0.093, 9.9, 9.9, 2.7, 2.7
+   29, -1.538, -1.708, -0.169, 10.5, 10.5, 2.6, 2.6
+   30, 0.308, 0.048, -0.260, 10.6, 10.3, 2.9, 2.5
+   31, -0.923, -0.830, +0.093, 11.1, 10.9, 3.2, 2.8
+   32, -1.538, -1.708, -0.169, 11.0, 10.8, 3.0, 2.7
+   33, 0.923, 0.926, +0.003, 12.0, 11.7, 2.8, 2.6
+   34, -0.308, -0.245, +0.063, 12.2, 12.2, 3.3, 3.3
+   35, -0.923, -1.123, -0.200, 12.3, 12.1, 3.0, 3.0
+   36, -1.538, -1.415, +0.123, 13.1, 12.9, 3.0, 2.9
+   37, 0.923, 0.926, +0.003, 12.2, 11.6, 3.1, 2.9
+   38, -1.538, -1.415, +0.123, 12.4, 12.1, 2.9, 2.9
+   39, -0.923, -1.123, -0.200, 13.0, 12.7, 3.4, 3.1
+   40, 2.154, 2.390, +0.236, 12.9, 12.7, 4.3, 4.3
+
+The largest difference is 0.416 mV (sample 23) and the mean difference -0.026 mV, inside the earlier search's resolution of 0.625 mV (20 mV over 32 decisions) on every sample. The earlier figures lie on a grid of 0.615 mV, its actual fine step, so half of that plus half of the new 0.293 mV step, 0.45 mV, is quantisation alone. Over the 40 samples the new search gives a sigma of 1.785 mV and a mean +-3 sigma of -5.505 to 5.206 mV. A sample took 2.95 core-seconds on average and 4.3 at most, against 11.3 and 14.7 for the earlier search, 0.26 of its time.
+
+The next table compares the two searches at the nominal corners. The earlier deck ran with the corner header and extracted cell of each new run of ``signoff sim signoff/dldo.toml offset --corner CORNER --samples 0 -j 1``, and both were timed as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Earlier
+     - New
+     - Difference
+     - Earlier core
+     - New core
+   * - tt
+     - -0.308 mV
+     - -0.537 mV
+     - -0.230 mV
+     - 11.5 s
+     - 3.5 s
+   * - ss_cold
+     - 0.923 mV
+     - 0.926 mV
+     - 0.003 mV
+     - 11.4 s
+     - 2.7 s
+   * - ff_hot
+     - -0.923 mV
+     - -0.537 mV
+     - 0.386 mV
+     - 11.0 s
+     - 2.9 s
+
+Planted fault
+~~~~~~~~~~~~~
+
+We applied tests/faults/comparator_half_width.patch to a copy of this tree with ``git apply``, ran ``make views layout`` there and then ``signoff sim signoff/dldo.toml offset --corner CORNER --samples 0 -j 1``. The earlier deck was rerun by hand on the same extracted cell as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Earlier
+     - New
+     - New core
+   * - tt
+     - -28.000 mV
+     - -27.857 mV
+     - 4.1 s
+   * - ss_cold
+     - -24.308 mV
+     - -24.345 mV
+     - 3.9 s
+   * - ff_hot
+     - -29.846 mV
+     - -29.906 mV
+     - 2.3 s
+
+On this sizing the fault moves the offset by about 28 mV, well inside the wide range, and the new search finds it within 0.15 mV of the earlier one. ``signoff sim signoff/dldo.toml offset --samples 40 -j 2`` in the same copy gives a mean +-3 sigma of -37.085 to -18.365 mV, outside comparator_offset_spread's +-12 mV as in the sign-off run's fault item in Results.
+
 Results
 -------
 

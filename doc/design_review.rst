@@ -39,7 +39,7 @@ R1 to R10 are the architecture's design review, first round. R11 and R12 were fo
    * - R5. The paper's narrow offset ramp never crosses with one input device at half width, so the run is void and the planted fault is not caught.
      - blocking
      - A wide ramp of about +-250 mV finds the crossing, a slow +-5 mV ramp centred on it measures the offset, and offset_mv is always printed.
-     - The two-pass search in benches/offset.sp, the fault comparator_half_width in signoff/dldo.toml, and tests/test_offset_bench.py with known offsets of +20 mV and -20 mV (test_raised_input_moves_offset_down, test_lowered_input_moves_offset_up) and one beyond the search range (test_offset_beyond_the_search_prints_its_end). The trip bench's search is open, step 2.
+     - The ramp search in benches/offset.sp, the fault comparator_half_width in signoff/dldo.toml, and tests/test_offset_bench.py with known offsets of +20 mV and -20 mV (test_raised_input_moves_offset_down, test_lowered_input_moves_offset_up) and one beyond the search range (test_offset_beyond_the_search_prints_its_end). The trip bench's search is open, step 2.
    * - R6. The CI time left out the fault runs and came to about twice the 60-minute limit on 2 cores.
      - major
      - The CI budget counts every run with a ceiling each, faults point at their cheapest rows, the register count stays near 40 bits, and the window comparators' free-running rate is capped.
