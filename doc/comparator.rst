@@ -319,7 +319,7 @@ On this sizing the fault moves the offset by about 28 mV, well inside the wide r
 Results
 -------
 
-Figures from ``signoff run signoff/dldo.toml`` on this release's tree (40 mismatch samples at tt on the extracted netlists), from ``signoff sim signoff/dldo.toml offset --samples 200`` with and without ``--schematic`` on the same tree, and from ``make check`` and ``make check-extracted-delay``. The sizing is a tail MT1 of W 3 um and L 2 um and an input pair of 2 x W 9.85 um and L 1 um on each side.
+Figures from ``signoff run signoff/dldo.toml`` on the main comparator release's tree, with the two-pass offset bench of that release (40 mismatch samples at tt on the extracted netlists), from ``signoff sim signoff/dldo.toml offset --samples 200`` with and without ``--schematic`` on the same tree, and from ``make check`` and ``make check-extracted-delay``. The offset bench section above compares the present bench with the two-pass one sample by sample. The sizing is a tail MT1 of W 3 um and L 2 um and an input pair of 2 x W 9.85 um and L 1 um on each side.
 
 .. list-table::
    :header-rows: 1
