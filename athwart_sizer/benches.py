@@ -60,7 +60,8 @@ def render_offset(vcm, clock_hz, vdd, **choices):
     return template.render(**offset_values(vcm, clock_hz, vdd, **choices))
 
 
-# TRIP SEARCH
+# TRIP STAIRCASE
+# the ceiling check's deck (checks.trip_deck), at the steady rate and held at the ceiling
 # (name, pass it centres on, direction, span in volts, decisions, reltol)
 TRIP_PASSES = (
     ("wide", "nominal", 1, 0.25, 14, 1e-3),
@@ -119,6 +120,70 @@ def trip_values(vout, vref, clock_hz, passes=TRIP_PASSES, max_step_periods=TRIP_
 def render_trip(vout, vref, clock_hz, **choices):
     template = environment(trim_blocks=True).get_template("bench_trip.sp.j2")
     return template.render(**trip_values(vout, vref, clock_hz, **choices))
+
+
+# TRIP SEARCH
+# benches/trip.sp; offsets at VOUT in volts, levels on a grid of the resolution
+TRIP_SEARCH = {
+    "range": 0.25,
+    "resolution": 0.25e-3,
+    # how far the comparator's memory of its last decision may move the trip
+    "memory": 2e-3,
+    "probe": 4e-3,
+    "decisions": 32,
+}
+TRIP_TOLERANCE = 1e-4
+# in periods after each rising edge
+TRIP_STEP_PHASE = 0.25
+TRIP_STEER_PHASE = 0.24
+
+
+def trip_bisections(span, resolution):
+    return math.ceil(math.log2(span / resolution) - 1e-9)
+
+
+def check_trip_search(search):
+    """Every offset a whole number of grid steps, and room to bisect both trips over the range."""
+    resolution = search["resolution"]
+    if not resolution > 0:
+        raise ValueError(f"trip search resolution {resolution} is not positive")
+    for name in ("range", "memory", "probe"):
+        steps = search[name] / resolution
+        if steps < 1 or abs(steps - round(steps)) > 1e-6:
+            raise ValueError(f"trip search {name} {search[name]} is not a whole number of {resolution} V steps")
+    needed = 2 * trip_bisections(2 * search["range"], resolution) + 2
+    if search["decisions"] < needed:
+        raise ValueError(f"trip search decisions {search['decisions']} are fewer than the {needed} that the range needs")
+
+
+def trip_search_values(vout, vref, clock_hz, **choices):
+    search = {**TRIP_SEARCH, **choices}
+    check_trip_search(search)
+    period = 1.0 / clock_hz
+    first_edge = period / 4
+    edge = period / 200
+    return {
+        **search,
+        "vout": vout,
+        "vref": vref,
+        "period": period,
+        "first_edge": first_edge,
+        "edge": edge,
+        "high_time": period / 2 - edge,
+        "first_step": first_edge + TRIP_STEP_PHASE * period,
+        "steer_time": first_edge + TRIP_STEER_PHASE * period,
+        "window_time": first_edge + (0.5 - TRIP_WINDOW / 2) * period,
+        "stop_time": first_edge + (search["decisions"] + 1) * period,
+        "step": period / 500,
+        "max_step": period * TRIP_MAX_STEP,
+        "tolerance": TRIP_TOLERANCE,
+        "rail_margin": TRIP_RAIL_MARGIN,
+    }
+
+
+def render_trip_search(vout, vref, clock_hz, **choices):
+    template = environment(trim_blocks=True).get_template("bench_trip_search.sp.j2")
+    return template.render(**trip_search_values(vout, vref, clock_hz, **choices))
 
 
 # RING CASES
@@ -219,7 +284,7 @@ def write_benches(spec, document, where=paths.SIZING, folder=paths.BUILT_BENCHES
     vref = sense_reference(document, where)
     decks = {"offset.sp": render_offset(vref, spec.clock_ceiling_hz["tt"], spec.vin)}
     if holds_sense(document):
-        decks["trip.sp"] = render_trip(spec.vout, vref, spec.steady_clock_hz)
+        decks["trip.sp"] = render_trip_search(spec.vout, vref, spec.steady_clock_hz)
     if holds_cell(document, "ring_clock"):
         decks["ring.sp"] = render_ring(vref, spec.steady_clock_hz, *ring_load(document))
     folder = Path(folder)

@@ -1,48 +1,17 @@
-trip of sense at VOUT, a wide search then fine approaches from below and from above
-* Written by python -m athwart_sizer benches from athwart_sizer/templates/bench_trip.sp.j2.
+trip of sense at VOUT, one transient that brackets the trips from below and from above
+* Written by python -m athwart_sizer benches from athwart_sizer/templates/bench_trip_search.sp.j2.
 
 .param vout = 1.1
 .param vref = 0.88
-.param centre = 0
-.param span = 0.25
-.param direction = 1
-.param decisions = 14
 
 * supplies and clock
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VCLK CLK 0 PULSE(0 {vdd} 3.125e-08 6.25e-10 6.25e-10 6.1875e-08 1.25e-07)
 
-* reference and output, VOUT steps a quarter period after each rising edge
+* reference and output, VOUT levels set by the search
 VREF VREF 0 {vref}
-VOUT VOUT 0 PWL(0 {vout + centre - direction * span}
-+ 6.25e-08 {vout + centre + direction * span * (0 / (decisions - 1) - 1)}
-+ 6.3125e-08 {vout + centre + direction * span * (2 / (decisions - 1) - 1)}
-+ 1.875e-07 {vout + centre + direction * span * (2 / (decisions - 1) - 1)}
-+ 1.88125e-07 {vout + centre + direction * span * (4 / (decisions - 1) - 1)}
-+ 3.125e-07 {vout + centre + direction * span * (4 / (decisions - 1) - 1)}
-+ 3.13125e-07 {vout + centre + direction * span * (6 / (decisions - 1) - 1)}
-+ 4.375e-07 {vout + centre + direction * span * (6 / (decisions - 1) - 1)}
-+ 4.38125e-07 {vout + centre + direction * span * (8 / (decisions - 1) - 1)}
-+ 5.625e-07 {vout + centre + direction * span * (8 / (decisions - 1) - 1)}
-+ 5.63125e-07 {vout + centre + direction * span * (10 / (decisions - 1) - 1)}
-+ 6.875e-07 {vout + centre + direction * span * (10 / (decisions - 1) - 1)}
-+ 6.88125e-07 {vout + centre + direction * span * (12 / (decisions - 1) - 1)}
-+ 8.125e-07 {vout + centre + direction * span * (12 / (decisions - 1) - 1)}
-+ 8.13125e-07 {vout + centre + direction * span * (14 / (decisions - 1) - 1)}
-+ 9.375e-07 {vout + centre + direction * span * (14 / (decisions - 1) - 1)}
-+ 9.38125e-07 {vout + centre + direction * span * (16 / (decisions - 1) - 1)}
-+ 1.0625e-06 {vout + centre + direction * span * (16 / (decisions - 1) - 1)}
-+ 1.06312e-06 {vout + centre + direction * span * (18 / (decisions - 1) - 1)}
-+ 1.1875e-06 {vout + centre + direction * span * (18 / (decisions - 1) - 1)}
-+ 1.18812e-06 {vout + centre + direction * span * (20 / (decisions - 1) - 1)}
-+ 1.3125e-06 {vout + centre + direction * span * (20 / (decisions - 1) - 1)}
-+ 1.31312e-06 {vout + centre + direction * span * (22 / (decisions - 1) - 1)}
-+ 1.4375e-06 {vout + centre + direction * span * (22 / (decisions - 1) - 1)}
-+ 1.43812e-06 {vout + centre + direction * span * (24 / (decisions - 1) - 1)}
-+ 1.5625e-06 {vout + centre + direction * span * (24 / (decisions - 1) - 1)}
-+ 1.56312e-06 {vout + centre + direction * span * (26 / (decisions - 1) - 1)}
-+ )
+VOUT VOUT 0 PWL(0 {vout} 4.15625e-06 {vout})
 
 XDUT VDD VSS CLK VOUT VREF Q QB sense
 
@@ -53,102 +22,149 @@ XDUT VDD VSS CLK VOUT VREF Q QB sense
 
 .control
 set num_threads=1
-set nominal_v = 0
 
-* Each pass reads one decision per cycle at the end of the high phase, where
-* the registers take it, and finds the first cycle whose Q and QB lie within
-* 10% of the rails that the pass seeks. The trip is taken halfway between that
-* level and the one before. A pass with no such cycle prints the end of its
-* range, and one that starts past the trip prints its start.
-*
-* Hold reltol at 1e-4 in every pass that places the figure. At 3e-4 the
-* comparator decided against inputs of 4 mV at VOUT. The wide pass only
-* brackets the trip, so it runs at the default for speed.
-
-* WIDE, VOUT rising in 14 decisions over +-250.0 mV, 38.46 mV each
-alterparam centre = $nominal_v
-alterparam span = 0.25
-alterparam direction = 1
-alterparam decisions = 14
-reset
-option reltol=0.001
-tran 2.5e-10 1.71875e-06 0 2.5e-08
-linearize v(Q) v(QB) v(VDD)
-let cycle = (time - 3.125e-08) / 1.25e-07
-let phase = cycle - floor(cycle)
-let window = (cycle ge 0) * (phase ge 0.48) * (phase lt 0.5)
-let sought = (v(Q) gt 0.9 * v(VDD)) * (v(QB) lt 0.1 * v(VDD)) * window
-let first_time = vecmin(sought * time + (1 - sought) * 3.4375e-06)
-let index = floor((first_time - 3.125e-08) / 1.25e-07)
-let found = index lt 14
-let level = found * (index - 0.5 + 0.5 * (index lt 0.5)) + (1 - found) * 13
-let estimate = $nominal_v + 1 * 0.25 * (2 * level / 13 - 1)
-set wide_v = $&estimate
-
-* MIDDLE, VOUT rising in 11 decisions over +-26.0 mV, 5.20 mV each
-alterparam centre = $wide_v
-alterparam span = 0.026
-alterparam direction = 1
-alterparam decisions = 11
-reset
+* Hold reltol at 0.0001 for every decision. At 3e-4 the comparator decided
+* against inputs of 4 mV at VOUT, and at 1e-3 the extracted cell's trips
+* moved by up to 3.6 mV, too far for a cheaper bracketing run to pay.
 option reltol=0.0001
-tran 2.5e-10 1.34375e-06 0 2.5e-08
-linearize v(Q) v(QB) v(VDD)
-let cycle = (time - 3.125e-08) / 1.25e-07
-let phase = cycle - floor(cycle)
-let window = (cycle ge 0) * (phase ge 0.48) * (phase lt 0.5)
-let sought = (v(Q) gt 0.9 * v(VDD)) * (v(QB) lt 0.1 * v(VDD)) * window
-let first_time = vecmin(sought * time + (1 - sought) * 2.6875e-06)
-let index = floor((first_time - 3.125e-08) / 1.25e-07)
-let found = index lt 11
-let level = found * (index - 0.5 + 0.5 * (index lt 0.5)) + (1 - found) * 10
-let estimate = $wide_v + 1 * 0.026 * (2 * level / 10 - 1)
-set middle_v = $&estimate
 
-* BELOW, VOUT rising in 14 decisions over +-3.1 mV, 0.48 mV each
-alterparam centre = $middle_v
-alterparam span = 0.0031
-alterparam direction = 1
-alterparam decisions = 14
-reset
-option reltol=0.0001
-tran 2.5e-10 1.71875e-06 0 2.5e-08
-linearize v(Q) v(QB) v(VDD)
-let cycle = (time - 3.125e-08) / 1.25e-07
-let phase = cycle - floor(cycle)
-let window = (cycle ge 0) * (phase ge 0.48) * (phase lt 0.5)
-let sought = (v(Q) gt 0.9 * v(VDD)) * (v(QB) lt 0.1 * v(VDD)) * window
-let first_time = vecmin(sought * time + (1 - sought) * 3.4375e-06)
-let index = floor((first_time - 3.125e-08) / 1.25e-07)
-let found = index lt 14
-let level = found * (index - 0.5 + 0.5 * (index lt 0.5)) + (1 - found) * 13
-let estimate = $middle_v + 1 * 0.0031 * (2 * level / 13 - 1)
-set below_v = $&estimate
+* VOUT STEPS
+* one step a quarter period after each rising edge, corners as time and value
+let entry = vector(130)
+let corner = floor(entry / 2)
+let is_value = entry - 2 * corner
+let step_index = floor((corner - 1) / 2)
+let corner_time = (corner gt 0) * (6.25e-08 + step_index * 1.25e-07 + 6.25e-10 * (corner - 1 - 2 * step_index))
+let pwl = (1 - is_value) * corner_time + is_value * 1.1
+alter @vout[pwl] = pwl
 
-* ABOVE, VOUT falling in 9 decisions over +-2.0 mV, 0.50 mV each
-alterparam centre = $below_v
-alterparam span = 0.002
-alterparam direction = -1
-alterparam decisions = 9
-reset
-option reltol=0.0001
-tran 2.5e-10 1.09375e-06 0 2.5e-08
-linearize v(Q) v(QB) v(VDD)
-let cycle = (time - 3.125e-08) / 1.25e-07
-let phase = cycle - floor(cycle)
-let window = (cycle ge 0) * (phase ge 0.48) * (phase lt 0.5)
-let sought = (v(Q) lt 0.1 * v(VDD)) * (v(QB) gt 0.9 * v(VDD)) * window
-let first_time = vecmin(sought * time + (1 - sought) * 2.1875e-06)
-let index = floor((first_time - 3.125e-08) / 1.25e-07)
-let found = index lt 9
-let level = found * (index - 0.5 + 0.5 * (index lt 0.5)) + (1 - found) * 8
-let estimate = $below_v + -1 * 0.002 * (2 * level / 8 - 1)
-set above_v = $&estimate
+* SEARCH
+* Levels and bounds are offsets from 1.1 V, on a 0.25 mV grid. A decision
+* after a low one tests the trip from below and one after a high one the trip
+* from above, and each moves a bound of the trip it tests. The memory of the
+* last decision moves the trip by at most 2 mV, so the first decision,
+* which follows none, bounds both trips that far beyond its level, and each
+* trip bounds the other.
+let cycle = 0
+let steering = 1
+stop when time > 6.125e-08
+tran 2.5e-10 4.15625e-06 0 2.5e-08
+let level = 0
+let previous = -1
+let below_lower = -0.25
+let below_upper = 0.25
+let above_lower = -0.25
+let above_upper = 0.25
+let searching = 1
+while searching
+  let points = length(time)
+  let supply = v(VDD)[points - 1]
+  let high = (v(Q)[points - 1] gt 0.9 * supply) * (v(QB)[points - 1] lt 0.1 * supply)
+  let low = (v(Q)[points - 1] lt 0.1 * supply) * (v(QB)[points - 1] gt 0.9 * supply)
+  let kept_previous = previous
+  let kept_below_lower = below_lower
+  let kept_below_upper = below_upper
+  let kept_above_lower = above_lower
+  let kept_above_upper = above_upper
+
+  * DECISION
+  * neither high nor low counts as the previous decision
+  if previous lt 0
+    if high
+      let below_upper = below_upper + (level + 0.002 - below_upper) * (level + 0.002 lt below_upper)
+      let above_upper = above_upper + (level + 0.002 - above_upper) * (level + 0.002 lt above_upper)
+      let previous = 1
+    else
+      let below_lower = below_lower + (level - 0.002 - below_lower) * (level - 0.002 gt below_lower)
+      let above_lower = above_lower + (level - 0.002 - above_lower) * (level - 0.002 gt above_lower)
+      let previous = 0
+    end
+  else
+    if previous
+      if low
+        let above_lower = level
+        let previous = 0
+      else
+        let above_upper = level
+      end
+    else
+      if high
+        let below_upper = level
+        let previous = 1
+      else
+        let below_lower = level
+      end
+    end
+  end
+
+  * no crossing within the range
+  if (previous eq 0) * (level gt 0.249875)
+    let below_lower = 0.25
+    let below_upper = 0.25
+    let above_lower = 0.25
+    let above_upper = 0.25
+  end
+  if (previous eq 1) * (level lt -0.249875)
+    let below_lower = -0.25
+    let below_upper = -0.25
+    let above_lower = -0.25
+    let above_upper = -0.25
+  end
+
+  * each trip within 2 mV of the other
+  let above_lower = above_lower + (below_lower - 0.002 - above_lower) * (below_lower - 0.002 gt above_lower)
+  let above_upper = above_upper + (below_upper + 0.002 - above_upper) * (below_upper + 0.002 lt above_upper)
+  let below_lower = below_lower + (above_lower - 0.002 - below_lower) * (above_lower - 0.002 gt below_lower)
+  let below_upper = below_upper + (above_upper + 0.002 - below_upper) * (above_upper + 0.002 lt below_upper)
+  let below_found = below_upper - below_lower lt 0.000375
+  let above_found = above_upper - above_lower lt 0.000375
+
+  if steering
+    * NEXT LEVEL
+    * Pick it from the latch at the step, since the registers' window comes
+    * too late to settle a new level, then keep only the decision that the
+    * window reads. Halve the bounds of the trip that the next decision
+    * tests, kept within 4 mV of 1.1 V, or twice the nearer bound,
+    * while they span that much. Once that trip is found, go to its far
+    * bound, which turns the decision.
+    let lower = previous * above_lower + (1 - previous) * below_lower
+    let upper = previous * above_upper + (1 - previous) * below_upper
+    let found = previous * above_found + (1 - previous) * below_found
+    let middle = (lower + upper) / 2
+    let nearer = abs(lower) + (abs(upper) - abs(lower)) * (abs(upper) lt abs(lower))
+    let reach = 0.004 + (2 * nearer - 0.004) * (2 * nearer gt 0.004) * (lower * upper gt 0)
+    let guided = middle + (reach - middle) * (middle gt reach) + (-reach - middle) * (middle lt -reach)
+    let next = middle + (guided - middle) * (guided gt lower) * (guided lt upper)
+    let snapped = floor(next / 0.00025 + 0.5) * 0.00025
+    let next = next + (snapped - next) * (snapped gt lower) * (snapped lt upper)
+    let next = next + (previous * lower + (1 - previous) * upper - next) * found
+    let previous = kept_previous
+    let below_lower = kept_below_lower
+    let below_upper = kept_below_upper
+    let above_lower = kept_above_lower
+    let above_upper = kept_above_upper
+    let pwl = (1 - is_value) * corner_time + is_value * (1.1 + level + (next - level) * (corner ge 2 * cycle + 2))
+    alter @vout[pwl] = pwl
+    let steering = 0
+    let until = 9.25e-08 + cycle * 1.25e-07
+  else
+    let searching = (below_found * above_found eq 0) * (cycle lt 31)
+    let level = next
+    let cycle = cycle + 1
+    let steering = 1
+    let until = 6.125e-08 + cycle * 1.25e-07
+  end
+  if searching
+    delete all
+    stop when time > $&until
+    resume
+  end
+end
 
 * FIGURES
 * the approach that lies farther from the nominal VOUT, the one from below on a tie
-let trip_below_mv = $below_v * 1000
-let trip_above_mv = $above_v * 1000
+let trip_below_mv = (below_lower + below_upper) / 2 * 1000
+let trip_above_mv = (above_lower + above_upper) / 2 * 1000
 let farther = abs(trip_below_mv) lt abs(trip_above_mv)
 let vout_error_mv = trip_below_mv * (1 - farther) + trip_above_mv * farther
 print trip_below_mv

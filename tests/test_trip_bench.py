@@ -37,6 +37,17 @@ UNEQUAL_TRIPS = {
     "positive_across_zero": (1.0, -0.6),
 }
 BEYOND_MV = 300
+# far enough from 1.1 V that the search widens its probe, one on each side
+EITHER_SIDE_TRIPS = {
+    "far_above_nominal": (37.3, 36.1),
+    "far_below_nominal": (-123.4, -124.2),
+}
+# a trip within this of 1.1 V is found in at most NEAR_DECISIONS
+NEAR_MV = 8
+NEAR_DECISIONS = 16
+# unequal approaches in both orders for the ceiling check's staircase
+STAIRCASE_CASES = ("lower_from_above", "lower_from_below")
+STOP_MESSAGE = re.compile(r"condition met: stop\s+when time >")
 
 
 # BENCH AND RUNS
@@ -89,7 +100,15 @@ def figures(output, where="the log"):
     return found
 
 
-def run(folder, text):
+def decisions(output, where="the log"):
+    """Decisions that the search took, from the two stops that each one makes."""
+    stops = len(STOP_MESSAGE.findall(output))
+    assert stops > 0 and stops % 2 == 0, f"{stops} stops, not two for each decision, see {where}"
+    return stops // 2
+
+
+def run(folder, text, search=True):
+    """Figures of one run, with the decisions that the search took unless the deck is the staircase."""
     folder.mkdir()
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
@@ -97,7 +116,10 @@ def run(folder, text):
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     assert result.returncode == 0, f"ngspice exited with {result.returncode}, see {folder / 'run.log'}"
-    return figures(output, folder / "run.log")
+    found = figures(output, folder / "run.log")
+    if search:
+        found["decisions"] = decisions(output, folder / "run.log")
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -118,11 +140,69 @@ def schematic(bench, tmp_path_factory):
 @pytest.fixture(scope="module")
 def behavioural(bench, tmp_path_factory):
     root = tmp_path_factory.mktemp("trip_behavioural")
-    trips = {**UNEQUAL_TRIPS, "beyond_above": (BEYOND_MV, BEYOND_MV), "beyond_below": (-BEYOND_MV, -BEYOND_MV)}
-    return {name: run(root / name, deck(bench, behavioural_header(*pair))) for name, pair in trips.items()}
+    trips = {**UNEQUAL_TRIPS, **EITHER_SIDE_TRIPS,
+             "beyond_above": (BEYOND_MV, BEYOND_MV), "beyond_below": (-BEYOND_MV, -BEYOND_MV)}
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {name: pool.submit(run, root / name, deck(bench, behavioural_header(*pair)))
+                   for name, pair in trips.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
-# DECK
+@pytest.fixture(scope="module")
+def staircase(tmp_path_factory):
+    root = tmp_path_factory.mktemp("trip_staircase")
+    text = benches.render_trip(load_spec(SPEC).vout, 0.885, load_spec(SPEC).steady_clock_hz)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {name: pool.submit(run, root / name, deck(text, behavioural_header(*UNEQUAL_TRIPS[name])), False)
+                   for name in STAIRCASE_CASES}
+        return {name: future.result() for name, future in futures.items()}
+
+
+# SEARCH
+
+SEARCH = benches.TRIP_SEARCH
+RESOLUTION_MV = SEARCH["resolution"] * 1e3
+RANGE_MV = SEARCH["range"] * 1e3
+
+
+def test_resolution_is_at_most_a_quarter_millivolt():
+    assert RESOLUTION_MV <= 0.25
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"resolution": 0.0}, "resolution 0.0 is not positive"),
+    ({"memory": 2.1e-3}, "memory 0.0021 is not a whole number"),
+    ({"range": 0.1e-3}, "range 0.0001 is not a whole number"),
+    ({"decisions": 23}, "decisions 23 are fewer than the 24"),
+])
+def test_search_without_room_is_refused(change, words):
+    with pytest.raises(ValueError, match=words):
+        benches.trip_search_values(1.1, 0.885, 8e6, **change)
+
+
+def test_search_with_just_enough_decisions_is_written():
+    assert benches.trip_search_values(1.1, 0.885, 8e6, decisions=24)["decisions"] == 24
+
+
+def test_vout_steps_a_quarter_period_after_each_rising_edge():
+    values = benches.trip_search_values(1.1, 0.885, 8e6)
+    assert values["first_step"] - values["first_edge"] == pytest.approx(values["period"] / 4)
+
+
+def test_search_reads_the_latch_before_the_step_and_keeps_the_registers_window():
+    values = benches.trip_search_values(1.1, 0.885, 8e6)
+    period, first_edge = values["period"], values["first_edge"]
+    assert first_edge < values["steer_time"] < values["first_step"]
+    assert 0.48 * period <= values["window_time"] - first_edge < 0.5 * period
+    assert values["stop_time"] >= first_edge + values["decisions"] * period + period / 2
+
+
+def test_bench_takes_vref_from_the_sizing_file(bench):
+    assert ".param vref = 0.885" in bench.splitlines()
+
+
+# STAIRCASE
+# the ceiling check's deck (checks.trip_deck)
 
 def passes():
     return {name: (centre, direction, span * 1e3, decisions)
@@ -133,13 +213,13 @@ def step_mv(span_mv, decisions):
     return 2 * span_mv / (decisions - 1)
 
 
-def test_fine_steps_are_at_most_half_a_millivolt():
+def test_staircase_fine_steps_are_at_most_half_a_millivolt():
     for name in ("below", "above"):
         _, _, span_mv, decisions = passes()[name]
         assert step_mv(span_mv, decisions) <= 0.5
 
 
-def test_each_pass_covers_half_a_step_of_the_pass_it_centres_on():
+def test_staircase_pass_covers_half_a_step_of_the_pass_it_centres_on():
     planned = passes()
     for name, (centre, _, span_mv, _) in planned.items():
         if centre in planned:
@@ -152,26 +232,37 @@ def test_each_pass_covers_half_a_step_of_the_pass_it_centres_on():
      "below centres on above, which is not an earlier pass"),
     ((("wide", "nominal", 1, 0.25, 14, 1e-3), ("below", "wide", 1, 0.02, 14, 1e-4)), "no above pass"),
 ])
-def test_passes_out_of_order_are_refused(planned, words):
+def test_staircase_passes_out_of_order_are_refused(planned, words):
     with pytest.raises(ValueError, match=words):
         benches.trip_values(1.1, 0.885, 8e6, passes=planned)
 
 
-def test_vout_steps_a_quarter_period_after_each_rising_edge():
+@pytest.mark.parametrize("name", STAIRCASE_CASES)
+def test_staircase_farther_approach_is_the_figure(staircase, name):
+    below_mv, above_mv = UNEQUAL_TRIPS[name]
+    found = staircase[name]
+    half_step_mv = max(step_mv(*passes()[side][2:]) for side in ("below", "above")) / 2
+    assert found["trip_below_mv"] == pytest.approx(below_mv, abs=half_step_mv)
+    assert found["trip_above_mv"] == pytest.approx(above_mv, abs=half_step_mv)
+    farther = "trip_below_mv" if abs(below_mv) > abs(above_mv) else "trip_above_mv"
+    assert found["vout_error_mv"] == found[farther]
+
+
+def test_staircase_vout_steps_a_quarter_period_after_each_rising_edge():
     values = benches.trip_values(1.1, 0.885, 8e6)
     period = values["period"]
     for index, change in enumerate(values["changes"]):
         assert change["start"] - (values["first_edge"] + index * period) == pytest.approx(period / 4)
 
 
-def test_bench_takes_vref_from_the_sizing_file(bench):
-    assert ".param vref = 0.885" in bench.splitlines()
-
-
 # SCHEMATIC STAND-IN
 
 def test_plain_trip_leaves_room_for_the_shifts(schematic):
-    assert abs(schematic["plain"]["vout_error_mv"]) + SHIFT_MV < 250
+    assert abs(schematic["plain"]["vout_error_mv"]) + SHIFT_MV < RANGE_MV
+
+
+def test_plain_search_is_short(schematic):
+    assert schematic["plain"]["decisions"] <= NEAR_DECISIONS
 
 
 @pytest.mark.parametrize("name, moved_mv", [("raised", -SHIFT_MV), ("lowered", SHIFT_MV)])
@@ -182,26 +273,39 @@ def test_shift_at_vout_is_measured_back(schematic, name, moved_mv):
 
 # BEHAVIOURAL STAND-IN
 
+HALF_STEP_MV = RESOLUTION_MV / 2 * 1.001
+
+
 @pytest.mark.parametrize("name", UNEQUAL_TRIPS)
 def test_farther_approach_is_the_figure(behavioural, name):
     below_mv, above_mv = UNEQUAL_TRIPS[name]
     found = behavioural[name]
-    half_step_mv = max(step_mv(*passes()[side][2:]) for side in ("below", "above")) / 2
-    assert found["trip_below_mv"] == pytest.approx(below_mv, abs=half_step_mv)
-    assert found["trip_above_mv"] == pytest.approx(above_mv, abs=half_step_mv)
+    assert found["trip_below_mv"] == pytest.approx(below_mv, abs=HALF_STEP_MV)
+    assert found["trip_above_mv"] == pytest.approx(above_mv, abs=HALF_STEP_MV)
     farther = "trip_below_mv" if abs(below_mv) > abs(above_mv) else "trip_above_mv"
     assert found["vout_error_mv"] == found[farther]
 
 
+@pytest.mark.parametrize("name", EITHER_SIDE_TRIPS)
+def test_search_holds_a_far_trip_on_either_side(behavioural, name):
+    below_mv, above_mv = EITHER_SIDE_TRIPS[name]
+    found = behavioural[name]
+    assert found["trip_below_mv"] == pytest.approx(below_mv, abs=HALF_STEP_MV)
+    assert found["trip_above_mv"] == pytest.approx(above_mv, abs=HALF_STEP_MV)
+    assert found["decisions"] < SEARCH["decisions"]
+
+
+@pytest.mark.parametrize("name", [name for name, pair in UNEQUAL_TRIPS.items() if max(map(abs, pair)) < NEAR_MV])
+def test_search_near_the_nominal_vout_is_short(behavioural, name):
+    assert behavioural[name]["decisions"] <= NEAR_DECISIONS
+
+
 @pytest.mark.parametrize("name, sign", [("beyond_above", 1), ("beyond_below", -1)])
 def test_search_without_crossing_prints_its_range_end(behavioural, name, sign):
-    planned = passes()
-    below_end_mv = sum(planned[chained][2] for chained in ("wide", "middle", "below"))
-    above_end_mv = below_end_mv + planned["above"][2]
     found = behavioural[name]
-    assert found["trip_below_mv"] == pytest.approx(sign * below_end_mv, abs=1e-3)
-    assert found["trip_above_mv"] == pytest.approx(sign * above_end_mv, abs=1e-3)
-    assert found["vout_error_mv"] == found["trip_above_mv"]
+    for figure in FIGURES:
+        assert found[figure] == pytest.approx(sign * RANGE_MV, abs=1e-3)
+    assert found["decisions"] < SEARCH["decisions"]
 
 
 # REFUSALS AND FAILURES
@@ -254,6 +358,15 @@ def test_sense_without_a_reference_is_refused(project, capsys, change, words):
 def test_log_without_every_figure_fails_the_helper(log):
     with pytest.raises(AssertionError):
         figures(log)
+
+
+@pytest.mark.parametrize("log", [
+    "trip_below_mv = -1.0\n",
+    "1 : condition met: stop  when time > 6.125e-08\n",
+])
+def test_log_without_two_stops_a_decision_fails_the_helper(log):
+    with pytest.raises(AssertionError):
+        decisions(log)
 
 
 def test_failed_run_fails_the_helper(bench, tmp_path):

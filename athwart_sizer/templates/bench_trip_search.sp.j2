@@ -1,0 +1,174 @@
+trip of sense at VOUT, one transient that brackets the trips from below and from above
+* Written by python -m athwart_sizer benches from athwart_sizer/templates/bench_trip_search.sp.j2.
+
+.param vout = {{ vout | number }}
+.param vref = {{ vref | number }}
+
+* supplies and clock
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VCLK CLK 0 PULSE(0 {vdd} {{ first_edge | number }} {{ edge | number }} {{ edge | number }} {{ high_time | number }} {{ period | number }})
+
+* reference and output, VOUT levels set by the search
+VREF VREF 0 {vref}
+VOUT VOUT 0 PWL(0 {vout} {{ stop_time | number }} {vout})
+
+XDUT VDD VSS CLK VOUT VREF Q QB sense
+
+* Integrate by gear, since the trapezoidal rule rings in the latch at large
+* steps and moved the trip by up to 18 mV at VOUT.
+* KLU, the sparse solver, runs the RC-extracted cell about three times faster
+.option method=gear klu
+
+.control
+set num_threads=1
+
+* Hold reltol at {{ tolerance | number }} for every decision. At 3e-4 the comparator decided
+* against inputs of 4 mV at VOUT, and at 1e-3 the extracted cell's trips
+* moved by up to 3.6 mV, too far for a cheaper bracketing run to pay.
+option reltol={{ tolerance | number }}
+
+* VOUT STEPS
+* one step a quarter period after each rising edge, corners as time and value
+let entry = vector({{ 2 * (2 * decisions + 1) }})
+let corner = floor(entry / 2)
+let is_value = entry - 2 * corner
+let step_index = floor((corner - 1) / 2)
+let corner_time = (corner gt 0) * ({{ first_step | number }} + step_index * {{ period | number }} + {{ edge | number }} * (corner - 1 - 2 * step_index))
+let pwl = (1 - is_value) * corner_time + is_value * {{ vout | number }}
+alter @vout[pwl] = pwl
+
+* SEARCH
+* Levels and bounds are offsets from {{ vout | number }} V, on a {{ (resolution * 1000) | number }} mV grid. A decision
+* after a low one tests the trip from below and one after a high one the trip
+* from above, and each moves a bound of the trip it tests. The memory of the
+* last decision moves the trip by at most {{ (memory * 1000) | number }} mV, so the first decision,
+* which follows none, bounds both trips that far beyond its level, and each
+* trip bounds the other.
+let cycle = 0
+let steering = 1
+stop when time > {{ steer_time | number }}
+tran {{ step | number }} {{ stop_time | number }} 0 {{ max_step | number }}
+let level = 0
+let previous = -1
+let below_lower = {{ -range | number }}
+let below_upper = {{ range | number }}
+let above_lower = {{ -range | number }}
+let above_upper = {{ range | number }}
+let searching = 1
+while searching
+  let points = length(time)
+  let supply = v(VDD)[points - 1]
+  let high = (v(Q)[points - 1] gt {{ (1 - rail_margin) | number }} * supply) * (v(QB)[points - 1] lt {{ rail_margin | number }} * supply)
+  let low = (v(Q)[points - 1] lt {{ rail_margin | number }} * supply) * (v(QB)[points - 1] gt {{ (1 - rail_margin) | number }} * supply)
+  let kept_previous = previous
+  let kept_below_lower = below_lower
+  let kept_below_upper = below_upper
+  let kept_above_lower = above_lower
+  let kept_above_upper = above_upper
+
+  * DECISION
+  * neither high nor low counts as the previous decision
+  if previous lt 0
+    if high
+      let below_upper = below_upper + (level + {{ memory | number }} - below_upper) * (level + {{ memory | number }} lt below_upper)
+      let above_upper = above_upper + (level + {{ memory | number }} - above_upper) * (level + {{ memory | number }} lt above_upper)
+      let previous = 1
+    else
+      let below_lower = below_lower + (level - {{ memory | number }} - below_lower) * (level - {{ memory | number }} gt below_lower)
+      let above_lower = above_lower + (level - {{ memory | number }} - above_lower) * (level - {{ memory | number }} gt above_lower)
+      let previous = 0
+    end
+  else
+    if previous
+      if low
+        let above_lower = level
+        let previous = 0
+      else
+        let above_upper = level
+      end
+    else
+      if high
+        let below_upper = level
+        let previous = 1
+      else
+        let below_lower = level
+      end
+    end
+  end
+
+  * no crossing within the range
+  if (previous eq 0) * (level gt {{ (range - resolution / 2) | number }})
+    let below_lower = {{ range | number }}
+    let below_upper = {{ range | number }}
+    let above_lower = {{ range | number }}
+    let above_upper = {{ range | number }}
+  end
+  if (previous eq 1) * (level lt {{ (resolution / 2 - range) | number }})
+    let below_lower = {{ -range | number }}
+    let below_upper = {{ -range | number }}
+    let above_lower = {{ -range | number }}
+    let above_upper = {{ -range | number }}
+  end
+
+  * each trip within {{ (memory * 1000) | number }} mV of the other
+  let above_lower = above_lower + (below_lower - {{ memory | number }} - above_lower) * (below_lower - {{ memory | number }} gt above_lower)
+  let above_upper = above_upper + (below_upper + {{ memory | number }} - above_upper) * (below_upper + {{ memory | number }} lt above_upper)
+  let below_lower = below_lower + (above_lower - {{ memory | number }} - below_lower) * (above_lower - {{ memory | number }} gt below_lower)
+  let below_upper = below_upper + (above_upper + {{ memory | number }} - below_upper) * (above_upper + {{ memory | number }} lt below_upper)
+  let below_found = below_upper - below_lower lt {{ (1.5 * resolution) | number }}
+  let above_found = above_upper - above_lower lt {{ (1.5 * resolution) | number }}
+
+  if steering
+    * NEXT LEVEL
+    * Pick it from the latch at the step, since the registers' window comes
+    * too late to settle a new level, then keep only the decision that the
+    * window reads. Halve the bounds of the trip that the next decision
+    * tests, kept within {{ (probe * 1000) | number }} mV of {{ vout | number }} V, or twice the nearer bound,
+    * while they span that much. Once that trip is found, go to its far
+    * bound, which turns the decision.
+    let lower = previous * above_lower + (1 - previous) * below_lower
+    let upper = previous * above_upper + (1 - previous) * below_upper
+    let found = previous * above_found + (1 - previous) * below_found
+    let middle = (lower + upper) / 2
+    let nearer = abs(lower) + (abs(upper) - abs(lower)) * (abs(upper) lt abs(lower))
+    let reach = {{ probe | number }} + (2 * nearer - {{ probe | number }}) * (2 * nearer gt {{ probe | number }}) * (lower * upper gt 0)
+    let guided = middle + (reach - middle) * (middle gt reach) + (-reach - middle) * (middle lt -reach)
+    let next = middle + (guided - middle) * (guided gt lower) * (guided lt upper)
+    let snapped = floor(next / {{ resolution | number }} + 0.5) * {{ resolution | number }}
+    let next = next + (snapped - next) * (snapped gt lower) * (snapped lt upper)
+    let next = next + (previous * lower + (1 - previous) * upper - next) * found
+    let previous = kept_previous
+    let below_lower = kept_below_lower
+    let below_upper = kept_below_upper
+    let above_lower = kept_above_lower
+    let above_upper = kept_above_upper
+    let pwl = (1 - is_value) * corner_time + is_value * ({{ vout | number }} + level + (next - level) * (corner ge 2 * cycle + 2))
+    alter @vout[pwl] = pwl
+    let steering = 0
+    let until = {{ window_time | number }} + cycle * {{ period | number }}
+  else
+    let searching = (below_found * above_found eq 0) * (cycle lt {{ decisions - 1 }})
+    let level = next
+    let cycle = cycle + 1
+    let steering = 1
+    let until = {{ steer_time | number }} + cycle * {{ period | number }}
+  end
+  if searching
+    delete all
+    stop when time > $&until
+    resume
+  end
+end
+
+* FIGURES
+* the approach that lies farther from the nominal VOUT, the one from below on a tie
+let trip_below_mv = (below_lower + below_upper) / 2 * 1000
+let trip_above_mv = (above_lower + above_upper) / 2 * 1000
+let farther = abs(trip_below_mv) lt abs(trip_above_mv)
+let vout_error_mv = trip_below_mv * (1 - farther) + trip_above_mv * farther
+print trip_below_mv
+print trip_above_mv
+print vout_error_mv
+.endc
+.end
