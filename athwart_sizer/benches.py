@@ -130,6 +130,8 @@ TRIP_SEARCH = {
     # how far the comparator's memory of its last decision may move the trip
     "memory": 2e-3,
     "probe": 4e-3,
+    # about the other trip once its bounds are the narrower
+    "near_probe": 0.5e-3,
     "decisions": 32,
 }
 TRIP_TOLERANCE = 1e-4
@@ -147,7 +149,7 @@ def check_trip_search(search):
     resolution = search["resolution"]
     if not resolution > 0:
         raise ValueError(f"trip search resolution {resolution} is not positive")
-    for name in ("range", "memory", "probe"):
+    for name in ("range", "memory", "probe", "near_probe"):
         steps = search[name] / resolution
         if steps < 1 or abs(steps - round(steps)) > 1e-6:
             raise ValueError(f"trip search {name} {search[name]} is not a whole number of {resolution} V steps")

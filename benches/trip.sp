@@ -40,11 +40,11 @@ alter @vout[pwl] = pwl
 
 * SEARCH
 * Levels and bounds are offsets from 1.1 V, on a 0.25 mV grid. A decision
-* after a low one tests the trip from below and one after a high one the trip
-* from above, and each moves a bound of the trip it tests. The memory of the
-* last decision moves the trip by at most 2 mV, so the first decision,
-* which follows none, bounds both trips that far beyond its level, and each
-* trip bounds the other.
+* after a low one tests the trip from below and one after a high one the
+* trip from above, and each moves a bound of the trip it tests. The two
+* trips, and that of the first decision, which follows none, are taken to
+* lie within 2 mV of each other, so the first decision bounds both
+* trips and each trip bounds the other.
 let cycle = 0
 let steering = 1
 stop when time > 6.125e-08
@@ -61,6 +61,7 @@ while searching
   let supply = v(VDD)[points - 1]
   let high = (v(Q)[points - 1] gt 0.9 * supply) * (v(QB)[points - 1] lt 0.1 * supply)
   let low = (v(Q)[points - 1] lt 0.1 * supply) * (v(QB)[points - 1] gt 0.9 * supply)
+  * bounds as the last window read left them
   let kept_previous = previous
   let kept_below_lower = below_lower
   let kept_below_upper = below_upper
@@ -121,23 +122,31 @@ while searching
 
   if steering
     * NEXT LEVEL
-    * Pick it from the latch at the step, since the registers' window comes
-    * too late to settle a new level, then keep only the decision that the
+    * Pick it from the latch at the step, as the registers' window comes too
+    * late for a new level to settle, and keep only the decision that the
     * window reads. Halve the bounds of the trip that the next decision
-    * tests, kept within 4 mV of 1.1 V, or twice the nearer bound,
-    * while they span that much. Once that trip is found, go to its far
-    * bound, which turns the decision.
+    * tests, but probe no further than 4 mV from 1.1 V, or 0.5 mV from
+    * the other trip once its bounds are the narrower, nor past twice the
+    * nearer bound. Once the trip to test is found, go to its bound on the
+    * side that turns the decision.
     let lower = previous * above_lower + (1 - previous) * below_lower
     let upper = previous * above_upper + (1 - previous) * below_upper
     let found = previous * above_found + (1 - previous) * below_found
+    let other_lower = previous * below_lower + (1 - previous) * above_lower
+    let other_upper = previous * below_upper + (1 - previous) * above_upper
+    let beside = other_upper - other_lower lt upper - lower
+    let centre = beside * (other_lower + other_upper) / 2
+    let probe = 0.004 + (0.0005 - 0.004) * beside
     let middle = (lower + upper) / 2
-    let nearer = abs(lower) + (abs(upper) - abs(lower)) * (abs(upper) lt abs(lower))
-    let reach = 0.004 + (2 * nearer - 0.004) * (2 * nearer gt 0.004) * (lower * upper gt 0)
-    let guided = middle + (reach - middle) * (middle gt reach) + (-reach - middle) * (middle lt -reach)
+    let offset = middle - centre
+    let nearer = abs(lower - centre) + (abs(upper - centre) - abs(lower - centre)) * (abs(upper - centre) lt abs(lower - centre))
+    let reach = probe + (2 * nearer - probe) * (2 * nearer gt probe) * ((lower - centre) * (upper - centre) gt 0)
+    let guided = centre + offset + (reach - offset) * (offset gt reach) + (-reach - offset) * (offset lt -reach)
     let next = middle + (guided - middle) * (guided gt lower) * (guided lt upper)
     let snapped = floor(next / 0.00025 + 0.5) * 0.00025
     let next = next + (snapped - next) * (snapped gt lower) * (snapped lt upper)
     let next = next + (previous * lower + (1 - previous) * upper - next) * found
+    * only the window read moves the bounds
     let previous = kept_previous
     let below_lower = kept_below_lower
     let below_upper = kept_below_upper
@@ -148,6 +157,7 @@ while searching
     let steering = 0
     let until = 9.25e-08 + cycle * 1.25e-07
   else
+    * at most 32 decisions
     let searching = (below_found * above_found eq 0) * (cycle lt 31)
     let level = next
     let cycle = cycle + 1

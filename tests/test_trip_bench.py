@@ -173,6 +173,7 @@ def test_resolution_is_at_most_a_quarter_millivolt():
     ({"resolution": 0.0}, "resolution 0.0 is not positive"),
     ({"memory": 2.1e-3}, "memory 0.0021 is not a whole number"),
     ({"range": 0.1e-3}, "range 0.0001 is not a whole number"),
+    ({"near_probe": 0.3e-3}, "near_probe 0.0003 is not a whole number"),
     ({"decisions": 23}, "decisions 23 are fewer than the 24"),
 ])
 def test_search_without_room_is_refused(change, words):

@@ -40,11 +40,11 @@ alter @vout[pwl] = pwl
 
 * SEARCH
 * Levels and bounds are offsets from {{ vout | number }} V, on a {{ (resolution * 1000) | number }} mV grid. A decision
-* after a low one tests the trip from below and one after a high one the trip
-* from above, and each moves a bound of the trip it tests. The memory of the
-* last decision moves the trip by at most {{ (memory * 1000) | number }} mV, so the first decision,
-* which follows none, bounds both trips that far beyond its level, and each
-* trip bounds the other.
+* after a low one tests the trip from below and one after a high one the
+* trip from above, and each moves a bound of the trip it tests. The two
+* trips, and that of the first decision, which follows none, are taken to
+* lie within {{ (memory * 1000) | number }} mV of each other, so the first decision bounds both
+* trips and each trip bounds the other.
 let cycle = 0
 let steering = 1
 stop when time > {{ steer_time | number }}
@@ -61,6 +61,7 @@ while searching
   let supply = v(VDD)[points - 1]
   let high = (v(Q)[points - 1] gt {{ (1 - rail_margin) | number }} * supply) * (v(QB)[points - 1] lt {{ rail_margin | number }} * supply)
   let low = (v(Q)[points - 1] lt {{ rail_margin | number }} * supply) * (v(QB)[points - 1] gt {{ (1 - rail_margin) | number }} * supply)
+  * bounds as the last window read left them
   let kept_previous = previous
   let kept_below_lower = below_lower
   let kept_below_upper = below_upper
@@ -121,23 +122,31 @@ while searching
 
   if steering
     * NEXT LEVEL
-    * Pick it from the latch at the step, since the registers' window comes
-    * too late to settle a new level, then keep only the decision that the
+    * Pick it from the latch at the step, as the registers' window comes too
+    * late for a new level to settle, and keep only the decision that the
     * window reads. Halve the bounds of the trip that the next decision
-    * tests, kept within {{ (probe * 1000) | number }} mV of {{ vout | number }} V, or twice the nearer bound,
-    * while they span that much. Once that trip is found, go to its far
-    * bound, which turns the decision.
+    * tests, but probe no further than {{ (probe * 1000) | number }} mV from {{ vout | number }} V, or {{ (near_probe * 1000) | number }} mV from
+    * the other trip once its bounds are the narrower, nor past twice the
+    * nearer bound. Once the trip to test is found, go to its bound on the
+    * side that turns the decision.
     let lower = previous * above_lower + (1 - previous) * below_lower
     let upper = previous * above_upper + (1 - previous) * below_upper
     let found = previous * above_found + (1 - previous) * below_found
+    let other_lower = previous * below_lower + (1 - previous) * above_lower
+    let other_upper = previous * below_upper + (1 - previous) * above_upper
+    let beside = other_upper - other_lower lt upper - lower
+    let centre = beside * (other_lower + other_upper) / 2
+    let probe = {{ probe | number }} + ({{ near_probe | number }} - {{ probe | number }}) * beside
     let middle = (lower + upper) / 2
-    let nearer = abs(lower) + (abs(upper) - abs(lower)) * (abs(upper) lt abs(lower))
-    let reach = {{ probe | number }} + (2 * nearer - {{ probe | number }}) * (2 * nearer gt {{ probe | number }}) * (lower * upper gt 0)
-    let guided = middle + (reach - middle) * (middle gt reach) + (-reach - middle) * (middle lt -reach)
+    let offset = middle - centre
+    let nearer = abs(lower - centre) + (abs(upper - centre) - abs(lower - centre)) * (abs(upper - centre) lt abs(lower - centre))
+    let reach = probe + (2 * nearer - probe) * (2 * nearer gt probe) * ((lower - centre) * (upper - centre) gt 0)
+    let guided = centre + offset + (reach - offset) * (offset gt reach) + (-reach - offset) * (offset lt -reach)
     let next = middle + (guided - middle) * (guided gt lower) * (guided lt upper)
     let snapped = floor(next / {{ resolution | number }} + 0.5) * {{ resolution | number }}
     let next = next + (snapped - next) * (snapped gt lower) * (snapped lt upper)
     let next = next + (previous * lower + (1 - previous) * upper - next) * found
+    * only the window read moves the bounds
     let previous = kept_previous
     let below_lower = kept_below_lower
     let below_upper = kept_below_upper
@@ -148,6 +157,7 @@ while searching
     let steering = 0
     let until = {{ window_time | number }} + cycle * {{ period | number }}
   else
+    * at most {{ decisions }} decisions
     let searching = (below_found * above_found eq 0) * (cycle lt {{ decisions - 1 }})
     let level = next
     let cycle = cycle + 1
