@@ -25,7 +25,7 @@ set num_threads=1
 
 * Hold reltol at 0.0001 for every decision. At 3e-4 the comparator decided
 * against inputs of 4 mV at VOUT, and at 1e-3 the extracted cell's trips
-* moved by up to 3.6 mV, too far for a cheaper bracketing run to pay.
+* moved by up to 4 mV, too far for a cheaper bracketing run to pay.
 option reltol=0.0001
 
 * VOUT STEPS

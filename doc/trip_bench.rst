@@ -1,7 +1,9 @@
 Trip bench
 ==========
 
-The trip bench finds the VOUT at which sense changes its decision, with the real ladder, reference resistor and decoupling in front of the main comparator, so kickback is part of the figure. It approaches the trip once with VOUT rising and once with VOUT falling, because the comparator's trip moves towards its last decision, and reports the approach that lies farther from the nominal VOUT. The benches step writes it to build/benches/trip.sp from athwart_sizer/templates/bench_trip.sp.j2 whenever the sizing file holds a sense cell, and refuses a sizing file without a top-level vref_v, naming that field.
+The trip bench finds the VOUT at which sense changes its decision, with the real ladder, reference resistor and decoupling in front of the main comparator, so kickback is part of the figure. The comparator's trip moves towards its last decision, so the bench finds the trip once approached from below and once from above, and reports the approach that lies farther from the nominal VOUT. The benches step writes it to build/benches/trip.sp from athwart_sizer/templates/bench_trip_search.sp.j2 whenever the sizing file holds a sense cell, and refuses a sizing file without a top-level vref_v, naming that field.
+
+The staircase of the previous release, four passes of 48 decisions in all, stays in athwart_sizer/templates/bench_trip.sp.j2. The ceiling check (doc/sense_checks.rst) renders it through benches.render_trip at the steady rate and with each level held at the ceiling, and compares the two.
 
 Stimulus
 --------
@@ -23,7 +25,7 @@ Stimulus
      - vref_v of the sizing file
    * - VOUT
      - VOUT
-     - a staircase about supply.vout_v that moves once per cycle, a quarter period after each rising edge
+     - the level that the search picks, a step a quarter period after each rising edge
    * - XDUT
      - VDD VSS CLK VOUT VREF Q QB
      - the sense cell
@@ -33,57 +35,42 @@ Each level of VOUT therefore stands for three quarters of a period before the ne
 Search
 ------
 
-We run four passes in one deck. Each pass is a staircase started by alterparam and reset, so a mismatch sample keeps its devices from pass to pass. A pass centres on the estimate of the pass named in the table.
+The bench runs one transient and stops it twice a cycle with ngspice's stop and resume. Every level lies on a grid about supply.vout_v. A decision whose previous decision was low tests the trip from below, and one whose previous decision was high tests the trip from above. Each decision moves the lower or the upper bound of the trip that it tests, and the next level halves the bounds of the trip that the new decision sets up. A decision reads high where Q is above 90% and QB below 10% of VDD, low for the reverse, and any other reading counts as the previous decision.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pass
-     - Centred on
-     - VOUT
-     - Span at VOUT
-     - Decisions
-     - Step at VOUT
-     - reltol
-   * - wide
-     - 1.1 V
-     - rising
-     - +-250 mV
-     - 14
-     - 38.5 mV
-     - 1e-3
-   * - middle
-     - wide
-     - rising
-     - +-26 mV
-     - 11
-     - 5.2 mV
-     - 1e-4
-   * - below
-     - middle
-     - rising
-     - +-3.1 mV
-     - 14
-     - 0.48 mV
-     - 1e-4
-   * - above
-     - below
-     - falling
-     - +-2.0 mV
-     - 9
-     - 0.50 mV
-     - 1e-4
+   * - Setting
+     - Value
+   * - range at VOUT
+     - +-250 mV about supply.vout_v
+   * - grid of levels and bounds
+     - 0.25 mV
+   * - how far apart the trips from below and from above, and that of the first decision, may lie
+     - 2 mV
+   * - how far from supply.vout_v a level may probe
+     - 4 mV, or twice the nearer bound while both bounds lie on one side
+   * - how far from the other trip a level may probe once that trip's bounds are the narrower
+     - 0.5 mV
+   * - most decisions
+     - 32
+   * - reltol
+     - 1e-4 for every decision
+   * - read that picks the next level
+     - 0.24 of a period after each rising edge, just before the step
+   * - read that moves the bounds
+     - in the last 2% of the high phase, where the registers take the decision
 
-The resolution of both printed trips is therefore half a millivolt at VOUT. The falling pass centres on the trip from below rather than on the middle pass, since the two approaches differ only by the comparator's memory of its last decision, and this saves decisions.
+The first decision follows none, so it bounds both trips 2 mV beyond its level, and each trip bounds the other within 2 mV. The staircase sought the trip from above within the same 2 mV of the trip from below. Once the trip that the next decision would test is found, the next level goes to that trip's bound on the side that turns the decision, and the decision after it tests the other trip. The search ends when the bounds of both trips lie one grid step apart.
 
-A decision is read in the last 2% of the high phase, where the registers take it. A rising pass looks for the first cycle with Q above 90% and QB below 10% of VDD, and a falling pass for the reverse. The trip is taken halfway between that level and the one before. A pass that never sees the decision it seeks prints the end of its range, and one whose first decision already has it prints its start, so a void run still prints every figure.
+The decision that moves the bounds is read in the registers' window, which comes too late for a new level to settle before the next edge. The search therefore picks each level from the latch just before the step and keeps only the decision that the window reads. Where the two reads differ, the next decision still tests the trip that the window's decision set up, at a level picked for the other trip, which costs decisions but not accuracy. With an echo of both reads added to copies of the decks of the signoff run under Results, the two reads agreed in every decision of the 40 samples at tt. At ss_cold the latch still held the previous decision at the step in 4 of the 17 decisions.
 
-The bench prints trip_below_mv and trip_above_mv, each the trip minus supply.vout_v in millivolts at VOUT, and vout_error_mv, the one of the two with the greater magnitude (the trip from below on a tie).
+The bench prints trip_below_mv and trip_above_mv, each the midpoint of its two bounds minus supply.vout_v in millivolts at VOUT, and vout_error_mv, the one of the two with the greater magnitude (the trip from below on a tie). The resolution of both trips is therefore 0.25 mV, and each printed trip lies within 0.125 mV of the trip that the decisions saw. A search whose decisions never turn within the range ends with all bounds at that end and prints +250 or -250 mV for every figure. A search cut off at its 32nd decision prints the midpoints of the bounds it has, so a void run still prints every figure.
 
 Integration
 -----------
 
-The accuracy of the decision depends on the integration settings far more than on the time step alone. On the schematic stand-in at tt with nominal devices we compared the fine passes against a run with reltol 1e-5 and a 0.125 ns step limit.
+The accuracy of the decision depends on the integration settings far more than on the time step alone. On the schematic stand-in at tt with nominal devices we compared the staircase's fine passes against a run with reltol 1e-5 and a 0.125 ns step limit.
 
 .. list-table::
    :header-rows: 1
@@ -97,64 +84,168 @@ The accuracy of the decision depends on the integration settings far more than o
    * - gear, reltol 1e-4, 25 ns step limit
      - none within the 0.5 mV step
 
-The deck therefore integrates by gear with a step limit of a fifth of a period, runs the wide pass at the default reltol because it only brackets the trip, and sets reltol to 1e-4 for the three passes that place the figure. The middle span leaves 6.8 mV beyond half the wide step for the wide pass's own error. We saw 2.5 mV of it at the deck's settings and 6.4 mV with a 10 ns step limit.
-
-Results
--------
-
-We ran the deck with ngspice 45 in batch mode, one thread, one folder per run, with the corner headers that signoff writes and nominal devices. The cell was the schematic stand-in of tests/cases, which follows the sizing interface with kit res_xhigh_po units, nfet_01v8 decoupling and the committed main_comparator netlist. To estimate the extracted cell, we also ran it with the main comparator extracted by ``signoff extract`` in place of the schematic one, while the ladder stayed at schematic level because it has no layout yet.
+The deck therefore integrates by gear with a step limit of a fifth of a period and reltol 1e-4. A cheaper run to bracket the trip does not pay on the extracted cell. We ran the deck of this release by hand with ngspice in copies of the run folders of ``signoff sim signoff/dldo.toml trip --samples 40 -j 3``, with option reltol=1e-3 in place of 1e-4.
 
 .. list-table::
    :header-rows: 1
 
-   * - Comparator
-     - Corner
+   * - Run
+     - trip_below_mv at 1e-4
+     - trip_above_mv at 1e-4
+     - trip_below_mv at 1e-3
+     - trip_above_mv at 1e-3
+   * - tt, nominal
+     - -2.125
+     - -2.125
+     - -2.375
+     - -2.375
+   * - tt sample 1
+     - -0.875
+     - -0.875
+     - 1.125
+     - 1.125
+   * - tt sample 2
+     - -8.625
+     - -8.625
+     - -10.625
+     - -11.125
+   * - tt sample 7
+     - 4.875
+     - 4.875
+     - 8.125
+     - 8.125
+   * - tt sample 16
+     - 4.375
+     - 4.375
+     - 8.375
+     - 8.375
+   * - tt sample 39
+     - -6.125
+     - -6.375
+     - -7.875
+     - -7.875
+
+At 1e-3 the trips moved by up to 4 mV, so a search at 1e-4 after such a run would still need bounds about 8 mV wide, which takes nearly as many decisions as the whole search, and a second operating point besides.
+
+Results
+-------
+
+These figures come from ``signoff sim signoff/dldo.toml trip --samples 40 -j 3`` on the RC-extracted sense cell of this release, which runs the 40 mismatch samples at tt and the nominal devices at each corner. The decisions are those of each run's log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, nominal devices
      - trip_below_mv
      - trip_above_mv
-     - Core-seconds per sample
-   * - schematic
-     - tt
-     - -0.22
-     - -0.47
-     - 14.5
-   * - schematic
-     - ss_cold
-     - -0.22
-     - -0.47
-     - 14.5
-   * - extracted, R and C
-     - tt
-     - -1.17
-     - -0.92
-     - 20.5
-   * - extracted, R and C
-     - ss_cold
-     - -0.69
-     - -0.94
-     - 22.1
-   * - extracted, C only
-     - tt
-     - -1.17
-     - -0.92
-     - 13.0
-   * - extracted, C only
-     - ss_cold
-     - -0.69
-     - -0.94
-     - 14.3
+     - vout_error_mv
+     - Decisions
+   * - tt
+     - -2.125
+     - -2.125
+     - -2.125
+     - 11
+   * - ss_cold
+     - -1.625
+     - -1.875
+     - -1.875
+     - 17
+   * - ff_hot
+     - -2.375
+     - -2.375
+     - -2.375
+     - 12
 
-The schematic trips agree at both corners to within the fine step. About 4 s of each sample is loading of the kit models. With the comparator's wiring resistance a sample exceeds the 15 core-seconds that the CI budget gives it, and the time goes mostly to the kit's res_xhigh_po model, whose body resistance is a voltage-dependent expression evaluated for all 55 units at every iteration. With plain resistors in their place the analysis ran eight times faster.
+The 40 samples took 11.8 decisions on average, 10 at least and 15 at most. The table holds them against the staircase, whose figures we read from the run logs of ``signoff run signoff/dldo.toml`` on the previous release (commit a67a214), with the same layout, seeds and corner headers. Figures are in mV at VOUT, and the last difference column is the largest of the three.
 
-On the RC-extracted sense cell of this release one sample took 108 core-seconds with the default solver and 32.5 with KLU (the same run of ``signoff sim signoff/dldo.toml trip --corner tt`` repeated by hand with ngspice in its folder, the same figure of -4.758 mV both ways), and the deck now selects KLU. That is still over the budget, which signoff/pending lists as misses:trip_sample_budget.
+.. csv-table::
+   :header: Sample, Below old, Below new, Above old, Above new, Error old, Error new, Largest difference, Decisions
 
-On the same stand-in a source of +15 mV in series with the cell's VOUT moved both trips by -15.2 and -14.7 mV, and one of -15 mV by +15.1 mV each. A two-sample mismatch run through ``signoff sim --schematic`` at tt, with trip and sense added to a configuration that was not committed, read both samples and took about 14.3 core-seconds each.
+   1, -0.692, -0.875, -0.942, -0.875, -0.942, -0.875, 0.183, 10
+   2, -8.754, -8.625, -8.504, -8.625, -8.754, -8.625, 0.129, 15
+   3, -1.646, -1.625, -1.396, -1.625, -1.646, -1.625, 0.229, 11
+   4, 0.215, 0.125, 0.465, 0.125, 0.465, 0.125, 0.340, 12
+   5, -4.985, -5.125, -5.235, -5.125, -5.235, -5.125, 0.140, 11
+   6, -7.800, -7.875, -8.050, -7.875, -8.050, -7.875, 0.175, 15
+   7, 4.985, 4.875, 4.735, 4.875, 4.985, 4.875, 0.140, 11
+   8, -4.985, -5.125, -5.235, -5.125, -5.235, -5.125, 0.140, 11
+   9, -5.892, -5.875, -5.642, -5.875, -5.892, -5.875, 0.233, 13
+   10, -2.123, -1.875, -1.873, -1.875, -2.123, -1.875, 0.248, 11
+   11, -3.554, -3.625, -3.804, -3.625, -3.804, -3.625, 0.179, 12
+   12, -3.077, -3.125, -3.327, -3.125, -3.327, -3.125, 0.202, 13
+   13, -1.646, -1.875, -1.896, -1.875, -1.896, -1.875, 0.229, 11
+   14, -4.985, -5.125, -5.235, -5.125, -5.235, -5.125, 0.140, 11
+   15, 1.646, 1.875, 1.896, 1.875, 1.896, 1.875, 0.229, 14
+   16, 4.508, 4.375, 4.258, 4.375, 4.508, 4.375, 0.133, 14
+   17, -2.123, -2.375, -2.373, -2.375, -2.373, -2.375, 0.252, 12
+   18, 0.692, 0.625, 0.442, 0.625, 0.692, 0.625, 0.183, 11
+   19, 0.215, 0.375, 0.465, 0.375, 0.465, 0.375, 0.160, 12
+   20, -2.123, -2.375, -2.373, -2.375, -2.373, -2.375, 0.252, 12
+   21, -1.646, -1.875, -1.896, -1.875, -1.896, -1.875, 0.229, 11
+   22, -4.985, -4.875, -4.735, -4.875, -4.985, -4.875, 0.140, 11
+   23, 0.692, 0.625, 0.442, 0.375, 0.692, 0.625, 0.067, 11
+   24, 1.646, 1.375, 1.396, 1.375, 1.646, 1.375, 0.271, 11
+   25, 1.646, 1.875, 1.896, 1.875, 1.896, 1.875, 0.229, 14
+   26, 0.215, 0.375, 0.465, 0.625, 0.465, 0.625, 0.160, 11
+   27, 0.215, 0.375, 0.465, 0.375, 0.465, 0.375, 0.160, 12
+   28, 0.215, 0.125, 0.465, 0.125, 0.465, 0.125, 0.340, 12
+   29, -1.169, -1.125, -0.919, -1.125, -1.169, -1.125, 0.206, 12
+   30, -3.077, -3.125, -3.327, -3.125, -3.327, -3.125, 0.202, 13
+   31, -3.554, -3.375, -3.304, -3.375, -3.554, -3.375, 0.179, 11
+   32, 3.077, 3.125, 2.827, 3.125, 3.077, 3.125, 0.298, 11
+   33, -2.123, -1.875, -1.873, -1.875, -2.123, -1.875, 0.248, 11
+   34, -4.985, -4.875, -4.735, -4.875, -4.985, -4.875, 0.140, 11
+   35, 0.692, 0.625, 0.442, 0.625, 0.692, 0.625, 0.183, 11
+   36, -1.169, -1.375, -1.419, -1.375, -1.419, -1.375, 0.206, 11
+   37, -3.554, -3.625, -3.804, -3.625, -3.804, -3.625, 0.179, 12
+   38, 2.600, 2.625, 2.850, 2.625, 2.850, 2.625, 0.225, 11
+   39, -6.369, -6.125, -6.119, -6.375, -6.369, -6.375, 0.256, 13
+   40, -0.692, -0.625, -0.442, -0.625, -0.692, -0.625, 0.183, 10
+
+Every figure of every sample agrees with the staircase within 0.34 mV, inside the staircase's own step of 0.48 to 0.5 mV. The largest differences were 0.271 mV for the trip from below and 0.340 mV for the trip from above and for vout_error_mv. In 37 samples the search put both trips on the same grid step, and in the other three one step apart.
+
+Time
+----
+
+We timed each deck one thread at a time, with ``/usr/bin/time ngspice -b run.sp`` and OMP_NUM_THREADS=1 in copies of the run folders that the two signoff runs above wrote, twice each in turn, while other jobs kept the load average of the machine's 8 cores between 6 and 12. Core seconds are user and system time together, and the transient iterations are ngspice's count (rusage traniter) in one more run of each deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Run
+     - Wall (s)
+     - Core (s)
+     - Transient iterations
+   * - staircase
+     - tt, nominal
+     - 44.0 and 38.8
+     - 44.0 and 38.8
+     - 21285
+   * - search
+     - tt, nominal
+     - 13.1 and 13.8
+     - 13.1 and 13.8
+     - 6550
+   * - staircase
+     - tt sample 1
+     - 38.5 and 42.6
+     - 38.5 and 42.6
+     - 21003
+   * - search
+     - tt sample 1
+     - 12.1 and 11.7
+     - 12.1 and 11.7
+     - 5876
+
+A sample of the search therefore stays under the 15 core-seconds that the CI budget gives it, by 1 to 3 s at that load, and does 28 to 31% of the staircase's work. Its time goes to the decisions themselves, about 590 iterations each, and most time points of a cycle fall at its two clock edges, where the latch decides and resets. ``signoff sim signoff/dldo.toml trip --corner tt --samples 0 -j 1`` took 16.4 s of wall time and 16.3 core-seconds in all at a load average of 6, including the extraction and LVS of the cell that the 40 samples of a sign-off run share.
 
 Tests
 -----
 
-tests/test_trip_bench.py renders the bench from tests/cases/trip_sizing.json. It checks the shifts above on the schematic stand-in, the choice of the farther approach on a behavioural sense whose trips from below and from above are set apart in both orders and on both sides of the nominal VOUT, the range ends when nothing crosses, the refusal of a sizing file without a usable vref_v, and a test helper that fails on a log without every figure or on a failed run. The tests will switch to the built sense netlist once the views step writes it.
+tests/test_trip_bench.py renders the bench from tests/cases/trip_sizing.json. On the schematic stand-in (tests/cases/trip_sense.spice, kit res_xhigh_po units, nfet_01v8 decoupling and the committed main_comparator netlist) it checks that a source of +15 or -15 mV in series with the cell's VOUT moves every figure by -15 or +15 mV within 1 mV, and that the plain search takes at most 16 decisions. On a behavioural sense whose trips from below and from above are set apart in both orders and on both sides of the nominal VOUT, it checks that both trips are found within half a grid step and that the farther one is the figure, that trips of +37.3 and -123.4 mV are found within half a grid step before the 32nd decision, that trips within 8 mV of the nominal VOUT take at most 16 decisions, and that a trip 300 mV beyond either end prints that end for every figure. It also checks the search's timing against the clock, the refusal of settings off the grid or with too few decisions for the range, the refusal of a sizing file without a usable vref_v, and a test helper that fails on a log without every figure, without two stops for each decision, or of a failed run. The staircase keeps its own checks of its passes and one behavioural run in both orders.
 
 Open
 ----
 
-The falling pass covers 2 mV either side of the trip from below. A comparator whose two approaches lie further apart would print the end of that range, which understates a farther trip from above. We have not run the bench on an extracted sense, at ff_hot on the extracted comparator, or with more than two mismatch samples.
+A trip from above more than 2 mV from the trip from below would print a bound 2 mV from it, which understates a farther trip from above, as the staircase did. The ceiling check still runs the staircase in its six trip runs, and moving it to the search needs a change in athwart_sizer/checks/ceiling.py. The row misses:trip_sample_budget in signoff/pending and its case in doc/design_review.rst (Ladder and trip point) still give the staircase's 32 core-seconds.
