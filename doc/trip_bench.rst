@@ -65,7 +65,7 @@ The first decision follows none, so it bounds both trips 2 mV beyond its level, 
 
 The decision that moves the bounds is read in the registers' window, which comes too late for a new level to settle before the next edge. The search therefore picks each level from the latch just before the step and keeps only the decision that the window reads. Where the two reads differ, the next decision still tests the trip that the window's decision set up, at a level picked for the other trip, which costs decisions but not accuracy. With an echo of both reads added to copies of the decks of the signoff run under Results, the two reads agreed in every decision of the 40 samples at tt. At ss_cold the latch still held the previous decision at the step in 4 of the 17 decisions.
 
-The bench prints trip_below_mv and trip_above_mv, each the midpoint of its two bounds minus supply.vout_v in millivolts at VOUT, and vout_error_mv, the one of the two with the greater magnitude (the trip from below on a tie). The resolution of both trips is therefore 0.25 mV, and each printed trip lies within 0.125 mV of the trip that the decisions saw. A search whose decisions never turn within the range ends with all bounds at that end and prints +250 or -250 mV for every figure. A search cut off at its 32nd decision prints the midpoints of the bounds it has, so a void run still prints every figure.
+The bench prints trip_below_mv and trip_above_mv, each the midpoint of its two bounds, an offset from supply.vout_v in millivolts at VOUT, and vout_error_mv, the one of the two with the greater magnitude (the trip from below on a tie). The resolution of both trips is therefore 0.25 mV, and each printed trip lies within 0.125 mV of the trip that the decisions saw. A search whose decisions never turn within the range ends with all bounds at that end and prints +250 or -250 mV for every figure. A search cut off at its 32nd decision prints the midpoints of the bounds it has, so a void run still prints every figure.
 
 Integration
 -----------

@@ -151,9 +151,11 @@ def behavioural(bench, tmp_path_factory):
 @pytest.fixture(scope="module")
 def staircase(tmp_path_factory):
     root = tmp_path_factory.mktemp("trip_staircase")
-    text = benches.render_trip(load_spec(SPEC).vout, 0.885, load_spec(SPEC).steady_clock_hz)
+    spec = load_spec(SPEC)
+    text = benches.render_trip(spec.vout, json.loads(SIZING.read_text())["vref_v"], spec.steady_clock_hz)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {name: pool.submit(run, root / name, deck(text, behavioural_header(*UNEQUAL_TRIPS[name])), False)
+        futures = {name: pool.submit(run, root / name, deck(text, behavioural_header(*UNEQUAL_TRIPS[name])),
+                                     search=False)
                    for name in STAIRCASE_CASES}
         return {name: future.result() for name, future in futures.items()}
 
