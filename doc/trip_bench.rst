@@ -156,6 +156,8 @@ These figures come from ``signoff sim signoff/dldo.toml trip --samples 40 -j 3``
      - -2.375
      - 12
 
+With tests/faults/ladder_short_accuracy.patch applied to a copy of the project and the cells rebuilt by ``make build``, ``signoff sim signoff/dldo.toml trip --corner tt --samples 0 -j 1`` put both trips at -198.875 mV after 21 decisions, so the fault still fails trip_nominal.
+
 The 40 samples took 11.8 decisions on average, 10 at least and 15 at most. The table holds them against the staircase, whose figures we read from the run logs of ``signoff run signoff/dldo.toml`` on the previous release (commit a67a214), with the same layout, seeds and corner headers. Figures are in mV at VOUT, and the last difference column is the largest of the three.
 
 .. csv-table::
