@@ -342,8 +342,8 @@ def test_check_fails_the_stopped_ring_at_tt():
 
 
 def test_make_check_runs_the_ring_check_on_the_fresh_extraction():
-    lines = [line.strip() for line in (ROOT / "Makefile").read_text().split("\ncheck:\n", 1)[1].split("\n\n")[0]
-             .splitlines()]
+    lines = [line.strip().removeprefix("$(TIMED) ")
+             for line in (ROOT / "Makefile").read_text().split("\ncheck:\n", 1)[1].split("\n\n")[0].splitlines()]
     extract = lines.index("signoff extract $(SIGNOFF) ring_clock")
     check = next(index for index, line in enumerate(lines) if "athwart_sizer checks ring" in line)
     assert check == extract + 1
