@@ -97,7 +97,7 @@ R13 to R17 and the two further items are the second round of the architecture's 
    * - R16. The trip point moves towards the last decision, and a one-sided ramp hides this dead band.
      - major
      - The trip bench approaches the trip from both sides and prints the farther point.
-     - benches/trip.sp from athwart_sizer/templates/bench_trip.sp.j2 and tests/test_trip_bench.py (the farther point with unequal approaches in both orders, and known shifts of +15 and -15 mV measured back within 1 mV).
+     - benches/trip.sp from athwart_sizer/templates/bench_trip_search.sp.j2, whose bisection keeps the two approaches apart by the last decision, and tests/test_trip_bench.py (the farther point with unequal approaches in both orders, and known shifts of +15 and -15 mV measured back within 1 mV).
    * - R17. A check of equation (6) on a ring of identical stages cannot see swapped pull-up and pull-down currents.
      - blocking
      - The check measures the rising and falling stage delays at an inner node in cases with unequal currents in both orders.
