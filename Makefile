@@ -4,6 +4,8 @@ SIGNOFF ?= signoff/dldo.toml
 CROSSINGS ?= signoff/crossings.toml
 # shortest bench of each drawn cell
 CROSSING_BENCHES ?= offset trip ring
+# count the cores from the affinity, since nproc follows OMP_NUM_THREADS
+TEST_JOBS ?= $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 .PHONY: all setup test characterise size views devices layout build commit-views signoff crossings check check-extracted-delay check-ring-startup
 
@@ -18,7 +20,7 @@ setup: .venv/installed
 	touch $@
 
 test: setup
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadgroup --durations=15
 
 # SIZING
 characterise:
