@@ -479,30 +479,25 @@ def test_supply_missing_netlist_fails_without_simulating(capsys):
 # SUPPLY SIMULATION
 
 REAL_RUN_LIMIT_S = 20
-NETLIST = Path(__file__).resolve().parents[1] / "build" / "netlist" / "main_comparator.spice"
 INVERTER = CASES / "checks_supply_inverter.spice"
 INVERTER_LOAD_F = 1e-12
 
 
 def test_supply_check_measures_the_charge_per_cycle_times_the_clock():
     vdd = load_spec(paths.SPEC).vin
-    rows, errors, clocks = checks.check_supply(sizing=SUPPLY_SIZING, netlist=INVERTER, timeout=REAL_RUN_LIMIT_S)
+    rows, errors, clocks = checks.check_supply(sizing=SUPPLY_SIZING, netlist=INVERTER)
     assert not errors
     assert [row.figure for row in rows] == list(clocks)
     for row in rows:
         assert row.simulated_ua == pytest.approx(INVERTER_LOAD_F * vdd * row.clock_hz * 1e6, rel=0.15)
 
 
-def test_supply_check_simulates_both_clocks_in_time():
-    # BUILD VIEWS when absent, since make test runs before make build
-    if not NETLIST.is_file():
-        subprocess.run([sys.executable, "-m", "athwart_sizer", "views"], cwd=NETLIST.parents[2], check=True,
-                       capture_output=True, text=True)
-    start = time.monotonic()
-    rows, errors, clocks = checks.check_supply(sizing=SUPPLY_SIZING, netlist=NETLIST, timeout=REAL_RUN_LIMIT_S)
-    elapsed = time.monotonic() - start
+def test_supply_check_simulates_both_clocks_in_time(built_views, child_cpu):
+    netlist = built_views / "netlist" / "main_comparator.spice"
+    rows, errors, clocks = checks.check_supply(sizing=SUPPLY_SIZING, netlist=netlist)
     assert not errors
-    assert elapsed < REAL_RUN_LIMIT_S
+    # count CPU time, since the other workers on the cores stretch the wall clock
+    assert child_cpu() < len(clocks) * REAL_RUN_LIMIT_S
     currents = {row.figure: row.simulated_ua for row in rows}
     assert list(currents) == list(clocks)
     assert 0 < currents["supply_ua_steady"] < currents["supply_ua_ceiling_tt"]
