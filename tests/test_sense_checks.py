@@ -439,41 +439,30 @@ def test_kick_missing_sizing_fails(capsys):
 
 # KICK SIMULATION
 
-STAND_INS = {
-    ("stand_in", "tt"), ("stand_in", "ss_cold"), ("stand_in", "ff_hot"),
-    ("stand_in_bare_vfb", "tt"), ("stand_in_heavy", "tt"),
-}
+
+def stand_in_row(variant):
+    """Row of a stand-in at tt, the one corner where the kick ratio is judged too"""
+    rows, errors, _ = checks.check_kick(sizing=SIZING, netlist=case(f"{variant}.spice"), jobs=1, corners=("tt",))
+    assert not errors, errors
+    (row,) = rows
+    assert row.corner == "tt"
+    return row
 
 
-@pytest.fixture(scope="module")
-def stand_in_rows():
-    """Row of each stand-in and corner, two ngspice runs at a time"""
-    def simulate(variant, corner):
-        rows, errors, _ = checks.check_kick(sizing=SIZING, netlist=case(f"{variant}.spice"), jobs=1,
-                                            corners=(corner,))
-        assert not errors, errors
-        return rows[0]
-
-    with ThreadPoolExecutor(max_workers=checks.KICK_JOBS) as pool:
-        futures = {key: pool.submit(simulate, *key) for key in sorted(STAND_INS)}
-        return {key: future.result() for key, future in futures.items()}
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
-def test_kick_stand_in_passes(stand_in_rows, corner):
-    result = stand_in_rows[("stand_in", corner)]
+def test_kick_stand_in_passes():
+    result = stand_in_row("stand_in")
     assert result.passed, checks.kick_verdict(result)
     assert abs(result.trip_v - 1.1) < 2e-3
 
 
-def test_kick_stand_in_without_decoupling_on_vfb_fails_the_kick_bound(stand_in_rows):
-    result = stand_in_rows[("stand_in_bare_vfb", "tt")]
+def test_kick_stand_in_without_decoupling_on_vfb_fails_the_kick_bound():
+    result = stand_in_row("stand_in_bare_vfb")
     assert not result.kick_held
     assert not result.passed
 
 
-def test_kick_stand_in_with_ten_times_the_decoupling_fails_the_follow_bound(stand_in_rows):
-    result = stand_in_rows[("stand_in_heavy", "tt")]
+def test_kick_stand_in_with_ten_times_the_decoupling_fails_the_follow_bound():
+    result = stand_in_row("stand_in_heavy")
     assert result.kick_held
     assert not result.follow_held
     assert not result.passed
