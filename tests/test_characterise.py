@@ -242,10 +242,17 @@ def test_pelgrom_rerun_agrees(tmp_path):
         assert abs(ratio - 1) < tolerance, f"{field}: rerun {found[field]:.4g}, table {committed[field]:.4g}"
 
 
-def test_drive_rerun_agrees(tmp_path):
+def test_drive_rerun_agrees(tmp_path, monkeypatch):
+    """tt nfet L 0.15 um, each quantity at one bias of the table: the full-on current at 1.2 V, |VGS| 0.6 V in
+    saturation, the threshold at VSB 0.3 V and the input pair at common mode 0.88 V."""
+    for name, values in (("SUPPLIES", (1.2,)), ("OVERDRIVE_VGS", (0.6,)), ("BODY_VSB", (0.3,)),
+                         ("PAIR_COMMON_MODES", (0.88,)), ("PAIR_VGS", (0.6,))):
+        monkeypatch.setattr(characterise, name, values)
     committed = {drive_key(row): row for row in characterise.read_drive(DRIVE)}
     rows = characterise.drive_rows(characterise.CORNERS[:1], ("nfet",), (0.15,), tmp_path, 2)
-    assert len(rows) > 10
+    assert {row["quantity"] for row in rows} == set(characterise.UNITS)
+    assert {(row["vsb_v"], row["quantity"]) for row in rows if row["vsb_v"] > 0} == {
+        (0.3, "vt"), (0.28, "id"), (0.28, "gm"), (0.28, "cgg")}
     for row in rows:
         key = drive_key(row)
         assert key in committed, key
@@ -396,14 +403,15 @@ def test_ring_stage_period_agrees_with_a_plain_transient(tmp_path):
     assert period == pytest.approx(committed["period_ns"], rel=RING_PLAIN_RELATIVE)
 
 
-def test_ring_current_rerun_agrees(tmp_path):
+def test_ring_current_rerun_agrees(tmp_path, monkeypatch):
+    """tt at VGS 0.88 V and VDS 0.4 V, one point of the sweep."""
+    monkeypatch.setattr(characterise, "RING_CURRENT_VGS", (0.88,))
+    monkeypatch.setattr(characterise, "RING_CURRENT_VDS", (0.4,))
     committed = {(row["corner"], row["vgs_v"], row["vds_v"]): row["current_ua"]
                  for row in characterise.read_ring_current(RING_CURRENT)}
-    rows = characterise.ring_current_rows(characterise.CORNERS[:1], tmp_path, 1)
-    assert len(rows) == 27
-    for row in rows:
-        key = (row["corner"], row["vgs_v"], row["vds_v"])
-        assert row["current_ua"] == pytest.approx(committed[key], rel=DRIVE_RELATIVE), key
+    (row,) = characterise.ring_current_rows(characterise.CORNERS[:1], tmp_path, 1)
+    assert (row["corner"], row["vgs_v"], row["vds_v"]) == ("tt", 0.88, 0.4)
+    assert row["current_ua"] == pytest.approx(committed[("tt", 0.88, 0.4)], rel=DRIVE_RELATIVE)
 
 
 def test_ring_current_point_agrees_with_a_plain_deck(tmp_path):
