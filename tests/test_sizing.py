@@ -41,6 +41,12 @@ def core(spec, tables):
     return sized["double_tail"]["sizes"], prediction
 
 
+def committed_pair(project):
+    """The committed sizing file and report, which the sizer writes byte for byte"""
+    for name in ("sizing.json", "sizing_report.md"):
+        shutil.copy(ROOT / "design" / name, project / "design")
+
+
 def test_committed_sizing_is_what_the_sizer_writes(project):
     assert sizing.main(["specs/dldo.toml"]) == 0
     assert (project / "design/sizing.json").read_text() == (ROOT / "design/sizing.json").read_text()
@@ -465,6 +471,8 @@ sizing.write_atomically = slow
 sys.exit(sizing.main(sys.argv[2:]))
 """
 WAITS = ("0.2", "0.02")
+# about fifteen reads in the shorter wait of 20 ms
+READ_PAUSE_S = 0.001
 
 
 def tight_spec():
@@ -498,10 +506,13 @@ def test_two_sizes_at_once_leave_a_whole_pair(project):
         runs = [subprocess.Popen([sys.executable, "-c", SLOW_SIZER, wait, name], env=environment,
                                  stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
                 for wait, name in zip(waits, ("specs/dldo.toml", tight))]
-        while any(run.poll() is None for run in runs):
+        while running := [run for run in runs if run.poll() is None]:
             # a reader meanwhile takes a whole pair or refuses, and never crashes
             with contextlib.suppress(SizingError):
                 sizing_file.read_document("design/sizing.json")
+            # pause a millisecond between reads, so that the reader leaves the cores to the sizers
+            with contextlib.suppress(subprocess.TimeoutExpired):
+                running[0].wait(timeout=READ_PAUSE_S)
         assert [run.returncode for run in runs] == [0, 0]
         document = sizing_file.read_document("design/sizing.json")
         assert report_specification() == [(document["specification"]["path"], document["specification"]["sha256"])]
@@ -525,7 +536,7 @@ def readers_refuse(capsys, words):
 
 
 def test_size_killed_between_the_writes_is_refused_until_the_next(project, monkeypatch, capsys):
-    assert sizing.main(["specs/dldo.toml"]) == 0
+    committed_pair(project)
     write = sizing.write_atomically
 
     def killed(path, text):
@@ -570,7 +581,7 @@ def with_another_digest(report):
                  "specification: missing", id="short_digest"),
 ])
 def test_sizer_file_without_a_whole_report_is_refused(project, edit_sizing, edit_report, words, capsys):
-    assert sizing.main(["specs/dldo.toml"]) == 0
+    committed_pair(project)
     document = json.loads(Path("design/sizing.json").read_text())
     if edit_sizing:
         edit_sizing(document)
