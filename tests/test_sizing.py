@@ -457,21 +457,36 @@ def test_benches_command_gives_one_line(project, case):
     assert not Path("benches").exists()
 # SIZING FILE AND REPORT
 
-REPEATS = 6
 TIGHT = ("comparator_sigma_mv = 2.0", "comparator_sigma_mv = 1.8")
-# a sizer that waits between its writes for the given seconds, as on a slow disk
-SLOW_SIZER = """
+# a sizer whose writes meet the other sizer's wherever no lock keeps them apart: the first writer waits after its
+# sizing file for the second's whole pair, and the second waits before its writes for the first's sizing file
+MEETING_SIZER = """
 import sys, time
+from pathlib import Path
 from athwart_sizer import sizing
+role, patience = sys.argv[1], float(sys.argv[2])
+first, second = Path("first.written"), Path("second.written")
 write = sizing.write_atomically
-def slow(path, text):
+written = []
+def until(mark):
+    end = time.monotonic() + patience
+    while not mark.exists() and time.monotonic() < end:
+        time.sleep(0.01)
+def meeting(path, text):
+    if role == "second" and not written:
+        until(first)
     write(path, text)
-    time.sleep(float(sys.argv[1]))
-sizing.write_atomically = slow
-sys.exit(sizing.main(sys.argv[2:]))
+    written.append(path)
+    if role == "first" and len(written) == 1:
+        first.touch()
+        until(second)
+    if role == "second" and len(written) == 2:
+        second.touch()
+sizing.write_atomically = meeting
+sys.exit(sizing.main(sys.argv[3:]))
 """
-WAITS = ("0.2", "0.02")
-# about fifteen reads in the shorter wait of 20 ms
+# bound each wait, since under the lock one sizer waits for a write that comes only after it ends
+MEETING_PATIENCE_S = 3.0
 READ_PAUSE_S = 0.001
 
 
@@ -496,16 +511,17 @@ def test_sizing_file_records_its_specification(project):
 
 
 def test_two_sizes_at_once_leave_a_whole_pair(project):
-    tight = tight_spec()
-    pairs = [core(load_spec(name), Tables.load("kit"))[0]["input_pair"] for name in ("specs/dldo.toml", tight)]
+    names = ("specs/dldo.toml", tight_spec())
+    pairs = [core(load_spec(name), Tables.load("kit"))[0]["input_pair"] for name in names]
     assert pairs[0] != pairs[1]
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    for repeat in range(REPEATS):
-        # the slower writer alternates, so that either run may start its writes first and end them last
-        waits = WAITS if repeat % 2 else WAITS[::-1]
-        runs = [subprocess.Popen([sys.executable, "-c", SLOW_SIZER, wait, name], env=environment,
-                                 stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-                for wait, name in zip(waits, ("specs/dldo.toml", tight))]
+    # each specification writes first once
+    for roles in (("first", "second"), ("second", "first")):
+        for mark in ("first.written", "second.written"):
+            Path(mark).unlink(missing_ok=True)
+        runs = [subprocess.Popen([sys.executable, "-c", MEETING_SIZER, role, str(MEETING_PATIENCE_S), name],
+                                 env=environment, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+                for role, name in zip(roles, names)]
         while running := [run for run in runs if run.poll() is None]:
             # a reader meanwhile takes a whole pair or refuses, and never crashes
             with contextlib.suppress(SizingError):
