@@ -12,11 +12,13 @@ Set up and pass the tests (the command CI runs):
 
     make test
 
+The tests run in parallel, one pytest-xdist worker per core that the process may use, and the run closes by listing the 15 slowest tests with their times.
+
 Check a specification file and print every field it holds:
 
     .venv/bin/python -m athwart_sizer spec specs/dldo.toml
 
-Both make commands create a virtual environment in .venv and install the package with its Python dependencies (numpy, scipy, sympy, spicelib, jinja2, klayout and pytest) from PyPI. Every one of them is served there, so no substitute is used.
+Both make commands create a virtual environment in .venv and install the package with its Python dependencies (numpy, scipy, sympy, spicelib, jinja2, klayout, pytest and pytest-xdist) from PyPI. Every one of them is served there, so no substitute is used.
 
 ## Tools the project needs
 
