@@ -121,8 +121,8 @@ def test_reference_resistor_matches_the_tap(sized):
     assert figures["reference_kohm"] == figures["tap_kohm"]
 
 
-def test_follow_bound_is_the_lead_and_a_high_phase():
-    figures = sizing.size(SPEC, TABLES)[1]["sense"]
+def test_follow_bound_is_the_lead_and_a_high_phase(sized):
+    figures = sized[1]["sense"]
     assert figures["follow_lead_ns"] == pytest.approx(31.25)
     assert figures["follow_bound_ns"] == pytest.approx(93.75)
 

@@ -53,16 +53,21 @@ def test_committed_sizing_is_what_the_sizer_writes(project):
     assert (project / "design/sizing_report.md").read_text() == (ROOT / "design/sizing_report.md").read_text()
 
 
-def test_pair_meets_the_sigma_share():
+@pytest.fixture(scope="module")
+def committed_core():
+    """Sizes of the double-tail core and the prediction of the committed specification."""
+    return core(load_spec(ROOT / "specs/dldo.toml"), Tables.load(ROOT / "kit"))
+
+
+def test_pair_meets_the_sigma_share(committed_core):
     spec = load_spec(ROOT / "specs/dldo.toml")
-    sizes, prediction = core(spec, Tables.load(ROOT / "kit"))
+    sizes, prediction = committed_core
     assert prediction["offset_sigma_mv"] <= spec.accuracy.comparator_sigma_mv
     assert sizes["input_pair"][0] >= 0.42
 
 
-def test_delay_with_the_model_error_fits_half_the_high_phase_at_each_checked_corner():
-    spec = load_spec(ROOT / "specs/dldo.toml")
-    _, prediction = core(spec, Tables.load(ROOT / "kit"))
+def test_delay_with_the_model_error_fits_half_the_high_phase_at_each_checked_corner(committed_core):
+    _, prediction = committed_core
     assert list(prediction["delay_ns"]) == ["tt", "ss_cold", "ff_hot", "sf", "fs"]
     assert prediction["high_phase_ns"]["sf"] == prediction["high_phase_ns"]["fs"] == 10.0
     for corner, value in prediction["delay_ns"].items():
@@ -73,11 +78,9 @@ def test_delay_with_the_model_error_fits_half_the_high_phase_at_each_checked_cor
 
 
 @pytest.fixture(scope="module")
-def design():
+def design(committed_core):
     spec = load_spec(ROOT / "specs/dldo.toml")
-    tables = Tables.load(ROOT / "kit")
-    sizes, _ = core(spec, tables)
-    return spec, estimates.bound_tables(spec, tables), sizes
+    return spec, estimates.bound_tables(spec, Tables.load(ROOT / "kit")), committed_core[0]
 
 
 @pytest.mark.parametrize("drain_voltage, share", [(0.0, 0.0), (0.3, 0.75), (0.6, 1.0), (0.9, 1.0)])
