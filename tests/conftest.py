@@ -9,6 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def pytest_collection_modifyitems(items):
+    # LONGEST FIRST
+    # start the long simulations first, so that no worker runs one alone at the end
+    items.sort(key=lambda item: item.get_closest_marker("slow") is None)
     # WORKER GROUPS
     # keep the users of a module fixture on one worker, so that its simulations run once
     for item in items:

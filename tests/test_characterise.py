@@ -229,6 +229,7 @@ def test_ring_stage_delays_follow_the_node_capacitance():
 
 # RERUNS
 
+@pytest.mark.slow
 def test_pelgrom_rerun_agrees(tmp_path):
     kind, width, length = RERUN_GEOMETRY
     committed = next(row for row in characterise.read_pelgrom(PELGROM)
@@ -349,6 +350,7 @@ def test_mos_capacitance_point_agrees_with_a_transient_charge(tmp_path):
     assert charge / 0.01 / 24 * 1e15 == pytest.approx(row["capacitance_ff_per_um2"], rel=MOS_CAPACITANCE_RELATIVE)
 
 
+@pytest.mark.slow
 def test_ring_stage_rerun_agrees(tmp_path):
     committed = ring_row("tt", 2.0, 1.0, 3)
     (row,) = characterise.ring_stage_rows(characterise.CORNERS[:1], tmp_path, 1, points=[(2.0, 1.0, 3)])
@@ -356,6 +358,7 @@ def test_ring_stage_rerun_agrees(tmp_path):
         assert row[field] == pytest.approx(committed[field], rel=RING_RELATIVE), field
 
 
+@pytest.mark.slow
 def test_ring_stage_runs_a_short_ring_again(tmp_path, monkeypatch):
     """A node bound of 5 fF stops the first run after less than two of the ring's periods, and the rerun four
     times as long holds every due edge."""
@@ -374,6 +377,7 @@ def plain_ring_device(name, drain, gate, source, body, model, width, length):
             "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
 
 
+@pytest.mark.slow
 def test_ring_stage_period_agrees_with_a_plain_transient(tmp_path):
     """tt, pull-up 1 uA, two pull-down units of 1 uA: the same ring written as the schematic netlist writes its
     devices, run with a step four times finer than the table's, its period read at N1 over six cycles."""

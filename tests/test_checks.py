@@ -483,6 +483,7 @@ INVERTER = CASES / "checks_supply_inverter.spice"
 INVERTER_LOAD_F = 1e-12
 
 
+@pytest.mark.slow
 def test_supply_check_measures_the_charge_per_cycle_times_the_clock():
     vdd = load_spec(paths.SPEC).vin
     rows, errors, clocks = checks.check_supply(sizing=SUPPLY_SIZING, netlist=INVERTER)
@@ -492,6 +493,7 @@ def test_supply_check_measures_the_charge_per_cycle_times_the_clock():
         assert row.simulated_ua == pytest.approx(INVERTER_LOAD_F * vdd * row.clock_hz * 1e6, rel=0.15)
 
 
+@pytest.mark.slow
 def test_supply_check_simulates_both_clocks_in_time(built_views, child_cpu):
     netlist = built_views / "netlist" / "main_comparator.spice"
     rows, errors, clocks = checks.check_supply(sizing=SUPPLY_SIZING, netlist=netlist)

@@ -449,18 +449,21 @@ def stand_in_row(variant):
     return row
 
 
+@pytest.mark.slow
 def test_kick_stand_in_passes():
     result = stand_in_row("stand_in")
     assert result.passed, checks.kick_verdict(result)
     assert abs(result.trip_v - 1.1) < 2e-3
 
 
+@pytest.mark.slow
 def test_kick_stand_in_without_decoupling_on_vfb_fails_the_kick_bound():
     result = stand_in_row("stand_in_bare_vfb")
     assert not result.kick_held
     assert not result.passed
 
 
+@pytest.mark.slow
 def test_kick_stand_in_with_ten_times_the_decoupling_fails_the_follow_bound():
     result = stand_in_row("stand_in_heavy")
     assert result.kick_held

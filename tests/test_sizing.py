@@ -513,6 +513,7 @@ def test_sizing_file_records_its_specification(project):
     assert report_specification() == [("specs/dldo.toml", digest)]
 
 
+@pytest.mark.slow
 def test_two_sizes_at_once_leave_a_whole_pair(project):
     names = ("specs/dldo.toml", tight_spec())
     pairs = [core(load_spec(name), Tables.load("kit"))[0]["input_pair"] for name in names]
