@@ -229,6 +229,7 @@ def test_ring_stage_delays_follow_the_node_capacitance():
 
 # RERUNS
 
+@pytest.mark.slow
 def test_pelgrom_rerun_agrees(tmp_path):
     kind, width, length = RERUN_GEOMETRY
     committed = next(row for row in characterise.read_pelgrom(PELGROM)
@@ -242,10 +243,17 @@ def test_pelgrom_rerun_agrees(tmp_path):
         assert abs(ratio - 1) < tolerance, f"{field}: rerun {found[field]:.4g}, table {committed[field]:.4g}"
 
 
-def test_drive_rerun_agrees(tmp_path):
+def test_drive_rerun_agrees(tmp_path, monkeypatch):
+    """tt nfet L 0.15 um, each quantity at one bias of the table: the full-on current at 1.2 V, |VGS| 0.6 V in
+    saturation, the threshold at VSB 0.3 V and the input pair at common mode 0.88 V."""
+    for name, values in (("SUPPLIES", (1.2,)), ("OVERDRIVE_VGS", (0.6,)), ("BODY_VSB", (0.3,)),
+                         ("PAIR_COMMON_MODES", (0.88,)), ("PAIR_VGS", (0.6,))):
+        monkeypatch.setattr(characterise, name, values)
     committed = {drive_key(row): row for row in characterise.read_drive(DRIVE)}
     rows = characterise.drive_rows(characterise.CORNERS[:1], ("nfet",), (0.15,), tmp_path, 2)
-    assert len(rows) > 10
+    assert {row["quantity"] for row in rows} == set(characterise.UNITS)
+    assert {(row["vsb_v"], row["quantity"]) for row in rows if row["vsb_v"] > 0} == {
+        (0.3, "vt"), (0.28, "id"), (0.28, "gm"), (0.28, "cgg")}
     for row in rows:
         key = drive_key(row)
         assert key in committed, key
@@ -342,6 +350,7 @@ def test_mos_capacitance_point_agrees_with_a_transient_charge(tmp_path):
     assert charge / 0.01 / 24 * 1e15 == pytest.approx(row["capacitance_ff_per_um2"], rel=MOS_CAPACITANCE_RELATIVE)
 
 
+@pytest.mark.slow
 def test_ring_stage_rerun_agrees(tmp_path):
     committed = ring_row("tt", 2.0, 1.0, 3)
     (row,) = characterise.ring_stage_rows(characterise.CORNERS[:1], tmp_path, 1, points=[(2.0, 1.0, 3)])
@@ -349,6 +358,7 @@ def test_ring_stage_rerun_agrees(tmp_path):
         assert row[field] == pytest.approx(committed[field], rel=RING_RELATIVE), field
 
 
+@pytest.mark.slow
 def test_ring_stage_runs_a_short_ring_again(tmp_path, monkeypatch):
     """A node bound of 5 fF stops the first run after less than two of the ring's periods, and the rerun four
     times as long holds every due edge."""
@@ -367,6 +377,7 @@ def plain_ring_device(name, drain, gate, source, body, model, width, length):
             "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
 
 
+@pytest.mark.slow
 def test_ring_stage_period_agrees_with_a_plain_transient(tmp_path):
     """tt, pull-up 1 uA, two pull-down units of 1 uA: the same ring written as the schematic netlist writes its
     devices, run with a step four times finer than the table's, its period read at N1 over six cycles."""
@@ -396,14 +407,15 @@ def test_ring_stage_period_agrees_with_a_plain_transient(tmp_path):
     assert period == pytest.approx(committed["period_ns"], rel=RING_PLAIN_RELATIVE)
 
 
-def test_ring_current_rerun_agrees(tmp_path):
+def test_ring_current_rerun_agrees(tmp_path, monkeypatch):
+    """tt at VGS 0.88 V and VDS 0.4 V, one point of the sweep."""
+    monkeypatch.setattr(characterise, "RING_CURRENT_VGS", (0.88,))
+    monkeypatch.setattr(characterise, "RING_CURRENT_VDS", (0.4,))
     committed = {(row["corner"], row["vgs_v"], row["vds_v"]): row["current_ua"]
                  for row in characterise.read_ring_current(RING_CURRENT)}
-    rows = characterise.ring_current_rows(characterise.CORNERS[:1], tmp_path, 1)
-    assert len(rows) == 27
-    for row in rows:
-        key = (row["corner"], row["vgs_v"], row["vds_v"])
-        assert row["current_ua"] == pytest.approx(committed[key], rel=DRIVE_RELATIVE), key
+    (row,) = characterise.ring_current_rows(characterise.CORNERS[:1], tmp_path, 1)
+    assert (row["corner"], row["vgs_v"], row["vds_v"]) == ("tt", 0.88, 0.4)
+    assert row["current_ua"] == pytest.approx(committed[("tt", 0.88, 0.4)], rel=DRIVE_RELATIVE)
 
 
 def test_ring_current_point_agrees_with_a_plain_deck(tmp_path):

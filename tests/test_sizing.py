@@ -42,22 +42,33 @@ def core(spec, tables):
     return sized["double_tail"]["sizes"], prediction
 
 
+def committed_pair(project):
+    """The committed sizing file and report, which the sizer writes byte for byte"""
+    for name in ("sizing.json", "sizing_report.md"):
+        shutil.copy(ROOT / "design" / name, project / "design")
+
+
 def test_committed_sizing_is_what_the_sizer_writes(project):
     assert sizing.main(["specs/dldo.toml"]) == 0
     assert (project / "design/sizing.json").read_text() == (ROOT / "design/sizing.json").read_text()
     assert (project / "design/sizing_report.md").read_text() == (ROOT / "design/sizing_report.md").read_text()
 
 
-def test_pair_meets_the_sigma_share():
+@pytest.fixture(scope="module")
+def committed_core():
+    """Sizes of the double-tail core and the prediction of the committed specification."""
+    return core(load_spec(ROOT / "specs/dldo.toml"), Tables.load(ROOT / "kit"))
+
+
+def test_pair_meets_the_sigma_share(committed_core):
     spec = load_spec(ROOT / "specs/dldo.toml")
-    sizes, prediction = core(spec, Tables.load(ROOT / "kit"))
+    sizes, prediction = committed_core
     assert prediction["offset_sigma_mv"] <= spec.accuracy.comparator_sigma_mv
     assert sizes["input_pair"][0] >= 0.42
 
 
-def test_delay_with_the_model_error_fits_half_the_high_phase_at_each_checked_corner():
-    spec = load_spec(ROOT / "specs/dldo.toml")
-    _, prediction = core(spec, Tables.load(ROOT / "kit"))
+def test_delay_with_the_model_error_fits_half_the_high_phase_at_each_checked_corner(committed_core):
+    _, prediction = committed_core
     assert list(prediction["delay_ns"]) == ["tt", "ss_cold", "ff_hot", "sf", "fs"]
     assert prediction["high_phase_ns"]["sf"] == prediction["high_phase_ns"]["fs"] == 10.0
     for corner, value in prediction["delay_ns"].items():
@@ -68,11 +79,9 @@ def test_delay_with_the_model_error_fits_half_the_high_phase_at_each_checked_cor
 
 
 @pytest.fixture(scope="module")
-def design():
+def design(committed_core):
     spec = load_spec(ROOT / "specs/dldo.toml")
-    tables = Tables.load(ROOT / "kit")
-    sizes, _ = core(spec, tables)
-    return spec, estimates.bound_tables(spec, tables), sizes
+    return spec, estimates.bound_tables(spec, Tables.load(ROOT / "kit")), committed_core[0]
 
 
 @pytest.mark.parametrize("drain_voltage, share", [(0.0, 0.0), (0.3, 0.75), (0.6, 1.0), (0.9, 1.0)])
@@ -452,20 +461,37 @@ def test_benches_command_gives_one_line(project, case):
     assert not Path("benches").exists()
 # SIZING FILE AND REPORT
 
-REPEATS = 6
 TIGHT = ("comparator_sigma_mv = 2.0", "comparator_sigma_mv = 1.8")
-# a sizer that waits between its writes for the given seconds, as on a slow disk
-SLOW_SIZER = """
+# a sizer whose writes meet the other sizer's wherever no lock keeps them apart: the first writer waits after its
+# sizing file for the second's whole pair, and the second waits before its writes for the first's sizing file
+MEETING_SIZER = """
 import sys, time
+from pathlib import Path
 from athwart_sizer import sizing
+role, patience = sys.argv[1], float(sys.argv[2])
+first, second = Path("first.written"), Path("second.written")
 write = sizing.write_atomically
-def slow(path, text):
+written = []
+def until(mark):
+    end = time.monotonic() + patience
+    while not mark.exists() and time.monotonic() < end:
+        time.sleep(0.01)
+def meeting(path, text):
+    if role == "second" and not written:
+        until(first)
     write(path, text)
-    time.sleep(float(sys.argv[1]))
-sizing.write_atomically = slow
-sys.exit(sizing.main(sys.argv[2:]))
+    written.append(path)
+    if role == "first" and len(written) == 1:
+        first.touch()
+        until(second)
+    if role == "second" and len(written) == 2:
+        second.touch()
+sizing.write_atomically = meeting
+sys.exit(sizing.main(sys.argv[3:]))
 """
-WAITS = ("0.2", "0.02")
+# bound each wait, since under the lock one sizer waits for a write that comes only after it ends
+MEETING_PATIENCE_S = 3.0
+READ_PAUSE_S = 0.001
 
 
 def tight_spec():
@@ -488,21 +514,26 @@ def test_sizing_file_records_its_specification(project):
     assert report_specification() == [("specs/dldo.toml", digest)]
 
 
+@pytest.mark.slow
 def test_two_sizes_at_once_leave_a_whole_pair(project):
-    tight = tight_spec()
-    pairs = [core(load_spec(name), Tables.load("kit"))[0]["input_pair"] for name in ("specs/dldo.toml", tight)]
+    names = ("specs/dldo.toml", tight_spec())
+    pairs = [core(load_spec(name), Tables.load("kit"))[0]["input_pair"] for name in names]
     assert pairs[0] != pairs[1]
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    for repeat in range(REPEATS):
-        # the slower writer alternates, so that either run may start its writes first and end them last
-        waits = WAITS if repeat % 2 else WAITS[::-1]
-        runs = [subprocess.Popen([sys.executable, "-c", SLOW_SIZER, wait, name], env=environment,
-                                 stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-                for wait, name in zip(waits, ("specs/dldo.toml", tight))]
-        while any(run.poll() is None for run in runs):
+    # each specification writes first once
+    for roles in (("first", "second"), ("second", "first")):
+        for mark in ("first.written", "second.written"):
+            Path(mark).unlink(missing_ok=True)
+        runs = [subprocess.Popen([sys.executable, "-c", MEETING_SIZER, role, str(MEETING_PATIENCE_S), name],
+                                 env=environment, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+                for role, name in zip(roles, names)]
+        while running := [run for run in runs if run.poll() is None]:
             # a reader meanwhile takes a whole pair or refuses, and never crashes
             with contextlib.suppress(SizingError):
                 sizing_file.read_document("design/sizing.json")
+            # pause a millisecond between reads, so that the reader leaves the cores to the sizers
+            with contextlib.suppress(subprocess.TimeoutExpired):
+                running[0].wait(timeout=READ_PAUSE_S)
         assert [run.returncode for run in runs] == [0, 0]
         document = sizing_file.read_document("design/sizing.json")
         assert report_specification() == [(document["specification"]["path"], document["specification"]["sha256"])]
@@ -526,7 +557,7 @@ def readers_refuse(capsys, words):
 
 
 def test_size_killed_between_the_writes_is_refused_until_the_next(project, monkeypatch, capsys):
-    assert sizing.main(["specs/dldo.toml"]) == 0
+    committed_pair(project)
     write = sizing.write_atomically
 
     def killed(path, text):
@@ -571,7 +602,7 @@ def with_another_digest(report):
                  "specification: missing", id="short_digest"),
 ])
 def test_sizer_file_without_a_whole_report_is_refused(project, edit_sizing, edit_report, words, capsys):
-    assert sizing.main(["specs/dldo.toml"]) == 0
+    committed_pair(project)
     document = json.loads(Path("design/sizing.json").read_text())
     if edit_sizing:
         edit_sizing(document)
