@@ -2,7 +2,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,7 +12,6 @@ from athwart_sizer import benches, sizing_file, technology
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 BENCH = ROOT / "benches" / "offset.sp"
-NETLIST = ROOT / "build" / "netlist" / "main_comparator.spice"
 
 SHIFT_MV = 20
 BEYOND_MV = 300
@@ -26,23 +24,14 @@ FINE_STEP_MV = 0.3
 STEP_LIMIT_S = 0.2e-9
 
 
-def netlist():
-    # BUILD VIEWS when absent, since make test runs before make build
-    if not NETLIST.is_file():
-        subprocess.run([sys.executable, "-m", "athwart_sizer", "views"], cwd=ROOT, check=True,
-                       capture_output=True, text=True)
-    assert NETLIST.is_file(), f"{NETLIST} was not built"
-    return NETLIST
-
-
-def deck(shift_mv):
-    """The committed bench with a nominal tt header and shift_mv in series with INP."""
+def deck(shift_mv, netlist):
+    """The committed bench with a nominal tt header, the netlist and shift_mv in series with INP."""
     title, *body = BENCH.read_text().splitlines()
     header = [
         f".lib {technology.model_library()} tt",
         ".temp 27",
         ".param vdd=1.2",
-        f".include {netlist()}",
+        f".include {netlist}",
     ]
     instances = [index for index, line in enumerate(body) if line.split()[:1] == ["XDUT"]]
     assert len(instances) == 1, "the bench must hold one XDUT"
@@ -67,9 +56,9 @@ def printed_offset(output, where="the log"):
     return value
 
 
-def offset_mv(folder, shift_mv):
+def offset_mv(folder, shift_mv, netlist):
     folder.mkdir()
-    (folder / "run.sp").write_text(deck(shift_mv))
+    (folder / "run.sp").write_text(deck(shift_mv, netlist))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=RUN_TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
     output = result.stdout + result.stderr
@@ -86,12 +75,12 @@ def search_ends_mv(passes=benches.OFFSET_PASSES):
 
 
 @pytest.fixture(scope="module")
-def offsets(tmp_path_factory):
+def offsets(tmp_path_factory, built_views):
     root = tmp_path_factory.mktemp("offset_bench")
-    netlist()
+    netlist = built_views / "netlist" / "main_comparator.spice"
     shifts = {"plain": 0, "raised": SHIFT_MV, "lowered": -SHIFT_MV, "beyond": BEYOND_MV, "beyond_end": -BEYOND_MV}
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {name: pool.submit(offset_mv, root / name, shift) for name, shift in shifts.items()}
+        futures = {name: pool.submit(offset_mv, root / name, shift, netlist) for name, shift in shifts.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
