@@ -2,6 +2,8 @@ SHELL := /bin/bash
 PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
 SPEC ?= specs/dldo.toml
 SIGNOFF ?= signoff/dldo.toml
+# signoff's nominal trip runs, one folder per corner, read by the kick and ceiling checks
+SIGNOFF_TRIPS ?= build/signoff/dldo/spec/trip
 CROSSINGS ?= signoff/crossings.toml
 # shortest bench of each drawn cell
 CROSSING_BENCHES ?= offset trip ring
@@ -76,8 +78,10 @@ check:
 	$(TIMED) $(PYTHON) -m athwart_sizer checks offset build/signoff/dldo/report.json
 	$(TIMED) signoff extract $(SIGNOFF) ladder sense
 	$(TIMED) $(PYTHON) -m athwart_sizer checks ladder --spec $(SPEC) --netlist build/extracted/ladder.spice
-	$(TIMED) $(PYTHON) -m athwart_sizer checks kick --spec $(SPEC) --netlist build/extracted/sense.spice
-	$(TIMED) $(PYTHON) -m athwart_sizer checks ceiling --spec $(SPEC) --netlist build/extracted/sense.spice
+	$(TIMED) $(PYTHON) -m athwart_sizer checks kick --spec $(SPEC) --netlist build/extracted/sense.spice \
+		--trips $(SIGNOFF_TRIPS)
+	$(TIMED) $(PYTHON) -m athwart_sizer checks ceiling --spec $(SPEC) --netlist build/extracted/sense.spice \
+		--trips $(SIGNOFF_TRIPS)
 	$(TIMED) $(PYTHON) -m athwart_sizer checks trip build/signoff/dldo/report.json
 	$(TIMED) $(PYTHON) -m athwart_sizer checks decision --spec $(SPEC) --netlist build/extracted/main_comparator.spice
 	$(TIMED) signoff extract $(SIGNOFF) ring_clock

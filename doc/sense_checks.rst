@@ -1,7 +1,7 @@
 Sense checks
 ============
 
-The sense cell holds the ladder, the main comparator and a reference resistor RREF from VREF to the comparator's INN (net VREFC), with the same MOS decoupling on VFB and on VREFC. Four of our own checks hold it to the sizer's prediction in design/sizing.json. The ladder and kick checks simulate the netlists that ``signoff extract signoff/dldo.toml ladder sense`` writes, and the trip check reads the last ``signoff run``. All four run in ``make check`` after the comparator checks.
+The sense cell holds the ladder, the main comparator and a reference resistor RREF from VREF to the comparator's INN (net VREFC), with the same MOS decoupling on VFB and on VREFC. Four of our own checks hold it to the sizer's prediction in design/sizing.json. The ladder, kick and ceiling checks simulate the netlists that ``signoff extract signoff/dldo.toml ladder sense`` writes, and the trip check reads the last ``signoff run``. The kick and ceiling checks also read the nominal trip runs of that sign-off run at each corner, so that no check simulates the trip at the steady rate again. All four run in ``make check`` after the comparator checks, and ``make check`` needs a finished ``signoff run signoff/dldo.toml`` (``--only spec`` is enough for the sense checks).
 
 .. list-table::
    :header-rows: 1
@@ -19,11 +19,11 @@ The sense cell holds the ladder, the main comparator and a reference resistor RR
      - sigma of the 40 samples of row vout_accuracy_mc (trip.vout_error_mv)
      - prediction.trip_sigma_mv, measured over predicted between 0.7 and 1.4
    * - kick
-     - extracted sense, transient at every corner of the specification
-     - kick on VFB, its part left across VFB and VREFC, and the time to follow a step of VOUT
-     - prediction.sense.kick_bound_mv and follow_bound_ns at every corner, and kick_mv within the trip check's band at tt
+     - extracted sense, the kick and follow decks at every corner of the specification, and signoff's nominal trip run at each corner
+     - kick on VFB, its part left across VFB and VREFC, the trip point, and the time to follow a step of VOUT
+     - prediction.sense.kick_bound_mv and follow_bound_ns at every corner, kick_mv within the trip check's band at tt, and both trips within 8 mV of the ladder's estimate
    * - ceiling
-     - extracted sense, the trip bench and the kick and follow decks at every corner of the specification, CLK at prediction.ring_clock.ceiling_mhz
+     - extracted sense, the trip bench with held levels and the kick and follow decks at every corner of the specification, CLK at prediction.ring_clock.ceiling_mhz, and signoff's nominal trip run at each corner
      - move of the trip from the steady rate to the ceiling, kick and VFB - VREFC, and the time to follow a step of VOUT
      - accuracy.systematic_mv of the specification, prediction.sense.kick_bound_mv, and prediction.sense.follow_bound_ns
 
@@ -34,18 +34,48 @@ Both bands have an upper end twice the lower, so a prediction wrong by a factor 
 Kick bench
 ----------
 
-VDD is at supply.vin_v, VREF is an ideal source at vref_v, CLK runs at clock.steady_mhz with 100 ps edges, and VOUT is an ideal source. Each corner takes two ngspice runs.
+VDD is at supply.vin_v, VREF is an ideal source at vref_v, CLK runs at clock.steady_mhz with 100 ps edges, and VOUT is an ideal source. Each corner takes two ngspice runs and reads one sign-off run.
 
-The first run starts with an .op, from which the VOUT that puts VFB at VREF (the ladder's estimate of the trip point) is taken. VOUT then stays at that estimate for five clock edges. The kick is the largest move of VFB over the high phase after each of the third to fifth edges, measured from its value at the edge, and the same is taken for VFB - VREFC. VOUT then steps by 2 mV at each edge from 8 mV below the estimate to 8 mV above and back. The trip point is the mean of the crossings on the way up and on the way down, which cancels the comparator's memory of its last decision and the ladder's lag.
+The kick run starts with an .op, from which the VOUT that puts VFB at VREF (the ladder's estimate of the trip point) is taken. VOUT then stays at that estimate. The kick is the largest move of VFB over the high phase after each of the third to fifth edges, measured from its value at the edge, and the same is taken for VFB - VREFC. The run stops at the end of the fifth edge's high phase, since nothing later is read.
 
-The second run holds VOUT 5 mV below the trip point, steps it to the same distance above follow_lead_ns before a rising edge, and later steps it back down the same time before another edge. The follow time runs from each step until Q (or QB for the downward step) is within 10% of VDD. The run fails if the output was not low before its step.
+The trip point comes from the nominal trip run that ``signoff run signoff/dldo.toml`` leaves at the same corner in build/signoff/dldo/spec/trip/CORNER (run.sp, cells.spice and run.log). It is the mean of trip_below_mv and trip_above_mv, which cancels the comparator's memory of its last decision and the ladder's lag, and their difference is the dead band. Both trips must lie within 8 mV of the ladder's estimate, as the kick deck's own search of 2 mV steps required before, and a pass of the trip bench that printed an end of its range leaves the corner without a trip point. The check refuses a run folder that is missing, a deck other than the trip bench that ``python -m athwart_sizer benches`` writes from the specification and vref_v, a run at another corner, with mismatch or at another VDD, a cells.spice whose sense subcircuit differs from the netlist given to the check, a log with an ngspice error, an aborted analysis or a time step too small, and a log whose figures are missing, garbled, printed twice or disagree with the VOUT at which each pass starts. ``--trips`` names another folder of runs, such as the one that ``signoff sim signoff/dldo.toml trip --samples 0 --out DIR`` leaves in DIR/spec/trip. Without ``--out``, signoff sim empties build/signoff/dldo, report.json included.
 
-We measure the kick at the ladder's estimate rather than at the trip point found, so that a cell whose trip point lies outside the search still shows its kick. For a sound cell the two lie within the search step of each other. The time step is held to 0.25 ns because at 1 ns the comparator took a wrong decision against 4 mV of input. Each corner loads the model cards as signoff does, with high resistors and capacitors at ss_cold and low ones at ff_hot. Both decks select KLU, ngspice's sparse solver, which runs the RC-extracted sense cell about three times faster than the default.
+The follow run holds VOUT 5 mV below the trip point, steps it to the same distance above follow_lead_ns before a rising edge, and later steps it back down the same time before another edge. The follow time runs from each step until Q (or QB for the downward step) is within 10% of VDD. The run fails if the output was not low before its step.
+
+We measure the kick at the ladder's estimate rather than at the trip point, so that a cell whose trip point lies far away still shows its kick. For a sound cell the two lie within 2 mV of each other. The time step is held to 0.25 ns because at 1 ns the comparator took a wrong decision against 4 mV of input. Each corner loads the model cards as signoff does, with high resistors and capacitors at ss_cold and low ones at ff_hot. Both decks select KLU, ngspice's sparse solver, which runs the RC-extracted sense cell about three times faster than the default.
+
+The kick deck searched the trip point itself until this release, VOUT stepping by 2 mV at each edge from 8 mV below the estimate to 8 mV above and back, which took three quarters of the kick run. That search and signoff's trip bench measure the same figure on the same cell at the same corner, and the bench resolves it to 0.25 mV. The table compares the kick check before, in ``make check`` at commit 6faa5b3, with ``python -m athwart_sizer checks kick --spec specs/dldo.toml --netlist build/extracted/sense.spice --jobs 1`` after, on the same extracted netlist and sign-off run. The kick and VFB - VREFC agree to the printed digit (41.122 and 2.361 mV at tt, 36.838 and 2.283 mV at ss_cold, 43.875 and 2.306 mV at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip point, search (V)
+     - Trip point, signoff (V)
+     - Follow up, down, search (ns)
+     - Follow up, down, signoff (ns)
+   * - tt
+     - 1.09721
+     - 1.09775
+     - 37.75, 37.02
+     - 37.38, 37.18
+   * - ss_cold
+     - 1.09817
+     - 1.09823
+     - 45.02, 44.16
+     - 44.78, 44.34
+   * - ff_hot
+     - 1.09725
+     - 1.09775
+     - 36.05, 35.86
+     - 35.95, 35.95
+
+The trip points move by at most 0.54 mV, within the search's own step, and the follow times by at most 0.37 ns against the bound of 93.75 ns.
 
 Stand-in results
 ----------------
 
-Until the extracted sense exists, the kick bench is tested on a schematic-level stand-in in tests/cases. It uses the main comparator netlist frozen in tests/fixtures, a ladder of 8, 1, 1 and 35 res_xhigh_po units of W 2.85 um and L 4 um with two dummies, RREF of 7 units, and three nfet_01v8 units of W 6 um and L 6 um on each input (about 0.8 pF). The prediction in tests/cases/sense_checks_sizing.json is ours, with a kick of 40 mV, a kick bound of 80 mV, a lead of 60 ns and a follow bound of 80 ns. The figures below come from ``python -m athwart_sizer checks kick`` on the stand-in, which took 76 s with two ngspice runs at a time.
+Until the extracted sense exists, the kick bench is tested on a schematic-level stand-in in tests/cases. It uses the main comparator netlist frozen in tests/fixtures, a ladder of 8, 1, 1 and 35 res_xhigh_po units of W 2.85 um and L 4 um with two dummies, RREF of 7 units, and three nfet_01v8 units of W 6 um and L 6 um on each input (about 0.8 pF). The prediction in tests/cases/sense_checks_sizing.json is ours, with a kick of 40 mV, a kick bound of 80 mV, a lead of 60 ns and a follow bound of 80 ns. The figures below come from ``python -m athwart_sizer checks kick`` on the stand-in while the kick deck still searched the trip point, which took 76 s with two ngspice runs at a time. No sign-off run exists for the stand-in, so tests/test_sense_checks.py now gives the check that trip point, 1.0989 V, in place of signoff's runs, and no trip point for the copy without decoupling on VFB.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +110,7 @@ Two faulty copies run at tt only. Without decoupling on VFB the kick is 120 mV a
 Ceiling check
 -------------
 
-During start-up and an undershoot the boost drives the ring up to its ceiling, and the main comparator then decides at that rate. The trip row signs off at the steady rate only. ``python -m athwart_sizer checks ceiling`` therefore runs each corner of the specification four times on the extracted sense cell with nominal devices, and reads the ceiling of each corner from prediction.ring_clock.ceiling_mhz of the sizing file. A sizing file without that key fails, naming it.
+During start-up and an undershoot the boost drives the ring up to its ceiling, and the main comparator then decides at that rate. The trip row signs off at the steady rate only. ``python -m athwart_sizer checks ceiling`` therefore reads the trip at the steady rate from signoff's nominal trip run of each corner of the specification, as the kick check does, and runs each corner three times on the extracted sense cell with nominal devices. It reads the ceiling of each corner from prediction.ring_clock.ceiling_mhz of the sizing file. A sizing file without that key fails, naming it.
 
 .. list-table::
    :header-rows: 1
@@ -88,22 +118,24 @@ During start-up and an undershoot the boost drives the ring up to its ceiling, a
    * - Run
      - Clock
      - Figures
-   * - trip, steady
+   * - trip, steady, read
      - clock.steady_mhz
-     - trip_below_mv, trip_above_mv and vout_error_mv, from the trip bench as signoff runs it
+     - trip_below_mv, trip_above_mv and vout_error_mv from signoff's run.log in build/signoff/dldo/spec/trip/CORNER, and what each pass printed
    * - trip, ceiling
      - the ceiling, each level of VOUT held for several cycles
      - the same three figures
    * - kick
      - the ceiling
-     - kick on VFB and VFB - VREFC over the high phase, from the kick bench's search deck
+     - kick on VFB and VFB - VREFC over the high phase, from the kick check's kick deck
    * - follow
      - the ceiling
      - time from a step of VOUT to the new decision on Q and on QB
 
-The steady run is the trip bench deck with the corner's model cards and the cell included. It gave the same figures as ``signoff sim signoff/dldo.toml trip --corner tt --samples 0``, -2.1231 and -2.3731 mV.
+The steady figures are those of the sign-off run itself, refused as the kick check refuses them. The log does not print the middle pass's result, which tells whether the pass from below printed an end of its range. We take it from the VOUT that ngspice prints in its node table before each pass, since each pass starts a known span from the result of the one before, and every result must be a level that its pass can print. The trip from below that this chain gives must equal the printed trip_below_mv.
 
 At the ceiling one level per cycle leaves the taps no time to settle, since the tap time constant is longer than the ceiling period. At tt that run put the trip from below at +9.36 mV and left the pass from above at the end of its range, so it measured the ladder's lag. We therefore hold each level for the least count of ceiling cycles that lets it stand at least as long as at the steady rate, three quarters of the steady period before the edge that samples it. A ceiling high phase ends where the bench reads each decision, and VOUT changes right after that read, so the sampling edge takes the level that stood. The passes, their steps and the decision read are the trip bench's. A fine pass that prints an end of its range has not decided, and its row fails.
+
+The wide pass at the ceiling is left out, and its result at the steady rate is set in its place. Its levels lie 38.5 mV apart, and it prints the midpoint of the two levels about the trip, 0 mV at every corner of this release. The ceiling trip would have to move by more than 17 mV to change that midpoint, which fails the 3 mV bound whatever the later passes print. The wide pass was a fifth of the ceiling trip run at tt.
 
 We hold the trip to the systematic share of the accuracy budget, because that share covers every move of the trip that mismatch does not, and the trip row only sees the steady rate. The check takes the greatest move between the two rates of the trip from below, of the trip from above and of vout_error_mv, since the farther approach can change sides. A move of 3 mV or more at VOUT fails.
 
@@ -158,8 +190,8 @@ We ran ``python -m athwart_sizer checks ceiling --spec specs/dldo.toml --netlist
      - 49.36, 49.38
      - 93.75
 
-The check passes at every corner. The trip moves towards a higher VOUT at the ceiling by up to 1.454 mV (tt), within the 3 mV systematic share, and the kick stays far under its bound. A first run of the check, with the specification's placeholder ceilings of 50, 29 and 70 MHz before the ring was sized, failed. The trip moved by 2.588 mV at tt, the trip from below was not placed at ss_cold, and the follow time was then held against three quarters of the ceiling period, which the taps cannot meet at those rates.
+The check passes at every corner. The same command on this release, reading signoff's runs and leaving out the wide pass, gives the same trips, shifts and follow times to the printed digit. Only the kick at the ceiling moves, from 37.490 to 37.477 mV at ss_cold and from 47.822 to 47.805 mV at ff_hot, since the kick deck no longer carries the search's VOUT source (before in ``make check`` at commit 6faa5b3, after with ``--jobs 1``). The trip moves towards a higher VOUT at the ceiling by up to 1.454 mV (tt), within the 3 mV systematic share, and the kick stays far under its bound. A first run of the check, with the specification's placeholder ceilings of 50, 29 and 70 MHz before the ring was sized, failed. The trip moved by 2.588 mV at tt, the trip from below was not placed at ss_cold, and the follow time was then held against three quarters of the ceiling period, which the taps cannot meet at those rates.
 
 In that first run, to see the move of the trip without the search, we held VOUT fixed at one offset for 16 cycles in a deck written by hand, not committed, on the same extracted cell, and read Q at the end of each high phase. At tt Q settled low at -1.5 and -0.5 mV and high at +0.5 mV with CLK at 50 MHz, and high at -1.5 mV with CLK at 8 MHz. Q settled low at -3 mV and high at 0 mV at ss_cold with CLK at 29 MHz, and low at -4 mV and high at 0 mV at ff_hot with CLK at 70 MHz. The move at tt therefore comes from the cell and not from the search.
 
-tests/test_sense_ceiling.py covers the count of cycles per level at the placeholder ceilings and just past a step, the deck's clock and level changes, a pass at an end of its range, each bound just past its limit, the greatest move and the greater of kick and VFB - VREFC in both orders, and a missing or garbled prediction, netlist and log. Its sizing case adds the placeholder ceilings to the kick check's case. No test simulates the check, because one corner of the extracted cell takes about four core-minutes.
+tests/test_sense_ceiling.py covers the count of cycles per level at the placeholder ceilings and just past a step, the deck's clock and level changes, the wide pass set from the steady rate, a pass at an end of its range, each bound just past its limit, the greatest move and the greater of kick and VFB - VREFC in both orders, and a missing or garbled prediction, netlist and log. It also covers the reader of signoff's runs on run folders that the tests write. These cover a good run at every corner, the farther approach from below and from above, a pass from below at the end of its range, a missing folder, deck, cells file or log, a garbled, missing, repeated or inconsistent figure, a failed run (an ngspice error, an aborted analysis, a time step too small), and a run of another deck, corner, VDD, mismatch setting or cell. Its sizing case adds the placeholder ceilings to the kick check's case. No test simulates the check, because one corner of the extracted cell takes about two core-minutes.

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from athwart_sizer import benches, paths
-from athwart_sizer.checks import ceiling as ceiling_checks, command as checks_command
+from athwart_sizer.checks import ceiling as ceiling_checks, command as checks_command, trip_runs
 from athwart_sizer.checks.common import CheckError
 from athwart_sizer.spec import load_spec
 
@@ -248,3 +248,185 @@ def test_table_names_each_failure():
     assert table[1].endswith("pass")
     assert table[2].endswith("trip moved 3 mV or more, kick over its bound, follow over its bound")
     assert table[3].startswith("ff_hot") and table[3].endswith("FAIL, ngspice exited with 1")
+
+
+# WIDE PASS FROM THE STEADY RATE
+
+
+def test_ceiling_deck_sets_the_wide_pass_from_the_steady_rate():
+    spec = load_spec(paths.SPEC)
+    ports = list(ceiling_checks.SENSE_PORTS)
+    lines = ceiling_checks.trip_deck(spec, spec.corner("tt"), CASES / "absent.spice", LIBRARY, ports, 0.88, 18.4e6, 3,
+                                     {"wide": -19.230769230769234}).splitlines()
+    wide = f"set wide_v = {-19.230769230769234 / 1e3!r}"
+    assert wide in lines
+    assert not any(line.startswith("* WIDE, VOUT") for line in lines)
+    assert [line for line in lines if line.startswith("tran ")] == [line for line in deck_lines(18.4e6, 3, "tt")
+                                                                    if line.startswith("tran ")][1:]
+    assert lines.index(wide) < lines.index("alterparam centre = $wide_v")
+
+
+def test_known_pass_must_be_in_the_bench():
+    with pytest.raises(CheckError, match="no single wide pass"):
+        ceiling_checks.known_pass("title\n.control\nset middle_v = $&estimate\n.endc\n", "wide", 0.0)
+
+
+# SIGNOFF'S NOMINAL TRIP RUNS
+
+HEADERS = {
+    "tt": ("tt", "typical", 27),
+    "ss_cold": ("ss", "high", -40),
+    "ff_hot": ("ff", "low", 85),
+}
+# what each pass printed in mV, from signoff's runs of this release, and the trip at the ceiling at tt
+STEADY_RESULTS = {"wide": 0.0, "middle": -2.6, "below": -2.123076923076923, "above": -2.373076923076923}
+CEILING_RESULTS = {"wide": 0.0, "middle": -2.6, "below": -1.1692307692307693, "above": -0.9192307692307693}
+
+
+def run_deck(corner, bench=None):
+    process, passives, temperature = HEADERS[corner]
+    kit = "/kit/sky130A/libs.tech/combined"
+    header = [f"* run at {process}, 1.2 V, {temperature} C", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+              f".include {kit}/continuous/parameters_fet_{process}.spice", f".include {kit}/corners/{process}.spice",
+              f".include {kit}/rescap/res_{passives}__cap_{passives}.spice", ".option seed=1",
+              f".temp {temperature}", ".param vdd=1.2", ".include cells.spice"]
+    body = (bench or benches.render_trip(1.1, 0.88, 8e6)).split("\n")[1:]
+    return "\n".join(header + [line for line in body if not line.startswith("*") and line.strip()
+                               and line != ".end"] + [".param vdd=1.2", ".end"]) + "\n"
+
+
+def printed(value):
+    # ngspice prints six digits
+    return f"{float(f'{value:.6g}'):.9e}"
+
+
+def run_log(results=STEADY_RESULTS, vout=1.1):
+    tables = []
+    for trip_pass in trip_runs.PASSES:
+        centre = 0.0 if trip_pass.centre == "nominal" else results[trip_pass.centre]
+        start = vout + trip_pass.start(centre) / 1e3
+        tables.append("\n".join(["Initial Transient Solution", "--------------------------", "",
+                                 "Node                                   Voltage",
+                                 "----                                   -------", "vdd        1.2",
+                                 "xdut.vfb__label9xt3        0.680638", f"vout       {start:.6g}", "q     0.686177",
+                                 "", f"No. of Data Rows : 1321"]))
+    below, above = results["below"], results["above"]
+    farther = below if abs(below) >= abs(above) else above
+    figures = [f"trip_below_mv = {printed(below)}", f"trip_above_mv = {printed(above)}",
+               f"vout_error_mv = {printed(farther)}"]
+    return "\n".join(["", "Note: Compatibility modes selected: hs a", "", *tables, *figures,
+                      "Note: Simulation executed from .control section"]) + "\n"
+
+
+def signoff_folder(root, corners=("tt", "ss_cold", "ff_hot"), results=STEADY_RESULTS):
+    for corner in corners:
+        run = root / corner
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(run_deck(corner))
+        (run / "cells.spice").write_text("* The cells of bench trip\n" + STAND_IN.read_text())
+        (run / "run.log").write_text(run_log(results))
+    return root
+
+
+def read_run(root, corner="tt"):
+    return trip_runs.signoff_trip(root, corner, benches.render_trip(1.1, 0.88, 8e6), 1.2, 1.1, STAND_IN)
+
+
+def test_signoff_run_is_read(tmp_path):
+    found = read_run(signoff_folder(tmp_path))
+    assert found.figures == trip_runs.TripFigures(STEADY_RESULTS["below"], STEADY_RESULTS["above"],
+                                                  STEADY_RESULTS["above"])
+    assert found.results_mv == pytest.approx(STEADY_RESULTS, abs=1e-12)
+    assert found.offset_v == pytest.approx(-2.248076923e-3)
+
+
+# the farther approach is the figure, from above here and from below in the second
+@pytest.mark.parametrize("results, error", [
+    (STEADY_RESULTS, STEADY_RESULTS["above"]),
+    (CEILING_RESULTS, CEILING_RESULTS["below"]),
+])
+def test_signoff_run_takes_the_farther_approach_in_either_order(tmp_path, results, error):
+    found = read_run(signoff_folder(tmp_path, results=results))
+    assert found.figures.error_mv == pytest.approx(error, abs=1e-12)
+    assert not found.figures.undecided
+
+
+def test_signoff_runs_are_read_at_every_corner(tmp_path):
+    found = trip_runs.signoff_trips(signoff_folder(tmp_path), ["tt", "ss_cold", "ff_hot"],
+                                    benches.render_trip(1.1, 0.88, 8e6), 1.2, 1.1, STAND_IN)
+    assert list(found) == ["tt", "ss_cold", "ff_hot"]
+
+
+def test_signoff_run_with_the_below_pass_at_its_end_is_undecided(tmp_path):
+    results = dict(STEADY_RESULTS, below=0.5, above=0.25)
+    found = read_run(signoff_folder(tmp_path, results=results))
+    assert found.figures.undecided.startswith("the below pass at the steady rate printed 0.500 mV, an end of its")
+
+
+def change(root, corner, name, old, new):
+    path = root / corner / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("name, old, new, words", [
+    ("run.log", "trip_below_mv = -2.123080000e+00", "trip_below_mv = garbled", "trip_below_mv is not a number"),
+    ("run.log", "trip_above_mv = -2.373080000e+00", "trip_above_mv = nan", "trip_above_mv is not finite"),
+    ("run.log", "trip_above_mv = -2.373080000e+00\n", "", "log prints no trip_above_mv"),
+    ("run.log", "vout_error_mv = -2.373080000e+00", "vout_error_mv = -2.373080000e+00\nvout_error_mv = 1",
+     "prints vout_error_mv 2 times"),
+    ("run.log", "vout_error_mv = -2.373080000e+00", "vout_error_mv = -2.123080000e+00", "not the farther of"),
+    ("run.log", "trip_below_mv = -2.123080000e+00", "trip_below_mv = -2.600000000e+00",
+     "prints trip_below_mv as -2.6000 mV, but the next pass starts from -2.1231 mV"),
+    ("run.log", "trip_below_mv = -2.123080000e+00", "trip_below_mv = -2.200000000e+00", "pass about -2.6000 mV cannot print"),
+    ("run.log", "vout       0.85\n", "vout       0.86\n", "starts the wide pass -240.0000 mV from the nominal VOUT, not -250"),
+    ("run.log", "vout       1.0943", "vout       1.0950", "the middle pass result is -1.9000 mV, which the middle pass"),
+    ("run.log", "vout       1.0943", "vout       low", "VOUT at the start of pass 3, is not a number"),
+    ("run.log", "Initial Transient Solution", "Initial solution", "holds 3 initial transient solutions, not 4"),
+    ("run.log", "Note: Simulation", "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07\nNote: Simulation",
+     "failed, its log says 'doAnalyses: TRAN:  Timestep too small"),
+    ("run.log", "Note: Simulation", "Error: no such vector estimate\nNote: Simulation",
+     "failed, its log says 'Error: no such vector estimate'"),
+    ("run.log", "Note: Simulation", "tran simulation(s) aborted\nNote: Simulation", "failed, its log says 'tran simulation"),
+    ("run.sp", ".temp 27", ".temp 85", "did not run with 27 C"),
+    ("run.sp", ".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1", "did not run with mismatch off"),
+    ("run.sp", "corners/tt.spice", "corners/ff.spice", "did not include the tt models, it has no corners/tt.spice"),
+    ("run.sp", "res_typical__cap_typical", "res_high__cap_high", "it has no rescap/res_typical__cap_typical.spice"),
+    ("run.sp", ".param vdd=1.2", ".param vdd=1.1", "did not run with VDD at 1.2 V"),
+    ("run.sp", "1.25e-07)", "1e-07)", "ran another deck than the trip bench of this specification"),
+    ("run.sp", "alterparam span = 0.0031", "alterparam span = 0.0041", "without 'alterparam span = 0.0031'"),
+    ("cells.spice", "l=4", "l=5", "ran another sense than netlist"),
+    ("cells.spice", ".subckt sense", ".subckt other", "defines subcircuit sense 0 times"),
+])
+def test_signoff_run_missing_garbled_failed_or_another_is_refused(tmp_path, name, old, new, words):
+    root = signoff_folder(tmp_path, ("tt",))
+    change(root, "tt", name, old, new)
+    with pytest.raises(CheckError, match=re.escape(words)):
+        read_run(root)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("run.log", "signoff trip log"),
+    ("run.sp", "signoff trip deck"),
+    ("cells.spice", "signoff trip cells"),
+])
+def test_signoff_run_missing_a_file_is_refused(tmp_path, name, words):
+    root = signoff_folder(tmp_path, ("tt",))
+    (root / "tt" / name).unlink()
+    with pytest.raises(CheckError, match=re.escape(f"{words} {root / 'tt' / name} is missing")):
+        read_run(root)
+
+
+def test_signoff_runs_missing_a_corner_are_refused(tmp_path):
+    root = signoff_folder(tmp_path, ("tt", "ff_hot"))
+    with pytest.raises(CheckError, match=re.escape(f"{root / 'ss_cold' / 'run.sp'} is missing")):
+        trip_runs.signoff_trips(root, ["tt", "ss_cold", "ff_hot"], benches.render_trip(1.1, 0.88, 8e6), 1.2, 1.1,
+                                STAND_IN)
+
+
+def test_command_without_signoff_runs_fails_before_simulating(tmp_path, capsys):
+    assert run_main("ceiling", "--sizing", SIZING, "--netlist", STAND_IN, "--trips", tmp_path / "absent") == 1
+    captured = capsys.readouterr()
+    assert "signoff trip deck" in captured.err and "absent/tt/run.sp is missing" in captured.err
+    assert "pass" not in captured.out

@@ -10,7 +10,7 @@ from scipy import stats
 
 from athwart_sizer import paths
 from athwart_sizer.checks import (command as checks_command, common, kick as kick_checks, ladder as ladder_checks,
-                                  offset as offset_checks, trip as trip_checks)
+                                  offset as offset_checks, trip as trip_checks, trip_runs)
 from athwart_sizer.checks.common import CheckError
 from athwart_sizer.spec import load_spec
 
@@ -204,48 +204,51 @@ def test_trip_command_prints_a_table(capsys):
     assert re.search(r"trip sigma, 40 samples\s+2\.200\s+2\.500\s+0\.88\s+pass", output)
 
 
-# KICK SEARCH PARSING
+# KICK AND TRIP POINT
 
-UP, DOWN = kick_checks.search_offsets()
-
-
-def crossing(values, index):
-    return [index <= position for position in range(len(values))]
+ESTIMATE_V = 1.1
 
 
-@pytest.mark.parametrize("up_index, down_index, trip_mv, dead_band_mv", [
-    (4, 5, -1.0, 0.0),
-    (5, 5, 0.0, 2.0),
-    (4, 4, 0.0, -2.0),
+def steady(below_mv, above_mv, undecided=""):
+    figures = trip_runs.TripFigures(below_mv, above_mv, max(below_mv, above_mv, key=abs), undecided)
+    return trip_runs.SignoffTrip("tt", figures, {"middle": -2.6, "below": below_mv, "above": above_mv})
+
+
+@pytest.mark.parametrize("below_mv, above_mv, trip_mv, dead_band_mv", [
+    (-1.0, -1.0, -1.0, 0.0),
+    (0.5, -0.5, 0.0, 1.0),
+    (-0.5, 0.5, 0.0, -1.0),
 ])
-def test_trip_point_from_both_ways(up_index, down_index, trip_mv, dead_band_mv):
-    rising = crossing(UP, up_index)
-    falling = [not low for low in crossing(DOWN, down_index)]
-    trip, dead_band = kick_checks.trip_point(1.1, rising, falling)
+def test_trip_point_from_both_ways(below_mv, above_mv, trip_mv, dead_band_mv):
+    trip, dead_band = kick_checks.trip_point(ESTIMATE_V, steady(below_mv, above_mv), 1.1)
     assert (trip - 1.1) * 1e3 == pytest.approx(trip_mv)
     assert dead_band * 1e3 == pytest.approx(dead_band_mv)
 
 
-def test_trip_point_takes_the_last_change_of_a_toggling_search():
-    rising = [False, False, True, False, False, True, True, True, True]
-    falling = [True, True, True, True, False, True, False, False, False]
-    trip, dead_band = kick_checks.trip_point(1.1, rising, falling)
-    assert (trip - 1.1) * 1e3 == pytest.approx(-1.0)
-    assert dead_band * 1e3 == pytest.approx(4.0)
-
-
-@pytest.mark.parametrize("rising, falling, words", [
-    ([True] * 9, [True] * 4 + [False] * 5, "more than 8 mV below"),
-    ([False] * 9, [True] * 4 + [False] * 5, "more than 8 mV above"),
-    ([False] * 4 + [True] * 5, [False] * 9, "at the top of the search"),
-    ([False] * 4 + [True] * 5, [True] * 9, "more than 8 mV below"),
+# the search spans 8 mV each side of the ladder's estimate, and a trip on its edge lies outside
+@pytest.mark.parametrize("below_mv, above_mv, words", [
+    (-8.0, -1.0, "trip from below at 1.0920 V lies more than 8 mV below"),
+    (-1.0, -8.0, "trip from above at 1.0920 V lies more than 8 mV below"),
+    (8.0, 1.0, "trip from below at 1.1080 V lies more than 8 mV above"),
+    (1.0, 8.0, "trip from above at 1.1080 V lies more than 8 mV above"),
 ])
-def test_trip_point_outside_the_search_fails(rising, falling, words):
+def test_trip_point_outside_the_search_fails(below_mv, above_mv, words):
     with pytest.raises(kick_checks.NoTripPoint, match=words):
-        kick_checks.trip_point(1.1, rising, falling)
+        kick_checks.trip_point(ESTIMATE_V, steady(below_mv, above_mv), 1.1)
 
 
-def search_output(kicks=(0.041, 0.043, 0.042), rises=(0.003, 0.003, 0.003), decisions=None, drop=None):
+@pytest.mark.parametrize("below_mv, above_mv", [(-7.99, 7.99), (7.99, -7.99)])
+def test_trip_point_just_inside_the_search_is_found(below_mv, above_mv):
+    trip, _ = kick_checks.trip_point(ESTIMATE_V, steady(below_mv, above_mv), 1.1)
+    assert trip == pytest.approx(1.1)
+
+
+def test_undecided_steady_trip_has_no_trip_point():
+    with pytest.raises(kick_checks.NoTripPoint, match="undecided, the below pass"):
+        kick_checks.trip_point(ESTIMATE_V, steady(-1.0, -1.2, "the below pass at the steady rate printed"), 1.1)
+
+
+def kick_output(kicks=(0.041, 0.043, 0.042), rises=(0.003, 0.003, 0.003), drop=None):
     lines = ["estimate = 1.099940e+00"]
     for edge, kick, rise in zip(kick_checks.KICK_EDGES, kicks, rises):
         lines += [f"vfb_before_{edge}        =  8.82e-01",
@@ -254,22 +257,19 @@ def search_output(kicks=(0.041, 0.043, 0.042), rises=(0.003, 0.003, 0.003), deci
                   f"split_before_{edge}      =  -1.0e-04",
                   f"split_high_{edge}        =  7.0e-04 at=  3.1e-07",
                   f"split_low_{edge}         =  -9.0e-04 at=  3.4e-07"]
-    decisions = decisions or [False] * 4 + [True] * 9 + [False] * 5
-    lines += [f"decision_{index}          =  {1.2 if high else 2.4e-05:e}" for index, high in enumerate(decisions)]
     return "\n".join(line for line in lines if not (drop and line.startswith(drop + " "))) + "\n"
 
 
 @pytest.mark.parametrize("kicks", [(0.041, 0.043, 0.042), (0.043, 0.042, 0.041)])
-def test_search_takes_the_greatest_kick_in_either_order(kicks):
-    kick, split, estimate, rising, falling = kick_checks.parse_search(search_output(kicks), 1.2)
+def test_kick_takes_the_greatest_kick_in_either_order(kicks):
+    kick, split, estimate = kick_checks.parse_kick(kick_output(kicks))
     assert kick == pytest.approx(0.043)
     assert split == pytest.approx(0.0008)
     assert estimate == pytest.approx(1.09994)
-    assert rising == [False] * 4 + [True] * 5 and falling == [True] * 4 + [False] * 5
 
 
-def test_search_takes_a_rise_greater_than_the_fall():
-    kick = kick_checks.parse_search(search_output(kicks=(0.01, 0.01, 0.01), rises=(0.002, 0.03, 0.004)), 1.2)[0]
+def test_kick_takes_a_rise_greater_than_the_fall():
+    kick = kick_checks.parse_kick(kick_output(kicks=(0.01, 0.01, 0.01), rises=(0.002, 0.03, 0.004)))[0]
     assert kick == pytest.approx(0.03)
 
 
@@ -277,34 +277,29 @@ def test_search_takes_a_rise_greater_than_the_fall():
     ("vfb_low_3", "measure vfb_low_3 failed or is missing"),
     ("split_before_4", "measure split_before_4 failed or is missing"),
     ("estimate", "measure estimate failed or is missing"),
-    ("decision_11", "measure decision_11 failed or is missing"),
 ])
-def test_search_log_missing_a_figure_fails(drop, words):
+def test_kick_log_missing_a_figure_fails(drop, words):
     with pytest.raises(CheckError, match=words):
-        kick_checks.parse_search(search_output(drop=drop), 1.2)
+        kick_checks.parse_kick(kick_output(drop=drop))
 
 
-def test_search_deck_holds_the_estimate_then_steps_both_ways():
+def test_kick_deck_holds_the_estimate_and_stops_after_the_last_window():
     spec = load_spec(paths.SPEC)
-    values = kick_checks.search_values(spec, spec.corner("ff_hot"), CASES / "absent.spice", LIBRARY,
-                                       list(kick_checks.SENSE_PORTS), 0.88)
+    values = kick_checks.kick_values(spec, spec.corner("ff_hot"), CASES / "absent.spice", LIBRARY,
+                                     list(kick_checks.SENSE_PORTS), 0.88)
     period = 1 / spec.steady_clock_hz
-    start = kick_checks.first_search_edge()
-    points = values["stair_points"]
-    for edge, offset in enumerate([0.0] * start + UP + DOWN):
-        time, level = points[2 * edge]
-        assert level == pytest.approx(offset)
-        if edge:
-            assert time == pytest.approx(values["first_edge"] + (edge - 0.5) * period + kick_checks.KICK_EDGE_S)
-    for index, time in values["decisions"]:
-        assert (time - values["first_edge"]) / period == pytest.approx(start + index + kick_checks.DECISION_READ)
-    deck = kick_checks.search_deck(spec, spec.corner("ff_hot"), CASES / "absent.spice", LIBRARY,
-                                   list(kick_checks.SENSE_PORTS), 0.88)
+    assert [index for index, _, _ in values["windows"]] == list(kick_checks.KICK_EDGES)
+    for index, start, end in values["windows"]:
+        assert start == pytest.approx(period / 2 + index * period) and end == pytest.approx(start + period / 2)
+    assert values["stop_time"] == values["windows"][-1][2]
+    deck = kick_checks.kick_deck(spec, spec.corner("ff_hot"), CASES / "absent.spice", LIBRARY,
+                                 list(kick_checks.SENSE_PORTS), 0.88)
     # ff_hot's low resistors and capacitors, as signoff loads them
     assert "\n.temp 85\n" in deck and "res_low__cap_low" in deck and "res_typical__cap_typical" not in deck
-    assert "\nVREF VREF 0 0.88\n" in deck
+    assert "\nVREF VREF 0 0.88\n" in deck and "\nVOUT VOUT 0 {centre}\n" in deck
     assert "\nXDUT VDD VSS CLK VOUT VREF Q QB sense\n" in deck
-    assert re.search(r"^tran \S+ \S+ 0 2\.5e-10$", deck, re.MULTILINE)
+    assert re.search(r"^tran \S+ 6\.25e-07 0 2\.5e-10$", deck, re.MULTILINE)
+    assert "decision" not in deck
 
 
 # FOLLOW PARSING
@@ -435,6 +430,11 @@ def test_kick_netlist_without_vrefc_fails(tmp_path, capsys):
     assert "has no net VREFC" in capsys.readouterr().err
 
 
+def test_kick_without_signoff_runs_fails_before_simulating(tmp_path, capsys):
+    assert run_main("kick", "--sizing", SIZING, "--netlist", case("stand_in.spice"), "--trips", tmp_path) == 1
+    assert f"signoff trip deck {tmp_path / 'tt' / 'run.sp'} is missing" in capsys.readouterr().err
+
+
 def test_kick_missing_sizing_fails(capsys):
     assert run_main("kick", "--sizing", CASES / "sense_checks_absent.json",
                     "--netlist", case("stand_in.spice")) == 1
@@ -447,14 +447,20 @@ STAND_INS = {
     ("stand_in", "tt"), ("stand_in", "ss_cold"), ("stand_in", "ff_hot"),
     ("stand_in_bare_vfb", "tt"), ("stand_in_heavy", "tt"),
 }
+# in place of signoff's runs, the stand-in's trip point of the sense checks note, none without decoupling on VFB
+STAND_IN_TRIPS = {
+    "stand_in": steady(-1.0, -1.2),
+    "stand_in_bare_vfb": steady(-250.0, -250.0, "the below pass at the steady rate printed -250.000 mV"),
+    "stand_in_heavy": steady(-1.0, -1.2),
+}
 
 
 @pytest.fixture(scope="module")
 def stand_in_rows():
     """Row of each stand-in and corner, two ngspice runs at a time"""
     def simulate(variant, corner):
-        rows, errors, _ = kick_checks.check_kick(sizing=SIZING, netlist=case(f"{variant}.spice"), jobs=1,
-                                                 corners=(corner,))
+        rows, errors, _ = kick_checks.check_kick(sizing=SIZING, netlist=case(f"{variant}.spice"),
+                                                 trips={corner: STAND_IN_TRIPS[variant]}, jobs=1, corners=(corner,))
         assert not errors, errors
         return rows[0]
 
@@ -467,13 +473,14 @@ def stand_in_rows():
 def test_kick_stand_in_passes(stand_in_rows, corner):
     result = stand_in_rows[("stand_in", corner)]
     assert result.passed, kick_checks.kick_verdict(result)
-    assert abs(result.trip_v - 1.1) < 2e-3
+    assert result.trip_v == pytest.approx(1.0989)
 
 
 def test_kick_stand_in_without_decoupling_on_vfb_fails_the_kick_bound(stand_in_rows):
     result = stand_in_rows[("stand_in_bare_vfb", "tt")]
     assert not result.kick_held
     assert not result.passed
+    assert result.no_trip.startswith("signoff's trip at the steady rate is undecided")
 
 
 def test_kick_stand_in_with_ten_times_the_decoupling_fails_the_follow_bound(stand_in_rows):

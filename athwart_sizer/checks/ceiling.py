@@ -4,25 +4,17 @@ from pathlib import Path
 from athwart_sizer import benches, paths, templating
 from athwart_sizer.checks.common import (CheckError, load_specification, member, positive_figures, run_all,
                                          sizing_document, subcircuit)
-from athwart_sizer.checks.kick import (SENSE_CELL, SENSE_NETS, SENSE_PORTS, follow_deck, parse_follow, parse_search,
-                                       search_deck, sense_prediction)
-from athwart_sizer.simulate import SPICEINIT, corner_header, kit_library, run_ngspice, single_measure
+from athwart_sizer.checks.kick import (SENSE_CELL, SENSE_NETS, SENSE_PORTS, follow_deck, kick_deck, parse_follow,
+                                       parse_kick, sense_prediction, steady_trips)
+from athwart_sizer.checks.trip_runs import SIGNOFF_TRIPS, TripFigures, parse_trip  # noqa: F401
+from athwart_sizer.simulate import SPICEINIT, corner_header, kit_library, run_ngspice
 
-CEILING_JOBS = 3  # one per corner
+CEILING_JOBS = 3  # one run per corner at a time
 CEILING_TIMEOUT_S = 900
 CEILING_HOLD_LIMIT = 24  # the read window must stay inside one ceiling high phase
 LEVEL_SETTLE_SHARE = 0.75  # of the steady period, from a level's change to the edge that samples it
 FOLLOW_LEAD_SHARE = 0.25  # of the ceiling period, as the steady lead is of the steady period
-TRIP_FIGURES = ("trip_below_mv", "trip_above_mv", "vout_error_mv")
-TRIP_SPANS_MV = {name: span * 1e3 for name, _, _, span, _, _ in benches.TRIP_PASSES}
-
-
-@dataclass(frozen=True)
-class TripFigures:
-    below_mv: float
-    above_mv: float
-    error_mv: float
-    undecided: str = ""
+KNOWN_PASS = "wide"  # its result at the steady rate stands for the ceiling's
 
 
 @dataclass(frozen=True)
@@ -124,9 +116,20 @@ def held_trip_values(vout, vref, clock_hz, hold):
     return values
 
 
-def trip_deck(spec, corner, netlist, library, ports, vref, clock_hz, hold=None):
+def known_pass(text, name, value_v):
+    """The bench with the pass name left out and its result set to value_v"""
+    lines = text.split("\n")
+    heads = [index for index, line in enumerate(lines) if line.startswith(f"* {name.upper()}, ")]
+    tails = [index for index, line in enumerate(lines) if line == f"set {name}_v = $&estimate"]
+    if len(heads) != 1 or len(tails) != 1 or tails[0] < heads[0]:
+        raise CheckError(f"the trip bench has no single {name} pass to leave out")
+    return "\n".join([*lines[:heads[0]], f"* {name.upper()}, as at the steady rate", f"set {name}_v = {value_v!r}",
+                      *lines[tails[0] + 1:]])
+
+
+def trip_deck(spec, corner, netlist, library, ports, vref, clock_hz, hold=None, known=None):
     """The trip bench with the corner's models and the cell, as signoff runs it, or with each level held for hold
-    cycles of clock_hz"""
+    cycles of clock_hz, with the passes in known left out and their results in mV set"""
     if hold is None:
         text = benches.render_trip(spec.vout, vref, clock_hz)
     else:
@@ -135,6 +138,8 @@ def trip_deck(spec, corner, netlist, library, ports, vref, clock_hz, hold=None):
         period, edge = values["clock_period"], values["clock_edge"]
         text = replace_line(text, "VCLK ", f"VCLK CLK 0 PULSE(0 {{vdd}} {values['clock_delay']:.9g} {edge:.9g} "
                                            f"{edge:.9g} {period / 2 - edge:.9g} {period:.9g})")
+    for name, value_mv in (known or {}).items():
+        text = known_pass(text, name, value_mv / 1e3)
     text = replace_line(text, "XDUT ", f"XDUT {' '.join(ports)} sense")
     text = replace_line(text, ".endc", "let middle_mv = $middle_v * 1000\nprint middle_mv\n.endc")
     title, body = text.split("\n", 1)
@@ -142,57 +147,47 @@ def trip_deck(spec, corner, netlist, library, ports, vref, clock_hz, hold=None):
                       f".include {Path(netlist).resolve()}", body])
 
 
-def parse_trip(output, rate):
-    """Both approaches and the figure, marked undecided where a fine pass printed an end of its range"""
-    below, above, error, middle = (single_measure(output, name) for name in (*TRIP_FIGURES, "middle_mv"))
-    farther = below if abs(below) >= abs(above) else above
-    if error != farther:
-        raise CheckError(f"vout_error_mv is {error:g} mV, not the farther of {below:g} and {above:g} mV")
-    for name, found, centre in (("below", below, middle), ("above", above, below)):
-        span = TRIP_SPANS_MV[name]
-        if abs(found - centre) >= span * (1 - 1e-6):
-            return TripFigures(below, above, error, f"the {name} pass at {rate} printed {found:.3f} mV, an end of "
-                                                    f"its +-{span:g} mV about {centre:.3f} mV")
-    return TripFigures(below, above, error)
-
-
-def simulate_ceiling_corner(spec, corner, netlist, library, ports, predicted, ceiling_hz, timeout=CEILING_TIMEOUT_S):
-    def trip(clock_hz, hold, rate):
-        deck = trip_deck(spec, corner, netlist, library, ports, predicted.vref_v, clock_hz, hold)
-        return parse_trip(run_ngspice(deck, timeout, prefix="check_ceiling_trip_", init=SPICEINIT), rate)
-
+def simulate_ceiling_corner(spec, corner, netlist, library, ports, predicted, ceiling_hz, steady,
+                            timeout=CEILING_TIMEOUT_S):
+    """Row of one corner, with steady the SignoffTrip of that corner"""
     hold = ceiling_hold(spec.steady_clock_hz, ceiling_hz)
-    steady = trip(spec.steady_clock_hz, None, "the steady rate")
-    ceiling = trip(ceiling_hz, hold, "the ceiling")
-    output = run_ngspice(search_deck(spec, corner, netlist, library, ports, predicted.vref_v, ceiling_hz), timeout,
+    deck = trip_deck(spec, corner, netlist, library, ports, predicted.vref_v, ceiling_hz, hold,
+                     {KNOWN_PASS: steady.results_mv[KNOWN_PASS]})
+    ceiling = parse_trip(run_ngspice(deck, timeout, prefix="check_ceiling_trip_", init=SPICEINIT), "the ceiling")
+    output = run_ngspice(kick_deck(spec, corner, netlist, library, ports, predicted.vref_v, ceiling_hz), timeout,
                          prefix="check_ceiling_kick_")
-    kick, split = parse_search(output, spec.vin)[:2]
+    kick, split = parse_kick(output)[:2]
     # place the follow steps about the steady trip where the ceiling one is undecided
-    placed = steady if ceiling.undecided else ceiling
+    placed = steady.figures if ceiling.undecided else ceiling
     trip_v = spec.vout + (placed.below_mv + placed.above_mv) / 2e3
     output = run_ngspice(follow_deck(spec, corner, netlist, library, ports, predicted.vref_v, trip_v,
                                      FOLLOW_LEAD_SHARE / ceiling_hz, ceiling_hz), timeout,
                          prefix="check_ceiling_follow_")
     follow_up, follow_down = parse_follow(output, spec.vin)
-    return CeilingRow(corner.name, ceiling_hz / 1e6, hold, steady, ceiling, kick * 1e3, split * 1e3,
+    return CeilingRow(corner.name, ceiling_hz / 1e6, hold, steady.figures, ceiling, kick * 1e3, split * 1e3,
                       follow_up * 1e9, follow_down * 1e9, predicted.kick_bound_mv, spec.accuracy.systematic_mv,
                       predicted.follow_bound_ns)
 
 
 def check_ceiling(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=paths.EXTRACTED / "sense.spice",
-                  jobs=CEILING_JOBS, timeout=CEILING_TIMEOUT_S, corners=None):
-    """Rows of the simulated corners and the errors of the others"""
+                  trips=SIGNOFF_TRIPS, jobs=CEILING_JOBS, timeout=CEILING_TIMEOUT_S, corners=None):
+    """Rows of the simulated corners and the errors of the others
+
+    trips is signoff's folder of nominal trip runs, or SignoffTrip by corner."""
     spec = load_specification(spec_path)
     names = [corner.name for corner in spec.corners]
     document = sizing_document(sizing, spec_path)
     predicted = sense_prediction(document, names, 1e9 / spec.steady_clock_hz, str(sizing))
     ceilings = ring_ceilings(document, names, str(sizing))
     ports = subcircuit(netlist, SENSE_CELL, SENSE_PORTS, SENSE_NETS)
+    chosen = [corner for corner in spec.corners if corners is None or corner.name in corners]
+    steady = steady_trips(trips, spec, predicted.vref_v, netlist, [corner.name for corner in chosen])
     library = kit_library()
     tasks = {
         corner.name: (lambda corner=corner: simulate_ceiling_corner(spec, corner, netlist, library, ports, predicted,
-                                                                    ceilings[corner.name] * 1e6, timeout))
-        for corner in spec.corners if corners is None or corner.name in corners
+                                                                    ceilings[corner.name] * 1e6,
+                                                                    steady[corner.name], timeout))
+        for corner in chosen
     }
     results = run_all(tasks, min(jobs, CEILING_JOBS))
     errors = {name: result for name, result in results.items() if isinstance(result, CheckError)}
@@ -224,8 +219,8 @@ def ceiling_table(rows, errors=None):
     for corner, error in (errors or {}).items():
         lines.append(f"{corner:10} {'-':>5} {'-':>4} {'-':>17} {'-':>17} {'-':>8} {'-':>8} {'-':>12} {'-':>13} "
                      f"{'-':>8}  FAIL, {error}")
-    lines.append("Trips from below and from above, in mV of VOUT from the nominal, at the steady clock and at the "
-                 "ceiling with each level of VOUT held for hold ceiling cycles.")
+    lines.append("Trips from below and from above, in mV of VOUT from the nominal, at the steady clock from signoff's "
+                 "nominal trip run and at the ceiling with each level of VOUT held for hold ceiling cycles.")
     lines.append("The shift is the largest move of either trip or of vout_error_mv, held within the systematic share.")
     lines.append("Kick and VFB-VREFC at the ceiling, held under the kick check's bound. Follow up and down, from a "
                  f"step of VOUT {FOLLOW_LEAD_SHARE:g} of the ceiling period before a rising edge.")

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from athwart_sizer import paths, sizing_file
-from athwart_sizer.checks import ceiling, decision, delay, kick, ladder, offset, ring, supply, trip
+from athwart_sizer.checks import ceiling, decision, delay, kick, ladder, offset, ring, supply, trip, trip_runs
 from athwart_sizer.checks.common import CheckError
 
 def main(argv):
@@ -41,6 +41,8 @@ def main(argv):
     command.add_argument("--spec", type=Path, default=paths.SPEC)
     command.add_argument("--sizing", type=Path, default=paths.SIZING)
     command.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "sense.spice")
+    command.add_argument("--trips", type=Path, default=trip_runs.SIGNOFF_TRIPS,
+                         help="signoff's nominal trip runs, one folder per corner")
     command.add_argument("--jobs", type=int, default=kick.KICK_JOBS,
                          help=f"parallel ngspice runs, at most {kick.KICK_JOBS}")
     command = commands.add_parser("ceiling", help="trip shift, kick and follow per corner with CLK at "
@@ -48,6 +50,8 @@ def main(argv):
     command.add_argument("--spec", type=Path, default=paths.SPEC)
     command.add_argument("--sizing", type=Path, default=paths.SIZING)
     command.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "sense.spice")
+    command.add_argument("--trips", type=Path, default=trip_runs.SIGNOFF_TRIPS,
+                         help="signoff's nominal trip runs, one folder per corner")
     command.add_argument("--jobs", type=int, default=ceiling.CEILING_JOBS,
                          help=f"parallel corners, at most {ceiling.CEILING_JOBS}")
     ring_commands = {
@@ -93,11 +97,13 @@ def main(argv):
             print(ring.startup_table(rows, errors))
             passed = not errors and all(row.oscillates and row.startup_held for row in rows)
         elif options.command == "kick":
-            rows, errors, predicted = kick.check_kick(options.spec, options.sizing, options.netlist, options.jobs)
+            rows, errors, predicted = kick.check_kick(options.spec, options.sizing, options.netlist, options.trips,
+                                                      options.jobs)
             print(kick.kick_table(rows, errors, predicted))
             passed = not errors and all(row.passed for row in rows)
         elif options.command == "ceiling":
-            rows, errors = ceiling.check_ceiling(options.spec, options.sizing, options.netlist, options.jobs)
+            rows, errors = ceiling.check_ceiling(options.spec, options.sizing, options.netlist, options.trips,
+                                                 options.jobs)
             print(ceiling.ceiling_table(rows, errors))
             passed = not errors and bool(rows) and all(row.passed for row in rows)
         else:

@@ -1,10 +1,11 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from athwart_sizer import paths
+from athwart_sizer import benches, paths
 from athwart_sizer.cells.double_tail import RAIL_MARGIN
 from athwart_sizer.checks.common import (STEPS_PER_PERIOD, CheckError, environment, load_specification, member,
                                          positive, positive_figures, run_all, sizing_document, subcircuit, within)
+from athwart_sizer.checks.trip_runs import SIGNOFF_TRIPS, signoff_trips
 from athwart_sizer.simulate import (RUN_TIMEOUT_S, corner_header, kit_library, measured_value, measures, run_ngspice,
                                     single_measure)
 
@@ -16,11 +17,9 @@ SENSE_CELL = "sense"
 SENSE_PORTS = ("VDD", "VSS", "CLK", "VOUT", "VREF", "Q", "QB")
 SENSE_NETS = ("VFB", "VREFC")
 KICK_PREDICTED_CORNER = "tt"
-KICK_JOBS = 3  # one run per corner
+KICK_JOBS = 3  # one corner each
 KICK_EDGE_S = 100e-12
-SEARCH_SPAN_V = 8e-3  # at VOUT, each side of the ladder's estimate
-SEARCH_STEPS = 8  # each way
-DECISION_READ = 0.9  # of a period after the edge
+TRIP_SPAN_V = 8e-3  # at VOUT, each side of the ladder's estimate
 KICK_EDGES = (2, 3, 4)
 SETTLE_CYCLES = 4
 FOLLOW_STEP_V = 5e-3  # each side of the trip point
@@ -103,26 +102,6 @@ def edge_time(clock, index):
     return clock["first_edge"] + index * clock["period"]
 
 
-def staircase(levels, clock):
-    """PWL points holding levels[i] over clock edge i, each changed half a period before its edge"""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        change = edge_time(clock, index) - clock["period"] / 2
-        points += [(change, levels[index - 1]), (change + KICK_EDGE_S, levels[index])]
-    return points
-
-
-def search_offsets():
-    """VOUT about the estimate at each searching edge, up then down"""
-    step = 2 * SEARCH_SPAN_V / SEARCH_STEPS
-    up = [-SEARCH_SPAN_V + index * step for index in range(SEARCH_STEPS + 1)]
-    return up, [-offset for offset in up]
-
-
-def first_search_edge():
-    return KICK_EDGES[-1] + 1
-
-
 def common_values(spec, corner, netlist, library, ports, vref, clock_hz=None):
     clock = sense_clock(spec, clock_hz)
     return {
@@ -141,26 +120,17 @@ def common_values(spec, corner, netlist, library, ports, vref, clock_hz=None):
     }
 
 
-def search_values(spec, corner, netlist, library, ports, vref, clock_hz=None):
+def kick_values(spec, corner, netlist, library, ports, vref, clock_hz=None):
     values = common_values(spec, corner, netlist, library, ports, vref, clock_hz)
-    up, down = search_offsets()
-    start = first_search_edge()
-    offsets = [0.0] * start + up + down
-    values.update({
-        "vout": spec.vout,
-        "stair_points": staircase(offsets, values),
-        "windows": [(index, edge_time(values, index), edge_time(values, index) + values["period"] / 2)
-                    for index in KICK_EDGES],
-        "decisions": [(index, edge_time(values, start + index) + DECISION_READ * values["period"])
-                      for index in range(len(up) + len(down))],
-        "stop_time": edge_time(values, len(offsets)),
-    })
+    windows = [(index, edge_time(values, index), edge_time(values, index) + values["period"] / 2)
+               for index in KICK_EDGES]
+    values.update({"vout": spec.vout, "windows": windows, "stop_time": windows[-1][2]})
     return values
 
 
-def search_deck(spec, corner, netlist, library, ports, vref, clock_hz=None):
-    values = search_values(spec, corner, netlist, library, ports, vref, clock_hz)
-    return environment().get_template("check_kick_search.sp.j2").render(**values)
+def kick_deck(spec, corner, netlist, library, ports, vref, clock_hz=None):
+    values = kick_values(spec, corner, netlist, library, ports, vref, clock_hz)
+    return environment().get_template("check_kick.sp.j2").render(**values)
 
 
 def largest_swing(output, name, edges=KICK_EDGES):
@@ -174,37 +144,27 @@ def largest_swing(output, name, edges=KICK_EDGES):
     return max(swings)
 
 
-def parse_search(output, vdd):
-    """Kick and input difference in V, the ladder's estimate in V, and whether Q was high after each
-    searching edge on the way up and on the way down"""
-    kick, split = largest_swing(output, "vfb"), largest_swing(output, "split")
-    estimate = single_measure(output, "estimate")
-    found = measures(output, "decision")
-    up, down = search_offsets()
-    decided = [measured_value(found, "decision", index) > vdd / 2 for index in range(len(up) + len(down))]
-    return kick, split, estimate, decided[:len(up)], decided[len(up):]
+def parse_kick(output):
+    """Kick and input difference in V, and the ladder's estimate in V"""
+    return largest_swing(output, "vfb"), largest_swing(output, "split"), single_measure(output, "estimate")
 
 
-def trip_point(estimate, rising, falling):
-    """Trip point in V and the dead band in V, from the decisions on the way up and on the way down"""
-    up, down = search_offsets()
-    span_mv = SEARCH_SPAN_V * 1e3
-    if rising[0]:
-        raise NoTripPoint(f"Q was high at {estimate + up[0]:.4f} V on the way up, "
-                          f"so the trip point lies more than {span_mv:g} mV below the ladder's estimate")
-    if not rising[-1]:
-        raise NoTripPoint(f"Q was still low at {estimate + up[-1]:.4f} V on the way up, "
-                          f"so the trip point lies more than {span_mv:g} mV above the ladder's estimate")
-    if not falling[0]:
-        raise NoTripPoint(f"Q was low at {estimate + down[0]:.4f} V at the top of the search")
-    if falling[-1]:
-        raise NoTripPoint(f"Q was still high at {estimate + down[-1]:.4f} V on the way down, "
-                          f"so the trip point lies more than {span_mv:g} mV below the ladder's estimate")
-    first_high = max(index for index, high in enumerate(rising) if not high) + 1
-    first_low = max(index for index, high in enumerate(falling) if high) + 1
-    rising_trip = estimate + (up[first_high - 1] + up[first_high]) / 2
-    falling_trip = estimate + (down[first_low - 1] + down[first_low]) / 2
-    return (rising_trip + falling_trip) / 2, rising_trip - falling_trip
+def trip_point(estimate, trip, vout):
+    """Trip point in V and the dead band in V from signoff's approaches, refused as NoTripPoint when undecided or
+    beyond the span about the ladder's estimate"""
+    figures = trip.figures
+    if figures.undecided:
+        raise NoTripPoint(f"signoff's trip at the steady rate is undecided, {figures.undecided}")
+    span_mv = TRIP_SPAN_V * 1e3
+    for name, offset_mv in (("from below", figures.below_mv), ("from above", figures.above_mv)):
+        found = vout + offset_mv / 1e3
+        if found <= estimate - TRIP_SPAN_V:
+            raise NoTripPoint(f"the trip {name} at {found:.4f} V lies more than {span_mv:g} mV below the ladder's "
+                              f"estimate of {estimate:.4f} V")
+        if found >= estimate + TRIP_SPAN_V:
+            raise NoTripPoint(f"the trip {name} at {found:.4f} V lies more than {span_mv:g} mV above the ladder's "
+                              f"estimate of {estimate:.4f} V")
+    return vout + trip.offset_v, (figures.below_mv - figures.above_mv) / 1e3
 
 
 def follow_values(spec, corner, netlist, library, ports, vref, trip, lead_s, clock_hz=None):
@@ -245,42 +205,58 @@ def parse_follow(output, vdd):
             follow_time(output, "follow_down", "qb_before_down", vdd))
 
 
-def simulate_sense_corner(spec, corner, netlist, library, ports, predicted, timeout=RUN_TIMEOUT_S):
-    output = run_ngspice(search_deck(spec, corner, netlist, library, ports, predicted.vref_v), timeout,
-                         prefix="check_kick_search_")
-    kick, split, estimate, rising, falling = parse_search(output, spec.vin)
+def simulate_sense_corner(spec, corner, netlist, library, ports, predicted, trip, timeout=RUN_TIMEOUT_S):
+    output = run_ngspice(kick_deck(spec, corner, netlist, library, ports, predicted.vref_v), timeout,
+                         prefix="check_kick_")
+    kick, split, estimate = parse_kick(output)
     figures = {"corner": corner.name, "kick_mv": kick * 1e3, "split_mv": split * 1e3, "predicted": predicted}
     try:
-        trip, dead_band = trip_point(estimate, rising, falling)
+        trip_v, dead_band = trip_point(estimate, trip, spec.vout)
     except NoTripPoint as error:
         return SenseRow(**figures, no_trip=str(error))
     lead = predicted.follow_lead_ns * 1e-9
-    output = run_ngspice(follow_deck(spec, corner, netlist, library, ports, predicted.vref_v, trip, lead), timeout,
+    output = run_ngspice(follow_deck(spec, corner, netlist, library, ports, predicted.vref_v, trip_v, lead), timeout,
                          prefix="check_kick_follow_")
     follow_up, follow_down = parse_follow(output, spec.vin)
-    return SenseRow(**figures, trip_v=trip, dead_band_mv=dead_band * 1e3, follow_up_ns=follow_up * 1e9,
+    return SenseRow(**figures, trip_v=trip_v, dead_band_mv=dead_band * 1e3, follow_up_ns=follow_up * 1e9,
                     follow_down_ns=follow_down * 1e9)
 
 
-def check_kick(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=paths.EXTRACTED / "sense.spice", jobs=KICK_JOBS,
-               timeout=RUN_TIMEOUT_S, corners=None):
-    """Rows of the simulated corners, the errors of the others, and the prediction"""
+def check_kick(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=paths.EXTRACTED / "sense.spice",
+               trips=SIGNOFF_TRIPS, jobs=KICK_JOBS, timeout=RUN_TIMEOUT_S, corners=None):
+    """Rows of the simulated corners, the errors of the others, and the prediction
+
+    trips is signoff's folder of nominal trip runs, or SignoffTrip by corner."""
     spec = load_specification(spec_path)
     names = [corner.name for corner in spec.corners]
     if KICK_PREDICTED_CORNER not in names:
         raise CheckError(f"the specification has no corner {KICK_PREDICTED_CORNER}")
-    predicted = sense_prediction(sizing_document(sizing, spec_path), names, 1e9 / spec.steady_clock_hz, str(sizing))
+    document = sizing_document(sizing, spec_path)
+    predicted = sense_prediction(document, names, 1e9 / spec.steady_clock_hz, str(sizing))
     ports = subcircuit(netlist, SENSE_CELL, SENSE_PORTS, SENSE_NETS)
+    chosen = [corner for corner in spec.corners if corners is None or corner.name in corners]
+    steady = steady_trips(trips, spec, predicted.vref_v, netlist, [corner.name for corner in chosen])
     library = kit_library()
     tasks = {
         corner.name: (lambda corner=corner: simulate_sense_corner(spec, corner, netlist, library, ports, predicted,
-                                                                  timeout))
-        for corner in spec.corners if corners is None or corner.name in corners
+                                                                  steady[corner.name], timeout))
+        for corner in chosen
     }
     results = run_all(tasks, min(jobs, KICK_JOBS))
     errors = {name: result for name, result in results.items() if isinstance(result, CheckError)}
     rows = [result for name, result in results.items() if name not in errors]
     return rows, errors, predicted
+
+
+def steady_trips(trips, spec, vref, netlist, corners):
+    """SignoffTrip by corner, from signoff's folder of runs or as given"""
+    if isinstance(trips, dict):
+        missing = [corner for corner in corners if corner not in trips]
+        if missing:
+            raise CheckError(f"no steady trip at {', '.join(missing)}")
+        return trips
+    bench = benches.render_trip(spec.vout, vref, spec.steady_clock_hz)
+    return signoff_trips(trips, corners, bench, spec.vin, spec.vout, netlist)
 
 
 def kick_verdict(row):
@@ -316,5 +292,6 @@ def kick_table(rows, errors=None, predicted=None):
                      f"{predicted.follow_lead_ns:g} ns before a rising edge.")
     lines.append("Kick and VFB-VREFC are the largest moves over the high phase from their values at the rising edge, "
                  "with VOUT where the ladder puts VFB at VREF.")
-    lines.append(f"Trip point from a search both ways in steps of {2e3 * SEARCH_SPAN_V / SEARCH_STEPS:g} mV of VOUT.")
+    lines.append("Trip point and dead band from signoff's nominal trip run, the mean and the difference of the trips "
+                 f"from below and from above, each within {TRIP_SPAN_V * 1e3:g} mV of the ladder's estimate.")
     return "\n".join(lines)

@@ -1,5 +1,5 @@
-kick and trip search of sense at {{ corner }}
-* Written by python -m athwart_sizer.checks kick from athwart_sizer/templates/check_kick_search.sp.j2.
+kick of sense at {{ corner }}
+* Written by python -m athwart_sizer.checks kick from athwart_sizer/templates/check_kick.sp.j2.
 
 {% for line in header %}
 {{ line }}
@@ -16,9 +16,8 @@ VSS VSS 0 0
 VREF VREF 0 {{ vref | number }}
 VCLK CLK 0 PULSE(0 {vdd} {{ first_edge | number }} {{ edge | number }} {{ edge | number }} {{ high_time | number }} {{ period | number }})
 
-* VOUT at the centre, then one step per edge up across it and down again
-VCENTRE VOUT STAIR {centre}
-VSTAIR STAIR 0 PWL({% for time, value in stair_points %}{{ time | number }} {{ value | number }}{{ " " if not loop.last }}{% endfor %})
+* VOUT held at the centre
+VOUT VOUT 0 {centre}
 
 XDUT {{ ports | join(" ") }} sense
 
@@ -32,6 +31,8 @@ print estimate
 set centre_v = $&estimate
 alterparam centre = $centre_v
 reset
+
+* stop at the end of the last measured high phase
 tran {{ step | number }} {{ stop_time | number }} 0 {{ max_step | number }}
 let split = v(xdut.VFB) - v(xdut.VREFC)
 
@@ -43,11 +44,6 @@ meas tran vfb_low_{{ index }} MIN v(xdut.VFB) FROM={{ start | number }} TO={{ en
 meas tran split_before_{{ index }} FIND split AT={{ start | number }}
 meas tran split_high_{{ index }} MAX split FROM={{ start | number }} TO={{ end | number }}
 meas tran split_low_{{ index }} MIN split FROM={{ start | number }} TO={{ end | number }}
-{% endfor %}
-
-* Q just before the rising edge after each searching one
-{% for index, time in decisions %}
-meas tran decision_{{ index }} FIND v(Q) AT={{ time | number }}
 {% endfor %}
 .endc
 .end
