@@ -68,7 +68,11 @@ The clock is an ideal pulse with edges of 100 ps. Its low phase is the half peri
 
 The extracted comparator has a systematic offset of about half a millivolt, so an input of 0.1 mV taken from INN would not decide both ways. We therefore take every input from the trip point. A first run bisects the trip on the bare comparator to about 1 uV, once after a high decision and once after a low one, each preceded by a setting cycle 5 mV away from INN. A decision run then repeats the same history with a test input beyond the trip of that history, falling first, then rising, and times CLK at half supply to the later of the two buffered selects within 10% of its rail. The decision time is the worst of both selects and both signs.
 
-The setup bench drives the buffer from an ideal step of 100 ps, so that S has the edge of the real load, and one mux2_1 feeds a dfrtn_1. A first clock edge takes the old value, then S moves, and a bisection places the next falling edge of CLK_N to within 31 ps. The setup is the time from S settled (90% or 10% of the supply) to the earliest edge at half supply that still takes the new value, and the table gives the worse of both directions. A negative setup means the flop takes the new value before S has fully settled. We did not measure the hold.
+One ngspice run per corner holds the decision runs of every input, each its own transient, with the clock and the input altered in between. Expanding the 80 mux2_1 cells into kit devices took 18 s at tt (ngspice's ``rusage``, subcircuit and parameter expansion), about as long as the transient at 1 mV, so the cells are loaded once. Each transient stops once OUTP and OUTN have been probed 8.6 ns after the fourth edge and both selects of that edge have settled, since nothing later is read. A decision that does not settle runs on to the fifth edge and fails as before. We keep the time step of 100 ps, which also bounds the step. The 1 mV deck at tt with a maximum step of 500 ps added to its tran line gave 7.82 ns in place of 8.20 ns.
+
+The setup bench drives the buffer from an ideal step of 100 ps, so that S has the edge of the real load, and one mux2_1 feeds a dfrtn_1. A first clock edge takes the old value, then S moves, and a bisection places the next falling edge of CLK_N to within 31 ps. The setup is the time from S settled (90% or 10% of the supply) to the earliest edge at half supply that still takes the new value, and the table gives the worse of both directions. A negative setup means the flop takes the new value before S has fully settled. We did not measure the hold. One ngspice run per corner searches both directions, rising first.
+
+``--write`` bisects from the change of S to 8 ns after it. The check instead searches about the committed setup. A first transient, which stops once S has settled, gives the time S settles. Edges 0.25 ns either side of the committed setup then follow, and four bisections between them reach the same 31 ps. A direction whose early edge already takes the new value has a setup more than 0.25 ns under the committed one, so the other direction is the worse, and it is left out. If no direction is bracketed, or a late edge does not take the new value, the setup lies more than 0.25 ns from the committed one and the check fails, as it would at 0.05 ns. The state is read 8 ns after the late edge, as before.
 
 The regeneration time constant is tau = (t(0.1 mV) - t(1 mV)) / ln 10. A 10 uV input then should add the same step again, and we hold the ratio of the second step to the first within 0.8 to 1.25.
 
@@ -129,6 +133,6 @@ An earlier probe at ss -40 C found OUTP and OUTN at 0.64 and 0.34 V at the end o
 Check
 -----
 
-``python -m athwart_sizer checks decision --spec specs/dldo.toml --netlist build/extracted/main_comparator.spice``, in ``make check``, measures tt, ss_cold and ff_hot again at 1 mV and 0.1 mV and for the setup. It holds the decision times and tau within 0.9 to 1.1 of the committed table and the setup within 0.05 ns of it. It then holds the decision time at 1 mV plus the setup against the CLK high phase at the ring's ceiling, prediction.ring_clock.high_ns in design/sizing.json. On this release it passes at every corner, 9.2, 24.3 and 6.2 ns against 27.3, 48.8 and 17.7 ns (tt, ss_cold, ff_hot), in the CI run on a clean clone at 797c457. The check leaves out the 10 uV run, which is the longest.
+``python -m athwart_sizer checks decision --spec specs/dldo.toml --netlist build/extracted/main_comparator.spice``, in ``make check``, measures tt, ss_cold and ff_hot again at 1 mV and 0.1 mV and for the setup. It runs three ngspice runs per corner, the trip search, both decision runs and both setup searches, at most three at a time. It holds the decision times and tau within 0.9 to 1.1 of the committed table and the setup within 0.05 ns of it. It then holds the decision time at 1 mV plus the setup against the CLK high phase at the ring's ceiling, prediction.ring_clock.high_ns in design/sizing.json. On this release it passes at every corner, 9.2, 24.3 and 6.2 ns against 27.3, 48.8 and 17.7 ns (tt, ss_cold, ff_hot), in the CI run on a clean clone at 797c457. The check leaves out the 10 uV run, which is the longest. With one run for both inputs and the bracketed setup search it gives the same decision times, tau and setups to the printed digit as before (``make check`` at commit 6faa5b3 against the command above with ``--jobs 1`` on the same extracted netlist). Only the budget at tt moves, from 9.236 to 9.235 ns.
 
-tests/test_decision.py covers the table reader (a missing file, corner or column, a garbled or infinite value, a missing generator line, a corner given twice and a short line), the parsers of the three benches with a case just past each limit and the worst of unequal values in both orders, the ratio bands, the high phase budget and the missing ring_clock entry.
+tests/test_decision.py covers the table reader (a missing file, corner or column, a garbled or infinite value, a missing generator line, a corner given twice and a short line), the parsers of the three benches with a case just past each limit and the worst of unequal values in both orders, the ratio bands, the high phase budget and the missing ring_clock entry. It also covers the run of both inputs (reads by input, the clock and input altered once, the stop after the last read) and the setup run of both directions (the bracket about the committed setup, a direction under it left out in either order, none bracketed, a late end that does not take, a run without both searches).

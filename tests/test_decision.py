@@ -196,6 +196,136 @@ def test_setup_resolution_just_inside_passes():
     assert decision.parse_setup(output, VDD, "rising", iterations=2)
 
 
+# ONE RUN FOR BOTH INPUTS
+
+
+def test_decision_reads_each_input_by_its_name():
+    output = decision_output().replace("level_", "large_level_").replace("rise_", "large_rise_").replace(
+        "fall_", "large_fall_").replace("outp_", "large_outp_").replace("outn_", "large_outn_")
+    output += decision_output(rise=(12e-9, 14e-9)).replace("level_", "small_level_").replace(
+        "rise_", "small_rise_").replace("fall_", "small_fall_").replace("outp_", "small_outp_").replace(
+        "outn_", "small_outn_")
+    assert decision.parse_decision(output, VDD, 20e-9, name="large").seconds == 9e-9
+    assert decision.parse_decision(output, VDD, 20e-9, name="small").seconds == 14e-9
+    with pytest.raises(CheckError, match="tiny_level_2 failed or is missing"):
+        decision.parse_decision(output, VDD, 20e-9, name="tiny")
+
+
+def bench_corner():
+    return decision.BenchCorner("tt", "tt", 27.0, VDD, "typ", 10e-9)
+
+
+def test_decision_deck_loads_the_cells_once_and_stops_after_the_last_read():
+    spec = common.load_specification(paths.SPEC)
+    deck = decision.decision_deck(spec, bench_corner(), "main_comparator.spice", "cells.spice", decision.BUFFER,
+                                  (-4.7e-4, -4.9e-4), decision.CHECK_INPUTS_V).splitlines()
+    assert sum(line.startswith("XMUXQ") for line in deck) == 2 * decision.SELECT_PINS
+    assert [line for line in deck if line.startswith("tran ")] == ["tran 1e-10 1.3e-07", "tran 1e-10 2.9e-07"]
+    # the 0.1 mV input's clock has a high phase six times the low phase of 10 ns
+    assert "alter @vclk[pulse] = [ 0 1.2 1e-08 1e-10 1e-10 5.99e-08 7e-08 ]" in deck
+    assert sum(line.startswith("alter @vinp[pwl]") for line in deck) == 1
+    # the probe of edge 4 at 8.6 ns, and both selects of the rising decision within 10 % of their rails
+    stops = [line for line in deck if line.startswith("stop when")]
+    assert stops == ["stop when time > 1.086e-07 when v(SELECTQ) > 1.08 when v(SELECTQB) < 0.12",
+                     "stop when time > 2.286e-07 when v(SELECTQ) > 1.08 when v(SELECTQB) < 0.12"]
+    assert deck.index("delete all") > deck.index(stops[0])
+    assert "meas tran small_rise_4 TRIG v(CLK) VAL=0.6 RISE=4 TARG v(SELECTQ) VAL=1.08 TD=2.2e-07 RISE=1" in deck
+
+
+def test_unknown_input_has_no_decision_run():
+    with pytest.raises(CheckError, match="no decision run for an input of 0.002 V"):
+        decision.decision_run(common.load_specification(paths.SPEC), bench_corner(), (0.0, 0.0), 2e-3)
+
+
+def bracketed_output(states, direction="rising", early=7.28e-9, late=7.30e-9, settled=7.5e-9):
+    return setup_output(states, direction, early, late, settled)
+
+
+def test_bracketed_setup_bisects_between_its_ends():
+    output = bracketed_output([0.0, VDD] + [VDD, 0.0, VDD, 0.0])
+    setup = decision.parse_setup(output, VDD, "rising", iterations=4, bracketed=True)
+    assert setup == pytest.approx(7.30e-9 + decision.EDGE_S / 2 - 7.5e-9)
+
+
+def test_bracketed_setup_taken_at_its_early_end_lies_under_the_bracket():
+    assert decision.parse_setup(bracketed_output([VDD, VDD]), VDD, "rising", iterations=4, bracketed=True) is None
+    assert decision.parse_setup(bracketed_output([0.0, 0.0], "falling"), VDD, "falling", iterations=4,
+                                bracketed=True) is None
+
+
+@pytest.mark.parametrize("states, message", [
+    ([0.0, 0.0, 0.0, 0.0, 0.0, 0.0], "rising setup is more than 0.25 ns over the committed one"),
+    ([VDD, VDD, VDD], "ran 3 attempts after its early end took the new value"),
+    ([0.0, VDD, VDD], "ran 3 of 6 attempts"),
+    ([0.0], "ran 1 attempts, not even both ends"),
+])
+def test_bad_bracketed_setup_fails(states, message):
+    with pytest.raises(CheckError, match=message):
+        decision.parse_setup(bracketed_output(states), VDD, "rising", iterations=4, bracketed=True)
+
+
+def both_searches(rising, falling):
+    return f"search = rising\n{rising}search = falling\n{falling}"
+
+
+# rising bisected to 0.05 ns and falling to 0.80 ns, each in either order
+@pytest.mark.parametrize("rising_late, falling_late, worst", [
+    (7.30e-9, 8.05e-9, 0.60e-9),
+    (8.05e-9, 7.30e-9, 0.60e-9),
+])
+def test_worst_setup_takes_the_later_direction_in_either_order(rising_late, falling_late, worst):
+    rising = bracketed_output([0.0, VDD, VDD, 0.0, VDD, 0.0], early=rising_late - 20e-12, late=rising_late)
+    falling = bracketed_output([VDD, 0.0, 0.0, VDD, 0.0, VDD], "falling", early=falling_late - 20e-12,
+                               late=falling_late)
+    setup = decision.worst_setup(both_searches(rising, falling), VDD, 0.5e-9)
+    assert setup == pytest.approx(max(rising_late, falling_late) + decision.EDGE_S / 2 - 7.5e-9)
+    assert setup == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("rising_early_taken", [True, False])
+def test_worst_setup_leaves_out_a_direction_under_the_bracket(rising_early_taken):
+    bisected = [0.0, VDD, VDD, 0.0, VDD, 0.0]
+    rising = bracketed_output([VDD, VDD] if rising_early_taken else bisected)
+    falling = bracketed_output([0.0, 0.0] if not rising_early_taken else [VDD, 0.0, 0.0, VDD, 0.0, VDD], "falling")
+    assert decision.worst_setup(both_searches(rising, falling), VDD, -0.2e-9) == pytest.approx(
+        7.30e-9 + decision.EDGE_S / 2 - 7.5e-9)
+
+
+def test_worst_setup_with_both_directions_under_the_bracket_fails():
+    output = both_searches(bracketed_output([VDD, VDD]), bracketed_output([0.0, 0.0], "falling"))
+    with pytest.raises(CheckError, match="every setup lies more than 0.25 ns under the committed 1.038 ns"):
+        decision.worst_setup(output, VDD, 1.038e-9)
+
+
+@pytest.mark.parametrize("output, message", [
+    ("search = rising\n", "searched rising, not rising, falling"),
+    ("search = falling\nsearch = rising\n", "searched falling, rising, not rising, falling"),
+    ("", "searched nothing"),
+])
+def test_setup_run_without_both_searches_fails(output, message):
+    with pytest.raises(CheckError, match=message):
+        decision.worst_setup(output, VDD, 1e-9)
+
+
+def test_setup_deck_searches_both_directions_about_the_committed_setup():
+    deck = decision.setup_deck(bench_corner(), "cells.spice", decision.BUFFER, decision.DIRECTIONS,
+                               1.038e-9).splitlines()
+    assert [line for line in deck if line.startswith("echo \"search")] == ['echo "search = rising"',
+                                                                        'echo "search = falling"']
+    assert "alter @vdrive[pwl] = [ 0 1.2 4e-09 1.2 4.1e-09 0 ]" in deck
+    assert deck.count("stop when v(SELECT) > 1.08") == 1 and deck.count("stop when v(SELECT) < 0.12") == 1
+    # a quarter nanosecond either side of the take at the committed setup, half an edge before it
+    assert deck.count("let early = $select_settled + 7.38e-10") == 2
+    assert deck.count("let late = $select_settled + 1.238e-09") == 2
+    assert deck.count("  repeat 4") == 2
+
+
+def test_setup_deck_for_the_table_runs_the_full_search():
+    deck = decision.setup_deck(bench_corner(), "cells.spice", decision.BUFFER).splitlines()
+    assert deck.count("let early = 4e-09") == 2 and deck.count("let late = 1.2e-08") == 2
+    assert deck.count("  repeat 8") == 2 and not any(line.startswith("stop when") for line in deck)
+
+
 # CHECK
 
 

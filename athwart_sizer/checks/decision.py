@@ -60,6 +60,9 @@ SETUP_ITERATIONS = 8
 SETUP_RESOLUTION_S = 50e-12
 SETUP_MAX_STEP_S = 20e-12
 DIRECTIONS = ("rising", "falling")
+# the check searches about the committed setup, wider than its tolerance, to the same resolution
+SETUP_MARGIN_S = 0.25e-9
+SETUP_BRACKET_ITERATIONS = 4
 
 # BANDS
 REGENERATION_RATIO = (0.8, 1.25)  # step from 0.1 mV to 10 uV over step from 1 mV to 0.1 mV
@@ -71,6 +74,7 @@ SETUP_TOLERANCE_NS = 0.05
 JOBS = 3
 # the check leaves out the 10 uV input, the longest run
 CHECK_INPUTS_V = (LARGE_V, SMALL_V)
+INPUT_NAMES = {LARGE_V: "large", SMALL_V: "small", TINY_V: "tiny"}
 
 
 def load_text(pins=SELECT_PINS, wiring_f=WIRING_F):
@@ -272,30 +276,45 @@ def simulate_trip(spec, corner, netlist, timeout=RUN_TIMEOUT_S):
 # DECISION TIME
 
 
-def decision_values(spec, corner, netlist, cells, buffer, trips, step_v):
-    values = common_values(spec, corner, netlist, measure_high_s(corner, step_v))
+def decision_run(spec, corner, trips, step_v):
+    """Clock, input and reads of one input, falling first, then rising"""
+    if step_v not in INPUT_NAMES:
+        raise CheckError(f"no decision run for an input of {step_v:g} V")
+    timing = clock(corner, measure_high_s(corner, step_v))
     trip_fall, trip_rise = trips
     levels = [spec.vref + level for level in (SETTING_V, trip_fall - step_v, -SETTING_V, trip_rise + step_v)]
+    return {
+        "name": INPUT_NAMES[step_v],
+        "step_v": step_v,
+        "high_s": measure_high_s(corner, step_v),
+        "pulse": [0.0, corner.vdd, timing["first_edge"], timing["edge"], timing["edge"], timing["high_time"],
+                  timing["period"]],
+        "input_points": steps(timing, corner, levels),
+        # cycle, edge, the select that rises, the one that falls
+        "measured": [(2, edge_time(timing, 2), "SELECTQB", "SELECTQ"),
+                     (4, edge_time(timing, 4), "SELECTQ", "SELECTQB")],
+        "stop_time": edge_time(timing, 5),
+    }
+
+
+def decision_values(spec, corner, netlist, cells, buffer, trips, inputs):
+    values = common_values(spec, corner, netlist, measure_high_s(corner, inputs[0]))
     values.update({
         "cells": Path(cells).resolve(),
         "buffer": buffer,
         "pins": SELECT_PINS,
         "wiring": WIRING_F,
-        "input_points": steps(values, corner, levels),
-        # cycle, edge, the select that rises, the one that falls
-        "measured": [(2, edge_time(values, 2), "SELECTQB", "SELECTQ"),
-                     (4, edge_time(values, 4), "SELECTQ", "SELECTQB")],
+        "runs": [decision_run(spec, corner, trips, step_v) for step_v in inputs],
         "probe_delay": PROBE_DELAY_S,
         "high_level": (1 - RAIL_MARGIN) * corner.vdd,
         "low_level": RAIL_MARGIN * corner.vdd,
         "step": 1e-9 / STEPS_PER_NS,
-        "stop_time": edge_time(values, 5),
     })
     return values
 
 
-def decision_deck(spec, corner, netlist, cells, buffer, trips, step_v):
-    values = decision_values(spec, corner, netlist, cells, buffer, trips, step_v)
+def decision_deck(spec, corner, netlist, cells, buffer, trips, inputs):
+    values = decision_values(spec, corner, netlist, cells, buffer, trips, inputs)
     return environment().get_template("decision_time.sp.j2").render(**values)
 
 
@@ -305,47 +324,67 @@ class Decision:
     outputs: tuple  # OUTP and OUTN at the probe delay, falling then rising decision
 
 
-def parse_decision(output, vdd, high_s, cycles=(2, 4)):
-    """Later of both selects settling, worst of both decisions"""
-    levels, rising, falling = (measures(output, name) for name in ("level", "rise", "fall"))
-    positive, negative = measures(output, "outp"), measures(output, "outn")
+def parse_decision(output, vdd, high_s, cycles=(2, 4), name=""):
+    """Later of both selects settling, worst of both decisions, of the input whose reads begin with name"""
+    prefix = f"{name}_" if name else ""
+    levels, rising, falling = (measures(output, f"{prefix}{part}") for part in ("level", "rise", "fall"))
+    positive, negative = measures(output, f"{prefix}outp"), measures(output, f"{prefix}outn")
     times, outputs = [], []
     for cycle in cycles:
-        level = measured_value(levels, "level", cycle)
+        level = measured_value(levels, f"{prefix}level", cycle)
         if level >= vdd / 2:
             raise CheckError(f"OUTP and OUTN were not reset at clock edge {cycle} (the higher is at {level:.3f} V)")
-        later = max(settling_time(rising, "rise", cycle, high_s),
-                    settling_time(falling, "fall", cycle, high_s))
+        later = max(settling_time(rising, f"{prefix}rise", cycle, high_s),
+                    settling_time(falling, f"{prefix}fall", cycle, high_s))
         times.append(later)
-        outputs.append((measured_value(positive, "outp", cycle), measured_value(negative, "outn", cycle)))
+        outputs.append((measured_value(positive, f"{prefix}outp", cycle),
+                        measured_value(negative, f"{prefix}outn", cycle)))
     return Decision(max(times), tuple(outputs))
 
 
-def simulate_decision(spec, corner, netlist, cells, buffer, trips, step_v, timeout=RUN_TIMEOUT_S):
-    deck = decision_deck(spec, corner, netlist, cells, buffer, trips, step_v)
-    output = run_ngspice(deck, timeout, prefix="decision_time_")
-    return parse_decision(output, corner.vdd, measure_high_s(corner, step_v))
+def simulate_decisions(spec, corner, netlist, cells, buffer, trips, inputs, timeout=RUN_TIMEOUT_S):
+    """Decision or CheckError by input, from one run that loads the cells once"""
+    deck = decision_deck(spec, corner, netlist, cells, buffer, trips, inputs)
+    output = run_ngspice(deck, timeout * len(inputs), prefix="decision_time_")
+    results = {}
+    for step_v in inputs:
+        try:
+            results[step_v] = parse_decision(output, corner.vdd, measure_high_s(corner, step_v),
+                                             name=INPUT_NAMES[step_v])
+        except CheckError as error:
+            results[step_v] = error
+    return results
 
 
 # REGISTER SETUP
 
 
-def setup_values(corner, cells, buffer, direction):
+def setup_search(corner, direction, committed_s=None):
+    """One select direction's search, about the committed setup where one is given"""
     if direction not in DIRECTIONS:
         raise CheckError(f"select direction {direction!r} is not one of {', '.join(DIRECTIONS)}")
     old, new = (0.0, corner.vdd) if direction == "rising" else (corner.vdd, 0.0)
-    early = SETUP_CHANGE_S
+    return {
+        "direction": direction,
+        "drive": [0.0, old, SETUP_CHANGE_S, old, SETUP_CHANGE_S + EDGE_S, new],
+        "settled_level": (1 - RAIL_MARGIN) * corner.vdd if direction == "rising" else RAIL_MARGIN * corner.vdd,
+        "bracket": committed_s,
+        "iterations": SETUP_ITERATIONS if committed_s is None else SETUP_BRACKET_ITERATIONS,
+    }
+
+
+def setup_values(corner, cells, buffer, direction, committed_s=None, directions=None):
+    """Values of the setup deck, searching direction, or each of directions in turn in one run"""
+    searches = [setup_search(corner, name, committed_s) for name in (directions or (direction,))]
     late = SETUP_CHANGE_S + SETUP_SEARCH_S
     return {
         "corner": corner.name,
         "header": model_header(corner.model_corner),
         "cells": Path(cells).resolve(),
         "buffer": buffer,
-        "direction": direction,
+        "searches": searches,
         "vdd": corner.vdd,
         "half_vdd": corner.vdd / 2,
-        "old": old,
-        "new": new,
         "edge": EDGE_S,
         "pins": SELECT_PINS,
         "wiring": WIRING_F,
@@ -354,20 +393,21 @@ def setup_values(corner, cells, buffer, direction):
         "first_fall": SETUP_FIRST_FALL_S,
         "first_rise": SETUP_FIRST_RISE_S,
         "first_read": SETUP_CHANGE_S,
-        "early": early,
+        "early": SETUP_CHANGE_S,
         "late": late,
-        "last_take": late,
-        "iterations": SETUP_ITERATIONS,
-        "settled_level": (1 - RAIL_MARGIN) * corner.vdd if direction == "rising" else RAIL_MARGIN * corner.vdd,
+        "settle": SETUP_SETTLE_S,
+        "margin": SETUP_MARGIN_S,
+        "select_stop": SETUP_CHANGE_S + SETUP_SEARCH_S,
+        # after every run's end, so no edge is taken until a search sets one
+        "never": late + SETUP_SETTLE_S + SETUP_SEARCH_S,
         "step": SETUP_MAX_STEP_S,
         "max_step": SETUP_MAX_STEP_S,
-        "stop_time": late + SETUP_SETTLE_S,
     }
 
 
-def setup_deck(corner, cells, buffer, direction):
+def setup_deck(corner, cells, buffer, directions=DIRECTIONS, committed_s=None):
     return environment().get_template("decision_setup.sp.j2").render(
-        **setup_values(corner, cells, buffer, direction))
+        **setup_values(corner, cells, buffer, directions[0], committed_s, directions))
 
 
 ATTEMPT = re.compile(r"^attempt = (\S+) settled = (\S+) old = (\S+) state = (\S+)\s*$", re.M)
@@ -386,11 +426,16 @@ def attempts(output):
     return found
 
 
-def parse_setup(output, vdd, direction, iterations=SETUP_ITERATIONS):
-    """Seconds from the select settled to the clock edge at 50 % of the earliest edge that takes the new value"""
+def parse_setup(output, vdd, direction, iterations=SETUP_ITERATIONS, bracketed=False):
+    """Seconds from the select settled to the clock edge at 50 % of the earliest edge that takes the new value
+
+    A bracketed search starts about the committed setup, and gives None when its early end already takes the new
+    value, so that this direction's setup lies under the bracket."""
     found = attempts(output)
-    if len(found) != iterations + 2:
+    if not bracketed and len(found) != iterations + 2:
         raise CheckError(f"the setup search ran {len(found)} of {iterations + 2} attempts")
+    if bracketed and len(found) < 2:
+        raise CheckError(f"the setup search ran {len(found)} attempts, not even both ends")
     new_high = direction == "rising"
 
     def taken(state):
@@ -402,11 +447,23 @@ def parse_setup(output, vdd, direction, iterations=SETUP_ITERATIONS):
     for take, settled, old, state in found:
         if not held(old):
             raise CheckError(f"the flop held {old:.3f} V before the select moved, not the old value")
-    if taken(found[0][3]):
-        raise CheckError(f"an edge at {found[0][0] * 1e9:.3f} ns, before the select moved, took the new value")
-    if not taken(found[1][3]):
-        raise CheckError(f"an edge at {found[1][0] * 1e9:.3f} ns did not take the new value, "
-                         f"so the setup is over {SETUP_SEARCH_S * 1e9:g} ns")
+    if bracketed:
+        margin_ns = SETUP_MARGIN_S * 1e9
+        if not taken(found[1][3]):
+            raise CheckError(f"an edge at {found[1][0] * 1e9:.3f} ns did not take the new value, so the {direction} "
+                             f"setup is more than {margin_ns:g} ns over the committed one")
+        if taken(found[0][3]):
+            if len(found) != 2:
+                raise CheckError(f"the setup search ran {len(found)} attempts after its early end took the new value")
+            return None
+        if len(found) != iterations + 2:
+            raise CheckError(f"the setup search ran {len(found)} of {iterations + 2} attempts")
+    else:
+        if taken(found[0][3]):
+            raise CheckError(f"an edge at {found[0][0] * 1e9:.3f} ns, before the select moved, took the new value")
+        if not taken(found[1][3]):
+            raise CheckError(f"an edge at {found[1][0] * 1e9:.3f} ns did not take the new value, "
+                             f"so the setup is over {SETUP_SEARCH_S * 1e9:g} ns")
     early = echoed(output, "early")[-1]
     late = echoed(output, "late")[-1]
     if late - early > SETUP_RESOLUTION_S:
@@ -415,32 +472,56 @@ def parse_setup(output, vdd, direction, iterations=SETUP_ITERATIONS):
     return late + EDGE_S / 2 - settled
 
 
-def simulate_setup(corner, cells, buffer, direction, timeout=RUN_TIMEOUT_S):
-    output = run_ngspice(setup_deck(corner, cells, buffer, direction), timeout, prefix="decision_setup_")
-    return parse_setup(output, corner.vdd, direction)
+def setup_sections(output, directions=DIRECTIONS):
+    """Printed text of each direction's search, from its heading to the next"""
+    heads = [(match.start(), match.group(1)) for match in re.finditer(r"^search = (\S+)\s*$", output, re.M)]
+    names = [name for _, name in heads]
+    if names != list(directions):
+        raise CheckError(f"the setup run searched {', '.join(names) or 'nothing'}, not {', '.join(directions)}")
+    ends = [start for start, _ in heads[1:]] + [len(output)]
+    return {name: output[start:end] for (start, name), end in zip(heads, ends)}
+
+
+def worst_setup(output, vdd, committed_s=None, directions=DIRECTIONS):
+    """The worse setup of both select directions in s, each searched about committed_s where given"""
+    bracketed = committed_s is not None
+    iterations = SETUP_BRACKET_ITERATIONS if bracketed else SETUP_ITERATIONS
+    sections = setup_sections(output, directions)
+    found = {direction: parse_setup(sections[direction], vdd, direction, iterations, bracketed)
+             for direction in directions}
+    decided = [value for value in found.values() if value is not None]
+    if not decided:
+        raise CheckError(f"every setup lies more than {SETUP_MARGIN_S * 1e9:g} ns under the committed "
+                         f"{committed_s * 1e9:.3f} ns")
+    return max(decided)
+
+
+def simulate_setup(corner, cells, buffer, committed_s=None, timeout=RUN_TIMEOUT_S):
+    """Worse setup of both directions in s, from one run that loads the cells once"""
+    output = run_ngspice(setup_deck(corner, cells, buffer, DIRECTIONS, committed_s), timeout * len(DIRECTIONS),
+                         prefix="decision_setup_")
+    return worst_setup(output, corner.vdd, committed_s)
 
 
 # CORNER
 
 
-def measure_corner(spec, corner, netlist, cells, buffer=BUFFER, timeout=RUN_TIMEOUT_S, inputs=INPUTS_V):
-    """Row of one corner, the OUTP and OUTN probe of each decided input, and why the 10 uV input is undecided"""
+def measure_decisions(spec, corner, netlist, cells, buffer=BUFFER, timeout=RUN_TIMEOUT_S, inputs=INPUTS_V):
+    """Trips, then Decision or CheckError by input"""
     trips = simulate_trip(spec, corner, netlist, timeout)
-    tasks = {step_v: (lambda step_v=step_v: simulate_decision(spec, corner, netlist, cells, buffer, trips, step_v,
-                                                              timeout))
-             for step_v in inputs}
-    tasks.update({direction: (lambda direction=direction: simulate_setup(corner, cells, buffer, direction, timeout))
-                  for direction in DIRECTIONS})
-    results = run_all(tasks, 1)
-    undecided = results.get(TINY_V) if isinstance(results.get(TINY_V), CheckError) else None
-    for name, result in results.items():
-        if isinstance(result, CheckError) and name != TINY_V:
+    return trips, simulate_decisions(spec, corner, netlist, cells, buffer, trips, inputs, timeout)
+
+
+def corner_row(corner, buffer, trips, decisions, setup_s, inputs=INPUTS_V):
+    """Row of one corner, the OUTP and OUTN probe of each decided input, and why the 10 uV input is undecided"""
+    undecided = decisions.get(TINY_V) if isinstance(decisions.get(TINY_V), CheckError) else None
+    for step_v, result in decisions.items():
+        if isinstance(result, CheckError) and step_v != TINY_V:
             raise result
-    tiny = results[TINY_V].seconds * 1e9 if TINY_V in results and undecided is None else None
+    tiny = decisions[TINY_V].seconds * 1e9 if TINY_V in decisions and undecided is None else None
     row = Row(corner.name, corner.vdd, buffer, load_text(), trips[0] * 1e3, trips[1] * 1e3,
-              results[LARGE_V].seconds * 1e9, results[SMALL_V].seconds * 1e9, tiny,
-              max(results[direction] for direction in DIRECTIONS) * 1e9)
-    probes = {step_v: results[step_v].outputs for step_v in inputs if not isinstance(results[step_v], CheckError)}
+              decisions[LARGE_V].seconds * 1e9, decisions[SMALL_V].seconds * 1e9, tiny, setup_s * 1e9)
+    probes = {step_v: decisions[step_v].outputs for step_v in inputs if not isinstance(decisions[step_v], CheckError)}
     return row, probes, undecided
 
 
@@ -456,15 +537,35 @@ def with_cells(task):
 
 
 def measure_corners(spec, corners, netlist=NETLIST, buffer=BUFFER, jobs=JOBS, timeout=RUN_TIMEOUT_S,
-                    inputs=INPUTS_V):
-    """Row, probes and undecided run, or CheckError, by corner"""
+                    inputs=INPUTS_V, committed_setup_s=None):
+    """Row, probes and undecided run, or CheckError, by corner
+
+    committed_setup_s gives by corner the setup in s that the search starts about, or the full search runs."""
     bench_inputs(netlist)
+    committed = committed_setup_s or {}
 
     def run(cells):
-        tasks = {corner.name: (lambda corner=corner: measure_corner(spec, corner, netlist, cells, buffer, timeout,
-                                                                    inputs))
+        # the decision runs first, since they take longest
+        tasks = {(corner.name, "decisions"): (lambda corner=corner: measure_decisions(spec, corner, netlist, cells,
+                                                                                      buffer, timeout, inputs))
                  for corner in corners}
-        return run_all(tasks, jobs)
+        tasks.update({(corner.name, "setup"): (lambda corner=corner: simulate_setup(corner, cells, buffer,
+                                                                                    committed.get(corner.name),
+                                                                                    timeout))
+                      for corner in corners})
+        results = run_all(tasks, jobs)
+        rows = {}
+        for corner in corners:
+            decided, setup = results[(corner.name, "decisions")], results[(corner.name, "setup")]
+            failed = [result for result in (decided, setup) if isinstance(result, CheckError)]
+            if failed:
+                rows[corner.name] = failed[0]
+                continue
+            try:
+                rows[corner.name] = corner_row(corner, buffer, *decided, setup, inputs)
+            except CheckError as error:
+                rows[corner.name] = error
+        return rows
 
     return with_cells(run)
 
@@ -546,8 +647,9 @@ def check_decision(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=NETLIST, t
     spec = load_specification(spec_path)
     table = read_table(table_path)
     high_ns = high_phases(sizing, spec_path, SPEC_CORNERS)
+    committed = {corner: figures["setup_ns"] * 1e-9 for corner, figures in table.items()}
     results = measure_corners(spec, specification_corners(spec), netlist, jobs=jobs, timeout=timeout,
-                              inputs=CHECK_INPUTS_V)
+                              inputs=CHECK_INPUTS_V, committed_setup_s=committed)
     errors = {name: result for name, result in results.items() if isinstance(result, CheckError)}
     rows = [result[0] for name, result in results.items() if name not in errors]
     return judge(rows, table, high_ns), errors
