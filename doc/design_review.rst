@@ -39,7 +39,7 @@ R1 to R10 are the architecture's design review, first round. R11 and R12 were fo
    * - R5. The paper's narrow offset ramp never crosses with one input device at half width, so the run is void and the planted fault is not caught.
      - blocking
      - A wide ramp of about +-250 mV finds the crossing, a slow +-5 mV ramp centred on it measures the offset, and offset_mv is always printed.
-     - The two-pass search in benches/offset.sp, the fault comparator_half_width in signoff/dldo.toml, and tests/test_offset_bench.py with known offsets of +20 mV and -20 mV (test_raised_input_moves_offset_down, test_lowered_input_moves_offset_up) and one beyond the search range (test_offset_beyond_the_search_prints_its_end). The trip bench (benches/trip.sp) searches the same wide range first and is held by tests/test_trip_bench.py with a search that never crosses. Since the faults moved to the nominal rows, comparator_half_width fails offset_nominal at tt, ss_cold and ff_hot.
+     - The ramp search in benches/offset.sp, the fault comparator_half_width in signoff/dldo.toml, and tests/test_offset_bench.py with known offsets of +20 mV and -20 mV (test_raised_input_moves_offset_down, test_lowered_input_moves_offset_up) and one beyond the search range (test_offset_beyond_the_search_prints_its_end). The trip bench (benches/trip.sp) searches the same wide range first and is held by tests/test_trip_bench.py with a search that never crosses. Since the faults moved to the nominal rows, comparator_half_width fails offset_nominal at tt, ss_cold and ff_hot.
    * - R6. The CI time left out the fault runs and came to about twice the 60-minute limit on 2 cores.
      - major
      - The CI budget counts every run with a ceiling each, faults point at their cheapest rows, the register count stays near 40 bits, and the window comparators' free-running rate is capped.
@@ -97,7 +97,7 @@ R13 to R17 and the two further items are the second round of the architecture's 
    * - R16. The trip point moves towards the last decision, and a one-sided ramp hides this dead band.
      - major
      - The trip bench approaches the trip from both sides and prints the farther point.
-     - benches/trip.sp from athwart_sizer/templates/bench_trip.sp.j2 and tests/test_trip_bench.py (the farther point with unequal approaches in both orders, and known shifts of +15 and -15 mV measured back within 1 mV).
+     - benches/trip.sp from athwart_sizer/templates/bench_trip_search.sp.j2, whose bisection keeps the two approaches apart by the last decision, and tests/test_trip_bench.py (the farther point with unequal approaches in both orders, and known shifts of +15 and -15 mV measured back within 1 mV).
    * - R17. A check of equation (6) on a ring of identical stages cannot see swapped pull-up and pull-down currents.
      - blocking
      - The check measures the rising and falling stage delays at an inner node in cases with unequal currents in both orders.
@@ -268,7 +268,7 @@ A review of the main comparator release, run as a new user would run the tool an
      - The tree itself: doc/comparator.rst, doc/kit_tables.rst and this table.
    * - Paths resolved against the working folder in some modules and the package in others, the model library path was set twice, and the fault generator held its own grid.
      - minor
-     - athwart_sizer/paths.py holds every default path, relative to the project root, and athwart_sizer/technology.py the model names, layers, grid, minimum sizes and the kit's files. placement.py, layout.py and checks.py have whole-word names and label docstrings.
+     - athwart_sizer/paths.py holds every default path, relative to the project root, and athwart_sizer/technology.py the model names, layers, grid, minimum sizes and the kit's files. placement.py, layout.py and the checks (then checks.py, now the package athwart_sizer/checks/) have whole-word names and label docstrings.
      - The whole test suite, committed views rebuilt byte-equal by ``make views`` and ``make commit-views``, and device and cell GDS compared byte for byte before and after the renames.
 
 Ladder and trip point
