@@ -38,13 +38,13 @@ VDD is at supply.vin_v, VREF is an ideal source at vref_v, CLK runs at clock.ste
 
 The kick run starts with an .op, from which the VOUT that puts VFB at VREF (the ladder's estimate of the trip point) is taken. VOUT then stays at that estimate. The kick is the largest move of VFB over the high phase after each of the third to fifth edges, measured from its value at the edge, and the same is taken for VFB - VREFC. The run stops at the end of the fifth edge's high phase, since nothing later is read.
 
-The trip point comes from the nominal trip run that ``signoff run signoff/dldo.toml`` leaves at the same corner in build/signoff/dldo/spec/trip/CORNER (run.sp, cells.spice and run.log). It is the mean of trip_below_mv and trip_above_mv, which cancels the comparator's memory of its last decision and the ladder's lag, and their difference is the dead band. Both trips must lie within 8 mV of the ladder's estimate, as the kick deck's own search of 2 mV steps required before, and a pass of the trip bench that printed an end of its range leaves the corner without a trip point. The check refuses a run folder that is missing, a deck other than the trip bench that ``python -m athwart_sizer benches`` writes from the specification and vref_v, a run at another corner, with mismatch or at another VDD, a cells.spice whose sense subcircuit differs from the netlist given to the check, a log with an ngspice error, an aborted analysis or a time step too small, and a log whose figures are missing, garbled, printed twice or disagree with the VOUT at which each pass starts. ``--trips`` names another folder of runs, such as the one that ``signoff sim signoff/dldo.toml trip --samples 0 --out DIR`` leaves in DIR/spec/trip. Without ``--out``, signoff sim empties build/signoff/dldo, report.json included.
+The trip point comes from the nominal trip run that ``signoff run signoff/dldo.toml`` leaves at the same corner in build/signoff/dldo/spec/trip/CORNER (run.sp, cells.spice and run.log). It is the mean of trip_below_mv and trip_above_mv, which cancels the comparator's memory of its last decision and the ladder's lag, and their difference is the dead band. Both trips must lie within 8 mV of the ladder's estimate, as the kick deck's own search of 2 mV steps required before, and a run that left a trip undecided (Ceiling check below) leaves the corner without a trip point. The check refuses a run folder that is missing, a deck other than the trip bench that ``python -m athwart_sizer benches`` writes from the specification and vref_v, a run at another corner, with mismatch or at another VDD, a cells.spice whose sense subcircuit differs from the netlist given to the check, a log with an ngspice error, an aborted analysis or a time step too small, and a log whose figures are missing, garbled, printed twice or off the search's grid. Magic numbers the pieces of a labelled net differently from one extraction to the next, so the cells are compared with each piece named as its net. ``--trips`` names another folder of runs, such as the one that ``signoff sim signoff/dldo.toml trip --samples 0 --out DIR`` leaves in DIR/spec/trip. Without ``--out``, signoff sim empties build/signoff/dldo, report.json included.
 
 The follow run holds VOUT 5 mV below the trip point, steps it to the same distance above follow_lead_ns before a rising edge, and later steps it back down the same time before another edge. The follow time runs from each step until Q (or QB for the downward step) is within 10% of VDD. The run fails if the output was not low before its step.
 
 We measure the kick at the ladder's estimate rather than at the trip point, so that a cell whose trip point lies far away still shows its kick. For a sound cell the two lie within 2 mV of each other. The time step is held to 0.25 ns because at 1 ns the comparator took a wrong decision against 4 mV of input. Each corner loads the model cards as signoff does, with high resistors and capacitors at ss_cold and low ones at ff_hot. Both decks select KLU, ngspice's sparse solver, which runs the RC-extracted sense cell about three times faster than the default.
 
-The kick deck searched the trip point itself until this release, VOUT stepping by 2 mV at each edge from 8 mV below the estimate to 8 mV above and back, which took three quarters of the kick run. That search and signoff's trip bench measure the same figure on the same cell at the same corner, and the bench resolves it to 0.25 mV. The table compares the kick check before, in ``make check`` at commit 6faa5b3, with ``python -m athwart_sizer checks kick --spec specs/dldo.toml --netlist build/extracted/sense.spice --jobs 1`` after, on the same extracted netlist and sign-off run. The kick and VFB - VREFC agree to the printed digit (41.122 and 2.361 mV at tt, 36.838 and 2.283 mV at ss_cold, 43.875 and 2.306 mV at ff_hot).
+The kick deck searched the trip point itself until this release, VOUT stepping by 2 mV at each edge from 8 mV below the estimate to 8 mV above and back, which took three quarters of the kick run. That search and signoff's trip bench measure the same figure on the same cell at the same corner, and the bench resolves it to 0.25 mV. The table compares the kick check before, in ``make check`` at commit 6faa5b3, with ``python -m athwart_sizer checks kick --spec specs/dldo.toml --netlist build/extracted/sense.spice`` after ``signoff run signoff/dldo.toml --only spec -j 3`` on this release, on the same extracted netlist. The kick and VFB - VREFC agree to the printed digit (41.122 and 2.361 mV at tt, 36.838 and 2.283 mV at ss_cold, 43.875 and 2.306 mV at ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -56,21 +56,21 @@ The kick deck searched the trip point itself until this release, VOUT stepping b
      - Follow up, down, signoff (ns)
    * - tt
      - 1.09721
-     - 1.09775
+     - 1.09788
      - 37.75, 37.02
-     - 37.38, 37.18
+     - 37.32, 37.24
    * - ss_cold
      - 1.09817
-     - 1.09823
+     - 1.09825
      - 45.02, 44.16
-     - 44.78, 44.34
+     - 44.72, 44.42
    * - ff_hot
      - 1.09725
-     - 1.09775
+     - 1.09763
      - 36.05, 35.86
-     - 35.95, 35.95
+     - 35.98, 35.92
 
-The trip points move by at most 0.54 mV, within the search's own step, and the follow times by at most 0.37 ns against the bound of 93.75 ns.
+The trip points move by at most 0.67 mV, within half the search's own step, and the follow times by at most 0.43 ns against the bound of 93.75 ns. The follow run stops once QB has followed the downward step, since nothing later is read, and gave the same follow times with and without that stop.
 
 Stand-in results
 ----------------
@@ -120,7 +120,7 @@ During start-up and an undershoot the boost drives the ring up to its ceiling, a
      - Figures
    * - trip, steady, read
      - clock.steady_mhz
-     - trip_below_mv, trip_above_mv and vout_error_mv from signoff's run.log in build/signoff/dldo/spec/trip/CORNER, and what each pass printed
+     - trip_below_mv, trip_above_mv and vout_error_mv from signoff's run.log in build/signoff/dldo/spec/trip/CORNER, and the decisions the search took
    * - trip, ceiling
      - the ceiling, each level of VOUT held for several cycles
      - the same three figures
@@ -131,11 +131,9 @@ During start-up and an undershoot the boost drives the ring up to its ceiling, a
      - the ceiling
      - time from a step of VOUT to the new decision on Q and on QB
 
-The steady figures are those of the sign-off run itself, refused as the kick check refuses them. The log does not print the middle pass's result, which tells whether the pass from below printed an end of its range. We take it from the VOUT that ngspice prints in its node table before each pass, since each pass starts a known span from the result of the one before, and every result must be a level that its pass can print. The trip from below that this chain gives must equal the printed trip_below_mv.
+The steady figures are those of the sign-off run itself, refused as the kick check refuses them. Both rates run the trip search of doc/trip_bench.rst, so the figures lie on the same 0.25 mV grid. The search prints only its three figures, each the midpoint of its bounds, and ngspice logs two stops for each decision. A trip has been found where its bounds lie one grid step apart, so a figure an odd multiple of 0.125 mV from the nominal VOUT. A trip at the end of the range, a figure on the grid itself, or a search that took all 32 decisions, which may have been cut off with wider bounds, leaves the corner undecided, and its row fails. A figure off the half-step grid, an odd count of stops, or more decisions than the search allows is refused as garbled.
 
-At the ceiling one level per cycle leaves the taps no time to settle, since the tap time constant is longer than the ceiling period. At tt that run put the trip from below at +9.36 mV and left the pass from above at the end of its range, so it measured the ladder's lag. We therefore hold each level for the least count of ceiling cycles that lets it stand at least as long as at the steady rate, three quarters of the steady period before the edge that samples it. A ceiling high phase ends where the bench reads each decision, and VOUT changes right after that read, so the sampling edge takes the level that stood. The passes, their steps and the decision read are the trip bench's. A fine pass that prints an end of its range has not decided, and its row fails.
-
-The wide pass at the ceiling is left out, and its result at the steady rate is set in its place. Its levels lie 38.5 mV apart, and it prints the midpoint of the two levels about the trip, 0 mV at every corner of this release. The ceiling trip would have to move by more than 17 mV to change that midpoint, which fails the 3 mV bound whatever the later passes print. The wide pass was a fifth of the ceiling trip run at tt.
+At the ceiling one level per decision leaves the taps no time to settle, since the tap time constant is longer than the ceiling period. At tt a staircase run with one level per ceiling cycle put the trip from below at +9.36 mV and left the pass from above at the end of its range, so it measured the ladder's lag. We therefore hold each level of the search for the least count of ceiling cycles that lets it stand at least as long as at the steady rate, three quarters of the steady period before the edge that samples it. A ceiling high phase ends where the search reads each decision, and VOUT steps right after that read, so the sampling edge takes the level that stood. The read that picks the next level comes at 0.48 and the one that moves the bounds at 0.49 of the level's period, both in that last ceiling high phase, and the step at 0.5. At the steady rate the pick comes before the step, a quarter period after the edge, because there the step must leave three quarters of a period to settle. Range, grid, memory, probes, reltol and integration are the search's, rendered from athwart_sizer/templates/bench_trip_search.sp.j2 with the level period and these three times, and the step limit is a fifth of the ceiling period.
 
 We hold the trip to the systematic share of the accuracy budget, because that share covers every move of the trip that mismatch does not, and the trip row only sees the steady rate. The check takes the greatest move between the two rates of the trip from below, of the trip from above and of vout_error_mv, since the farther approach can change sides. A move of 3 mV or more at VOUT fails.
 
@@ -144,7 +142,7 @@ The kick and VFB - VREFC at the ceiling are held under the kick check's bound, p
 Ceiling results
 ---------------
 
-We ran ``python -m athwart_sizer checks ceiling --spec specs/dldo.toml --netlist build/extracted/sense.spice`` on the cell that ``signoff extract signoff/dldo.toml sense`` wrote from this release, with the ceilings that the sizer predicts for the ring clock (design/sizing.json). The extracted ring runs slower than that prediction at its ceiling (doc/ring_clock.rst), so the check runs the comparator faster than it will be clocked. Trips are in mV of VOUT from supply.vout_v, and the shift is the greatest move between the two rates.
+We ran ``python -m athwart_sizer checks ceiling --spec specs/dldo.toml --netlist build/extracted/sense.spice`` on the cell that ``signoff extract signoff/dldo.toml sense`` wrote from this release, after ``signoff run signoff/dldo.toml --only spec -j 3``, with the ceilings that the sizer predicts for the ring clock (design/sizing.json). The extracted ring runs slower than that prediction at its ceiling (doc/ring_clock.rst), so the check runs the comparator faster than it will be clocked. Trips are in mV of VOUT from supply.vout_v, and the shift is the greatest move between the two rates.
 
 .. list-table::
    :header-rows: 1
@@ -162,36 +160,68 @@ We ran ``python -m athwart_sizer checks ceiling --spec specs/dldo.toml --netlist
    * - tt
      - 18.4
      - 3
-     - -2.123, -2.373
-     - -1.169, -0.919
-     - 1.454
+     - -2.125, -2.125
+     - -1.125, -1.125
+     - 1.000
      - 43.53
      - 2.77
-     - 73.20, 73.22
+     - 73.21, 73.21
      - 93.75
    * - ss_cold
      - 10.4
      - 2
-     - -1.646, -1.896
-     - -1.646, -1.896
-     - 0.000
-     - 37.49
+     - -1.625, -1.875
+     - -1.375, -1.625
+     - 0.250
+     - 37.48
      - 2.38
-     - 52.92, 41.41
+     - 44.96, 45.00
      - 93.75
    * - ff_hot
      - 27.8
      - 4
+     - -2.375, -2.375
+     - -0.875, -0.875
+     - 1.500
+     - 47.81
+     - 2.96
+     - 49.37, 49.38
+     - 93.75
+
+The check passes at every corner. The trip moves towards a higher VOUT at the ceiling by up to 1.5 mV (ff_hot), within the 3 mV systematic share, and the kick stays far under its bound.
+
+The staircase gave the trips below in ``make check`` at commit 6faa5b3, on the same extracted netlist and the staircase's own sign-off runs. Each trip of the search lies within 0.271 mV of the staircase's at both rates, inside the staircase's step of 0.48 to 0.5 mV. The follow at ss_cold moved most, since the ceiling trip about which its steps are placed rose by 0.271 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steady below, above (mV)
+     - Ceiling below, above (mV)
+     - Shift (mV)
+     - Kick (mV)
+     - Follow up, down (ns)
+   * - tt
+     - -2.123, -2.373
+     - -1.169, -0.919
+     - 1.454
+     - 43.53
+     - 73.20, 73.22
+   * - ss_cold
+     - -1.646, -1.896
+     - -1.646, -1.896
+     - 0.000
+     - 37.49
+     - 52.92, 41.41
+   * - ff_hot
      - -2.123, -2.373
      - -0.692, -0.942
      - 1.431
      - 47.82
-     - 2.96
      - 49.36, 49.38
-     - 93.75
 
-The check passes at every corner. The same command on this release, reading signoff's runs and leaving out the wide pass, gives the same trips, shifts and follow times to the printed digit. Only the kick at the ceiling moves, from 37.490 to 37.477 mV at ss_cold and from 47.822 to 47.805 mV at ff_hot, since the kick deck no longer carries the search's VOUT source (before in ``make check`` at commit 6faa5b3, after with ``--jobs 1``). The trip moves towards a higher VOUT at the ceiling by up to 1.454 mV (tt), within the 3 mV systematic share, and the kick stays far under its bound. A first run of the check, with the specification's placeholder ceilings of 50, 29 and 70 MHz before the ring was sized, failed. The trip moved by 2.588 mV at tt, the trip from below was not placed at ss_cold, and the follow time was then held against three quarters of the ceiling period, which the taps cannot meet at those rates.
+The kick at the ceiling moved by 0.013 mV at ss_cold and 0.017 mV at ff_hot, since the kick deck no longer carries the search's VOUT source. A first run of the check, with the specification's placeholder ceilings of 50, 29 and 70 MHz before the ring was sized, failed. The trip moved by 2.588 mV at tt, the trip from below was not placed at ss_cold, and the follow time was then held against three quarters of the ceiling period, which the taps cannot meet at those rates.
 
 In that first run, to see the move of the trip without the search, we held VOUT fixed at one offset for 16 cycles in a deck written by hand, not committed, on the same extracted cell, and read Q at the end of each high phase. At tt Q settled low at -1.5 and -0.5 mV and high at +0.5 mV with CLK at 50 MHz, and high at -1.5 mV with CLK at 8 MHz. Q settled low at -3 mV and high at 0 mV at ss_cold with CLK at 29 MHz, and low at -4 mV and high at 0 mV at ff_hot with CLK at 70 MHz. The move at tt therefore comes from the cell and not from the search.
 
-tests/test_sense_ceiling.py covers the count of cycles per level at the placeholder ceilings and just past a step, the deck's clock and level changes, the wide pass set from the steady rate, a pass at an end of its range, each bound just past its limit, the greatest move and the greater of kick and VFB - VREFC in both orders, and a missing or garbled prediction, netlist and log. It also covers the reader of signoff's runs on run folders that the tests write. These cover a good run at every corner, the farther approach from below and from above, a pass from below at the end of its range, a missing folder, deck, cells file or log, a garbled, missing, repeated or inconsistent figure, a failed run (an ngspice error, an aborted analysis, a time step too small), and a run of another deck, corner, VDD, mismatch setting or cell. Its sizing case adds the placeholder ceilings to the kick check's case. No test simulates the check, because one corner of the extracted cell takes about two core-minutes.
+tests/test_sense_ceiling.py covers the count of cycles per level at the placeholder ceilings and just past a step, the search's clock, step and reads with each level held, the search's figures (the farther approach in both orders, a trip at the end of the range, bounds wider than one step in both approaches, every decision taken, and the cases just inside), each bound just past its limit, the greatest move and the greater of kick and VFB - VREFC in both orders, and a missing or garbled prediction, netlist and log. It also covers the reader of signoff's runs on run folders that the tests write. These cover a good run at every corner, the farther approach from below and from above, a run without a crossing, a missing folder, deck, cells file or log, a garbled, missing, repeated or off-grid figure, an odd count of stops, a failed run (an ngspice error, an aborted analysis, a time step too small), a run of another deck, corner, VDD, mismatch setting or cell, and a cell whose net pieces Magic numbered otherwise. Its sizing case adds the placeholder ceilings to the kick check's case. No test simulates the check, because one corner of the extracted cell takes about a core-minute.

@@ -3,7 +3,7 @@ Trip bench
 
 The trip bench finds the VOUT at which sense changes its decision, with the real ladder, reference resistor and decoupling in front of the main comparator, so kickback is part of the figure. The comparator's trip moves towards its last decision, so the bench finds the trip once approached from below and once from above, and reports the approach that lies farther from the nominal VOUT. The benches step writes it to build/benches/trip.sp from athwart_sizer/templates/bench_trip_search.sp.j2 whenever the sizing file holds a sense cell, and refuses a sizing file without a top-level vref_v, naming that field.
 
-The staircase of the previous release, four passes of 48 decisions in all, stays in athwart_sizer/templates/bench_trip.sp.j2. The ceiling check (doc/sense_checks.rst) renders it through benches.render_trip at the steady rate and with each level held at the ceiling, and compares the two.
+The staircase of the previous release, four passes of 48 decisions in all, stays in athwart_sizer/templates/bench_trip.sp.j2. The ceiling check (doc/sense_checks.rst) no longer renders it. It reads the trip at the steady rate from signoff's nominal runs of this search and runs the search with each level held at the ceiling.
 
 Stimulus
 --------
@@ -250,4 +250,4 @@ tests/test_trip_bench.py renders the bench from tests/cases/trip_sizing.json. On
 Open
 ----
 
-A trip from above more than 2 mV from the trip from below would print a bound 2 mV from it, which understates a farther trip from above, as the staircase did. The ceiling check still runs the staircase in its six trip runs, and moving it to the search needs a change in athwart_sizer/checks/ceiling.py. The row misses:trip_sample_budget in signoff/pending and its case in doc/design_review.rst (Ladder and trip point) still give the staircase's 32 core-seconds.
+A trip from above more than 2 mV from the trip from below would print a bound 2 mV from it, which understates a farther trip from above, as the staircase did. The row misses:trip_sample_budget in signoff/pending and its case in doc/design_review.rst (Ladder and trip point) still give the staircase's 32 core-seconds.

@@ -98,15 +98,18 @@ def clock_of(lines):
     return [float(words[index]) for index in (2, 3, 5, 6)]
 
 
-def test_trip_deck_at_the_steady_rate_is_the_trip_bench():
-    bench = benches.render_trip(1.1, 0.88, 8e6).splitlines()
+def deck_number(lines, pattern):
+    return float(next(re.search(pattern, line).group(1) for line in lines if re.search(pattern, line)))
+
+
+def test_trip_deck_at_the_steady_rate_is_the_trip_search():
+    bench = benches.render_trip_search(1.1, 0.88, 8e6).splitlines()
     lines = deck_lines(8e6, None)
     assert lines[0] == bench[0]
-    kept = [line for line in bench if not line.startswith(("XDUT ", ".endc"))]
+    kept = [line for line in bench if not line.startswith("XDUT ")]
     assert [line for line in lines if line in kept] == kept
     assert "XDUT VSS VDD CLK VOUT VREF QB Q sense" in lines
     assert ".temp 85" in lines and ".param vdd = 1.2" in lines
-    assert lines.index("print middle_mv") == lines.index(".endc") - 1
 
 
 @pytest.mark.parametrize("clock_hz, hold", [(70e6, 8), (50e6, 7)])
@@ -117,20 +120,23 @@ def test_trip_deck_at_the_ceiling_holds_each_level(clock_hz, hold):
     first_level_edge = level_period / 4
     delay, edge, high, clock_period = clock_of(lines)
     assert clock_period == pytest.approx(period) and high == pytest.approx(period / 2 - edge)
-    changes = [float(line.split()[1]) for line in lines if line.startswith("+ ") and "{vout" in line]
-    assert len(changes) == 2 * 13
-    for index in range(13):
-        read_end = first_level_edge + index * level_period + level_period / 2
-        # a ceiling high phase ends where the decision is read, and VOUT changes then
-        cycles = (read_end - delay - high - edge) / period
-        assert cycles == pytest.approx(round(cycles), abs=1e-6)
-        assert changes[2 * index] == pytest.approx(read_end, rel=1e-5)
-        assert changes[2 * index + 1] == pytest.approx(read_end + edge, rel=1e-5)
+    assert edge == pytest.approx(period / 200)
+    # VOUT steps where a ceiling high phase ends, right after the decision is read
+    step = deck_number(lines, r"corner gt 0\) \* \((\S+) \+ step_index")
+    assert step == pytest.approx(first_level_edge + level_period / 2, rel=1e-5)
+    cycles = (step - delay - high - edge) / period
+    assert cycles == pytest.approx(round(cycles), abs=1e-4)
     # the next level stands hold - 0.5 ceiling periods before the edge that samples it
-    sampling_edge = first_level_edge + level_period + level_period / 2 - period / 2
-    assert (sampling_edge - changes[0]) / period == pytest.approx(hold - 0.5)
-    steps = [float(line.split()[4]) for line in lines if line.startswith("tran ")]
-    assert len(steps) == 4 and steps == pytest.approx([0.2 * period] * 4)
+    sampling_edge = step + level_period - period / 2
+    assert (sampling_edge - step) / period == pytest.approx(hold - 0.5)
+    # both reads in the last 2 % of the level period, the one that picks the next level first
+    steer = deck_number(lines, r"^stop when time > (\S+)$")
+    window = deck_number(lines, r"let until = (\S+) \+ cycle")
+    assert steer == pytest.approx(first_level_edge + 0.48 * level_period, rel=1e-5)
+    assert window == pytest.approx(first_level_edge + 0.49 * level_period, rel=1e-5)
+    assert step - window < period / 2 - edge
+    maximum = [float(line.split()[4]) for line in lines if line.startswith("tran ")]
+    assert maximum == pytest.approx([0.2 * period])
 
 
 def test_trip_deck_refuses_a_bench_without_its_clock():
@@ -140,51 +146,72 @@ def test_trip_deck_refuses_a_bench_without_its_clock():
 
 # TRIP FIGURES
 
-TRIP_OUTPUT = "\n".join([
-    "trip_below_mv = -2.153850000e-01",
-    "trip_above_mv = 3.4615000000e-02",
-    "vout_error_mv = -2.153850000e-01",
-    "middle_mv = 1.700000000e+00",
-]) + "\n"
+
+def search_output(below=-2.125, above=-2.375, error=None, decisions=11):
+    error = (below if abs(below) >= abs(above) else above) if error is None else error
+    stops = [f"{index + 1} : condition met: stop  when time > {index * 6.25e-8:g}" for index in range(2 * decisions)]
+    return "\n".join([*stops, f"trip_below_mv = {below:.9e}", f"trip_above_mv = {above:.9e}",
+                      f"vout_error_mv = {error:.9e}"]) + "\n"
 
 
 def test_trip_output_is_read():
-    figures = ceiling_checks.TripFigures(-0.215385, 0.034615, -0.215385)
-    assert ceiling_checks.parse_trip(TRIP_OUTPUT, "the ceiling") == figures
+    figures = ceiling_checks.search_figures(search_output(), "the ceiling")
+    assert figures == ceiling_checks.TripFigures(-2.125, -2.375, -2.375)
+
+
+# the farther approach is the figure, from above in the first and from below in the second
+@pytest.mark.parametrize("below, above, error", [(-2.125, -2.375, -2.375), (-1.125, -0.875, -1.125)])
+def test_trip_output_takes_the_farther_approach_in_either_order(below, above, error):
+    assert ceiling_checks.search_figures(search_output(below, above), "the ceiling").error_mv == error
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("trip_above_mv = 3.4615000000e-02", "", "measure trip_above_mv failed or is missing"),
-    ("middle_mv = 1.700000000e+00", "", "measure middle_mv failed or is missing"),
-    ("vout_error_mv = -2.153850000e-01", "vout_error_mv = nan", "vout_error_mv is not finite"),
-    ("trip_below_mv = -2.153850000e-01", "trip_below_mv = garbled", "trip_below_mv is not a number"),
-    ("vout_error_mv = -2.153850000e-01", "vout_error_mv = 3.4615000000e-02", "not the farther"),
+    ("trip_above_mv = -2.375000000e+00\n", "", "prints no trip_above_mv"),
+    ("vout_error_mv = -2.375000000e+00", "vout_error_mv = nan", "vout_error_mv is not finite"),
+    ("trip_below_mv = -2.125000000e+00", "trip_below_mv = garbled", "trip_below_mv is not a number"),
+    ("vout_error_mv = -2.375000000e+00", "vout_error_mv = -2.125000000e+00", "not the farther"),
+    ("trip_below_mv = -2.125000000e+00", "trip_below_mv = -2.200000000e+00",
+     "trip_below_mv is -2.2 mV, not a midpoint of bounds on the 0.25 mV grid"),
+    ("trip_below_mv = -2.125000000e+00", "trip_below_mv = -2.125000000e+00\ntrip_below_mv = 1",
+     "prints trip_below_mv 2 times"),
+    ("1 : condition met", "1 : condition unmet", "stopped 21 times, not twice for each decision"),
 ])
 def test_trip_output_bad_fails(old, new, words):
+    output = search_output()
+    assert old in output
     with pytest.raises(CheckError, match=re.escape(words)):
-        ceiling_checks.parse_trip(TRIP_OUTPUT.replace(old, new), "the ceiling")
+        ceiling_checks.search_figures(output.replace(old, new, 1), "the ceiling")
 
 
-# the below pass at the end of its 3.1 mV range about the middle one, the above pass 2 mV from the below one
-@pytest.mark.parametrize("old, new, words", [
-    ("middle_mv = 1.700000000e+00", "middle_mv = 2.884615e+00", "the below pass at the ceiling printed -0.215 mV"),
-    ("trip_above_mv = 3.4615000000e-02", "trip_above_mv = 1.784615e+00", "the above pass at the ceiling printed"),
+def test_trip_output_with_no_stop_fails():
+    with pytest.raises(CheckError, match="stopped 0 times"):
+        ceiling_checks.search_figures(search_output(decisions=0), "the ceiling")
+
+
+def test_trip_output_past_the_most_decisions_fails():
+    with pytest.raises(CheckError, match="took 33 decisions, more than the search's 32"):
+        ceiling_checks.search_figures(search_output(decisions=33), "the ceiling")
+
+
+# no crossing within the range, bounds two steps apart in both orders, and every decision taken
+@pytest.mark.parametrize("output, words", [
+    (search_output(250.0, 250.0), "the search at the ceiling found no trip from below within +-250 mV"),
+    (search_output(-1.125, -250.0), "the search at the ceiling found no trip from above within +-250 mV"),
+    (search_output(-2.0, -2.375), "left the trip from below at -2 mV between bounds more than 0.25 mV apart"),
+    (search_output(-2.125, -2.25), "left the trip from above at -2.25 mV between bounds more than 0.25 mV apart"),
+    (search_output(decisions=32), "took all 32 decisions"),
 ])
-def test_trip_output_at_a_range_end_is_undecided(old, new, words):
-    output = TRIP_OUTPUT.replace(old, new)
-    if "1.784615" in new:
-        output = output.replace("vout_error_mv = -2.153850000e-01", "vout_error_mv = 1.784615e+00")
-    figures = ceiling_checks.parse_trip(output, "the ceiling")
-    assert figures.undecided.startswith(words)
+def test_trip_output_undecided(output, words):
+    figures = ceiling_checks.search_figures(output, "the ceiling")
+    assert words in figures.undecided
     result = row(figures)
     assert not result.passed
-    assert ceiling_checks.ceiling_verdict(result).startswith(words)
+    assert words in ceiling_checks.ceiling_verdict(result)
 
 
-def test_trip_output_just_inside_a_range_is_decided():
-    figures = ceiling_checks.parse_trip(TRIP_OUTPUT.replace("middle_mv = 1.700000000e+00", "middle_mv = 2.8846e+00"),
-                                        "the ceiling")
-    assert figures.below_mv == pytest.approx(-0.215385) and not figures.undecided
+@pytest.mark.parametrize("output", [search_output(249.875, 249.875), search_output(decisions=31)])
+def test_trip_output_just_inside_the_range_and_decisions_is_decided(output):
+    assert not ceiling_checks.search_figures(output, "the ceiling").undecided
 
 
 # SHIFT, KICK AND FOLLOW
@@ -250,27 +277,6 @@ def test_table_names_each_failure():
     assert table[3].startswith("ff_hot") and table[3].endswith("FAIL, ngspice exited with 1")
 
 
-# WIDE PASS FROM THE STEADY RATE
-
-
-def test_ceiling_deck_sets_the_wide_pass_from_the_steady_rate():
-    spec = load_spec(paths.SPEC)
-    ports = list(ceiling_checks.SENSE_PORTS)
-    lines = ceiling_checks.trip_deck(spec, spec.corner("tt"), CASES / "absent.spice", LIBRARY, ports, 0.88, 18.4e6, 3,
-                                     {"wide": -19.230769230769234}).splitlines()
-    wide = f"set wide_v = {-19.230769230769234 / 1e3!r}"
-    assert wide in lines
-    assert not any(line.startswith("* WIDE, VOUT") for line in lines)
-    assert [line for line in lines if line.startswith("tran ")] == [line for line in deck_lines(18.4e6, 3, "tt")
-                                                                    if line.startswith("tran ")][1:]
-    assert lines.index(wide) < lines.index("alterparam centre = $wide_v")
-
-
-def test_known_pass_must_be_in_the_bench():
-    with pytest.raises(CheckError, match="no single wide pass"):
-        ceiling_checks.known_pass("title\n.control\nset middle_v = $&estimate\n.endc\n", "wide", 0.0)
-
-
 # SIGNOFF'S NOMINAL TRIP RUNS
 
 HEADERS = {
@@ -278,89 +284,63 @@ HEADERS = {
     "ss_cold": ("ss", "high", -40),
     "ff_hot": ("ff", "low", 85),
 }
-# what each pass printed in mV, from signoff's runs of this release, and the trip at the ceiling at tt
-STEADY_RESULTS = {"wide": 0.0, "middle": -2.6, "below": -2.123076923076923, "above": -2.373076923076923}
-CEILING_RESULTS = {"wide": 0.0, "middle": -2.6, "below": -1.1692307692307693, "above": -0.9192307692307693}
 
 
-def run_deck(corner, bench=None):
+def run_deck(corner):
     process, passives, temperature = HEADERS[corner]
     kit = "/kit/sky130A/libs.tech/combined"
     header = [f"* run at {process}, 1.2 V, {temperature} C", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
               f".include {kit}/continuous/parameters_fet_{process}.spice", f".include {kit}/corners/{process}.spice",
               f".include {kit}/rescap/res_{passives}__cap_{passives}.spice", ".option seed=1",
               f".temp {temperature}", ".param vdd=1.2", ".include cells.spice"]
-    body = (bench or benches.render_trip(1.1, 0.88, 8e6)).split("\n")[1:]
+    body = benches.render_trip_search(1.1, 0.88, 8e6).split("\n")[1:]
     return "\n".join(header + [line for line in body if not line.startswith("*") and line.strip()
                                and line != ".end"] + [".param vdd=1.2", ".end"]) + "\n"
 
 
-def printed(value):
-    # ngspice prints six digits
-    return f"{float(f'{value:.6g}'):.9e}"
-
-
-def run_log(results=STEADY_RESULTS, vout=1.1):
-    tables = []
-    for trip_pass in trip_runs.PASSES:
-        centre = 0.0 if trip_pass.centre == "nominal" else results[trip_pass.centre]
-        start = vout + trip_pass.start(centre) / 1e3
-        tables.append("\n".join(["Initial Transient Solution", "--------------------------", "",
-                                 "Node                                   Voltage",
-                                 "----                                   -------", "vdd        1.2",
-                                 "xdut.vfb__label9xt3        0.680638", f"vout       {start:.6g}", "q     0.686177",
-                                 "", f"No. of Data Rows : 1321"]))
-    below, above = results["below"], results["above"]
-    farther = below if abs(below) >= abs(above) else above
-    figures = [f"trip_below_mv = {printed(below)}", f"trip_above_mv = {printed(above)}",
-               f"vout_error_mv = {printed(farther)}"]
-    return "\n".join(["", "Note: Compatibility modes selected: hs a", "", *tables, *figures,
+def run_log(below=-2.125, above=-2.375, decisions=11):
+    return "\n".join(["", "Note: Compatibility modes selected: hs a", "", "Initial Transient Solution",
+                      "vout       1.1", "No. of Data Rows : 20", search_output(below, above, decisions=decisions),
                       "Note: Simulation executed from .control section"]) + "\n"
 
 
-def signoff_folder(root, corners=("tt", "ss_cold", "ff_hot"), results=STEADY_RESULTS):
+def signoff_folder(root, corners=("tt", "ss_cold", "ff_hot"), below=-2.125, above=-2.375):
     for corner in corners:
         run = root / corner
         run.mkdir(parents=True)
         (run / "run.sp").write_text(run_deck(corner))
         (run / "cells.spice").write_text("* The cells of bench trip\n" + STAND_IN.read_text())
-        (run / "run.log").write_text(run_log(results))
+        (run / "run.log").write_text(run_log(below, above))
     return root
 
 
 def read_run(root, corner="tt"):
-    return trip_runs.signoff_trip(root, corner, benches.render_trip(1.1, 0.88, 8e6), 1.2, 1.1, STAND_IN)
+    return trip_runs.signoff_trip(root, corner, benches.render_trip_search(1.1, 0.88, 8e6), 1.2, STAND_IN)
 
 
 def test_signoff_run_is_read(tmp_path):
     found = read_run(signoff_folder(tmp_path))
-    assert found.figures == trip_runs.TripFigures(STEADY_RESULTS["below"], STEADY_RESULTS["above"],
-                                                  STEADY_RESULTS["above"])
-    assert found.results_mv == pytest.approx(STEADY_RESULTS, abs=1e-12)
-    assert found.offset_v == pytest.approx(-2.248076923e-3)
+    assert found.figures == trip_runs.TripFigures(-2.125, -2.375, -2.375)
+    assert found.decisions == 11
+    assert found.offset_v == pytest.approx(-2.25e-3)
 
 
-# the farther approach is the figure, from above here and from below in the second
-@pytest.mark.parametrize("results, error", [
-    (STEADY_RESULTS, STEADY_RESULTS["above"]),
-    (CEILING_RESULTS, CEILING_RESULTS["below"]),
-])
-def test_signoff_run_takes_the_farther_approach_in_either_order(tmp_path, results, error):
-    found = read_run(signoff_folder(tmp_path, results=results))
-    assert found.figures.error_mv == pytest.approx(error, abs=1e-12)
-    assert not found.figures.undecided
+# the farther approach is the figure, from above in the first and from below in the second
+@pytest.mark.parametrize("below, above, error", [(-2.125, -2.375, -2.375), (-1.125, -0.875, -1.125)])
+def test_signoff_run_takes_the_farther_approach_in_either_order(tmp_path, below, above, error):
+    found = read_run(signoff_folder(tmp_path, below=below, above=above))
+    assert found.figures.error_mv == error and not found.figures.undecided
 
 
 def test_signoff_runs_are_read_at_every_corner(tmp_path):
     found = trip_runs.signoff_trips(signoff_folder(tmp_path), ["tt", "ss_cold", "ff_hot"],
-                                    benches.render_trip(1.1, 0.88, 8e6), 1.2, 1.1, STAND_IN)
+                                    benches.render_trip_search(1.1, 0.88, 8e6), 1.2, STAND_IN)
     assert list(found) == ["tt", "ss_cold", "ff_hot"]
 
 
-def test_signoff_run_with_the_below_pass_at_its_end_is_undecided(tmp_path):
-    results = dict(STEADY_RESULTS, below=0.5, above=0.25)
-    found = read_run(signoff_folder(tmp_path, results=results))
-    assert found.figures.undecided.startswith("the below pass at the steady rate printed 0.500 mV, an end of its")
+def test_signoff_run_without_a_crossing_is_undecided(tmp_path):
+    found = read_run(signoff_folder(tmp_path, below=-250.0, above=-250.0))
+    assert found.figures.undecided == "the search at the steady rate found no trip from below within +-250 mV"
 
 
 def change(root, corner, name, old, new):
@@ -371,19 +351,14 @@ def change(root, corner, name, old, new):
 
 
 @pytest.mark.parametrize("name, old, new, words", [
-    ("run.log", "trip_below_mv = -2.123080000e+00", "trip_below_mv = garbled", "trip_below_mv is not a number"),
-    ("run.log", "trip_above_mv = -2.373080000e+00", "trip_above_mv = nan", "trip_above_mv is not finite"),
-    ("run.log", "trip_above_mv = -2.373080000e+00\n", "", "log prints no trip_above_mv"),
-    ("run.log", "vout_error_mv = -2.373080000e+00", "vout_error_mv = -2.373080000e+00\nvout_error_mv = 1",
+    ("run.log", "trip_below_mv = -2.125000000e+00", "trip_below_mv = garbled", "trip_below_mv is not a number"),
+    ("run.log", "trip_above_mv = -2.375000000e+00", "trip_above_mv = nan", "trip_above_mv is not finite"),
+    ("run.log", "trip_above_mv = -2.375000000e+00\n", "", "log prints no trip_above_mv"),
+    ("run.log", "vout_error_mv = -2.375000000e+00", "vout_error_mv = -2.375000000e+00\nvout_error_mv = 1",
      "prints vout_error_mv 2 times"),
-    ("run.log", "vout_error_mv = -2.373080000e+00", "vout_error_mv = -2.123080000e+00", "not the farther of"),
-    ("run.log", "trip_below_mv = -2.123080000e+00", "trip_below_mv = -2.600000000e+00",
-     "prints trip_below_mv as -2.6000 mV, but the next pass starts from -2.1231 mV"),
-    ("run.log", "trip_below_mv = -2.123080000e+00", "trip_below_mv = -2.200000000e+00", "pass about -2.6000 mV cannot print"),
-    ("run.log", "vout       0.85\n", "vout       0.86\n", "starts the wide pass -240.0000 mV from the nominal VOUT, not -250"),
-    ("run.log", "vout       1.0943", "vout       1.0950", "the middle pass result is -1.9000 mV, which the middle pass"),
-    ("run.log", "vout       1.0943", "vout       low", "VOUT at the start of pass 3, is not a number"),
-    ("run.log", "Initial Transient Solution", "Initial solution", "holds 3 initial transient solutions, not 4"),
+    ("run.log", "vout_error_mv = -2.375000000e+00", "vout_error_mv = -2.125000000e+00", "not the farther of"),
+    ("run.log", "trip_below_mv = -2.125000000e+00", "trip_below_mv = -2.200000000e+00", "not a midpoint of bounds"),
+    ("run.log", "1 : condition met", "1 : condition unmet", "stopped 21 times, not twice for each decision"),
     ("run.log", "Note: Simulation", "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07\nNote: Simulation",
      "failed, its log says 'doAnalyses: TRAN:  Timestep too small"),
     ("run.log", "Note: Simulation", "Error: no such vector estimate\nNote: Simulation",
@@ -395,7 +370,7 @@ def change(root, corner, name, old, new):
     ("run.sp", "res_typical__cap_typical", "res_high__cap_high", "it has no rescap/res_typical__cap_typical.spice"),
     ("run.sp", ".param vdd=1.2", ".param vdd=1.1", "did not run with VDD at 1.2 V"),
     ("run.sp", "1.25e-07)", "1e-07)", "ran another deck than the trip bench of this specification"),
-    ("run.sp", "alterparam span = 0.0031", "alterparam span = 0.0041", "without 'alterparam span = 0.0031'"),
+    ("run.sp", "option reltol=0.0001", "option reltol=0.001", "without 'option reltol=0.0001'"),
     ("cells.spice", "l=4", "l=5", "ran another sense than netlist"),
     ("cells.spice", ".subckt sense", ".subckt other", "defines subcircuit sense 0 times"),
 ])
@@ -421,8 +396,27 @@ def test_signoff_run_missing_a_file_is_refused(tmp_path, name, words):
 def test_signoff_runs_missing_a_corner_are_refused(tmp_path):
     root = signoff_folder(tmp_path, ("tt", "ff_hot"))
     with pytest.raises(CheckError, match=re.escape(f"{root / 'ss_cold' / 'run.sp'} is missing")):
-        trip_runs.signoff_trips(root, ["tt", "ss_cold", "ff_hot"], benches.render_trip(1.1, 0.88, 8e6), 1.2, 1.1,
+        trip_runs.signoff_trips(root, ["tt", "ss_cold", "ff_hot"], benches.render_trip_search(1.1, 0.88, 8e6), 1.2,
                                 STAND_IN)
+
+
+PIECES = """.subckt sense VDD VSS CLK VOUT VREF Q QB
+X39 VSS__label1xt6 OUTN Q__label3xt1 VSS__label1xt5 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X61 VSS__label1xt23 QB__label4xt3 Q__label3xt2 VSS__label1xt22 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+Rw48 Q__label3xn1 Q__label3xt2 238.078
+.ends sense
+"""
+
+
+def test_signoff_cell_with_its_pieces_numbered_otherwise_is_the_same(tmp_path):
+    netlist, cells = tmp_path / "sense.spice", tmp_path / "cells.spice"
+    netlist.write_text(PIECES)
+    cells.write_text(PIECES.replace("Q__label3xt1", "Q__label3xtX").replace("Q__label3xt2", "Q__label3xt1")
+                     .replace("Q__label3xtX", "Q__label3xt2"))
+    trip_runs.check_cell(cells, netlist, "sense", "run")
+    cells.write_text(PIECES.replace("Rw48 Q__label3xn1 Q__label3xt2", "Rw48 Q__label3xn1 QB__label4xt2"))
+    with pytest.raises(CheckError, match="run ran another sense than netlist"):
+        trip_runs.check_cell(cells, netlist, "sense", "run")
 
 
 def test_command_without_signoff_runs_fails_before_simulating(tmp_path, capsys):

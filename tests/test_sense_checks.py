@@ -211,7 +211,7 @@ ESTIMATE_V = 1.1
 
 def steady(below_mv, above_mv, undecided=""):
     figures = trip_runs.TripFigures(below_mv, above_mv, max(below_mv, above_mv, key=abs), undecided)
-    return trip_runs.SignoffTrip("tt", figures, {"middle": -2.6, "below": below_mv, "above": above_mv})
+    return trip_runs.SignoffTrip("tt", figures, 11)
 
 
 @pytest.mark.parametrize("below_mv, above_mv, trip_mv, dead_band_mv", [
@@ -244,8 +244,8 @@ def test_trip_point_just_inside_the_search_is_found(below_mv, above_mv):
 
 
 def test_undecided_steady_trip_has_no_trip_point():
-    with pytest.raises(kick_checks.NoTripPoint, match="undecided, the below pass"):
-        kick_checks.trip_point(ESTIMATE_V, steady(-1.0, -1.2, "the below pass at the steady rate printed"), 1.1)
+    with pytest.raises(kick_checks.NoTripPoint, match="undecided, the search at the steady rate took all"):
+        kick_checks.trip_point(ESTIMATE_V, steady(-1.125, -1.375, "the search at the steady rate took all 32"), 1.1)
 
 
 def kick_output(kicks=(0.041, 0.043, 0.042), rises=(0.003, 0.003, 0.003), drop=None):
@@ -450,7 +450,7 @@ STAND_INS = {
 # in place of signoff's runs, the stand-in's trip point of the sense checks note, none without decoupling on VFB
 STAND_IN_TRIPS = {
     "stand_in": steady(-1.0, -1.2),
-    "stand_in_bare_vfb": steady(-250.0, -250.0, "the below pass at the steady rate printed -250.000 mV"),
+    "stand_in_bare_vfb": steady(-250.0, -250.0, "the search at the steady rate found no trip from below"),
     "stand_in_heavy": steady(-1.0, -1.2),
 }
 

@@ -6,7 +6,7 @@ from athwart_sizer.checks.common import (CheckError, load_specification, member,
                                          sizing_document, subcircuit)
 from athwart_sizer.checks.kick import (SENSE_CELL, SENSE_NETS, SENSE_PORTS, follow_deck, kick_deck, parse_follow,
                                        parse_kick, sense_prediction, steady_trips)
-from athwart_sizer.checks.trip_runs import SIGNOFF_TRIPS, TripFigures, parse_trip  # noqa: F401
+from athwart_sizer.checks.trip_runs import SIGNOFF_TRIPS, TripFigures, search_figures  # noqa: F401
 from athwart_sizer.simulate import SPICEINIT, corner_header, kit_library, run_ngspice
 
 CEILING_JOBS = 3  # one run per corner at a time
@@ -14,7 +14,6 @@ CEILING_TIMEOUT_S = 900
 CEILING_HOLD_LIMIT = 24  # the read window must stay inside one ceiling high phase
 LEVEL_SETTLE_SHARE = 0.75  # of the steady period, from a level's change to the edge that samples it
 FOLLOW_LEAD_SHARE = 0.25  # of the ceiling period, as the steady lead is of the steady period
-KNOWN_PASS = "wide"  # its result at the steady rate stands for the ceiling's
 
 
 @dataclass(frozen=True)
@@ -97,51 +96,39 @@ def replace_line(text, start, line):
 
 
 def held_trip_values(vout, vref, clock_hz, hold):
-    """The trip bench's values with each level held for hold ceiling cycles
+    """The trip search's values with each level held for hold ceiling cycles
 
-    A ceiling high phase ends where the bench reads each decision. VOUT changes right after that read, not a
+    A ceiling high phase ends where the search reads each decision. VOUT steps right after that read, not a
     quarter period after the edge, since with several cycles per level the sampling edge comes after that quarter
-    and would take the new level."""
-    level_hz = clock_hz / hold
-    values = benches.trip_values(vout, vref, level_hz, max_step_periods=benches.TRIP_MAX_STEP / hold)
+    and would take the new level. The read that picks the next level comes just before the one that moves the
+    bounds, in the same high phase."""
+    values = benches.trip_search_values(vout, vref, clock_hz / hold)
     period = 1.0 / clock_hz
-    edge = period / 200
-    level_period = values["period"]
-    values["changes"] = [{"start": values["first_edge"] + index * level_period + level_period / 2,
-                          "end": values["first_edge"] + index * level_period + level_period / 2 + edge}
-                         for index in range(len(values["changes"]))]
-    # odd holds align the ceiling edges with the bench's first edge, even ones half a ceiling period later
-    values["clock_delay"] = values["first_edge"] + ((hold - 1) / 2 % 1) * period
-    values["clock_period"], values["clock_edge"] = period, edge
+    first_edge, level_period = values["first_edge"], values["period"]
+    values.update({
+        "edge": period / 200,
+        "max_step": period * benches.TRIP_MAX_STEP,
+        "first_step": first_edge + level_period / 2,
+        "steer_time": first_edge + (0.5 - benches.TRIP_WINDOW) * level_period,
+        # odd holds align the ceiling edges with the search's first edge, even ones half a ceiling period later
+        "clock_delay": first_edge + ((hold - 1) / 2 % 1) * period,
+        "clock_period": period,
+    })
     return values
 
 
-def known_pass(text, name, value_v):
-    """The bench with the pass name left out and its result set to value_v"""
-    lines = text.split("\n")
-    heads = [index for index, line in enumerate(lines) if line.startswith(f"* {name.upper()}, ")]
-    tails = [index for index, line in enumerate(lines) if line == f"set {name}_v = $&estimate"]
-    if len(heads) != 1 or len(tails) != 1 or tails[0] < heads[0]:
-        raise CheckError(f"the trip bench has no single {name} pass to leave out")
-    return "\n".join([*lines[:heads[0]], f"* {name.upper()}, as at the steady rate", f"set {name}_v = {value_v!r}",
-                      *lines[tails[0] + 1:]])
-
-
-def trip_deck(spec, corner, netlist, library, ports, vref, clock_hz, hold=None, known=None):
-    """The trip bench with the corner's models and the cell, as signoff runs it, or with each level held for hold
-    cycles of clock_hz, with the passes in known left out and their results in mV set"""
+def trip_deck(spec, corner, netlist, library, ports, vref, clock_hz, hold=None):
+    """The trip search with the corner's models and the cell, as signoff runs it, or with each level held for hold
+    cycles of clock_hz"""
     if hold is None:
-        text = benches.render_trip(spec.vout, vref, clock_hz)
+        text = benches.render_trip_search(spec.vout, vref, clock_hz)
     else:
         values = held_trip_values(spec.vout, vref, clock_hz, hold)
-        text = templating.environment(trim_blocks=True).get_template("bench_trip.sp.j2").render(**values)
-        period, edge = values["clock_period"], values["clock_edge"]
+        text = templating.environment(trim_blocks=True).get_template("bench_trip_search.sp.j2").render(**values)
+        period, edge = values["clock_period"], values["edge"]
         text = replace_line(text, "VCLK ", f"VCLK CLK 0 PULSE(0 {{vdd}} {values['clock_delay']:.9g} {edge:.9g} "
                                            f"{edge:.9g} {period / 2 - edge:.9g} {period:.9g})")
-    for name, value_mv in (known or {}).items():
-        text = known_pass(text, name, value_mv / 1e3)
     text = replace_line(text, "XDUT ", f"XDUT {' '.join(ports)} sense")
-    text = replace_line(text, ".endc", "let middle_mv = $middle_v * 1000\nprint middle_mv\n.endc")
     title, body = text.split("\n", 1)
     return "\n".join([title, *corner_header(corner.name), f".param vdd = {spec.vin:g}",
                       f".include {Path(netlist).resolve()}", body])
@@ -151,9 +138,9 @@ def simulate_ceiling_corner(spec, corner, netlist, library, ports, predicted, ce
                             timeout=CEILING_TIMEOUT_S):
     """Row of one corner, with steady the SignoffTrip of that corner"""
     hold = ceiling_hold(spec.steady_clock_hz, ceiling_hz)
-    deck = trip_deck(spec, corner, netlist, library, ports, predicted.vref_v, ceiling_hz, hold,
-                     {KNOWN_PASS: steady.results_mv[KNOWN_PASS]})
-    ceiling = parse_trip(run_ngspice(deck, timeout, prefix="check_ceiling_trip_", init=SPICEINIT), "the ceiling")
+    deck = trip_deck(spec, corner, netlist, library, ports, predicted.vref_v, ceiling_hz, hold)
+    output = run_ngspice(deck, timeout, prefix="check_ceiling_trip_", init=SPICEINIT)
+    ceiling = search_figures(output, "the ceiling", "the trip search at the ceiling")
     output = run_ngspice(kick_deck(spec, corner, netlist, library, ports, predicted.vref_v, ceiling_hz), timeout,
                          prefix="check_ceiling_kick_")
     kick, split = parse_kick(output)[:2]

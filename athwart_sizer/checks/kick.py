@@ -255,8 +255,8 @@ def steady_trips(trips, spec, vref, netlist, corners):
         if missing:
             raise CheckError(f"no steady trip at {', '.join(missing)}")
         return trips
-    bench = benches.render_trip(spec.vout, vref, spec.steady_clock_hz)
-    return signoff_trips(trips, corners, bench, spec.vin, spec.vout, netlist)
+    bench = benches.render_trip_search(spec.vout, vref, spec.steady_clock_hz)
+    return signoff_trips(trips, corners, bench, spec.vin, netlist)
 
 
 def kick_verdict(row):

@@ -4,16 +4,15 @@ from pathlib import Path
 
 from athwart_sizer import benches, paths
 from athwart_sizer.checks.common import CheckError, netlist_lines
-from athwart_sizer.simulate import CORNERS, NO_BIN, echoed, number_text, read_text, single_measure
+from athwart_sizer.simulate import CORNERS, NO_BIN, echoed, read_text
 
 SIGNOFF_TRIPS = paths.SIGNOFF_REPORT.parent / "spec" / "trip"  # one folder per corner
 TRIP_FIGURES = ("trip_below_mv", "trip_above_mv", "vout_error_mv")
-# the node table prints VOUT to six digits, 10 uV
-START_TOLERANCE_MV = 0.05
 # the figures print to six digits
 FIGURE_TOLERANCE_MV = 1e-3
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b.*|^.*simulation\(s\) aborted.*|^.*Timestep too small.*", re.M)
-INITIAL_TABLE = "Initial Transient Solution"
+STOP = re.compile(r"condition met: stop\s+when time >")
+PIECE = re.compile(r"__label\d+x[a-z]\d+$", re.I)
 
 
 @dataclass(frozen=True)
@@ -25,71 +24,66 @@ class TripFigures:
 
 
 @dataclass(frozen=True)
-class TripPass:
-    name: str
-    centre: str
-    direction: int
-    span_mv: float
-    decisions: int
-
-    def levels(self):
-        """Levels a pass can print: its start, halfway past each step, and its end"""
-        return [0.0] + [index + 0.5 for index in range(self.decisions - 2)] + [self.decisions - 1.0]
-
-    def value(self, centre_mv, level):
-        return centre_mv + self.direction * self.span_mv * (2 * level / (self.decisions - 1) - 1)
-
-    def start(self, centre_mv):
-        return self.value(centre_mv, 0.0)
-
-    def snapped(self, centre_mv, found_mv, tolerance_mv, where):
-        """The printable value nearest found_mv, refused when none lies within tolerance_mv"""
-        nearest = min((self.value(centre_mv, level) for level in self.levels()), key=lambda value: abs(value - found_mv))
-        if abs(nearest - found_mv) > tolerance_mv:
-            raise CheckError(f"{where} is {found_mv:.4f} mV, which the {self.name} pass about {centre_mv:.4f} mV "
-                             "cannot print")
-        return nearest
-
-
-PASSES = tuple(TripPass(name, centre, direction, span * 1e3, decisions)
-               for name, centre, direction, span, decisions, _ in benches.TRIP_PASSES)
-SPANS_MV = {trip_pass.name: trip_pass.span_mv for trip_pass in PASSES}
-
-
-# FIGURES
-
-
-def trip_figures(below, above, error, middle, rate):
-    """Both approaches and the figure, marked undecided where a fine pass printed an end of its range"""
-    farther = below if abs(below) >= abs(above) else above
-    if error != farther:
-        raise CheckError(f"vout_error_mv is {error:g} mV, not the farther of {below:g} and {above:g} mV")
-    for name, found, centre in (("below", below, middle), ("above", above, below)):
-        span = SPANS_MV[name]
-        if abs(found - centre) >= span * (1 - 1e-6):
-            return TripFigures(below, above, error, f"the {name} pass at {rate} printed {found:.3f} mV, an end of "
-                                                    f"its +-{span:g} mV about {centre:.3f} mV")
-    return TripFigures(below, above, error)
-
-
-def parse_trip(output, rate):
-    """Figures of a trip run that prints middle_mv after the bench's own figures"""
-    return trip_figures(*(single_measure(output, name) for name in (*TRIP_FIGURES, "middle_mv")), rate)
-
-
-# SIGNOFF'S NOMINAL RUNS
-
-
-@dataclass(frozen=True)
 class SignoffTrip:
     corner: str
     figures: TripFigures
-    results_mv: dict  # what each pass printed, from the nominal VOUT
+    decisions: int
 
     @property
     def offset_v(self):
         """Mean of both approaches, in V from the nominal VOUT"""
         return (self.figures.below_mv + self.figures.above_mv) / 2e3
+
+
+# FIGURES
+
+
+def printed_once(output, name, where):
+    if not re.search(rf"^\s*{name}\s*=", output, re.M):
+        raise CheckError(f"{where} prints no {name}")
+    found = echoed(output, name)
+    if len(found) != 1:
+        raise CheckError(f"{where} prints {name} {len(found)} times")
+    return found[0]
+
+
+def on_grid(value_mv, step_mv, where):
+    """value_mv on the half-step grid where the search's midpoints lie, refused off it"""
+    nearest = round(value_mv / (step_mv / 2)) * step_mv / 2
+    if abs(nearest - value_mv) > FIGURE_TOLERANCE_MV:
+        raise CheckError(f"{where} is {value_mv:g} mV, not a midpoint of bounds on the {step_mv:g} mV grid")
+    return nearest
+
+
+def search_figures(output, rate, where="the trip run", search=benches.TRIP_SEARCH):
+    """Both approaches, the figure and the decisions of a trip search's printed output, marked undecided where a
+    trip ended at the range, kept bounds more than one step apart, or the search took every decision"""
+    stops = len(STOP.findall(output))
+    if stops == 0 or stops % 2:
+        raise CheckError(f"{where} stopped {stops} times, not twice for each decision")
+    decisions = stops // 2
+    if decisions > search["decisions"]:
+        raise CheckError(f"{where} took {decisions} decisions, more than the search's {search['decisions']}")
+    step_mv, range_mv = search["resolution"] * 1e3, search["range"] * 1e3
+    below, above, error = (on_grid(printed_once(output, name, where), step_mv, f"{where} {name}")
+                           for name in TRIP_FIGURES)
+    farther = below if abs(below) >= abs(above) else above
+    if error != farther:
+        raise CheckError(f"{where} prints vout_error_mv as {error:g} mV, not the farther of {below:g} and {above:g} mV")
+    for name, value in (("below", below), ("above", above)):
+        if abs(abs(value) - range_mv) < FIGURE_TOLERANCE_MV:
+            return TripFigures(below, above, error, f"the search at {rate} found no trip from {name} within "
+                                                    f"+-{range_mv:g} mV")
+        if abs(value / step_mv - round(value / step_mv)) < 0.25:
+            return TripFigures(below, above, error, f"the search at {rate} left the trip from {name} at {value:g} mV "
+                                                    f"between bounds more than {step_mv:g} mV apart")
+    if decisions == search["decisions"]:
+        return TripFigures(below, above, error, f"the search at {rate} took all {decisions} decisions, so its trips "
+                                                "may lie between wider bounds")
+    return TripFigures(below, above, error)
+
+
+# SIGNOFF'S NOMINAL RUNS
 
 
 def same_lines(text):
@@ -122,7 +116,11 @@ def check_deck(deck, bench, corner, vdd, where):
 
 
 def subcircuit_lines(text, cell, where):
-    lines = same_lines(text)
+    """Lines of subcircuit cell with each piece of a labelled net named as the net
+
+    Magic numbers the pieces of a labelled net differently from one extraction to the next, Q__label3xt1 in one
+    and Q__label3xt2 in another for the same terminal."""
+    lines = [" ".join(PIECE.sub("", word) for word in line.split()) for line in same_lines(text)]
     heads = [index for index, line in enumerate(lines)
              if line.lower().startswith(f".subckt {cell} ") or line.lower() == f".subckt {cell}"]
     if len(heads) != 1:
@@ -141,23 +139,9 @@ def check_cell(cells, netlist, cell, where):
         raise CheckError(f"{where} ran another {cell} than netlist {netlist}")
 
 
-def pass_starts(log, count, where):
-    """VOUT in mV at the start of each pass, from the node table ngspice prints before each transient"""
-    tables = log.split(INITIAL_TABLE)[1:]
-    if len(tables) != count:
-        raise CheckError(f"{where} log holds {len(tables)} initial transient solutions, not {count}")
-    starts = []
-    for index, table in enumerate(tables, start=1):
-        match = re.search(r"^vout\s+(\S+)\s*$", table, re.M)
-        if not match:
-            raise CheckError(f"{where} log gives no VOUT at the start of pass {index}")
-        starts.append(number_text(match.group(1), f"{where} log, VOUT at the start of pass {index},") * 1e3)
-    return starts
-
-
-def signoff_trip(folder, corner, bench, vdd, vout, netlist, rate="the steady rate", cell="sense", passes=PASSES):
-    """Figures and pass results of signoff's nominal trip run at corner, refused unless that run finished the
-    bench on the netlist's cell"""
+def signoff_trip(folder, corner, bench, vdd, netlist, rate="the steady rate", cell="sense"):
+    """Figures of signoff's nominal trip run at corner, refused unless that run finished the bench on the netlist's
+    cell"""
     run = Path(folder) / corner
     where = f"signoff trip run {run}"
     check_deck(read_text(run / "run.sp", "signoff trip deck"), bench, corner, vdd, where)
@@ -168,45 +152,10 @@ def signoff_trip(folder, corner, bench, vdd, vout, netlist, rate="the steady rat
     failed = FAILED.search(log)
     if failed:
         raise CheckError(f"{where} failed, its log says {failed.group(0).strip()!r}")
-    printed = {}
-    for name in TRIP_FIGURES:
-        if not re.search(rf"^\s*{name}\s*=", log, re.M):
-            raise CheckError(f"{where} log prints no {name}")
-        found = echoed(log, name)
-        if len(found) != 1:
-            raise CheckError(f"{where} log prints {name} {len(found)} times")
-        printed[name] = found[0]
-    starts = [start - vout * 1e3 for start in pass_starts(log, len(passes), where)]
-    results = {"nominal": 0.0}
-    for trip_pass, start in zip(passes, starts):
-        centre = results[trip_pass.centre]
-        if abs(start - trip_pass.start(centre)) > START_TOLERANCE_MV:
-            raise CheckError(f"{where} log starts the {trip_pass.name} pass {start:.4f} mV from the nominal VOUT, "
-                             f"not {trip_pass.start(centre):.4f} mV")
-        values = []
-        follower = next((later for later in passes if later.centre == trip_pass.name), None)
-        if follower is not None:
-            found = starts[passes.index(follower)] - follower.start(0.0)
-            values.append(trip_pass.snapped(centre, found, START_TOLERANCE_MV,
-                                            f"{where} log, the {trip_pass.name} pass result"))
-        if f"trip_{trip_pass.name}_mv" in printed:
-            values.append(trip_pass.snapped(centre, printed[f"trip_{trip_pass.name}_mv"], FIGURE_TOLERANCE_MV,
-                                            f"{where} log, trip_{trip_pass.name}_mv"))
-        if not values:
-            raise CheckError(f"{where}: nothing in the log gives the result of the {trip_pass.name} pass")
-        if len(values) == 2 and values[0] != values[1]:
-            raise CheckError(f"{where} log prints trip_{trip_pass.name}_mv as {values[1]:.4f} mV, but the next pass "
-                             f"starts from {values[0]:.4f} mV")
-        results[trip_pass.name] = values[0]
-    below, above = results["below"], results["above"]
-    farther = below if abs(below) >= abs(above) else above
-    if abs(printed["vout_error_mv"] - farther) > FIGURE_TOLERANCE_MV:
-        raise CheckError(f"{where} log prints vout_error_mv as {printed['vout_error_mv']:g} mV, not the farther of "
-                         f"{below:g} and {above:g} mV")
-    del results["nominal"]
-    return SignoffTrip(corner, trip_figures(below, above, farther, results["middle"], rate), results)
+    figures = search_figures(log, rate, f"{where} log")
+    return SignoffTrip(corner, figures, len(STOP.findall(log)) // 2)
 
 
-def signoff_trips(folder, corners, bench, vdd, vout, netlist):
+def signoff_trips(folder, corners, bench, vdd, netlist):
     """SignoffTrip by corner, refused at the first run that is missing, failed or another bench's or cell's"""
-    return {corner: signoff_trip(folder, corner, bench, vdd, vout, netlist) for corner in corners}
+    return {corner: signoff_trip(folder, corner, bench, vdd, netlist) for corner in corners}

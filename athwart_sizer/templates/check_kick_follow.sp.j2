@@ -22,6 +22,9 @@ XDUT {{ ports | join(" ") }} sense
 
 .control
 set num_threads=1
+set norefvalue
+* stop once QB has followed the downward step, since nothing later is read
+stop when time > {{ down_time | number }} when v(QB) > {{ high_level | number }}
 tran {{ step | number }} {{ stop_time | number }} 0 {{ max_step | number }}
 
 * output low before each step, then the time to its new rail
