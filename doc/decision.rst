@@ -72,7 +72,7 @@ One ngspice run per corner holds the decision runs of every input, each its own 
 
 The setup bench drives the buffer from an ideal step of 100 ps, so that S has the edge of the real load, and one mux2_1 feeds a dfrtn_1. A first clock edge takes the old value, then S moves, and a bisection places the next falling edge of CLK_N to within 31 ps. The setup is the time from S settled (90% or 10% of the supply) to the earliest edge at half supply that still takes the new value, and the table gives the worse of both directions. A negative setup means the flop takes the new value before S has fully settled. We did not measure the hold. One ngspice run per corner searches both directions, rising first.
 
-``--write`` bisects from the change of S to 8 ns after it. The check instead searches about the committed setup. A first transient, which stops once S has settled, gives the time S settles. Edges 0.25 ns either side of the committed setup then follow, and four bisections between them reach the same 31 ps. A direction whose early edge already takes the new value has a setup more than 0.25 ns under the committed one, so the other direction is the worse, and it is left out. If no direction is bracketed, or a late edge does not take the new value, the setup lies more than 0.25 ns from the committed one and the check fails, as it would at 0.05 ns. The state is read 8 ns after the late edge, as before.
+``--write`` bisects from the change of S to 8 ns after it. The check instead searches about the committed setup. A first transient, which stops once S has settled, gives the time S settles. Edges 0.25 ns either side of the committed setup then follow, and four bisections between them reach the same 31 ps. A direction whose early edge already takes the new value has a setup more than 0.25 ns under the committed one, so the other direction is the worse, and it is left out. If no direction is bracketed, or a late edge does not take the new value, the setup lies more than 0.25 ns from the committed one and the check fails, as it would at 0.05 ns. The state is read 8 ns after the late edge, as before. The check's setup deck at ss_cold with the state read 3 ns after it gave 3.870 ns in place of 3.776 ns, since the flop had not yet resolved an edge 3.73 ns after S settled.
 
 The regeneration time constant is tau = (t(0.1 mV) - t(1 mV)) / ln 10. A 10 uV input then should add the same step again, and we hold the ratio of the second step to the first within 0.8 to 1.25.
 

@@ -6,7 +6,7 @@ from athwart_sizer.checks.common import (CheckError, load_specification, member,
                                          sizing_document, subcircuit)
 from athwart_sizer.checks.kick import (SENSE_CELL, SENSE_NETS, SENSE_PORTS, follow_deck, kick_deck, parse_follow,
                                        parse_kick, sense_prediction, steady_trips)
-from athwart_sizer.checks.trip_runs import SIGNOFF_TRIPS, TripFigures, search_figures  # noqa: F401
+from athwart_sizer.checks.trip_runs import SIGNOFF_TRIPS, TripFigures, search_figures
 from athwart_sizer.simulate import SPICEINIT, corner_header, kit_library, run_ngspice
 
 CEILING_JOBS = 3  # one run per corner at a time
