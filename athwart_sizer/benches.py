@@ -61,7 +61,7 @@ def render_offset(vcm, clock_hz, vdd, **choices):
 
 
 # TRIP STAIRCASE
-# the ceiling check's deck (checks.trip_deck), at the steady rate and held at the ceiling
+# the staircase of the previous release, no longer run by the ceiling check
 # (name, pass it centres on, direction, span in volts, decisions, reltol)
 TRIP_PASSES = (
     ("wide", "nominal", 1, 0.25, 14, 1e-3),
