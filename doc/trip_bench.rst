@@ -250,4 +250,4 @@ tests/test_trip_bench.py renders the bench from tests/cases/trip_sizing.json. On
 Open
 ----
 
-A trip from above more than 2 mV from the trip from below would print a bound 2 mV from it, which understates a farther trip from above, as the staircase did. The row misses:trip_sample_budget in signoff/pending and its case in doc/design_review.rst (Ladder and trip point) still give the staircase's 32 core-seconds.
+A trip from above more than 2 mV from the trip from below would print a bound 2 mV from it, which understates a farther trip from above, as the staircase did.
