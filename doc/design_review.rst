@@ -299,7 +299,7 @@ These cases were found while the ladder and the sense cell were sized, drawn and
    * - A trip sample on the RC-extracted sense cell takes about 32 core-seconds with KLU (108 without), over the 15 core-seconds that the CI budget allows.
      - major
      - KLU in the trip and kick decks, then a trip search that bisects both approaches in one transient (about 12 decisions a sample instead of 48, doc/trip_bench.rst), and the fault ladder_short_accuracy on the nominal row trip_nominal (3 runs instead of 40).
-     - The 40 samples of ``signoff run signoff/dldo.toml`` took 13.9 core-seconds a sample on average (greatest 19.6) in CI on a clean clone of 0015451 pinned to two cores, with other simulations on the same cores. The row misses:trip_sample_budget has left signoff/pending.
+     - The 40 samples of ``signoff run signoff/dldo.toml`` took 13.9 s a sample on average (greatest 19.6 s, wall time of one ngspice thread each) in CI on a clean clone of 0015451 pinned to two cores, with other simulations on the same cores. The row misses:trip_sample_budget has left signoff/pending.
    * - ngspice 45 applies no temperature coefficient to the res_xhigh_po body, so ss_cold and ff_hot differ from tt in the ladder only by the resistor corner.
      - minor
      - None in the design. The ladder's tap ratio does not depend on it, but the ladder current and the inputs' time constants at -40 C would be about 16% higher on silicon.
