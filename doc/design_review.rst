@@ -43,7 +43,7 @@ R1 to R10 are the architecture's design review, first round. R11 and R12 were fo
    * - R6. The CI time left out the fault runs and came to about twice the 60-minute limit on 2 cores.
      - major
      - The CI budget counts every run with a ceiling each, faults point at their cheapest rows, the register count stays near 40 bits, and the window comparators' free-running rate is capped.
-     - open, step 8 (a whole-block run and a whole ``signoff run`` timed on 2 cores)
+     - The runs of doc/ci_budget.rst: .ci/run on a clean clone of 2b6703b pinned to two cores took 21.2 minutes with every fault on its cheapest row. Open, step 8 (a whole-block run and a whole ``signoff run`` timed on 2 cores).
    * - R7. The accuracy budget cannot close with the comparator at its 4 mV limit, a narrow-body ladder and half the ripple on top.
      - blocking
      - The sizer enforces a share for the comparator sigma, the ladder sigma at VOUT, half the light-load ripple and the systematic error, and stops with an error when one cannot be met.
@@ -135,7 +135,7 @@ R18 to R22 are the third round of the architecture's design review, the drawn ce
    * - R20. The CI budget came to at least 145 core-minutes once the trip samples with both window comparators, the ring_stage_open runs and the longer benches of R18 were priced, over 60 minutes on 2 cores.
      - blocking
      - The window edges get a nominal bench of their own, ring_stage_open fails a start-up row at one load, a reserve line covers setup, the present parts are held to 22 minutes on 2 cores, and every whole-block line is priced from a measured extracted run.
-     - RUNS_R20
+     - doc/ci_budget.rst, from .ci/run on a clean clone of 2b6703b pinned to two cores (21.2 minutes, exit 0) and from the run on eight cores named there. The faults now fail offset_nominal and trip_nominal (3 runs each instead of 40), the trip sample takes about 12 decisions instead of 48, the offset sample 3 s instead of 11, and the tests run in two parallel workers. Open for the whole-block lines, step 5 (a reduced transistor-level loop timed) and step 8 (an extracted regulation run and a whole ``signoff run`` timed on 2 cores).
    * - R21. In mode 1 the tap decoupling's lag cuts the swing that the comparator sees at 0.2 mA and ff_hot to about 1 mV each side (0.5 mV with the ring 3 sigma fast), against a dead band of 0.2 to 1.0 mV, so the cycle can fall to mode 2 and double the ripple.
      - blocking
      - The lag is booked as lost swing, the loop model carries each corner's measured dead band, and a model case at 0.2 mA, ff_hot and the 3-sigma-fast ring must show the swing at the comparator above the dead band with margin.
@@ -299,7 +299,7 @@ These cases were found while the ladder and the sense cell were sized, drawn and
    * - A trip sample on the RC-extracted sense cell takes about 32 core-seconds with KLU (108 without), over the 15 core-seconds that the CI budget allows.
      - major
      - KLU in the trip and kick decks, then a trip search that bisects both approaches in one transient (about 12 decisions a sample instead of 48, doc/trip_bench.rst), and the fault ladder_short_accuracy on the nominal row trip_nominal (3 runs instead of 40).
-     - The 40 samples of ``signoff run signoff/dldo.toml`` took 13.9 s a sample on average (greatest 19.6 s, wall time of one ngspice thread each) in CI on a clean clone of 0015451 pinned to two cores, with other simulations on the same cores. The row misses:trip_sample_budget has left signoff/pending.
+     - The 40 samples of ``signoff run signoff/dldo.toml`` took 13.9 s a sample on average (greatest 19.6 s, wall time of one ngspice thread each) in CI on a clean clone of 0015451 pinned to two cores, with other simulations on the same cores. In CI pinned to two cores at 2b6703b, with the machine otherwise nearly idle (load average about 2.3), the mean was 15.2 s (greatest 20.8 s), so the row misses:trip_sample_budget stands in signoff/pending with that figure.
    * - ngspice 45 applies no temperature coefficient to the res_xhigh_po body, so ss_cold and ff_hot differ from tt in the ladder only by the resistor corner.
      - minor
      - None in the design. The ladder's tap ratio does not depend on it, but the ladder current and the inputs' time constants at -40 C would be about 16% higher on silicon.

@@ -32,7 +32,7 @@ Both make commands create a virtual environment in .venv and install the package
 | signoff | the project's sign-off command |
 | the sky130A kit | under $PDK_ROOT |
 
-`signoff run signoff/dldo.toml` judges the built block. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which shrinks as the remaining cells are drawn.
+CI (.ci/run) prints each stage's wall time and core time, and doc/ci_budget.rst holds the measured budget on two and eight cores. `signoff run signoff/dldo.toml` judges the built block. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which shrinks as the remaining cells are drawn.
 
 ## Steps
 
