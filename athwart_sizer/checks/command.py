@@ -36,24 +36,20 @@ def main(argv):
     command = commands.add_parser("trip", help="signoff's trip point sigma against prediction.trip_sigma_mv")
     command.add_argument("report", nargs="?", type=Path, default=paths.SIGNOFF_REPORT)
     command.add_argument("--sizing", type=Path, default=paths.SIZING)
-    command = commands.add_parser("kick", help="kick on VFB and time to follow a step of VOUT per corner "
-                                               "against prediction.sense")
-    command.add_argument("--spec", type=Path, default=paths.SPEC)
-    command.add_argument("--sizing", type=Path, default=paths.SIZING)
-    command.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "sense.spice")
-    command.add_argument("--trips", type=Path, default=trip_runs.SIGNOFF_TRIPS,
-                         help="signoff's nominal trip runs, one folder per corner")
-    command.add_argument("--jobs", type=int, default=kick.KICK_JOBS,
-                         help=f"parallel ngspice runs, at most {kick.KICK_JOBS}")
-    command = commands.add_parser("ceiling", help="trip shift, kick and follow per corner with CLK at "
-                                                  "prediction.ring_clock.ceiling_mhz")
-    command.add_argument("--spec", type=Path, default=paths.SPEC)
-    command.add_argument("--sizing", type=Path, default=paths.SIZING)
-    command.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "sense.spice")
-    command.add_argument("--trips", type=Path, default=trip_runs.SIGNOFF_TRIPS,
-                         help="signoff's nominal trip runs, one folder per corner")
-    command.add_argument("--jobs", type=int, default=ceiling.CEILING_JOBS,
-                         help=f"parallel corners, at most {ceiling.CEILING_JOBS}")
+    sense_commands = {
+        "kick": ("kick on VFB and time to follow a step of VOUT per corner against prediction.sense",
+                 kick.KICK_JOBS, "parallel ngspice runs"),
+        "ceiling": ("trip shift, kick and follow per corner with CLK at prediction.ring_clock.ceiling_mhz",
+                    ceiling.CEILING_JOBS, "parallel corners"),
+    }
+    for name, (text, jobs, jobs_text) in sense_commands.items():
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--spec", type=Path, default=paths.SPEC)
+        command.add_argument("--sizing", type=Path, default=paths.SIZING)
+        command.add_argument("--netlist", type=Path, default=paths.EXTRACTED / "sense.spice")
+        command.add_argument("--trips", type=Path, default=trip_runs.SIGNOFF_TRIPS,
+                             help="signoff's nominal trip runs, one folder per corner")
+        command.add_argument("--jobs", type=int, default=jobs, help=f"{jobs_text}, at most {jobs}")
     ring_commands = {
         "ring": "ring rates, CLK high phase and stage delays per corner against prediction.ring_clock and the "
                 "decision table",
