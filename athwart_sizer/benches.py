@@ -60,70 +60,11 @@ def render_offset(vcm, clock_hz, vdd, **choices):
     return template.render(**offset_values(vcm, clock_hz, vdd, **choices))
 
 
-# TRIP STAIRCASE
-# the staircase of the previous release, no longer run by the ceiling check
-# (name, pass it centres on, direction, span in volts, decisions, reltol)
-TRIP_PASSES = (
-    ("wide", "nominal", 1, 0.25, 14, 1e-3),
-    ("middle", "wide", 1, 0.026, 11, 1e-4),
-    ("below", "middle", 1, 0.0031, 14, 1e-4),
-    ("above", "below", -1, 0.002, 9, 1e-4),
-)
+# TRIP SEARCH
+# benches/trip.sp; offsets at VOUT in volts, levels on a grid of the resolution
 TRIP_RAIL_MARGIN = 0.1
 TRIP_WINDOW = 0.02
 TRIP_MAX_STEP = 0.2
-
-
-def check_trip_passes(passes):
-    """Each pass centres on the nominal VOUT or an earlier pass, and below and above are among them."""
-    names = ["nominal"]
-    for name, centre, *_ in passes:
-        if centre not in names:
-            raise ValueError(f"trip pass {name} centres on {centre}, which is not an earlier pass")
-        names.append(name)
-    for needed in ("below", "above"):
-        if needed not in names:
-            raise ValueError(f"the trip passes have no {needed} pass")
-
-
-def trip_values(vout, vref, clock_hz, passes=TRIP_PASSES, max_step_periods=TRIP_MAX_STEP):
-    check_trip_passes(passes)
-    period = 1.0 / clock_hz
-    first_edge = period / 4
-    edge = period / 200
-    planned = [
-        {"name": name, "centre": centre, "direction": direction, "span": span, "decisions": decisions,
-         "tolerance": tolerance, "step": 2 * span / (decisions - 1),
-         "stop_time": first_edge + (decisions - 1) * period + period / 2}
-        for name, centre, direction, span, decisions, tolerance in passes
-    ]
-    levels = max(item["decisions"] for item in planned)
-    changes = [{"start": first_edge + index * period + period / 4,
-                "end": first_edge + index * period + period / 4 + edge} for index in range(levels - 1)]
-    return {
-        "vout": vout,
-        "vref": vref,
-        "passes": planned,
-        "changes": changes,
-        "period": period,
-        "first_edge": first_edge,
-        "edge": edge,
-        "high_time": period / 2 - edge,
-        "step": period / 500,
-        "max_step": period * max_step_periods,
-        "window_start": 0.5 - TRIP_WINDOW,
-        "window_end": 0.5,
-        "rail_margin": TRIP_RAIL_MARGIN,
-    }
-
-
-def render_trip(vout, vref, clock_hz, **choices):
-    template = environment(trim_blocks=True).get_template("bench_trip.sp.j2")
-    return template.render(**trip_values(vout, vref, clock_hz, **choices))
-
-
-# TRIP SEARCH
-# benches/trip.sp; offsets at VOUT in volts, levels on a grid of the resolution
 TRIP_SEARCH = {
     "range": 0.25,
     "resolution": 0.25e-3,

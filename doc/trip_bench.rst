@@ -3,7 +3,7 @@ Trip bench
 
 The trip bench finds the VOUT at which sense changes its decision, with the real ladder, reference resistor and decoupling in front of the main comparator, so kickback is part of the figure. The comparator's trip moves towards its last decision, so the bench finds the trip once approached from below and once from above, and reports the approach that lies farther from the nominal VOUT. The benches step writes it to build/benches/trip.sp from athwart_sizer/templates/bench_trip_search.sp.j2 whenever the sizing file holds a sense cell, and refuses a sizing file without a top-level vref_v, naming that field.
 
-The staircase of the previous release, four passes of 48 decisions in all, stays in athwart_sizer/templates/bench_trip.sp.j2. The ceiling check (doc/sense_checks.rst) no longer renders it. It reads the trip at the steady rate from signoff's nominal runs of this search and runs the search with each level held at the ceiling.
+The staircase of the previous release, four passes of 48 decisions in all, has been removed with its template. The ceiling check (doc/sense_checks.rst) no longer renders it. It reads the trip at the steady rate from signoff's nominal runs of this search and runs the search with each level held at the ceiling.
 
 Stimulus
 --------
@@ -240,12 +240,12 @@ We timed each deck one thread at a time, with ``/usr/bin/time ngspice -b run.sp`
      - 12.1 and 11.7
      - 5876
 
-A sample of the search therefore stays under the 15 core-seconds that the CI budget gives it, by 1 to 3 s at that load, and does 28 to 31% of the staircase's work. Its time goes to the decisions themselves, about 590 iterations each, and most time points of a cycle fall at its two clock edges, where the latch decides and resets. ``signoff sim signoff/dldo.toml trip --corner tt --samples 0 -j 1`` took 16.4 s of wall time and 16.3 core-seconds in all at a load average of 6, including the extraction and LVS of the cell that the 40 samples of a sign-off run share.
+A sample of the search stayed under the 15 core-seconds that the CI budget gives it, by 1 to 3 s at that load, and does 28 to 31% of the staircase's work. Its time goes to the decisions themselves, about 590 iterations each, and most time points of a cycle fall at its two clock edges, where the latch decides and resets. ``signoff sim signoff/dldo.toml trip --corner tt --samples 0 -j 1`` took 16.4 s of wall time and 16.3 core-seconds in all at a load average of 6, including the extraction and LVS of the cell that the 40 samples of a sign-off run share. In CI pinned to two cores the 40 samples took 15.2 s each on average (doc/ci_budget.rst), so the row misses:trip_sample_budget stands.
 
 Tests
 -----
 
-tests/test_trip_bench.py renders the bench from tests/cases/trip_sizing.json. On the schematic stand-in (tests/cases/trip_sense.spice, kit res_xhigh_po units, nfet_01v8 decoupling and the committed main_comparator netlist) it checks that a source of +15 or -15 mV in series with the cell's VOUT moves every figure by -15 or +15 mV within 1 mV, and that the plain search takes at most 16 decisions. On a behavioural sense whose trips from below and from above are set apart in both orders and on both sides of the nominal VOUT, it checks that both trips are found within half a grid step and that the farther one is the figure, that trips of +37.3 and -123.4 mV are found within half a grid step before the 32nd decision, that trips within 8 mV of the nominal VOUT take at most 16 decisions, and that a trip 300 mV beyond either end prints that end for every figure. It also checks the search's timing against the clock, the refusal of settings off the grid or with too few decisions for the range, the refusal of a sizing file without a usable vref_v, and a test helper that fails on a log without every figure, without two stops for each decision, or of a failed run. The staircase keeps its own checks of its passes and one behavioural run in both orders.
+tests/test_trip_bench.py renders the bench from tests/cases/trip_sizing.json. On the schematic stand-in (tests/cases/trip_sense.spice, kit res_xhigh_po units, nfet_01v8 decoupling and the committed main_comparator netlist) it checks that a source of +15 or -15 mV in series with the cell's VOUT moves every figure by -15 or +15 mV within 1 mV, and that the plain search takes at most 16 decisions. On a behavioural sense whose trips from below and from above are set apart in both orders and on both sides of the nominal VOUT, it checks that both trips are found within half a grid step and that the farther one is the figure, that trips of +37.3 and -123.4 mV are found within half a grid step before the 32nd decision, that trips within 8 mV of the nominal VOUT take at most 16 decisions, and that a trip 300 mV beyond either end prints that end for every figure. It also checks the search's timing against the clock, the refusal of settings off the grid or with too few decisions for the range, the refusal of a sizing file without a usable vref_v, and a test helper that fails on a log without every figure, without two stops for each decision, or of a failed run.
 
 Open
 ----

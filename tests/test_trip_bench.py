@@ -45,8 +45,6 @@ EITHER_SIDE_TRIPS = {
 # a trip within this of 1.1 V is found in at most NEAR_DECISIONS
 NEAR_MV = 8
 NEAR_DECISIONS = 16
-# unequal approaches in both orders for the ceiling check's staircase
-STAIRCASE_CASES = ("lower_from_above", "lower_from_below")
 STOP_MESSAGE = re.compile(r"condition met: stop\s+when time >")
 
 
@@ -107,8 +105,8 @@ def decisions(output, where="the log"):
     return stops // 2
 
 
-def run(folder, text, search=True):
-    """Figures of one run, with the decisions that the search took unless the deck is the staircase."""
+def run(folder, text):
+    """Figures of one run, with the decisions that the search took."""
     folder.mkdir()
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
@@ -117,8 +115,7 @@ def run(folder, text, search=True):
     (folder / "run.log").write_text(output)
     assert result.returncode == 0, f"ngspice exited with {result.returncode}, see {folder / 'run.log'}"
     found = figures(output, folder / "run.log")
-    if search:
-        found["decisions"] = decisions(output, folder / "run.log")
+    found["decisions"] = decisions(output, folder / "run.log")
     return found
 
 
@@ -145,18 +142,6 @@ def behavioural(bench, tmp_path_factory):
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {name: pool.submit(run, root / name, deck(bench, behavioural_header(*pair)))
                    for name, pair in trips.items()}
-        return {name: future.result() for name, future in futures.items()}
-
-
-@pytest.fixture(scope="module")
-def staircase(tmp_path_factory):
-    root = tmp_path_factory.mktemp("trip_staircase")
-    spec = load_spec(SPEC)
-    text = benches.render_trip(spec.vout, json.loads(SIZING.read_text())["vref_v"], spec.steady_clock_hz)
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {name: pool.submit(run, root / name, deck(text, behavioural_header(*UNEQUAL_TRIPS[name])),
-                                     search=False)
-                   for name in STAIRCASE_CASES}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -202,60 +187,6 @@ def test_search_reads_the_latch_before_the_step_and_keeps_the_registers_window()
 
 def test_bench_takes_vref_from_the_sizing_file(bench):
     assert ".param vref = 0.885" in bench.splitlines()
-
-
-# STAIRCASE
-# the ceiling check's deck (checks.trip_deck)
-
-def passes():
-    return {name: (centre, direction, span * 1e3, decisions)
-            for name, centre, direction, span, decisions, _ in benches.TRIP_PASSES}
-
-
-def step_mv(span_mv, decisions):
-    return 2 * span_mv / (decisions - 1)
-
-
-def test_staircase_fine_steps_are_at_most_half_a_millivolt():
-    for name in ("below", "above"):
-        _, _, span_mv, decisions = passes()[name]
-        assert step_mv(span_mv, decisions) <= 0.5
-
-
-def test_staircase_pass_covers_half_a_step_of_the_pass_it_centres_on():
-    planned = passes()
-    for name, (centre, _, span_mv, _) in planned.items():
-        if centre in planned:
-            _, _, parent_span_mv, parent_decisions = planned[centre]
-            assert span_mv > step_mv(parent_span_mv, parent_decisions) / 2
-
-
-@pytest.mark.parametrize("planned, words", [
-    ((("below", "above", 1, 0.003, 14, 1e-4), ("above", "below", -1, 0.002, 9, 1e-4)),
-     "below centres on above, which is not an earlier pass"),
-    ((("wide", "nominal", 1, 0.25, 14, 1e-3), ("below", "wide", 1, 0.02, 14, 1e-4)), "no above pass"),
-])
-def test_staircase_passes_out_of_order_are_refused(planned, words):
-    with pytest.raises(ValueError, match=words):
-        benches.trip_values(1.1, 0.885, 8e6, passes=planned)
-
-
-@pytest.mark.parametrize("name", STAIRCASE_CASES)
-def test_staircase_farther_approach_is_the_figure(staircase, name):
-    below_mv, above_mv = UNEQUAL_TRIPS[name]
-    found = staircase[name]
-    half_step_mv = max(step_mv(*passes()[side][2:]) for side in ("below", "above")) / 2
-    assert found["trip_below_mv"] == pytest.approx(below_mv, abs=half_step_mv)
-    assert found["trip_above_mv"] == pytest.approx(above_mv, abs=half_step_mv)
-    farther = "trip_below_mv" if abs(below_mv) > abs(above_mv) else "trip_above_mv"
-    assert found["vout_error_mv"] == found[farther]
-
-
-def test_staircase_vout_steps_a_quarter_period_after_each_rising_edge():
-    values = benches.trip_values(1.1, 0.885, 8e6)
-    period = values["period"]
-    for index, change in enumerate(values["changes"]):
-        assert change["start"] - (values["first_edge"] + index * period) == pytest.approx(period / 4)
 
 
 # SCHEMATIC STAND-IN
