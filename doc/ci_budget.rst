@@ -16,7 +16,7 @@ Runs
    * - two cores
      - ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of 2b6703b, on a machine of eight cores whose other six ran other simulations for the first part of the run. Exit 0 in 1271 s (21.2 minutes) and 2320 core-seconds.
    * - eight cores
-     - EIGHT_CORE_RUN
+     - ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone of 88ac537 on the same machine with all eight cores, nearly idle. Exit 0 in 587 s (9.8 minutes) and 1965 core-seconds.
 
 Stages
 ------
@@ -32,35 +32,43 @@ Stages
    * - setup (venv and pip)
      - 37
      - 35
-     - EIGHT_SETUP
+     - 33
+     - 32
    * - tests (1319, two pytest-xdist workers on two cores)
      - 137
      - 262
-     - EIGHT_TESTS
+     - 52
+     - 274
    * - build (views, devices, layout)
      - 3
      - 3
-     - EIGHT_BUILD
+     - 2
+     - 2
    * - ``signoff run signoff/dldo.toml``
      - 509
      - 931
-     - EIGHT_SIGNOFF
+     - 155
+     - 815
    * - ``make check``
      - 463
      - 870
-     - EIGHT_CHECK
+     - 260
+     - 641
    * - ``make check-extracted-delay`` (listed miss)
      - 84
      - 158
-     - EIGHT_DELAY
+     - 57
+     - 139
    * - ``make check-ring-startup`` (listed miss)
      - 34
      - 57
-     - EIGHT_RING
+     - 24
+     - 56
    * - whole run
      - 1271
      - 2320
-     - EIGHT_TOTAL
+     - 587
+     - 1965
 
 Sign-off
 --------
@@ -111,7 +119,7 @@ Signoff prints each group's wall time. DRC took 23 s, LVS 7 s, extraction 27 s, 
      -
      -
 
-The faults group took 104 s of wall time for all three faults, each a patched copy, its build and its row. A shorted ladder puts the trip about 199 mV below 1.1 V, so the search takes more decisions there than on the sound cell.
+The faults group took 104 s of wall time for all three faults, each a patched copy, its build and its row. In the eight-core run the same runs took 2.8 s (offset samples), 3.2 s (offset_nominal), 14.8 s (trip samples, greatest 23.9 s), 12.9 s (trip_nominal), 2.5 s and 20.3 s (the two faults' rows) on average, and the groups took 6 s (DRC), 2 s (LVS), 4 s (extraction), 109 s (rows) and 46 s (faults). A shorted ladder puts the trip about 199 mV below 1.1 V, so the search takes more decisions there than on the sound cell.
 
 make check
 ----------
