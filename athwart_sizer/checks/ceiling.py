@@ -2,12 +2,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwart_sizer import benches, paths, templating
-from athwart_sizer.checks.common import (CheckError, load_specification, member, positive_figures, run_all,
-                                         sizing_document, subcircuit)
-from athwart_sizer.checks.kick import (SENSE_CELL, SENSE_NETS, SENSE_PORTS, follow_deck, kick_deck, parse_follow,
-                                       parse_kick, sense_prediction, steady_trips)
+from athwart_sizer.checks.common import CheckError, member, positive_figures
+from athwart_sizer.checks.kick import follow_deck, kick_deck, parse_follow, parse_kick, sense_runs
 from athwart_sizer.checks.trip_runs import SIGNOFF_TRIPS, TripFigures, search_figures
-from athwart_sizer.simulate import SPICEINIT, corner_header, kit_library, run_ngspice
+from athwart_sizer.simulate import SPICEINIT, corner_header, run_ngspice
 
 CEILING_JOBS = 3  # one run per corner at a time
 CEILING_TIMEOUT_S = 900
@@ -161,24 +159,12 @@ def check_ceiling(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=paths.EXTRA
     """Rows of the simulated corners and the errors of the others
 
     trips is signoff's folder of nominal trip runs, or SignoffTrip by corner."""
-    spec = load_specification(spec_path)
-    names = [corner.name for corner in spec.corners]
-    document = sizing_document(sizing, spec_path)
-    predicted = sense_prediction(document, names, 1e9 / spec.steady_clock_hz, str(sizing))
-    ceilings = ring_ceilings(document, names, str(sizing))
-    ports = subcircuit(netlist, SENSE_CELL, SENSE_PORTS, SENSE_NETS)
-    chosen = [corner for corner in spec.corners if corners is None or corner.name in corners]
-    steady = steady_trips(trips, spec, predicted.vref_v, netlist, [corner.name for corner in chosen])
-    library = kit_library()
-    tasks = {
-        corner.name: (lambda corner=corner: simulate_ceiling_corner(spec, corner, netlist, library, ports, predicted,
-                                                                    ceilings[corner.name] * 1e6,
-                                                                    steady[corner.name], timeout))
-        for corner in chosen
-    }
-    results = run_all(tasks, min(jobs, CEILING_JOBS))
-    errors = {name: result for name, result in results.items() if isinstance(result, CheckError)}
-    return [result for name, result in results.items() if name not in errors], errors
+    runs = sense_runs(spec_path, sizing, netlist, trips, corners,
+                      extra=lambda document, names: ring_ceilings(document, names, str(sizing)))
+    return runs.run(lambda corner: simulate_ceiling_corner(runs.spec, corner, netlist, runs.library, runs.ports,
+                                                           runs.predicted, runs.extra[corner.name] * 1e6,
+                                                           runs.steady[corner.name], timeout),
+                    min(jobs, CEILING_JOBS))
 
 
 def ceiling_verdict(row):

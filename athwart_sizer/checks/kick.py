@@ -222,30 +222,53 @@ def simulate_sense_corner(spec, corner, netlist, library, ports, predicted, trip
                     follow_down_ns=follow_down * 1e9)
 
 
+@dataclass(frozen=True)
+class SenseRuns:
+    spec: object
+    document: dict
+    predicted: SensePrediction
+    ports: tuple
+    chosen: list
+    steady: dict
+    library: str
+    extra: object = None
+
+    def run(self, simulate, jobs):
+        """Rows of the corners that simulate returned and the errors of the others"""
+        tasks = {corner.name: (lambda corner=corner: simulate(corner)) for corner in self.chosen}
+        results = run_all(tasks, jobs)
+        errors = {name: result for name, result in results.items() if isinstance(result, CheckError)}
+        return [result for name, result in results.items() if name not in errors], errors
+
+
+def sense_runs(spec_path, sizing, netlist, trips, corners, needed=(), extra=None):
+    """What the kick and ceiling checks share before their runs, with the steady trips read from signoff's
+
+    extra(document, names) reads a check's own figures from the sizing file before the trips are read."""
+    spec = load_specification(spec_path)
+    names = [corner.name for corner in spec.corners]
+    for name in needed:
+        if name not in names:
+            raise CheckError(f"the specification has no corner {name}")
+    document = sizing_document(sizing, spec_path)
+    predicted = sense_prediction(document, names, 1e9 / spec.steady_clock_hz, str(sizing))
+    own = extra(document, names) if extra else None
+    ports = subcircuit(netlist, SENSE_CELL, SENSE_PORTS, SENSE_NETS)
+    chosen = [corner for corner in spec.corners if corners is None or corner.name in corners]
+    steady = steady_trips(trips, spec, predicted.vref_v, netlist, [corner.name for corner in chosen])
+    return SenseRuns(spec, document, predicted, ports, chosen, steady, kit_library(), own)
+
+
 def check_kick(spec_path=paths.SPEC, sizing=paths.SIZING, netlist=paths.EXTRACTED / "sense.spice",
                trips=SIGNOFF_TRIPS, jobs=KICK_JOBS, timeout=RUN_TIMEOUT_S, corners=None):
     """Rows of the simulated corners, the errors of the others, and the prediction
 
     trips is signoff's folder of nominal trip runs, or SignoffTrip by corner."""
-    spec = load_specification(spec_path)
-    names = [corner.name for corner in spec.corners]
-    if KICK_PREDICTED_CORNER not in names:
-        raise CheckError(f"the specification has no corner {KICK_PREDICTED_CORNER}")
-    document = sizing_document(sizing, spec_path)
-    predicted = sense_prediction(document, names, 1e9 / spec.steady_clock_hz, str(sizing))
-    ports = subcircuit(netlist, SENSE_CELL, SENSE_PORTS, SENSE_NETS)
-    chosen = [corner for corner in spec.corners if corners is None or corner.name in corners]
-    steady = steady_trips(trips, spec, predicted.vref_v, netlist, [corner.name for corner in chosen])
-    library = kit_library()
-    tasks = {
-        corner.name: (lambda corner=corner: simulate_sense_corner(spec, corner, netlist, library, ports, predicted,
-                                                                  steady[corner.name], timeout))
-        for corner in chosen
-    }
-    results = run_all(tasks, min(jobs, KICK_JOBS))
-    errors = {name: result for name, result in results.items() if isinstance(result, CheckError)}
-    rows = [result for name, result in results.items() if name not in errors]
-    return rows, errors, predicted
+    runs = sense_runs(spec_path, sizing, netlist, trips, corners, needed=(KICK_PREDICTED_CORNER,))
+    rows, errors = runs.run(lambda corner: simulate_sense_corner(runs.spec, corner, netlist, runs.library, runs.ports,
+                                                                 runs.predicted, runs.steady[corner.name], timeout),
+                            min(jobs, KICK_JOBS))
+    return rows, errors, runs.predicted
 
 
 def steady_trips(trips, spec, vref, netlist, corners):
