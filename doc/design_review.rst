@@ -343,3 +343,7 @@ These cases were found while the ring clock was sized, drawn and checked.
      - major
      - The follow time at the ceiling is held against the sizer's own follow bound in nanoseconds, as at the steady rate, and the loop model carries the taps' time constant (R14).
      - ``checks ceiling`` (make check), doc/sense_checks.rst.
+   * - With EN low the boost pairs still conduct from VDD into PB, so the disabled ring draws supply current until VOUT has discharged.
+     - minor
+     - None. doc/ring_clock.rst (Design) says so.
+     - None. No ring case holds EN low with the taps up.

@@ -10,7 +10,7 @@ Every current is a whole number of one nfet_01v8 unit (W 0.42 um, L 4 um) with i
 
 The two boost pairs compare VH with VREF (undershoot) and VL with VREF (overshoot). Their tails are VREF-gated units, switched on by UNDER or OVER and by EN, and their current flows into PB. The boost therefore adds pull-up current only, and the steady ring is sized with the pull-up the slower edge, so that the extra current shortens the period. With VOUT at 0 V the whole undershoot tail flows into PB, which sets the ceiling (R4).
 
-CLK is N11 through three inverters, so it is high while a ring node is low. By equation (6) of the reference paper (Section 3.2) that is T_res = 6 t_pu + 5 t_pd, the longer phase when t_pu > t_pd. With EN low, PB is pulled to VSS with its diode opened, stage 1 (a NAND with EN) holds N1 high, and every node rests at a defined level with no static current.
+CLK is N11 through three inverters, so it is high while a ring node is low. By equation (6) of the reference paper (Section 3.2) that is T_res = 6 t_pu + 5 t_pd, the longer phase when t_pu > t_pd. With EN low, PB is pulled to VSS with its diode opened and stage 1 (a NAND with EN) holds N1 high, so every node rests at a defined level. The boost pairs still conduct from VDD into PB while VREF and VH or VL are up, so the disabled ring draws supply current until VOUT has discharged, and at ff_hot its leakage alone is over the power-down stretch row.
 
 .. list-table::
    :header-rows: 1
